@@ -1,0 +1,21 @@
+# Gopril
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: lock test unit signoff plots
+
+# Typical-corner closed loop on transistors
+lock:
+	tclsh scripts/lock.tcl tt
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	tclsh scripts/signoff.tcl $(CONFIGS)
+
+plots:
+	tclsh scripts/lock.tcl tt --plot-only

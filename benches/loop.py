@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Gopril closed-loop bench."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gopril import measure, raw  # noqa: E402
+
+FREF = 100e6
+DIVIDE = 32
+FTARGET = FREF * DIVIDE
+COUNT_STEP = FREF / 8        # one count of the 256-cycle band search, 12.5 MHz
+PHASE_STEP = 0.5e-9          # fb leads the reference by this at the first comparison
+C1, C2 = 34e-12, 2.3e-12     # filter capacitors, C2 with the oscillator's control port
+SMALL_ERROR = 5e-12
+LOCK_CYCLES, GOOD_CYCLES = 20, 10
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave nothing to measure."""
+
+
+def environment():
+    """The corner that signoff hands to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name[8:].lower(): os.environ[name] for name in names}
+
+
+def fill(template, values):
+    text = (ROOT / "benches" / "loop" / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text.replace("@inputdir", ""):
+        raise BenchError(f"{template}: a placeholder was left unfilled")
+    return text
+
+
+def ngspice(folder, name, deck):
+    """Run one deck in batch mode and fail on any error in its log."""
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    print(f"running {name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:2]}")
+
+
+def frequency(path, start):
+    """Oscillator frequency from the tank's rising zero crossings after start."""
+    data = raw.read(path, ["time", "v(outp)", "v(outn)"])
+    edges = measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
+    edges = edges[edges > start]
+    if edges.size < 4:
+        raise BenchError(f"{path.name}: the oscillator gave {edges.size} cycles")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def band_runs(folder, vdd, codes, name, stop=6e-9, settle=2.5e-9):
+    """One transient per code, each writing its own raw file."""
+    lines = []
+    for code in codes:
+        for bit, level in enumerate(bits(code)):
+            lines.append(f"alter vb{bit} dc = {level * vdd}")
+        lines += ["tran 2p {:g} 0 2p".format(stop), f"write {name}_{code:02d}.raw", "destroy all"]
+    return "\n".join(lines), lambda code: frequency(folder / f"{name}_{code:02d}.raw", settle)
+
+
+def choose_band(folder, corner):
+    """Band table at mid-rail, then the search's rule: keep a bit while f is one count high or less."""
+    vdd = float(corner["vdd"])
+    runs, measured = band_runs(folder, vdd, range(16), "band")
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
+              "PRESET": vdd, "KICKP": vdd + 0.3, "KICKN": vdd - 0.3, "VCTRL": vdd / 2, "RUNS": runs}
+    ngspice(folder, "band", fill("band.sp", values))
+    table = {code: measured(code) for code in range(16)}
+    for code, value in table.items():
+        print(f"f_band{code:02d}_ghz = {value / 1e9:.5f}")
+
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if table[trial] <= FTARGET + COUNT_STEP:
+            code = trial
+    return code, table
+
+
+def fit_band(folder, corner, code, offset=0.1):
+    """Frequency of the chosen band at mid-rail and either side, with the pump idle and preset off."""
+    vdd = float(corner["vdd"])
+    points = {}
+    for side, volts in (("low", vdd / 2 - offset), ("high", vdd / 2 + offset)):
+        runs, measured = band_runs(folder, vdd, [code], f"fit_{side}")
+        values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
+                  "PRESET": 0, "KICKP": vdd + 0.3, "KICKN": vdd - 0.3, "VCTRL": volts, "RUNS": runs}
+        ngspice(folder, f"fit_{side}", fill("band.sp", values))
+        points[volts] = measured(code)
+    (v_low, f_low), (v_high, f_high) = sorted(points.items())
+    kvco = (f_high - f_low) / (v_high - v_low)
+    if not kvco > 0:
+        raise BenchError(f"the oscillator's gain is {kvco / 1e6:.1f} MHz/V, not positive")
+    return kvco
+
+
+def loop_deck(corner, code, vlock, tref, stop, behavioural, fit):
+    vdd = float(corner["vdd"])
+    levels = {f"B{bit}": level * vdd for bit, level in enumerate(bits(code))}
+    if behavioural:
+        fmid, kvco, vmid = fit
+        tops = "\n".join(f'.include "{ROOT / "spice" / "behavioural" / name}"'
+                         for name in ("osc_phase.spice", "div_phase.spice", "gopril_behav.spice"))
+        topcell = f"gopril_behav fmid={fmid:.6e} kvco={kvco:.6e} vmid={vmid:.6f}"
+        kick, step = "", "20p"
+    else:
+        tops = f'.include "{ROOT / "spice" / "gopril_analog.spice"}"'
+        topcell = "gopril_analog"
+        kick, step = f"v(outp)={vdd + 0.3:.4f} v(outn)={vdd - 0.3:.4f}", "5p"
+    return {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOPS": tops, "TOPCELL": topcell,
+            "VLOCK": f"{vlock:.6f}", "KICK": kick, "STEP": step, "STOP": f"{stop:.6e}", "TREF": f"{tref:.6e}",
+            **levels}
+
+
+def run_loop(folder, corner, code, vlock, behavioural, fit, stop):
+    """First find when fb first rises with the reference held off, then run from a reference 0.5 ns after it."""
+    values = loop_deck(corner, code, vlock, 1e-6, 20e-9, behavioural, fit) | {"RAW": "first.raw"}
+    ngspice(folder, "first", fill("closed.sp", values))
+    data = raw.read(folder / "first.raw", ["time", "v(fb)"])
+    edges = measure.crossings(data["time"], data["v(fb)"], float(corner["vdd"]) / 2)
+    if edges.size == 0:
+        raise BenchError("fb never rose in the first 20 ns")
+    tref = edges[0] + PHASE_STEP
+    print(f"first_fb_ns = {edges[0] * 1e9:.4f}")
+
+    values = loop_deck(corner, code, vlock, tref, stop, behavioural, fit) | {"RAW": "loop.raw"}
+    ngspice(folder, "loop", fill("closed.sp", values))
+    return folder / "loop.raw"
+
+
+def judge(path, vdd, behavioural):
+    """Lock error over the last 20 reference cycles and good cycles among the last ten."""
+    names = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(outp)", "v(outn)"]
+    data = raw.read(path, names)
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref_in)"], vdd / 2)
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2)
+    # Keep comparisons whose correction window fits in the run
+    ref = ref[ref < t[-1] - 4e-9]
+    if ref.size < LOCK_CYCLES + 1:
+        raise BenchError(f"only {ref.size} reference edges in the run")
+    errors, paired = measure.phase_errors(ref, fb, 1 / FREF)
+    charges = measure.corrections(t, data["v(vctrl)"], data["v(vfilt)"], C2, C1, ref, paired, 1e-9, 3e-9)
+
+    lock_error = measure.worst(errors[-LOCK_CYCLES:])
+    if behavioural:
+        # The behavioural oscillator carries phase, not a tank voltage
+        counts = np.full(errors.size - 1, DIVIDE)
+    else:
+        oscillator = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0)
+        counts = measure.cycle_counts(oscillator, paired)
+    last = slice(errors.size - 1 - GOOD_CYCLES, errors.size - 1)
+    good = measure.good_cycles(errors[last], counts[last], charges[last], DIVIDE, SMALL_ERROR)
+
+    table = np.column_stack([ref, errors, charges, np.append(counts, 0), measure.sample(t, data["v(vctrl)"], ref)])
+    np.savetxt(path.with_name("cycles.csv"), table, delimiter=",", fmt="%.9e",
+               header="t_ref_s,error_s,charge_c,oscillator_cycles,vctrl_v", comments="")
+    for k in range(GOOD_CYCLES):
+        index = errors.size - 1 - GOOD_CYCLES + k
+        print(f"cycle {index}: error {errors[index] * 1e12:8.2f} ps, count {counts[index]}, "
+              f"charge {charges[index] * 1e15:8.3f} fC", flush=True)
+    return lock_error, good
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
+    parser.add_argument("--stop", type=float, default=1.5e-6, help="simulated time after the phase step starts, s")
+    options = parser.parse_args()
+    try:
+        corner = environment()
+        folder = Path(corner["dir"])
+        vdd = float(corner["vdd"])
+
+        # Pick the band as the search would, and the lock voltage
+        code, table = choose_band(folder, corner)
+        kvco = fit_band(folder, corner, code)
+        vlock = vdd / 2 + (FTARGET - table[code]) / kvco
+        print(f"band_code = {code}")
+        print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+        print(f"vlock_v = {vlock:.4f}")
+
+        # Close the loop
+        path = run_loop(folder, corner, code, vlock, options.behavioural, (table[code], kvco, vdd / 2), options.stop)
+        lock_error, good = judge(path, vdd, options.behavioural)
+    except (BenchError, raw.RawError, measure.MeasureError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    if not options.behavioural:
+        print(f"transistor_cycles_ok = {good}")
+    else:
+        print(f"behavioural_cycles_ok = {good}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

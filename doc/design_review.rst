@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it:
+headroom, range, stability and start-up at the worst corner, the logic's
+sequences, and the CPU time of the longest run. Each finding below gives its
+failing case, its severity, the fix now in the design, and the test or run that
+covers it. A finding whose part is not built yet names that part, and the part
+stands in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A varactor tied straight to the tank reached only 39 to 50 MHz above
+       mid-rail inside the pump's window, so a band chosen at -40 C lost lock
+       near 50 C, and its steep region left Kvco 2.8 to 1 between ss and ff.
+     - high
+     - Window vdd/2 ± 0.45 V, three AC-coupled varactor slices on offset bias
+       points, Kvco about 220 MHz/V, band step cut to 0.8%.
+     - vco bench, which prints Kvco and reach for every band at both
+       temperature ends (rows vco_low, vco_high, vco_overlap). The ramp rows
+       wait for the model.
+   * - R2
+     - A search that kept a bit only below 256 counts could end 47.5 MHz low,
+       with vctrl outside the window before any drift, and never counted
+       code 0000 when every trial read high.
+     - high
+     - Keep the bit while the count is 257 or less, keep every trial's count,
+       count code 0000 when no trial was kept, and set cal_fail beyond 3
+       counts.
+     - The logic bench, not built yet. The loop bench already picks its band
+       by the same rule from its own oscillator runs.
+   * - R3
+     - With pump current, Kvco and R free over corners, the product spanned
+       3.3 to 1 and the bandwidth left 1.5 to 3 MHz at ss and ff.
+     - high
+     - Pump current from a fraction of vdd across res_high_po, so that Icp·R
+       tracks the filter. Kvco held within ±15%, b = 16.
+     - pump bench (icp_r_v at every corner). The bandwidth and phase margin
+       rows wait for the model.
+   * - R4
+     - Standby during the second search step kept trial code 1100, and the
+       wake never locked. A restart write in standby drove the code to 1111.
+     - high
+     - band_valid, as described in the logic's design, and band commands that
+       wait for a safe state.
+     - The logic bench, not built yet.
+   * - R5
+     - A model with one gain and no window passed the ramp and wake rows by
+       construction.
+     - high
+     - The model uses each band's f(vctrl) at three temperatures, the pump's
+       currents against vctrl, and counts an exit from the window as a drop.
+     - The model and its known-answer test, not built yet.
+   * - R6
+     - A fixed coil Q of 11 hid that start-up at ss and 125 C needs 34% more
+       transconductance.
+     - medium
+     - The coil's series resistance carries met5's temperature coefficient and
+       start-up is sized at ss and 125 C.
+     - vco bench at ss and 125 C, which prints amplitude_v and start_ns
+       (row vco_start).
+   * - R7
+     - Mismatch and a long reset delay added up to 12.5 to 17.5 ps of static
+       offset against the 10 ps row.
+     - medium
+     - Up and down currents within 2% over the window, and a reset delay just
+       long enough at ss.
+     - pump bench, which finds the offset at both window ends and reports the
+       worse as offset_ps (row pump_offset).
+   * - R8
+     - 3 us of closed loop at 3.2 GHz took about 40 minutes a corner.
+     - medium
+     - Start from a preset lock voltage with a 0.5 ns phase step and run
+       1.5 us with a 5 ps step. The split run stays ready.
+     - loop bench, which prints cpu_s.
+   * - R9
+     - The first count could start while the filter's big capacitor still
+       charged through R, 0.3 V short. cml2cmos and cp took currents that the
+       bias block did not give.
+     - medium
+     - A 128-cycle bias wait, a preset that drives vctrl and the filter's
+       capacitor node, and bias outputs ib_cp and ib_buf.
+     - pump bench, whose preset run prints preset_settle_ns with both nodes.
+       The bias wait is logic, not built yet.
+   * - R10
+     - A forced band that cannot lock (0000 at typical) leaves the sequencer
+       waiting for lock, and the next band command is held for a state that
+       never comes. Only standby or reset gets out.
+     - high
+     - Band commands also act while waiting for lock and after lol, and are
+       held only during a band search or a timed start-up wait.
+     - The logic bench, not built yet. Two cases are planned for it.
+   * - R11
+     - The bias bench started the block by a supply ramp, but the chip starts
+       it by en on a settled supply, where a capacitor-kicked start-up can stay
+       off.
+     - high
+     - The start-up senses the zero-current state, and the bench starts the
+       block both ways and reports the slower.
+     - bias bench (rows bias_start and bias_start_ends).
+   * - R12
+     - No run showed the oscillator starting from its enable. A tank started by
+       .ic can keep oscillating where its small-signal gain is below one.
+     - high
+     - The vco bench starts the oscillator and buffer by en, with no initial
+       condition, at every corner and both temperature ends.
+     - vco bench (row vco_start). Feeding the start time into the model's wake
+       and cold runs waits for the model.
+   * - R13
+     - band_valid survived a failed search triggered by lol, so every later
+       wake reused the failed code.
+     - high
+     - Clear band_valid at the start of every search and set it only on
+       success.
+     - The logic bench, not built yet, with a failed lol search followed by
+       standby and wake.
+   * - R14
+     - The extracted prescaler was simulated only in its own bench, so no run
+       showed the loop, the band table or the PHY clock with the drawn block.
+     - medium
+     - Once drawn, the extracted cml2cmos and first tspc_div2 replace their
+       schematics in the loop, vco and div benches, and those figures say so.
+     - The prescaler layout, not built yet.

@@ -1,0 +1,1 @@
+"""Gopril support code: waveform reading, loop measurements and bench drivers."""

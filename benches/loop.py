@@ -92,7 +92,7 @@ def choose_band(folder, corner):
     vdd = float(corner["vdd"])
     runs, measured = band_runs(folder, vdd, range(16), "band")
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
-              "PRESET": vdd, "KICKP": vdd + 0.3, "KICKN": vdd - 0.3, "VCTRL": vdd / 2, "RUNS": runs}
+              "PRESET": vdd, "VCTRL": vdd / 2, "RUNS": runs}
     ngspice(folder, "band", fill("band.sp", values))
     table = {code: measured(code) for code in range(16)}
     for code, value in table.items():
@@ -113,7 +113,7 @@ def fit_band(folder, corner, code, offset=0.1):
     for side, volts in (("low", vdd / 2 - offset), ("high", vdd / 2 + offset)):
         runs, measured = band_runs(folder, vdd, [code], f"fit_{side}")
         values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
-                  "PRESET": 0, "KICKP": vdd + 0.3, "KICKN": vdd - 0.3, "VCTRL": volts, "RUNS": runs}
+                  "PRESET": 0, "VCTRL": volts, "RUNS": runs}
         ngspice(folder, f"fit_{side}", fill("band.sp", values))
         points[volts] = measured(code)
     (v_low, f_low), (v_high, f_high) = sorted(points.items())
@@ -131,13 +131,14 @@ def loop_deck(corner, code, vlock, tref, stop, behavioural, fit):
         tops = "\n".join(f'.include "{ROOT / "spice" / "behavioural" / name}"'
                          for name in ("osc_phase.spice", "div_phase.spice", "gopril_behav.spice"))
         topcell = f"gopril_behav fmid={fmid:.6e} kvco={kvco:.6e} vmid={vmid:.6f}"
-        kick, step = "", "20p"
+        kick, nodeset, step = "", "", "20p"
     else:
         tops = f'.include "{ROOT / "spice" / "gopril_analog.spice"}"'
         topcell = "gopril_analog"
-        kick, step = f"v(outp)={vdd + 0.3:.4f} v(outn)={vdd - 0.3:.4f}", "5p"
+        kick = "* Start kick, zero after 300 ps\nikick outn outp pulse(0 5m 100p 20p 20p 100p 1)"
+        nodeset, step = ".nodeset v(outp)={vdd} v(outn)={vdd}", "5p"
     return {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOPS": tops, "TOPCELL": topcell,
-            "VLOCK": f"{vlock:.6f}", "KICK": kick, "STEP": step, "STOP": f"{stop:.6e}", "TREF": f"{tref:.6e}",
+            "VLOCK": f"{vlock:.6f}", "KICK": kick, "NODESET": nodeset, "STEP": step, "STOP": f"{stop:.6e}", "TREF": f"{tref:.6e}",
             **levels}
 
 

@@ -22,9 +22,18 @@ xana vdd 0 ref_in clk_phy fb b0 b1 b2 b3 en en en en_cp preset pwin vctrl vfilt 
 * clk_phy drives 50 fF at the PHY
 cphy clk_phy 0 50f
 
-* Kick the tank and set the filter
-.ic v(outp)=@KICKP@ v(outn)=@KICKN@ v(vctrl)=@VCTRL@ v(vfilt)=@VCTRL@
-.options method=trap
+* Start kick, zero after 300 ps
+* A tank set by .ic upsets the operating point of the whole top, so a short
+* current pulse starts it instead.
+ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
+
+* Filter preset
+.ic v(vctrl)=@VCTRL@ v(vfilt)=@VCTRL@
+.nodeset v(outp)={vdd} v(outn)={vdd}
+
+* Shunt every node by 10 Gohm: the dynamic nodes of a stopped TSPC stage
+* float, and make the operating point singular without it.
+.options method=trap rshunt=1e10
 
 .control
 set num_threads=1

@@ -24,9 +24,15 @@ xana vdd 0 ref_in clk_phy fb b0 b1 b2 b3 en en en en_cp preset pwin vctrl vfilt 
 * clk_phy drives 50 fF at the PHY
 cphy clk_phy 0 50f
 
-* Preset filter and kicked tank
-.ic v(vctrl)=@VLOCK@ v(vfilt)=@VLOCK@ @KICK@
-.options method=trap
+@KICK@
+
+* Filter preset at the lock voltage
+.ic v(vctrl)=@VLOCK@ v(vfilt)=@VLOCK@
+@NODESET@
+
+* Shunt every node by 10 Gohm: the dynamic nodes of a stopped TSPC stage
+* float, and make the operating point singular without it.
+.options method=trap rshunt=1e10
 
 .control
 set num_threads=1

@@ -1,0 +1,165 @@
+* K-block LC oscillator
+
+.subckt vco vdd vss vctrl b0 b1 b2 b3 en vb outp outn
+
+* coil, pi model
+* Halves of 0.667 nH with k = 0.5 give 2 nH differential. Rs = wL/Q = 20.1/11 ohm a half for Q = 11 at
+* 3.2 GHz and 27 C, with the PDK's met5 coefficients (tc1 3.5e-3, tc2 -7.5e-7): Q is 14.4 at -40 C and
+* 8.2 at 125 C. Rp = Q wL = 442 ohm differential at 27 C. The 40 fF shunts are the coil's met5 to substrate.
+lcoilp outp coilp 0.667n
+lcoiln coiln outn 0.667n
+kcoil lcoilp lcoiln 0.5
+rcoilp coilp vdd 1.828 tc1=3.5e-3 tc2=-7.5e-7
+rcoiln coiln vdd 1.828 tc1=3.5e-3 tc2=-7.5e-7
+ccoilp outp vss 40f
+ccoiln outn vss 40f
+
+* tank wiring
+* 160 um (outp) and 150 um (outn) of met5 and met4 from coil to core, bank and varactors at
+* 0.25 fF/um. The outp route passes the bank on the long side.
+cwoutp outp vss 40f
+cwoutn outn vss 38f
+
+* fixed tank capacitance
+* The tank needs 1.24 pF differential for 3.2 GHz with 2 nH. This MIM makes up what the core, bank,
+* varactors, buffer and wiring leave, so that band 7.5 sits at 3.2 GHz at mid-rail.
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
+
+* enable inverter
+xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bias reference
+* The port's own diode, at the finger width and current density of the pair (20 uA in 2 um).
+* The pair's gates stay biased in standby, and en acts on the common-gate pair alone.
+xmref vb vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 100 um of met2 from the port at 0.1 fF/um
+cwvb vb vss 10f
+
+* common-gate bias
+* A tenfold copy of vb through 2.6 kohm puts vcas near 0.93 V at tt, which holds the pair's drains
+* (mp, mn) near 0.2 V. The low resistance charges the gates within a few ns of en. With en low the
+* series switch opens and the copy pulls vcas to vss, so the core draws no current.
+* vcas sets the oscillating current. At ss and 125 C it falls to 0.83 V and the core does not start,
+* while 1.5 kohm starts it there but doubles the current at tt.
+xmcas vcas vb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xcasen vdd enb casr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrcas casr vcas vss sky130_fd_pr__res_high_po w=2 l=15
+* 100 um of met2 along both common-gate devices at 0.1 fF/um
+cwvcas vcas vss 10f
+
+* cross-coupled pair
+* 120 fingers of 2 um mirror the reference 120:1 at rest. Each gate takes about a third of the
+* opposite tank swing through 150 fF against its own 0.3 pF.
+* More coupling gave more start-up margin but drove the rectified current past 10 mA.
+xm1p mp gp vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.4 pd=274.8 ps=279.4
+xm1n mn gn vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.4 pd=274.8 ps=279.4
+xccp outn gp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xccn outp gn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrgp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=9.79
+xrgn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=9.79
+
+* common-gate amplifier pair
+* Same size as the pair, so their gm match (about 25 mS each) and node m stays low impedance.
+xmcgp outp vcas mp vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.4 pd=274.8 ps=279.4
+xmcgn outn vcas mn vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.4 pd=274.8 ps=279.4
+
+* capacitive divider
+* C1 = 640 fF against C2 of about 0.6 pF, which is the device capacitance of node m, gives n near 0.5.
+xc1p outp mp sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
+xc1n outn mn sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
+* 40 um of met2 from pair to divider at 0.12 fF/um
+cwmp mp vss 5f
+cwmn mn vss 5f
+
+* varactor bias divider
+* Taps at 0.5, 0.66 and 0.82 of vdd track the mid-rail preset. A slice's C-V midpoint lies about 0.28 V
+* above its tap less vctrl, so the slices centre at vdd/2 - 0.28, vdd/2 and vdd/2 + 0.3.
+xrdiv1 tap1 vss vss sky130_fd_pr__res_high_po w=0.35 l=31.34
+xrdiv2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=9.36
+xrdiv3 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=9.36
+xrdiv4 vdd tap3 vss sky130_fd_pr__res_high_po w=0.35 l=10.65
+* decouple the taps
+xctap1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xctap2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xctap3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* varactor slices
+* 220 MHz/V at 3.2 GHz needs dC/dV = 2 (K/f) C = 0.17 pF/V differential, 0.34 pF/V a side. Each slice
+* is 130 units of 1 x 0.25 um (1.2 to 3 fF each, Q 7 to 17 at 3.2 GHz in the PDK model) behind a
+* 0.77 pF MIM, and the three overlap to hold Kvco within the window. The short gate keeps the n-well
+* resistance, and with it the tank loss, down. The 20 kohm feeds load the tank less than 1%.
+xcv1p outp v1p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+xcv1n outn v1n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+xvar1p v1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xvar1n v1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xrv1p v1p tap1 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+xrv1n v1n tap1 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+xcv2p outp v2p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+xcv2n outn v2n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+xvar2p v2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xvar2n v2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xrv2p v2p tap2 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+xrv2n v2n tap2 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+xcv3p outp v3p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+xcv3n outn v3n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+xvar3p v3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xvar3n v3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xrv3p v3p tap3 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+xrv3n v3n tap3 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+* 30 um of met2 from coupling MIM to varactor row at 0.1 fF/um
+cwv1p v1p vss 3f
+cwv1n v1n vss 3f
+cwv2p v2p vss 3f
+cwv2n v2n vss 3f
+cwv3p v3p vss 3f
+cwv3n v3n vss 3f
+* 200 um of met2 along the varactor rows at 0.1 fF/um
+cwvctrl vctrl vss 20f
+
+* band switch drivers
+* drive each switch gate with the inverse of its bit
+xinv0p sw0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0n sw0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv1p sw1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1n sw1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv2p sw2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2n sw2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv3p sw3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3n sw3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* switched MIM bank
+* A 0.8% step needs 1.6% of 1.24 pF, 20 fF differential, so the LSB is 40 fF a side in series through
+* its switch. Switch widths scale with the bit (5 um for the LSB, 100 ohm, Q about 25). A bit at 1
+* turns its switch off and lifts both plates to vdd through 60 kohm, which keeps the junctions reversed.
+xcb0p outp s0p sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcb0n outn s0n sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xsw0 s0p sw0 s0n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrb0p s0p b0 vss sky130_fd_pr__res_high_po w=0.35 l=52.89
+xrb0n s0n b0 vss sky130_fd_pr__res_high_po w=0.35 l=52.89
+xcb1p outp s1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcb1n outn s1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xsw1 s1p sw1 s1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrb1p s1p b1 vss sky130_fd_pr__res_high_po w=0.35 l=52.89
+xrb1n s1n b1 vss sky130_fd_pr__res_high_po w=0.35 l=52.89
+xcb2p outp s2p sky130_fd_pr__cap_mim_m3_1 w=8.79 l=8.79
+xcb2n outn s2n sky130_fd_pr__cap_mim_m3_1 w=8.79 l=8.79
+xsw2 s2p sw2 s2n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrb2p s2p b2 vss sky130_fd_pr__res_high_po w=0.35 l=52.89
+xrb2n s2n b2 vss sky130_fd_pr__res_high_po w=0.35 l=52.89
+xcb3p outp s3p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xcb3n outn s3n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xsw3 s3p sw3 s3n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrb3p s3p b3 vss sky130_fd_pr__res_high_po w=0.35 l=52.89
+xrb3n s3n b3 vss sky130_fd_pr__res_high_po w=0.35 l=52.89
+* 20 to 40 um of met2 from MIM to switch at 0.1 fF/um
+cws0p s0p vss 2f
+cws0n s0n vss 2f
+cws1p s1p vss 2f
+cws1n s1n vss 2f
+cws2p s2p vss 3f
+cws2n s2n vss 3f
+cws3p s3p vss 4f
+cws3n s3n vss 4f
+
+.ends vco

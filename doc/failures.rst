@@ -30,3 +30,45 @@ A pfet bin with negative pclm
    A pfet of W = 0.42 um with L between 8 and 20 um falls in a model bin whose
    channel-length modulation goes negative at ss, which ngspice rejects unless
    its model check is off. The start-up pull-up uses L = 4 um instead.
+
+Oscillator
+----------
+
+No start at the slow corner
+   The first cut set the common-gate bias as vdd less a tenfold copy of the
+   bias current across a resistor. At ss, 1.71 V and 125 C that bias fell to
+   0.83 V and starved the common-gate pair, so the tank never started. The core
+   current also grew with the swing, because the pair's gates are AC-coupled and
+   there is no current source, so a lower resistor that started ss took tt to
+   23 mW. The second cut gives the core a defined current.
+
+Gates on node m had too little headroom
+   nfet_01v8 at L = 0.15 um has a threshold near 0.7 V, so DC-coupled gates on
+   the other side's node m needed a cascode bias of 1.7 to 1.8 V, which a
+   1.71 V supply cannot give. The pair's gates are AC-coupled and biased from
+   the vb diode.
+
+Coil halves dotted the wrong way
+   Both halves of the coil were dotted at the tank nodes, so their mutual
+   inductance subtracted and the coil was 0.67 nH differential instead of 2 nH.
+   One half is reversed.
+
+Too little loop gain from node m
+   Driving the pair's gates from node m, n times the tank swing, gave only twice
+   the tank loss in small signal and no sustained oscillation. The gates are
+   driven from the opposite tank node.
+
+Varactor model overflow
+   The kit's cap_var_lvt evaluates log(cosh()) of its terminal voltage, and
+   ngspice stops with "out of range for cosh" when a Newton trial puts tens of
+   volts across it. This was seen at 5 ps steps and during the operating point
+   of the whole top, where the dividers push ngspice into gmin stepping.
+
+Varactor Q
+   cap_var_lvt with l = 0.5 um has a Q of only 2 to 7 at 3.2 GHz in the kit
+   model. Units of 1 um by 0.25 um give 7 to 17.
+
+No start in a noiseless simulator
+   A perfectly symmetric tank never leaves its balanced operating point in
+   ngspice. The wire estimate of outp is 2 fF larger than that of outn, as the
+   route past the bank is longer, and that is enough to start it from en.

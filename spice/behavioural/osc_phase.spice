@@ -11,5 +11,5 @@ bdf df 0 v = 1e-9*({fmid} - {fnom} + {kvco}*(v(vctrl) - {vmid}))
 
 * Phase integrator
 aint df phase phase_integrator
-.model phase_integrator int(in_offset=0 gain=1e9 out_ic=0)
+.model phase_integrator int(in_offset=0 gain=1e9 out_lower_limit=-1e12 out_upper_limit=1e12 limit_range=1e-9 out_ic=0)
 .ends

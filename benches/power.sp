@@ -1,0 +1,69 @@
+Gopril power, active and in standby
+.include spice/gopril_analog.spice
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Reference through 50 ohm with 100 ps edges
+vref refsrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rref refsrc ref_in 50
+* pad and ESD estimate
+cpad ref_in 0 300f
+
+* Band 7 lies nearest 3.2 GHz at mid-rail at tt
+vb0 b0 0 {vdd}
+vb1 b1 0 {vdd}
+vb2 b2 0 {vdd}
+vb3 b3 0 0
+
+* Enables: bias always on, the rest switched by the standby runs below
+vbias en_bias 0 {vdd}
+vosc en_osc 0 {vdd}
+vdiv en_div 0 {vdd}
+vcp en_cp 0 {vdd}
+vpreset preset 0 0
+
+* Analog top and its loads
+xana vdd 0 ref_in clk_phy fb b0 b1 b2 b3 en_bias en_osc en_div en_cp preset pwin vctrl vfilt outp outn gopril_analog
+* clk_phy drives 50 fF at the PHY
+cphy clk_phy 0 50f
+
+* Start kick, zero after 300 ps
+ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
+
+* Filter at mid-rail
+.ic v(vctrl)={vdd/2} v(vfilt)={vdd/2}
+.nodeset v(outp)={vdd} v(outn)={vdd}
+
+* Shunt every node by 10 Gohm: the dynamic nodes of a stopped TSPC stage
+* float, and make the operating point singular without it.
+.options method=trap rshunt=1e10
+
+.control
+set num_threads=1
+
+* Active, every block running near 3.2 GHz
+tran 3p 40n 0 3p
+meas tran iactive avg i(vdd) from=20n to=40n
+let vddv = v(vdd)[0]
+set vddx = $&vddv
+let active_mw = -iactive*vddv*1e3
+echo active_mw = $&active_mw
+let vd = v(outp) - v(outn)
+meas tran tfirst when vd=0 rise=20 td=20n
+meas tran tlast when vd=0 rise=50 td=20n
+let fosc_ghz = 30/(tlast - tfirst)*1e-9
+echo fosc_ghz = $&fosc_ghz
+
+* Standby: oscillator, dividers and pump off, preset on, bias on
+alter vosc dc = 0
+alter vdiv dc = 0
+alter vcp dc = 0
+alter vpreset dc = $vddx
+destroy all
+tran 50p 60n 0 50p
+meas tran istandby avg i(vdd) from=40n to=60n
+let standby_mw = -istandby*$vddx*1e3
+echo standby_mw = $&standby_mw
+.endc
+.end

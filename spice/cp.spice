@@ -1,0 +1,179 @@
+* Charge pump
+
+.subckt cp vdd vss up upb dn dnb en preset ib vctrl vfilt
+
+* Enable and preset inverters, minimum size for static control lines
+xmen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpr1 presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpr2 presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Bias from ib
+* Long devices at 2.5 uA per um of width, so that every tail is a width ratio of the 20 uA diode
+xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmb1 pb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Mid-rail divider
+* Two equal 80 kohm strings, 11 uA, shared by the current reference and the preset
+xrd1 vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=80
+xrd2 vmid vss vss sky130_fd_pr__res_high_po_0p35 l=80
+
+* Reference resistor
+* About 36 kohm of the filter resistor's width, so that Icp times the filter's R tracks process and temperature
+xrr1 dref rr1 vss sky130_fd_pr__res_high_po_1p41 l=37.6
+xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po_1p41 l=37.6
+xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po_1p41 l=37.6
+xrr4 rr3 vss vss sky130_fd_pr__res_high_po_1p41 l=37.6
+
+* Reference amplifier
+* Holds dref at mid-rail, NMOS input because the common mode is vdd/2, 10 uA tail
+xmra1 ra1 dref rtail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmra2 vgr vmid rtail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmra3 ra1 ra1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmra4 vgr ra1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmra5 rtail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Dominant pole of the reference loop
+xcgr vgr vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Reference device and copy
+* 25 uA each, sized for about 0.35 V of overdrive so that vgr stays inside the amplifier's output range
+xmpref dref vgr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcopy vbn vgr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Sink diode, one finger of the output sink
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Pump off while en is low
+xmoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Up source and switches
+* 0.2 V of overdrive at 200 uA leaves headroom at the top of the window at 1.71 V
+xmup vdd vbp ps vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
+* Switches sized for under 0.1 V drop at 200 uA
+xmupsw vctrl upb ps vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmupdm vbuf up ps vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* Down sink and switches
+* Eight fingers of the sink diode, 200 uA
+xmdn ns vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8
++ ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmdnsw vctrl dn ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdndm vbuf dnb ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Replica branch
+* One eighth of the output branch with both switches on, 25 uA
+xmrup rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmrupsw x vss rps vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
++ ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmrdnsw x vdd rns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrdn rns vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Matching amplifier
+* Drives vbp until the replica midpoint sits at vctrl, which makes up equal down at any vctrl.
+* NMOS and PMOS pairs in parallel cover the whole window, 5 uA tails.
+xmma1 ma1 x mtn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmma2 vbp vctrl mtn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmma3 ma1 ma1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmma4 vbp ma1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmma5 mtn ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmb1 mb1 x mtp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmmb2 vbp vctrl mtp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmmb3 mb1 mb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmb4 vbp mb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmb5 mtp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Miller capacitor across the replica source, 0.85 pF, splits the poles at vbp and x
+xcmm vbp x sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Buffer input select
+* vctrl in normal operation, the mid-rail divider in preset
+xmsn1 bin presetb vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp1 bin preset vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsn2 bin preset vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp2 bin presetb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Buffer first stage
+* NMOS and PMOS pairs summed at o1 cover the window, 10 uA tails
+xmba1 ba1 vbuf btn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmba2 o1 bin btn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmba3 ba1 ba1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmba4 o1 ba1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmba5 btn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbb1 bb1 vbuf btp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmbb2 o1 bin btp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmbb3 bb1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbb4 o1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbb5 btp pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Buffer output stage
+* The PMOS is sized for about 0.9 V of gate drive at 60 uA, which keeps o1 inside both pairs' output range.
+* The 60 uA sink sets the preset slew downwards.
+xmbo1 vbuf o1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmbo2 vbuf ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+* Miller capacitor, 0.85 pF, for a stable buffer with C1 switched on in preset
+xcbc o1 vbuf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Holds vbuf through the 200 uA steering transients
+xcbuf vbuf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Preset switches onto vctrl and vfilt
+xmpsn1 vctrl preset vbuf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpsp1 vctrl presetb vbuf vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpsn2 vfilt preset vbuf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpsp2 vfilt presetb vbuf vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends cp

@@ -63,13 +63,15 @@ def ngspice(folder, name, deck):
         raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:2]}")
 
 
-def frequency(path, start):
-    """Oscillator frequency from the tank's rising zero crossings after start."""
-    data = raw.read(path, ["time", "v(outp)", "v(outn)"])
+START, STOP_BAND = 7e-9, 10e-9   # a band run: settled from 7 ns, ends at 10 ns
+
+
+def frequency(data, start, stop):
+    """Oscillator frequency from the tank's rising zero crossings between start and stop."""
     edges = measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
-    edges = edges[edges > start]
+    edges = edges[(edges > start) & (edges < stop)]
     if edges.size < 4:
-        raise BenchError(f"{path.name}: the oscillator gave {edges.size} cycles")
+        raise BenchError(f"the oscillator gave {edges.size} cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -77,45 +79,42 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def band_runs(folder, vdd, codes, name, stop=6e-9, settle=2.5e-9):
-    """One transient per code, each writing its own raw file."""
-    lines = []
-    for code in codes:
-        for bit, level in enumerate(bits(code)):
-            lines.append(f"alter vb{bit} dc = {level * vdd}")
-        lines += ["tran 2p {:g} 0 2p".format(stop), f"write {name}_{code:02d}.raw", "destroy all"]
-    return "\n".join(lines), lambda code: frequency(folder / f"{name}_{code:02d}.raw", settle)
+def band_run(folder, corner, name, code, preset, vctrl):
+    """Frequency of one band, from a short run with the pump idle."""
+    vdd = float(corner["vdd"])
+    levels = {f"B{bit}": level * vdd for bit, level in enumerate(bits(code))}
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
+              "PRESET": preset, "VCTRL": vctrl, "STOP": f"{STOP_BAND:.4e}", "RAW": f"{name}.raw", **levels}
+    ngspice(folder, name, fill("band.sp", values))
+    return frequency(raw.read(folder / f"{name}.raw", ["time", "v(outp)", "v(outn)"]), START, STOP_BAND)
 
 
 def choose_band(folder, corner):
-    """Band table at mid-rail, then the search's rule: keep a bit while f is one count high or less."""
+    """The search's rule from one short run per trial: keep a bit while f is one count high or less."""
     vdd = float(corner["vdd"])
-    runs, measured = band_runs(folder, vdd, range(16), "band")
-    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
-              "PRESET": vdd, "VCTRL": vdd / 2, "RUNS": runs}
-    ngspice(folder, "band", fill("band.sp", values))
-    table = {code: measured(code) for code in range(16)}
-    for code, value in table.items():
-        print(f"f_band{code:02d}_ghz = {value / 1e9:.5f}")
+    table = {}
+
+    def measured(code):
+        if code not in table:
+            table[code] = band_run(folder, corner, f"band_{code:02d}", code, vdd, vdd / 2)
+            print(f"f_band{code:02d}_ghz = {table[code] / 1e9:.5f}", flush=True)
+        return table[code]
 
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if table[trial] <= FTARGET + COUNT_STEP:
+        if measured(trial) <= FTARGET + COUNT_STEP:
             code = trial
+    measured(code)
     return code, table
 
 
 def fit_band(folder, corner, code, offset=0.1):
-    """Frequency of the chosen band at mid-rail and either side, with the pump idle and preset off."""
+    """Frequency of the chosen band either side of mid-rail, with the pump idle and preset off."""
     vdd = float(corner["vdd"])
     points = {}
     for side, volts in (("low", vdd / 2 - offset), ("high", vdd / 2 + offset)):
-        runs, measured = band_runs(folder, vdd, [code], f"fit_{side}")
-        values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
-                  "PRESET": 0, "VCTRL": volts, "RUNS": runs}
-        ngspice(folder, f"fit_{side}", fill("band.sp", values))
-        points[volts] = measured(code)
+        points[volts] = band_run(folder, corner, f"fit_{side}", code, 0, volts)
     (v_low, f_low), (v_high, f_high) = sorted(points.items())
     kvco = (f_high - f_low) / (v_high - v_low)
     if not kvco > 0:
@@ -136,7 +135,7 @@ def loop_deck(corner, code, vlock, tref, stop, behavioural, fit):
         tops = f'.include "{ROOT / "spice" / "gopril_analog.spice"}"'
         topcell = "gopril_analog"
         kick = "* Start kick, zero after 300 ps\nikick outn outp pulse(0 5m 100p 20p 20p 100p 1)"
-        nodeset, step = ".nodeset v(outp)={vdd} v(outn)={vdd}", "5p"
+        nodeset, step = f".nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vctrl)={vlock:.6f}", "5p"
     return {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOPS": tops, "TOPCELL": topcell,
             "VLOCK": f"{vlock:.6f}", "KICK": kick, "NODESET": nodeset, "STEP": step, "STOP": f"{stop:.6e}", "TREF": f"{tref:.6e}",
             **levels}

@@ -33,11 +33,9 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 
 * Filter at mid-rail
 .ic v(vctrl)={vdd/2} v(vfilt)={vdd/2}
-.nodeset v(outp)={vdd} v(outn)={vdd}
+.nodeset v(outp)={vdd} v(outn)={vdd} v(vctrl)={vdd/2}
 
-* Shunt every node by 10 Gohm: the dynamic nodes of a stopped TSPC stage
-* float, and make the operating point singular without it.
-.options method=trap rshunt=1e10
+.options method=trap
 
 .control
 set num_threads=1

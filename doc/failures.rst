@@ -72,3 +72,37 @@ No start in a noiseless simulator
    A perfectly symmetric tank never leaves its balanced operating point in
    ngspice. The wire estimate of outp is 2 fF larger than that of outn, as the
    route past the bank is longer, and that is enough to start it from en.
+
+Detector and pump
+-----------------
+
+Reference device starved
+   The pump's reference PMOS (W = 4 um, L = 4 um) could not carry 25 uA inside
+   the amplifier's output range. Its gate sat at 0.05 V and the pump gave
+   147 uA. It is now W = 8 um, L = 1 um.
+
+Up and down 6.4% apart
+   The output sink had 8 um fingers while its diode and replica had 4 um
+   fingers. Equal finger widths brought the mismatch under 0.5% at tt.
+
+Reset overlap of 480 ps
+   Delay inverters in the reset path and slow flip-flop gates made the up and
+   down overlap 480 ps. The delay stage was removed and the reset NAND widened,
+   which gives about 200 ps.
+
+Charge kicks at the switching edges
+   Both steering switches were half off at the crossing, so the pump's source
+   and sink nodes jumped 0.2 to 0.25 V and put -380 and +150 uA kicks into
+   vctrl. The final drivers are skewed so that the next switch turns on first,
+   which cuts the kicks to -128 and +70 uA.
+
+pwin stuck at its last value
+   The pulse for pwin was taken from the flip-flops' complementary outputs and
+   was only 40 to 50 ps wide at lock, too short for the long-channel delay line,
+   so pwin kept its last value. The pulse is now taken from q through its own
+   small inverters.
+
+Offset moved by an uneven load
+   Taking that pulse through one inverter in the up path and one in the down
+   path moved the offset by 5 ps. Loading only q, through separate inverters,
+   restored it.

@@ -8,10 +8,10 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcp en_cp 0 0
 vpreset preset 0 @PRESET@
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
+vb0 b0 0 @B0@
+vb1 b1 0 @B1@
+vb2 b2 0 @B2@
+vb3 b3 0 @B3@
 
 * Reference held low through its source resistance
 vref refsrc 0 0
@@ -29,16 +29,15 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 
 * Filter preset
 .ic v(vctrl)=@VCTRL@ v(vfilt)=@VCTRL@
-.nodeset v(outp)={vdd} v(outn)={vdd}
+.nodeset v(outp)={vdd} v(outn)={vdd} v(vctrl)=@VCTRL@
 
-* Shunt every node by 10 Gohm: the dynamic nodes of a stopped TSPC stage
-* float, and make the operating point singular without it.
-.options method=trap rshunt=1e10
+.options method=trap
 
 .control
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn) v(vctrl)
-@RUNS@
+tran 2p @STOP@ 0 2p
+write @RAW@
 .endc
 .end

@@ -30,9 +30,7 @@ cphy clk_phy 0 50f
 .ic v(vctrl)=@VLOCK@ v(vfilt)=@VLOCK@
 @NODESET@
 
-* Shunt every node by 10 Gohm: the dynamic nodes of a stopped TSPC stage
-* float, and make the operating point singular without it.
-.options method=trap rshunt=1e10
+.options method=trap
 
 .control
 set num_threads=1

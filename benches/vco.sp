@@ -1,6 +1,5 @@
 * Oscillator band table, gain, amplitude, power and start-up
 
-.param vdd=1.8
 .options method=trap
 
 * supplies
@@ -17,14 +16,15 @@ xmvb vb mref vddm vddm sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmib ib mref vddm vddm sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * control voltage
-* Driven through 10 kohm, as the loop filter's resistor would.
+* Driven through 100 ohm, so that the table holds the static f(vctrl). Through the loop filter's
+* 10 kohm the varactor wells take about 25 ns to settle after the start of oscillation.
 vtune tune 0 {vdd/2}
-rtune tune vctrl 10k
+rtune tune vctrl 100
 
 * band code and enable
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
+vb0 b0 0 {vdd}
+vb1 b1 0 {vdd}
+vb2 b2 0 {vdd}
 vb3 b3 0 0
 ven enr 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 ren enr en 100
@@ -36,9 +36,8 @@ xbuf vddb 0 outp outn en ib clk cml2cmos
 cclk clk 0 6f
 
 * start kick
-* Zero for the start-up run, which starts from en alone, and a 5 mA, 100 ps pulse in the table runs
-* to save each run's start-up time. ngspice is noiseless, so the start-up run relies on the block's
-* own 2 fF difference in wiring between outp and outn.
+* Zero for the start-up run, which starts from en alone. ngspice is noiseless, so that run relies
+* on the block's own 2 fF difference in wiring between outp and outn.
 ikick outn outp pulse(0 0 2.2n 20p 20p 100p 1)
 
 .control
@@ -56,12 +55,9 @@ set vmid = "$&vmidv"
 set vhigh = "$&vhighv"
 echo vdd $vddx, window $vlow $vmid $vhigh
 
-* start from en, band 7, mid-rail
+* start from en, band 7, mid-rail, no kick
 echo running start-up
-alter vb0 dc = $vddx
-alter vb1 dc = $vddx
-alter vb2 dc = $vddx
-tran 3p 100n 0 3p
+tran 5p 100n 0 5p
 let vd = v(outp) - v(outn)
 meas tran afinal max vd from=85n to=100n
 meas tran clkmin min v(clk) from=90n to=100n
@@ -73,20 +69,37 @@ let athr = swingok*0.9*afinal + (1 - swingok)*100
 meas tran tstart when vd=athr rise=1
 let start_ns = (tstart - 2.05e-9)*1e9
 echo start_ns = $&start_ns
+meas tran amin min vd from=85n to=100n
+meas tran icore avg i(vcore) from=85n to=100n
+let amplitude_v = (afinal - amin)/2
+let power_mw = -icore*$vddx*1e3
+echo amplitude_v = $&amplitude_v
+echo power_mw = $&power_mw
 
 * sweep the band table
-alter @ikick[pulse] = [ 0 5m 2.2n 20p 20p 100p 1 ]
+* Every point starts from its own operating point with en high, so that the bias is settled, and a
+* 5 mA, 100 ps kick at 0.2 ns starts the tank. The frequency is counted over 11 periods at 20.5 to
+* 25 ns, within 3 MHz of its value 60 ns later.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let codev = $code
   let b0v = (codev - 2*floor(codev/2))*$vddx
   let b1v = (floor(codev/2) - 2*floor(codev/4))*$vddx
   let b2v = (floor(codev/4) - 2*floor(codev/8))*$vddx
   let b3v = floor(codev/8)*$vddx
-  alter vb0 dc = $&b0v
-  alter vb1 dc = $&b1v
-  alter vb2 dc = $&b2v
-  alter vb3 dc = $&b3v
+  set b0s = "$&b0v"
+  set b1s = "$&b1v"
+  set b2s = "$&b2v"
+  set b3s = "$&b3v"
   foreach point 0 1 2
+    * Reset the circuit before each point, because an operating point that follows a transient
+    * started from the last oscillating state and did not converge to the DC solution.
+    reset
+    alter @ven[pulse] = [ $vddx $vddx 2n 100p 100p 1 2 ]
+    alter @ikick[pulse] = [ 0 5m 0.2n 20p 20p 100p 1 ]
+    alter vb0 dc = $b0s
+    alter vb1 dc = $b1s
+    alter vb2 dc = $b2s
+    alter vb3 dc = $b3s
     if $point eq 0
       set label = low
       alter vtune dc = $vlow
@@ -100,24 +113,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alter vtune dc = $vhigh
     end
     echo running band $code $label
-    tran 3p 10n 0 3p
+    tran 5p 25n 0 5p
     let vd = v(outp) - v(outn)
-    meas tran tfirst when vd=0 rise=1 td=5.5n
-    meas tran tlast when vd=0 rise=12 td=5.5n
+    meas tran tfirst when vd=0 rise=1 from=20.5n to=25n
+    meas tran tlast when vd=0 rise=12 from=20.5n to=25n
     let fghz = 11/(tlast - tfirst)*1e-9
     if $code < 10
       echo f_b0{$code}_{$label}_ghz = $&fghz
     else
       echo f_b{$code}_{$label}_ghz = $&fghz
-    end
-    if $code eq 7 and $point eq 1
-      meas tran amax max vd from=6n to=10n
-      meas tran amin min vd from=6n to=10n
-      meas tran icore avg i(vcore) from=6n to=10n
-      let amplitude_v = (amax - amin)/2
-      let power_mw = -icore*$vddx*1e3
-      echo amplitude_v = $&amplitude_v
-      echo power_mw = $&power_mw
     end
   end
 end

@@ -2,7 +2,7 @@
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 en vb outp outn
 
-* coil, pi model
+* model the coil
 * Halves of 0.667 nH with k = 0.5 give 2 nH differential. Rs = wL/Q = 20.1/11 ohm a half for Q = 11 at
 * 3.2 GHz and 27 C, with the PDK's met5 coefficients (tc1 3.5e-3, tc2 -7.5e-7): Q is 14.4 at -40 C and
 * 8.2 at 125 C. Rp = Q wL = 442 ohm differential at 27 C. The 40 fF shunts are the coil's met5 to substrate.
@@ -14,57 +14,75 @@ rcoiln coiln vdd 1.828 tc1=3.5e-3 tc2=-7.5e-7
 ccoilp outp vss 40f
 ccoiln outn vss 40f
 
-* tank wiring
+* load the tank wiring
 * 160 um (outp) and 150 um (outn) of met5 and met4 from coil to core, bank and varactors at
 * 0.25 fF/um. The outp route passes the bank on the long side.
 cwoutp outp vss 40f
 cwoutn outn vss 38f
 
-* fixed tank capacitance
+* centre the band table
 * The tank needs 1.24 pF differential for 3.2 GHz with 2 nH. This MIM makes up what the core, bank,
 * varactors, buffer and wiring leave, so that band 7.5 sits at 3.2 GHz at mid-rail.
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* enable inverter
+* invert the enable
+* minimum devices, they drive only the bias switch
 xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* bias reference
-* The port's own diode, at the finger width and current density of the pair (20 uA in 2 um).
-* The pair's gates stay biased in standby, and en acts on the common-gate pair alone.
-xmref vb vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror the tail current
+* The tail sets the core current at every corner, so the rectified current of the AC-coupled pair
+* cannot grow with the swing. It mirrors the 20 uA at vb 237:1 (4.75 mA), and both devices have
+* L = 0.5 um to keep the tail's flicker noise and output conductance down. The port's own diode
+* has the tail's finger density and length.
+xmref vb vb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtail s vb vss vss sky130_fd_pr__nfet_01v8 w=950 l=0.5 nf=50 ad=137.75 as=143.26 pd=964.5 ps=1003.08
+* The MIM on vb filters the diode's noise with its own 5 kohm (about 4 MHz) and holds the tail gate
+* against the tail's Cgd. The tail gate is never switched, because 20 uA would take over 100 ns to
+* recharge it.
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* The MIM on s shorts the second harmonic at the pair's sources.
+xcs s vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 100 um of met2 from the port at 0.1 fF/um
 cwvb vb vss 10f
+* 60 um of met2 from tail to pair at 0.1 fF/um
+cws s vss 6f
 
-* common-gate bias
-* A tenfold copy of vb through 2.6 kohm puts vcas near 0.93 V at tt, which holds the pair's drains
-* (mp, mn) near 0.2 V. The low resistance charges the gates within a few ns of en. With en low the
-* series switch opens and the copy pulls vcas to vss, so the core draws no current.
-* vcas sets the oscillating current. At ss and 125 C it falls to 0.83 V and the core does not start,
-* while 1.5 kohm starts it there but doubles the current at tt.
-xmcas vcas vb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xcasen vdd enb casr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrcas casr vcas vss sky130_fd_pr__res_high_po w=2 l=15
-* 100 um of met2 along both common-gate devices at 0.1 fF/um
+* bias the pair's gates and the common-gate pair
+* One divider sets gb = 0.58 vdd for the pair's gates and vcas = 0.77 vdd for the common-gate pair,
+* so both follow the supply and none rides on an IR drop of the core current. About 44 uA flows.
+* With en low the switch opens and the divider pulls both to vss, which turns off the common-gate
+* pair and leaves no core current. The low values recharge both nodes within about 10 ns of en.
+xbsw btop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb1 btop vcas vss sky130_fd_pr__res_high_po w=1 l=2
+xrb2 vcas gb vss sky130_fd_pr__res_high_po w=1 l=3.5
+xrb3 gb vss vss sky130_fd_pr__res_high_po w=1 l=14
+* decouple both nodes from the second harmonic that the gates couple back
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcgb gb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 100 um of met2 along both pairs at 0.1 fF/um
 cwvcas vcas vss 10f
+cwgb gb vss 10f
 
-* cross-coupled pair
-* 120 fingers of 2 um mirror the reference 120:1 at rest. Each gate takes about a third of the
-* opposite tank swing through 150 fF against its own 0.3 pF.
-* More coupling gave more start-up margin but drove the rectified current past 10 mA.
-xm1p mp gp vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.4 pd=274.8 ps=279.4
-xm1n mn gn vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.4 pd=274.8 ps=279.4
-xccp outn gp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xccn outp gn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xrgp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=9.79
-xrgn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=9.79
+* couple the pair across the tank
+* 120 fingers of 2 um carry 2.4 mA each at 10 uA/um. Each gate takes about 0.6 of the opposite
+* tank swing through 0.8 pF against its own 0.5 pF. A third of the swing, as in the thesis, is not
+* enough to start at ss and 125 C (Q 8.2). This coupling gives a small-signal loop gain of 2.4 there.
+* The 5 kohm gate feeds recover the gate bias within a few ns after start-up and load the gate
+* by less than 1%.
+xm1p mp gp s vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xm1n mn gn s vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xccp outn gp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccn outp gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrgp gp gb vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrgn gn gb vss sky130_fd_pr__res_high_po w=0.35 l=0.5
 
-* common-gate amplifier pair
-* Same size as the pair, so their gm match (about 25 mS each) and node m stays low impedance.
-xmcgp outp vcas mp vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.4 pd=274.8 ps=279.4
-xmcgn outn vcas mn vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.4 pd=274.8 ps=279.4
+* drive the tank through the common-gate pair
+* Same size as the pair, so their gm match and node m stays low impedance.
+xmcgp outp vcas mp vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xmcgn outn vcas mn vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
 
-* capacitive divider
+* divide the swing onto node m
 * C1 = 640 fF against C2 of about 0.6 pF, which is the device capacitance of node m, gives n near 0.5.
 xc1p outp mp sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
 xc1n outn mn sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
@@ -72,7 +90,7 @@ xc1n outn mn sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
 cwmp mp vss 5f
 cwmn mn vss 5f
 
-* varactor bias divider
+* bias the varactor taps
 * Taps at 0.5, 0.66 and 0.82 of vdd track the mid-rail preset. A slice's C-V midpoint lies about 0.28 V
 * above its tap less vctrl, so the slices centre at vdd/2 - 0.28, vdd/2 and vdd/2 + 0.3.
 xrdiv1 tap1 vss vss sky130_fd_pr__res_high_po w=0.35 l=31.34
@@ -84,27 +102,27 @@ xctap1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xctap2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xctap3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* varactor slices
+* tune with the varactor slices
 * 220 MHz/V at 3.2 GHz needs dC/dV = 2 (K/f) C = 0.17 pF/V differential, 0.34 pF/V a side. Each slice
-* is 130 units of 1 x 0.25 um (1.2 to 3 fF each, Q 7 to 17 at 3.2 GHz in the PDK model) behind a
+* is 150 units of 1 x 0.25 um (1.2 to 3 fF each, Q 7 to 17 at 3.2 GHz in the PDK model) behind a
 * 0.77 pF MIM, and the three overlap to hold Kvco within the window. The short gate keeps the n-well
 * resistance, and with it the tank loss, down. The 20 kohm feeds load the tank less than 1%.
 xcv1p outp v1p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xcv1n outn v1n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
-xvar1p v1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
-xvar1n v1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xvar1p v1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
+xvar1n v1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xrv1p v1p tap1 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
 xrv1n v1n tap1 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
 xcv2p outp v2p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xcv2n outn v2n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
-xvar2p v2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
-xvar2n v2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xvar2p v2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
+xvar2n v2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xrv2p v2p tap2 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
 xrv2n v2n tap2 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
 xcv3p outp v3p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xcv3n outn v3n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
-xvar3p v3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
-xvar3n v3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=130
+xvar3p v3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
+xvar3n v3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xrv3p v3p tap3 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
 xrv3n v3n tap3 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
 * 30 um of met2 from coupling MIM to varactor row at 0.1 fF/um
@@ -116,8 +134,13 @@ cwv3p v3p vss 3f
 cwv3n v3n vss 3f
 * 200 um of met2 along the varactor rows at 0.1 fF/um
 cwvctrl vctrl vss 20f
+* tie vctrl to the substrate junction
+* In the analog top vctrl has no DC path (pump output and filter capacitors), so the varactors'
+* internal well nodes leave the operating-point matrix singular and Newton drives the varactor's
+* charge expression past cosh's range. This 1 x 1 um tap diode, reverse biased, gives the node a
+* junction conductance of about 1 pS and draws about 1 pA, which the loop does not see.
+xdvctrl vss vctrl sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 
-* band switch drivers
 * drive each switch gate with the inverse of its bit
 xinv0p sw0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0n sw0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -128,7 +151,7 @@ xinv2n sw2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xinv3p sw3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv3n sw3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* switched MIM bank
+* switch the MIM bank
 * A 0.8% step needs 1.6% of 1.24 pF, 20 fF differential, so the LSB is 40 fF a side in series through
 * its switch. Switch widths scale with the bit (5 um for the LSB, 100 ohm, Q about 25). A bit at 1
 * turns its switch off and lifts both plates to vdd through 60 kohm, which keeps the junctions reversed.

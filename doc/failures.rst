@@ -40,7 +40,9 @@ No start at the slow corner
    0.83 V and starved the common-gate pair, so the tank never started. The core
    current also grew with the swing, because the pair's gates are AC-coupled and
    there is no current source, so a lower resistor that started ss took tt to
-   23 mW. The second cut gives the core a defined current.
+   23 mW. The second cut puts an NMOS tail under the cross-coupled pair,
+   mirrored 237:1 from vb, and sets the common-gate bias from a divider of vdd.
+   The small-signal loop gain is now 2.4 at ss and 125 C.
 
 Gates on node m had too little headroom
    nfet_01v8 at L = 0.15 um has a threshold near 0.7 V, so DC-coupled gates on
@@ -61,8 +63,12 @@ Too little loop gain from node m
 Varactor model overflow
    The kit's cap_var_lvt evaluates log(cosh()) of its terminal voltage, and
    ngspice stops with "out of range for cosh" when a Newton trial puts tens of
-   volts across it. This was seen at 5 ps steps and during the operating point
-   of the whole top, where the dividers push ngspice into gmin stepping.
+   volts across it. In the whole top vctrl has no DC path (only the pump's
+   output and the filter capacitors), so the varactors' internal well nodes
+   left the operating-point matrix singular and gmin stepping drove them to
+   about 300 V. A 1 um by 1 um reverse-biased tap diode from vss to vctrl gives
+   the node a DC path of about 1 pA, and the top now converges with no error at
+   a 5 ps step.
 
 Varactor Q
    cap_var_lvt with l = 0.5 um has a Q of only 2 to 7 at 3.2 GHz in the kit
@@ -106,3 +112,83 @@ Offset moved by an uneven load
    Taking that pulse through one inverter in the up path and one in the down
    path moved the offset by 5 ps. Loading only q, through separate inverters,
    restored it.
+
+Current source at the coil's centre tap
+   A PMOS current source into the centre tap collapsed the tap to 0.7 V. The
+   AC-coupled gate bias does not follow the tap, so the pair's rectified demand
+   exceeded the source and pushed the stack into triode. The current source is
+   an NMOS tail under the pair instead.
+
+Enable on the current source
+   20 uA cannot slew the tail's 4 pF gate within 100 ns, and a supply-side
+   switch kicked the gate through Cgs. The tail stays biased, and en switches
+   the divider that sets the common-gate bias.
+
+Pair gates biased straight from vb
+   At start-up the rectified gate charge pulled vb from 0.77 V to 0.43 V and
+   starved the core. The gates are biased from the low-impedance vdd divider.
+
+Coupling a third of the swing
+   The first cut's loop gain was 0.8 at ss and 125 C. About 0.6 of the swing
+   (0.8 pF) gives 2.4.
+
+Stale operating point between band-table points
+   A second transient in the same ngspice session started from a state that
+   was not the DC solution (the tank at -0.84 V), so every later point of the
+   table was wrong. The bench resets before each point, and the loop bench runs
+   each band in its own ngspice process.
+
+Shunt resistance altered the varactors
+   ngspice's rshunt option, tried to help the operating point, also loads the
+   internal nodes of the kit's charge-based varactor model. With rshunt of
+   10 Gohm the oscillator ran 9% fast at half the amplitude. The loop benches
+   use node sets and the vctrl tap diode instead.
+
+Buffer and dividers
+-------------------
+
+Duty cycle drifted over temperature
+   The TSPC latch output rises two stages after the clock edge and falls one
+   stage after it. Skewing the output inverter to correct it drifted 4.5% over
+   temperature (44.5% at ss and -40 C). The output is now resampled on the
+   falling clock, then driven by a balanced inverter.
+
+Resampling stage too weak
+   With a 6 um PMOS the resampling stage could not pull up within the low
+   phase at ss and -40 C, and q stopped at 0.12 V with 59% duty. It is 8 um.
+
+Clock gate too weak
+   At 4.2 GHz and ss the clock-gate NAND gave 62 ps pulses that never fell
+   below 0.37 V. Its PMOS is 6 um and the clock inverter 8/4 um.
+
+Ring oscillation in cml2cmos
+   Taking the self-bias feedback from the output made a three-inverter ring
+   that ran at about 2 GHz with no input. The feedback is local to the first
+   inverter.
+
+Ideal current source in the divider bench
+   An ideal 20 uA source into ib drove the port to 214 V during the supply ramp,
+   which left the tail gate near 9 V and inflated both power and fmax. The bench
+   feeds ib from a PMOS mirror, as the bias block does, and every corner was
+   rerun.
+
+Chain dead at 3.0 GHz at ss and -40 C
+   An NMOS pass gate on the tail's mirror gate sat at 0.9 V without overdrive,
+   so the tail fell to about 0.15 mA. en now opens the diode and tail switches
+   instead. The first inverter's 2:1 ratio also left the next 3:1 stage stuck
+   low, so both are 3:1 and the pair's gate bias is about 1.4 V.
+
+Loop bench
+----------
+
+Band table from one stepped run
+   The first band pick stepped the code through all 16 bands in one transient,
+   5 ns a band. After the switch from 0111 to 1000 the oscillator took about
+   7 ns to settle, as the bank's bottom plates recharge, so band 8 read 3.26 GHz
+   instead of 3.22 GHz. The bench now runs only the search's own trials, each
+   from its own operating point, as the band search does with its 8-cycle wait.
+
+Tank started by .ic
+   An initial condition on the tank nodes put the whole top's operating point
+   into source stepping and a singular matrix. A 5 mA current pulse of 100 ps
+   between the tank nodes starts it instead, and is zero from 300 ps on.

@@ -74,13 +74,15 @@ stands in ``signoff/pending`` until it is built.
      - Up and down currents within 2% over the window, and a reset delay just
        long enough at ss.
      - pump bench, which finds the offset at both window ends and reports the
-       worse as offset_ps (row pump_offset).
+       worse as offset_ps (row pump_offset). The lean detector misses it at ss
+       (12.1 ps at the low end), so the row stands open.
    * - R8
      - 3 us of closed loop at 3.2 GHz took about 40 minutes a corner.
      - medium
      - Start from a preset lock voltage with a 0.5 ns phase step and run
        1.5 us with a 5 ps step. The split run stays ready.
-     - loop bench, which prints cpu_s.
+     - loop bench, which prints cpu_s. The detector was cut from 132 to 49
+       devices to bring the run near 30 minutes a corner.
    * - R9
      - The first count could start while the filter's big capacitor still
        charged through R, 0.3 V short. cml2cmos and cp took currents that the

@@ -192,3 +192,21 @@ Tank started by .ic
    An initial condition on the tank nodes put the whole top's operating point
    into source stepping and a singular matrix. A 5 mA current pulse of 100 ps
    between the tank nodes starts it instead, and is zero from 300 ps on.
+
+Lean detector
+-------------
+
+Down switch gap
+   A two-stage down driver turned the dummy switch off before the output switch
+   turned on, so the sink node fell to 0.13 V and gave a -336 uA kick and a
+   93 ps offset. Three down stages make dn lead dnb.
+
+Reset pulse too long
+   Two delay inverters in the reset path gave 245 ps pulses at tt. The NAND
+   now drives the disarm devices directly, which gives about 155 ps.
+
+Offset beyond 10 ps at the window ends
+   The lean detector's offset grows towards the window ends roughly with the
+   overlap of the up and down pulses, and reaches 12.1 ps at ss at the low end.
+   The pump's switching rather than its static matching appears to cause it.
+   The row stands open with that figure.

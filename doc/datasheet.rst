@@ -80,4 +80,26 @@ preset is released after 32 reference cycles and the pump is enabled, and the
 loop settles from mid-rail in the stored band. The wake time is a row of the
 phase-domain model, which is not built yet.
 
-@FIGURES@
+Performance
+-----------
+
+The figures, each with its corner, its source and the bench that made it, are
+in the results table of the README. All of them come from transistor-level
+schematics with estimated wire loads. None comes from an extracted layout or
+from the model yet.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Power at tt
+     - Source
+   * - Active, every block running near 3.2 GHz
+     - 13.87 mW
+     - transistors, power bench
+   * - Standby, bias, pump buffer and preset on
+     - 0.483 mW
+     - transistors, power bench

@@ -35,11 +35,14 @@ rows have no figure and stand in `signoff/pending`.
 | bias_start | at most 1.0 us | 0.069 us | ss | transistors, bias bench |
 | bias_start_ends (own) | at most 1.0 us | 0.076 us | ss, -40 C | transistors, bias bench |
 | spur | at most -40 dBc | -82.95 dBc | ff | transistors, pump bench with its own Kvco run |
-| spur_mismatch | at most -40 dBc | @SPURMM@ | ss, 8 samples | transistors, pump bench |
+| spur_mismatch | at most -40 dBc | -82.0 dBc | ss, 8 samples | transistors, pump bench |
 | pump_offset | at most 10 ps | 12.1 ps, unmet | ss, low window end | transistors, pump bench |
 | power | at most 36 mW | 13.87 mW | tt | transistors, power bench, whole top near 3.2 GHz |
 | standby_power (stretch) | at most 0.5 mW | 0.483 mW | tt | transistors, power bench |
-@LOOPROWS@
+| lock_tt | at most 20 ps | 36.5 ps, unmet | tt | transistors, loop bench, 1.5 us after a 0.5 ns step, 2348 s of CPU |
+| lock_tt_cycles | at least 10 cycles | 10 cycles | tt | transistors, loop bench |
+| lock | at most 20 ps | 42.1 ps, unmet | ss | transistors, loop bench |
+| lock_cycles | at least 10 cycles | 0 cycles, unmet | ss | transistors, loop bench |
 
 The rows vco_start and bias_start_ends are the project's own. The loop bench
 picks its band with the search's rule from short oscillator runs, presets vctrl

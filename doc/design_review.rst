@@ -82,7 +82,8 @@ stands in ``signoff/pending`` until it is built.
      - Start from a preset lock voltage with a 0.5 ns phase step and run
        1.5 us with a 5 ps step. The split run stays ready.
      - loop bench, which prints cpu_s. The detector was cut from 132 to 49
-       devices to bring the run near 30 minutes a corner.
+       devices, and the run at tt still took 2348 s of CPU, over the
+       30 minutes after which the split run must stand in. This stays open.
    * - R9
      - The first count could start while the filter's big capacitor still
        charged through R, 0.3 V short. cml2cmos and cp took currents that the

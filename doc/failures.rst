@@ -210,3 +210,13 @@ Offset beyond 10 ps at the window ends
    overlap of the up and down pulses, and reaches 12.1 ps at ss at the low end.
    The pump's switching rather than its static matching appears to cause it.
    The row stands open with that figure.
+
+Static error of the transistor loop
+   The transistor loop at tt settles from the 0.5 ns step within about 0.5 us
+   but then creeps to a static error of 36.5 ps at the ports, with fb ahead of
+   ref_in, against the 20 ps row. The pump bench gives the detector and pump
+   -10.7 ps at mid-rail, so most of the error comes from elsewhere, most likely
+   the two input paths (ref_in has a 300 fF pad and 100 ps edges, fb the
+   divider's 40 ps edges) and leakage onto vctrl. At ss the error is 42.1 ps
+   while the pump still delivers +27 fC a cycle, which points to a leakage of a
+   few uA on vctrl or vfilt at 125 C. Not mended yet: the rows stand open.

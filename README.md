@@ -48,7 +48,8 @@ The rows vco_start and bias_start_ends are the project's own. The loop bench
 picks its band with the search's rule from short oscillator runs, presets vctrl
 and the filter node to the lock voltage, applies a 0.5 ns phase step and runs
 1.5 us with every analog block on transistors. Its lock transient at tt is in
-`doc/plots/lock_tt.png`.
+`doc/plots/lock_tt.png`, drawn by `scripts/plot_lock.py` (`make plots`) from the
+bench's cycle table.
 
 
 ## Using it

@@ -41,8 +41,8 @@ rows have no figure and stand in `signoff/pending`.
 | standby_power (stretch) | at most 0.5 mW | 0.483 mW | tt | transistors, power bench |
 | lock_tt | at most 20 ps | 36.5 ps, unmet | tt | transistors, loop bench, 1.5 us after a 0.5 ns step, 2348 s of CPU |
 | lock_tt_cycles | at least 10 cycles | 10 cycles | tt | transistors, loop bench |
-| lock | at most 20 ps | 42.1 ps, unmet | ss | transistors, loop bench |
-| lock_cycles | at least 10 cycles | 0 cycles, unmet | ss | transistors, loop bench |
+| lock | at most 20 ps | 42.1 ps, unmet (31.0 at ff) | ss | transistors, loop bench |
+| lock_cycles | at least 10 cycles | 0 cycles, unmet | ss and ff | transistors, loop bench |
 
 The rows vco_start and bias_start_ends are the project's own. The loop bench
 picks its band with the search's rule from short oscillator runs, presets vctrl

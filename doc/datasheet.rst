@@ -99,7 +99,7 @@ Power
      - Source
    * - Active, every block running near 3.2 GHz
      - 13.87 mW
-     - transistors, power bench
+     - schematic, power bench
    * - Standby, bias, pump buffer and preset on
      - 0.483 mW
-     - transistors, power bench
+     - schematic, power bench

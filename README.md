@@ -17,34 +17,35 @@ ref_in -50R-> [pfd] -up/dn-> [cp] --vctrl--+--> [vco] -outp/outn-> [cml2cmos] ->
 
 ## Results
 
-Every figure below comes from a simulation of this session's design with the
-SKY130 models. "Transistors" means the blocks' hand-written schematics with
-junction areas and estimated wire loads; nothing is extracted from a layout yet.
-Figures at several corners give the worst one and where it falls. The
+Every figure below comes from ngspice runs of the bench named beside it, with the
+SKY130 models. "Schematic" means the blocks' hand-written transistor netlists
+with junction areas and estimated wire loads. Nothing is extracted from a layout
+yet. Figures at several corners give the worst one and where it falls. The
 phase-domain model, the control logic and the layout are not built yet, so their
 rows have no figure and stand in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| vco_low | at most 3.12 GHz | 3.051 GHz | ff, -40 C | transistors, vco bench, 6 corner points and tt at 27 C |
-| vco_high | at least 3.28 GHz | 3.396 GHz | ss, -40 C | transistors, vco bench |
-| vco_overlap | at least 0.333 steps | 4.92 steps | ss, -40 C | transistors, vco bench |
-| vco_start (own) | at most 100 ns | 33.4 ns | ss, 125 C | transistors, vco bench, start from en |
-| div_range | at least 3.6 GHz | 4.3 GHz | ss, -40 C | transistors, div bench |
-| phy_duty | 45 to 55% | 47.25 to 49.61% | ss, -40 C to ff, 125 C | transistors, div bench |
-| bias_start | at most 1.0 us | 0.069 us | ss | transistors, bias bench |
-| bias_start_ends (own) | at most 1.0 us | 0.076 us | ss, -40 C | transistors, bias bench |
-| spur | at most -40 dBc | -82.95 dBc | ff | transistors, pump bench with its own Kvco run |
-| spur_mismatch | at most -40 dBc | -82.0 dBc | ss, 8 samples | transistors, pump bench |
-| pump_offset | at most 10 ps | 12.1 ps, unmet | ss, low window end | transistors, pump bench |
-| power | at most 36 mW | 13.87 mW | tt | transistors, power bench, whole top near 3.2 GHz |
-| standby_power (stretch) | at most 0.5 mW | 0.483 mW | tt | transistors, power bench |
-| lock_tt | at most 20 ps | 36.5 ps, unmet | tt | transistors, loop bench, 1.5 us after a 0.5 ns step, 2348 s of CPU |
-| lock_tt_cycles | at least 10 cycles | 10 cycles | tt | transistors, loop bench |
-| lock | at most 20 ps | 42.1 ps, unmet (31.0 at ff) | ss | transistors, loop bench |
-| lock_cycles | at least 10 cycles | 0 cycles, unmet | ss and ff | transistors, loop bench |
+| vco_low | at most 3.12 GHz | 3.051 GHz | ff, -40 C | schematic, vco bench, 6 corner points and tt at 27 C |
+| vco_high | at least 3.28 GHz | 3.396 GHz | ss, -40 C | schematic, vco bench |
+| vco_overlap | at least 0.333 steps | 4.92 steps | ss, -40 C | schematic, vco bench |
+| vco_start (own) | at most 100 ns | 33.4 ns | ss, 125 C | schematic, vco bench, start from en |
+| div_range | at least 3.6 GHz | 4.3 GHz | ss, -40 C | schematic, div bench |
+| phy_duty | 45 to 55% | 47.25 to 49.61% | ss, -40 C to ff, 125 C | schematic, div bench |
+| bias_start | at most 1.0 us | 0.069 us | ss | schematic, bias bench |
+| bias_start_ends (own) | at most 1.0 us | 0.076 us | ss, -40 C | schematic, bias bench, start from en and from a supply ramp |
+| bias_start_slow (own) | at most 1.0 us | 0 us | every point | schematic, bias bench, 100 us supply ramp |
+| spur | at most -40 dBc | -82.95 dBc | ff | schematic, pump bench with its own Kvco run |
+| spur_mismatch | at most -40 dBc | -82.0 dBc | ss, 8 samples | schematic, pump bench |
+| pump_offset | at most 10 ps | 12.1 ps, unmet | ss, low window end | schematic, pump bench |
+| power | at most 36 mW | 13.87 mW | tt | schematic, power bench, whole top near 3.2 GHz |
+| standby_power (stretch) | at most 0.5 mW | 0.483 mW | tt | schematic, power bench |
+| lock_tt | at most 20 ps | 36.5 ps, unmet | tt | schematic, loop bench, 1.5 us after a 0.5 ns step, 2348 s of CPU |
+| lock_tt_cycles | at least 10 cycles | 10 cycles | tt | schematic, loop bench |
+| lock | at most 20 ps | 42.1 ps, unmet (31.0 at ff) | ss | schematic, loop bench |
+| lock_cycles | at least 10 cycles | 0 cycles, unmet | ss and ff | schematic, loop bench |
 
-The rows vco_start and bias_start_ends are the project's own. The loop bench
+The rows marked (own) are the project's own. The loop bench
 picks its band with the search's rule from short oscillator runs, presets vctrl
 and the filter node to the lock voltage, applies a 0.5 ns phase step and runs
 1.5 us with every analog block on transistors. Its lock transient at tt is in

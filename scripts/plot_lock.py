@@ -2,6 +2,7 @@
 """Lock transient plot from the loop bench's cycle table."""
 
 import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
@@ -28,6 +29,7 @@ def main(table, picture):
     lower.grid(True, alpha=0.3)
     upper.set_title("Closed loop on transistors from a 0.5 ns phase step (loop bench)")
     figure.tight_layout()
+    Path(picture).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(picture)
 
 

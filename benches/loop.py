@@ -42,7 +42,7 @@ def fill(template, values):
     text = (ROOT / "benches" / "loop" / template).read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in text.replace("@inputdir", ""):
+    if "@" in text:
         raise BenchError(f"{template}: a placeholder was left unfilled")
     return text
 

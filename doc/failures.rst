@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while designing the blocks is kept here with its cause and its
-fix, so that it is not met again.
+fix, so that it is not met again. Every figure here comes from ngspice runs of
+the schematics with the SKY130 models, in the block's own bench or in the loop
+bench as the note says. None comes from the model or an extracted layout.
 
 Bias
 ----

@@ -42,25 +42,25 @@ Cfb fb 0 10f
 .control
 set num_threads=1
 
-* sweep the input frequency up from 3.0 GHz
-let fstart = 3.0e9
-let fstep = 0.1e9
-let nsteps = 31
+* search fmax by bisection from 3.2 GHz
+* The 3.2 GHz run also gives duty and power, and the search stops there with fmax at 0 if it fails. Five halvings take the 3.2 to 6.4 GHz bracket to 0.1 GHz, so fmax reads at most 6.3 GHz.
 let fpass = 0
+let ffail = 6.4e9
+let fnow = 3.2e9
+let nruns = 6
 let duty = -1
 let pcml = -1
 let pdiva = -1
 let pdivb = -1
 let pdiv8 = -1
 let k = 0
-while k lt nsteps
+while k lt nruns
   setplot const
-  let fnow = fstart + k*fstep
   let tstep = 1/(50*fnow)
   let tstop = 12e-9 + 3.2*32/fnow
   alterparam fin = $&fnow
   reset
-  echo "sweep: fin = $&fnow Hz"
+  echo "search: run $&k at fin = $&fnow Hz"
   tran $&tstep $&tstop 0 $&tstep
 
   * count input cycles per fb period
@@ -73,15 +73,19 @@ while k lt nsteps
   meas tran tr4 when v(fb)=$&vhalf rise=3 td=12n
   let n1 = (tr3 - tr2)*const.fnow
   let n2 = (tr4 - tr3)*const.fnow
-  echo "sweep: input cycles per fb period $&n1 $&n2"
+  echo "search: input cycles per fb period $&n1 $&n2"
   let ok = (tr2 gt 0) & (abs(n1 - 32) lt 0.5) & (abs(n2 - 32) lt 0.5)
+
+  * stop when 3.2 GHz fails
   if ok = 0
-    echo "sweep: division by 32 broken at $&const.fnow Hz"
-    break
+    if const.k = 0
+      echo "search: division by 32 broken at 3.2 GHz"
+      break
+    end
   end
 
   * measure duty cycle and power at 3.2 GHz
-  if abs(const.fnow - 3.2e9) lt 1e6
+  if const.k = 0
     let hsum = 0
     let j = 0
     while j lt 8
@@ -108,9 +112,16 @@ while k lt nsteps
     let const.pdiv8 = idiv8*2*vhalf*1e3
   end
 
-  let const.fpass = const.fnow
+  * halve the bracket
+  if ok = 1
+    let const.fpass = const.fnow
+  else
+    echo "search: division by 32 broken at $&const.fnow Hz"
+    let const.ffail = const.fnow
+  end
+  let const.fnow = (const.fpass + const.ffail)/2
   destroy all
-  let k = k + 1
+  let const.k = const.k + 1
 end
 
 * print the figures

@@ -20,9 +20,17 @@ DIVIDE = 32
 FTARGET = FREF * DIVIDE
 COUNT_STEP = FREF / 8        # one count of the 256-cycle band search, 12.5 MHz
 PHASE_STEP = 0.5e-9          # fb leads the reference by this at the first comparison
-C1, C2 = 34e-12, 2.3e-12     # filter capacitors, C2 with the oscillator's control port
+C1, C2 = 34e-12, 0.90e-12    # filter capacitors at vfilt and at the pump's node
+# Varactor row, C3 with the oscillator's control port. The port is nonlinear (1.05 to 2.1 pF) and
+# is taken at 1.6 pF. The row follows vctrl, so its error on a correction is small.
+CROW = 0.5e-12 + 1.6e-12
 SMALL_ERROR = 5e-12
 LOCK_CYCLES, GOOD_CYCLES = 20, 10
+CORE_MATCH = 1e-9            # a receiver output edge lies within this of its pin edge
+QUIET_PERIODS = 8            # tank periods averaged before each comparison, 2.5 ns
+RIPPLE_PERIODS = 16          # tank periods in the ripple's DFT, 5 ns
+GUARD = 0.3e-9               # quiet windows end this long before the earlier edge
+SETTLE = 2e-9                # the ripple window starts at least this long after the previous comparison
 
 
 class BenchError(RuntimeError):
@@ -158,20 +166,44 @@ def run_loop(folder, corner, code, vlock, behavioural, fit, stop):
 
 
 def judge(path, vdd, behavioural):
-    """Lock error over the last 20 reference cycles and good cycles among the last ten."""
-    names = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(outp)", "v(outn)"]
+    """Figures of the end of the run, and the cycle table beside the raw file."""
+    names = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(xana.vtune)",
+             "v(xana.xpfd.ckr)", "v(xana.xpfd.ckf)"]
+    if not behavioural:
+        names += ["v(outp)", "v(outn)"]
     data = raw.read(path, names)
     t = data["time"]
+
+    # Pair the edges at the pins
     ref = measure.crossings(t, data["v(ref_in)"], vdd / 2)
     fb = measure.crossings(t, data["v(fb)"], vdd / 2)
-    # Keep comparisons whose correction window fits in the run
     ref = ref[ref < t[-1] - 4e-9]
     if ref.size < LOCK_CYCLES + 1:
         raise BenchError(f"only {ref.size} reference edges in the run")
     errors, paired = measure.phase_errors(ref, fb, 1 / FREF)
-    charges = measure.corrections(t, data["v(vctrl)"], data["v(vfilt)"], C2, C1, ref, paired, 1e-9, 3e-9)
 
-    lock_error = measure.worst(errors[-LOCK_CYCLES:])
+    # Pair the same edges at the detector's core
+    # The input receivers invert, so a rising pin edge is a falling edge there.
+    core_ref = measure.nearest(measure.crossings(t, data["v(xana.xpfd.ckr)"], vdd / 2, rising=False), ref, CORE_MATCH)
+    core_fb = measure.nearest(measure.crossings(t, data["v(xana.xpfd.ckf)"], vdd / 2, rising=False), paired,
+                              CORE_MATCH)
+    core_errors = core_ref - core_fb
+
+    # Place a quiet window before each comparison
+    tank = DIVIDE / np.median(np.diff(paired))
+    stops = np.minimum(ref, paired) - GUARD
+    starts = stops - QUIET_PERIODS / tank
+    first = int(np.count_nonzero(starts < t[0]))
+    if first > errors.size - 1 - GOOD_CYCLES:
+        raise BenchError(f"only {errors.size - first} comparisons have a quiet window in the run")
+
+    # Measure the charge of each cycle
+    # A comparison whose window would start before the run, as the first can, is left unmeasured.
+    charges = np.full(errors.size - 1, np.nan)
+    charges[first:] = measure.corrections(t, [data["v(vfilt)"], data["v(vctrl)"], data["v(xana.vtune)"]],
+                                          [C1, C2, CROW], starts[first:], stops[first:])
+
+    # Count oscillator cycles
     if behavioural:
         # The behavioural oscillator carries phase, not a tank voltage
         counts = np.full(errors.size - 1, DIVIDE)
@@ -181,14 +213,35 @@ def judge(path, vdd, behavioural):
     last = slice(errors.size - 1 - GOOD_CYCLES, errors.size - 1)
     good = measure.good_cycles(errors[last], counts[last], charges[last], DIVIDE, SMALL_ERROR)
 
-    table = np.column_stack([ref, errors, charges, np.append(counts, 0), measure.sample(t, data["v(vctrl)"], ref)])
+    # Measure the tank ripple before the last comparison
+    ripple_start = stops[-1] - RIPPLE_PERIODS / tank
+    if ripple_start < max(ref[-2], paired[-2]) + SETTLE:
+        raise BenchError("no quiet window for the ripple before the last comparison")
+    ripples = [measure.ripple(t, data[name], ripple_start, RIPPLE_PERIODS, tank, 2)
+               for name in ("v(vctrl)", "v(xana.vtune)")]
+
+    # Write the cycle table
+    vctrl_mean = measure.averages(t, data["v(vctrl)"], starts[first:], stops[first:])
+    table = np.column_stack([ref, errors, np.append(charges, np.nan), np.append(counts, np.nan),
+                             measure.sample(t, data["v(vctrl)"], ref), core_errors,
+                             np.concatenate((np.full(first, np.nan), vctrl_mean))])
     np.savetxt(path.with_name("cycles.csv"), table, delimiter=",", fmt="%.9e",
-               header="t_ref_s,error_s,charge_c,oscillator_cycles,vctrl_v", comments="")
-    for k in range(GOOD_CYCLES):
-        index = errors.size - 1 - GOOD_CYCLES + k
-        print(f"cycle {index}: error {errors[index] * 1e12:8.2f} ps, count {counts[index]}, "
-              f"charge {charges[index] * 1e15:8.3f} fC", flush=True)
-    return lock_error, good
+               header="t_ref_s,error_s,charge_c,oscillator_cycles,vctrl_v,core_error_s,vctrl_quiet_v",
+               comments="")
+    for index in range(last.start, last.stop):
+        print(f"cycle {index}: error {errors[index] * 1e12:8.2f} ps, core {core_errors[index] * 1e12:8.2f} ps, "
+              f"count {counts[index]}, charge {charges[index] * 1e15:8.3f} fC", flush=True)
+
+    figures = {
+        "lock_error_ps": measure.worst(errors[-LOCK_CYCLES:]) * 1e12,
+        "core_error_ps": measure.worst(core_errors[-LOCK_CYCLES:]) * 1e12,
+        "slope_ps_per_cycle": measure.slope(errors[-LOCK_CYCLES:]) * 1e12,
+        "ripple_mv": ripples[0] * 1e3,
+        "ripple_row_mv": ripples[1] * 1e3,
+    }
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise BenchError(f"a figure is not finite: {figures}")
+    return figures, good
 
 
 def main():
@@ -211,13 +264,17 @@ def main():
 
         # Close the loop
         path = run_loop(folder, corner, code, vlock, options.behavioural, (table[code], kvco, vdd / 2), options.stop)
-        lock_error, good = judge(path, vdd, options.behavioural)
+        figures, good = judge(path, vdd, options.behavioural)
     except (BenchError, raw.RawError, measure.MeasureError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    print(f"lock_error_ps = {figures['lock_error_ps']:.3f}")
+    print(f"core_error_ps = {figures['core_error_ps']:.3f}")
+    print(f"slope_ps_per_cycle = {figures['slope_ps_per_cycle']:.4f}")
+    print(f"ripple_mv = {figures['ripple_mv']:.4g}")
+    print(f"ripple_row_mv = {figures['ripple_row_mv']:.4g}")
     if not options.behavioural:
         print(f"transistor_cycles_ok = {good}")
     else:

@@ -32,7 +32,7 @@ cphy clk_phy 0 50f
 ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 
 * Filter at mid-rail
-.ic v(vctrl)={vdd/2} v(vfilt)={vdd/2}
+.ic v(vctrl)={vdd/2} v(vfilt)={vdd/2} v(xana.vtune)={vdd/2}
 .nodeset v(outp)={vdd} v(outn)={vdd} v(vctrl)={vdd/2}
 
 .options method=trap

@@ -8,10 +8,18 @@ vsup vdd 0 dc {vdd}
 vref refsrc 0 dc 0 pulse(0 {vck} 2n 100p 100p 4.9n 10n)
 rref refsrc ref_in 50
 
-* Drive the feedback clock as the divider's output stage would, about 200 ohm
-vfbs fbsrc 0 dc 0 pulse(0 {vck} {2n+tdf} 100p 100p 4.9n 10n)
-rfb fbsrc fb 200
-* 200 um of met2 from the divider at 0.1 fF/um
+* Drive the feedback clock through the divider's output stage
+* The three inverters are those of div8's fb driver, so that fb has the loop's 35 to 40 ps edges.
+* Their input starts 85 ps early for their delay and the receivers' skew, so that tdf = 0 puts the
+* comparison near the zero-charge point.
+vfbs sb3 0 dc {vck} pulse({vck} 0 {2n+tdf-85p} 40p 40p 4.9n 10n)
+xfb1p fa sb3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfb1n fa sb3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfb2p fbb fa vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfb2n fbb fa 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb3p fb fbb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xfb3n fb fbb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* div8's own 5 fF and 150 um of met2 to the detector at 0.1 fF/um
 cfb fb 0 20f
 
 * Bias mirror
@@ -29,14 +37,19 @@ vpre preset 0 dc {prl}
 vsupd vddd 0 dc {vdd}
 vsupc vddc 0 dc {vdd}
 xpfd vddd 0 ref_in fb up upb dn dnb pwin pfd
+* routing from the detector to the pump, 6 fF each as in the analog top
+cwup up 0 6f
+cwupb upb 0 6f
+cwdn dn 0 6f
+cwdnb dnb 0 6f
 * pwin drives one flip-flop of the logic and 100 um of wire
 cpw pwin 0 10f
 xcp vddc 0 up upb dn dnb en preset ib vcp vfilt cp
 vmeas vcp vctrl dc 0
-xlpf vctrl vfilt 0 lpf
-* The oscillator control port, about 0.2 pF
-cvco vctrl 0 0.2p
-.ic v(vctrl)={vic} v(vfilt)={vic}
+xlpf vctrl vfilt vtune 0 lpf
+* The oscillator control port, 1.6 pF at mid-rail and tt
+cvco vtune 0 1.6p
+.ic v(vctrl)={vic} v(vfilt)={vic} v(vtune)={vic}
 
 * Static pumps for the up and down currents
 * One has up held on and one has dn held on, with vctrl forced by vst.
@@ -63,7 +76,7 @@ ikick outn outp dc 0 pulse(0 {kick} 2.2n 20p 20p 100p 1)
 
 * Filter resistor for Icp times R
 vr1 r1 0 dc 1
-xlr r1 r2 0 lpf
+xlr r1 r2 r3 0 lpf
 vr2 r2 0 dc 0
 
 .options method=trap reltol=1e-4
@@ -180,6 +193,9 @@ echo "offset_low_ps = $off_low"
 echo "offset_mid_ps = $off_mid"
 echo "offset_high_ps = $off_high"
 let worst = abs($off_low)
+if abs($off_mid) > worst
+  let worst = abs($off_mid)
+end
 if abs($off_high) > worst
   let worst = abs($off_high)
 end

@@ -24,7 +24,8 @@ Operating conditions
    * - Output
      - 3.2 GHz in the tank, 1.6 GHz clk_phy into 50 fF
    * - Loop
-     - N = 32, Icp = 200 uA, R = 10 kohm, C1 = 34 pF, C2 = 1.9 pF
+     - N = 32, Icp = 200 uA, R = 10 kohm, C1 = 34 pF, C2 = 0.9 pF, and a third
+       pole of R3 = 3.0 kohm and C3 = 0.5 pF at the varactor row
 
 Analog ports
 ------------
@@ -62,7 +63,8 @@ by the testbenches.
      - drives vctrl and the filter's capacitor node to mid-rail
    * - pwin
      - output
-     - high after a comparison whose phase error exceeded about 300 ps
+     - high after a comparison whose phase error exceeded about 300 ps (design
+       runs only; no bench judges it yet)
    * - vctrl, vfilt
      - analog
      - control voltage and the filter's capacitor node

@@ -132,3 +132,99 @@ stands in ``signoff/pending`` until it is built.
      - Once drawn, the extracted cml2cmos and first tspc_div2 replace their
        schematics in the loop, vco and div benches, and those figures say so.
      - The prescaler layout, not built yet.
+   * - R15
+     - The detector is a dynamic arm-and-evaluate design, not the tristate
+       NAND detector, and its reset has no delay stage.
+     - high
+     - A tristate NAND detector with a reset delay stage and matched input
+       receivers.
+     - Not built yet. The lean detector stays, with output drivers resized
+       for its routing (R16).
+   * - R16
+     - The transistor loop ended 31 to 42 ps off, for a reason no bench
+       showed.
+     - high
+     - Two causes were found and mended. div8's single output inverter gave fb
+       a 157 ps rise with a long tail, and the detector's output drivers were
+       so weak that the 6 fF of routing to the pump slowed the up switch's
+       turn-off and moved the zero-charge point by about 20 ps. div8 has a
+       tapered three-stage fb driver and the detector's drivers are 2.5 times
+       stronger. The pump bench now carries the routing and drives fb through
+       div8's output stage.
+     - loop bench, which prints the error at the pins and at the detector's
+       core and its slope over the last 20 cycles (rows lock_tt and lock);
+       pump bench (row pump_offset).
+   * - R17
+     - The slow corner seemed to settle with a correction of the wrong sign,
+       because the charge was sampled at an arbitrary phase of the tank
+       ripple on the control line.
+     - high
+     - The loop bench takes the charge of each cycle from window averages
+       over whole tank periods while the pump is idle, with a known-answer
+       test. A leakage bench is not built yet.
+     - loop bench (rows lock_cycles and lock_tt_cycles) and the tests of
+       ``gopril/measure.py``. The leakage row waits for its bench.
+   * - R18
+     - The oscillator's control port loads the filter with 1.05 to 2.1 pF,
+       not 0.2 pF.
+     - high
+     - The port now sits behind the third pole's resistor (R26), and C2 at
+       the pump is cut to 0.9 pF so that the total at the crossover stays
+       near the first design. The filter is not yet resized from a measured
+       port admittance.
+     - Not covered yet. The bandwidth and phase margin rows wait for the
+       model.
+   * - R19
+     - The transistor loop and CI did not fit their time.
+     - high
+     - The div bench finds fmax by bisection in six short runs, about a
+       minute a point instead of five. The split run is not wired yet.
+     - loop bench's cpu_s and the elapsed and CPU minutes that ``.ci/run``
+       prints.
+   * - R20
+     - offset_ps left out mid-rail, and no bench judges pwin.
+     - medium
+     - offset_ps is now the worst of the low, mid and high window points.
+       The detector bench for pwin is not built yet.
+     - pump bench (row pump_offset). pwin waits for the detector bench.
+   * - R21
+     - The varactor feeds put a lag of 10 to 12 degrees into the oscillator's
+       gain near the crossover.
+     - high
+     - Not mended yet.
+     - Not covered yet.
+   * - R22
+     - Band commands in standby and while locked bring R4 back.
+     - high
+     - In standby a forced band is stored at once and a restart is held until
+       standby falls, and a band move while locked drops lock without lol.
+       The control logic's design does not carry this rule yet.
+     - The logic bench, not built yet.
+   * - R23
+     - The dividers restart at an arbitrary phase on wake.
+     - high
+     - The logic is to release the dividers on a reference edge once the
+       oscillator runs.
+     - The logic and the model, not built yet.
+   * - R24
+     - The bandwidth holds at mid-rail but not at the lock points that drift
+       reaches.
+     - medium
+     - The model reports bandwidth and margin at the ends of the reachable
+       span.
+     - The model, not built yet.
+   * - R25
+     - The CI time budget missed the model passes and the fault reruns.
+     - medium
+     - See R19.
+     - The elapsed and CPU minutes that ``.ci/run`` prints.
+   * - R26
+     - The varactor wells put the tank's second harmonic on the control line,
+       59 mV peak to peak at 6.4 GHz at the pump.
+     - high
+     - A third pole: R3 = 3.0 kohm from vctrl to the varactor row and
+       C3 = 0.5 pF at the row, about 20 to 27 MHz with the port, and C2 cut to
+       0.9 pF. The ripple at the pump is under 1 mV. It did not move the
+       loop's static error, whose causes are under R16.
+     - loop bench, which prints ripple_mv at the pump and ripple_row_mv at
+       the row.

@@ -180,6 +180,13 @@ Chain dead at 3.0 GHz at ss and -40 C
    instead. The first inverter's 2:1 ratio also left the next 3:1 stage stuck
    low, so both are 3:1 and the pair's gate bias is about 1.4 V.
 
+fb driver too weak for its route
+   div8 drove fb from one 2/1 um inverter on an internal node, which gave a
+   157 ps rise from 10 to 90% with a long tail into the 25 fF of wire and
+   detector input (a run of div8 and the detector alone at tt). The input
+   receivers' delay moved with that edge. A three-stage driver tapered by about
+   2.5 now gives 41 ps up and 33 ps down in the same run.
+
 Loop bench
 ----------
 
@@ -211,14 +218,31 @@ Offset beyond 10 ps at the window ends
    The lean detector's offset grows towards the window ends roughly with the
    overlap of the up and down pulses, and reaches 12.1 ps at ss at the low end.
    The pump's switching rather than its static matching appears to cause it.
-   The row stands open with that figure.
+   With the stronger output drivers, the routing and the div8 output stage in
+   the pump bench, the worst of the low, mid and high points is 4.9 ps at tt,
+   7.4 ps at ss and 6.9 ps at ff (pump bench, one nominal run a corner).
 
 Static error of the transistor loop
-   The transistor loop at tt settles from the 0.5 ns step within about 0.5 us
-   but then creeps to a static error of 36.5 ps at the ports, with fb ahead of
-   ref_in, against the 20 ps row. The pump bench gives the detector and pump
-   -10.7 ps at mid-rail, so most of the error comes from elsewhere, most likely
-   the two input paths (ref_in has a 300 fF pad and 100 ps edges, fb the
-   divider's 40 ps edges) and leakage onto vctrl. At ss the error is 42.1 ps
-   while the pump still delivers +27 fC a cycle, which points to a leakage of a
-   few uA on vctrl or vfilt at 125 C. Not mended yet: the rows stand open.
+   The first transistor loop settled with fb 36.5 ps ahead of ref_in at tt
+   (42.1 at ss, 31.0 at ff) against the 20 ps row, while the pump bench put
+   the zero-charge point near -10.7 ps. The tank's second harmonic on the
+   control line was suspected first and is mended (see the third pole below),
+   but the loop at tt still ended at 36.5 ps with it gone. Runs of the real
+   divider chain, detector, pump and filter with the reference held at a fixed
+   phase then showed the zero-charge point at about 0 ps without the analog
+   top's 6 fF of routing on up, upb, dn and dnb, and at about 19.5 ps with it.
+   The detector's output drivers were so weak that the routing slowed the up
+   switch's turn-off, and the pump bench had no routing, so it never showed
+   this. Together with the slow fb edge above, that made up the error. The
+   drivers are now 2.5 times stronger, with the dn pull-down twice that, and
+   the routing moves the zero-charge point by about 4 ps. The pump bench
+   carries the routing and drives fb through div8's output stage. The loop
+   bench now ends at 1.5 ps at tt and ss, still creeping towards the pump
+   bench's zero-charge points of 2.8 ps (tt) and 7.4 ps (ss).
+
+Third pole on the control line
+   The varactor wells are tied to the control line, so the tank's common-mode
+   second harmonic reached the pump's node at 59 mV peak to peak in a run of
+   the oscillator with its filter at tt. R3 = 3.0 kohm from vctrl to the
+   varactor row, C3 = 0.5 pF at the row and C2 cut to 0.9 pF bring it under
+   1 mV at the pump (0.75 mV in the loop bench at tt).

@@ -87,24 +87,113 @@ def cycle_counts(oscillator_edges, fb_edges):
     return np.diff(positions)
 
 
-def corrections(t, vctrl, vfilt, c2, c1, ref_edges, fb_edges, before, after):
-    """Charge into the filter around each comparison, from its two capacitor voltages.
+def nearest(edges, targets, tolerance):
+    """The edge nearest to each target, which must lie within tolerance of it."""
+    edges = np.asarray(edges, dtype=float)
+    targets = np.atleast_1d(np.asarray(targets, dtype=float))
+    if edges.size == 0 or targets.size == 0:
+        raise MeasureError("no edges to match")
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+    found = edges[np.abs(edges[None, :] - targets[:, None]).argmin(axis=1)]
+    if np.any(np.abs(found - targets) > tolerance):
+        raise MeasureError(f"an edge is missing within {tolerance * 1e12:.0f} ps of its partner")
+    return found
 
-    The charge C1 v(vfilt) + C2 v(vctrl) changes only by pump current, so it is
-    sampled a time before before the earlier of the two edges and a time after
-    after the later one.
+
+def slope(values):
+    """Slope of a least-squares line through values taken once a cycle, per cycle."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise MeasureError("a slope needs three values or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return float(np.polyfit(np.arange(values.size), values, 1)[0])
+
+
+def _window(t, v, start, stop):
+    """Samples of v from start to stop, with the ends interpolated."""
+    if not stop > start:
+        raise MeasureError("a window must end after it starts")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the waveform")
+    first, last = np.searchsorted(t, start, "right"), np.searchsorted(t, stop, "left")
+    times = np.concatenate(([start], t[first:last], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[first:last], [np.interp(stop, t, v)]))
+    return times, values
+
+
+def averages(t, v, starts, stops):
+    """Mean of v over each window, from straight lines between its samples."""
+    t, v = _trace(t, v)
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    stops = np.atleast_1d(np.asarray(stops, dtype=float))
+    if starts.ndim != 1 or starts.shape != stops.shape or starts.size == 0:
+        raise MeasureError("windows need a start and a stop each")
+    means = np.empty(starts.size)
+    for index, (start, stop) in enumerate(zip(starts, stops)):
+        times, values = _window(t, v, start, stop)
+        means[index] = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start)
+    return means
+
+
+def corrections(t, voltages, capacitances, starts, stops):
+    """Charge into the filter between consecutive windows, one fewer than the windows.
+
+    The charge on the filter's capacitors changes only by pump current, so each
+    window must fall where the pump is idle. Windows of a whole number of tank
+    periods average out the tank's ripple on the capacitor nodes.
     """
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.shape != fb_edges.shape:
-        raise MeasureError("reference and fb edges must be paired")
-    if not (c1 > 0 and c2 > 0 and before >= 0 and after >= 0):
-        raise MeasureError("capacitances must be positive and windows not negative")
-    start = np.minimum(ref_edges, fb_edges) - before
-    stop = np.maximum(ref_edges, fb_edges) + after
-    charge_start = c1 * sample(t, vfilt, start) + c2 * sample(t, vctrl, start)
-    charge_stop = c1 * sample(t, vfilt, stop) + c2 * sample(t, vctrl, stop)
-    return charge_stop - charge_start
+    if len(voltages) == 0 or len(voltages) != len(capacitances):
+        raise MeasureError("each voltage needs its capacitance")
+    if not all(capacitance > 0 for capacitance in capacitances):
+        raise MeasureError("capacitances must be positive")
+    if np.size(starts) < 2:
+        raise MeasureError("a correction needs two windows")
+    charge = sum(capacitance * averages(t, v, starts, stops) for v, capacitance in zip(voltages, capacitances))
+    return np.diff(charge)
+
+
+def ripple(t, v, start, periods, frequency, harmonic):
+    """Peak-to-peak amplitude of a harmonic of frequency in v, over whole periods from start.
+
+    The control line ramps and relaxes after each correction, and a ramp leaks
+    into every bin, so a quadratic is removed first. It is fitted to the mean
+    over each period, because a fit to the samples themselves would take in
+    part of the tank's fundamental.
+    """
+    t, v = _trace(t, v)
+    if not frequency > 0:
+        raise MeasureError("the frequency must be positive")
+    if not (np.isfinite(periods) and periods >= 3 and periods == int(periods)):
+        raise MeasureError("a window must hold a whole number of periods, three or more")
+    if not (np.isfinite(harmonic) and harmonic >= 1 and harmonic == int(harmonic)):
+        raise MeasureError("the harmonic must be a whole number")
+    periods = int(periods)
+    stop = start + periods / frequency
+    times, values = _window(t, v, start, stop)
+    width = np.diff(times)
+    if width.max() > 0.25 / (harmonic * frequency):
+        raise MeasureError(f"the waveform is sampled too coarsely for {harmonic * frequency / 1e9:.2f} GHz")
+
+    # Remove the trend
+    edges = start + np.arange(periods + 1) / frequency
+    means = averages(t, v, edges[:-1], edges[1:])
+    centres = (edges[:-1] + edges[1:]) / 2
+    values = values - np.polyval(np.polyfit((centres - start) * frequency, means, 2), (times - start) * frequency)
+
+    # Integrate one Fourier bin, exactly for straight lines between samples
+    keep = width > 0
+    width, early, late = width[keep], values[:-1][keep], values[1:][keep]
+    omega = 2 * np.pi * harmonic * frequency
+    theta = omega * width
+    small = theta < 1e-3
+    a = np.where(small, 1.0, -1j * theta)
+    rising = np.where(small, 0.5 - 1j * theta / 3 - theta ** 2 / 8, np.exp(a) / a - (np.exp(a) - 1) / a ** 2)
+    falling = np.where(small, 0.5 - 1j * theta / 6 - theta ** 2 / 24, (np.exp(a) - 1) / a - rising)
+    rotation = np.exp(-1j * omega * (times[:-1][keep] - start))
+    integral = np.sum(rotation * width * (early * falling + late * rising))
+    return 4 * abs(integral) / (stop - start)
 
 
 def good_cycles(errors, counts, charges, divide, small):

@@ -6,7 +6,7 @@
 xbias vdd vss en_bias ib_cp ib_buf vb bias
 
 * Oscillator and buffer
-xvco vdd vss vctrl b0 b1 b2 b3 en_osc vb outp outn vco
+xvco vdd vss vtune b0 b1 b2 b3 en_osc vb outp outn vco
 xbuffer vdd vss outp outn en_osc ib_buf clk_osc cml2cmos
 
 * Divider chain
@@ -17,7 +17,7 @@ xdiv8 vdd vss clk_div4 en_div fb div8
 * Detector, pump and filter
 xpfd vdd vss ref_in fb up upb dn dnb pwin pfd
 xcp vdd vss up upb dn dnb en_cp preset ib_cp vctrl vfilt cp
-xlpf vctrl vfilt vss lpf
+xlpf vctrl vfilt vtune vss lpf
 
 * Wire loads between blocks
 * bias lines run 300 um of met2 across the macro at 0.1 fF/um

@@ -1,6 +1,6 @@
 * Loop filter
 
-.subckt lpf vctrl vfilt vss
+.subckt lpf vctrl vfilt vtune vss
 
 * Zero resistor
 * Two 5 kohm segments of res_high_po 1.41 um wide, the width of the pump's reference resistor
@@ -21,11 +21,21 @@ xc1i vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
 xc1j vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
 
 * C2
-* 1.90 pF, because the oscillator's control port adds about 0.2 pF to the 2.1 pF of the design
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30.67 l=30.67
+* 0.90 pF at the pump's node. The oscillator's control port (1.05 to 2.1 pF) and C3 sit behind R3,
+* and at the crossover they add to C2, so this MIM is what the port leaves of the 2.1 pF of the design.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
+
+* Third pole
+* The varactor wells carry the tank's common-mode second harmonic (about 150 mV peak to peak at
+* 6.4 GHz at the row). R3 and C2 cut it to under 1 mV at the pump, whose switches and amplifiers
+* rectify it into an offset. R3 = 3.0 kohm with C3 and the port, 2 to 2.6 pF, puts the pole at 20 to
+* 27 MHz, ten times the crossover.
+xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=11.8
+* C3, 0.50 pF at the varactor row
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * Wire load
-* 300 um of met3 from the filter to the oscillator's control port at 0.1 fF/um
+* 300 um of met3 from the filter to R3 at the oscillator's control port at 0.1 fF/um
 cwctrl vctrl vss 30f
 
 .ends lpf

@@ -64,31 +64,35 @@ xr6 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Up drivers
-* Strong NMOS in both stages, so that each PMOS switch turns on before its partner turns off
-xou1 upb qu vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xou2 upb qu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-xou3 up upb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xou4 up upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Strong NMOS in both stages, so that each PMOS switch turns on before its partner turns off.
+* Every driver is 2.5 times its first cut, so that the 6 fF of routing to the pump moves the offset
+* by about 4 ps. The first cut was so weak that the routing slowed the up switch's turn-off and
+* moved the loop's lock point 20 ps.
+xou1 upb qu vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15
++ ad=1.218 as=1.218 pd=8.98 ps=8.98
+xou2 upb qu vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15
++ ad=1.087 as=1.087 pd=8.08 ps=8.08
+xou3 up upb vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15
++ ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+xou4 up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * Down drivers
 * Three stages, so that dn leads dnb. Strong PMOS in the last two, so that each NMOS switch turns on
-* before its partner turns off.
-xod1 dna qd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xod2 dna qd vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
+* before its partner turns off. The dn pull-down is twice the others' ratio, so that the dn switch
+* turns off as fast as the up switch and the offset sits within 2 ps of zero at tt.
+xod1 dna qd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
 + ad=0.609 as=0.609 pd=4.78 ps=4.78
-xod3 dn dna vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xod4 dn dna vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xod5 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xod6 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xod2 dna qd vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15
++ ad=1.522 as=1.522 pd=11.08 ps=11.08
+xod3 dn dna vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+xod4 dn dna vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
++ ad=1.218 as=1.218 pd=8.98 ps=8.98
+xod5 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15
++ ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xod6 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15
++ ad=0.9135 as=0.9135 pd=6.88 ps=6.88
 
 * Wire loads
 * 50 um of met2 to the pump switches at 0.1 fF/um

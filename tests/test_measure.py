@@ -1,5 +1,6 @@
 """Tests of the loop measurements and the raw reader."""
 
+import importlib.util
 import shutil
 import struct
 import subprocess
@@ -10,6 +11,7 @@ import pytest
 
 from gopril import measure, raw
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
 NS = 1e-9
@@ -114,8 +116,151 @@ def test_correction_measures_the_charge_of_an_up_pulse():
     c1, c2 = 30e-12, 3e-12
     vfilt = 0.9 + charge_in / (c1 + c2)
     vctrl = vfilt.copy()
-    charges = measure.corrections(t, vctrl, vfilt, c2, c1, [10 * NS], [10.05 * NS], 1 * NS, 2 * NS)
+    charges = measure.corrections(t, [vctrl, vfilt], [c2, c1], [8 * NS, 12 * NS], [9 * NS, 13 * NS])
     assert charges == pytest.approx([1e-12], rel=1e-6)
+
+
+TANK = 3.2e9
+C1, C2, CROW = 34e-12, 0.9e-12, 2.1e-12
+
+
+def staircase(t, steps, charges, ripple_row, ripple_pump=0.0, phase=0.3):
+    """Filter nodes after charges put in at the steps, with the tank's second harmonic on top.
+
+    Each step lands on the pump's node and the row first and then relaxes into C1, which moves
+    no charge.
+    """
+    total = C1 + C2 + CROW
+    base = 0.9 + np.zeros_like(t)
+    relax = np.zeros_like(t)
+    for step, charge in zip(steps, charges):
+        on = np.clip((t - step) / (100 * PS), 0, 1)
+        base += charge / total * on
+        relax += 0.8 * charge / (C2 + CROW) * on * np.exp(-np.maximum(t - step, 0) / (9 * NS))
+    harmonic = np.sin(2 * np.pi * 2 * TANK * t + phase)
+    vctrl = base + relax + ripple_pump / 2 * harmonic
+    vtune = base + relax + ripple_row / 2 * harmonic
+    vfilt = base - (C2 + CROW) / C1 * relax
+    return vctrl, vfilt, vtune
+
+
+def test_correction_averages_out_the_tank_ripple():
+    t = np.arange(0, 42 * NS, 5 * PS)
+    steps = np.array([10, 20, 30]) * NS
+    charges = np.array([3, -1, 2]) * 1e-15
+    vctrl, vfilt, vtune = staircase(t, steps, charges, 0.15, 1e-3)
+
+    # Windows of eight tank periods ending at uneven times before each edge
+    stops = np.array([9.7, 19.65, 29.75, 39.7]) * NS
+    starts = stops - 8 / TANK
+    measured = measure.corrections(t, [vfilt, vctrl, vtune], [C1, C2, CROW], starts, stops)
+    assert measured == pytest.approx(charges, abs=0.02e-15)
+
+    # An instantaneous sample is fooled by the ripple
+    def point(when):
+        return C1 * measure.sample(t, vfilt, when) + C2 * measure.sample(t, vctrl, when) \
+            + CROW * measure.sample(t, vtune, when)
+    assert np.abs(np.diff(point(stops)) - charges).max() > 5e-15
+
+
+def test_correction_keeps_the_sign_of_a_down_pulse():
+    t = np.arange(0, 22 * NS, 5 * PS)
+    vctrl, vfilt, vtune = staircase(t, [10 * NS], [-4e-15], 0.15)
+    stops = np.array([9.7, 19.7]) * NS
+    measured = measure.corrections(t, [vfilt, vctrl, vtune], [C1, C2, CROW], stops - 8 / TANK, stops)
+    assert measured == pytest.approx([-4e-15], abs=0.02e-15)
+
+
+@pytest.mark.parametrize("voltages, capacitances, starts, stops", [
+    ([], [], [1 * NS, 5 * NS], [2 * NS, 6 * NS]),
+    (["a"], [1e-12, 1e-12], [1 * NS, 5 * NS], [2 * NS, 6 * NS]),
+    (["a"], [-1e-12], [1 * NS, 5 * NS], [2 * NS, 6 * NS]),
+    (["a"], [1e-12], [1 * NS], [2 * NS]),
+    (["a"], [1e-12], [1 * NS, 5 * NS], [2 * NS]),
+    (["a"], [1e-12], [1 * NS, 9 * NS], [2 * NS, 11 * NS]),
+    (["a"], [1e-12], [-1 * NS, 5 * NS], [2 * NS, 6 * NS]),
+    (["a"], [1e-12], [1 * NS, 5 * NS], [2 * NS, 4 * NS]),
+    (["short"], [1e-12], [1 * NS, 5 * NS], [2 * NS, 6 * NS]),
+    (["nan"], [1e-12], [1 * NS, 5 * NS], [2 * NS, 6 * NS]),
+])
+def test_correction_refuses_bad_windows_and_waveforms(voltages, capacitances, starts, stops):
+    t = np.linspace(0, 10 * NS, 101)
+    waves = {"a": np.ones_like(t), "short": np.ones(50), "nan": np.where(t > 3 * NS, np.nan, 1.0)}
+    with pytest.raises(measure.MeasureError):
+        measure.corrections(t, [waves[name] for name in voltages], capacitances, starts, stops)
+
+
+# Average
+def test_average_of_a_ramp_and_whole_sine_periods():
+    t = np.arange(0, 10 * NS, 5 * PS)
+    v = 1 + 0.1 * t / NS + 0.3 * np.sin(2 * np.pi * 2 * TANK * t)
+    means = measure.averages(t, v, [2 * NS, 5 * NS], [2 * NS + 4 / TANK, 5 * NS + 2 / TANK])
+    assert means == pytest.approx([1 + 0.1 * (2 + 2 / TANK / NS), 1 + 0.1 * (5 + 1 / TANK / NS)], abs=1e-5)
+
+
+# Ripple
+@pytest.mark.parametrize("amplitude", [0.4e-3, 75e-3])
+def test_ripple_of_a_known_harmonic_on_a_ramp(amplitude):
+    t = np.arange(0, 12 * NS, 5 * PS)
+    v = 0.9 + 20e-3 * t / NS + amplitude * np.sin(2 * np.pi * 2 * TANK * t + 1.0) \
+        + 5e-3 * np.sin(2 * np.pi * TANK * t)
+    measured = measure.ripple(t, v, 3.1 * NS, 16, TANK, 2)
+    assert measured == pytest.approx(2 * amplitude, rel=0.01)
+
+
+def test_ripple_ignores_a_relaxing_control_line():
+    t = np.arange(0, 12 * NS, 5 * PS)
+    v = 0.9 + 3e-3 * np.exp(-t / (9 * NS)) + 0.2e-3 * np.cos(2 * np.pi * 2 * TANK * t)
+    assert measure.ripple(t, v, 2 * NS, 16, TANK, 2) == pytest.approx(0.4e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("start, periods, frequency, harmonic, step", [
+    (3 * NS, 16, TANK, 2, 60 * PS),
+    (8 * NS, 16, TANK, 2, 5 * PS),
+    (-1 * NS, 16, TANK, 2, 5 * PS),
+    (3 * NS, 15.5, TANK, 2, 5 * PS),
+    (3 * NS, 2, TANK, 2, 5 * PS),
+    (3 * NS, np.nan, TANK, 2, 5 * PS),
+    (3 * NS, 16, 0.0, 2, 5 * PS),
+    (3 * NS, 16, TANK, 1.5, 5 * PS),
+    (np.nan, 16, TANK, 2, 5 * PS),
+])
+def test_ripple_refuses_a_bad_window_or_a_coarse_waveform(start, periods, frequency, harmonic, step):
+    t = np.arange(0, 12 * NS, step)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(t, np.sin(2 * np.pi * 2 * TANK * t), start, periods, frequency, harmonic)
+
+
+def test_ripple_refuses_a_garbled_waveform():
+    t = np.arange(0, 12 * NS, 5 * PS)
+    v = np.where(t > 5 * NS, np.inf, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(t, v, 3 * NS, 16, TANK, 2)
+
+
+# Slope
+@pytest.mark.parametrize("rate", [-0.5, 0.25])
+def test_slope_of_a_known_line_with_noise_that_fits_no_slope(rate):
+    values = (3 + rate * np.arange(20) + 2 * np.tile([1, -1, -1, 1], 5)) * PS
+    assert measure.slope(values) == pytest.approx(rate * PS, abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, 2.0], [1.0, np.nan, 2.0]])
+def test_slope_refuses_too_few_or_garbled_values(values):
+    with pytest.raises(measure.MeasureError):
+        measure.slope(values)
+
+
+# Edge matching
+def test_nearest_matches_each_target_in_any_order():
+    edges = np.array([1.02, 2.03, 2.9]) * NS
+    assert measure.nearest(edges, np.array([2, 1, 3]) * NS, 0.2 * NS) == pytest.approx(edges[[1, 0, 2]])
+
+
+@pytest.mark.parametrize("edges, targets", [([], [1 * NS]), ([1 * NS], []), ([1 * NS], [2 * NS])])
+def test_nearest_refuses_missing_edges(edges, targets):
+    with pytest.raises(measure.MeasureError):
+        measure.nearest(edges, targets, 0.2 * NS)
 
 
 def test_good_cycles_need_the_count_and_an_opposed_correction():
@@ -181,3 +326,82 @@ def test_phase_error_of_an_ngspice_run(tmp_path):
     fb = measure.crossings(data["time"], data["v(fb)"], 0.9)
     errors, _ = measure.phase_errors(ref, fb, 10 * NS)
     assert errors == pytest.approx(np.full(4, -40 * PS), abs=0.5 * PS)
+
+
+# Loop bench figures
+def load_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def write_loop_raw(path, errors, core_offset, receivers_invert=True, leave_out=()):
+    """A behavioural loop's raw file with known errors, corrections and ripple."""
+    vdd = 1.8
+    ref = 6 * NS + 10 * NS * np.arange(errors.size)
+    fb = ref - errors
+    t = np.arange(0, ref[-1] + 6 * NS, 5 * PS)
+    steps = np.maximum(ref, fb) + 0.2 * NS
+    charges = -np.where(errors >= 0, 1, -1) * (2 + 0.1 * np.arange(errors.size)) * 1e-15
+    vctrl, vfilt, vtune = staircase(t, steps, charges, 0.15, 0.8e-3, phase=1.3)
+    receiver = (lambda v: vdd * (1 - v)) if receivers_invert else (lambda v: vdd * v)
+    vectors = {
+        "time": t, "v(ref_in)": vdd * clock(ref, t), "v(fb)": vdd * clock(fb, t),
+        "v(vctrl)": vctrl, "v(vfilt)": vfilt, "v(xana.vtune)": vtune,
+        "v(xana.xpfd.ckr)": receiver(clock(ref + 10 * PS, t)),
+        "v(xana.xpfd.ckf)": receiver(clock(fb + 10 * PS - core_offset, t)),
+    }
+    names = [name for name in vectors if name not in leave_out]
+    write_binary_raw(path, names, np.column_stack([vectors[name] for name in names]))
+    return charges
+
+
+LINE = np.arange(-6, 20)
+
+
+@pytest.mark.parametrize("errors, lock, core, rate", [
+    ((12 - 0.5 * LINE) * PS, 12, 17.5, -0.5),     # pins worst first, core worst last
+    ((2.5 + 0.5 * LINE) * PS, 12, 17.5, 0.5),     # pins worst last, core worst first
+])
+def test_loop_bench_figures_of_a_known_run(tmp_path, errors, lock, core, rate):
+    print(f"loop figures for errors {errors[0] / PS:.1f} to {errors[-1] / PS:.1f} ps")
+    bench = load_bench()
+    charges = write_loop_raw(tmp_path / "loop.raw", errors, -20 * PS)
+    figures, good = bench.judge(tmp_path / "loop.raw", 1.8, True)
+    assert figures["lock_error_ps"] == pytest.approx(lock, abs=0.05)
+    assert figures["core_error_ps"] == pytest.approx(core, abs=0.05)
+    assert figures["slope_ps_per_cycle"] == pytest.approx(rate, abs=0.01)
+    assert figures["ripple_mv"] == pytest.approx(0.8, rel=0.01)
+    assert figures["ripple_row_mv"] == pytest.approx(150, rel=0.01)
+    assert good == 10
+
+    # Cycle table, with the columns that the plot reads
+    table = np.genfromtxt(tmp_path / "cycles.csv", delimiter=",", names=True)
+    for name in ("t_ref_s", "error_s", "charge_c", "oscillator_cycles", "vctrl_v", "core_error_s"):
+        assert name in table.dtype.names
+    assert table["error_s"] == pytest.approx(errors, abs=0.05 * PS)
+    assert table["core_error_s"] == pytest.approx(errors - 20 * PS, abs=0.05 * PS)
+    assert np.isnan(table["charge_c"][-1])
+    assert table["charge_c"][:-1] == pytest.approx(charges[:-1], abs=0.02e-15)
+
+
+def test_loop_bench_refuses_a_run_without_the_core_nodes(tmp_path):
+    bench = load_bench()
+    write_loop_raw(tmp_path / "loop.raw", (12 - 0.5 * LINE) * PS, 0.0, leave_out=("v(xana.xpfd.ckf)",))
+    with pytest.raises(raw.RawError):
+        bench.judge(tmp_path / "loop.raw", 1.8, True)
+
+
+def test_loop_bench_refuses_receivers_that_do_not_invert(tmp_path):
+    bench = load_bench()
+    write_loop_raw(tmp_path / "loop.raw", (12 - 0.5 * LINE) * PS, 0.0, receivers_invert=False)
+    with pytest.raises(measure.MeasureError):
+        bench.judge(tmp_path / "loop.raw", 1.8, True)
+
+
+def test_loop_bench_refuses_a_short_run(tmp_path):
+    bench = load_bench()
+    write_loop_raw(tmp_path / "loop.raw", np.full(12, 3 * PS), 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.judge(tmp_path / "loop.raw", 1.8, True)

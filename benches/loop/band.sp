@@ -28,7 +28,7 @@ cphy clk_phy 0 50f
 ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 
 * Filter preset
-.ic v(vctrl)=@VCTRL@ v(vfilt)=@VCTRL@
+.ic v(vctrl)=@VCTRL@ v(vfilt)=@VCTRL@ v(xana.vtune)=@VCTRL@
 .nodeset v(outp)={vdd} v(outn)={vdd} v(vctrl)=@VCTRL@
 
 .options method=trap

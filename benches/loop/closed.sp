@@ -27,7 +27,7 @@ cphy clk_phy 0 50f
 @KICK@
 
 * Filter preset at the lock voltage
-.ic v(vctrl)=@VLOCK@ v(vfilt)=@VLOCK@
+.ic v(vctrl)=@VLOCK@ v(vfilt)=@VLOCK@ v(xana.vtune)=@VLOCK@
 @NODESET@
 
 .options method=trap
@@ -36,6 +36,7 @@ cphy clk_phy 0 50f
 set num_threads=1
 set filetype=binary
 save v(ref_in) v(fb) v(outp) v(outn) v(vctrl) v(vfilt) v(pwin)
+save v(xana.vtune) v(xana.xpfd.ckr) v(xana.xpfd.ckf)
 tran @STEP@ @STOP@ 0 @STEP@
 write @RAW@
 .endc

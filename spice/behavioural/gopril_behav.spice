@@ -11,7 +11,7 @@ rvb vb vss 50k
 rib_buf ib_buf vss 50k
 
 * Behavioural oscillator and dividers
-xosc vctrl outp osc_phase fmid={fmid} kvco={kvco} vmid={vmid}
+xosc vtune outp osc_phase fmid={fmid} kvco={kvco} vmid={vmid}
 xfb vdd vss outp fb div_phase n=32
 * clk_phy and outn are left idle, to keep the time step long
 rphy clk_phy vss 1k
@@ -20,7 +20,7 @@ rn outn vss 1k
 * Detector, pump and filter
 xpfd vdd vss ref_in fb up upb dn dnb pwin pfd
 xcp vdd vss up upb dn dnb en_cp preset ib_cp vctrl vfilt cp
-xlpf vctrl vfilt vss lpf
+xlpf vctrl vfilt vtune vss lpf
 
 * Wire loads as in gopril_analog
 cw_ib_cp ib_cp vss 30f

@@ -1,7 +1,7 @@
 * Behavioural oscillator
 * Phase is kept in oscillator cycles relative to fnom, so that it stays small
 * over a long run and ngspice's relative tolerance holds in picoseconds.
-.subckt osc_phase vctrl phase fmid=3.2e9 kvco=220e6 vmid=0.9 fnom=3.2e9 cport=0.2p
+.subckt osc_phase vctrl phase fmid=3.2e9 kvco=220e6 vmid=0.9 fnom=3.2e9 cport=1.6p
 
 * Control-port load
 cport vctrl 0 {cport}

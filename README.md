@@ -20,38 +20,56 @@ ref_in -50R-> [pfd] -up/dn-> [cp] --vctrl--+--> [vco] -outp/outn-> [cml2cmos] ->
 Every figure below comes from ngspice runs of the bench named beside it, with the
 SKY130 models. "Schematic" means the blocks' hand-written transistor netlists
 with junction areas and estimated wire loads. Nothing is extracted from a layout
-yet. Figures at several corners give the worst one and where it falls. The
-phase-domain model, the control logic and the layout are not built yet, so their
-rows have no figure and stand in `signoff/pending`.
+yet. Figures at several corners give the worst one and where it falls. Each was
+made by `signoff sim signoff/gopril.toml BENCH --corner CORNER` on the committed
+netlists, one corner at a time, except the vco and bias rows, whose blocks have
+not changed since their last such runs. The phase-domain model, the control
+logic and the layout are not built yet, so their rows have no figure and stand
+in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
+| lock_tt | at most 20 ps | 1.52 ps | tt | schematic, loop bench, worst of the last 20 cycles, 1.5 us after a 0.5 ns step, 1402 s of CPU |
+| lock_tt_cycles | at least 10 cycles | 10 cycles | tt | schematic, loop bench |
+| lock | at most 20 ps | 6.12 ps | ff (tt 1.52, ss 1.55) | schematic, loop bench at each corner |
+| lock_cycles | at least 10 cycles | 0 cycles, unmet | ff (10 at tt and ss) | schematic, loop bench |
 | vco_low | at most 3.12 GHz | 3.051 GHz | ff, -40 C | schematic, vco bench, 6 corner points and tt at 27 C |
 | vco_high | at least 3.28 GHz | 3.396 GHz | ss, -40 C | schematic, vco bench |
 | vco_overlap | at least 0.333 steps | 4.92 steps | ss, -40 C | schematic, vco bench |
 | vco_start (own) | at most 100 ns | 33.4 ns | ss, 125 C | schematic, vco bench, start from en |
-| div_range | at least 3.6 GHz | 4.3 GHz | ss, -40 C | schematic, div bench |
+| div_range | at least 3.6 GHz | 4.3 GHz | ss, -40 C | schematic, div bench, bisection to 0.1 GHz |
 | phy_duty | 45 to 55% | 47.25 to 49.61% | ss, -40 C to ff, 125 C | schematic, div bench |
 | bias_start | at most 1.0 us | 0.069 us | ss | schematic, bias bench |
 | bias_start_ends (own) | at most 1.0 us | 0.076 us | ss, -40 C | schematic, bias bench, start from en and from a supply ramp |
 | bias_start_slow (own) | at most 1.0 us | 0 us | every point | schematic, bias bench, 100 us supply ramp |
-| spur | at most -40 dBc | -82.95 dBc | ff | schematic, pump bench with its own Kvco run |
-| spur_mismatch | at most -40 dBc | -82.0 dBc | ss, 8 samples | schematic, pump bench |
-| pump_offset | at most 10 ps | 12.1 ps, unmet | ss, low window end | schematic, pump bench |
-| power | at most 36 mW | 13.87 mW | tt | schematic, power bench, whole top near 3.2 GHz |
-| standby_power (stretch) | at most 0.5 mW | 0.483 mW | tt | schematic, power bench |
-| lock_tt | at most 20 ps | 36.5 ps, unmet | tt | schematic, loop bench, 1.5 us after a 0.5 ns step, 2348 s of CPU |
-| lock_tt_cycles | at least 10 cycles | 10 cycles | tt | schematic, loop bench |
-| lock | at most 20 ps | 42.1 ps, unmet (31.0 at ff) | ss | schematic, loop bench |
-| lock_cycles | at least 10 cycles | 0 cycles, unmet | ss and ff | schematic, loop bench |
+| spur | at most -40 dBc | -79.26 dBc | ss (tt -81.71, ff -81.27) | schematic, pump bench with its own Kvco run |
+| spur_mismatch | at most -40 dBc | SPURMM | ss, 8 samples | schematic, pump bench |
+| pump_offset | at most 10 ps | 7.36 ps | ss, mid-rail (tt 4.89, ff 6.85) | schematic, pump bench, worst of the low, mid and high window points |
+| power | at most 36 mW | 13.89 mW | tt | schematic, power bench, whole top near 3.2 GHz |
+| standby_power (stretch) | at most 0.5 mW | 0.474 mW | tt | schematic, power bench |
 
-The rows marked (own) are the project's own. The loop bench
-picks its band with the search's rule from short oscillator runs, presets vctrl
-and the filter node to the lock voltage, applies a 0.5 ns phase step and runs
-1.5 us with every analog block on transistors. Its lock transient at tt is in
-`doc/plots/lock_tt.png`, drawn by `scripts/plot_lock.py` (`make plots`) from the
-bench's cycle table.
+The loop bench picks its band with the search's rule from short oscillator runs,
+presets vctrl, the filter node and the varactor row to the lock voltage, applies a
+0.5 ns phase step and runs 1.5 us with every analog block on transistors. Beside
+its rows it prints the error at the detector's core, the slope of the error over
+the last 20 cycles and the tank ripple at the pump's node:
 
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| error at the pins, ps | 1.52 | 1.55 | 6.12 |
+| error at the detector's core, ps | 7.13 | 8.14 | 11.62 |
+| slope over the last 20 cycles, ps a cycle | 0.091 | 0.158 | 0.025 |
+| 6.4 GHz ripple at the pump's node, mV peak to peak | 0.75 | 0.39 | 1.30 |
+| CPU, s | 1402 | 1319 | 1519 |
+
+At tt and ss the error is still creeping up when the run ends, as the filter's
+C1 charges through R. The pump bench puts the zero-charge point, where the loop
+will settle, at 2.8 ps at tt and 7.4 ps at ss, so lock_cycles at ss holds at the
+end of the run only because the error has not yet left the 5 ps band that the
+cycle count allows. At ff the loop has settled at 6.1 ps and the last ten
+charges share the error's sign, so no cycle counts. The lock transient at tt is
+in `doc/plots/lock_tt.png`, drawn by `scripts/plot_lock.py` (`make plots`) from
+the bench's cycle table.
 
 ## Using it
 

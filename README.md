@@ -43,7 +43,7 @@ in `signoff/pending`.
 | bias_start_ends (own) | at most 1.0 us | 0.076 us | ss, -40 C | schematic, bias bench, start from en and from a supply ramp |
 | bias_start_slow (own) | at most 1.0 us | 0 us | every point | schematic, bias bench, 100 us supply ramp |
 | spur | at most -40 dBc | -79.26 dBc | ss (tt -81.71, ff -81.27) | schematic, pump bench with its own Kvco run |
-| spur_mismatch | at most -40 dBc | SPURMM | ss, 8 samples | schematic, pump bench |
+| spur_mismatch | at most -40 dBc | -75.34 dBc | ss, worst of 8 samples | schematic, pump bench |
 | pump_offset | at most 10 ps | 7.36 ps | ss, mid-rail (tt 4.89, ff 6.85) | schematic, pump bench, worst of the low, mid and high window points |
 | power | at most 36 mW | 13.89 mW | tt | schematic, power bench, whole top near 3.2 GHz |
 | standby_power (stretch) | at most 0.5 mW | 0.474 mW | tt | schematic, power bench |

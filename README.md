@@ -83,7 +83,9 @@ open list in `signoff/pending`, which CI prints.
 | `make` | runs the closed loop on transistors at the typical corner, prints its figures and draws `doc/plots/lock_tt.png` |
 | `make test` | runs the measurement tests and `signoff run` on each configuration in `signoff/` |
 
-`make test` is the test command that CI runs. One bench at one corner runs with
+`make test` is the test command that CI runs. `.ci/run` installs the Python
+packages, runs it, prints `signoff/pending` and ends with its elapsed and CPU
+minutes. One bench at one corner runs with
 `signoff sim signoff/gopril.toml BENCH --corner tt`.
 
 ## Layout of the repository

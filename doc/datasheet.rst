@@ -100,8 +100,8 @@ Power
      - Power at tt
      - Source
    * - Active, every block running near 3.2 GHz
-     - 13.87 mW
-     - schematic, power bench
+     - 13.89 mW
+     - schematic, power bench at tt
    * - Standby, bias, pump buffer and preset on
-     - 0.483 mW
-     - schematic, power bench
+     - 0.474 mW
+     - schematic, power bench at tt

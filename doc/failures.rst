@@ -183,7 +183,8 @@ Chain dead at 3.0 GHz at ss and -40 C
 fb driver too weak for its route
    div8 drove fb from one 2/1 um inverter on an internal node, which gave a
    157 ps rise from 10 to 90% with a long tail into the 25 fF of wire and
-   detector input (a run of div8 and the detector alone at tt). The input
+   detector input (a design run of div8 and the detector alone at tt, not kept
+   as a bench). The input
    receivers' delay moved with that edge. A three-stage driver tapered by about
    2.5 now gives 41 ps up and 33 ps down in the same run.
 
@@ -227,9 +228,9 @@ Static error of the transistor loop
    (42.1 at ss, 31.0 at ff) against the 20 ps row, while the pump bench put
    the zero-charge point near -10.7 ps. The tank's second harmonic on the
    control line was suspected first and is mended (see the third pole below),
-   but the loop at tt still ended at 36.5 ps with it gone. Runs of the real
-   divider chain, detector, pump and filter with the reference held at a fixed
-   phase then showed the zero-charge point at about 0 ps without the analog
+   but the loop at tt still ended at 36.5 ps with it gone (loop bench). Design
+   runs of the real divider chain, detector, pump and filter with the reference
+   held at a fixed phase, not kept as a bench, then showed the zero-charge point at about 0 ps without the analog
    top's 6 fF of routing on up, upb, dn and dnb, and at about 19.5 ps with it.
    The detector's output drivers were so weak that the routing slowed the up
    switch's turn-off, and the pump bench had no routing, so it never showed
@@ -237,12 +238,12 @@ Static error of the transistor loop
    drivers are now 2.5 times stronger, with the dn pull-down twice that, and
    the routing moves the zero-charge point by about 4 ps. The pump bench
    carries the routing and drives fb through div8's output stage. The loop
-   bench now ends at 1.5 ps at tt and ss, still creeping towards the pump
-   bench's zero-charge points of 2.8 ps (tt) and 7.4 ps (ss).
+   bench now ends at 1.5 ps at tt and ss and 6.1 ps at ff, at tt and ss still
+   creeping towards the pump bench's zero-charge points of 2.8 ps and 7.4 ps.
 
 Third pole on the control line
    The varactor wells are tied to the control line, so the tank's common-mode
-   second harmonic reached the pump's node at 59 mV peak to peak in a run of
-   the oscillator with its filter at tt. R3 = 3.0 kohm from vctrl to the
+   second harmonic reached the pump's node at 59 mV peak to peak in a design
+   run of the oscillator with its filter at tt. R3 = 3.0 kohm from vctrl to the
    varactor row, C3 = 0.5 pF at the row and C2 cut to 0.9 pF bring it under
    1 mV at the pump (0.75 mV in the loop bench at tt).

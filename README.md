@@ -22,8 +22,8 @@ SKY130 models. "Schematic" means the blocks' hand-written transistor netlists
 with junction areas and estimated wire loads. Nothing is extracted from a layout
 yet. Figures at several corners give the worst one and where it falls. Each was
 made by `signoff sim signoff/gopril.toml BENCH --corner CORNER` on the committed
-netlists, one corner at a time, except the vco and bias rows, whose blocks have
-not changed since their last such runs. The phase-domain model, the control
+netlists, one corner at a time, and a whole `.ci/run` in a clean clone gave the
+same figure for every row. The phase-domain model, the control
 logic and the layout are not built yet, so their rows have no figure and stand
 in `signoff/pending`.
 
@@ -36,7 +36,7 @@ in `signoff/pending`.
 | vco_low | at most 3.12 GHz | 3.051 GHz | ff, -40 C | schematic, vco bench, 6 corner points and tt at 27 C |
 | vco_high | at least 3.28 GHz | 3.396 GHz | ss, -40 C | schematic, vco bench |
 | vco_overlap | at least 0.333 steps | 4.92 steps | ss, -40 C | schematic, vco bench |
-| vco_start (own) | at most 100 ns | 33.4 ns | ss, 125 C | schematic, vco bench, start from en |
+| vco_start (own) | at most 100 ns | 33.1 ns | ss, 125 C | schematic, vco bench, start from en |
 | div_range | at least 3.6 GHz | 4.3 GHz | ss, -40 C | schematic, div bench, bisection to 0.1 GHz |
 | phy_duty | 45 to 55% | 47.25 to 49.61% | ss, -40 C to ff, 125 C | schematic, div bench |
 | bias_start | at most 1.0 us | 0.069 us | ss | schematic, bias bench |

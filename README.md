@@ -21,9 +21,10 @@ Every figure below comes from ngspice runs of the bench named beside it, with th
 SKY130 models. "Schematic" means the blocks' hand-written transistor netlists
 with junction areas and estimated wire loads. Nothing is extracted from a layout
 yet. Figures at several corners give the worst one and where it falls. Each was
-made by `signoff sim signoff/gopril.toml BENCH --corner CORNER` on the committed
-netlists, one corner at a time, and a whole `.ci/run` in a clean clone gave the
-same figure for every row. The phase-domain model, the control
+made by a whole `.ci/run` in a clean clone on the committed netlists, and the
+lock, pump, div and power figures were first seen in single-bench runs
+(`signoff sim signoff/gopril.toml BENCH --corner CORNER`) that gave the same
+values. The phase-domain model, the control
 logic and the layout are not built yet, so their rows have no figure and stand
 in `signoff/pending`.
 

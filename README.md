@@ -61,7 +61,7 @@ the last 20 cycles and the tank ripple at the pump's node:
 | error at the detector's core, ps | 7.13 | 8.14 | 11.62 |
 | slope over the last 20 cycles, ps a cycle | 0.091 | 0.158 | 0.025 |
 | 6.4 GHz ripple at the pump's node, mV peak to peak | 0.75 | 0.39 | 1.30 |
-| CPU, s | 1402 | 1319 | 1519 |
+| CPU, s, alone and in CI | 1402, 1510 | 1319, 1414 | 1519, 1630 |
 
 At tt and ss the error is still creeping up when the run ends, as the filter's
 C1 charges through R. The pump bench puts the zero-charge point, where the loop

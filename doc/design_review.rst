@@ -144,9 +144,10 @@ stands in ``signoff/pending`` until it is built.
      - The transistor loop ended 31 to 42 ps off, for a reason no bench
        showed.
      - high
-     - Two causes were found and mended. div8's single output inverter gave fb
-       a 157 ps rise with a long tail, and the detector's output drivers were
-       so weak that the 6 fF of routing to the pump slowed the up switch's
+     - Two causes were found and mended in design runs of the schematics at
+       tt. div8's single output inverter gave fb a 157 ps rise with a long
+       tail, and the detector's output drivers were so weak that the 6 fF of
+       routing to the pump slowed the up switch's
        turn-off and moved the zero-charge point by about 20 ps. div8 has a
        tapered three-stage fb driver and the detector's drivers are 2.5 times
        stronger. The pump bench now carries the routing and drives fb through
@@ -220,10 +221,11 @@ stands in ``signoff/pending`` until it is built.
      - The elapsed and CPU minutes that ``.ci/run`` prints.
    * - R26
      - The varactor wells put the tank's second harmonic on the control line,
-       59 mV peak to peak at 6.4 GHz at the pump.
+       59 mV peak to peak at 6.4 GHz at the pump (design run of the
+       oscillator with its filter at tt, schematic).
      - high
      - A third pole: R3 = 3.0 kohm from vctrl to the varactor row and
-       C3 = 0.5 pF at the row, about 20 to 27 MHz with the port, and C2 cut to
+       C3 = 0.5 pF at the row, about 20 to 34 MHz with the port, and C2 cut to
        0.9 pF. The ripple at the pump is under 1 mV. It did not move the
        loop's static error, whose causes are under R16.
      - loop bench, which prints ripple_mv at the pump and ripple_row_mv at

@@ -21,15 +21,16 @@ xc1i vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
 xc1j vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
 
 * C2
-* 0.90 pF at the pump's node. The oscillator's control port (1.05 to 2.1 pF) and C3 sit behind R3,
-* and at the crossover they add to C2, so this MIM is what the port leaves of the 2.1 pF of the design.
+* 0.90 pF at the pump's node. The oscillator's control port (1.05 to 2.1 pF) and C3 sit behind R3
+* and add to C2 at the crossover, so C2 is kept small: about 3 pF in all at mid-rail, near the
+* first cut's 1.9 pF plus the port.
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
 
 * Third pole
-* The varactor wells carry the tank's common-mode second harmonic (about 150 mV peak to peak at
-* 6.4 GHz at the row). R3 and C2 cut it to under 1 mV at the pump, whose switches and amplifiers
-* rectify it into an offset. R3 = 3.0 kohm with C3 and the port, 2 to 2.6 pF, puts the pole at 20 to
-* 27 MHz, ten times the crossover.
+* The varactor wells carry the tank's common-mode second harmonic (60 to 120 mV peak to peak at
+* 6.4 GHz at the row in the loop), which the pump's switches and amplifiers would sense. R3 and C2
+* cut it to under 1.5 mV at the pump. R3 = 3.0 kohm with C3 and the port, 1.55 to 2.6 pF, puts the
+* pole at 20 to 34 MHz, ten or more times the crossover.
 xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=11.8
 * C3, 0.50 pF at the varactor row
 xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -2,9 +2,7 @@
 """Gopril closed-loop bench."""
 
 import argparse
-import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gopril import measure, raw  # noqa: E402
+from gopril.run import BenchError, environment, fill, ngspice  # noqa: E402
 
 FREF = 100e6
 DIVIDE = 32
@@ -31,44 +30,6 @@ QUIET_PERIODS = 8            # tank periods averaged before each comparison, 2.5
 RIPPLE_PERIODS = 16          # tank periods in the ripple's DFT, 5 ns
 GUARD = 0.3e-9               # quiet windows end this long before the earlier edge
 SETTLE = 2e-9                # the ripple window starts at least this long after the previous comparison
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or gave nothing to measure."""
-
-
-def environment():
-    """The corner that signoff hands to a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name[8:].lower(): os.environ[name] for name in names}
-
-
-def fill(template, values):
-    text = (ROOT / "benches" / "loop" / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in text:
-        raise BenchError(f"{template}: a placeholder was left unfilled")
-    return text
-
-
-def ngspice(folder, name, deck):
-    """Run one deck in batch mode and fail on any error in its log."""
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(deck)
-    print(f"running {name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:2]}")
 
 
 START, STOP_BAND = 7e-9, 10e-9   # a band run: settled from 7 ns, ends at 10 ns
@@ -93,7 +54,7 @@ def band_run(folder, corner, name, code, preset, vctrl):
     levels = {f"B{bit}": level * vdd for bit, level in enumerate(bits(code))}
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
               "PRESET": preset, "VCTRL": vctrl, "STOP": f"{STOP_BAND:.4e}", "RAW": f"{name}.raw", **levels}
-    ngspice(folder, name, fill("band.sp", values))
+    ngspice(folder, name, fill("loop/band.sp", values))
     return frequency(raw.read(folder / f"{name}.raw", ["time", "v(outp)", "v(outn)"]), START, STOP_BAND)
 
 
@@ -152,7 +113,7 @@ def loop_deck(corner, code, vlock, tref, stop, behavioural, fit):
 def run_loop(folder, corner, code, vlock, behavioural, fit, stop):
     """First find when fb first rises with the reference held off, then run from a reference 0.5 ns after it."""
     values = loop_deck(corner, code, vlock, 1e-6, 20e-9, behavioural, fit) | {"RAW": "first.raw"}
-    ngspice(folder, "first", fill("closed.sp", values))
+    ngspice(folder, "first", fill("loop/closed.sp", values))
     data = raw.read(folder / "first.raw", ["time", "v(fb)"])
     edges = measure.crossings(data["time"], data["v(fb)"], float(corner["vdd"]) / 2)
     if edges.size == 0:
@@ -161,7 +122,7 @@ def run_loop(folder, corner, code, vlock, behavioural, fit, stop):
     print(f"first_fb_ns = {edges[0] * 1e9:.4f}")
 
     values = loop_deck(corner, code, vlock, tref, stop, behavioural, fit) | {"RAW": "loop.raw"}
-    ngspice(folder, "loop", fill("closed.sp", values))
+    ngspice(folder, "loop", fill("loop/closed.sp", values))
     return folder / "loop.raw"
 
 

@@ -1,0 +1,1 @@
+"""Gopril phase-domain model."""

@@ -205,3 +205,27 @@ def good_cycles(errors, counts, charges, divide, small):
         raise MeasureError("errors, counts and charges must cover the same cycles")
     opposed = np.sign(charges) == -np.sign(errors)
     return int(np.count_nonzero((counts == divide) & ((np.abs(errors) < small) | opposed)))
+
+
+def step_agreement(transistor, model, step):
+    """Largest difference between two phase-error sequences after a step, in percent of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape or transistor.size < 2:
+        raise MeasureError("the two step responses must cover the same cycles, two or more")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("a step response holds values that are not finite")
+    if step == 0:
+        raise MeasureError("the step must not be zero")
+    return float(np.abs(transistor - model).max() / abs(step) * 100)
+
+
+def undershoot(errors):
+    """Peak error of the sign opposite to the first error's, or zero when the response never crosses."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or errors[0] == 0:
+        raise MeasureError("an undershoot needs two errors or more, the first not zero")
+    opposite = errors * np.sign(errors[0]) < 0
+    if not opposite.any():
+        return 0.0
+    return float(errors[opposite][np.argmax(np.abs(errors[opposite]))])

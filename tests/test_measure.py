@@ -405,3 +405,31 @@ def test_loop_bench_refuses_a_short_run(tmp_path):
     write_loop_raw(tmp_path / "loop.raw", np.full(12, 3 * PS), 0.0)
     with pytest.raises(bench.BenchError):
         bench.judge(tmp_path / "loop.raw", 1.8, True)
+
+
+# Step agreement
+def test_step_agreement_is_the_largest_gap_in_percent_of_the_step():
+    print("model against transistors on a 500 ps step")
+    transistor = np.array([500, 300, 100, -50, -20, 0]) * PS
+    model = np.array([500, 320, 80, -90, -20, 5]) * PS
+    assert measure.step_agreement(transistor, model, 500 * PS) == pytest.approx(8.0)
+    assert measure.step_agreement(model, transistor, -500 * PS) == pytest.approx(8.0)
+
+
+def test_step_agreement_refuses_unequal_or_broken_responses():
+    with pytest.raises(measure.MeasureError):
+        measure.step_agreement(np.zeros(5), np.zeros(6), 500 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.step_agreement(np.array([1.0, np.nan]), np.zeros(2), 500 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.step_agreement(np.zeros(3), np.zeros(3), 0.0)
+
+
+def test_undershoot_takes_the_peak_of_the_opposite_sign():
+    print("undershoot of a ringing and of a monotone response")
+    ringing = np.array([500, 200, -120, -310, -150, 40, 60, 10]) * PS
+    assert measure.undershoot(ringing) == pytest.approx(-310 * PS)
+    assert measure.undershoot(-ringing) == pytest.approx(310 * PS)
+    assert measure.undershoot(np.array([500, 200, 50, 1]) * PS) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.undershoot(np.array([0.0, 1.0]))

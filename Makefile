@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots
+.PHONY: lock test unit signoff plots crossings
 
 # Typical-corner closed loop on transistors
 lock:
@@ -19,3 +19,11 @@ signoff:
 
 plots:
 	tclsh scripts/lock.tcl tt --plot-only
+
+# Each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
+CROSSING_BENCHES := vco div pump bias
+
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+
+crossings-%:
+	tclsh scripts/crossings.tcl $*

@@ -1,0 +1,417 @@
+"""Loop plant, one reference cycle at a time."""
+
+import bisect
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.parameters import ParameterError, _interp
+
+VFILT, VCTRL, VTUNE = 0, 1, 2
+IMPULSE_SPAN = 0.4e-9
+
+
+@dataclass(frozen=True)
+class Controls:
+    band: int
+    osc_on: bool
+    dividers_on: bool
+    pump_on: bool
+    preset: bool
+
+
+@dataclass
+class Outputs:
+    fb_edges: tuple
+    pwin: bool
+    error_s: float
+    vctrl: float
+    out_of_window: bool
+
+
+def filter_system(parameters):
+    """State equations x' = A x + B i of the filter and the control port, with i into vctrl.
+
+    The states are vfilt, vctrl, vtune, the port's series node (when it has one) and the
+    varactors' voltage referred to vctrl (when the transfer has a lag). The band table is measured
+    with vctrl held, so the last state is vtune through H(s)/H(0) and reads directly in the table.
+    """
+    p = parameters
+    port = p.port
+    names = ["vfilt", "vctrl", "vtune"]
+    series = port.cs > 0 and port.rs > 0
+    lag = port.tau > 0
+    if series:
+        names.append("vseries")
+    if lag:
+        names.append("vvaractor")
+    n = len(names)
+    index = {name: k for k, name in enumerate(names)}
+    conductance = np.zeros((n, n))
+    capacitance = np.zeros(n)
+
+    # Add a resistor between two nodes
+    def resistor(a, b, ohms):
+        g = 1.0 / ohms
+        i, j = index[a], index[b]
+        conductance[i, i] += g
+        conductance[j, j] += g
+        conductance[i, j] -= g
+        conductance[j, i] -= g
+
+    # Build the RC network
+    resistor("vctrl", "vfilt", p.r)
+    resistor("vctrl", "vtune", p.r3)
+    capacitance[index["vfilt"]] = p.c1
+    capacitance[index["vctrl"]] = p.c2
+    capacitance[index["vtune"]] = p.c3 + port.cp + (0.0 if series else port.cs)
+    if series:
+        resistor("vtune", "vseries", port.rs)
+        capacitance[index["vseries"]] = port.cs
+
+    rc = [index[name] for name in names if name != "vvaractor"]
+    a = np.zeros((n, n))
+    b = np.zeros(n)
+    for i in rc:
+        a[i, rc] = -conductance[i, rc] / capacitance[i]
+    b[index["vctrl"]] = 1.0 / p.c2
+
+    # Lag the varactors behind vtune
+    if lag:
+        k = index["vvaractor"]
+        a[k, k] = -1.0 / port.tau
+        a[k, index["vtune"]] = 1.0 / port.tau
+        control = k
+    else:
+        control = index["vtune"]
+    return a, b, control, names
+
+
+class Plant:
+    """The analog loop as the logic sees it, advanced one reference period per call."""
+
+    def __init__(self, parameters, temp_c=27.0, start_phase_s=None):
+        p = parameters.check()
+        self.parameters = p
+        self.temp_c = float(temp_c)
+        self.start_phase_s = p.restart_phase_s if start_phase_s is None else float(start_phase_s)
+        self.period = p.tref
+        self.divide = p.divide
+
+        # Diagonalise the filter once
+        a, b, control, self.names = filter_system(p)
+        lam, vectors = np.linalg.eig(a)
+        if np.max(np.abs(np.imag(lam))) > 1e-6 * np.max(np.abs(lam)):
+            raise ParameterError("the filter's modes are not real")
+        lam = np.real(lam)
+        vectors = np.real(vectors)
+        inverse = np.linalg.inv(vectors)
+        lam[np.abs(lam) < 1e-9 * np.max(np.abs(lam))] = 0.0
+        self.lam = [float(value) for value in lam]
+        self.vectors = vectors
+        self.inverse = inverse
+        self.drive = [float(value) for value in inverse @ b]
+        self.read_vctrl = [float(value) for value in vectors[VCTRL]]
+        self.read_control = [float(value) for value in vectors[control]]
+        self.modes = range(len(self.lam))
+        self.whole = [self._factors(lam, self.period) for lam in self.lam]
+
+        # Tables for the cycle loop
+        self.pump_v = [float(value) for value in p.pump_v]
+        self.pump_up = [float(value) for value in p.pump_up]
+        self.pump_dn = [float(value) for value in p.pump_dn]
+        self.shapes = p.band_table._shapes
+        self.temps = p.band_table.temps
+        self._weights = None
+
+        # Start parked: everything at the preset voltage, oscillator and dividers off
+        self.z = self._modes(np.full(len(self.lam), p.preset_v))
+        self.time = 0.0
+        self.osc_was_on = False
+        self.osc_on_at = None
+        self.dividers_running = False
+        self.count = 0.0
+        self.up = self.dn = False
+        self.up_rise = self.dn_rise = 0.0
+        self.reset_at = None
+        self.carry = []
+        self.last, self.last_frequency = None, 0.0
+
+    # State conversions
+    def _modes(self, x):
+        return [float(value) for value in self.inverse @ np.asarray(x, dtype=float)]
+
+    def state(self):
+        """Node voltages, in the order of self.names."""
+        return self.vectors @ np.asarray(self.z)
+
+    def set_state(self, x):
+        self.z = self._modes(x)
+
+    def preset_to(self, volts):
+        self.z = self._modes(np.full(len(self.lam), volts))
+
+    @property
+    def vctrl(self):
+        return sum(v * z for v, z in zip(self.read_vctrl, self.z))
+
+    @property
+    def vcontrol(self):
+        return sum(v * z for v, z in zip(self.read_control, self.z))
+
+    # Oscillator
+    def frequency(self, band, volts):
+        temp = self.temp_c
+        if self._weights is None or self._weights[0] != temp:
+            temps = self.temps
+            index = min(max(bisect.bisect_right(temps, temp) - 1, 0), len(temps) - 2)
+            weight = (temp - temps[index]) / (temps[index + 1] - temps[index])
+            self._weights = (temp, temps[index], temps[index + 1], weight)
+        _, cold, hot, weight = self._weights
+        low = _interp(volts, *self.shapes[(band, cold)])
+        high = _interp(volts, *self.shapes[(band, hot)])
+        return low + weight * (high - low)
+
+    def pump(self, volts):
+        return (_interp_clamped(volts, self.pump_v, self.pump_up),
+                _interp_clamped(volts, self.pump_v, self.pump_dn))
+
+    # Filter
+    @staticmethod
+    def _factors(lam, duration):
+        """exp(lam t), its integral and the integral of that over `duration`."""
+        x = lam * duration
+        if abs(x) < 1e-6:
+            gain = duration * (1 + x / 2)
+            second = duration * duration * (0.5 + x / 6)
+        else:
+            gain = math.expm1(x) / lam
+            second = (gain - duration) / lam
+        return 1 + lam * gain, gain, second
+
+    def _integrate(self, pieces, up_current, down_current, leak):
+        """Modal states at the end of the cycle and their integrals over it.
+
+        Pulses that span less than IMPULSE_SPAN in all are taken as one charge at their centroid,
+        which is exact for the whole cycle's integral of every mode that is slow against the span.
+        """
+        charges = []
+        for start, stop, up, dn in pieces:
+            current = up_current * up - down_current * dn
+            if up or dn:
+                charges.append((start, stop, current))
+        if charges and charges[-1][1] - charges[0][0] > IMPULSE_SPAN:
+            z = self.z
+            total = [0.0] * len(z)
+            for start, stop, up, dn in pieces:
+                current = leak + up_current * up - down_current * dn
+                z, integral = self._advance(z, stop - start, current)
+                total = [a + b for a, b in zip(total, integral)]
+            return z, total
+
+        charge = sum((stop - start) * current for start, stop, current in charges)
+        weight = sum((stop - start) * abs(current) for start, stop, current in charges)
+        if weight > 0:
+            centroid = sum((stop - start) * abs(current) * (start + stop) / 2
+                           for start, stop, current in charges) / weight
+        else:
+            centroid = 0.0
+        remaining = self.period - centroid
+        z = []
+        total = []
+        for k in self.modes:
+            lam = self.lam[k]
+            decay, gain, second = self.whole[k]
+            drive = self.drive[k]
+            kick = math.exp(lam * remaining)
+            spread = (kick - 1) / lam if lam else remaining
+            z.append(decay * self.z[k] + drive * (leak * gain + charge * kick))
+            total.append(gain * self.z[k] + drive * (leak * second + charge * spread))
+        return z, total
+
+    def _advance(self, z, duration, current):
+        """Modal states after `duration` at a constant current, and their integrals over it."""
+        integral = []
+        out = []
+        for k in self.modes:
+            lam = self.lam[k]
+            drive = self.drive[k] * current
+            x = lam * duration
+            if abs(x) < 1e-6:
+                gain = duration * (1 + x / 2)
+                second = duration * duration * (0.5 + x / 6)
+            else:
+                growth = math.expm1(x)
+                gain = growth / lam
+                second = (gain - duration) / lam
+            out.append(z[k] + z[k] * lam * gain + drive * gain)
+            integral.append(z[k] * gain + drive * second)
+        return out, integral
+
+    # Detector
+    def _detector(self, fb_core):
+        """Run the tristate detector over one cycle: current pieces and the cycle's comparisons."""
+        period = self.period
+        delay = self.parameters.pfd_delay_s
+        events = [(0.0, 0)] + [(t, 1) for t in fb_core]
+        events.sort()
+        pieces = []
+        comparisons = []
+        now = 0.0
+        for when, kind in events + [(period, 2)]:
+            # Clear the flip-flops at a pending reset
+            if self.reset_at is not None and self.reset_at <= when:
+                at = max(self.reset_at, 0.0)
+                if at > now:
+                    pieces.append((now, at, self.up, self.dn))
+                    now = at
+                self.up = self.dn = False
+                self.reset_at = None
+            if when > now:
+                pieces.append((now, when, self.up, self.dn))
+                now = when
+            if kind == 2:
+                break
+            if self.reset_at is not None:
+                continue
+            if kind == 0 and not self.up:
+                self.up, self.up_rise = True, when
+            elif kind == 1 and not self.dn:
+                self.dn, self.dn_rise = True, when
+            else:
+                continue
+            if self.up and self.dn:
+                self.reset_at = when + delay
+                comparisons.append(self.up_rise - self.dn_rise)
+        return pieces, comparisons
+
+    def _fb_edges(self, frequency, active_from, release):
+        """fb's rising edges in this cycle and its count of oscillator cycles at the end."""
+        period = self.period
+        if not self.dividers_running or frequency <= 0:
+            return [], 0.0
+        if release is None:
+            start, count = 0.0, self.count
+        else:
+            start, count = release, self.divide - frequency * self.start_phase_s
+        edges = []
+        level = self.divide
+        while level < count:
+            level += self.divide
+        while True:
+            when = start + (level - count) / frequency
+            if when >= period:
+                break
+            edges.append(when)
+            level += self.divide
+        end = count + frequency * (period - start) - self.divide * len(edges)
+        return edges, end
+
+    def cycle(self, controls):
+        p = self.parameters
+        period = self.period
+        band = int(controls.band)
+        if not 0 <= band < 16:
+            raise ParameterError(f"band {band} is outside 0 to 15")
+
+        # Start or stop the oscillator
+        if controls.osc_on and not self.osc_was_on:
+            self.osc_on_at = self.time
+        self.osc_was_on = bool(controls.osc_on)
+        if controls.osc_on:
+            running_from = self.osc_on_at + p.osc_start_s - self.time
+        else:
+            running_from = math.inf
+        if running_from >= period or not controls.dividers_on:
+            self.dividers_running = False
+
+        # Hold the filter in preset
+        if controls.preset:
+            self.preset_to(p.preset_v)
+        vctrl_start = self.vctrl
+
+        # Release the dividers
+        active_from = max(running_from, 0.0)
+        release = None
+        if controls.dividers_on and active_from < period and not self.dividers_running:
+            release = active_from
+            self.dividers_running = True
+
+        # Up and down currents at the start of the cycle
+        pumping = controls.pump_on and not controls.preset
+        up_current, down_current = self.pump(vctrl_start) if pumping else (0.0, 0.0)
+        leak = 0.0 if controls.preset else p.leak_a
+
+        # Place fb's edges, then integrate the filter with the detector's pulses
+        oscillating = active_from < period
+        if not oscillating:
+            frequency = 0.0
+        elif self.last == (band, self.temp_c):
+            frequency = self.last_frequency
+        else:
+            frequency = self.frequency(band, self.vcontrol)
+        saved = (self.up, self.dn, self.up_rise, self.dn_rise, self.reset_at)
+        for attempt in range(3):
+            self.up, self.dn, self.up_rise, self.dn_rise, self.reset_at = saved
+            edges, count = self._fb_edges(frequency, active_from, release)
+
+            # Delay fb by the detector's offset, carrying late edges into the next cycle
+            fb_core = self.carry + [t + p.pfd_offset_s for t in edges]
+            carry = [t - period for t in fb_core if t >= period]
+            fb_core = [max(t, 0.0) for t in fb_core if t < period]
+            pieces, comparisons = self._detector(fb_core)
+
+            z, total = self._integrate(pieces, up_current, down_current, leak)
+            mean_control = sum(v * s for v, s in zip(self.read_control, total)) / period
+            mean = self.frequency(band, mean_control) if oscillating else 0.0
+            converged = abs(mean - frequency) * period < 1e-4
+            frequency = mean
+            if converged:
+                break
+
+        # Advance fb's count by the oscillator's cycles
+        self.carry = carry
+        self.last, self.last_frequency = ((band, self.temp_c), frequency) if oscillating else (None, 0.0)
+        self.count = count if self.dividers_running else 0.0
+        self.z = z
+
+        # Clamp vctrl at the pump's compliance
+        vctrl = self.vctrl
+        low, high = p.compliance
+        if not low <= vctrl <= high:
+            x = self.state()
+            x[VCTRL] = min(max(vctrl, low), high)
+            self.set_state(x)
+            vctrl = self.vctrl
+
+        # Carry the detector's open pulses into the next cycle
+        self.up_rise -= period
+        self.dn_rise -= period
+        if self.reset_at is not None:
+            self.reset_at -= period
+        self.time += period
+
+        # Report the comparison of this cycle's reference edge
+        fb_running = self.dividers_running and oscillating
+        if comparisons:
+            core = comparisons[0]
+        elif self.up:
+            core = self.up_rise
+        elif self.dn:
+            core = -self.dn_rise
+        else:
+            core = math.nan
+        pwin = not fb_running or not abs(core) <= p.pwin_s
+        error = core + p.pfd_offset_s if fb_running and pumping else math.nan
+        window_low, window_high = p.window
+        return Outputs(fb_edges=tuple(edges), pwin=pwin, error_s=error, vctrl=vctrl,
+                       out_of_window=not window_low <= vctrl <= window_high)
+
+
+def _interp_clamped(x, xs, ys):
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    return _interp(x, xs, ys)

@@ -15,7 +15,7 @@ class ParameterError(ValueError):
     """A measurement that cannot serve the model."""
 
 
-def _interp(x, xs, ys):
+def interpolate(x, xs, ys):
     """Linear interpolation that carries the end segments' slopes past the ends."""
     if len(xs) == 1:
         return ys[0]
@@ -68,12 +68,12 @@ class BandTable:
                     continue
                 donor = min(full, key=lambda other: (abs(other - band), other))
                 donor_volts, donor_hertz = self.curves[(donor, temp)]
-                shift = hertz[0] - _interp(volts[0], donor_volts, donor_hertz)
+                shift = hertz[0] - interpolate(volts[0], donor_volts, donor_hertz)
                 self._shapes[(band, temp)] = (donor_volts, tuple(float(value + shift) for value in donor_hertz))
 
     def at_temperature(self, band, vctrl, temp):
         volts, hertz = self._shapes[(band, temp)]
-        return _interp(vctrl, volts, hertz)
+        return interpolate(vctrl, volts, hertz)
 
     def frequency(self, band, vctrl, temp_c):
         """Oscillator frequency in Hz, linear in vctrl and in temperature between the measured points."""
@@ -256,25 +256,29 @@ class Parameters:
     def typical(cls):
         """Values typed in from the schematic runs at tt, 1.8 V, 27 C."""
         vdd = 1.8
-        # Pump at its design current, flat over the rails, until its DC run at tt is typed in
-        volts = (0.0, vdd)
-        up = (200e-6, 200e-6)
-        down = (200e-6, 200e-6)
+        # Pump DC run at tt and 27 C (model.tables.pump_currents), up or dn held on
+        volts = (0.00, 0.05, 0.15, 0.30, 0.45, 0.60, 0.75, 0.90, 1.05, 1.20, 1.35, 1.50, 1.65, 1.75, 1.80)
+        up = (4.5e-6, 56.7e-6, 137.9e-6, 184.9e-6, 193.0e-6, 196.4e-6, 198.5e-6, 199.5e-6, 199.9e-6,
+              200.1e-6, 199.8e-6, 194.9e-6, 144.9e-6, 57.6e-6, 0.0)
+        down = (0.0, 61.0e-6, 149.2e-6, 196.8e-6, 204.0e-6, 207.0e-6, 208.8e-6, 209.9e-6, 210.3e-6,
+                210.5e-6, 210.6e-6, 210.7e-6, 210.9e-6, 210.9e-6, 211.0e-6)
         return cls(
             vdd=vdd,
             band_table=_tt_table(),
             pump_v=volts, pump_up=up, pump_dn=down,
-            # spice/lpf.spice as committed
-            r=10e3, c1=34e-12, c2=0.90e-12, r3=3.0e3, c3=0.5e-12,
-            # Fitted by hand to the AC run of vco alone at tt, band 0111, mid-rail, in the design review
-            # of the first loop: 1.6 pF and 1.6 uS at 2 MHz, 11 degrees of lag in the transfer at 1.8 MHz
+            # Filter OP and AC run at tt (model.tables.filter_values), wire load and parasitics included
+            r=9998.4, c1=34.03e-12, c2=0.933e-12, r3=2995.5, c3=0.501e-12,
+            # Fitted by hand to the AC run of vco alone at tt (band 0111, mid-rail) that the design review
+            # gives under R18 and R21: 1.6 pF and 1.6 uS at 2 MHz, 11 degrees of lag at 1.8 MHz
             port=PortFit(cp=1.0e-12, cs=0.6e-12, rs=30e3, gain=1.0, tau=17e-9),
-            # detector as the pump bench runs it at tt: reset delay, offset at mid-rail, window flag
-            pfd_delay_s=150e-12, pfd_offset_s=4.89e-12, pwin_s=300e-12,
+            # Detector reset delay and window flag as designed; its own offset has no bench yet, and the
+            # pump's up and down currents above carry the static error
+            pfd_delay_s=150e-12, pfd_offset_s=0.0, pwin_s=300e-12,
             # vco bench deck at tt and 27 C (start_ns), bias bench at tt (start_us)
             osc_start_s=19.3e-9, bias_start_s=0.069e-6,
-            # divider chain restart: half an fb period of oscillator cycles plus the chain's delay
-            restart_phase_s=5.3e-9, restart_spread_s=0.1e-9,
+            # Divider restart run at tt (model.tables.divider_restart): mean latency from en_div's release to
+            # fb's first rise over four tank phases, and its spread
+            restart_phase_s=5.106e-9, restart_spread_s=0.312e-9,
             sources={"typical": "typed in from the schematic runs at tt"},
         ).check()
 

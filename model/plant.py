@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.parameters import ParameterError, _interp
+from model.parameters import ParameterError, interpolate
 
 VFILT, VCTRL, VTUNE = 0, 1, 2
 IMPULSE_SPAN = 0.4e-9
@@ -169,13 +169,13 @@ class Plant:
             weight = (temp - temps[index]) / (temps[index + 1] - temps[index])
             self._weights = (temp, temps[index], temps[index + 1], weight)
         _, cold, hot, weight = self._weights
-        low = _interp(volts, *self.shapes[(band, cold)])
-        high = _interp(volts, *self.shapes[(band, hot)])
+        low = interpolate(volts, *self.shapes[(band, cold)])
+        high = interpolate(volts, *self.shapes[(band, hot)])
         return low + weight * (high - low)
 
     def pump(self, volts):
-        return (_interp_clamped(volts, self.pump_v, self.pump_up),
-                _interp_clamped(volts, self.pump_v, self.pump_dn))
+        return (interpolate_clamped(volts, self.pump_v, self.pump_up),
+                interpolate_clamped(volts, self.pump_v, self.pump_dn))
 
     # Filter
     @staticmethod
@@ -409,9 +409,44 @@ class Plant:
                        out_of_window=not window_low <= vctrl <= window_high)
 
 
-def _interp_clamped(x, xs, ys):
+def interpolate_clamped(x, xs, ys):
     if x <= xs[0]:
         return ys[0]
     if x >= xs[-1]:
         return ys[-1]
-    return _interp(x, xs, ys)
+    return interpolate(x, xs, ys)
+
+
+def lock_voltage(parameters, band, temp_c, low=None, high=None):
+    """vctrl at which the band runs at fref * divide, by bisection over the pump's compliance."""
+    low, high = parameters.compliance if low is None else (low, high)
+    target = parameters.ftarget
+    if not parameters.frequency(band, low, temp_c) <= target <= parameters.frequency(band, high, temp_c):
+        raise ParameterError(f"band {band} cannot reach {target / 1e9:.3f} GHz at {temp_c:g} C")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if parameters.frequency(band, middle, temp_c) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def locked_plant(parameters, band, temp_c, volts, lead_s=0.0):
+    """A plant running in band with every filter node at volts and fb leading the next reference edge by lead_s."""
+    plant = Plant(parameters, temp_c)
+    plant.preset_to(volts)
+    frequency = plant.frequency(band, volts)
+    plant.osc_was_on = True
+    plant.osc_on_at = -1.0
+    plant.dividers_running = True
+    plant.last, plant.last_frequency = (band, plant.temp_c), frequency
+
+    # Place fb's last edge lead_s before the first reference edge, as the detector sees it
+    core_lead = lead_s - parameters.pfd_offset_s
+    if core_lead > 0:
+        plant.dn, plant.dn_rise = True, -core_lead
+        plant.count = frequency * core_lead
+    else:
+        plant.count = parameters.divide + frequency * core_lead
+    return plant

@@ -1,0 +1,265 @@
+"""Block measurements for the model."""
+
+import re
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from gopril.run import BenchError, fill, ngspice
+from model.parameters import BANDS, TEMPS, BandTable, Parameters
+
+RUNS_AT_ONCE = 2
+FINE_POINTS = 7
+LINE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def read_values(log, name):
+    """Every `name = numbers` line of a log, as lists of floats, in order."""
+    found = []
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = LINE.match(line.strip())
+        if not match or match.group(1) != name:
+            continue
+        words = match.group(2).split()
+        if not words or not all(NUMBER.match(word) for word in words):
+            raise BenchError(f"{Path(log).name}: garbled line {line.strip()!r}")
+        found.append([float(word) for word in words])
+    return found
+
+
+def one_value(log, name):
+    found = read_values(log, name)
+    if len(found) != 1 or len(found[0]) != 1:
+        raise BenchError(f"{Path(log).name}: expected one value of {name}, found {len(found)}")
+    return found[0][0]
+
+
+def header_at(corner, folder, temp):
+    """A copy of the corner's header with its temperature set to temp."""
+    text = Path(corner["header"]).read_text()
+    changed, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", text)
+    if count != 1:
+        raise BenchError(f"the corner's header has {count} .temp lines, not one")
+    path = Path(folder) / f"header_{temp:+g}.spice".replace("+", "p").replace("-", "m")
+    path.write_text(changed)
+    return path
+
+
+def run_deck(folder, name, template, values):
+    """Run one deck in a folder of its own."""
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    return ngspice(place, name, fill(template, values))
+
+
+def run_all(jobs):
+    """Run (folder, name, template, values) jobs, two at a time, and return their logs in order."""
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = [pool.submit(run_deck, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# Band table
+def band_commands(points, vdd):
+    """Control lines that measure the frequency at each (code, vctrl) from its own operating point."""
+    lines = []
+    for index, (code, volts) in enumerate(points):
+        lines.append(f"* point {index}: band {code}, vctrl {volts:.4f} V")
+        lines.append("reset")
+        for bit in range(4):
+            lines.append(f"alter vb{bit} dc = {((code >> bit) & 1) * vdd:.4f}")
+        lines.append(f"alter vtune dc = {volts:.5f}")
+        lines.append("tran 5p 9n 0 5p")
+        lines.append("let vd = v(outp) - v(outn)")
+        lines.append("meas tran tfirst when vd=0 rise=1 from=5n")
+        lines.append("meas tran tlast when vd=0 rise=12 from=5n")
+        lines.append("let fghz = 11/(tlast - tfirst)*1e-9")
+        lines.append("echo band_point = $&fghz")
+        lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def band_runs(corner, folder, stage, requests):
+    """Frequencies in Hz for {temp: [(code, vctrl), ...]}, one deck a temperature."""
+    vdd = float(corner["vdd"])
+    jobs = []
+    temps = sorted(requests)
+    for temp in temps:
+        values = {"HEADER": header_at(corner, folder, temp), "NETLIST": corner["netlist"],
+                  "POINTS": band_commands(requests[temp], vdd)}
+        jobs.append((folder, f"{stage}_{temp:+.0f}".replace("+", "p").replace("-", "m"), "model/band.sp", values))
+    logs = run_all(jobs) if jobs else []
+    result = {}
+    for temp, log in zip(temps, logs):
+        found = read_values(log, "band_point")
+        if len(found) != len(requests[temp]) or any(len(row) != 1 for row in found):
+            raise BenchError(f"{Path(log).name}: {len(found)} frequencies for {len(requests[temp])} points")
+        hertz = [row[0] * 1e9 for row in found]
+        if not all(1e9 < value < 10e9 for value in hertz):
+            raise BenchError(f"{Path(log).name}: a frequency outside 1 to 10 GHz")
+        result[temp] = dict(zip(requests[temp], hertz))
+    return result
+
+
+def search_code(mid_rail, fref=100e6, divide=32, slip=0):
+    """The band search on mid-rail frequencies, with each count moved by slip."""
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if int(mid_rail[trial] * 256 / (divide * fref)) + slip <= 257:
+            code = trial
+    return code
+
+
+def band_table(corner, folder, temps=TEMPS):
+    """Every band at mid-rail at each temperature, and a fine curve for the bands the search can reach."""
+    vdd = float(corner["vdd"])
+    middle = vdd / 2
+    mid = band_runs(corner, folder, "band_mid", {temp: [(code, middle) for code in range(BANDS)] for temp in temps})
+
+    # Choose the bands within reach of the search
+    reach = set()
+    for temp in temps:
+        rail = {code: mid[temp][(code, middle)] for code in range(BANDS)}
+        for slip in (-1, 0, 1):
+            reach.add(search_code(rail, slip=slip))
+    volts = [vdd / 2 - 0.45 + 0.9 * k / (FINE_POINTS - 1) for k in range(FINE_POINTS)]
+    fine_points = [(code, v) for code in sorted(reach) for v in volts if abs(v - middle) > 1e-9]
+    fine = band_runs(corner, folder, "band_fine", {temp: fine_points for temp in temps})
+
+    curves = {}
+    for temp in temps:
+        for code in range(BANDS):
+            pairs = [(middle, mid[temp][(code, middle)])]
+            if code in reach:
+                pairs += [(v, fine[temp][(code, v)]) for v in volts if abs(v - middle) > 1e-9]
+            pairs.sort()
+            curves[(code, float(temp))] = ([v for v, _ in pairs], [f for _, f in pairs])
+    return BandTable(curves, tuple(float(temp) for temp in temps)), sorted(reach)
+
+
+# Pump
+def pump_currents(corner, folder, step=0.05):
+    """Up and down currents against vctrl, from DC runs with up or dn held on."""
+    vdd = float(corner["vdd"])
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VDD": f"{vdd:.4f}", "STEP": step}
+    log = run_deck(folder, "pump_dc", "model/pump.sp", values)
+    rows = np.array(read_values(log, "pump_point"))
+    expected = int(round(vdd / step)) + 1
+    if rows.ndim != 2 or rows.shape != (expected, 3):
+        raise BenchError(f"pump_dc: {len(rows)} points, expected {expected} of three values")
+    volts, up, down = rows.T
+    if np.interp(vdd / 2, volts, up) < 20e-6 or np.interp(vdd / 2, volts, down) < 20e-6:
+        raise BenchError("pump_dc: the pump gives under 20 uA at mid-rail, or its sign is wrong")
+    return tuple(volts), tuple(np.maximum(up, 0.0)), tuple(np.maximum(down, 0.0))
+
+
+# Filter
+def filter_values(corner, folder, frequency=1e5):
+    """R, C1, C2, R3 and C3 of the filter, each with its parasitics, from one OP and one AC point."""
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "FREQ": f"{frequency:g}"}
+    log = run_deck(folder, "filter", "model/filter.sp", values)
+    omega = 2 * np.pi * frequency
+    result = {"r": 1 / one_value(log, "filter_ir"), "r3": 1 / one_value(log, "filter_ir3"),
+              "c1": -one_value(log, "filter_y1") / omega, "c2": -one_value(log, "filter_y2") / omega,
+              "c3": -one_value(log, "filter_y3") / omega}
+    bounds = {"r": (100, 1e6), "r3": (10, 1e6), "c1": (1e-12, 1e-9), "c2": (1e-14, 1e-10), "c3": (1e-15, 1e-10)}
+    for name, (low, high) in bounds.items():
+        if not low < result[name] < high:
+            raise BenchError(f"filter: {name} = {result[name]:.4g} is outside {low:g} to {high:g}")
+    return result
+
+
+# Start times
+def oscillator_start(corner, folder):
+    """Time from en to 90% of the tank's amplitude, without a kick, at mid-rail in band 8."""
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"]}
+    log = run_deck(folder, "start_osc", "model/start_osc.sp", values)
+    start = one_value(log, "start_ns") * 1e-9
+    if not 0 < start < 60e-9:
+        raise BenchError(f"start_osc: start {start * 1e9:.3g} ns is outside 0 to 60 ns")
+    return start
+
+
+def bias_start(corner, folder):
+    """Time from en until every bias output stays within 2% of its final value."""
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"]}
+    log = run_deck(folder, "start_bias", "model/start_bias.sp", values)
+    start = one_value(log, "start_us") * 1e-6
+    if not 0 < start < 2e-6:
+        raise BenchError(f"start_bias: start {start * 1e6:.3g} us is outside 0 to 2 us")
+    return start
+
+
+# Divider restart
+RELEASE_AT = 3e-9
+RESTART_PHASES = 4
+
+
+def divider_restart(corner, folder, frequency=3.2e9):
+    """Time from en_div's release to fb's first rising edge, and its spread over the tank's phase."""
+    vdd = float(corner["vdd"])
+    releases = [RELEASE_AT + k / (RESTART_PHASES * frequency) for k in range(RESTART_PHASES)]
+    lines = []
+    for index, release in enumerate(releases):
+        lines += [f"alterparam trel = {release:.6e}",
+                  "reset",
+                  f"tran 10p {release + 7e-9:.6e} 0 10p",
+                  f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=1 from={release:.6e}",
+                  f"let latency = tfb - {release + 50e-12:.6e}",
+                  "echo restart_latency = $&latency",
+                  "destroy all"]
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "FIN": f"{frequency:.6e}",
+              "POINTS": "\n".join(lines)}
+    log = run_deck(folder, "restart", "model/restart.sp", values)
+    found = read_values(log, "restart_latency")
+    if len(found) != RESTART_PHASES:
+        raise BenchError(f"restart: {len(found)} latencies for {RESTART_PHASES} releases")
+    latencies = np.array([row[0] for row in found])
+    if not np.all((latencies > 0) & (latencies < 15e-9)):
+        raise BenchError("restart: a latency outside 0 to 15 ns")
+    # The latency is a sawtooth in the tank's phase, so the samples cover all but one step of it
+    spread = latencies.max() - latencies.min() + 1 / (RESTART_PHASES * frequency)
+    return float(latencies.mean()), float(spread)
+
+
+def measure_all(corner, folder, base=None):
+    """Parameters of the model at the corner, with the CPU time that the measurements took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    base = base or Parameters.typical()
+    before = cpu_seconds()
+    vdd = float(corner["vdd"])
+
+    # Run the short decks two at a time
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        pump = pool.submit(pump_currents, corner, folder)
+        lpf = pool.submit(filter_values, corner, folder)
+        pump, lpf = pump.result(), lpf.result()
+        oscillator = pool.submit(oscillator_start, corner, folder)
+        bias = pool.submit(bias_start, corner, folder)
+        oscillator, bias = oscillator.result(), bias.result()
+        restart = divider_restart(corner, folder)
+    table, reach = band_table(corner, folder)
+
+    volts, up, down = pump
+    parameters = replace(
+        base, vdd=vdd, window=(vdd / 2 - 0.45, vdd / 2 + 0.45), preset_v=vdd / 2,
+        band_table=table, pump_v=volts, pump_up=up, pump_dn=down, compliance=(0.0, vdd),
+        r=lpf["r"], c1=lpf["c1"], c2=lpf["c2"], r3=lpf["r3"], c3=lpf["c3"],
+        osc_start_s=oscillator, bias_start_s=bias,
+        restart_phase_s=restart[0], restart_spread_s=restart[1],
+        sources={"corner": corner.get("corner"), "bands_in_reach": reach,
+                 "from_typical": "port, pfd_delay_s, pfd_offset_s, pwin_s"})
+    return parameters.check(), cpu_seconds() - before

@@ -237,7 +237,11 @@ def ramp(parameters, start_c, stop_c, rate_c_per_s=10e3, report=None):
     loop = Loop(parameters, start_c, record=False)
     loop.cold_start()
     loop.track(4000, stop_after_lock=200)
-    loop.record = False
+    if not loop.lock:
+        raise RuntimeError(f"no lock at {start_c:g} C before the ramp")
+
+    # Count only what happens on the ramp
+    loop.lol_events = loop.window_exits = loop.band_changes = 0
     band = loop.band
     cycles = int(round(abs(stop_c - start_c) / rate_c_per_s / parameters.tref))
     step = (stop_c - start_c) / cycles

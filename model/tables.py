@@ -154,30 +154,38 @@ def pump_currents(corner, folder, step=0.05):
     """Up and down currents against vctrl, from DC runs with up or dn held on."""
     vdd = float(corner["vdd"])
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VDD": f"{vdd:.4f}", "STEP": step}
-    log = run_deck(folder, "pump_dc", "model/pump.sp", values)
+    return pump_from_log(run_deck(folder, "pump_dc", "model/pump.sp", values), vdd, step)
+
+
+def pump_from_log(log, vdd, step):
     rows = np.array(read_values(log, "pump_point"))
     expected = int(round(vdd / step)) + 1
     if rows.ndim != 2 or rows.shape != (expected, 3):
-        raise BenchError(f"pump_dc: {len(rows)} points, expected {expected} of three values")
+        raise BenchError(f"{Path(log).name}: {len(rows)} pump points, expected {expected} of three values")
     volts, up, down = rows.T
     if np.interp(vdd / 2, volts, up) < 20e-6 or np.interp(vdd / 2, volts, down) < 20e-6:
-        raise BenchError("pump_dc: the pump gives under 20 uA at mid-rail, or its sign is wrong")
-    return tuple(volts), tuple(np.maximum(up, 0.0)), tuple(np.maximum(down, 0.0))
+        raise BenchError(f"{Path(log).name}: the pump gives under 20 uA at mid-rail, or its sign is wrong")
+    return tuple(map(float, volts)), tuple(map(float, np.maximum(up, 0.0))), tuple(map(float, np.maximum(down, 0.0)))
 
 
 # Filter
+FILTER_BOUNDS = {"r": (100, 1e6), "r3": (10, 1e6), "c1": (1e-12, 1e-9), "c2": (1e-14, 1e-10), "c3": (1e-15, 1e-10)}
+
+
 def filter_values(corner, folder, frequency=1e5):
     """R, C1, C2, R3 and C3 of the filter, each with its parasitics, from one OP and one AC point."""
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "FREQ": f"{frequency:g}"}
-    log = run_deck(folder, "filter", "model/filter.sp", values)
+    return filter_from_log(run_deck(folder, "filter", "model/filter.sp", values), frequency)
+
+
+def filter_from_log(log, frequency):
     omega = 2 * np.pi * frequency
     result = {"r": 1 / one_value(log, "filter_ir"), "r3": 1 / one_value(log, "filter_ir3"),
               "c1": -one_value(log, "filter_y1") / omega, "c2": -one_value(log, "filter_y2") / omega,
               "c3": -one_value(log, "filter_y3") / omega}
-    bounds = {"r": (100, 1e6), "r3": (10, 1e6), "c1": (1e-12, 1e-9), "c2": (1e-14, 1e-10), "c3": (1e-15, 1e-10)}
-    for name, (low, high) in bounds.items():
+    for name, (low, high) in FILTER_BOUNDS.items():
         if not low < result[name] < high:
-            raise BenchError(f"filter: {name} = {result[name]:.4g} is outside {low:g} to {high:g}")
+            raise BenchError(f"{Path(log).name}: {name} = {result[name]:.4g} is outside {low:g} to {high:g}")
     return result
 
 

@@ -1,0 +1,212 @@
+"""Tests of the model's plant, sequence and block measurements."""
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gopril.run import BenchError
+from model import sequence
+from model.parameters import BANDS, TEMPS, ParameterError, Parameters, table_from_points
+from model.plant import Controls, Plant, lock_voltage, locked_plant
+from model.port import PortFit
+from model.step import step_errors
+from model.tables import filter_from_log, one_value, pump_from_log, read_values, search_code
+
+CASES = Path(__file__).parent / "cases" / "model"
+NS = 1e-9
+PS = 1e-12
+
+
+def linear_table(f_mid=3.2e9, kvco=200e6, step=25e6, drift=0.0, middle=0.9):
+    """Every band a straight line of slope kvco, bands step apart, band 8 at f_mid at 27 C."""
+    points = {}
+    for band in range(BANDS):
+        for temp in TEMPS:
+            centre = f_mid + (band - 8) * step + drift * (temp - 27.0)
+            points[(band, temp)] = [(v, centre + kvco * (v - middle)) for v in (-1.0, middle, 3.0)]
+    return table_from_points(points)
+
+
+def linear_parameters(r=3.2e3, c1=80e-12, icp=200e-6, kvco=200e6):
+    """A loop that is second order within a fraction of a percent: tiny C2, C3 and port."""
+    return replace(Parameters.typical(), band_table=linear_table(kvco=kvco), pump_v=(-5.0, 5.0),
+                   pump_up=(icp, icp), pump_dn=(icp, icp), compliance=(-5.0, 5.0), r=r, c1=c1, c2=1e-16,
+                   r3=1.0, c3=1e-17, port=PortFit(cp=0.0, cs=0.0, rs=0.0, gain=1.0, tau=0.0),
+                   pfd_offset_s=0.0).check()
+
+
+# Band table
+def test_band_table_interpolates_in_vctrl_and_temperature():
+    table = linear_table(drift=-0.25e6)
+    print("band 8 at 0.9 V and -6.5 C, halfway from -40 to 27 C")
+    assert table.frequency(8, 0.9, 27.0) == pytest.approx(3.2e9)
+    assert table.frequency(8, 1.0, 27.0) == pytest.approx(3.22e9)
+    assert table.frequency(8, 0.9, -6.5) == pytest.approx(3.2e9 + 0.25e6 * 33.5)
+    assert table.frequency(9, 0.9, 125.0) == pytest.approx(3.225e9 - 0.25e6 * 98)
+
+
+def test_a_single_point_takes_the_shape_of_its_neighbour():
+    points = {(band, temp): [(0.9, 3.0e9 + band * 25e6)] for band in range(BANDS) for temp in TEMPS}
+    points[(8, 27.0)] = [(0.45, 3.1e9), (0.9, 3.2e9), (1.35, 3.26e9)]
+    points[(8, -40.0)] = [(0.45, 3.1e9), (0.9, 3.2e9), (1.35, 3.26e9)]
+    points[(8, 125.0)] = [(0.45, 3.1e9), (0.9, 3.2e9), (1.35, 3.26e9)]
+    table = table_from_points(points)
+    assert table.frequency(9, 0.9, 27.0) == pytest.approx(3.225e9)
+    assert table.frequency(9, 1.35, 27.0) == pytest.approx(3.225e9 + 60e6)
+    assert table.frequency(7, 0.45, 27.0) == pytest.approx(3.175e9 - 100e6)
+
+
+def test_a_missing_band_or_a_bad_frequency_fails():
+    points = {(band, temp): [(0.9, 3.2e9)] for band in range(BANDS) for temp in TEMPS}
+    del points[(5, 125.0)]
+    with pytest.raises(ParameterError, match="band 5"):
+        table_from_points(points)
+    points[(5, 125.0)] = [(0.9, float("nan"))]
+    with pytest.raises(ParameterError, match="bad value"):
+        table_from_points(points)
+
+
+def test_parameters_without_pump_currents_fail():
+    with pytest.raises(ParameterError, match="pump"):
+        replace(Parameters.typical(), pump_v=(), pump_up=(), pump_dn=()).check()
+
+
+# Plant
+@pytest.mark.parametrize("band, volts", [(3, 0.5), (8, 0.9), (12, 1.3)])
+def test_fb_counts_follow_the_band_table(band, volts):
+    parameters = Parameters.typical()
+    plant = locked_plant(parameters, band, 27.0, volts)
+    controls = Controls(band=band, osc_on=True, dividers_on=True, pump_on=False, preset=False)
+    count = sum(len(plant.cycle(controls).fb_edges) for _ in range(256))
+    expected = parameters.frequency(band, volts, 27.0) / 32 * 256 / 100e6
+    print(f"band {band} at {volts} V: {count} edges, {expected:.2f} expected")
+    assert abs(count - expected) <= 1
+
+
+def test_fb_starts_at_the_restart_phase_after_the_oscillator():
+    parameters = replace(Parameters.typical(), restart_phase_s=6.2 * NS, osc_start_s=25 * NS)
+    plant = Plant(parameters)
+    edges = []
+    for cycle in range(8):
+        out = plant.cycle(Controls(band=8, osc_on=True, dividers_on=True, pump_on=False, preset=True))
+        edges += [cycle * 10 * NS + edge for edge in out.fb_edges]
+    assert edges[0] == pytest.approx(31.2 * NS, abs=1 * PS)
+    assert np.diff(edges) == pytest.approx(32 / parameters.frequency(8, 0.9, 27.0), rel=1e-6)
+
+
+def test_a_linear_loop_follows_the_second_order_step_response():
+    parameters = linear_parameters()
+    r, c1, gain = parameters.r, parameters.c1, 200e-6 * 200e6 / 32
+    natural = math.sqrt(gain / c1)
+    damping = gain * r / (2 * natural)
+    damped = natural * math.sqrt(1 - damping ** 2)
+    errors, undershoot = step_errors(parameters, step_s=0.5 * NS, cycles=300, band=8)
+    t = np.arange(300) * 10 * NS
+    closed = 0.5 * NS * np.exp(-damping * natural * t) * (np.cos(damped * t)
+                                                         - damping * natural / damped * np.sin(damped * t))
+    worst = np.max(np.abs(np.array(errors) - closed))
+    print(f"damping {damping:.3f}, worst difference {worst / PS:.1f} ps, undershoot {undershoot / PS:.1f} ps")
+    assert worst < 0.04 * 0.5 * NS
+    assert undershoot == pytest.approx(closed.min(), rel=0.1)
+
+
+def test_the_step_starts_with_fb_ahead_and_is_corrected_downwards():
+    errors, undershoot = step_errors(Parameters.typical(), cycles=120)
+    assert errors[0] == pytest.approx(0.5 * NS, abs=0.1 * PS)
+    assert errors[5] < errors[0]
+    assert -0.5 * NS < undershoot < 0
+    assert abs(errors[-1]) < 20 * PS
+
+
+def test_lock_voltage_meets_the_target():
+    parameters = Parameters.typical()
+    volts = lock_voltage(parameters, 8, 27.0)
+    assert parameters.frequency(8, volts, 27.0) == pytest.approx(3.2e9, abs=1e3)
+
+
+# Sequence
+def test_cold_start_locks_within_the_limit():
+    loop, seconds = sequence.cold_start(Parameters.typical(), 27.0)
+    print(f"band {loop.band:04b}, counts {loop.counts}, {seconds * 1e6:.2f} us")
+    assert not loop.cal_fail and loop.band_valid
+    assert abs(loop.counts[loop.band] - 256) <= 1
+    assert 10.56e-6 < seconds < 20e-6
+
+
+def test_a_band_table_slow_everywhere_ends_in_cal_fail():
+    loop, seconds = sequence.cold_start(Parameters.slow_everywhere(), 27.0, limit_cycles=1000)
+    print(f"counts {loop.counts}")
+    assert loop.cal_fail and not loop.band_valid
+    assert loop.band == 0b1111
+    assert not any(loop.trace.lock)
+    assert seconds == math.inf
+
+
+def test_search_keeps_a_bit_at_257_and_drops_it_at_258():
+    rail = {code: 3.0e9 if code < 8 else 3.5e9 for code in range(BANDS)}
+    rail[8] = 257.5 * 12.5e6
+    assert search_code(rail) == 8
+    rail[8] = 258.2 * 12.5e6
+    assert search_code(rail) == 7
+
+
+def test_wake_relocks_and_is_slower_from_a_worse_phase():
+    parameters = Parameters.typical()
+    _, near = sequence.wake(parameters, 8, 27.0, 9.9 * NS)
+    _, far = sequence.wake(parameters, 8, 27.0, 5.1 * NS)
+    print(f"wake {near * 1e6:.2f} us from 9.9 ns, {far * 1e6:.2f} us from 5.1 ns")
+    assert 0 < near < far < 3e-6
+    worst = max(result["seconds"] for result in [{"seconds": near}, {"seconds": far}])
+    assert worst == max(result["seconds"] for result in [{"seconds": far}, {"seconds": near}]) == far
+
+
+def test_a_drift_beyond_the_reach_reports_a_drop():
+    # 165 C over 20000 cycles, so that the test runs in seconds
+    rate = 165 / 20000 / 10e-9
+    steady = replace(Parameters.typical(), band_table=linear_table(kvco=200e6, drift=-0.25e6))
+    result = sequence.ramp(steady, -40.0, 125.0, rate)
+    print(f"41 MHz of drift: {result}")
+    assert result["drops"] == 0 and result["band_changes"] == 0
+    drifting = replace(Parameters.typical(), band_table=linear_table(kvco=200e6, drift=-1.0e6))
+    result = sequence.ramp(drifting, -40.0, 125.0, rate)
+    print(f"165 MHz of drift: {result}")
+    assert result["drops"] >= 1
+
+
+# Measurement logs
+def test_filter_values_are_read_from_the_log():
+    values = filter_from_log(CASES / "filter_good.log", 1e5)
+    assert values["r"] == pytest.approx(10e3, rel=1e-5)
+    assert values["r3"] == pytest.approx(3e3, rel=1e-5)
+    assert values["c1"] == pytest.approx(34e-12, rel=1e-5)
+    assert values["c2"] == pytest.approx(0.9e-12, rel=1e-5)
+    assert values["c3"] == pytest.approx(0.5e-12, rel=1e-5)
+
+
+@pytest.mark.parametrize("name", ["filter_garbled.log", "filter_missing.log", "no_such_file.log"])
+def test_a_garbled_or_missing_filter_log_fails(name):
+    with pytest.raises((BenchError, FileNotFoundError)):
+        filter_from_log(CASES / name, 1e5)
+
+
+def test_pump_currents_are_read_from_the_log():
+    volts, up, down = pump_from_log(CASES / "pump_good.log", 1.8, 0.45)
+    assert volts == pytest.approx((0, 0.45, 0.9, 1.35, 1.8))
+    assert up[2] == pytest.approx(200e-6) and down[2] == pytest.approx(210e-6)
+
+
+@pytest.mark.parametrize("name", ["pump_reversed.log", "pump_short.log"])
+def test_a_reversed_or_short_pump_log_fails(name):
+    with pytest.raises(BenchError):
+        pump_from_log(CASES / name, 1.8, 0.45)
+
+
+def test_a_value_given_twice_fails(tmp_path):
+    log = tmp_path / "twice.log"
+    log.write_text("start_ns = 20.1\nstart_ns = 20.2\n")
+    with pytest.raises(BenchError, match="one value"):
+        one_value(log, "start_ns")
+    assert read_values(log, "start_ns") == [[20.1], [20.2]]

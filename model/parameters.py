@@ -256,17 +256,17 @@ class Parameters:
     def typical(cls):
         """Values typed in from the schematic runs at tt, 1.8 V, 27 C."""
         vdd = 1.8
-        # Pump DC run at tt and 27 C (model.tables.pump_currents), up or dn held on
+        # Pump DC run at tt and 27 C, up or dn held on (model_time bench, model.tables.pump_currents)
         volts = (0.00, 0.05, 0.15, 0.30, 0.45, 0.60, 0.75, 0.90, 1.05, 1.20, 1.35, 1.50, 1.65, 1.75, 1.80)
-        up = (4.5e-6, 56.7e-6, 137.9e-6, 184.9e-6, 193.0e-6, 196.4e-6, 198.5e-6, 199.5e-6, 199.9e-6,
-              200.1e-6, 199.8e-6, 194.9e-6, 144.9e-6, 57.6e-6, 0.0)
-        down = (0.0, 61.0e-6, 149.2e-6, 196.8e-6, 204.0e-6, 207.0e-6, 208.8e-6, 209.9e-6, 210.3e-6,
-                210.5e-6, 210.6e-6, 210.7e-6, 210.9e-6, 210.9e-6, 211.0e-6)
+        up = (4.4e-6, 56.7e-6, 137.9e-6, 184.8e-6, 192.9e-6, 196.3e-6, 198.4e-6, 199.4e-6, 199.8e-6,
+              200.1e-6, 199.7e-6, 194.7e-6, 144.0e-6, 57.1e-6, 0.0)
+        down = (0.0, 59.3e-6, 143.4e-6, 186.3e-6, 193.6e-6, 197.0e-6, 199.1e-6, 200.3e-6, 200.7e-6,
+                201.0e-6, 201.1e-6, 201.3e-6, 201.4e-6, 201.5e-6, 201.5e-6)
         return cls(
             vdd=vdd,
             band_table=_tt_table(),
             pump_v=volts, pump_up=up, pump_dn=down,
-            # Filter OP and AC run at tt (model.tables.filter_values), wire load and parasitics included
+            # Filter OP and AC run at tt (model_time bench), wire load and parasitics included
             r=9998.4, c1=34.03e-12, c2=0.933e-12, r3=2995.5, c3=0.501e-12,
             # Fitted by hand to the AC run of vco alone at tt (band 0111, mid-rail) that the design review
             # gives under R18 and R21: 1.6 pF and 1.6 uS at 2 MHz, 11 degrees of lag at 1.8 MHz
@@ -276,9 +276,9 @@ class Parameters:
             pfd_delay_s=150e-12, pfd_offset_s=0.0, pwin_s=300e-12,
             # vco bench deck at tt and 27 C (start_ns), bias bench at tt (start_us)
             osc_start_s=19.3e-9, bias_start_s=0.069e-6,
-            # Divider restart run at tt (model.tables.divider_restart): mean latency from en_div's release to
-            # fb's first rise over four tank phases, and its spread
-            restart_phase_s=5.106e-9, restart_spread_s=0.312e-9,
+            # Divider restart run at tt (model_time bench): mean latency from en_div's release to fb's first
+            # rise over four tank phases, and its spread
+            restart_phase_s=5.102e-9, restart_spread_s=0.313e-9,
             sources={"typical": "typed in from the schematic runs at tt"},
         ).check()
 

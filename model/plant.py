@@ -210,24 +210,21 @@ class Plant:
                 total = [a + b for a, b in zip(total, integral)]
             return z, total
 
-        charge = sum((stop - start) * current for start, stop, current in charges)
-        weight = sum((stop - start) * abs(current) for start, stop, current in charges)
-        if weight > 0:
-            centroid = sum((stop - start) * abs(current) * (start + stop) / 2
-                           for start, stop, current in charges) / weight
-        else:
-            centroid = 0.0
-        remaining = self.period - centroid
+        charge = weight = moment = 0.0
+        for start, stop, current in charges:
+            width = stop - start
+            charge += width * current
+            weight += width * abs(current)
+            moment += width * abs(current) * (start + stop) / 2
+        remaining = self.period - (moment / weight if weight > 0 else 0.0)
         z = []
         total = []
-        for k in self.modes:
-            lam = self.lam[k]
-            decay, gain, second = self.whole[k]
-            drive = self.drive[k]
-            kick = math.exp(lam * remaining)
+        exp = math.exp
+        for lam, (decay, gain, second), drive, state in zip(self.lam, self.whole, self.drive, self.z):
+            kick = exp(lam * remaining)
             spread = (kick - 1) / lam if lam else remaining
-            z.append(decay * self.z[k] + drive * (leak * gain + charge * kick))
-            total.append(gain * self.z[k] + drive * (leak * second + charge * spread))
+            z.append(decay * state + drive * (leak * gain + charge * kick))
+            total.append(gain * state + drive * (leak * second + charge * spread))
         return z, total
 
     def _advance(self, z, duration, current):
@@ -347,7 +344,7 @@ class Plant:
         oscillating = active_from < period
         if not oscillating:
             frequency = 0.0
-        elif self.last == (band, self.temp_c):
+        elif self.last == band:
             frequency = self.last_frequency
         else:
             frequency = self.frequency(band, self.vcontrol)
@@ -372,7 +369,7 @@ class Plant:
 
         # Advance fb's count by the oscillator's cycles
         self.carry = carry
-        self.last, self.last_frequency = ((band, self.temp_c), frequency) if oscillating else (None, 0.0)
+        self.last, self.last_frequency = (band, frequency) if oscillating else (None, 0.0)
         self.count = count if self.dividers_running else 0.0
         self.z = z
 
@@ -440,7 +437,7 @@ def locked_plant(parameters, band, temp_c, volts, lead_s=0.0):
     plant.osc_was_on = True
     plant.osc_on_at = -1.0
     plant.dividers_running = True
-    plant.last, plant.last_frequency = (band, plant.temp_c), frequency
+    plant.last, plant.last_frequency = band, frequency
 
     # Place fb's last edge lead_s before the first reference edge, as the detector sees it
     core_lead = lead_s - parameters.pfd_offset_s

@@ -80,10 +80,10 @@ def band_commands(points, vdd):
         for bit in range(4):
             lines.append(f"alter vb{bit} dc = {((code >> bit) & 1) * vdd:.4f}")
         lines.append(f"alter vtune dc = {volts:.5f}")
-        lines.append("tran 5p 9n 0 5p")
+        lines.append("tran 5p 9.5n 0 5p")
         lines.append("let vd = v(outp) - v(outn)")
-        lines.append("meas tran tfirst when vd=0 rise=1 from=5n")
-        lines.append("meas tran tlast when vd=0 rise=12 from=5n")
+        lines.append("meas tran tfirst when vd=0 rise=1 from=4.5n")
+        lines.append("meas tran tlast when vd=0 rise=12 from=4.5n")
         lines.append("let fghz = 11/(tlast - tfirst)*1e-9")
         lines.append("echo band_point = $&fghz")
         lines.append("destroy all")

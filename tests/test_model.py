@@ -97,6 +97,20 @@ def test_fb_starts_at_the_restart_phase_after_the_oscillator():
     assert np.diff(edges) == pytest.approx(32 / parameters.frequency(8, 0.9, 27.0), rel=1e-6)
 
 
+def test_a_held_up_pulse_stops_at_the_rail_and_preset_brings_vctrl_back():
+    parameters = Parameters.typical()
+    plant = locked_plant(parameters, 8, 27.0, 0.9)
+    pumping = Controls(band=8, osc_on=True, dividers_on=False, pump_on=True, preset=False)
+    outputs = [plant.cycle(pumping) for _ in range(400)]
+    print(f"vctrl after 400 cycles of up: {outputs[-1].vctrl:.3f} V")
+    assert outputs[-1].out_of_window and outputs[-1].pwin
+    assert 1.6 < outputs[-1].vctrl <= parameters.vdd
+    assert math.isnan(outputs[-1].error_s)
+    held = plant.cycle(Controls(band=8, osc_on=True, dividers_on=False, pump_on=False, preset=True))
+    assert held.vctrl == pytest.approx(parameters.preset_v)
+    assert not held.out_of_window
+
+
 def test_a_linear_loop_follows_the_second_order_step_response():
     parameters = linear_parameters()
     r, c1, gain = parameters.r, parameters.c1, 200e-6 * 200e6 / 32

@@ -150,19 +150,21 @@ def band_table(corner, folder, temps=TEMPS):
 
 
 # Pump
-def pump_currents(corner, folder, step=0.05):
+def pump_currents(corner, folder, points=37):
     """Up and down currents against vctrl, from DC runs with up or dn held on."""
     vdd = float(corner["vdd"])
-    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VDD": f"{vdd:.4f}", "STEP": step}
+    step = vdd / (points - 1)
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VDD": f"{vdd:.6f}", "STEP": f"{step:.8f}"}
     return pump_from_log(run_deck(folder, "pump_dc", "model/pump.sp", values), vdd, step)
 
 
 def pump_from_log(log, vdd, step):
     rows = np.array(read_values(log, "pump_point"))
-    expected = int(round(vdd / step)) + 1
-    if rows.ndim != 2 or rows.shape != (expected, 3):
-        raise BenchError(f"{Path(log).name}: {len(rows)} pump points, expected {expected} of three values")
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 3:
+        raise BenchError(f"{Path(log).name}: {len(rows)} pump points of three values")
     volts, up, down = rows.T
+    if abs(volts[0]) > 1e-6 or volts[-1] < vdd - step / 2 or np.any(np.abs(np.diff(volts) - step) > step / 100):
+        raise BenchError(f"{Path(log).name}: the pump points do not run from 0 to {vdd:g} V in {step:g} V steps")
     if np.interp(vdd / 2, volts, up) < 20e-6 or np.interp(vdd / 2, volts, down) < 20e-6:
         raise BenchError(f"{Path(log).name}: the pump gives under 20 uA at mid-rail, or its sign is wrong")
     return tuple(map(float, volts)), tuple(map(float, np.maximum(up, 0.0))), tuple(map(float, np.maximum(down, 0.0)))

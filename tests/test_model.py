@@ -212,7 +212,7 @@ def test_pump_currents_are_read_from_the_log():
     assert up[2] == pytest.approx(200e-6) and down[2] == pytest.approx(210e-6)
 
 
-@pytest.mark.parametrize("name", ["pump_reversed.log", "pump_short.log"])
+@pytest.mark.parametrize("name", ["pump_reversed.log", "pump_short.log", "pump_early.log"])
 def test_a_reversed_or_short_pump_log_fails(name):
     with pytest.raises(BenchError):
         pump_from_log(CASES / name, 1.8, 0.45)

@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots
+.PHONY: lock test unit signoff plots lint
 
 # Typical-corner closed loop on transistors
 lock:
@@ -19,3 +19,7 @@ signoff:
 
 plots:
 	tclsh scripts/lock.tcl tt --plot-only
+
+# Control logic, Verilator lint
+lint:
+	verilator --lint-only -Wall --top-module gopril_logic rtl/*.sv

@@ -36,6 +36,7 @@ class Sample:
     cal_fail: int
     band_valid: int
     standby: int
+    count: int
     error_s: float
     pwin: bool
     vctrl: float
@@ -43,8 +44,6 @@ class Sample:
 
 class Harness:
     """Steps the logic and the plant one reference cycle at a time and counts the checks."""
-
-    clock_started = False
 
     def __init__(self, dut, case, parameters, temp_c=27.0):
         self.dut = dut
@@ -56,6 +55,8 @@ class Harness:
         self.order = 0
         self.writes = []
         self.standby = 0
+        self.lock_cycles = 32
+        self.lol_cycles = 4
         self.checks = 0
         self.failures = []
         self.results = os.environ.get("LOGIC_RESULTS")
@@ -111,9 +112,7 @@ class Harness:
         self.standby = int(standby)
         dut.standby.value = self.standby
         dut.rst_n.value = 0
-        if not Harness.clock_started:
-            Clock(dut.clk, PERIOD_PS, unit="ps").start()
-            Harness.clock_started = True
+        Clock(dut.clk, PERIOD_PS, unit="ps").start()
         await self.run(cycles)
         self._at(self.now + PERIOD_PS + WRITE_AT_PS, "rst_n", 1)
 
@@ -133,7 +132,9 @@ class Harness:
             en_div=int(controls.dividers_on), en_cp=int(controls.pump_on), preset=int(controls.preset),
             band=controls.band, lock=int(dut.lock.value), lol=int(dut.lol.value),
             cal_fail=int(dut.cal_fail.value), band_valid=int(dut.u_sequencer.band_valid.value),
-            standby=self.standby, error_s=out.error_s, pwin=out.pwin, vctrl=out.vctrl))
+            standby=self.standby,
+            count=int(dut.u_fb_counter.count.value) if int(dut.u_fb_counter.done.value) else -1,
+            error_s=out.error_s, pwin=out.pwin, vctrl=out.vctrl))
 
         # Schedule fb, pwin, standby and a register write
         for edge in out.fb_edges:
@@ -183,6 +184,15 @@ class Harness:
         trace = self.trace
         return [k for k in range(max(since, 1), len(trace))
                 if getattr(trace[k], name) and not getattr(trace[k - 1], name)]
+
+    def run_before(self, cycle, pwin):
+        """The run of cycles before cycle whose plant pwin equals pwin."""
+        length = 0
+        for sample in reversed(self.trace[:cycle]):
+            if sample.pwin != pwin:
+                break
+            length += 1
+        return length
 
     def bands(self, since, until=None):
         """The band's changes as (cycle, code) from since."""

@@ -44,8 +44,9 @@ def search_result(harness, since):
     return start_cycle, end_cycle, changes
 
 
-def check_search(harness, since, outcomes, label="search"):
+def check_search(harness, since, label="search"):
     """Judge one search: MSB first, every step long enough, the code and cal_fail as expected."""
+    outcomes = expected(harness.parameters, harness.plant.temp_c)
     found = search_result(harness, since)
     if found is None:
         harness.check(f"{label} ran", False, "no search seen")
@@ -56,13 +57,18 @@ def check_search(harness, since, outcomes, label="search"):
     harness.check(f"{label} tries the MSB first", codes[0] == 0b1000, f"trials {codes}")
     harness.check(f"{label} holds every trial for 8 + 256 cycles", all(n >= STEP_CYCLES for n in lengths[:-1]),
                   f"lengths {lengths}")
-    final = harness.trace[end_cycle - 1] if end_cycle < len(harness.trace) else harness.trace[-1]
+    exact = tables.counts(harness.parameters, harness.plant.temp_c)
+    read = [(harness.trace[k].band, harness.trace[k].count) for k in range(start_cycle, end_cycle)
+            if harness.trace[k].count >= 0]
+    harness.check(f"{label} reads every count within one of its band's frequency",
+                  len(read) >= 4 and all(abs(count - exact[band]) < 1 for band, count in read),
+                  ", ".join(f"{band:04b}: {count} ({exact[band]:.2f})" for band, count in read))
     after = harness.trace[min(end_cycle, len(harness.trace) - 1)]
     zero = len(codes) >= 2 and codes[-1] == 0 and lengths[-1] >= STEP_CYCLES
     got = (after.band, zero and after.band == 0, bool(after.cal_fail))
     harness.check(f"{label} gives the expected code", got in outcomes,
                   f"code {after.band:04b}, zero counted {got[1]}, cal_fail {got[2]}; expected {sorted(outcomes)}")
-    return start_cycle, end_cycle, final, after
+    return start_cycle, end_cycle, after
 
 
 def check_cold_timing(harness, since, label="cold start"):
@@ -85,11 +91,20 @@ def check_cold_timing(harness, since, label="cold start"):
 
 
 async def lock_and_settle(harness, limit, label):
-    """Run until lock, then 150 cycles more, and judge the error."""
+    """Run until lock, then 150 cycles more, and judge the error. A lock still held from before
+    must fall first."""
+    if harness.trace and harness.trace[-1].lock:
+        fell = await harness.run_until(lambda s: not s.lock, 100)
+        harness.check(f"{label}: earlier lock dropped", fell is not None)
+        limit -= fell or 0
     taken = await harness.run_until(lambda s: s.lock, limit)
     harness.check(f"{label}: lock asserted within {limit} cycles", taken is not None, f"after {taken} cycles")
     if taken is None:
         return None
+    run = harness.run_before(harness.cycle, False)
+    needed = harness.lock_cycles
+    harness.check(f"{label}: lock follows {needed} cycles of pwin low", needed <= run <= needed + 5,
+                  f"pwin low for {run} cycles before lock")
     await harness.run(150)
     error = settled_error(harness)
     harness.check(f"{label}: phase error settles under 20 ps", error < LOCK_ERROR_S,
@@ -102,14 +117,448 @@ async def cold_start(harness, label="cold start"):
     since = harness.cycle
     taken = await lock_and_settle(harness, COLD_LIMIT, label)
     check_cold_timing(harness, since, label)
-    check_search(harness, since, expected(harness.parameters), label)
+    check_search(harness, since, label)
     harness.check(f"{label}: band_valid set after the search", harness.trace[-1].band_valid == 1)
     return taken
 
+
+def check_parked(harness, since, band, label="standby"):
+    """Every cycle of standby, after the synchronizer, holds the parked outputs and the band."""
+    trace = [s for s in harness.trace[since + 4:] if s.standby]
+    harness.check(f"{label}: oscillator, dividers and pump off, bias on, preset on",
+                  trace and all(s.en_bias and not s.en_osc and not s.en_div and not s.en_cp and s.preset
+                                for s in trace), f"{len(trace)} cycles")
+    harness.check(f"{label}: lock low and band kept", all(not s.lock and s.band == band for s in trace))
+
+
+def check_cleared_at_search(harness, since, label):
+    """band_valid is low from the cycle after a search starts to its end."""
+    found = search_result(harness, since)
+    if found is None:
+        harness.check(f"{label}: band_valid cleared at the search's start", False, "no search seen")
+        return
+    start_cycle, end_cycle, _ = found
+    inside = harness.trace[start_cycle + 2:end_cycle]
+    harness.check(f"{label}: band_valid cleared at the search's start", inside and not any(s.band_valid for s in inside))
+
+
+async def to_lock(harness):
+    await harness.run_until(lambda s: s.lock, COLD_LIMIT)
+    await harness.run(100)
+    return harness.trace[-1].band
+
+
+async def park(harness, cycles):
+    harness.set_standby(1)
+    since = harness.cycle
+    await harness.run(cycles)
+    return since
+
+
+async def unpark(harness):
+    harness.set_standby(0)
+    await harness.run(1)
+    return harness.cycle
+
+
+def stepped(after_table):
+    """Typical parameters whose table steps to after_table when the plant moves to STEP_TEMP."""
+    base = typical()
+    return tables.with_table(base, tables.stepped(base.band_table, after_table))
+
+
+def shifted_to(count, band=None):
+    """Typical parameters shifted so that band (by default the typical search's choice) reads count."""
+    base = typical()
+    exact = tables.counts(base)
+    if band is None:
+        band = next(iter(tables.search_outcomes(exact)))[0]
+    hertz = (count - exact[band]) * base.fref * base.divide / tables.WINDOW
+    return tables.with_table(base, tables.shifted(base.band_table, hertz)), band
+
+
+def out_of_reach(harness, band, temp_c):
+    """True when band cannot reach the target anywhere within the pump's compliance."""
+    parameters = harness.parameters
+    low, high = parameters.compliance
+    span = [parameters.band_table.frequency(band, low + (high - low) * k / 20, temp_c) for k in range(21)]
+    margin = 20e6
+    return min(span) > parameters.ftarget + margin or max(span) < parameters.ftarget - margin
+
+
+def lasting_parameters():
+    """Typical shifted up so that a low band is chosen, stepping down beyond the pump's compliance."""
+    base = typical()
+    start_table = tables.shifted(base.band_table, 112e6)
+    return tables.with_table(base, tables.stepped(start_table, tables.shifted(base.band_table, 112e6 - 230e6)))
+
+
+def check_lol_timing(harness, label):
+    rises = harness.rises("lol")
+    if not rises:
+        harness.check(f"{label}: lol asserted", False)
+        return None
+    run = harness.run_before(rises[0], True)
+    harness.check(f"{label}: lol follows {harness.lol_cycles} cycles of pwin high",
+                  harness.lol_cycles <= run <= harness.lol_cycles + 5, f"pwin high for {run} cycles before lol")
+    return rises[0]
+
+
+async def clear_lol(harness, label, keep=0):
+    harness.check(f"{label}: lol stays set until cleared", harness.trace[-1].lol == 1)
+    harness.write(0, CLEAR_LOL | keep)
+    await harness.run(4)
+    harness.check(f"{label}: lol cleared by its write", harness.trace[-1].lol == 0)
+
+
+# Cold start and wake
 
 @cocotb.test()
 async def cold_start_typical(dut):
     harness = await start(dut, "cold_start_typical", typical())
     await cold_start(harness)
-    harness.check("no lol", harness.trace[-1].lol == 0)
+    await harness.run(600)
+    harness.check("lock held and no lol over two count windows",
+                  all(s.lock and not s.lol for s in harness.trace[-600:]))
+    harness.finish()
+
+
+@cocotb.test()
+async def wake_typical(dut):
+    harness = await start(dut, "wake_typical", typical())
+    band = await to_lock(harness)
+    since = await park(harness, 200)
+    check_parked(harness, since, band)
+    harness.check("standby: no lol", harness.trace[-1].lol == 0)
+    fall = await unpark(harness)
+    await lock_and_settle(harness, WAKE_LIMIT, "wake")
+    osc, div = harness.rises("en_osc", fall), harness.rises("en_div", fall)
+    harness.check("wake: oscillator on without the bias wait", osc and osc[0] - fall <= 4, f"{osc[:1]} from {fall}")
+    harness.check("wake: dividers released 32 cycles after the oscillator", osc and div and div[0] - osc[0] == OSC_CYCLES)
+    harness.check("wake: no search, band kept", all(s.band == band for s in harness.trace[fall:]))
+    harness.check("wake: pump enabled with the dividers",
+                  div and harness.trace[div[0]].en_cp and not harness.trace[div[0]].preset)
+    harness.finish()
+
+
+@cocotb.test()
+async def registers_thresholds_and_trim(dut):
+    harness = await start(dut, "registers_thresholds_and_trim", typical())
+    await harness.run(4)
+    harness.write(3, (1 << 5) | 7)
+    harness.write(2, 0x0B)
+    harness.lock_cycles, harness.lol_cycles = 8, 2
+    await harness.run(3)
+    harness.check("cp_trim follows its register", int(dut.cp_trim.value) == 0x0B, f"{int(dut.cp_trim.value):#x}")
+    await lock_and_settle(harness, COLD_LIMIT, "cold start with 8-cycle lock")
+    harness.finish()
+
+
+# Loss of lock
+
+@cocotb.test()
+async def lol_without_search(dut):
+    base = typical()
+    harness = await start(dut, "lol_without_search", stepped(tables.shifted(base.band_table, 50e6)))
+    band = await to_lock(harness)
+    step = harness.cycle
+    harness.plant.temp_c = STEP_TEMP
+    await harness.run(50)
+    lol = check_lol_timing(harness, "50 MHz step")
+    harness.check("50 MHz step: lock dropped", lol is not None and not harness.trace[lol].lock)
+    await lock_and_settle(harness, 1000, "50 MHz step, relock")
+    harness.check("50 MHz step: no search, band kept", all(s.band == band and not s.preset for s in harness.trace[step:]))
+    await clear_lol(harness, "50 MHz step")
+    harness.finish()
+
+
+@cocotb.test()
+async def lol_with_search(dut):
+    base = typical()
+    harness = await start(dut, "lol_with_search", stepped(tables.shifted(base.band_table, 150e6)))
+    await to_lock(harness)
+    harness.write(0, SEARCH_ON_LOL)
+    await harness.run(5)
+    step = harness.cycle
+    harness.plant.temp_c = STEP_TEMP
+    await lock_and_settle(harness, 1600, "lol search")
+    check_lol_timing(harness, "150 MHz step")
+    check_search(harness, step, "lol search")
+    check_cleared_at_search(harness, step, "lol search")
+    harness.check("lol search: band_valid set on success", harness.trace[-1].band_valid == 1)
+    await clear_lol(harness, "lol search", keep=SEARCH_ON_LOL)
+    harness.finish()
+
+
+@cocotb.test()
+async def lasting_lol_then_restart(dut):
+    harness = await start(dut, "lasting_lol_then_restart", lasting_parameters())
+    band = await to_lock(harness)
+    harness.check("lasting lol: the step leaves the band out of reach", out_of_reach(harness, band, STEP_TEMP))
+    step = harness.cycle
+    harness.plant.temp_c = STEP_TEMP
+    await harness.run(1500)
+    check_lol_timing(harness, "lasting lol")
+    after = harness.trace[step + 100:]
+    harness.check("lasting lol: lock stays low, band kept, no search",
+                  all(not s.lock and s.band == band and not s.preset for s in after))
+    since = harness.cycle
+    harness.write(0, RESTART)
+    await lock_and_settle(harness, 1600, "restart after lol")
+    check_search(harness, since, "restart after lol")
+    check_cleared_at_search(harness, since, "restart after lol")
+    await clear_lol(harness, "restart after lol")
+    harness.finish()
+
+
+@cocotb.test()
+async def failed_lol_search_then_wake(dut):
+    harness = await start(dut, "failed_lol_search_then_wake", stepped(Parameters.slow_everywhere().band_table))
+    await to_lock(harness)
+    harness.write(0, SEARCH_ON_LOL)
+    await harness.run(5)
+    step = harness.cycle
+    harness.plant.temp_c = STEP_TEMP
+    await harness.run(1600)
+    check_search(harness, step, "failed lol search")
+    check_cleared_at_search(harness, step, "failed lol search")
+    failed = harness.trace[-500:]
+    harness.check("failed lol search: cal_fail, band_valid low, lock low, preset on",
+                  all(s.cal_fail and not s.band_valid and not s.lock and s.preset and not s.en_cp for s in failed))
+
+    # Park, restore the table, and wake into the cold sequence
+    since = await park(harness, 100)
+    harness.plant.temp_c = 27.0
+    check_parked(harness, since, harness.trace[since].band)
+    fall = await unpark(harness)
+    await lock_and_settle(harness, COLD_LIMIT, "wake after a failed search")
+    check_cold_timing(harness, fall, "wake after a failed search")
+    check_search(harness, fall, "wake after a failed search")
+    harness.finish()
+
+
+# Standby
+
+async def standby_in_step(dut, step):
+    harness = await start(dut, f"standby_in_step_{step}", typical())
+    await harness.run_until(lambda s: s.en_div, 400)
+    seen = 0
+    while seen < step - 1:
+        band = harness.trace[-1].band
+        await harness.run_until(lambda s, band=band: s.band != band, 400)
+        seen += 1
+    await harness.run(130)
+    band = harness.trace[-1].band
+    label = f"standby in step {step}"
+    since = await park(harness, 100)
+    check_parked(harness, since, band, label)
+    harness.check(f"{label}: band_valid low in standby", not any(s.band_valid for s in harness.trace[since:]))
+    fall = await unpark(harness)
+    await lock_and_settle(harness, COLD_LIMIT, f"{label}, wake")
+    check_cold_timing(harness, fall, f"{label}, wake")
+    check_search(harness, fall, f"{label}, wake")
+    harness.finish()
+
+
+@cocotb.test()
+async def standby_in_step_1(dut):
+    await standby_in_step(dut, 1)
+
+
+@cocotb.test()
+async def standby_in_step_2(dut):
+    await standby_in_step(dut, 2)
+
+
+@cocotb.test()
+async def standby_in_step_3(dut):
+    await standby_in_step(dut, 3)
+
+
+@cocotb.test()
+async def standby_in_step_4(dut):
+    await standby_in_step(dut, 4)
+
+
+@cocotb.test()
+async def standby_through_reset(dut):
+    harness = await start(dut, "standby_through_reset", typical(), standby=1)
+    await harness.run(300)
+    held = harness.trace[4:]
+    harness.check("standby through reset: oscillator never enabled", not any(s.en_osc or s.en_div for s in held))
+    harness.check("standby through reset: bias on, preset on, pump off, lock low",
+                  all(s.en_bias and s.preset and not s.en_cp and not s.lock for s in held[8:]))
+    fall = await unpark(harness)
+    await lock_and_settle(harness, COLD_LIMIT, "after standby")
+    check_cold_timing(harness, fall, "after standby")
+    check_search(harness, fall, "after standby")
+    harness.finish()
+
+
+# Band commands
+
+@cocotb.test()
+async def restart_in_standby(dut):
+    harness = await start(dut, "restart_in_standby", typical())
+    band = await to_lock(harness)
+    since = await park(harness, 50)
+    harness.write(0, RESTART)
+    await harness.run(200)
+    check_parked(harness, since, band, "restart in standby")
+    harness.check("restart in standby: held, band_valid kept, no cal_fail",
+                  all(s.band_valid and not s.cal_fail for s in harness.trace[since:]))
+    fall = await unpark(harness)
+    await lock_and_settle(harness, 1500, "restart after standby")
+    osc = harness.rises("en_osc", fall)
+    harness.check("restart after standby: oscillator on without the bias wait", osc and osc[0] - fall <= 4)
+    check_search(harness, fall, "restart after standby")
+    check_cleared_at_search(harness, fall, "restart after standby")
+    harness.finish()
+
+
+@cocotb.test()
+async def force_in_standby(dut):
+    harness = await start(dut, "force_in_standby", typical())
+    band = await to_lock(harness)
+    forced = band - 1 if band > 0 else 1
+    since = await park(harness, 50)
+    harness.write(1, forced)
+    harness.write(0, FORCE)
+    await harness.run(6)
+    stored = harness.cycle
+    harness.check("force in standby: band stored at once", harness.trace[-1].band == forced,
+                  f"band {harness.trace[-1].band:04b}, forced {forced:04b}")
+    harness.check("force in standby: band_valid set", harness.trace[-1].band_valid == 1)
+    await harness.run(100)
+    check_parked(harness, stored, forced, "force in standby")
+    fall = await unpark(harness)
+    await lock_and_settle(harness, 600, "wake on the forced band")
+    harness.check("wake on the forced band: no search", all(s.band == forced for s in harness.trace[fall:]))
+    harness.finish()
+
+
+@cocotb.test()
+async def force_while_locked(dut):
+    harness = await start(dut, "force_while_locked", typical())
+    band = await to_lock(harness)
+    forced = band - 1 if band > 0 else 1
+    harness.write(0, SEARCH_ON_LOL)
+    harness.write(1, forced)
+    harness.write(0, FORCE | SEARCH_ON_LOL)
+    since = harness.cycle
+    await harness.run(8)
+    harness.check("force while locked: band moves and lock drops",
+                  harness.trace[-1].band == forced and not harness.trace[-1].lock)
+    await lock_and_settle(harness, 600, "force while locked, relock")
+    await harness.run(600)
+    after = harness.trace[since:]
+    harness.check("force while locked: no lol", not any(s.lol for s in after))
+    harness.check("force while locked: no search, forced band kept",
+                  all(not s.preset for s in after) and harness.trace[-1].band == forced)
+    harness.finish()
+
+
+def short_parameters():
+    """Typical shifted down by 30 MHz, which leaves band 0000 out of reach."""
+    base = typical()
+    return tables.with_table(base, tables.shifted(base.band_table, -30e6))
+
+
+async def forced_cannot_lock(harness):
+    band = await to_lock(harness)
+    harness.check("band 0000 is out of reach", out_of_reach(harness, 0, 27.0))
+    harness.write(1, 0)
+    harness.write(0, FORCE)
+    since = harness.cycle
+    await harness.run(1500)
+    after = harness.trace[since + 8:]
+    harness.check("band 0000 forced: lock drops and never returns, no lol",
+                  after[0].band == 0 and not any(s.lock or s.lol for s in after),
+                  f"band {after[0].band:04b}, {sum(s.lock for s in after)} cycles locked, "
+                  f"{sum(s.lol for s in after)} with lol, vctrl {after[-1].vctrl:.2f} V")
+    return band
+
+
+@cocotb.test()
+async def forced_cannot_lock_then_band(dut):
+    harness = await start(dut, "forced_cannot_lock_then_band", short_parameters())
+    band = await forced_cannot_lock(harness)
+    harness.write(1, band)
+    harness.write(0, FORCE)
+    await lock_and_settle(harness, 800, "right band forced")
+    harness.check("right band forced: band set, band_valid set",
+                  harness.trace[-1].band == band and harness.trace[-1].band_valid)
+    harness.finish()
+
+
+@cocotb.test()
+async def forced_cannot_lock_then_restart(dut):
+    harness = await start(dut, "forced_cannot_lock_then_restart", short_parameters())
+    await forced_cannot_lock(harness)
+    since = harness.cycle
+    harness.write(0, RESTART)
+    await lock_and_settle(harness, 1600, "restart from a forced band")
+    check_search(harness, since, "restart from a forced band")
+    check_cleared_at_search(harness, since, "restart from a forced band")
+    harness.finish()
+
+
+# Search limits
+
+@cocotb.test()
+async def threshold_below(dut):
+    parameters, band = shifted_to(256.9)
+    harness = await start(dut, "threshold_below", parameters)
+    outcomes = expected(parameters)
+    harness.check("band just below the threshold is kept", {code for code, _, _ in outcomes} == {band},
+                  f"expected {sorted(outcomes)}")
+    await cold_start(harness)
+    harness.finish()
+
+
+@cocotb.test()
+async def threshold_above(dut):
+    parameters, band = shifted_to(258.1)
+    harness = await start(dut, "threshold_above", parameters)
+    outcomes = expected(parameters)
+    harness.check("band just above the threshold is dropped", {code for code, _, _ in outcomes} == {band - 1},
+                  f"expected {sorted(outcomes)}")
+    await cold_start(harness)
+    harness.finish()
+
+
+@cocotb.test()
+async def top_band_short(dut):
+    harness = await start(dut, "top_band_short", Parameters.slow_everywhere())
+    since = harness.cycle
+    await harness.run(3000)
+    check_cold_timing(harness, since)
+    check_search(harness, since, "slow table")
+    last = harness.trace[-1]
+    harness.check("slow table: code 1111 with cal_fail", last.band == 15 and last.cal_fail)
+    harness.check("slow table: lock never asserted", not any(s.lock for s in harness.trace))
+    harness.check("slow table: band_valid low", not last.band_valid)
+    harness.finish()
+
+
+@cocotb.test()
+async def fast_everywhere(dut):
+    parameters, _ = shifted_to(263.0, band=0)
+    harness = await start(dut, "fast_everywhere", parameters)
+    since = harness.cycle
+    await harness.run(3000)
+    check_search(harness, since, "fast table")
+    last = harness.trace[-1]
+    harness.check("fast table: code 0000 with cal_fail", last.band == 0 and last.cal_fail)
+    harness.check("fast table: lock never asserted", not any(s.lock for s in harness.trace))
+    harness.finish()
+
+
+@cocotb.test()
+async def fast_within_reach(dut):
+    parameters, _ = shifted_to(258.4, band=0)
+    harness = await start(dut, "fast_within_reach", parameters)
+    await cold_start(harness)
+    found = search_result(harness, 0)
+    harness.check("band 0000 counted and kept", found and found[2][-1][1] == 0 and not harness.trace[-1].cal_fail)
     harness.finish()

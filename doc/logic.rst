@@ -1,92 +1,288 @@
 Control logic
 =============
 
-The control logic is SystemVerilog clocked by the 100 MHz reference. It is not
-built yet, and stands as ``logic`` in ``signoff/pending``. This page is its
-design, which its self-checking bench will hold it to.
+The control logic starts the PLL, chooses its oscillator band, watches lock
+and parks the loop in standby. It is synthesisable SystemVerilog in ``rtl/``,
+clocked by the 100 MHz reference (``clk``) and reset by ``rst_n``, which is
+asserted asynchronously and released through a two-flop synchronizer. The
+divided clock ``fb`` is asynchronous to the reference and clocks only the band
+counter. ``standby`` and ``pwin`` each pass a two-flop synchronizer. The
+register port is sampled on the reference clock.
 
-Sequencer
----------
+.. list-table:: Modules
+   :header-rows: 1
 
-After ``rst_n`` is released the bias is enabled and the sequencer waits 128
-reference cycles, longer than the bias start-up allows. It then enables the
-oscillator and dividers with the pump in preset, waits 32 cycles, runs the band
-search, releases preset, enables the pump and waits for lock.
+   * - Module
+     - Contents
+   * - ``gopril_logic``
+     - top level
+   * - ``sequencer``
+     - start-up, standby, ``band_valid``, band commands and lock states
+   * - ``band_search``
+     - band register and successive-approximation search
+   * - ``fb_counter``
+     - fb counter with its synchronised gate
+   * - ``lock_detect``
+     - lock and loss-of-lock detection
+   * - ``registers``
+     - write port and register map
+   * - ``sync2``, ``reset_sync``
+     - synchronizers
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - reference clock, 100 MHz
+   * - ``rst_n``
+     - in
+     - reset, active low
+   * - ``standby``
+     - in
+     - park the loop while high
+   * - ``reg_we``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``
+     - in
+     - register write port
+   * - ``fb``
+     - in
+     - divided oscillator clock
+   * - ``pwin``
+     - in
+     - detector's phase window flag
+   * - ``en_bias``, ``en_osc``, ``en_div``, ``en_cp``
+     - out
+     - enables of the bias, oscillator, dividers and pump
+   * - ``preset``
+     - out
+     - hold vctrl and the filter at mid-rail
+   * - ``band[3:0]``
+     - out
+     - oscillator band code (pins ``b0`` to ``b3`` of the analog top)
+   * - ``lock``, ``lol``, ``cal_fail``
+     - out
+     - status
+   * - ``cp_trim[3:0]``
+     - out
+     - pump trim register, passed through
+
+Every output leaves a flop. During reset all enables are low, ``preset`` is
+high, the band is 0000 and the status outputs are low.
+
+Cold start
+----------
+
+After reset the sequencer enables the bias and waits 128 cycles. It then
+enables the oscillator with ``preset`` high and waits 32 cycles, so that the
+oscillator has started before the dividers run. ``en_div`` is then released on
+a reference edge, so that fb returns at a known phase, and the band search
+starts on the same edge. When the search succeeds, ``preset`` is released and
+the pump is enabled on one edge, and the loop waits for lock. A cold start
+takes 1 + 128 + 32 + 4 × 271 cycles to the end of the search (12.45 us),
+and one more step of 271 cycles when code 0000 is counted.
 
 Band search
 -----------
 
-The search is a 4-bit successive approximation, MSB first, with frequency
-rising with the code. Each step sets the code, waits 8 cycles and counts fb over
-256 reference cycles, so that one count is 12.5 MHz. The bit is kept while the
-count is 257 or less. Every trial's count is kept, and code 0000 is counted once
-more if no trial was kept. ``cal_fail`` is set, and lock never asserted, when
-the chosen code's own count is more than 3 from 256.
+The search is a 4-bit successive approximation, MSB first, with the frequency
+rising with the code. Each step sets the trial code, waits 8 cycles and counts
+fb edges over a window of 256 reference cycles, so that 256 counts is
+3.2 GHz and one count is 12.5 MHz. The bit is kept while the count is 257 or
+less. If no trial was kept, code 0000 is counted once more. ``cal_fail`` is set
+when the chosen code's own count (the last kept trial's, or that of code 0000)
+is more than 3 from 256, and lock is then never asserted.
 
-``band_valid`` is cleared at the start of every search, whatever started it
-(cold start, restart write or lol), and is set only by a search that ends
-without ``cal_fail`` or by a forced band. Reset clears it too. A wake without
-``band_valid`` runs the whole cold sequence, so a code left by a failed search
-is never reused.
+The counter runs on fb. The gate is a reference-domain flop that passes a
+two-flop synchronizer clocked by fb, and the count is read only while the
+counter is stopped: its start value is taken while the gate is closed, and its
+end value 6 cycles after the gate closes. The count is within one of the band's
+frequency times 256 over 3.2 GHz. A step takes 271 cycles.
 
-Lock detect
------------
+Lock and loss of lock
+---------------------
 
-``lock`` is asserted after 32 consecutive cycles with ``pwin`` low. ``lol`` is
-asserted after 4 consecutive cycles with ``pwin`` high, or a count outside
-256 ± 2 while locked, and stays set until it is written clear. A register bit
-chooses a new band search on lol.
+While the loop waits for lock, ``lock`` is asserted after 32 consecutive
+cycles of ``pwin`` low. While locked, the counter measures fb over back-to-back
+windows, and lock is lost after 4 consecutive cycles of ``pwin`` high or on a
+count outside 254 to 258. Both thresholds are in the lock thresholds register.
+A loss of lock sets ``lol`` and drops ``lock``. ``lol`` stays set until it is
+written clear. With search on lol set, a new band search starts at once.
+Otherwise the loop goes back to waiting for lock on the same band, and
+``lock`` can return while ``lol`` stays set.
 
-Standby
--------
+Standby and wake
+----------------
 
-With ``standby`` high the pump is off and in preset, the oscillator and
-dividers are off, the bias stays on and the band code is kept. ``lock`` falls
-without setting ``lol``. When ``standby`` falls with ``band_valid`` set, the
-oscillator is enabled, preset is released after 32 cycles and the pump is
-enabled. Without ``band_valid`` the cold sequence runs.
+While ``standby`` is high the pump is off, ``preset`` is high, the oscillator
+and dividers are off, the bias stays on and the band code is kept. ``lock``
+falls without setting ``lol``. Standby acts in every state, also during a
+search or a start-up wait and while ``rst_n`` is released.
+
+When ``standby`` falls with ``band_valid`` set, the oscillator is enabled with
+``preset`` high, and after 32 cycles the dividers are released on a reference
+edge while ``preset`` is released and the pump enabled. Without ``band_valid``
+the whole cold sequence runs, bias wait included.
+
+``band_valid`` is set by a search that ends without ``cal_fail`` and by a
+forced band. It is cleared by reset and at the start of every search, whether
+the search follows a cold start, a restart write or a loss of lock. A search
+that fails or is cut short by standby therefore leaves it clear, and the next
+wake runs the cold sequence.
 
 Registers
 ---------
+
+The write port has no read side. A write takes effect on the reference edge
+on which ``reg_we`` is high.
 
 .. list-table::
    :header-rows: 1
 
    * - Address
      - Register
-     - Contents
+     - Bits
+     - Reset
    * - 0
      - control
-     - restart search, force band, search on lol
+     - 0: restart search (command). 1: force band (command). 2: search on
+       lol. 3: clear ``lol`` (write one to clear). 7 to 4: unused.
+     - 0
    * - 1
      - forced band
-     - band code used by force band
+     - 3 to 0: band code applied by force band
+     - 0
    * - 2
      - pump trim
-     - pump current trim
+     - 3 to 0: ``cp_trim``
+     - 0
    * - 3
      - lock thresholds
-     - cycles for lock and lol
+     - 4 to 0: cycles of ``pwin`` low for lock, minus one. 7 to 5: cycles of
+       ``pwin`` high for loss of lock, minus one.
+     - 31 and 3 (32 and 4 cycles)
+   * - 4 to 7
+     - none
+     - writes are ignored
+     -
 
-A command that moves the band (restart, force band) takes effect at once while
-the loop is locked, parked in standby, failed, waiting for lock, or after lol.
-It is held only during a band search or a timed start-up wait, and then acts
-when that ends. A forced band that cannot lock therefore never blocks the next
-band command.
+Every write to the control register also writes search on lol, so you must
+set bit 2 with each command that should keep it. A forced band uses the
+forced band register as it stands when the command acts.
 
-Bench cases
------------
+Band commands
+-------------
 
-The logic bench closes its loops around the model. Besides the cold start,
-wake and ramp cases it must hold these:
+Restart and force band move the band. The logic holds one command, the latest
+written, and a write that sets both bits is taken as force band. A command acts
+as follows:
 
-* a band just above and just below the count threshold, a top band short by
-  more than the varactor reach (``cal_fail``), and a table fast everywhere
-  (code 0000 counted);
-* standby during each search step, standby held through ``rst_n`` release, and
-  a restart write in standby;
-* a forced band that cannot lock, followed by a write of the right band, and
-  by a restart write, each of which must lead to lock;
-* a lasting loss of lock with search on lol off, followed by a restart write;
-* a failed search started by lol, followed by standby and wake, which must run
-  the cold sequence.
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Restart search
+     - Force band
+   * - locked, waiting for lock, failed search, after lol
+     - at once
+     - at once
+   * - band search, bias wait, oscillator wait (cold or wake)
+     - held until it ends
+     - held until it ends
+   * - standby
+     - held until standby falls
+     - stored at once (code and ``band_valid``)
+
+A forced band clears ``cal_fail``, sets ``band_valid`` and leaves the loop
+waiting for lock with the pump enabled. A restart clears ``cal_fail`` and
+``band_valid`` and starts a search. A band move that the logic makes while
+locked drops ``lock`` without setting ``lol`` and goes back to waiting for
+lock, so that the phase step of a new band cannot set ``lol`` or start a search
+on lol. A forced band that cannot lock leaves the loop waiting for lock, where
+the next command acts at once.
+
+A held restart at the end of a cold oscillator wait is taken by the search
+that starts there. A held force band at that point replaces the search. A
+restart held through standby runs a search after the wake's oscillator wait,
+or with the cold sequence when ``band_valid`` is clear.
+
+Verification
+------------
+
+The testbench in ``tb/`` runs the logic in Icarus through cocotb, around the
+plant of the model (``model.plant``) with its typical parameters. Every
+reference cycle it reads the logic's outputs, advances the plant by one cycle,
+and drives the returned fb edges and ``pwin``. Tables for the special cases
+are shifted copies of the typical band table, the table that is slow
+everywhere, and stepped tables that change during a run when the plant's
+temperature moves from 27 to 28 C. Every check is counted, and a case that
+fails or stops early counts as a failure. The bench is run by the ``logic``
+command bench (``benches/logic.py``), which also runs the Icarus reset test
+(``tb/reset_tb.sv``) and prints ``failures``, ``checks`` and
+``reset_unknowns``.
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - Case
+     - What it holds
+   * - ``cold_start_typical``
+     - bias wait, oscillator wait, MSB-first search with every count within one
+       of the table, expected code, lock with an error under 20 ps, no
+       loss of lock over two count windows
+   * - ``wake_typical``
+     - parked outputs, wake without a search or the bias wait, dividers 32
+       cycles after the oscillator, lock within 3 us
+   * - ``registers_thresholds_and_trim``
+     - ``cp_trim`` and a lock threshold of 8 cycles
+   * - ``lol_without_search``
+     - a 50 MHz step: ``lol`` after 4 cycles of ``pwin`` high, relock on the
+       same band, ``lol`` held until cleared
+   * - ``lol_with_search``
+     - a 150 MHz step with search on lol: a new search, ``band_valid``
+       cleared at its start and set on success, lock
+   * - ``lasting_lol_then_restart``
+     - a step beyond the pump's compliance: no lock and no search until a
+       restart write, then a search and lock
+   * - ``failed_lol_search_then_wake``
+     - a step to the slow table with search on lol: ``cal_fail``,
+       ``band_valid`` clear, then standby and a wake that runs the cold
+       sequence
+   * - ``standby_in_step_1`` to ``_4``
+     - standby in each search step: parked outputs, ``band_valid`` clear, cold
+       sequence at the wake
+   * - ``standby_through_reset``
+     - standby held while ``rst_n`` is released, then the cold sequence
+   * - ``restart_in_standby``
+     - a restart written in standby is held, then a search after the wake
+   * - ``force_in_standby``
+     - a forced band written in standby is stored at once, and the wake uses
+       it without a search
+   * - ``force_while_locked``
+     - a forced band while locked with search on lol set: lock drops without
+       ``lol``, no search, relock on the forced band
+   * - ``forced_cannot_lock_then_band``
+     - band 0000 forced where it cannot lock, then the right band forced
+   * - ``forced_cannot_lock_then_restart``
+     - band 0000 forced where it cannot lock, then a restart
+   * - ``threshold_below``, ``threshold_above``
+     - the chosen band at 256.9 counts is kept, at 258.1 counts dropped
+   * - ``top_band_short``
+     - the slow table: code 1111, ``cal_fail``, lock never asserted
+   * - ``fast_everywhere``
+     - band 0000 at 263 counts: code 0000 counted, ``cal_fail``, no lock
+   * - ``fast_within_reach``
+     - band 0000 at 258.4 counts: code 0000 counted and kept, lock
+
+Every case also checks that the bias is on whenever the oscillator is, that
+the dividers run only with the oscillator, that the pump is never on in
+preset, and that ``lock`` is never asserted with ``cal_fail``.
+
+You can run the bench with ``python3 benches/logic.py`` and one case with
+``python3 benches/logic.py CASE``, and lint the RTL with ``make lint``
+(Verilator, ``-Wall``).

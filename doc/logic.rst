@@ -83,9 +83,8 @@ enables the oscillator with ``preset`` high and waits 32 cycles, so that the
 oscillator has started before the dividers run. ``en_div`` is then released on
 a reference edge, so that fb returns at a known phase, and the band search
 starts on the same edge. When the search succeeds, ``preset`` is released and
-the pump is enabled on one edge, and the loop waits for lock. A cold start
-takes 1 + 128 + 32 + 4 × 271 cycles to the end of the search (12.45 us),
-and one more step of 271 cycles when code 0000 is counted.
+the pump is enabled on one edge, and the loop waits for lock. The search ends
+about 12.5 us after reset, or 15.2 us when code 0000 is counted.
 
 Band search
 -----------
@@ -102,7 +101,9 @@ The counter runs on fb. The gate is a reference-domain flop that passes a
 two-flop synchronizer clocked by fb, and the count is read only while the
 counter is stopped: its start value is taken while the gate is closed, and its
 end value 6 cycles after the gate closes. The count is within one of the band's
-frequency times 256 over 3.2 GHz. A step takes 271 cycles.
+frequency times 256 over 3.2 GHz. A step takes 271 cycles. For timing, fb is a
+second clock, asynchronous to the reference, and the count bus crosses to the
+reference domain only while it is static.
 
 Lock and loss of lock
 ---------------------

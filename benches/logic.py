@@ -101,8 +101,10 @@ def run_cases(work, test_filter=None):
     results.unlink(missing_ok=True)
     results_xml = work / "results.xml"
     results_xml.unlink(missing_ok=True)
-    path = [part for part in os.environ.get("PYTHONPATH", "").split(os.pathsep) if part]
-    os.environ["PYTHONPATH"] = os.pathsep.join(path + [str(ROOT), str(ROOT / "tb")])
+    # The runner hands this process's path to the simulator's Python
+    for part in (str(ROOT), str(ROOT / "tb")):
+        if part not in sys.path:
+            sys.path.append(part)
 
     runner = get_runner("icarus")
     runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=work / "sim", timescale=("1ns", "1ps"), always=True)

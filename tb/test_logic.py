@@ -101,10 +101,17 @@ async def lock_and_settle(harness, limit, label):
     harness.check(f"{label}: lock asserted within {limit} cycles", taken is not None, f"after {taken} cycles")
     if taken is None:
         return None
-    run = harness.run_before(harness.cycle, False)
+    # Count from the later of the low run's start and the start of the wait, two cycles of
+    # synchronizer before it. The synchronizer and the state register add exactly three cycles.
+    rise = harness.cycle
+    trace = harness.trace
+    waited = max(k for k in range(1, rise) if (trace[k].lock, trace[k].en_cp, trace[k].band)
+                 != (trace[k - 1].lock, trace[k - 1].en_cp, trace[k - 1].band))
+    low = rise - harness.run_before(rise, False)
+    taken_low = rise - max(low, waited - 2)
     needed = harness.lock_cycles
-    harness.check(f"{label}: lock follows {needed} cycles of pwin low", needed <= run <= needed + 5,
-                  f"pwin low for {run} cycles before lock")
+    harness.check(f"{label}: lock follows {needed} cycles of pwin low", taken_low == needed + 3,
+                  f"after {taken_low} cycles of pwin low and waiting")
     await harness.run(150)
     error = settled_error(harness)
     harness.check(f"{label}: phase error settles under 20 ps", error < LOCK_ERROR_S,
@@ -200,7 +207,7 @@ def check_lol_timing(harness, label):
         return None
     run = harness.run_before(rises[0], True)
     harness.check(f"{label}: lol follows {harness.lol_cycles} cycles of pwin high",
-                  harness.lol_cycles <= run <= harness.lol_cycles + 5, f"pwin high for {run} cycles before lol")
+                  run == harness.lol_cycles + 3, f"pwin high for {run} cycles before lol")
     return rises[0]
 
 

@@ -244,6 +244,9 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
    * - ``lol_without_search``
      - a 50 MHz step: ``lol`` after 4 cycles of ``pwin`` high, relock on the
        same band, ``lol`` held until cleared
+   * - ``lol_from_count``
+     - three fb edges dropped by the testbench while the plant stays locked:
+       ``lol`` from the count alone, relock on the same band
    * - ``lol_with_search``
      - a 150 MHz step with search on lol: a new search, ``band_valid``
        cleared at its start and set on success, lock

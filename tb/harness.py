@@ -57,6 +57,7 @@ class Harness:
         self.standby = 0
         self.lock_cycles = 32
         self.lol_cycles = 4
+        self.drop_edges = 0
         self.checks = 0
         self.failures = []
         self.results = os.environ.get("LOGIC_RESULTS")
@@ -138,6 +139,9 @@ class Harness:
 
         # Schedule fb, pwin, standby and a register write
         for edge in out.fb_edges:
+            if self.drop_edges:
+                self.drop_edges -= 1
+                continue
             rise = now + max(1, round(edge * 1e12))
             self._at(rise, "fb", 1)
             self._at(rise + FB_HIGH_PS, "fb", 0)

@@ -280,6 +280,22 @@ async def lol_without_search(dut):
 
 
 @cocotb.test()
+async def lol_from_count(dut):
+    harness = await start(dut, "lol_from_count", typical())
+    band = await to_lock(harness)
+    await harness.run(300)
+    since = harness.cycle
+    harness.drop_edges = 3
+    taken = await harness.run_until(lambda s: s.lol, 600)
+    harness.check("three fb edges missing: lol from the count alone", taken is not None, f"after {taken} cycles")
+    harness.check("three fb edges missing: pwin stayed low", not any(s.pwin for s in harness.trace[since:]))
+    await lock_and_settle(harness, 300, "after the missing edges")
+    harness.check("after the missing edges: no search, band kept",
+                  all(s.band == band and not s.preset for s in harness.trace[since:]))
+    harness.finish()
+
+
+@cocotb.test()
 async def lol_with_search(dut):
     base = typical()
     harness = await start(dut, "lol_with_search", stepped(tables.shifted(base.band_table, 150e6)))

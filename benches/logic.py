@@ -83,6 +83,7 @@ def run_reset(work):
     """Compile and run the Icarus reset test."""
     require("iverilog", "vvp")
     image = work / "reset_tb.vvp"
+    print("running the reset test", flush=True)
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", str(ROOT / "tb" / "reset_tb.sv"),
                     *map(str, RTL)], check=True)
     done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -106,6 +107,7 @@ def run_cases(work, test_filter=None):
         if part not in sys.path:
             sys.path.append(part)
 
+    print("building the logic for cocotb on Icarus", flush=True)
     runner = get_runner("icarus")
     runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=work / "sim", timescale=("1ns", "1ps"), always=True)
     runner.test(test_module="test_logic", hdl_toplevel=TOP, build_dir=work / "sim", test_dir=ROOT / "tb",

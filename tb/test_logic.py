@@ -5,8 +5,8 @@ import math
 import cocotb
 
 import tables
-from harness import (CLEAR_LOL, CONTROL, FORCE, FORCED, LOCK_ERROR_S, RESTART, SEARCH_ON_LOL, Harness,
-                     settled_error)
+from harness import (CLEAR_LOL, CONTROL, FORCE, FORCED, LOCK_ERROR_S, RESTART, SEARCH_ON_LOL, THRESHOLDS, TRIM,
+                     Harness, settled_error)
 from model.parameters import Parameters
 
 BIAS_CYCLES = 128
@@ -213,7 +213,7 @@ def check_lol_timing(harness, label):
 
 async def clear_lol(harness, label, keep=0):
     harness.check(f"{label}: lol stays set until cleared", harness.trace[-1].lol == 1)
-    harness.write(0, CLEAR_LOL | keep)
+    harness.write(CONTROL, CLEAR_LOL | keep)
     await harness.run(4)
     harness.check(f"{label}: lol cleared by its write", harness.trace[-1].lol == 0)
 
@@ -252,8 +252,8 @@ async def wake_typical(dut):
 async def registers_thresholds_and_trim(dut):
     harness = await start(dut, "registers_thresholds_and_trim", typical())
     await harness.run(4)
-    harness.write(3, (1 << 5) | 7)
-    harness.write(2, 0x0B)
+    harness.write(THRESHOLDS, (1 << 5) | 7)
+    harness.write(TRIM, 0x0B)
     harness.lock_cycles, harness.lol_cycles = 8, 2
     await harness.run(3)
     harness.check("cp_trim follows its register", int(dut.cp_trim.value) == 0x0B, f"{int(dut.cp_trim.value):#x}")
@@ -300,7 +300,7 @@ async def lol_with_search(dut):
     base = typical()
     harness = await start(dut, "lol_with_search", stepped(tables.shifted(base.band_table, 150e6)))
     await to_lock(harness)
-    harness.write(0, SEARCH_ON_LOL)
+    harness.write(CONTROL, SEARCH_ON_LOL)
     await harness.run(5)
     step = harness.cycle
     harness.plant.temp_c = STEP_TEMP
@@ -326,7 +326,7 @@ async def lasting_lol_then_restart(dut):
     harness.check("lasting lol: lock stays low, band kept, no search",
                   all(not s.lock and s.band == band and not s.preset for s in after))
     since = harness.cycle
-    harness.write(0, RESTART)
+    harness.write(CONTROL, RESTART)
     await lock_and_settle(harness, 1600, "restart after lol")
     check_search(harness, since, "restart after lol")
     check_cleared_at_search(harness, since, "restart after lol")
@@ -338,7 +338,7 @@ async def lasting_lol_then_restart(dut):
 async def failed_lol_search_then_wake(dut):
     harness = await start(dut, "failed_lol_search_then_wake", stepped(Parameters.slow_everywhere().band_table))
     await to_lock(harness)
-    harness.write(0, SEARCH_ON_LOL)
+    harness.write(CONTROL, SEARCH_ON_LOL)
     await harness.run(5)
     step = harness.cycle
     harness.plant.temp_c = STEP_TEMP
@@ -425,7 +425,7 @@ async def restart_in_standby(dut):
     harness = await start(dut, "restart_in_standby", typical())
     band = await to_lock(harness)
     since = await park(harness, 50)
-    harness.write(0, RESTART)
+    harness.write(CONTROL, RESTART)
     await harness.run(200)
     check_parked(harness, since, band, "restart in standby")
     harness.check("restart in standby: held, band_valid kept, no cal_fail",
@@ -445,8 +445,8 @@ async def force_in_standby(dut):
     band = await to_lock(harness)
     forced = band - 1 if band > 0 else 1
     since = await park(harness, 50)
-    harness.write(1, forced)
-    harness.write(0, FORCE)
+    harness.write(FORCED, forced)
+    harness.write(CONTROL, FORCE)
     await harness.run(6)
     stored = harness.cycle
     harness.check("force in standby: band stored at once", harness.trace[-1].band == forced,
@@ -465,9 +465,9 @@ async def force_while_locked(dut):
     harness = await start(dut, "force_while_locked", typical())
     band = await to_lock(harness)
     forced = band - 1 if band > 0 else 1
-    harness.write(0, SEARCH_ON_LOL)
-    harness.write(1, forced)
-    harness.write(0, FORCE | SEARCH_ON_LOL)
+    harness.write(CONTROL, SEARCH_ON_LOL)
+    harness.write(FORCED, forced)
+    harness.write(CONTROL, FORCE | SEARCH_ON_LOL)
     since = harness.cycle
     await harness.run(8)
     harness.check("force while locked: band moves and lock drops",
@@ -490,8 +490,8 @@ def short_parameters():
 async def forced_cannot_lock(harness):
     band = await to_lock(harness)
     harness.check("band 0000 is out of reach", out_of_reach(harness, 0, 27.0))
-    harness.write(1, 0)
-    harness.write(0, FORCE)
+    harness.write(FORCED, 0)
+    harness.write(CONTROL, FORCE)
     since = harness.cycle
     await harness.run(1500)
     after = harness.trace[since + 8:]
@@ -506,8 +506,8 @@ async def forced_cannot_lock(harness):
 async def forced_cannot_lock_then_band(dut):
     harness = await start(dut, "forced_cannot_lock_then_band", short_parameters())
     band = await forced_cannot_lock(harness)
-    harness.write(1, band)
-    harness.write(0, FORCE)
+    harness.write(FORCED, band)
+    harness.write(CONTROL, FORCE)
     await lock_and_settle(harness, 800, "right band forced")
     harness.check("right band forced: band set, band_valid set",
                   harness.trace[-1].band == band and harness.trace[-1].band_valid)
@@ -519,7 +519,7 @@ async def forced_cannot_lock_then_restart(dut):
     harness = await start(dut, "forced_cannot_lock_then_restart", short_parameters())
     await forced_cannot_lock(harness)
     since = harness.cycle
-    harness.write(0, RESTART)
+    harness.write(CONTROL, RESTART)
     await lock_and_settle(harness, 1600, "restart from a forced band")
     check_search(harness, since, "restart from a forced band")
     check_cleared_at_search(harness, since, "restart from a forced band")

@@ -95,7 +95,8 @@ fb edges over a window of 256 reference cycles, so that 256 counts is
 3.2 GHz and one count is 12.5 MHz. The bit is kept while the count is 257 or
 less. If no trial was kept, code 0000 is counted once more. ``cal_fail`` is set
 when the chosen code's own count (the last kept trial's, or that of code 0000)
-is more than 3 from 256, and lock is then never asserted.
+is more than 3 from 256, and lock is then never asserted. An oscillator that
+does not start gives counts of 0, so the search ends on 1111 with ``cal_fail``.
 
 The counter runs on fb. The gate is a reference-domain flop that passes a
 two-flop synchronizer clocked by fb, and the count is read only while the
@@ -282,6 +283,12 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
      - band 0000 at 263 counts: code 0000 counted, ``cal_fail``, no lock
    * - ``fast_within_reach``
      - band 0000 at 258.4 counts: code 0000 counted and kept, lock
+   * - ``top_band_within_cal_limit``
+     - band 1111 at 253.4 counts: chosen without ``cal_fail``, lock
+   * - ``top_band_beyond_cal_limit``
+     - band 1111 at 251.6 counts: ``cal_fail``, no lock
+   * - ``oscillator_never_starts``
+     - fb never runs: every trial counts 0, code 1111 with ``cal_fail``
 
 Every case also checks that the bias is on whenever the oscillator is, that
 the dividers run only with the oscillator, that the pump is never on in

@@ -1,6 +1,7 @@
 """Control logic cases, closed around the model's plant."""
 
 import math
+from dataclasses import replace
 
 import cocotb
 
@@ -584,4 +585,40 @@ async def fast_within_reach(dut):
     await cold_start(harness)
     found = search_result(harness, 0)
     harness.check("band 0000 counted and kept", found and found[2][-1][1] == 0 and not harness.trace[-1].cal_fail)
+    harness.finish()
+
+
+@cocotb.test()
+async def top_band_within_cal_limit(dut):
+    parameters, _ = shifted_to(253.4, band=15)
+    harness = await start(dut, "top_band_within_cal_limit", parameters)
+    await cold_start(harness)
+    harness.check("top band 2.6 counts low: 1111 without cal_fail",
+                  harness.trace[-1].band == 15 and not harness.trace[-1].cal_fail)
+    harness.finish()
+
+
+@cocotb.test()
+async def top_band_beyond_cal_limit(dut):
+    parameters, _ = shifted_to(251.6, band=15)
+    harness = await start(dut, "top_band_beyond_cal_limit", parameters)
+    since = harness.cycle
+    await harness.run(2000)
+    check_search(harness, since, "top band 4.4 counts low")
+    harness.check("top band 4.4 counts low: 1111 with cal_fail, no lock",
+                  harness.trace[-1].band == 15 and harness.trace[-1].cal_fail
+                  and not any(s.lock for s in harness.trace))
+    harness.finish()
+
+
+@cocotb.test()
+async def oscillator_never_starts(dut):
+    parameters = replace(typical(), osc_start_s=1.0).check()
+    harness = await start(dut, "oscillator_never_starts", parameters)
+    await harness.run(2000)
+    counts = [s.count for s in harness.trace if s.count >= 0]
+    harness.check("stopped fb: every trial counts 0", len(counts) == 4 and not any(counts), f"counts {counts}")
+    last = harness.trace[-1]
+    harness.check("stopped fb: 1111 with cal_fail, band_valid low, no lock",
+                  last.band == 15 and last.cal_fail and not last.band_valid and not any(s.lock for s in harness.trace))
     harness.finish()

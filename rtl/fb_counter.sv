@@ -43,8 +43,8 @@ module fb_counter (
         else if (gate_fb) edges <= edges + 10'd1;
     end
 
-    // The count is sampled every cycle but used only while the counter is stopped: its base is
-    // taken while idle and its end after the drain, at least two fb periods after the gate shut.
+    // Sample the count every cycle, but use it only while the counter is stopped. The base is
+    // taken while idle and the end after the drain, at least two fb periods after the gate shuts.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= IDLE;

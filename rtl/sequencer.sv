@@ -44,7 +44,7 @@ module sequencer (
         FAILED
     } state_t;
 
-    // Standby is a flag beside the state, so that a wake knows nothing of where it came from
+    // Standby is a flag beside the state, so that any state can be parked without a state of its own
     state_t     state, state_next;
     logic       parked, parked_next;
     logic [7:0] timer, timer_next;
@@ -168,7 +168,7 @@ module sequencer (
                 end
             endcase
 
-            // A forced band is valid at once, and every search starts with no valid band
+            // Set band_valid on a forced band and clear it at every search start
             if (search_load) begin
                 band_valid_next = 1'b1;
                 cal_fail_next   = 1'b0;

@@ -83,7 +83,7 @@ enables the oscillator with ``preset`` high and waits 32 cycles, so that the
 oscillator has started before the dividers run. ``en_div`` is then released on
 a reference edge, so that fb returns at a known phase, and the band search
 starts on the same edge. When the search succeeds, ``preset`` is released and
-the pump is enabled on one edge, and the loop waits for lock. The search ends
+the pump is enabled on the same edge, and the loop waits for lock. The search ends
 about 12.5 us after reset, or 15.2 us when code 0000 is counted.
 
 Band search

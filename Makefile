@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings
+.PHONY: lock test unit signoff plots crossings lint
 
 # Typical-corner closed loop on transistors
 lock:
@@ -27,3 +27,7 @@ crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 
 crossings-%:
 	tclsh scripts/crossings.tcl $*
+
+# Control logic, Verilator lint
+lint:
+	verilator --lint-only -Wall --top-module gopril_logic rtl/*.sv

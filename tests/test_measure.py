@@ -330,7 +330,7 @@ def test_phase_error_of_an_ngspice_run(tmp_path):
 
 # Loop bench figures
 def load_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "pll.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     return bench
@@ -368,13 +368,14 @@ def test_loop_bench_figures_of_a_known_run(tmp_path, errors, lock, core, rate):
     print(f"loop figures for errors {errors[0] / PS:.1f} to {errors[-1] / PS:.1f} ps")
     bench = load_bench()
     charges = write_loop_raw(tmp_path / "loop.raw", errors, -20 * PS)
-    figures, good = bench.judge(tmp_path / "loop.raw", 1.8, True)
+    figures, good, found = bench.judge(tmp_path / "loop.raw", 1.8, True, [C1, C2, CROW])
     assert figures["lock_error_ps"] == pytest.approx(lock, abs=0.05)
     assert figures["core_error_ps"] == pytest.approx(core, abs=0.05)
     assert figures["slope_ps_per_cycle"] == pytest.approx(rate, abs=0.01)
     assert figures["ripple_mv"] == pytest.approx(0.8, rel=0.01)
     assert figures["ripple_row_mv"] == pytest.approx(150, rel=0.01)
     assert good == 10
+    assert found == pytest.approx(errors[:found.size], abs=0.05 * PS)
 
     # Cycle table, with the columns that the plot reads
     table = np.genfromtxt(tmp_path / "cycles.csv", delimiter=",", names=True)
@@ -390,21 +391,21 @@ def test_loop_bench_refuses_a_run_without_the_core_nodes(tmp_path):
     bench = load_bench()
     write_loop_raw(tmp_path / "loop.raw", (12 - 0.5 * LINE) * PS, 0.0, leave_out=("v(xana.xpfd.ckf)",))
     with pytest.raises(raw.RawError):
-        bench.judge(tmp_path / "loop.raw", 1.8, True)
+        bench.judge(tmp_path / "loop.raw", 1.8, True, [C1, C2, CROW])
 
 
 def test_loop_bench_refuses_receivers_that_do_not_invert(tmp_path):
     bench = load_bench()
     write_loop_raw(tmp_path / "loop.raw", (12 - 0.5 * LINE) * PS, 0.0, receivers_invert=False)
     with pytest.raises(measure.MeasureError):
-        bench.judge(tmp_path / "loop.raw", 1.8, True)
+        bench.judge(tmp_path / "loop.raw", 1.8, True, [C1, C2, CROW])
 
 
 def test_loop_bench_refuses_a_short_run(tmp_path):
     bench = load_bench()
     write_loop_raw(tmp_path / "loop.raw", np.full(12, 3 * PS), 0.0)
     with pytest.raises(bench.BenchError):
-        bench.judge(tmp_path / "loop.raw", 1.8, True)
+        bench.judge(tmp_path / "loop.raw", 1.8, True, [C1, C2, CROW])
 
 
 # Step agreement

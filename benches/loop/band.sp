@@ -37,7 +37,7 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn) v(vctrl)
-tran 2p @STOP@ 0 2p
+tran @STEP@ @STOP@ 0 @STEP@
 write @RAW@
 .endc
 .end

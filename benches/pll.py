@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+"""Gopril model and closed-loop bench."""
+
+import argparse
+import math
+import resource
+import sys
+import threading
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gopril import measure, raw  # noqa: E402
+from gopril.run import BenchError, environment, fill, ngspice  # noqa: E402
+from model import detector, noise, openloop, port, sequence, tables  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
+from model.plant import lock_voltage  # noqa: E402
+from model.step import searched_band, step_errors  # noqa: E402
+
+FREF = 100e6
+DIVIDE = 32
+FTARGET = FREF * DIVIDE
+COUNT_STEP = FREF / 8        # one count of the 256-cycle band search, 12.5 MHz
+PHASE_STEP = 0.5e-9          # fb leads the reference by this at the first comparison
+# 50 points a tank cycle. The band runs that set the lock voltage take the loop's own step, because
+# the integration shifts the tank's frequency by a few MHz at this step.
+TRANSISTOR_STEP = 6.25e-12
+ENDS = (-40.0, 125.0)
+SMALL_ERROR = 5e-12
+LOCK_CYCLES, GOOD_CYCLES = 20, 10
+CORE_MATCH = 1e-9            # a receiver output edge lies within this of its pin edge
+QUIET_PERIODS = 8            # tank periods averaged before each comparison, 2.5 ns
+RIPPLE_PERIODS = 16          # tank periods in the ripple's DFT, 5 ns
+GUARD = 0.3e-9               # quiet windows end this long before the earlier edge
+SETTLE = 2e-9                # the ripple window starts at least this long after the previous comparison
+
+
+START, STOP_BAND = 7e-9, 10e-9   # a band run: settled from 7 ns, ends at 10 ns
+
+
+def frequency(data, start, stop):
+    """Oscillator frequency from the tank's rising zero crossings between start and stop."""
+    edges = measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size < 4:
+        raise BenchError(f"the oscillator gave {edges.size} cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def band_run(folder, corner, name, code, preset, vctrl):
+    """Frequency of one band, from a short run with the pump idle."""
+    vdd = float(corner["vdd"])
+    levels = {f"B{bit}": level * vdd for bit, level in enumerate(bits(code))}
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
+              "PRESET": preset, "VCTRL": vctrl, "STOP": f"{STOP_BAND:.4e}", "STEP": f"{TRANSISTOR_STEP:.4e}",
+              "RAW": f"{name}.raw", **levels}
+    ngspice(folder, name, fill("loop/band.sp", values))
+    return frequency(raw.read(folder / f"{name}.raw", ["time", "v(outp)", "v(outn)"]), START, STOP_BAND)
+
+
+def choose_band(folder, corner):
+    """The search's rule from one short run per trial: keep a bit while f is one count high or less."""
+    vdd = float(corner["vdd"])
+    table = {}
+
+    def measured(code):
+        if code not in table:
+            table[code] = band_run(folder, corner, f"band_{code:02d}", code, vdd, vdd / 2)
+            print(f"f_band{code:02d}_ghz = {table[code] / 1e9:.5f}", flush=True)
+        return table[code]
+
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if measured(trial) <= FTARGET + COUNT_STEP:
+            code = trial
+    measured(code)
+    return code, table
+
+
+def fit_band(folder, corner, code, offset=0.1):
+    """Frequency of the chosen band either side of mid-rail, with the pump idle and preset off."""
+    vdd = float(corner["vdd"])
+    points = {}
+    for side, volts in (("low", vdd / 2 - offset), ("high", vdd / 2 + offset)):
+        points[volts] = band_run(folder, corner, f"fit_{side}", code, 0, volts)
+    (v_low, f_low), (v_high, f_high) = sorted(points.items())
+    kvco = (f_high - f_low) / (v_high - v_low)
+    if not kvco > 0:
+        raise BenchError(f"the oscillator's gain is {kvco / 1e6:.1f} MHz/V, not positive")
+    return kvco
+
+
+def loop_deck(corner, code, vlock, tref, stop, behavioural, fit):
+    vdd = float(corner["vdd"])
+    levels = {f"B{bit}": level * vdd for bit, level in enumerate(bits(code))}
+    if behavioural:
+        fmid, kvco, vmid = fit
+        tops = "\n".join(f'.include "{ROOT / "spice" / "behavioural" / name}"'
+                         for name in ("osc_phase.spice", "div_phase.spice", "gopril_behav.spice"))
+        topcell = f"gopril_behav fmid={fmid:.6e} kvco={kvco:.6e} vmid={vmid:.6f}"
+        kick, nodeset, step = "", "", "20p"
+    else:
+        tops = f'.include "{ROOT / "spice" / "gopril_analog.spice"}"'
+        topcell = "gopril_analog"
+        kick = "* Start kick, zero after 300 ps\nikick outn outp pulse(0 5m 100p 20p 20p 100p 1)"
+        nodeset = f".nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vctrl)={vlock:.6f}"
+        step = f"{TRANSISTOR_STEP:.4e}"
+    return {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOPS": tops, "TOPCELL": topcell,
+            "VLOCK": f"{vlock:.6f}", "KICK": kick, "NODESET": nodeset, "STEP": step, "STOP": f"{stop:.6e}", "TREF": f"{tref:.6e}",
+            **levels}
+
+
+def run_loop(folder, corner, code, vlock, behavioural, fit, stop):
+    """First find when fb first rises with the reference held off, then run from a reference 0.5 ns after it."""
+    values = loop_deck(corner, code, vlock, 1e-6, 20e-9, behavioural, fit) | {"RAW": "first.raw"}
+    ngspice(folder, "first", fill("loop/closed.sp", values))
+    data = raw.read(folder / "first.raw", ["time", "v(fb)"])
+    edges = measure.crossings(data["time"], data["v(fb)"], float(corner["vdd"]) / 2)
+    if edges.size == 0:
+        raise BenchError("fb never rose in the first 20 ns")
+    tref = edges[0] + PHASE_STEP
+    print(f"first_fb_ns = {edges[0] * 1e9:.4f}")
+
+    values = loop_deck(corner, code, vlock, tref, stop, behavioural, fit) | {"RAW": "loop.raw"}
+    ngspice(folder, "loop", fill("loop/closed.sp", values))
+    return folder / "loop.raw"
+
+
+def judge(path, vdd, behavioural, capacitances):
+    """Figures of the end of the run, and the cycle table beside the raw file.
+
+    capacitances are those of vfilt, vctrl and the varactor row, measured at the corner.
+    """
+    names = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(xana.vtune)",
+             "v(xana.xpfd.ckr)", "v(xana.xpfd.ckf)"]
+    if not behavioural:
+        names += ["v(outp)", "v(outn)"]
+    data = raw.read(path, names)
+    t = data["time"]
+
+    # Pair the edges at the pins
+    ref = measure.crossings(t, data["v(ref_in)"], vdd / 2)
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2)
+    ref = ref[ref < t[-1] - 4e-9]
+    if ref.size < LOCK_CYCLES + 1:
+        raise BenchError(f"only {ref.size} reference edges in the run")
+    errors, paired = measure.phase_errors(ref, fb, 1 / FREF)
+
+    # Pair the same edges at the detector's core
+    # The input receivers invert, so a rising pin edge is a falling edge there.
+    core_ref = measure.nearest(measure.crossings(t, data["v(xana.xpfd.ckr)"], vdd / 2, rising=False), ref, CORE_MATCH)
+    core_fb = measure.nearest(measure.crossings(t, data["v(xana.xpfd.ckf)"], vdd / 2, rising=False), paired,
+                              CORE_MATCH)
+    core_errors = core_ref - core_fb
+
+    # Place a quiet window before each comparison
+    tank = DIVIDE / np.median(np.diff(paired))
+    stops = np.minimum(ref, paired) - GUARD
+    starts = stops - QUIET_PERIODS / tank
+    first = int(np.count_nonzero(starts < t[0]))
+    if first > errors.size - 1 - GOOD_CYCLES:
+        raise BenchError(f"only {errors.size - first} comparisons have a quiet window in the run")
+
+    # Measure the charge of each cycle
+    # A comparison whose window would start before the run, as the first can, is left unmeasured.
+    charges = np.full(errors.size - 1, np.nan)
+    charges[first:] = measure.corrections(t, [data["v(vfilt)"], data["v(vctrl)"], data["v(xana.vtune)"]],
+                                          capacitances, starts[first:], stops[first:])
+
+    # Count oscillator cycles
+    if behavioural:
+        # The behavioural oscillator carries phase, not a tank voltage
+        counts = np.full(errors.size - 1, DIVIDE)
+    else:
+        oscillator = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0)
+        counts = measure.cycle_counts(oscillator, paired)
+    last = slice(errors.size - 1 - GOOD_CYCLES, errors.size - 1)
+    good = measure.good_cycles(errors[last], counts[last], charges[last], DIVIDE, SMALL_ERROR)
+
+    # Measure the tank ripple before the last comparison
+    ripple_start = stops[-1] - RIPPLE_PERIODS / tank
+    if ripple_start < max(ref[-2], paired[-2]) + SETTLE:
+        raise BenchError("no quiet window for the ripple before the last comparison")
+    ripples = [measure.ripple(t, data[name], ripple_start, RIPPLE_PERIODS, tank, 2)
+               for name in ("v(vctrl)", "v(xana.vtune)")]
+
+    # Write the cycle table
+    vctrl_mean = measure.averages(t, data["v(vctrl)"], starts[first:], stops[first:])
+    table = np.column_stack([ref, errors, np.append(charges, np.nan), np.append(counts, np.nan),
+                             measure.sample(t, data["v(vctrl)"], ref), core_errors,
+                             np.concatenate((np.full(first, np.nan), vctrl_mean))])
+    np.savetxt(path.with_name("cycles.csv"), table, delimiter=",", fmt="%.9e",
+               header="t_ref_s,error_s,charge_c,oscillator_cycles,vctrl_v,core_error_s,vctrl_quiet_v",
+               comments="")
+    for index in range(last.start, last.stop):
+        print(f"cycle {index}: error {errors[index] * 1e12:8.2f} ps, core {core_errors[index] * 1e12:8.2f} ps, "
+              f"count {counts[index]}, charge {charges[index] * 1e15:8.3f} fC", flush=True)
+
+    figures = {
+        "lock_error_ps": measure.worst(errors[-LOCK_CYCLES:]) * 1e12,
+        "core_error_ps": measure.worst(core_errors[-LOCK_CYCLES:]) * 1e12,
+        "slope_ps_per_cycle": measure.slope(errors[-LOCK_CYCLES:]) * 1e12,
+        "ripple_mv": ripples[0] * 1e3,
+        "ripple_row_mv": ripples[1] * 1e3,
+    }
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise BenchError(f"a figure is not finite: {figures}")
+    return figures, good, errors
+
+
+# Model inputs
+def detector_values(parameters, corner, folder):
+    """The parameters with the detector's delay, offset and window threshold measured at the corner."""
+    found = detector.measure(corner, folder)
+    return replace(parameters, pfd_delay_s=found["delay_s"], pfd_offset_s=found["offset_s"], pwin_s=found["pwin_s"])
+
+
+def measure_step_inputs(corner, folder, code):
+    """What the phase step needs at the corner: pump, filter, detector, port and the chosen band's curve."""
+    temp = float(corner["temp"])
+    parameters = tables.step_parameters(corner, folder, code)
+    volts = lock_voltage(parameters, code, temp)
+    parameters = replace(parameters, port=port.measure(corner, folder, code, volts))
+    return detector_values(parameters, corner, folder).check()
+
+
+def loop_at(parameters, band, temp, volts):
+    """The open-loop values at one lock point, with the local Kvco and the pump's mean current."""
+    delta = 0.01
+    kvco = (parameters.frequency(band, volts + delta, temp) - parameters.frequency(band, volts - delta, temp)) / (2 * delta)
+    up, down = parameters.pump(volts)
+    return openloop.Loop(icp=(up + down) / 2, kvco=kvco, r=parameters.r, c1=parameters.c1, c2=parameters.c2,
+                         r3=parameters.r3, c3=parameters.c3, port=parameters.port, divide=parameters.divide,
+                         fref=parameters.fref, delay=parameters.pfd_delay_s)
+
+
+def row_capacitances(parameters):
+    """vfilt, vctrl and the varactor row with the port's low-frequency capacitance."""
+    return [parameters.c1, parameters.c2, parameters.c3 + parameters.port.cp + parameters.port.cs]
+
+
+# Model bench
+def frequency_domain(parameters, temp, bands):
+    """Bandwidth and margin at the searched lock point and at every lock point that drift reaches."""
+    band = bands[temp]
+    volts = lock_voltage(parameters, band, temp)
+    loop = loop_at(parameters, band, temp, volts)
+    bandwidth, margin = openloop.crossover(loop), openloop.phase_margin(loop)
+    print(f"kvco_mhz_v = {loop.kvco / 1e6:.2f}")
+    print(f"icp_ua = {loop.icp * 1e6:.2f}")
+    print(f"closed_bw_mhz = {openloop.closed_loop_bandwidth(loop) / 1e6:.4f}")
+    print(f"capacitance_ratio = {openloop.capacitance_ratio(loop):.2f}")
+    print(f"third_pole_mhz = {openloop.third_pole(loop) / 1e6:.2f}")
+
+    # Follow every chosen band to both temperature ends
+    span = []
+    for chosen_at, chosen in sorted(bands.items()):
+        for at in ENDS:
+            point = lock_voltage(parameters, chosen, at)
+            other = loop_at(parameters, chosen, at, point)
+            span.append((openloop.crossover(other), openloop.phase_margin(other)))
+            print(f"band {chosen:04b} chosen at {chosen_at:g} C, at {at:g} C: lock point "
+                  f"{(point - parameters.vdd / 2) * 1e3:+.1f} mV from mid-rail, Kvco {other.kvco / 1e6:.1f} MHz/V, "
+                  f"bandwidth {span[-1][0] / 1e6:.3f} MHz, margin {span[-1][1]:.2f} deg")
+    print(f"span_bw_low_mhz = {min(value[0] for value in span) / 1e6:.4f}")
+    print(f"span_bw_high_mhz = {max(value[0] for value in span) / 1e6:.4f}")
+    print(f"span_pm_deg = {min(value[1] for value in span):.3f}")
+    return loop, bandwidth, margin
+
+
+def time_domain(parameters, temp):
+    """Cold start, wake and the temperature ramps, with the logic's rules, on the plant."""
+    middle = parameters.vdd / 2
+
+    # Cold start at the corner and band choice at both ends
+    bands = {}
+    cold = math.inf
+    for at in sorted({temp, *ENDS}):
+        loop, seconds = sequence.cold_start(parameters, at)
+        if loop.cal_fail:
+            raise BenchError(f"the band search fails at {at:g} C with counts {loop.counts}")
+        bands[at] = loop.band
+        print(f"cold start at {at:g} C: band {loop.band:04b}, counts {loop.counts}, {seconds * 1e6:.3f} us, "
+              f"lock point {(loop.trace.vctrl[-1] - middle) * 1e3:+.1f} mV from mid-rail", flush=True)
+        if at == temp:
+            cold = seconds
+
+    # Wake from every start phase in the restart's spread
+    spread = parameters.restart_spread_s
+    phases = [parameters.restart_phase_s + spread * k / 2 for k in (-1, 0, 1)]
+    cases = sequence.wake_cases(parameters, bands, phases)
+    for case in cases:
+        print(f"wake: band {case['band']:04b} chosen at {case['chosen_at']:g} C, wake at {case['wake_at']:g} C, "
+              f"start phase {case['phase_s'] * 1e9:.3f} ns: {case['seconds'] * 1e6:.3f} us, "
+              f"lock point {(case['vctrl'] - middle) * 1e3:+.1f} mV from mid-rail")
+    wake = max(cases, key=lambda case: case["seconds"])
+
+    # Ramp across the range from a band chosen at either end
+    drops = changes = 0
+    for start, stop in (ENDS, ENDS[::-1]):
+        result = sequence.ramp(parameters, start, stop)
+        print(f"ramp {start:g} to {stop:g} C: band {result['band']:04b}, {result['lol']} lol, "
+              f"{result['window_exits']} window exits, {result['band_changes']} band changes, "
+              f"vctrl {result['vctrl_low']:.3f} to {result['vctrl_high']:.3f} V", flush=True)
+        drops += result["drops"]
+        changes += result["band_changes"]
+
+    print(f"wake_start_phase_ns = {wake['phase_s'] * 1e9:.4f}")
+    return bands, {"cold_lock_us": cold * 1e6, "wake_lock_us": wake["seconds"] * 1e6,
+                   "ramp_lock_drops": drops, "ramp_band_changes": changes}
+
+
+def model_bench(corner, folder):
+    temp = float(corner["temp"])
+
+    # Measure the blocks
+    parameters, spent = tables.measure_all(corner, folder)
+    print(f"cpu_blocks_s = {spent:.1f}", flush=True)
+    band = searched_band(parameters, temp)
+    volts = lock_voltage(parameters, band, temp)
+    parameters = replace(parameters, port=port.measure(corner, folder, band, volts))
+    parameters = detector_values(parameters, corner, folder).check()
+    print(f"band_code = {band}")
+    print(f"vlock_v = {volts:.4f}")
+    print(f"pfd_delay_ps = {parameters.pfd_delay_s * 1e12:.2f}")
+    print(f"pfd_offset_ps = {parameters.pfd_offset_s * 1e12:.2f}")
+    print(f"osc_start_ns = {parameters.osc_start_s * 1e9:.3f}")
+    print(f"bias_start_us = {parameters.bias_start_s * 1e6:.4f}")
+    print(f"restart_phase_ns = {parameters.restart_phase_s * 1e9:.4f}")
+
+    # Run the time domain, then the frequency domain at the lock points it found
+    bands, figures = time_domain(parameters, temp)
+    loop, bandwidth, margin = frequency_domain(parameters, temp, bands)
+
+    # Estimate the noise
+    inputs = noise.measure(corner, folder, band, volts)
+    estimate = noise.estimate(inputs, lambda frequency: openloop.open_loop(frequency, loop), icp=loop.icp,
+                              kvco=loop.kvco, folder=folder)
+    for name, value in estimate["jitter_by_source_ps"].items():
+        print(f"jitter_{name}_ps = {value:.4f}")
+
+    print("estimates from impulse sensitivity and .noise: jitter_ps, vco_pn_1mhz_dbc")
+    print(f"jitter_ps = {estimate['jitter_ps']:.4f}")
+    print(f"vco_pn_1mhz_dbc = {estimate['vco_pn_1mhz_dbc']:.2f}")
+    print(f"bw_mhz = {bandwidth / 1e6:.4f}")
+    print(f"pm_deg = {margin:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise BenchError("a start-up case never locked")
+
+
+# Loop bench
+def loop_bench(corner, folder, behavioural, stop):
+    vdd = float(corner["vdd"])
+    temp = float(corner["temp"])
+
+    # Pick the band as the search would, and the lock voltage
+    code, table = choose_band(folder, corner)
+    kvco = fit_band(folder, corner, code)
+    vlock = vdd / 2 + (FTARGET - table[code]) / kvco
+    print(f"band_code = {code}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"vlock_v = {vlock:.4f}")
+
+    # Measure the model's inputs beside the transistor run
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    measured = {}
+
+    def measure_inputs():
+        try:
+            measured["parameters"] = measure_step_inputs(corner, model_folder, code)
+        except Exception as error:  # reported after the transistor run
+            measured["error"] = error
+
+    worker = threading.Thread(target=measure_inputs)
+    worker.start()
+    path = run_loop(folder, corner, code, vlock, behavioural, (table[code], kvco, vdd / 2), stop)
+    worker.join()
+    if "error" in measured:
+        raise BenchError(f"the model's inputs: {measured['error']}")
+    parameters = measured["parameters"]
+
+    # Judge the run and compare it with the model
+    figures, good, errors = judge(path, vdd, behavioural, row_capacitances(parameters))
+    model, _ = step_errors(parameters, PHASE_STEP, errors.size, temp, code)
+    figures["model_error_pct"] = measure.step_agreement(errors, model, PHASE_STEP)
+    figures["undershoot_ps"] = measure.undershoot(errors) * 1e12
+    figures["model_undershoot_ps"] = measure.undershoot(model) * 1e12
+    return figures, good
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("model", "loop"))
+    parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
+    parser.add_argument("--stop", type=float, default=1.5e-6, help="simulated time after the phase step starts, s")
+    options = parser.parse_args()
+    try:
+        corner = environment()
+        folder = Path(corner["dir"])
+        if options.bench == "model":
+            model_bench(corner, folder)
+            good = None
+        else:
+            figures, good = loop_bench(corner, folder, options.behavioural, options.stop)
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}")
+    except (BenchError, ParameterError, raw.RawError, measure.MeasureError, OSError) as error:
+        print(f"{options.bench} bench failed: {error}", file=sys.stderr)
+        return 1
+
+    if good is not None:
+        print(f"{'behavioural' if options.behavioural else 'transistor'}_cycles_ok = {good}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -67,6 +67,12 @@ def main():
               f"lock point {(case['vctrl'] - middle) * 1e3:+.1f} mV from mid-rail")
     worst_wake = max(cases, key=lambda case: case["seconds"])
 
+    # Wake from any phase of a whole fb period, since div8 holds its count while disabled
+    anywhere = [parameters.tref * (k + 0.5) / 10 for k in range(10)]
+    loose = max(timed("wake_any", sequence.wake_cases, parameters, bands, anywhere), key=lambda case: case["seconds"])
+    print(f"wake_any_phase_us = {loose['seconds'] * 1e6:.4f}")
+    print(f"wake_any_phase_worst_ns = {loose['phase_s'] * 1e9:.3f}")
+
     # Ramps across the range from a band chosen at either end
     drops = changes = 0
     for start, stop in (ENDS, ENDS[::-1]):

@@ -123,17 +123,15 @@ def search_code(mid_rail, fref=100e6, divide=32, slip=0):
 
 
 def band_table(corner, folder, temps=TEMPS):
-    """Every band at mid-rail at each temperature, and a fine curve for the bands the search can reach."""
+    """Every band at mid-rail at each temperature, and a fine curve for the bands that the search picks."""
     vdd = float(corner["vdd"])
     middle = vdd / 2
     mid = band_runs(corner, folder, "band_mid", {temp: [(code, middle) for code in range(BANDS)] for temp in temps})
 
-    # Choose the bands within reach of the search
+    # Choose the bands that the search picks at each temperature
     reach = set()
     for temp in temps:
-        rail = {code: mid[temp][(code, middle)] for code in range(BANDS)}
-        for slip in (-1, 0, 1):
-            reach.add(search_code(rail, slip=slip))
+        reach.add(search_code({code: mid[temp][(code, middle)] for code in range(BANDS)}))
     volts = [vdd / 2 - 0.45 + 0.9 * k / (FINE_POINTS - 1) for k in range(FINE_POINTS)]
     fine_points = [(code, v) for code in sorted(reach) for v in volts if abs(v - middle) > 1e-9]
     fine = band_runs(corner, folder, "band_fine", {temp: fine_points for temp in temps})

@@ -136,7 +136,7 @@ class Loop:
         else:
             self.low_run, self.high_run = self.low_run + 1, 0
         if not self.lock:
-            if not self.lol and self.low_run >= LOCK_CYCLES:
+            if not self.lol and not self.cal_fail and self.low_run >= LOCK_CYCLES:
                 self.lock = True
                 self.gate = self.gate_edges = 0
                 self.note("lock")

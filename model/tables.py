@@ -112,12 +112,12 @@ def band_runs(corner, folder, stage, requests):
     return result
 
 
-def search_code(mid_rail, fref=100e6, divide=32, slip=0):
-    """The band search on mid-rail frequencies, with each count moved by slip."""
+def search_code(mid_rail, fref=100e6, divide=32):
+    """The band search on mid-rail frequencies, keeping a bit while the count is 257 or less."""
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if int(mid_rail[trial] * 256 / (divide * fref)) + slip <= 257:
+        if int(mid_rail[trial] * 256 / (divide * fref)) <= 257:
             code = trial
     return code
 

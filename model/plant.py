@@ -154,11 +154,11 @@ class Plant:
 
     @property
     def vctrl(self):
-        return sum(v * z for v, z in zip(self.read_vctrl, self.z))
+        return math.fsum(map(float.__mul__, self.read_vctrl, self.z))
 
     @property
     def vcontrol(self):
-        return sum(v * z for v, z in zip(self.read_control, self.z))
+        return math.fsum(map(float.__mul__, self.read_control, self.z))
 
     # Oscillator
     def frequency(self, band, volts):
@@ -326,7 +326,6 @@ class Plant:
         # Hold the filter in preset
         if controls.preset:
             self.preset_to(p.preset_v)
-        vctrl_start = self.vctrl
 
         # Release the dividers
         active_from = max(running_from, 0.0)
@@ -337,7 +336,7 @@ class Plant:
 
         # Up and down currents at the start of the cycle
         pumping = controls.pump_on and not controls.preset
-        up_current, down_current = self.pump(vctrl_start) if pumping else (0.0, 0.0)
+        up_current, down_current = self.pump(self.vctrl) if pumping else (0.0, 0.0)
         leak = 0.0 if controls.preset else p.leak_a
 
         # Place fb's edges, then integrate the filter with the detector's pulses
@@ -360,7 +359,7 @@ class Plant:
             pieces, comparisons = self._detector(fb_core)
 
             z, total = self._integrate(pieces, up_current, down_current, leak)
-            mean_control = sum(v * s for v, s in zip(self.read_control, total)) / period
+            mean_control = math.fsum(map(float.__mul__, self.read_control, total)) / period
             mean = self.frequency(band, mean_control) if oscillating else 0.0
             converged = abs(mean - frequency) * period < 1e-4
             frequency = mean

@@ -47,6 +47,7 @@ class Loop:
         self.search_on_lol = search_on_lol
         self.record = record
         self.trace = Trace()
+        self.controls = {}
         self.bias_ready = False
         self.outside = False
         self.low_run = self.high_run = 0
@@ -62,8 +63,10 @@ class Loop:
     # One cycle
     def step(self, osc_on, dividers_on, pump_on, preset):
         self.bias_ready = self.bias_ready or self.time >= self.parameters.bias_start_s
-        controls = Controls(band=self.band, osc_on=osc_on and self.bias_ready, dividers_on=dividers_on,
-                            pump_on=pump_on, preset=preset)
+        key = (self.band, osc_on and self.bias_ready, dividers_on, pump_on, preset)
+        controls = self.controls.get(key)
+        if controls is None:
+            controls = self.controls[key] = Controls(*key)
         out = self.plant.cycle(controls)
         self.cycles += 1
         if pump_on and out.out_of_window and not self.outside:

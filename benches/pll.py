@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from gopril import measure, raw  # noqa: E402
 from gopril.run import BenchError, environment, fill, ngspice  # noqa: E402
 from model import detector, noise, openloop, port, sequence, tables  # noqa: E402
-from model.parameters import ParameterError  # noqa: E402
+from model.parameters import Parameters, ParameterError  # noqa: E402
 from model.plant import lock_voltage  # noqa: E402
 from model.step import searched_band, step_errors  # noqa: E402
 
@@ -227,7 +227,11 @@ def detector_values(parameters, corner, folder):
 def measure_step_inputs(corner, folder, code):
     """What the phase step needs at the corner: pump, filter, detector, port and the chosen band's curve."""
     temp = float(corner["temp"])
-    parameters = tables.step_parameters(corner, folder, code)
+    volts, up, down = tables.pump_currents(corner, folder)
+    lpf = tables.filter_values(corner, folder)
+    table, _ = tables.band_table(corner, folder, temps=(temp,))
+    parameters = replace(Parameters.typical(), vdd=float(corner["vdd"]), window=None, preset_v=None, compliance=None,
+                         band_table=table, pump_v=volts, pump_up=up, pump_dn=down, **lpf)
     volts = lock_voltage(parameters, code, temp)
     parameters = replace(parameters, port=port.measure(corner, folder, code, volts))
     return detector_values(parameters, corner, folder).check()
@@ -294,14 +298,17 @@ def time_domain(parameters, temp):
         if at == temp:
             cold = seconds
 
-    # Wake from every start phase in the restart's spread
-    spread = parameters.restart_spread_s
-    phases = [parameters.restart_phase_s + spread * k / 2 for k in (-1, 0, 1)]
+    # Wake from every phase of a whole fb period
+    # div8 holds its count while disabled, so fb can return at any phase whatever the release.
+    phases = [parameters.tref * (k + 0.5) / 10 for k in range(10)]
     cases = sequence.wake_cases(parameters, bands, phases)
-    for case in cases:
-        print(f"wake: band {case['band']:04b} chosen at {case['chosen_at']:g} C, wake at {case['wake_at']:g} C, "
-              f"start phase {case['phase_s'] * 1e9:.3f} ns: {case['seconds'] * 1e6:.3f} us, "
-              f"lock point {(case['vctrl'] - middle) * 1e3:+.1f} mV from mid-rail")
+    for chosen_at in bands:
+        for wake_at in bands:
+            pair = [case for case in cases if case["chosen_at"] == chosen_at and case["wake_at"] == wake_at]
+            case = max(pair, key=lambda case: case["seconds"])
+            print(f"wake: band {case['band']:04b} chosen at {chosen_at:g} C, wake at {wake_at:g} C, "
+                  f"worst start phase {case['phase_s'] * 1e9:.2f} ns: {case['seconds'] * 1e6:.3f} us, "
+                  f"lock point {(case['vctrl'] - middle) * 1e3:+.1f} mV from mid-rail")
     wake = max(cases, key=lambda case: case["seconds"])
 
     # Ramp across the range from a band chosen at either end

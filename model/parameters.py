@@ -76,10 +76,15 @@ class BandTable:
         return interpolate(vctrl, volts, hertz)
 
     def frequency(self, band, vctrl, temp_c):
-        """Oscillator frequency in Hz, linear in vctrl and in temperature between the measured points."""
+        """Oscillator frequency in Hz, linear in vctrl and in temperature between the measured points.
+
+        A table measured at one temperature holds at every temperature.
+        """
         if not 0 <= band < BANDS:
             raise ParameterError(f"band {band} is outside 0 to {BANDS - 1}")
         temps = self.temps
+        if len(temps) == 1:
+            return self.at_temperature(band, vctrl, temps[0])
         index = min(max(bisect.bisect_right(temps, temp_c) - 1, 0), len(temps) - 2)
         cold, hot = temps[index], temps[index + 1]
         weight = (temp_c - cold) / (hot - cold)
@@ -101,7 +106,7 @@ def table_from_points(points, temps=TEMPS):
 
 
 # Band table at tt
-# model_time bench at tt (model.tables.band_table), in GHz: every band at mid-rail, and the bands that the
+# Design run of model.tables.band_table at tt, in GHz: every band at mid-rail, and the bands that the
 # search picks at the three temperatures at seven points across the window
 TT_MIDDLE = 0.9
 TT_WINDOW = tuple(0.45 + 0.15 * k for k in range(7))
@@ -281,7 +286,7 @@ class Parameters:
     def typical(cls):
         """Values typed in from the schematic runs at tt, 1.8 V, 27 C."""
         vdd = 1.8
-        # Pump DC run at tt and 27 C, up or dn held on (model_time bench, model.tables.pump_currents)
+        # Pump DC run at tt and 27 C, up or dn held on (model.tables.pump_currents in a design run)
         volts = (0.00, 0.05, 0.15, 0.30, 0.45, 0.60, 0.75, 0.90, 1.05, 1.20, 1.35, 1.50, 1.65, 1.75, 1.80)
         up = (4.4e-6, 56.7e-6, 137.9e-6, 184.8e-6, 192.9e-6, 196.3e-6, 198.4e-6, 199.4e-6, 199.8e-6,
               200.1e-6, 199.7e-6, 194.7e-6, 144.0e-6, 57.1e-6, 0.0)
@@ -291,7 +296,7 @@ class Parameters:
             vdd=vdd,
             band_table=_tt_table(),
             pump_v=volts, pump_up=up, pump_dn=down,
-            # Filter OP and AC run at tt (model_time bench), wire load and parasitics included
+            # Filter OP and AC run at tt (model.tables.filter_values in a design run), wire load and parasitics included
             r=9998.4, c1=34.03e-12, c2=0.933e-12, r3=2995.5, c3=0.501e-12,
             # Fitted by hand to the AC run of vco alone at tt (band 0111, mid-rail) that the design review
             # gives under R18 and R21: 1.6 pF and 1.6 uS at 2 MHz, 11 degrees of lag at 1.8 MHz
@@ -299,9 +304,9 @@ class Parameters:
             # Detector reset delay and window flag as designed; its own offset has no bench yet, and the
             # pump's up and down currents above carry the static error
             pfd_delay_s=150e-12, pfd_offset_s=0.0, pwin_s=300e-12,
-            # Oscillator start in band 8 and bias start from en (model_time bench at tt)
+            # Oscillator start in band 8 and bias start from en (model.tables in a design run at tt)
             osc_start_s=19.17e-9, bias_start_s=0.0652e-6,
-            # Divider restart run at tt (model_time bench): mean latency from en_div's release to fb's first
+            # Divider restart run at tt (model.tables.divider_restart in a design run): mean latency from en_div's release to fb's first
             # rise over four tank phases, and its spread
             restart_phase_s=5.102e-9, restart_spread_s=0.313e-9,
             sources={"typical": "typed in from the schematic runs at tt"},

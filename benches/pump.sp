@@ -7,12 +7,14 @@ vsup vdd 0 dc {vdd}
 * Drive the reference through 50 ohm with 100 ps edges
 vref refsrc 0 dc 0 pulse(0 {vck} 2n 100p 100p 4.9n 10n)
 rref refsrc ref_in 50
+* pad and ESD estimate, as in the loop
+cpad ref_in 0 300f
 
 * Drive the feedback clock through the divider's output stage
 * The three inverters are those of div8's fb driver, so that fb has the loop's 35 to 40 ps edges.
-* Their input starts 85 ps early for their delay and the receivers' skew, so that tdf = 0 puts the
+* Their input starts 70 ps early, for their delay less the reference pad's, so that tdf = 0 puts the
 * comparison near the zero-charge point.
-vfbs sb3 0 dc {vck} pulse({vck} 0 {2n+tdf-85p} 40p 40p 4.9n 10n)
+vfbs sb3 0 dc {vck} pulse({vck} 0 {2n+tdf-70p} 40p 40p 4.9n 10n)
 xfb1p fa sb3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfb1n fa sb3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfb2p fbb fa vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -50,6 +52,9 @@ xlpf vctrl vfilt vtune 0 lpf
 * The oscillator control port, 1.6 pF at mid-rail and tt
 cvco vtune 0 1.6p
 .ic v(vctrl)={vic} v(vfilt)={vic} v(vtune)={vic}
+* Start both detector states idle, because a state left active from the operating point would pump
+* for the first 2 ns and upset the pump's matching loop for tens of nanoseconds
+.ic v(xpfd.ub)={vdd} v(xpfd.db)={vdd}
 
 * Static pumps for the up and down currents
 * One has up held on and one has dn held on, with vctrl forced by vst.

@@ -2,143 +2,250 @@
 
 .subckt pfd vdd vss ref_in fb up upb dn dnb pwin
 
-* Input inverters
-* Identical on both inputs. The NMOS is wide for the PMOS, so the threshold sits a little below mid-rail,
-* where a slow reference edge and a fast divider edge give the same delay.
-xbrn ckr ref_in vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xbrp ckr ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+* Receivers
+* Both invert, so the core sees each rising pin edge as a falling edge. The reference receiver's NMOS is
+* wider, which lowers its threshold so that the 85 ps reference edge and the 35 ps fb edge from div8
+* reach ckr and ckf with the same delay (within 2 ps at every corner).
+xrrn ckr ref_in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+xrrp ckr ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xbfn ckf fb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+xrfn ckf fb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xbfp ckf fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+xrfp ckf fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* Up state
-* arm is discharged while the input is low and charged by the reset, so q rises at the next rising input edge.
-* It floats high for the rest of the high phase, which holds q low after the reset.
-* arm while the input is low
-xau1 armu ckr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* disarm at the reset
-xau3 armu rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* series PMOS of the NOR, sized for the rising q
-xqu1 qus armu vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqu2 qu ckr qus vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* fast fall from the reset
-xqu3 qu armu vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+* Up flip-flop
+* Four NAND gates: u1 takes the falling ckr while ub is idle, u3 and u5 are the latch that
+* disarms the state after a reset until ckr has risen again, and ub (low when up is active)
+* needs u1, u3 and the reset. Its NMOS stack is wide because its fall starts the pump.
+xgu1n0 gu1s0 ub vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xqu4 qu ckr vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+xgu1n1 u1 ckr gu1s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgu1p0 u1 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgu1p1 u1 ub vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgu3n0 gu3s0 u5 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgu3n1 u3 u1 gu3s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgu3p0 u3 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgu3p1 u3 u5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgu5n0 gu5s0 rstd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgu5n1 u5 u3 gu5s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgu5p0 u5 u3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgu5p1 u5 rstd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgun0 gus0 rstd vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgun1 gus1 u3 gus0 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgun2 ub u1 gus1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgup0 ub u1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgup1 ub u3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgup2 ub rstd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* Down state
-xad1 armd ckf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xad3 armd rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqd1 qds armd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqd2 qd ckf qds vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqd3 qd armd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+* Down flip-flop
+* The same gates for ckf
+xgd1n0 gd1s0 db vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xqd4 qd ckf vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+xgd1n1 d1 ckf gd1s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgd1p0 d1 ckf vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgd1p1 d1 db vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgd3n0 gd3s0 d5 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgd3n1 d3 d1 gd3s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgd3p0 d3 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgd3p1 d3 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgd5n0 gd5s0 rstd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgd5n1 d5 d3 gd5s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgd5p0 d5 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgd5p1 d5 rstd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xgdn0 gds0 rstd vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgdn1 gds1 d3 gds0 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgdn2 db d1 gds1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgdp0 db d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgdp1 db d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgdp2 db rstd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * Reset
-* NAND of both states and two inverters, whose delay lets the pump turn fully on at the slow corner
-xr1 rstb qu rs1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xr2 rs1 qd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xr3 rstb qu vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xr4 rstb qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xr5 rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* NAND of both armed states, wide NMOS for its four-high stack
+xgrn0 grs0 d3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgrn1 grs1 d1 grs0 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgrn2 grs2 u3 grs1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgrn3 rst u1 grs2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgrp0 rst u1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xr6 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+xgrp1 rst u3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgrp2 rst d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgrp3 rst d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Delay stage
+* Two inverters, 92 ps at tt, 123 ps at ss and 72 ps at ff from rst to rstd. The shortest up and down
+* pulses at the pump's pins are then 235 ps at tt and 270 ps at ss, long enough for the pump's
+* switches to turn fully on (no dead zone at 1 ps). Longer pulses widen the spread of the pump's
+* offset across the window, because the up and down currents differ most while both are on.
+xdl1n rd1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdl1p rd1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdlon rstd rd1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdlop rstd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * Up drivers
-* Strong NMOS in both stages, so that each PMOS switch turns on before its partner turns off.
-* Every driver is 2.5 times its first cut, so that the 6 fF of routing to the pump moves the offset
-* by about 4 ps. The first cut was so weak that the routing slowed the up switch's turn-off and
-* moved the loop's lock point 20 ps.
-xou1 upb qu vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15
-+ ad=1.218 as=1.218 pd=8.98 ps=8.98
-xou2 upb qu vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15
-+ ad=1.087 as=1.087 pd=8.08 ps=8.08
-xou3 up upb vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15
+* upb drives the main switch through two inverters and up drives the dummy through a transmission
+* gate and an inverter, sized so that the two cross within about 12 ps at every corner. The weak upb pull-down
+* (2.4 um) sets when the up switch turns on against the down switch, which puts the pump's
+* zero-charge point within 7 ps of zero at the window's ends and mid-rail.
+* The final stages drive the pump's 10 um switches and 6 fF of routing each.
+xuan ua ub vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xuap ua ub vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xutn ut vdd ub vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xutp ut vss ub vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
++ ad=0.406 as=0.406 pd=3.38 ps=3.38
+xuon upb ua vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15
++ ad=0.696 as=0.696 pd=5.38 ps=5.38
+xuop upb ua vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
++ ad=1.827 as=1.827 pd=13.18 ps=13.18
+xuqn up ut vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15
 + ad=0.9135 as=0.9135 pd=6.88 ps=6.88
-xou4 up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
-+ ad=0.609 as=0.609 pd=4.78 ps=4.78
+xuqp up ut vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
++ ad=1.827 as=1.827 pd=13.18 ps=13.18
 
 * Down drivers
-* Three stages, so that dn leads dnb. Strong PMOS in the last two, so that each NMOS switch turns on
-* before its partner turns off. The dn pull-down is twice the others' ratio, so that the dn switch
-* turns off as fast as the up switch and the offset sits within 2 ps of zero at tt.
-xod1 dna qd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
+* dnb drives the dummy through two inverters and dn the main switch through the gate and an inverter
+xdan da db vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdap da db vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xdtn dt vdd db vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdtp dt vss db vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
++ ad=0.406 as=0.406 pd=3.38 ps=3.38
+xdon dnb da vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
 + ad=0.609 as=0.609 pd=4.78 ps=4.78
-xod2 dna qd vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15
-+ ad=1.522 as=1.522 pd=11.08 ps=11.08
-xod3 dn dna vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
-+ ad=0.609 as=0.609 pd=4.78 ps=4.78
-xod4 dn dna vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
+xdop dnb da vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 + ad=1.218 as=1.218 pd=8.98 ps=8.98
-xod5 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15
-+ ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xod6 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15
-+ ad=0.9135 as=0.9135 pd=6.88 ps=6.88
-
-* Wire loads
-* 50 um of met2 to the pump switches at 0.1 fF/um
-cwup up vss 5f
-cwupb upb vss 5f
-cwdn dn vss 5f
-cwdnb dnb vss 5f
+xdqn dn dt vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+xdqp dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
++ ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * Phase window
-* slow falls through the long foot about 300 ps after either state rises, and the latch takes its level
-* at the reset. The reset pulses at every comparison, so a short pulse can never be swallowed.
-xw1 wps qu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw2 slow qd wps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw5 slow vdd wns vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw3 wns qu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw4 wns qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw6 late slow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* any rises when either state is active and charges rcn through 12 kohm of res_high_po into about
+* 10 fF. late then rises about 300 ps after the first state at tt, so pwin is set by errors above
+* 275 ps at tt, 185 ps at ff and 390 ps at ss. The RC sets most of that time, so it moves less
+* over corners than a chain of gates would.
+xwan0 was0 db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw7 late slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xw16 early late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw17 early late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwan1 any ub was0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Window latch
-* The reset device sits next to the latch in each branch, so that no floating node is shared between them.
-xw8 pwinb rst wsa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xw9 wsa late vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xw10 pwin rst wsb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xw15 wsb early vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xw11 pwin pwinb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw12 pwin pwinb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwap0 any ub vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xwap1 any db vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xwr any rcn vss sky130_fd_pr__res_high_po_0p35 l=12
+xwc rcn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwl1n lateb rcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xw13 pwinb pwin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xwl1p lateb rcn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xwl2n late lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw14 pwinb pwin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwl2p late lateb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* both rises when the second state goes active. Its two PMOS stacks are built in both orders, so that
+* the clock comes as early whichever state arrives last.
+xwbp0 wbs0 db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwbp1 both ub wbs0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwbp2 wbs1 ub vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwbp3 both db wbs1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwbn0 both ub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwbn1 both db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwkn bothb both vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwkp bothb both vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Window flip-flop
+* Static master and slave, clocked by both. pwin takes late at the instant of each comparison and
+* holds it until the next one. late only returns low after the states reset, well after the clock
+* edge, and rcn discharges during the idle part of the cycle, so no data edge races the clock.
+xwmn late bothb wm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwmp late both wm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwmin wmb wm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwmip wmb wm vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xwmfn wmf wmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwmfp wmf wmb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwmkn wmf both wm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwmkp wmf bothb wm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwsn wmb both ws vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwsp wmb bothb ws vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwon pwin ws vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwop pwin ws vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xwsfn wsf pwin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwsfp wsf pwin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwskn wsf bothb ws vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwskp wsf both ws vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends pfd

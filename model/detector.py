@@ -1,0 +1,49 @@
+"""Phase-frequency detector figures for the model."""
+
+import re
+from pathlib import Path
+
+from gopril.run import BenchError, fill, ngspice
+
+PICOSECOND = 1e-12
+FIGURES = ("delay_ps", "offset_ps", "pwin_lead_ps", "pwin_lag_ps")
+
+
+def parse(text):
+    """Detector figures in seconds from the log of benches/model/detector.sp.
+
+    offset_s is the error t_ref - t_fb at the pins for which the pump's net charge is zero,
+    positive when fb leads, so the loop settles there. pwin_s is the mean of the errors at which
+    pwin rises with fb leading and lagging.
+    """
+    values = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+        if not found:
+            raise BenchError(f"detector: no {name} in the log")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise BenchError(f"detector: {name} reads {found[-1]!r}") from None
+        if value != value or abs(value) == float("inf"):
+            raise BenchError(f"detector: {name} is not finite")
+        values[name] = value * PICOSECOND
+    if values["delay_ps"] <= 0:
+        raise BenchError("detector: the delay must be positive")
+    if values["pwin_lead_ps"] <= 0 or values["pwin_lag_ps"] <= 0:
+        raise BenchError("detector: pwin thresholds must be positive magnitudes")
+    return {
+        "delay_s": values["delay_ps"],
+        "offset_s": values["offset_ps"],
+        "pwin_s": (values["pwin_lead_ps"] + values["pwin_lag_ps"]) / 2,
+        "pwin_lead_s": values["pwin_lead_ps"],
+        "pwin_lag_s": values["pwin_lag_ps"],
+    }
+
+
+def measure(corner, folder):
+    """Delay, offset and pwin threshold of the detector with the pump and filter at the corner."""
+    folder = Path(folder)
+    deck = fill("model/detector.sp", {"HEADER": corner["header"], "NETLIST": corner["netlist"]})
+    log = ngspice(folder, "detector", deck)
+    return parse(log.read_text(errors="replace"))

@@ -20,7 +20,10 @@ def main():
         print(f"detector model bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name[:-2]}_ps = {value * 1e12:.3f}")
+        if name.endswith("_a"):
+            print(f"{name[:-2]}_ua = {value * 1e6:.2f}")
+        else:
+            print(f"{name[:-2]}_ps = {value * 1e12:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

@@ -6,15 +6,17 @@ from pathlib import Path
 from gopril.run import BenchError, fill, ngspice
 
 PICOSECOND = 1e-12
-FIGURES = ("delay_ps", "offset_ps", "pwin_lead_ps", "pwin_lag_ps")
+MICROAMP = 1e-6
+FIGURES = ("delay_ps", "offset_ps", "gain_ua", "pwin_lead_ps", "pwin_lag_ps")
 
 
 def parse(text):
-    """Detector figures in seconds from the log of benches/model/detector.sp.
+    """Detector figures in seconds and amperes from the log of benches/model/detector.sp.
 
     offset_s is the error t_ref - t_fb at the pins for which the pump's net charge is zero,
-    positive when fb leads, so the loop settles there. pwin_s is the mean of the errors at which
-    pwin rises with fb leading and lagging.
+    positive when fb leads, so the loop settles there. gain_a is the magnitude of the slope of
+    the net charge of one comparison against the error near that point. pwin_s is the mean of
+    the errors at which pwin rises with fb leading and lagging.
     """
     values = {}
     for name in FIGURES:
@@ -27,14 +29,17 @@ def parse(text):
             raise BenchError(f"detector: {name} reads {found[-1]!r}") from None
         if value != value or abs(value) == float("inf"):
             raise BenchError(f"detector: {name} is not finite")
-        values[name] = value * PICOSECOND
+        values[name] = value * (MICROAMP if name.endswith("_ua") else PICOSECOND)
     if values["delay_ps"] <= 0:
         raise BenchError("detector: the delay must be positive")
+    if values["gain_ua"] <= 0:
+        raise BenchError("detector: the charge gain must be positive")
     if values["pwin_lead_ps"] <= 0 or values["pwin_lag_ps"] <= 0:
         raise BenchError("detector: pwin thresholds must be positive magnitudes")
     return {
         "delay_s": values["delay_ps"],
         "offset_s": values["offset_ps"],
+        "gain_a": values["gain_ua"],
         "pwin_s": (values["pwin_lead_ps"] + values["pwin_lag_ps"]) / 2,
         "pwin_lead_s": values["pwin_lead_ps"],
         "pwin_lag_s": values["pwin_lag_ps"],

@@ -24,6 +24,7 @@ def test_known_answer():
     figures = detector.parse(LOG)
     assert figures["delay_s"] == pytest.approx(238.01e-12, rel=1e-9)
     assert figures["offset_s"] == pytest.approx(-4.9973e-12, rel=1e-9)
+    assert figures["gain_a"] == pytest.approx(329.6e-6, rel=1e-9)
     assert figures["pwin_s"] == pytest.approx(267e-12, rel=1e-9)
     assert figures["pwin_lead_s"] == pytest.approx(280e-12, rel=1e-9)
     assert figures["pwin_lag_s"] == pytest.approx(254e-12, rel=1e-9)
@@ -53,12 +54,18 @@ def test_missing_figure_fails(name):
         detector.parse(text)
 
 
-@pytest.mark.parametrize("garbled", ["delay_ps = ", "delay_ps = 2x8", "delay_ps = nan", "delay_ps = -238"])
+@pytest.mark.parametrize("garbled", ["delay_ps = ", "delay_ps = 2x8", "delay_ps = nan", "delay_ps = -238", "delay_ps = inf"])
 def test_garbled_figure_fails(garbled):
     print(f"garbling the delay as {garbled!r}")
     text = LOG.replace("delay_ps = 238.01", garbled)
     with pytest.raises(BenchError):
         detector.parse(text)
+
+
+def test_negative_gain_fails():
+    print("giving the charge gain the wrong sign")
+    with pytest.raises(BenchError):
+        detector.parse(LOG.replace("gain_ua = 329.6", "gain_ua = -329.6"))
 
 
 def test_empty_log_fails():

@@ -13,8 +13,8 @@ rref refsrc ref_in 50
 cpad ref_in 0 300f
 
 * Drive fb through a copy of div8's output stage
-* Each sb3 fall starts 70 ps before its target for the stage's delay. ek is the error of comparison k,
-* positive when fb leads. Errors are measured at the pins, so the offset is no more than a start.
+* ek is the error of comparison k, positive when fb leads. Each sb3 fall starts 70 ps early for the
+* stage's delay, which only places fb near its target, because every error is measured at the pins.
 vfbs sb3 0 pwl(0 {vck}
 + {2n+0*per-e1-70p} {vck} {2n+0*per-e1-30p} 0 {2n+0*per+per/2} 0 {2n+0*per+per/2+40p} {vck}
 + {2n+1*per-e2-70p} {vck} {2n+1*per-e2-30p} 0 {2n+1*per+per/2} 0 {2n+1*per+per/2+40p} {vck}

@@ -5,7 +5,7 @@
 * Receivers
 * Both invert, so the core sees each rising pin edge as a falling edge. The reference receiver's NMOS is
 * wider, which lowers its threshold so that the 85 ps reference edge and the 35 ps fb edge from div8
-* reach ckr and ckf with the same delay (within 2 ps at every corner).
+* reach ckr and ckf with the same delay (within 2.5 ps at every corner).
 xrrn ckr ref_in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
 + ad=0.609 as=0.609 pd=4.78 ps=4.78
 xrrp ckr ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15

@@ -91,13 +91,20 @@ cwmp mp vss 5f
 cwmn mn vss 5f
 
 * bias the varactor taps
-* Taps at 0.5, 0.66 and 0.82 of vdd track the mid-rail preset. A slice's C-V midpoint lies about 0.28 V
-* above its tap less vctrl, so the slices centre at vdd/2 - 0.28, vdd/2 and vdd/2 + 0.3.
-xrdiv1 tap1 vss vss sky130_fd_pr__res_high_po w=0.35 l=31.34
-xrdiv2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=9.36
-xrdiv3 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=9.36
-xrdiv4 vdd tap3 vss sky130_fd_pr__res_high_po w=0.35 l=10.65
-* decouple the taps
+* Taps at 0.5, 0.67 and 0.83 of vdd track the mid-rail preset. A slice's C-V midpoint lies about
+* 0.28 V above its tap less vctrl, so the slices centre near vdd/2 - 0.28, vdd/2 and vdd/2 + 0.3.
+* Six equal 0.41 kohm units keep the ratios over the resistor corners. The string carries 0.74 mA so
+* that no tap sits behind more than 0.6 kohm, because a tap's resistance adds twice to the lag of its
+* slice at the loop's crossover. en opens the string at its foot, so that it draws nothing in
+* standby. The 20 um switch adds about 20 ohm, which moves the taps by under 10 mV.
+xtapsw tapfoot en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrdiv1 tap0a tapfoot vss sky130_fd_pr__res_high_po_2p85 l=2.3
+xrdiv2 tap0b tap0a vss sky130_fd_pr__res_high_po_2p85 l=2.3
+xrdiv3 tap1 tap0b vss sky130_fd_pr__res_high_po_2p85 l=2.3
+xrdiv4 tap2 tap1 vss sky130_fd_pr__res_high_po_2p85 l=2.3
+xrdiv5 tap3 tap2 vss sky130_fd_pr__res_high_po_2p85 l=2.3
+xrdiv6 vdd tap3 vss sky130_fd_pr__res_high_po_2p85 l=2.3
+* decouple the taps from the tank's second harmonic
 xctap1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xctap2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xctap3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -106,25 +113,27 @@ xctap3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * 220 MHz/V at 3.2 GHz needs dC/dV = 2 (K/f) C = 0.17 pF/V differential, 0.34 pF/V a side. Each slice
 * is 150 units of 1 x 0.25 um (1.2 to 3 fF each, Q 7 to 17 at 3.2 GHz in the PDK model) behind a
 * 0.77 pF MIM, and the three overlap to hold Kvco within the window. The short gate keeps the n-well
-* resistance, and with it the tank loss, down. The 20 kohm feeds load the tank less than 1%.
+* resistance, and with it the tank loss, down. The feeds are 3.0 kohm, so that the slice's plate
+* follows its tap within about 4 ns and the lag at 2.2 MHz stays near 2 degrees. They load the
+* tank by about 7%.
 xcv1p outp v1p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xcv1n outn v1n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xvar1p v1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xvar1n v1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
-xrv1p v1p tap1 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
-xrv1n v1n tap1 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+xrv1p v1p tap1 vss sky130_fd_pr__res_high_po_1p41 l=11.8
+xrv1n v1n tap1 vss sky130_fd_pr__res_high_po_1p41 l=11.8
 xcv2p outp v2p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xcv2n outn v2n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xvar2p v2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xvar2n v2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
-xrv2p v2p tap2 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
-xrv2n v2n tap2 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+xrv2p v2p tap2 vss sky130_fd_pr__res_high_po_1p41 l=11.8
+xrv2n v2n tap2 vss sky130_fd_pr__res_high_po_1p41 l=11.8
 xcv3p outp v3p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xcv3n outn v3n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
 xvar3p v3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xvar3n v3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
-xrv3p v3p tap3 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
-xrv3n v3n tap3 vss sky130_fd_pr__res_high_po w=0.35 l=20.57
+xrv3p v3p tap3 vss sky130_fd_pr__res_high_po_1p41 l=11.8
+xrv3n v3n tap3 vss sky130_fd_pr__res_high_po_1p41 l=11.8
 * 30 um of met2 from coupling MIM to varactor row at 0.1 fF/um
 cwv1p v1p vss 3f
 cwv1n v1n vss 3f

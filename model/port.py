@@ -1,6 +1,18 @@
 """Oscillator control port."""
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from gopril.run import BenchError, fill, ngspice
+
+SLICES = 3
+STEP_V = 0.03            # control step for the slices' weights
+FIT_TOP_HZ = 20e6        # the transfer is fitted up to this, ten times the crossover
+TUNING_LINE = re.compile(r"^tuning_point\s+(\S+)\s+(\S+)\s*$")
 
 
 @dataclass(frozen=True)
@@ -21,22 +33,6 @@ class PortFit:
 
     def transfer(self, s):
         return self.gain / (1 + s * self.tau)
-
-
-# Measurement of the port at one lock point
-
-import re  # noqa: E402
-from pathlib import Path  # noqa: E402
-
-import numpy as np  # noqa: E402
-from scipy.optimize import least_squares  # noqa: E402
-
-from gopril.run import BenchError, fill, ngspice  # noqa: E402
-
-SLICES = 3
-STEP_V = 0.03            # control step for the slices' weights
-FIT_TOP_HZ = 20e6        # the transfer is fitted up to this, ten times the crossover
-TUNING_LINE = re.compile(r"^tuning_point\s+(\S+)\s+(\S+)\s*$")
 
 
 def band_levels(band, vdd):

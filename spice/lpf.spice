@@ -3,37 +3,50 @@
 .subckt lpf vctrl vfilt vtune vss
 
 * Zero resistor
-* Two 5 kohm segments of res_high_po 1.41 um wide, the width of the pump's reference resistor
-xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=20.5
-xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=20.5
+* 8.05 kohm puts the crossover at 2.45 MHz at the typical lock point (Kvco 341 MHz/V) and keeps it
+* within 1.5 to 2.8 MHz over every lock point and span end. Two 4.03 kohm segments of res_high_po
+* 1.41 um wide, the width of the pump's reference resistor, so that Icp R holds at 1.61 V.
+xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=16.27
+xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=16.27
 
 * C1
-* Ten 41.1 um square MIM units of 3.40 pF, 34.0 pF in all
-xc1a vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1b vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1c vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1d vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1e vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1f vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1g vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1h vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1i vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xc1j vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
+* 70 pF, 28 times C2 with the row and the control port (1.9 pF at the typical lock point), so that
+* the zero sits at 280 kHz, far enough below the crossover for 55 degrees at every corner.
+* Twenty 41.68 um square MIM units of 3.50 pF.
+xc1_01 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_02 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_03 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_04 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_05 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_06 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_07 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_08 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_09 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_10 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_11 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_12 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_13 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_14 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_15 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_16 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_17 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_18 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_19 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1_20 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
 
 * C2
-* 0.90 pF at the pump's node. The oscillator's control port (1.05 to 2.1 pF) and C3 sit behind R3
-* and add to C2 at the crossover, so C2 is kept small: about 3 pF in all at mid-rail, near the
-* first cut's 1.9 pF plus the port.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
+* 0.50 pF at the pump's node. The control port and C3 behind R3 add to it at the crossover and set
+* the pole above it, so C2 is kept small. With R3 it holds the tank's second harmonic at the pump
+* under 2 mV.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * Third pole
-* The varactor wells carry the tank's common-mode second harmonic (60 to 120 mV peak to peak at
-* 6.4 GHz at the row in the loop), which the pump's switches and amplifiers would sense. R3 and C2
-* cut it to under 1.5 mV at the pump. R3 = 3.0 kohm with C3 and the port, 1.55 to 2.6 pF, puts the
-* pole at 20 to 34 MHz, ten or more times the crossover.
-xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=11.8
-* C3, 0.50 pF at the varactor row
-xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* The varactor wells carry the tank's common-mode second harmonic (20 to 60 mV at 6.4 GHz at the
+* row), which the pump's switches and amplifiers would sense. R3 = 2.0 kohm with C3 and the port
+* (1.4 to 2.6 pF over the window) puts the pole 13 to 18 times above the crossover at each lock point.
+xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=7.48
+* C3, 0.1 pF at the varactor row
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * Wire load
 * 300 um of met3 from the filter to R3 at the oscillator's control port at 0.1 fF/um

@@ -23,7 +23,7 @@ cwoutn outn vss 38f
 * centre the band table
 * The tank needs 1.24 pF differential for 3.2 GHz with 2 nH. This MIM makes up what the core, bank,
 * varactors, buffer and wiring leave, so that band 7.5 sits at 3.2 GHz at mid-rail.
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
 * invert the enable
 * minimum devices, they drive only the bias switch
@@ -92,7 +92,8 @@ cwmn mn vss 5f
 
 * bias the varactor taps
 * Taps at 0.5, 0.67 and 0.83 of vdd track the mid-rail preset. A slice's C-V midpoint lies about
-* 0.28 V above its tap less vctrl, so the slices centre near vdd/2 - 0.28, vdd/2 and vdd/2 + 0.3.
+* 0.28 V above its tap less vctrl, so at 1.8 V the slices centre near vdd/2 - 0.28, vdd/2 + 0.02 and
+* vdd/2 + 0.32.
 * Six equal 0.41 kohm units keep the ratios over the resistor corners. The string carries 0.74 mA so
 * that no tap sits behind more than 0.6 kohm, because a tap's resistance adds twice to the lag of its
 * slice at the loop's crossover. en opens the string at its foot, so that it draws nothing in
@@ -110,26 +111,28 @@ xctap2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xctap3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * tune with the varactor slices
-* 220 MHz/V at 3.2 GHz needs dC/dV = 2 (K/f) C = 0.17 pF/V differential, 0.34 pF/V a side. Each slice
-* is 150 units of 1 x 0.25 um (1.2 to 3 fF each, Q 7 to 17 at 3.2 GHz in the PDK model) behind a
-* 0.77 pF MIM, and the three overlap to hold Kvco within the window. The short gate keeps the n-well
-* resistance, and with it the tank loss, down. The feeds are 3.0 kohm, so that the slice's plate
-* follows its tap within about 4 ns and the lag at 2.2 MHz stays near 2 degrees. They load the
-* tank by about 7%.
-xcv1p outp v1p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
-xcv1n outn v1n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+* Each slice is 150 units of 1 x 0.25 um (1.2 to 3 fF each, Q 7 to 17 at 3.2 GHz in the PDK model)
+* behind a 1.2 pF MIM, and the three overlap to hold Kvco within the window. The varactor's C-V
+* moves by about 0.2 V between the ss and ff corners, so the tails of the gain curve set the reach.
+* The 1.2 pF coupling (0.77 pF in the first cut) keeps the local gain at 195 MHz/V or more within
+* 56 MHz of mid-rail at every corner and both temperature ends, and costs about 12% of the swing.
+* The short gate keeps the n-well resistance, and with it the tank loss, down. The 3.0 kohm feeds
+* let each slice's plate follow its tap within about 4 ns, so the lag at 2.2 MHz stays under
+* 2 degrees.
+xcv1p outp v1p sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+xcv1n outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 xvar1p v1p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xvar1n v1n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xrv1p v1p tap1 vss sky130_fd_pr__res_high_po_1p41 l=11.8
 xrv1n v1n tap1 vss sky130_fd_pr__res_high_po_1p41 l=11.8
-xcv2p outp v2p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
-xcv2n outn v2n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+xcv2p outp v2p sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+xcv2n outn v2n sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 xvar2p v2p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xvar2n v2n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xrv2p v2p tap2 vss sky130_fd_pr__res_high_po_1p41 l=11.8
 xrv2n v2n tap2 vss sky130_fd_pr__res_high_po_1p41 l=11.8
-xcv3p outp v3p sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
-xcv3n outn v3n sky130_fd_pr__cap_mim_m3_1 w=19.47 l=19.47
+xcv3p outp v3p sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+xcv3n outn v3n sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 xvar3p v3p vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xvar3n v3n vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=150
 xrv3p v3p tap3 vss sky130_fd_pr__res_high_po_1p41 l=11.8

@@ -1,9 +1,9 @@
 * Behavioural oscillator
 * Phase is kept in oscillator cycles relative to fnom, so that it stays small
 * over a long run and ngspice's relative tolerance holds in picoseconds.
-.subckt osc_phase vctrl phase fmid=3.2e9 kvco=220e6 vmid=0.9 fnom=3.2e9 cport=1.6p
+.subckt osc_phase vctrl phase fmid=3.2e9 kvco=220e6 vmid=0.9 fnom=3.2e9 cport=1.9p
 
-* Control-port load
+* Control-port load, 1.9 pF at 2 MHz at the typical lock point
 cport vctrl 0 {cport}
 
 * Frequency offset in GHz

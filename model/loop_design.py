@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Loop filter sizing from the measured control port and gain."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+from scipy.interpolate import CubicSpline  # noqa: E402
+from scipy.optimize import brentq  # noqa: E402
+
+from gopril.run import BenchError, environment  # noqa: E402
+from model import port  # noqa: E402
+from model.openloop import (Loop, capacitance_ratio, closed_loop_bandwidth, crossover,  # noqa: E402
+                            phase_margin, third_pole)
+from model.port import PortFit  # noqa: E402
+
+TARGET = 3.2e9
+COUNT = 12.5e6           # one count of the band search
+SPAN = 56e6              # search residual and drift either side of mid-rail
+
+ICP = 200e-6
+# The detector's delay from an edge to the pump's current, an allowance of 0.3 ns
+DELAY = 0.3e-9
+
+# Filter of spice/lpf.spice
+FILTER = {"r": 8.05e3, "c1": 70e-12, "c2": 0.5e-12, "r3": 2.0e3, "c3": 0.1e-12}
+
+# Resistor and MIM corners against tt
+# Design runs: a res_high_po_1p41 of l = 20.5 (5.00, 5.64 and 4.30 kohm) and a 41.1 um MIM (3.40,
+# 3.81 and 3.01 pF) at tt, ss and ff. The pump's current follows its reference resistor, so Icp R
+# holds while R C1 moves with both.
+RESISTOR = {"tt": 1.0, "ss": 1.129, "ff": 0.860}
+CAPACITOR = {"tt": 1.0, "ss": 1.120, "ff": 0.886}
+
+# Lock points and span ends
+# Design runs on the schematic: the band that the search chooses at each corner and temperature,
+# its tuning curve from model.port.tuning (13 points across the window, local Kvco from a spline),
+# the lock point at 3.2 GHz and the points 56 MHz either side of the band's mid-rail frequency,
+# and at each of them model.port.measure (AC of the oscillator alone, fitted to Y(s) and H(s)).
+# Columns: corner, temperature, point, vctrl (V), Kvco (MHz/V), cp (pF), cs (pF), rs (kohm),
+# gain, tau (ns).
+POINTS = [
+    ("tt",   27, "lock", 0.916, 341.4, 1.500, 0.404,  19.05, 0.9875, 1.231),
+    ("tt",   27, "low", 0.721, 279.6, 1.713, 0.521,  15.60, 0.9864, 1.205),
+    ("tt",   27, "high", 1.066, 320.7, 1.314, 0.306,  24.03, 0.9896, 1.059),
+    ("tt",  -40, "lock", 0.885, 294.7, 1.535, 0.423,  17.92, 0.9876, 1.241),
+    ("tt",  -40, "low", 0.700, 252.6, 1.736, 0.532,  15.01, 0.9866, 1.212),
+    ("tt",  -40, "high", 1.095, 272.3, 1.284, 0.290,  24.64, 0.9902, 1.054),
+    ("tt",  125, "lock", 0.909, 365.4, 1.511, 0.411,  19.73, 0.9864, 1.275),
+    ("tt",  125, "low", 0.738, 318.6, 1.695, 0.513,  16.58, 0.9855, 1.222),
+    ("tt",  125, "high", 1.051, 368.6, 1.333, 0.316,  24.53, 0.9886, 1.091),
+    ("ss",  -40, "lock", 0.833, 259.8, 1.289, 0.250,  35.40, 0.9880, 0.967),
+    ("ss",  -40, "low", 0.643, 263.1, 1.504, 0.342,  27.23, 0.9858, 1.068),
+    ("ss",  -40, "high", 1.100, 195.2, 1.013, 0.137,  63.44, 0.9912, 0.810),
+    ("ss",  125, "lock", 0.892, 330.6, 1.224, 0.225,  41.65, 0.9874, 0.975),
+    ("ss",  125, "low", 0.691, 332.6, 1.459, 0.324,  30.58, 0.9845, 1.124),
+    ("ss",  125, "high", 1.037, 264.2, 1.080, 0.163,  56.55, 0.9890, 0.957),
+    ("ff",  -40, "lock", 0.928, 285.2, 1.752, 0.664,   9.59, 0.9894, 1.260),
+    ("ff",  -40, "low", 0.718, 202.4, 1.990, 0.836,   8.08, 0.9871, 1.612),
+    ("ff",  -40, "high", 1.125, 319.2, 1.538, 0.507,  11.82, 0.9906, 1.233),
+    ("ff",  125, "lock", 0.911, 338.1, 1.782, 0.685,  10.09, 0.9879, 1.323),
+    ("ff",  125, "low", 0.759, 241.5, 1.963, 0.815,   8.87, 0.9858, 1.632),
+    ("ff",  125, "high", 1.094, 389.0, 1.585, 0.543,  12.06, 0.9888, 1.367),
+]
+
+
+def loop_at(corner, kvco, port):
+    """The loop at one corner, with the filter's resistors and capacitors at that corner."""
+    resistor, capacitor = RESISTOR[corner], CAPACITOR[corner]
+    return Loop(icp=ICP / resistor, kvco=kvco, port=port, delay=DELAY,
+                r=FILTER["r"] * resistor, c1=FILTER["c1"] * capacitor, c2=FILTER["c2"] * capacitor,
+                r3=FILTER["r3"] * resistor, c3=FILTER["c3"] * capacitor)
+
+
+def search(corner, folder):
+    """The band that the search keeps: each bit stays while the band is one count high or less."""
+    vdd = float(corner["vdd"])
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        frequency = port.tuning(corner, folder, trial, [vdd / 2], name=f"probe_{trial:02d}")[0]
+        print(f"band {trial:2d} at mid-rail: {frequency / 1e9:.4f} GHz", flush=True)
+        if frequency <= TARGET + COUNT:
+            code = trial
+    return code
+
+
+def measure_points(corner, folder):
+    """POINTS rows at one corner: the searched band's lock point and span ends, with their ports."""
+    vdd = float(corner["vdd"])
+    band = search(corner, folder)
+    volts = vdd / 2 + np.linspace(-0.45, 0.45, 13)
+    curve = CubicSpline(volts, port.tuning(corner, folder, band, list(volts), name=f"sweep_{band:02d}"))
+    slope = curve.derivative()
+    middle = float(curve(vdd / 2))
+
+    def voltage(frequency):
+        try:
+            return brentq(lambda v: curve(v) - frequency, volts[0], volts[-1])
+        except ValueError:
+            raise BenchError(f"{frequency / 1e9:.4f} GHz lies outside band {band}'s window") from None
+
+    for name, frequency in (("lock", TARGET), ("low", middle - SPAN), ("high", middle + SPAN)):
+        vctrl = voltage(frequency)
+        fit = port.measure(corner, folder, band, vctrl)
+        print(f'    ("{corner["corner"]}", {int(float(corner["temp"])):4d}, "{name}", {vctrl:.3f}, '
+              f'{slope(vctrl) / 1e6:5.1f}, {fit.cp * 1e12:.3f}, {fit.cs * 1e12:.3f}, {fit.rs / 1e3:6.2f}, '
+              f'{fit.gain:.4f}, {fit.tau * 1e9:.3f}),', flush=True)
+
+
+def main():
+    if "--measure" in sys.argv:
+        corner = environment()
+        measure_points(corner, Path(corner["dir"]))
+        return
+    print(f"filter: R {FILTER['r'] / 1e3:.2f} kohm, C1 {FILTER['c1'] * 1e12:.1f} pF, "
+          f"C2 {FILTER['c2'] * 1e12:.2f} pF, R3 {FILTER['r3'] / 1e3:.2f} kohm, C3 {FILTER['c3'] * 1e12:.2f} pF")
+    print(f"Icp R = {ICP * FILTER['r']:.3f} V")
+    print("corner temp point  vctrl  Kvco   fc MHz  PM deg  f3dB MHz    b  pole/fc")
+    worst_margin, bandwidths = 180.0, []
+    for corner, temp, point, vctrl, kvco, cp, cs, rs, gain, tau in POINTS:
+        port = PortFit(cp=cp * 1e-12, cs=cs * 1e-12, rs=rs * 1e3, gain=gain, tau=tau * 1e-9)
+        loop = loop_at(corner, kvco * 1e6, port)
+        fc = crossover(loop)
+        margin = phase_margin(loop)
+        worst_margin = min(worst_margin, margin)
+        bandwidths.append(fc)
+        print(f"{corner:6s} {temp:4d} {point:5s} {vctrl:6.3f} {kvco:5.0f} {fc / 1e6:8.3f} {margin:7.2f} "
+              f"{closed_loop_bandwidth(loop) / 1e6:9.2f} {capacitance_ratio(loop):5.1f} {third_pole(loop) / fc:8.1f}")
+    print(f"worst phase margin {worst_margin:.2f} deg, crossover {min(bandwidths) / 1e6:.3f} "
+          f"to {max(bandwidths) / 1e6:.3f} MHz")
+
+
+if __name__ == "__main__":
+    main()

@@ -102,9 +102,12 @@ def measure_points(corner, folder):
         except ValueError:
             raise BenchError(f"{frequency / 1e9:.4f} GHz lies outside band {band}'s window") from None
 
+    print(f"band = {band}")
     for name, frequency in (("lock", TARGET), ("low", middle - SPAN), ("high", middle + SPAN)):
         vctrl = voltage(frequency)
         fit = port.measure(corner, folder, band, vctrl)
+        print(f"{name}_v = {vctrl:.4f}")
+        print(f"kvco_{name}_mhz_v = {slope(vctrl) / 1e6:.1f}")
         print(f'    ("{corner["corner"]}", {int(float(corner["temp"])):4d}, "{name}", {vctrl:.3f}, '
               f'{slope(vctrl) / 1e6:5.1f}, {fit.cp * 1e12:.3f}, {fit.cs * 1e12:.3f}, {fit.rs / 1e3:6.2f}, '
               f'{fit.gain:.4f}, {fit.tau * 1e9:.3f}),', flush=True)

@@ -35,10 +35,11 @@ RESISTOR = {"tt": 1.0, "ss": 1.129, "ff": 0.860}
 CAPACITOR = {"tt": 1.0, "ss": 1.120, "ff": 0.886}
 
 # Lock points and span ends
-# Design runs on the schematic: the band that the search chooses at each corner and temperature,
-# its tuning curve from model.port.tuning (13 points across the window, local Kvco from a spline),
-# the lock point at 3.2 GHz and the points 56 MHz either side of the band's mid-rail frequency,
-# and at each of them model.port.measure (AC of the oscillator alone, fitted to Y(s) and H(s)).
+# Schematic figures of the oscillator of commit fea8bd1 from the port_design bench (signoff sim
+# signoff/gopril.toml port_design --corner C --at temp=T, or the corner's own temperature): the
+# band that the search keeps, its tuning curve over 13 points of the window with the local Kvco
+# from a spline, the lock point at 3.2 GHz and the points 56 MHz either side of the band's
+# mid-rail frequency, and at each of them the control port fitted to Y(s) and H(s).
 # Columns: corner, temperature, point, vctrl (V), Kvco (MHz/V), cp (pF), cs (pF), rs (kohm),
 # gain, tau (ns).
 POINTS = [

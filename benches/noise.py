@@ -55,12 +55,15 @@ def main():
     print(f"amplitude_v = {inputs.amplitude:.4f}")
     print(f"gamma_rms = {result['gamma_rms']:.4f}")
     print(f"gamma_dc = {result['gamma_dc']:.5f}")
+    print(f"gamma_tail_dc = {result['gamma_tail_dc']:.5f}")
+    print(f"pushing_mhz_per_ma = {result['pushing_mhz_per_ma']:.4f}")
     print(f"pump_duty_pct = {inputs.pump_duty * 100:.3f}")
     print(f"edge_jitter_fs = {np.sqrt(inputs.edge_variance) * 1e15:.1f}")
     for name, stage in inputs.edges.items():
         print(f"edge_{name}_fs = {stage['jitter_fs']:.1f}")
     print(f"vco_pn_1mhz_white_dbc = {result['vco_pn_1mhz_white_dbc']:.2f}")
     print(f"vco_pn_1mhz_flicker_dbc = {result['vco_pn_1mhz_flicker_dbc']:.2f}")
+    print(f"vco_pn_1mhz_tail_dbc = {result['vco_pn_1mhz_tail_dbc']:.2f}")
     print(f"vco_pn_1mhz_dbc = {result['vco_pn_1mhz_dbc']:.2f}")
     for name, value in result["jitter_by_source_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")

@@ -18,17 +18,21 @@ BAND = (10e3, 50e6)
 # Differential inductance of the coil in spice/vco.spice (two 0.667 nH halves, k = 0.5)
 COIL_HENRY = 2.0e-9
 
-# Sources that reach both halves of the core, so that their current enters the tank through the
-# pair's imbalance and changes sign with it over the cycle
-COMMON = ("xvco.xmtail", "xvco.xmref", "xvco.xbsw", "xvco.xrb1", "xvco.xrb2", "xvco.xrb3",
-          "xbiasref", "xbiasvb")
+# Sources whose current reaches the tank through the tail. Their flicker is slow against every
+# settling time of the core, so it takes the static pushing of a current into the tail node.
+TAIL = ("xvco.xmtail", "xvco.xmref", "xbiasref", "xbiasvb")
+# Other sources that reach both halves of the core, through the gate and cascode bias. Their
+# current enters the tank through the pair's imbalance and changes sign with it over the cycle.
+COMMON = ("xvco.xbsw", "xvco.xrb1", "xvco.xrb2", "xvco.xrb3")
 
 KICKS = 24
+PUSH = 100e-6                # current into the tail node for the pushing run, 2% of the tail
+PUSH_STOP = 20e-9
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 KICK_SPACING = 8             # whole periods between kicks, plus a golden-ratio fraction
 SETTLE = 8e-9                # the oscillator's phase is steady within a few fs from here
-POINTS = 12                  # bias points along the cycle for .noise
+POINTS = 24                  # bias points along the cycle for .noise
 LABEL = "estimate from the impulse sensitivity function and .noise, schematic"
 
 
@@ -147,12 +151,23 @@ def tank_charge(frequency, amplitude, inductance=COIL_HENRY):
     return capacitance * amplitude
 
 
-def isf_from_kicks(t, vd, current, charge, start, tolerance=0.05):
-    """ISF from one kicked transient: Gamma = q_max dphi / dq at each kick's phase.
+def kicked_isf(edges, t, current, charge, q_max, harmonics=4, tolerance=0.05):
+    """Gamma = q_max dphi / dq at each kick's phase, from the kicks in one current waveform.
 
     Every kick's charge is read from the waveform and must lie within tolerance of the charge
     that the deck was given, so that a wrong pulse cannot pass as a weaker oscillator.
     """
+    times, charges = kicks(t, current)
+    if np.any(np.abs(charges / charge - 1) > tolerance):
+        worst = charges[np.argmax(np.abs(charges / charge - 1))]
+        raise NoiseError(f"a kick carried {worst * 1e15:.2f} fC where {charge * 1e15:.2f} fC was set")
+    theta, dphi = phase_steps(edges, times)
+    gamma = q_max * dphi / charges
+    return fit_isf(theta, gamma, harmonics), theta, gamma
+
+
+def isf_from_kicks(t, vd, current, charge, start):
+    """ISF from one kicked transient, with the frequency, amplitude and q_max before the first kick."""
     t, vd = waveform._trace(t, vd)
     edges = waveform.crossings(t, vd, 0.0)
     quiet = edges[(edges > start - 4e-9) & (edges < start)]
@@ -161,15 +176,9 @@ def isf_from_kicks(t, vd, current, charge, start, tolerance=0.05):
     frequency = (quiet.size - 1) / (quiet[-1] - quiet[0])
     window = (t > quiet[0]) & (t < quiet[-1])
     amplitude = (vd[window].max() - vd[window].min()) / 2
-
-    times, charges = kicks(t, current)
-    if np.any(np.abs(charges / charge - 1) > tolerance):
-        worst = charges[np.argmax(np.abs(charges / charge - 1))]
-        raise NoiseError(f"a kick carried {worst * 1e15:.2f} fC where {charge * 1e15:.2f} fC was set")
     q_max = tank_charge(frequency, amplitude)
-    theta, dphi = phase_steps(edges, times)
-    gamma = q_max * dphi / charges
-    return fit_isf(theta, gamma), theta, gamma, frequency, amplitude, q_max
+    isf, theta, gamma = kicked_isf(edges, t, current, charge, q_max)
+    return isf, theta, gamma, frequency, amplitude, q_max
 
 
 # Device noise along the cycle
@@ -190,8 +199,16 @@ def flicker_vectors(spectrum):
     return result
 
 
-def is_common(device):
-    return any(device == prefix or device.startswith(prefix + ".") for prefix in COMMON)
+def belongs(device, prefixes):
+    return any(device == prefix or device.startswith(prefix + ".") for prefix in prefixes)
+
+
+def tail_sources(spectrum):
+    """Flicker density of the tail's current, A^2/Hz, from a .noise of the held tail node."""
+    parts = {device: values for device, values in flicker_vectors(spectrum).items() if belongs(device, TAIL)}
+    if not parts:
+        raise NoiseError("the tail spectrum holds no flicker of the tail's devices")
+    return spectrum["frequency"], sum(values ** 2 for values in parts.values())
 
 
 def oscillator_sources(spectra, imbalance):
@@ -217,7 +234,9 @@ def oscillator_sources(spectra, imbalance):
             raise NoiseError(f"bias point {index}: the spectrum holds no flicker contributions")
         sign = np.sign(imbalance[index]) or 1.0
         for device, values in parts.items():
-            signed = values * (sign if is_common(device) else 1.0)
+            if belongs(device, TAIL):
+                continue
+            signed = values * (sign if belongs(device, COMMON) else 1.0)
             flicker.setdefault(device, np.zeros((len(spectra), frequency.size)))[index] = signed
     return np.array(white), frequency, flicker
 
@@ -252,6 +271,20 @@ def flicker_phase_noise(offset, isf, theta, grid, flicker, q_max):
         effective = np.mean(gamma[:, None] * sign[:, :1] * at_offset, axis=0)
         total += effective ** 2
     return total / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2)
+
+
+def pushing_gamma(q_max, pushing):
+    """Gamma_dc of a slow current from the static pushing df/dI.
+
+    A slow current i moves the phase as dphi/dt = Gamma_dc i / q_max, so Gamma_dc = 2 pi q_max df/dI.
+    """
+    return 2 * np.pi * q_max * pushing
+
+
+def tail_phase_noise(offset, gamma_dc, grid, density, q_max):
+    """L(df) = Gamma_dc^2 i_tail^2/df / (2 q_max^2 dw^2), the tail's upconverted flicker."""
+    offset = np.atleast_1d(np.asarray(offset, dtype=float))
+    return gamma_dc ** 2 * loglog(offset, grid, density) / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2)
 
 
 # Loop transfers
@@ -322,6 +355,10 @@ class NoiseInputs:
     isf: Isf
     kick_theta: np.ndarray
     kick_gamma: np.ndarray
+    pushing: float
+    gamma_tail: float
+    tail_frequency: np.ndarray
+    tail_density: np.ndarray
     theta: np.ndarray
     white: np.ndarray
     flicker_frequency: np.ndarray
@@ -363,15 +400,15 @@ def measure_isf(corner, folder, band, vctrl):
     times = kick_times(SETTLE, period, KICKS)
     stop = times[-1] + (KICK_SPACING + 2) * period
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VCTRL": f"{vctrl:.6f}",
-              "KICKS": kick_source(times, KICK_CHARGE, KICK_WIDTH), "STEP": "1.5p", "STOP": f"{stop:.6e}",
-              "RAW": "noise_kick.raw", **_levels(band, vdd)}
+              "KICKS": kick_source(times, KICK_CHARGE, KICK_WIDTH),
+              "TAIL": "0 0",
+              "STEP": "1.5p", "STOP": f"{stop:.6e}", "RAW": "noise_kick.raw", **_levels(band, vdd)}
     ngspice(folder, "noise_kick", fill("model/noise_kick.sp", values))
     nodes = ["v(outp)", "v(outn)", "v(xvco.gp)", "v(xvco.gn)", "v(xvco.mp)", "v(xvco.mn)", "v(xvco.s)"]
     data = _read(Path(folder) / "noise_kick.raw", ["time", "i(vkick)"] + nodes)
     t = data["time"]
     vd = data["v(outp)"] - data["v(outn)"]
-    isf, theta, gamma, frequency, amplitude, q_max = isf_from_kicks(
-        t, vd, data["i(vkick)"], KICK_CHARGE, times[0])
+    isf, theta, gamma, frequency, amplitude, q_max = isf_from_kicks(t, vd, data["i(vkick)"], KICK_CHARGE, times[0])
 
     # Take the bias points from the last whole cycle before the first kick
     edges = waveform.crossings(t, vd, 0.0)
@@ -380,6 +417,25 @@ def measure_isf(corner, folder, band, vctrl):
     points = first + (last - first) * np.arange(POINTS) / POINTS
     held = {name: waveform.sample(t, data[name], points) for name in nodes}
     return isf, theta, gamma, frequency, amplitude, q_max, held
+
+
+def measure_pushing(corner, folder, band, vctrl):
+    """df/dI of a steady current into the tail node, from two short runs that differ only by it."""
+    vdd = float(corner["vdd"])
+    frequencies = []
+    for index, current in enumerate((0.0, PUSH)):
+        name = f"noise_push_{index}"
+        values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VCTRL": f"{vctrl:.6f}",
+                  "KICKS": "0 0", "TAIL": f"0 {current:.6e}", "STEP": "5p", "STOP": f"{PUSH_STOP:.4e}",
+                  "RAW": f"{name}.raw", **_levels(band, vdd)}
+        ngspice(folder, name, fill("model/noise_kick.sp", values))
+        data = _read(Path(folder) / f"{name}.raw", ["time", "v(outp)", "v(outn)"])
+        edges = waveform.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
+        edges = edges[edges > PUSH_STOP - 8e-9]
+        if edges.size < 10:
+            raise NoiseError(f"{name}: the oscillator gave {edges.size} cycles in its last 8 ns")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return (frequencies[1] - frequencies[0]) / PUSH
 
 
 def measure_oscillator(corner, folder, band, vctrl, frequency, held):
@@ -392,6 +448,9 @@ def measure_oscillator(corner, folder, band, vctrl, frequency, held):
         lines += [f"alter {source} dc = {held[node][point]:.6f}" for source, node in sources.items()]
         lines += [f"noise v(sense) vholdp dec 2 {frequency / 1e7:.6e} {frequency:.6e} 1",
                   f"setplot noise{2 * point + 1}", f"write noise_osc_{point:02d}.raw"]
+    lines += [f"alter {source} dc = {held[node][0]:.6f}" for source, node in sources.items()]
+    lines += ["alter ls = 1e-15", f"noise v(tsense) vs dec 2 {frequency / 1e7:.6e} {frequency:.6e} 1",
+              f"setplot noise{2 * POINTS + 1}", "write noise_tail.raw"]
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VCTRL": f"{vctrl:.6f}",
               "POINTS": "\n".join(lines), **_levels(band, vdd)}
     ngspice(folder, "noise_oscillator", fill("model/noise_oscillator.sp", values))
@@ -401,7 +460,8 @@ def measure_oscillator(corner, folder, band, vctrl, frequency, held):
         if not np.isclose(spectrum["frequency"][-1], frequency, rtol=1e-6):
             raise NoiseError(f"bias point {point}: the spectrum does not end at the carrier")
     imbalance = held["v(xvco.gp)"] - held["v(xvco.gn)"]
-    return oscillator_sources(spectra, imbalance)
+    tail = _read(Path(folder) / "noise_tail.raw", ["frequency", "onoise_spectrum"])
+    return (*oscillator_sources(spectra, imbalance), *tail_sources(tail))
 
 
 def measure_pump(corner, folder, vctrl):
@@ -533,12 +593,16 @@ def measure(corner, folder, band, vctrl):
     folder.mkdir(parents=True, exist_ok=True)
     start = _children_cpu()
     isf, kick_theta, kick_gamma, frequency, amplitude, q_max, held = measure_isf(corner, folder, band, vctrl)
-    white, flicker_frequency, flicker = measure_oscillator(corner, folder, band, vctrl, frequency, held)
+    pushing = measure_pushing(corner, folder, band, vctrl)
+    white, flicker_frequency, flicker, tail_frequency, tail_density = measure_oscillator(
+        corner, folder, band, vctrl, frequency, held)
     pump_frequency, pump_density, filter_frequency, filter_density = measure_pump(corner, folder, vctrl)
     edge_variance, edge_frequency, edge_flicker, duty, slopes = measure_edges(corner, folder)
     return NoiseInputs(
         corner=corner["corner"], frequency=frequency, amplitude=amplitude, q_max=q_max, isf=isf,
-        kick_theta=kick_theta, kick_gamma=kick_gamma, theta=2 * np.pi * np.arange(POINTS) / POINTS,
+        kick_theta=kick_theta, kick_gamma=kick_gamma, pushing=pushing,
+        gamma_tail=pushing_gamma(q_max, pushing), tail_frequency=tail_frequency,
+        tail_density=tail_density, theta=2 * np.pi * np.arange(POINTS) / POINTS,
         white=white, flicker_frequency=flicker_frequency, flicker=flicker,
         pump_frequency=pump_frequency, pump_density=pump_density, pump_duty=duty,
         filter_frequency=filter_frequency, filter_density=filter_density,
@@ -548,10 +612,11 @@ def measure(corner, folder, band, vctrl):
 
 # Estimate
 def oscillator_phase_noise(inputs, offset):
-    """Free-running L(df) of the oscillator, white and flicker parts, per Hz."""
+    """Free-running L(df) of the oscillator: white, flicker of the core, flicker of the tail, per Hz."""
     return (white_phase_noise(offset, inputs.isf, inputs.theta, inputs.white, inputs.q_max)
             + flicker_phase_noise(offset, inputs.isf, inputs.theta, inputs.flicker_frequency, inputs.flicker,
-                                  inputs.q_max))
+                                  inputs.q_max)
+            + tail_phase_noise(offset, inputs.gamma_tail, inputs.tail_frequency, inputs.tail_density, inputs.q_max))
 
 
 def estimate(inputs, open_loop, icp, kvco, divide=DIVIDE, fref=FREF, folder=None, points=2000):
@@ -583,11 +648,15 @@ def estimate(inputs, open_loop, icp, kvco, divide=DIVIDE, fref=FREF, folder=None
             1e6, inputs.isf, inputs.theta, inputs.white, inputs.q_max))),
         "vco_pn_1mhz_flicker_dbc": float(10 * np.log10(flicker_phase_noise(
             1e6, inputs.isf, inputs.theta, inputs.flicker_frequency, inputs.flicker, inputs.q_max)[0])),
+        "vco_pn_1mhz_tail_dbc": float(10 * np.log10(tail_phase_noise(
+            1e6, inputs.gamma_tail, inputs.tail_frequency, inputs.tail_density, inputs.q_max)[0])),
         "frequency": grid,
         "phase_noise_dbc": {name: 10 * np.log10(psd / 2) for name, psd in sources.items()},
         "total_dbc": 10 * np.log10(total / 2),
         "gamma_rms": inputs.isf.rms,
         "gamma_dc": inputs.isf.dc,
+        "gamma_tail_dc": inputs.gamma_tail,
+        "pushing_mhz_per_ma": inputs.pushing * 1e-9,
     }
     if folder is not None:
         write_csv(Path(folder) / "phase_noise.csv", result, inputs.corner)

@@ -112,7 +112,7 @@ def test_flicker_upconverts_through_gamma_dc_and_a_common_source_through_its_sig
     grid = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
     amplitude = 1e-9 / np.sqrt(grid)
     even = {"xvco.xm1p.m": np.tile(amplitude, (theta.size, 1))}
-    signed = {"xvco.xmtail.m": np.sign(np.cos(theta))[:, None] * amplitude}
+    signed = {"xvco.xrb2.rbody": np.sign(np.cos(theta))[:, None] * amplitude}
     q_max, offset = 1e-12, 1e5
     scale = 1e-18 / offset / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2)
     assert noise.flicker_phase_noise(offset, isf, theta, grid, even, q_max)[0] == pytest.approx(0, abs=1e-6 * scale)
@@ -124,17 +124,42 @@ def spectrum(white=1e-11, flicker=1e-9):
     frequency = np.array([3.2e2, 3.2e4, 3.2e6, 3.2e9])
     part = flicker / np.sqrt(frequency)
     return {"frequency": frequency, "onoise_spectrum": np.sqrt(white ** 2 + part ** 2),
-            "onoise.m.xvco.xmtail.msky130_fd_pr__nfet_01v8.1overf": part,
-            "onoise.m.xvco.xm1p.msky130_fd_pr__nfet_01v8.1overf": part / 2}
+            "onoise_r.xvco.xrb2.rbody_1overf": part,
+            "onoise.m.xvco.xm1p.msky130_fd_pr__nfet_01v8.1overf": part / 2,
+            "onoise.m.xvco.xmtail.msky130_fd_pr__nfet_01v8.1overf": part * 3,
+            "onoise.m.xvco.xmref.msky130_fd_pr__nfet_01v8.1overf": part * 4}
 
 
 def test_oscillator_sources_sign_common_devices_by_the_imbalance():
     white, grid, flicker = noise.oscillator_sources([spectrum(), spectrum()], np.array([0.3, -0.3]))
     assert white == pytest.approx([1e-22, 1e-22], rel=1e-6)
-    tail = flicker["xvco.xmtail.msky130_fd_pr__nfet_01v8"]
+    bias = flicker["xvco.xrb2.rbody"]
     pair = flicker["xvco.xm1p.msky130_fd_pr__nfet_01v8"]
-    assert np.all(tail[0] > 0) and np.all(tail[1] < 0)
+    assert np.all(bias[0] > 0) and np.all(bias[1] < 0)
     assert np.all(pair > 0)
+    assert not any("xmtail" in device or "xmref" in device for device in flicker)
+
+
+def test_the_tail_takes_only_its_own_devices():
+    grid, density = noise.tail_sources(spectrum())
+    part = 1e-9 / np.sqrt(grid)
+    assert density == pytest.approx((9 + 16) * part ** 2)
+    with pytest.raises(noise.NoiseError):
+        noise.tail_sources({"frequency": grid, "onoise.m.xvco.xm1p.m.1overf": part})
+
+
+def test_tail_flicker_upconverts_through_the_static_pushing():
+    # 2 MHz/mA with q_max = 1.7 pC
+    gamma = noise.pushing_gamma(1.7e-12, 2e9)
+    assert gamma == pytest.approx(2 * np.pi * 3.4e-3)
+    grid = np.array([1e3, 1e5, 1e7])
+    density = 1e-16 * 1e3 / grid
+    expected = gamma ** 2 * 1e-16 * 1e-3 / (2 * 1.7e-12 ** 2 * (2 * np.pi * 1e6) ** 2)
+    assert noise.tail_phase_noise(1e6, gamma, grid, density, 1.7e-12)[0] == pytest.approx(expected, rel=1e-6)
+    # the ISF's phase equation, dphi/dt = Gamma_dc i / q_max, gives back the pushing
+    q_max, current = 1.7e-12, 1e-6
+    drift = gamma * current / q_max / (2 * np.pi)
+    assert drift == pytest.approx(2e9 * current)
 
 
 @pytest.mark.parametrize("broken", [

@@ -39,6 +39,9 @@ istart outn outp pulse(0 5m 0.2n 20p 20p 100p 1)
 ikick outn kin pwl(@KICKS@)
 vkick kin outp dc 0
 
+* Current into the pair's common source node, for the pushing runs
+itail 0 xvco.s pwl(@TAIL@)
+
 .options method=trap
 
 .control

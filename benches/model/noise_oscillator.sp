@@ -44,13 +44,15 @@ vmp hmp 0 dc 0
 lmp hmp xvco.mp 1k
 vmn hmn 0 dc 0
 lmn hmn xvco.mn 1k
-vs hs 0 dc 0
+vs hs 0 dc 0 ac 1
 ls hs xvco.s 1k
 
 * Sense the differential current
 * v(sense) = (i(vholdp) - i(vholdn))/2, the current of a source from outn to outp.
 hp senp 0 vholdp 0.5
 hn sense senp vholdn -0.5
+* v(tsense) = i(vs), the tail's current once ls is shorted
+htail tsense 0 vs 1
 
 .options method=trap
 

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def main(table, picture):
+def main(table, picture, note=""):
     with open(table) as handle:
         caption = handle.readline().lstrip("# ").strip()
     data = np.genfromtxt(table, delimiter=",", names=True, comments=None, skip_header=1)
@@ -19,7 +19,7 @@ def main(table, picture):
     print(f"plotting {data.size} points from {table}")
 
     # Each source and the total against offset
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=80)
     for name in data.dtype.names[1:]:
         style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 1.0}
         axes.semilogx(data["frequency_hz"], data[name], label=name, **style)
@@ -28,13 +28,14 @@ def main(table, picture):
     axes.set_ylim(-170, -80)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower left", fontsize=8)
-    axes.set_title(caption[0].upper() + caption[1:], fontsize=8)
+    title = caption[0].upper() + caption[1:]
+    axes.set_title(title + (f"\n{note}" if note else ""), fontsize=8)
     figure.tight_layout()
     Path(picture).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(picture)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_noise.py PHASE_NOISE.csv PICTURE.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_noise.py PHASE_NOISE.csv PICTURE.png [NOTE]")
+    main(*sys.argv[1:])

@@ -1,5 +1,8 @@
 """Tests of the phase noise and jitter estimate."""
 
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -278,3 +281,35 @@ def test_trip_points_need_exactly_one_crossing():
     data[noise.STAGES["fb2"][5]] = np.full_like(sweep, 1.8)
     with pytest.raises(noise.NoiseError):
         noise.trip_points(data, 1.8)
+
+
+# ngspice
+def test_kicks_into_an_ngspice_lc_oscillator_give_gamma_rms_of_one_over_root_two(tmp_path):
+    print("kicking an LC oscillator in ngspice")
+    period = 2 * np.pi * np.sqrt(2e-9 * 1.24e-12)
+    times = noise.kick_times(4 * NS, period, 30)
+    deck = (Path(__file__).parent / "cases" / "lc_kicks.sp").read_text()
+    deck = deck.replace("@KICKS@", noise.kick_source(times, KICK, 10 * PS))
+    deck = deck.replace("@STOP@", f"{times[-1] + 12 * period:.6e}")
+    (tmp_path / "lc_kicks.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "lc_kicks.sp"], check=True, capture_output=True, cwd=tmp_path)
+    data = raw.read(tmp_path / "lc_kicks.raw", ["time", "v(out)", "i(vkick)"])
+    isf, theta, gamma, frequency, amplitude, _ = noise.isf_from_kicks(
+        data["time"], data["v(out)"], data["i(vkick)"], KICK, times[0])
+    assert frequency == pytest.approx(1 / period, rel=0.01)
+    assert amplitude == pytest.approx(1.0, rel=0.05)
+    assert isf.rms == pytest.approx(1 / np.sqrt(2), rel=0.01)
+    assert abs(isf.dc) < 0.01
+    assert isf(np.array([0.0]))[0] > 0.9
+
+
+def test_the_tank_sense_reads_a_differential_resistor_whole_and_a_grounded_one_half(tmp_path):
+    print("sensing resistor noise with the tank held")
+    deck = (Path(__file__).parent / "cases" / "tank_sense.sp").read_text()
+    (tmp_path / "tank_sense.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "tank_sense.sp"], check=True, capture_output=True, cwd=tmp_path)
+    kt = 1.380649e-23 * 300.15
+    across = raw.read(tmp_path / "across.raw", ["frequency", "onoise_spectrum"])
+    grounded = raw.read(tmp_path / "grounded.raw", ["frequency", "onoise_spectrum"])
+    assert across["onoise_spectrum"] ** 2 == pytest.approx(np.full(4, 4 * kt / 1e3), rel=1e-3)
+    assert grounded["onoise_spectrum"] ** 2 == pytest.approx(np.full(4, kt / 1e3), rel=1e-3)

@@ -25,12 +25,12 @@ TAIL = ("xvco.xmtail", "xvco.xmref", "xbiasref", "xbiasvb")
 # current enters the tank through the pair's imbalance and changes sign with it over the cycle.
 COMMON = ("xvco.xbsw", "xvco.xrb1", "xvco.xrb2", "xvco.xrb3")
 
-KICKS = 24
+KICKS = 20
 PUSH = 100e-6                # current into the tail node for the pushing run, 2% of the tail
-PUSH_STOP = 20e-9
+PUSH_STOP = 40e-9            # the pushing still creeps by about 10% between 20 and 40 ns
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
-KICK_SPACING = 8             # whole periods between kicks, plus a golden-ratio fraction
+KICK_SPACING = 7             # whole periods between kicks, plus a golden-ratio fraction
 SETTLE = 8e-9                # the oscillator's phase is steady within a few fs from here
 POINTS = 24                  # bias points along the cycle for .noise
 LABEL = "estimate from the impulse sensitivity function and .noise, schematic"
@@ -52,7 +52,7 @@ def kick_source(times, charge, width):
     peak = 2 * charge / width
     points = ["0 0"]
     for start in times:
-        points += [f"{start:.6e} 0", f"{start + width / 2:.6e} {peak:.6e}", f"{start + width:.6e} 0"]
+        points += [f"{start:.9e} 0", f"{start + width / 2:.9e} {peak:.6e}", f"{start + width:.9e} 0"]
     return " ".join(points)
 
 
@@ -426,7 +426,7 @@ def measure_pushing(corner, folder, band, vctrl):
     for index, current in enumerate((0.0, PUSH)):
         name = f"noise_push_{index}"
         values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VCTRL": f"{vctrl:.6f}",
-                  "KICKS": "0 0", "TAIL": f"0 {current:.6e}", "STEP": "5p", "STOP": f"{PUSH_STOP:.4e}",
+                  "KICKS": "0 0", "TAIL": f"0 {current:.6e}", "STEP": "6p", "STOP": f"{PUSH_STOP:.4e}",
                   "RAW": f"{name}.raw", **_levels(band, vdd)}
         ngspice(folder, name, fill("model/noise_kick.sp", values))
         data = _read(Path(folder) / f"{name}.raw", ["time", "v(outp)", "v(outn)"])

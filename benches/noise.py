@@ -68,6 +68,8 @@ def main():
     for name, value in result["jitter_by_source_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
+    for name, seconds in inputs.cpu_steps.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {inputs.cpu_s:.1f}")
     return 0
 

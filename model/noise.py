@@ -373,6 +373,7 @@ class NoiseInputs:
     edge_flicker: np.ndarray
     edges: dict = field(default_factory=dict)
     cpu_s: float = 0.0
+    cpu_steps: dict = field(default_factory=dict)
 
 
 def _children_cpu():
@@ -591,13 +592,22 @@ def measure(corner, folder, band, vctrl):
     """Run the noise decks at one corner and gather what the estimate needs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    start = _children_cpu()
+
+    # Run each deck and note its CPU
+    cpu = {"start": _children_cpu()}
     isf, kick_theta, kick_gamma, frequency, amplitude, q_max, held = measure_isf(corner, folder, band, vctrl)
+    cpu["kick"] = _children_cpu()
     pushing = measure_pushing(corner, folder, band, vctrl)
+    cpu["pushing"] = _children_cpu()
     white, flicker_frequency, flicker, tail_frequency, tail_density = measure_oscillator(
         corner, folder, band, vctrl, frequency, held)
+    cpu["oscillator"] = _children_cpu()
     pump_frequency, pump_density, filter_frequency, filter_density = measure_pump(corner, folder, vctrl)
+    cpu["pump"] = _children_cpu()
     edge_variance, edge_frequency, edge_flicker, duty, slopes = measure_edges(corner, folder)
+    cpu["edges"] = _children_cpu()
+    marks = list(cpu.values())
+    steps = {name: later - earlier for name, earlier, later in zip(list(cpu)[1:], marks, marks[1:])}
     return NoiseInputs(
         corner=corner["corner"], frequency=frequency, amplitude=amplitude, q_max=q_max, isf=isf,
         kick_theta=kick_theta, kick_gamma=kick_gamma, pushing=pushing,
@@ -607,7 +617,7 @@ def measure(corner, folder, band, vctrl):
         pump_frequency=pump_frequency, pump_density=pump_density, pump_duty=duty,
         filter_frequency=filter_frequency, filter_density=filter_density,
         edge_variance=edge_variance, edge_frequency=edge_frequency, edge_flicker=edge_flicker,
-        edges=slopes, cpu_s=_children_cpu() - start)
+        edges=slopes, cpu_s=marks[-1] - marks[0], cpu_steps=steps)
 
 
 # Estimate

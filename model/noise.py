@@ -486,7 +486,7 @@ STAGES = {
     "ref_receiver": ("v(ref_in)", True, "v(xpfd.ckr)", False, "vin4", "v(xrx.ckr)"),
     "fb_receiver": ("v(fb)", True, "v(xpfd.ckf)", False, "vin5", "v(xrx.ckf)"),
 }
-EDGE_STOP = 22e-9
+EDGE_STOP = 13.5e-9          # just past the second comparison and its pump pulses
 COMPARISON = 12e-9           # the second reference edge, 10 ns after the first
 
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from gopril import measure as waveform
 from gopril import raw
-from gopril.run import BenchError, fill, ngspice
+from gopril.run import ROOT, BenchError, fill, ngspice
 
 FREF = 100e6
 DIVIDE = 32
@@ -548,32 +548,35 @@ def measure_edges(corner, folder):
     """Timing noise of fb's driver and both receivers, and the pump's on time at lock."""
     vdd = float(corner["vdd"])
     folder = Path(folder)
+    stages = ROOT / "benches" / "model" / "noise_stages.inc"
 
-    # Run the edges at lock and sweep each stage copy
+    # Sweep each stage copy alone, because every operating point of the whole edge deck needs
+    # gmin stepping
     sweeps = [f"dc {stage[4]} {0.3 * vdd:.4f} {0.7 * vdd:.4f} {0.02 * vdd:.5f}\nwrite noise_trip_{name}.raw"
               for name, stage in STAGES.items()]
-    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "STEP": "5p", "STOP": f"{EDGE_STOP:.4e}",
-              "RAW_EDGES": "noise_edges.raw", "TRIPS": "\n".join(sweeps)}
-    ngspice(folder, "noise_edges", fill("model/noise_edges.sp", values))
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "STAGES": stages,
+              "SWEEPS": "\n".join(sweeps)}
+    ngspice(folder, "noise_trips", fill("model/noise_trips.sp", values))
     sweep = {}
     for name, stage in STAGES.items():
         data = _read(folder / f"noise_trip_{name}.raw", ["v(v-sweep)", stage[5]])
         sweep[stage[4]], sweep[stage[5]] = data["v(v-sweep)"], data[stage[5]]
     trips = trip_points(sweep, vdd)
 
-    # Run .noise at the trip points
+    # Run the edges at lock, then .noise of each stage at its trip point
     lines = ["save all"] + [f"alter {STAGES[name][4]} dc = {trip:.6f}" for name, trip in trips.items()]
     for index, (name, stage) in enumerate(STAGES.items()):
         lines += [f"noise {stage[5]} {stage[4]} dec 10 1e3 1e11 1", f"setplot noise{2 * index + 1}",
                   f"write noise_stage_{name}.raw"]
-    values.update({"STOP": "0.1n", "RAW_EDGES": "noise_stages_tran.raw", "TRIPS": "\n".join(lines)})
-    ngspice(folder, "noise_stages", fill("model/noise_edges.sp", values))
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "STAGES": stages, "STEP": "5p",
+              "STOP": f"{EDGE_STOP:.4e}", "RAW_EDGES": "noise_edges.raw", "NOISE": "\n".join(lines)}
+    ngspice(folder, "noise_edges", fill("model/noise_edges.sp", values))
 
     # Convert each stage's noise by its slopes
     nodes = {node for stage in STAGES.values() for node in (stage[0], stage[2])}
     data = _read(folder / "noise_edges.raw", ["time", "v(up)", "v(dn)", *sorted(nodes)])
     t = data["time"]
-    variance, flicker, grid, stages = 0.0, 0.0, None, {}
+    variance, flicker, grid, results = 0.0, 0.0, None, {}
     for name, (node_in, rise_in, node_out, rise_out, _, _) in STAGES.items():
         spectrum = _read(folder / f"noise_stage_{name}.raw", ["frequency", "onoise_spectrum", "inoise_spectrum"])
         input_slope = slope(t, data[node_in], vdd / 2, rise_in, COMPARISON)
@@ -581,11 +584,11 @@ def measure_edges(corner, folder):
         part, grid, part_flicker = edge_noise(spectrum, input_slope, output_slope)
         variance += part
         flicker = flicker + part_flicker
-        stages[name] = {"trip_v": trips[name], "input_v_per_ps": input_slope * 1e-12,
-                        "output_v_per_ps": output_slope * 1e-12, "jitter_fs": float(np.sqrt(part)) * 1e15}
+        results[name] = {"trip_v": trips[name], "input_v_per_ps": input_slope * 1e-12,
+                         "output_v_per_ps": output_slope * 1e-12, "jitter_fs": float(np.sqrt(part)) * 1e15}
     widths = [pulse_width(t, data[node], vdd / 2, COMPARISON) for node in ("v(up)", "v(dn)")]
     duty = float(np.mean(widths)) * FREF
-    return variance, grid, flicker, duty, stages
+    return variance, grid, flicker, duty, results
 
 
 def measure(corner, folder, band, vctrl):

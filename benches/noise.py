@@ -20,7 +20,7 @@ DIVIDE = 32
 R, C1, C2 = 10e3, 34e-12, 3e-12
 
 # Bands nearest 3.2 GHz at mid-rail in this bench's own runs
-BANDS = {"tt": 8, "ss": 11}
+BANDS = {"tt": 8, "ss": 11, "ff": 5}
 
 
 def open_loop(frequency):

@@ -31,6 +31,7 @@ PUSH_STOP = 40e-9            # the pushing still creeps by about 10% between 20 
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 KICK_SPACING = 7             # whole periods between kicks, plus a golden-ratio fraction
+MAX_GAP = np.radians(60)     # widest stretch of the cycle that the kicks may leave out
 SETTLE = 8e-9                # the oscillator's phase is steady within a few fs from here
 POINTS = 24                  # bias points along the cycle for .noise
 LABEL = "estimate from the impulse sensitivity function and .noise, schematic"
@@ -162,6 +163,9 @@ def kicked_isf(edges, t, current, charge, q_max, harmonics=4, tolerance=0.05):
         worst = charges[np.argmax(np.abs(charges / charge - 1))]
         raise NoiseError(f"a kick carried {worst * 1e15:.2f} fC where {charge * 1e15:.2f} fC was set")
     theta, dphi = phase_steps(edges, times)
+    gap = np.max(np.diff(np.sort(np.concatenate((theta, theta[:1] + 2 * np.pi)))))
+    if gap > MAX_GAP:
+        raise NoiseError(f"the kicks leave {np.degrees(gap):.0f} degrees of the cycle unsampled")
     gamma = q_max * dphi / charges
     return fit_isf(theta, gamma, harmonics), theta, gamma
 
@@ -394,10 +398,13 @@ def _read(path, names=()):
         raise NoiseError(str(error)) from None
 
 
-def measure_isf(corner, folder, band, vctrl):
-    """One transient with charge kicks: the ISF and the node voltages along an unkicked cycle."""
+def measure_isf(corner, folder, band, vctrl, frequency=CARRIER):
+    """One transient with charge kicks: the ISF and the node voltages along an unkicked cycle.
+
+    The kicks are spaced by the given frequency's period, so that their phases step evenly.
+    """
     vdd = float(corner["vdd"])
-    period = 1 / CARRIER
+    period = 1 / frequency
     times = kick_times(SETTLE, period, KICKS)
     stop = times[-1] + (KICK_SPACING + 2) * period
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VCTRL": f"{vctrl:.6f}",
@@ -421,7 +428,8 @@ def measure_isf(corner, folder, band, vctrl):
 
 
 def measure_pushing(corner, folder, band, vctrl):
-    """df/dI of a steady current into the tail node, from two short runs that differ only by it."""
+    """Free-running frequency, and df/dI of a steady current into the tail node, from two short
+    runs that differ only by it."""
     vdd = float(corner["vdd"])
     frequencies = []
     for index, current in enumerate((0.0, PUSH)):
@@ -436,7 +444,7 @@ def measure_pushing(corner, folder, band, vctrl):
         if edges.size < 10:
             raise NoiseError(f"{name}: the oscillator gave {edges.size} cycles in its last 8 ns")
         frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
-    return (frequencies[1] - frequencies[0]) / PUSH
+    return frequencies[0], (frequencies[1] - frequencies[0]) / PUSH
 
 
 def measure_oscillator(corner, folder, band, vctrl, frequency, held):
@@ -598,10 +606,11 @@ def measure(corner, folder, band, vctrl):
 
     # Run each deck and note its CPU
     cpu = {"start": _children_cpu()}
-    isf, kick_theta, kick_gamma, frequency, amplitude, q_max, held = measure_isf(corner, folder, band, vctrl)
-    cpu["kick"] = _children_cpu()
-    pushing = measure_pushing(corner, folder, band, vctrl)
+    free_running, pushing = measure_pushing(corner, folder, band, vctrl)
     cpu["pushing"] = _children_cpu()
+    isf, kick_theta, kick_gamma, frequency, amplitude, q_max, held = measure_isf(
+        corner, folder, band, vctrl, free_running)
+    cpu["kick"] = _children_cpu()
     white, flicker_frequency, flicker, tail_frequency, tail_density = measure_oscillator(
         corner, folder, band, vctrl, frequency, held)
     cpu["oscillator"] = _children_cpu()

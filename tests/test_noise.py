@@ -72,6 +72,20 @@ def test_twice_the_phase_step_reads_as_twice_gamma():
     assert isf.rms == pytest.approx(np.sqrt(2), rel=0.01)
 
 
+def test_kicks_that_bunch_at_a_few_phases_are_refused():
+    # kicks two thirds of a period apart land on three phases only
+    period = 1 / FOSC
+    q_max = noise.tank_charge(FOSC, AMPLITUDE)
+    times = 5 * NS + (7 + 2 / 3) * period * np.arange(20)
+    t = np.arange(0, times[-1] + 12 * period, 0.5 * PS)
+    current = np.zeros_like(t)
+    for start in times:
+        current += 2e-3 * np.clip(1 - np.abs(t - start - 5 * PS) / (5 * PS), 0, None)
+    edges = noise.waveform.crossings(t, AMPLITUDE * np.sin(2 * np.pi * FOSC * t), 0.0)
+    with pytest.raises(noise.NoiseError, match="unsampled"):
+        noise.kicked_isf(edges, t, current, KICK, q_max)
+
+
 def test_a_kick_without_its_current_is_refused():
     t, vd, current, start = kicked_sine(np.cos)
     with pytest.raises(noise.NoiseError):

@@ -152,6 +152,12 @@ def tank_charge(frequency, amplitude, inductance=COIL_HENRY):
     return capacitance * amplitude
 
 
+def largest_gap(theta):
+    """Widest stretch of the cycle, in radians, that holds none of the phases."""
+    ordered = np.sort(np.mod(theta, 2 * np.pi))
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi))))
+
+
 def kicked_isf(edges, t, current, charge, q_max, harmonics=4, tolerance=0.05):
     """Gamma = q_max dphi / dq at each kick's phase, from the kicks in one current waveform.
 
@@ -163,7 +169,7 @@ def kicked_isf(edges, t, current, charge, q_max, harmonics=4, tolerance=0.05):
         worst = charges[np.argmax(np.abs(charges / charge - 1))]
         raise NoiseError(f"a kick carried {worst * 1e15:.2f} fC where {charge * 1e15:.2f} fC was set")
     theta, dphi = phase_steps(edges, times)
-    gap = np.max(np.diff(np.sort(np.concatenate((theta, theta[:1] + 2 * np.pi)))))
+    gap = largest_gap(theta)
     if gap > MAX_GAP:
         raise NoiseError(f"the kicks leave {np.degrees(gap):.0f} degrees of the cycle unsampled")
     gamma = q_max * dphi / charges

@@ -86,6 +86,14 @@ def test_kicks_that_bunch_at_a_few_phases_are_refused():
         noise.kicked_isf(edges, t, current, KICK, q_max)
 
 
+def test_evenly_spread_kicks_pass_the_gap_check_in_any_order():
+    theta = np.radians([300.0, 10.0, 100.0, 190.0, 250.0, 50.0, 140.0, 230.0, 330.0, 80.0, 170.0, 280.0])
+    assert np.degrees(noise.largest_gap(theta)) == pytest.approx(40.0)
+    assert np.degrees(noise.largest_gap(theta[::-1])) == pytest.approx(40.0)
+    assert np.degrees(noise.largest_gap(np.radians([350.0, 20.0, 200.0]))) == pytest.approx(180.0)
+    assert noise.largest_gap(theta) < noise.MAX_GAP
+
+
 def test_a_kick_without_its_current_is_refused():
     t, vd, current, start = kicked_sine(np.cos)
     with pytest.raises(noise.NoiseError):

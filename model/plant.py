@@ -165,9 +165,12 @@ class Plant:
         temp = self.temp_c
         if self._weights is None or self._weights[0] != temp:
             temps = self.temps
-            index = min(max(bisect.bisect_right(temps, temp) - 1, 0), len(temps) - 2)
-            weight = (temp - temps[index]) / (temps[index + 1] - temps[index])
-            self._weights = (temp, temps[index], temps[index + 1], weight)
+            if len(temps) == 1:
+                self._weights = (temp, temps[0], temps[0], 0.0)
+            else:
+                index = min(max(bisect.bisect_right(temps, temp) - 1, 0), len(temps) - 2)
+                weight = (temp - temps[index]) / (temps[index + 1] - temps[index])
+                self._weights = (temp, temps[index], temps[index + 1], weight)
         _, cold, hot, weight = self._weights
         low = interpolate(volts, *self.shapes[(band, cold)])
         high = interpolate(volts, *self.shapes[(band, hot)])

@@ -9,7 +9,7 @@ import pytest
 
 from gopril.run import BenchError
 from model import sequence
-from model.parameters import BANDS, TEMPS, ParameterError, Parameters, table_from_points
+from model.parameters import BANDS, TEMPS, BandTable, ParameterError, Parameters, table_from_points
 from model.plant import Controls, Plant, lock_voltage, locked_plant
 from model.port import PortFit
 from model.step import step_errors
@@ -224,3 +224,15 @@ def test_a_value_given_twice_fails(tmp_path):
     with pytest.raises(BenchError, match="one value"):
         one_value(log, "start_ns")
     assert read_values(log, "start_ns") == [[20.1], [20.2]]
+
+
+def test_a_table_of_one_temperature_holds_at_every_temperature():
+    print("one-temperature band table in the plant")
+    base = Parameters.typical()
+    curves = {key: value for key, value in base.band_table.curves.items() if key[1] == 27.0}
+    single = replace(base, band_table=BandTable(curves, (27.0,)))
+    plant = Plant(single, temp_c=27.0)
+    assert single.frequency(8, 0.9, 125.0) == pytest.approx(base.frequency(8, 0.9, 27.0))
+    assert plant.frequency(8, 0.9) == pytest.approx(base.frequency(8, 0.9, 27.0))
+    plant.temp_c = -40.0
+    assert plant.frequency(8, 0.9) == pytest.approx(base.frequency(8, 0.9, 27.0))

@@ -21,7 +21,7 @@ plots:
 	tclsh scripts/lock.tcl tt --plot-only
 
 # Each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
-CROSSING_BENCHES := vco div pump bias
+CROSSING_BENCHES := vco div pump bias pfd port leak
 
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 

@@ -28,6 +28,10 @@ cphy clk_phy 0 50f
 
 * Filter preset at the lock voltage
 .ic v(vctrl)=@VLOCK@ v(vfilt)=@VLOCK@ v(xana.vtune)=@VLOCK@
+* Start the detector idle
+* Its operating point can hold a state active, which pumps until the first edge and drags vctrl far
+* from the preset.
+.ic v(xana.xpfd.ub)={vdd} v(xana.xpfd.db)={vdd}
 @NODESET@
 
 .options method=trap

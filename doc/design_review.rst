@@ -3,14 +3,20 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it:
 headroom, range, stability and start-up at the worst corner, the logic's
-sequences, and the CPU time of the longest run. Each finding below gives its
-failing case, its severity, the fix now in the design, and the test or run that
-covers it. A finding whose part is not built yet names that part, and the part
-stands in ``signoff/pending`` until it is built.
+sequences, and the CPU time of the longest run. R15 to R26 came from later
+readings of the first transistor loop, its netlists, logs and waveforms, and of
+the revised plan. Each finding below gives its failing case, its severity, the
+fix now in the design, and the test or run that covers it. A finding whose part
+is not built yet names that part, and the part stands in ``signoff/pending``
+until it is built.
+
+Every figure in the table comes from ngspice runs of the schematics unless it
+is marked as a model figure, and each names its bench or run. Where a row is
+named without a figure, you read the figure from the CI run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 27 25
+   :widths: 5 30 7 30 28
 
    * - ID
      - Failing case
@@ -25,8 +31,9 @@ stands in ``signoff/pending`` until it is built.
      - Window vdd/2 ± 0.45 V, three AC-coupled varactor slices on offset bias
        points, Kvco about 220 MHz/V, band step cut to 0.8%.
      - vco bench, which prints Kvco and reach for every band at both
-       temperature ends (rows vco_low, vco_high, vco_overlap). The ramp rows
-       wait for the model.
+       temperature ends (rows vco_low, vco_high, vco_overlap). The model
+       bench runs the ramps from a band chosen at either end (rows
+       ramp_lock_drops and ramp_band_changes).
    * - R2
      - A search that kept a bit only below 256 counts could end 47.5 MHz low,
        with vctrl outside the window before any drift, and never counted
@@ -35,30 +42,42 @@ stands in ``signoff/pending`` until it is built.
      - Keep the bit while the count is 257 or less, keep every trial's count,
        count code 0000 when no trial was kept, and set cal_fail beyond 3
        counts.
-     - The logic bench, not built yet. The loop bench already picks its band
-       by the same rule from its own oscillator runs.
+     - Logic bench (row logic_bench) cases threshold_below and
+       threshold_above (256.9 and 258.1 counts), top_band_short (a table slow
+       everywhere ends at 1111 in cal_fail with lock never asserted),
+       top_band_within_cal_limit and top_band_beyond_cal_limit (253.4 and
+       251.6 counts), fast_everywhere (0000 counted, cal_fail) and
+       fast_within_reach. The model's known-answer tests keep a bit at 257
+       and drop it at 258, and end a table slow everywhere in cal_fail.
    * - R3
      - With pump current, Kvco and R free over corners, the product spanned
        3.3 to 1 and the bandwidth left 1.5 to 3 MHz at ss and ff.
      - high
      - Pump current from a fraction of vdd across res_high_po, so that Icp·R
        tracks the filter. Kvco held within ±15%, b = 16.
-     - pump bench (icp_r_v at every corner). The bandwidth and phase margin
-       rows wait for the model.
+     - pump bench (icp_r_v at every corner). Model bench rows bandwidth and
+       phase_margin, with the figures at the span ends beside them (R24).
    * - R4
      - Standby during the second search step kept trial code 1100, and the
        wake never locked. A restart write in standby drove the code to 1111.
      - high
-     - band_valid, as described in the logic's design, and band commands that
-       wait for a safe state.
-     - The logic bench, not built yet.
+     - band_valid, as described in the Control logic document under Standby
+       and wake, and band commands that wait for a safe state.
+     - Logic bench cases standby_in_step_1 to standby_in_step_4,
+       standby_through_reset and restart_in_standby.
    * - R5
      - A model with one gain and no window passed the ramp and wake rows by
        construction.
      - high
-     - The model uses each band's f(vctrl) at three temperatures, the pump's
-       currents against vctrl, and counts an exit from the window as a drop.
-     - The model and its known-answer test, not built yet.
+     - The model integrates the filter and port exactly over each reference
+       cycle, with each band's f(vctrl) at three temperatures, the pump's
+       currents against vctrl, a clamp at the pump's compliance, and the
+       tristate detector's reset delay and offset. An exit from the window
+       counts as a drop, and the wake case chooses the band at one
+       temperature end and wakes at the other.
+     - Model bench rows wake_lock, ramp_lock_drops and ramp_band_changes.
+       Known-answer tests in which a drift larger than the reach reports a
+       drop and a linear plant follows the closed-form second-order step.
    * - R6
      - A fixed coil Q of 11 hid that start-up at ss and 125 C needs 34% more
        transconductance.
@@ -71,19 +90,26 @@ stands in ``signoff/pending`` until it is built.
      - Mismatch and a long reset delay added up to 12.5 to 17.5 ps of static
        offset against the 10 ps row.
      - medium
-     - Up and down currents within 2% over the window, and a reset delay just
-       long enough at ss.
-     - pump bench, which finds the offset at both window ends and reports the
-       worse as offset_ps (row pump_offset). The lean detector misses it at ss
-       (12.1 ps at the low end), so the row stands open.
+     - Up and down currents within 2% over the window. The tristate NAND
+       detector (R15) resets through a two-inverter delay stage of 92 ps at
+       tt, 123 ps at ss and 72 ps at ff, and the pump's upb pull-down is
+       2.4 um.
+     - pump bench (row pump_offset, the worst of the low, mid and high
+       window points). It reads 6.45 ps at tt, 6.75 ps at ss and 6.48 ps at
+       ff.
    * - R8
      - 3 us of closed loop at 3.2 GHz took about 40 minutes a corner.
      - medium
      - Start from a preset lock voltage with a 0.5 ns phase step and run
-       1.5 us with a 5 ps step. The split run stays ready.
-     - loop bench, which prints cpu_s. The detector was cut from 132 to 49
-       devices, and the run at tt still took 2348 s of CPU, over the
-       30 minutes after which the split run must stand in. This stays open.
+       1.5 us at 50 points a tank cycle (6.25 ps). The band runs that set the
+       lock voltage use the same step, because integration at that step
+       moves the tank's frequency by a few MHz. The split run is not wired.
+     - loop bench, which prints cpu_s. A design run of the loop at tt with
+       the earlier filter and detector took 1132 s of CPU at 6.25 ps against
+       about 1400 s at 5 ps, with a lock error of 1.94 ps against 1.52 ps.
+       With the 80 pF filter the model's step response still moves by about
+       0.15 ps a cycle after 1.5 us, so the transistor run ends on the C1
+       tail. This stays open.
    * - R9
      - The first count could start while the filter's big capacitor still
        charged through R, 0.3 V short. cml2cmos and cp took currents that the
@@ -92,7 +118,9 @@ stands in ``signoff/pending`` until it is built.
      - A 128-cycle bias wait, a preset that drives vctrl and the filter's
        capacitor node, and bias outputs ib_cp and ib_buf.
      - pump bench, whose preset run prints preset_settle_ns with both nodes.
-       The bias wait is logic, not built yet.
+       Every cold start in the logic bench checks 128 cycles from en_bias to
+       en_osc, and the model bench's cold start (row cold_lock) uses the
+       bias start measured at the corner (bias_start_us).
    * - R10
      - A forced band that cannot lock (0000 at typical) leaves the sequencer
        waiting for lock, and the next band command is held for a state that
@@ -100,7 +128,8 @@ stands in ``signoff/pending`` until it is built.
      - high
      - Band commands also act while waiting for lock and after lol, and are
        held only during a band search or a timed start-up wait.
-     - The logic bench, not built yet. Two cases are planned for it.
+     - Logic bench cases forced_cannot_lock_then_band and
+       forced_cannot_lock_then_restart.
    * - R11
      - The bias bench started the block by a supply ramp, but the chip starts
        it by en on a settled supply, where a capacitor-kicked start-up can stay
@@ -115,16 +144,18 @@ stands in ``signoff/pending`` until it is built.
      - high
      - The vco bench starts the oscillator and buffer by en, with no initial
        condition, at every corner and both temperature ends.
-     - vco bench (row vco_start). Feeding the start time into the model's wake
-       and cold runs waits for the model.
+     - vco bench (row vco_start). The model bench measures the start from en
+       at the corner (osc_start_ns) and uses it in its cold start and wake
+       (rows cold_lock and wake_lock).
    * - R13
      - band_valid survived a failed search triggered by lol, so every later
        wake reused the failed code.
      - high
      - Clear band_valid at the start of every search and set it only on
        success.
-     - The logic bench, not built yet, with a failed lol search followed by
-       standby and wake.
+     - Logic bench cases failed_lol_search_then_wake and lol_with_search.
+       The planted fault lol_search_keeps_band_valid, which leaves band_valid
+       set at a lol search, gives 6 failures in the logic bench.
    * - R14
      - The extracted prescaler was simulated only in its own bench, so no run
        showed the loop, the band table or the PHY clock with the drawn block.
@@ -136,25 +167,32 @@ stands in ``signoff/pending`` until it is built.
      - The detector is a dynamic arm-and-evaluate design, not the tristate
        NAND detector, and its reset has no delay stage.
      - high
-     - A tristate NAND detector with a reset delay stage and matched input
-       receivers.
-     - Not built yet. The lean detector stays, with output drivers resized
-       for its routing (R16).
+     - A tristate NAND detector. Inverting receivers (ckr, ckf) are matched
+       within 2.5 ps at every corner. Two flip-flops of four NAND gates are
+       reset by a 4-input NAND through a two-inverter delay stage (92 ps
+       at tt, 123 ps at ss, 72 ps at ff), and the drivers are sized so that
+       each output pair crosses within 12 ps.
+     - Detector bench at tt, ss, ff and both temperature ends, which finds
+       no dead zone down to 0.5 ps and a delay of 186 to 309 ps. Pump bench
+       rows pump_offset, spur and spur_mismatch (-77.62 dBc at tt,
+       -73.40 dBc at ss, -77.86 dBc at ff, and -78.41 to -71.68 dBc over the
+       8 mismatch samples at ss).
    * - R16
      - The transistor loop ended 31 to 42 ps off, for a reason no bench
        showed.
      - high
-     - Two causes were found and mended in design runs of the schematics at
-       tt. div8's single output inverter gave fb a 157 ps rise with a long
-       tail, and the detector's output drivers were so weak that the 6 fF of
-       routing to the pump slowed the up switch's
-       turn-off and moved the zero-charge point by about 20 ps. div8 has a
-       tapered three-stage fb driver and the detector's drivers are 2.5 times
-       stronger. The pump bench now carries the routing and drives fb through
-       div8's output stage.
+     - Two causes were found and mended in design runs at tt. div8's single
+       output inverter gave fb a 157 ps rise, and the detector's weak output
+       drivers let 6 fF of routing to the pump move the zero-charge point by
+       about 20 ps. div8 has a tapered three-stage fb driver, and the pump
+       bench carries the routing and drives fb through div8's output stage.
+       The tristate NAND detector (R15) replaced the lean one, and the
+       detector and pump benches and the loop deck start it with both states
+       idle.
      - loop bench, which prints the error at the pins and at the detector's
-       core and its slope over the last 20 cycles (rows lock_tt and lock);
-       pump bench (row pump_offset).
+       core and its slope over the last 20 cycles (rows lock_tt and lock).
+       pump bench (row pump_offset). leak bench (row leak). The transistor
+       run still ends on the C1 tail (R8).
    * - R17
      - The slow corner seemed to settle with a correction of the wrong sign,
        because the charge was sampled at an arbitrary phase of the tank
@@ -162,71 +200,115 @@ stands in ``signoff/pending`` until it is built.
      - high
      - The loop bench takes the charge of each cycle from window averages
        over whole tank periods while the pump is idle, with a known-answer
-       test. A leakage bench is not built yet.
+       test. The leak bench holds the control node with the pump idle and
+       the oscillator running, and reads 0.16 to 1.82 nA at every corner and
+       both temperature ends, so the drift was not leakage.
      - loop bench (rows lock_cycles and lock_tt_cycles) and the tests of
-       ``gopril/measure.py``. The leakage row waits for its bench.
+       ``gopril/measure.py``. leak bench (row leak, 40 nA at most).
    * - R18
      - The oscillator's control port loads the filter with 1.05 to 2.1 pF,
        not 0.2 pF.
      - high
-     - The port now sits behind the third pole's resistor (R26), and C2 at
-       the pump is cut to 0.9 pF so that the total at the crossover stays
-       near the first design. The filter is not yet resized from a measured
-       port admittance.
-     - Not covered yet. The bandwidth and phase margin rows wait for the
-       model.
+     - The filter is resized with the port measured by the port bench (1.0
+       to 3.0 pF at 2 MHz across the window): R = 8.1 kohm (Icp·R = 1.62 V),
+       C1 = 80 pF, C2 = 0.70 pF, R3 = 2.0 kohm and C3 = 0.10 pF. With the
+       measured port and Kvco at each lock point and span end, the open-loop
+       model gives a margin of 55.25 degrees at worst, at the span ends, and
+       a crossover of 1.51 to 2.78 MHz (model). The model and loop benches measure the
+       port at the corner.
+     - Model bench rows bandwidth and phase_margin. loop bench row
+       model_agreement. The planted fault c1_unit_on_vctrl, which moves 4 pF
+       from C1 to C2, must take phase_margin below 50 degrees.
    * - R19
      - The transistor loop and CI did not fit their time.
      - high
      - The div bench finds fmax by bisection in six short runs, about a
-       minute a point instead of five. The split run is not wired yet.
-     - loop bench's cpu_s and the elapsed and CPU minutes that ``.ci/run``
-       prints.
+       minute a point instead of five. The loop runs at 50 points a tank
+       cycle (R8). A settling run with a behavioural oscillator and dividers
+       exists as bench loop_behavioural, but no row uses it and the ten
+       transistor cycles started in lock are not wired, so the split run
+       does not yet stand in.
+     - loop bench's cpu_s at each corner and the elapsed and CPU minutes
+       that ``.ci/run`` prints.
    * - R20
      - offset_ps left out mid-rail, and no bench judges pwin.
      - medium
-     - offset_ps is now the worst of the low, mid and high window points.
-       The detector bench for pwin is not built yet.
-     - pump bench (row pump_offset). pwin waits for the detector bench.
+     - offset_ps is the worst of the low, mid and high window points. pwin
+       comes from a NAND of both detector states into 12 kohm of res_high_po
+       and about 10 fF, and a static master-slave flip-flop samples it at
+       each comparison and holds it until the next. The detector bench
+       sweeps the phase error at every corner and both temperature ends, and
+       pwin rises between 183.1 ps (ff, -40 C) and 410.0 ps (ss, -40 C).
+     - pump bench (row pump_offset). Detector bench rows pwin_low (150 ps at
+       least) and pwin_high (450 ps at most). The planted fault
+       pwin_short_resistor, a 1.2 um window resistor in place of 12 um,
+       fails pwin_low at ff (58.3 ps).
    * - R21
      - The varactor feeds put a lag of 10 to 12 degrees into the oscillator's
        gain near the crossover.
      - high
-     - Not mended yet.
-     - Not covered yet.
+     - The feeds are cut from 20 kohm to 3.0 kohm. The taps come from a
+       string of six 0.41 kohm units at 0.5, 0.667 and 0.833 of vdd, which
+       en switches off (0.74 mA). The port bench measures the transfer from
+       vctrl to the varactors, and the model takes it into its open-loop
+       gain. The lag at 2.2 MHz is 1.87 degrees at tt, 1.89 at ss and 1.80
+       at ff, where the first cut measured 10.3 to 11.3 degrees at tt.
+     - port bench (row varactor_lag, 3 degrees at most). Model bench rows
+       bandwidth and phase_margin. loop bench row model_agreement, printed
+       with the undershoot of the transistors and of the model.
    * - R22
      - Band commands in standby and while locked bring R4 back.
      - high
      - In standby a forced band is stored at once and a restart is held until
-       standby falls, and a band move while locked drops lock without lol.
-       The control logic's design does not carry this rule yet.
-     - The logic bench, not built yet.
+       standby falls, and a band move while locked drops lock without lol,
+       as described in the Control logic document under Band commands.
+     - Logic bench cases restart_in_standby, force_in_standby and
+       force_while_locked.
    * - R23
      - The dividers restart at an arbitrary phase on wake.
      - high
-     - The logic is to release the dividers on a reference edge once the
-       oscillator runs.
-     - The logic and the model, not built yet.
+     - en_div leaves a flop, so the dividers are released on a reference
+       edge once the oscillator runs. div8 held its count while disabled,
+       so fb still came back at a phase that depended on where it stopped.
+       The fix is a defined divider state while disabled.
+     - model bench's wake_lock from the dividers' measured restart phase
+       (the divider reset is described under the divider). Every cold start
+       and wake in the logic bench checks that en_div rises exactly 32
+       cycles after en_osc.
    * - R24
      - The bandwidth holds at mid-rail but not at the lock points that drift
        reaches.
      - medium
-     - The model reports bandwidth and margin at the ends of the reachable
-       span.
-     - The model, not built yet.
+     - The model bench reports bandwidth and margin at every lock point that
+       drift reaches from the searched band, and runs the wake and ramp cases
+       there. The coupling MIMs are 1.2 pF on all three slices. The lowest
+       local Kvco within 56 MHz of mid-rail is 195 MHz/V (ss, -40 C), where
+       0.77 pF gave 121 MHz/V (ff, -40 C), in port_design bench runs.
+     - Model bench figures span_bw_low_mhz, span_bw_high_mhz and
+       span_pm_deg, printed beside the bandwidth and phase_margin rows, and
+       row wake_lock.
    * - R25
      - The CI time budget missed the model passes and the fault reruns.
      - medium
-     - See R19.
-     - The elapsed and CPU minutes that ``.ci/run`` prints.
+     - Benches share no results, so the model and loop benches each measure
+       their own blocks at the corner. The loop bench measures only what the
+       step needs, and the model bench takes 7-point curves only for the
+       bands that the search picks. The noise estimate finds the edge stages'
+       trip points in a deck of its own (7 to 16 s against 34 to 55 s). The
+       faults are aimed at short benches, except c1_unit_on_vctrl, which
+       reruns the model bench at every corner. See also R19.
+     - The model bench's cpu_blocks_s, the loop bench's cpu_s, and the
+       elapsed and CPU minutes that ``.ci/run`` prints.
    * - R26
      - The varactor wells put the tank's second harmonic on the control line,
        59 mV peak to peak at 6.4 GHz at the pump (design run of the
-       oscillator with its filter at tt, schematic).
+       oscillator with its filter at tt).
      - high
-     - A third pole: R3 = 3.0 kohm from vctrl to the varactor row and
-       C3 = 0.5 pF at the row, about 20 to 34 MHz with the port, and C2 cut to
-       0.9 pF. The ripple at the pump is under 1 mV. It did not move the
-       loop's static error, whose causes are under R16.
-     - loop bench, which prints ripple_mv at the pump and ripple_row_mv at
-       the row.
+     - A third pole from R3 = 2.0 kohm between vctrl and the varactor row
+       and C3 = 0.10 pF at the row, 15 to 22 times the crossover with the
+       port (model), and C2 = 0.70 pF at the pump. The leak bench measures
+       the ripple at the pump's node with the oscillator running, 0.34 to
+       1.55 mV (ff, -40 C). The pump bench still measures its offset
+       without the oscillator.
+     - leak bench (row pump_ripple, 2 mV at most). loop bench, which prints
+       ripple_mv at the pump and ripple_row_mv at the row.

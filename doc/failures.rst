@@ -2,9 +2,10 @@ Design failures
 ===============
 
 Each failure met while designing the blocks is kept here with its cause and its
-fix, so that it is not met again. Every figure here comes from ngspice runs of
-the schematics with the SKY130 models, in the block's own bench or in the loop
-bench as the note says. None comes from the model or an extracted layout.
+fix, so that it is not met again. Figures come from ngspice runs of the
+schematics with the SKY130 models, in the bench or run that each note names,
+unless the note marks them as model figures. None comes from an extracted
+layout.
 
 Bias
 ----
@@ -188,6 +189,14 @@ fb driver too weak for its route
    receivers' delay moved with that edge. A three-stage driver tapered by about
    2.5 now gives 41 ps up and 33 ps down in the same run.
 
+Divider phase after a wake
+   div8 held its count while disabled, so fb's first edge after en_div's
+   release came 2.4 ns after it at ff and 5.1 to 5.4 ns after it at tt and ss
+   (the model bench's divider restart run), at a phase set by where the count
+   had stopped. A wake from any phase of the 10 ns period then read 3.16 us at
+   tt and 3.85 us at ss against the 3 us row (model figures, design runs of the
+   model bench). The fix is a defined divider state while disabled.
+
 Loop bench
 ----------
 
@@ -202,6 +211,13 @@ Tank started by .ic
    An initial condition on the tank nodes put the whole top's operating point
    into source stepping and a singular matrix. A 5 mA current pulse of 100 ps
    between the tank nodes starts it instead, and is zero from 300 ps on.
+
+Detector active at the loop's start
+   With the tristate NAND detector, a design run of the loop bench at tt
+   (signoff sim) found vctrl at 0.30 V instead of the 0.90 V preset at the first
+   reference edge, because the operating point held dn active until that edge.
+   The error then undershot to -566 ps where the model gives -80 ps. The loop
+   deck now starts the detector idle with .ic on xana.xpfd.ub and xana.xpfd.db.
 
 Lean detector
 -------------
@@ -247,3 +263,141 @@ Third pole on the control line
    run of the oscillator with its filter at tt. R3 = 3.0 kohm from vctrl to the
    varactor row, C3 = 0.5 pF at the row and C2 cut to 0.9 pF bring it under
    1 mV at the pump (0.75 mV in the loop bench at tt).
+
+Tristate NAND detector
+----------------------
+
+Design runs without the signoff settings
+   Design runs of the detector and pump that did not load the project's
+   ``.spiceinit`` (ngbehavior=hsa, numdgt=10) put the offset up to 12 ps away
+   from signoff's runs of the same benches. Every design run now loads it.
+
+A detector state active from the operating point
+   The operating point could start with one detector state active. That state
+   pumped for about 2 ns and upset the pump's matching loop for tens of
+   nanoseconds, so the offset read 50 ps wrong at ff in the detector bench and
+   13.1 ps instead of 9.6 ps at ss in the pump bench. Both benches now set both
+   states idle by .ic.
+
+Offset beyond 10 ps at ss
+   pump_offset at ss reached 13.06 ps (pump bench), from the long overlap of up
+   and down and from the active start above. A four-inverter delay stage of
+   168 ps at tt had pushed ss to +23 ps. The .ic, a two-inverter stage (92 ps at
+   tt, 123 ps at ss) and a 2.4 um upb pull-down bring the worst of the low, mid
+   and high points to 6.75 ps at ss.
+
+pwin late and skewed
+   pwin first rose at 560 to 614 ps at ss, with 40 ps of skew between its two
+   sides (detector bench). A long RC and a NOR whose stack order favoured
+   one side caused it. A shorter RC (12 kohm and about 10 fF), NOR stacks in
+   both orders and a faster master latch give 183.1 to 410.0 ps over the
+   corners and both temperature ends.
+
+Charge gain above the pump current
+   Near lock the pump's net charge per unit of phase error is 292 to 453 uA
+   against 200 uA of pump current, in the detector runs that feed the model
+   (gain_ua), because both switches of a pair are briefly off at the
+   changeover. This is not mended and stays open.
+
+Control port, leakage and filter
+--------------------------------
+
+Leakage read during the amplitude settle
+   The leak bench read 44.6 nA at tt and -40 C when it averaged from 60 to
+   100 ns after a step. The varactors' charge follows the tank's amplitude as
+   it settles, with a time constant of 25 to 40 ns. The bench now averages from
+   200 ns and reads 0.16 to 1.82 nA at every corner and both temperature ends.
+
+cosh overflow at the leak bench's operating point
+   A leak run was voided by "out of range for cosh" at the operating point, for
+   the same reason as the varactor overflow above. The bench uses rshunt=1e12,
+   a hundred times the value that altered the varactors, with node sets and
+   one run with PWL steps.
+
+Ripple above 2 mV with C2 of 0.5 pF
+   With C2 = 0.5 pF the tank's second harmonic at the pump's node reached
+   2.07 mV at ff and -40 C (leak bench). C2 = 0.70 pF and C1 = 80 pF bring the
+   worst to 1.55 mV.
+
+Low gain at the span ends
+   With 0.77 pF coupling MIMs the local Kvco within 56 MHz of mid-rail fell to
+   121 MHz/V at ff and -40 C (port_design bench). Moving the taps to 4/9, 6/9
+   and 8/9 of vdd made it worse (116 and 145 MHz/V). Coupling MIMs of 1.2 pF on
+   all three slices lift the lowest to 195 MHz/V, at ss and -40 C.
+
+Model
+-----
+
+Band table from one stepped transient
+   One transient that stepped vctrl through several values did not give the
+   static band table. After each step the frequency moved 70% of the way at
+   once and then crept for over 38 ns, because the varactor feeds settle
+   slowly. Each band point now runs from its own operating point with a kick.
+
+Band runs too short at ss
+   The band runs counted from 5 ns, which ran past the end of the 9 ns run for
+   band 0 at ss. They count from 4.5 ns and end at 9.5 ns.
+
+Three-point band curves
+   The vco bench's three-point band table gave 215 to 227 MHz/V at mid-rail,
+   where a seven-point curve gives 262 to 268 MHz/V. The model bench measures
+   seven-point curves for the bands that the search picks.
+
+Typed-in values from design runs
+   Design runs without the project's ``.spiceinit`` gave a down current of
+   209.9 uA against 199.5 uA. Only bench runs are typed into the model's
+   typical parameters.
+
+Noise estimate
+--------------
+
+.noise and list sweeps
+   ngspice's .noise rejects a list sweep, so the noise decks sweep by dec.
+
+.noise without an AC source
+   .noise needs an AC value on its input source, which each noise deck gives.
+
+A save list limits later analyses
+   A save list in .control also limits every later analysis in the same run.
+   A save list must therefore cover what every analysis after it reads.
+
+Pump flicker weighted like white noise
+   The pump's flicker noise was first weighted by the on-time, as white noise
+   is, which gave a jitter estimate of 0.742 ps at tt. Slow noise passes the
+   pump's window as the duty cycle squared, so the estimate uses a windowed sum
+   with the duty squared for it. A design run of the model bench at tt now
+   gives 0.37 ps.
+
+Pushing formula
+   The first formula for the oscillator's pushing was dimensionally wrong. It
+   is now Gamma_dc = 2 pi q_max df/dI, with a test.
+
+Kicks on three phases at ff
+   At ff the oscillator's charge kicks landed on only three phases of the
+   cycle, which gave Gamma_rms of 0.50. The kicks are spaced by the period measured in the
+   pushing run, and a set of kicks that leaves more than 60 degrees unsampled
+   is refused.
+
+Edge deck with gmin stepping
+   The deck for the edge noise needed gmin stepping at each sweep point and
+   took 34 to 55 s. A separate trip-point deck takes 7 to 16 s.
+
+Control logic
+-------------
+
+Clock stopped after the first case
+   cocotb ends the tasks started inside a test when that test ends, so the
+   clock stopped after the first case of the logic bench. Each case starts its
+   own clock.
+
+Register writes lost after reset
+   The reset synchronizer holds reset for two edges, and writes made right
+   after reset were lost. The bench waits four cycles first.
+
+Plant not found by the simulator
+   cocotb's runner ignores PYTHONPATH, so the simulator did not find the
+   model's plant. The bench adds the repository root to sys.path.
+
+Lock timing counted from the wrong edge
+   A lock-timing check failed when pwin was already low before the wait
+   began. The check counts from whichever started later.

@@ -9,7 +9,6 @@ XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2
 XMenn enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate the clock
-* With en low ck0 stays low and the static latches hold every stage, so fb stays put.
 * 1 to 1 in a NAND, balanced edges at 0.8 GHz
 XMgp1 ck0b clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * static enable input, small
@@ -143,6 +142,18 @@ XMs3fn sf3 sb3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0
 XMs3kn s3 ck2b sf3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * least size keeper gate
 XMs3kp s3 sb2 sf3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* preset the count to 4 while disabled
+* With en low ck0 stays low, so stage 1's slave and the masters of stages 2 and 3 hold. Each
+* pull device below overrides one holding latch through its least-size keeper, and the stage
+* after it is transparent, so the count settles to 4 (fb high) from any state. The first fb rise
+* then comes on the 8th rising edge of clk after en rises.
+* beats the keeper TG's NMOS and PMOS in parallel from sf1
+XMrs1 s1 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* beats the keeper's least-size NMOS through its TG
+XMrm2 m2 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* beats the keeper's least-size PMOS through its TG
+XMrm3 m3 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * drive fb
 * Three stages, tapered by about 2.5, give fb edges of about 35 ps into the 25 fF of wire and

@@ -147,7 +147,8 @@ XMs3kp s3 sb2 sf3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.
 * With en low ck0 stays low, so stage 1's slave and the masters of stages 2 and 3 hold. Each
 * pull device below overrides one holding latch through its least-size keeper, and the stage
 * after it is transparent, so the count settles to 4 (fb high) from any state. The first fb rise
-* then comes on the 8th rising edge of clk after en rises.
+* then comes on the 8th rising edge of clk after en rises, about 10 ns later, so a release just
+* after a reference edge brings fb back close to the next one.
 * beats the keeper TG's NMOS and PMOS in parallel from sf1
 XMrs1 s1 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * beats the keeper's least-size NMOS through its TG

@@ -298,9 +298,9 @@ def time_domain(parameters, temp):
         if at == temp:
             cold = seconds
 
-    # Wake from every phase of a whole fb period
-    # div8 holds its count while disabled, so fb can return at any phase whatever the release.
-    phases = [parameters.tref * (k + 0.5) / 10 for k in range(10)]
+    # Wake from every start phase in the restart's spread
+    spread = parameters.restart_spread_s
+    phases = [parameters.restart_phase_s + spread * k / 2 for k in (-1, 0, 1)]
     cases = sequence.wake_cases(parameters, bands, phases)
     for chosen_at in bands:
         for wake_at in bands:

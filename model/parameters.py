@@ -306,9 +306,10 @@ class Parameters:
             pfd_delay_s=150e-12, pfd_offset_s=0.0, pwin_s=300e-12,
             # Oscillator start in band 8 and bias start from en (model.tables in a design run at tt)
             osc_start_s=19.17e-9, bias_start_s=0.0652e-6,
-            # Divider restart run at tt (model.tables.divider_restart in a design run): mean latency from en_div's release to fb's first
-            # rise over four tank phases, and its spread
-            restart_phase_s=5.102e-9, restart_spread_s=0.313e-9,
+            # Divider restart run at tt with div8 preset while disabled (model.tables.divider_restart in a
+            # design run): mean latency from en_div's release to fb's first rise over four tank phases,
+            # and its spread
+            restart_phase_s=10.107e-9, restart_spread_s=0.312e-9,
             sources={"typical": "typed in from the schematic runs at tt"},
         ).check()
 

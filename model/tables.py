@@ -223,7 +223,7 @@ def divider_restart(corner, folder, frequency=3.2e9):
     for index, release in enumerate(releases):
         lines += [f"alterparam trel = {release:.6e}",
                   "reset",
-                  f"tran 10p {release + 7e-9:.6e} 0 10p",
+                  f"tran 10p {release + 13e-9:.6e} 0 10p",
                   f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=1 from={release:.6e}",
                   f"let latency = tfb - {release + 50e-12:.6e}",
                   "echo restart_latency = $&latency",

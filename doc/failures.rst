@@ -195,7 +195,13 @@ Divider phase after a wake
    (the model bench's divider restart run), at a phase set by where the count
    had stopped. A wake from any phase of the 10 ns period then read 3.16 us at
    tt and 3.85 us at ss against the 3 us row (model figures, design runs of the
-   model bench). The fix is a defined divider state while disabled.
+   model bench). Three pull devices in div8 now preset its count to 4 while en
+   is low, so fb parks high and first rises on the 8th clk_div4 edge after the
+   release: 9.77 to 10.78 ns after it at tt, ss and ff at -40 and 125 C
+   (schematic, design runs of the restart deck over 16 tank phases). With the
+   release on a reference rising edge, fb returns within about 0.2 to 1.1 ns
+   after the next reference edge. The div bench kept div_range and phy_duty
+   at every corner with the preset in place.
 
 Loop bench
 ----------

@@ -25,7 +25,7 @@ ICP = 200e-6
 DELAY = 0.3e-9
 
 # Filter of spice/lpf.spice
-FILTER = {"r": 8.1e3, "c1": 80e-12, "c2": 0.7e-12, "r3": 2.0e3, "c3": 0.1e-12}
+FILTER = {"r": 8.5e3, "c1": 60e-12, "c2": 0.7e-12, "r3": 2.0e3, "c3": 0.1e-12}
 
 # Resistor and MIM corners against tt
 # Design runs: a res_high_po_1p41 of l = 20.5 (5.00, 5.64 and 4.30 kohm) and a 41.1 um MIM (3.40,

@@ -3,16 +3,17 @@
 .subckt lpf vctrl vfilt vtune vss
 
 * Zero resistor
-* 8.1 kohm puts the crossover at 2.46 MHz at the typical lock point (Kvco 341 MHz/V) and keeps it
-* within 1.5 to 2.8 MHz over every lock point and span end. Two 4.05 kohm segments of res_high_po
-* 1.41 um wide, the width of the pump's reference resistor, so that Icp R holds at 1.62 V.
-xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=16.38
-xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=16.38
+* 8.5 kohm puts the crossover at 2.5 MHz at the typical lock point and keeps it within 1.57 to
+* 2.87 MHz over every lock point and span end (model/loop_design.py). Two 4.25 kohm segments of res_high_po 1.41 um wide,
+* the width of the pump's reference resistor, so that Icp R holds at 1.70 V.
+xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=17.19
+xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=17.19
 
 * C1
-* 80 pF, 30 times C2 with the row and the control port (1.9 pF at the typical lock point), so that
-* the zero sits at 250 kHz, far enough below the crossover for 55 degrees at every corner.
-* Twenty 44.57 um square MIM units of 4.0 pF.
+* 60 pF, 15 to 33 times C2 with the row and the control port, puts the zero at 310 kHz and the
+* margin at 52 degrees or more at every lock point and span end. 80 pF gave 55 degrees but a C1 tail
+* slow enough to hold a wake from mid-rail at ss past 3 us.
+* Fifteen 44.57 um square MIM units of 4.0 pF.
 xc1_01 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_02 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_03 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
@@ -28,11 +29,6 @@ xc1_12 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_13 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_14 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_15 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xc1_16 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xc1_17 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xc1_18 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xc1_19 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xc1_20 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * C2
 * 0.70 pF at the pump's node. The control port and C3 behind R3 add to it at the crossover and set

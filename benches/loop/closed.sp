@@ -28,10 +28,10 @@ cphy clk_phy 0 50f
 
 * Filter preset at the lock voltage
 .ic v(vctrl)=@VLOCK@ v(vfilt)=@VLOCK@ v(xana.vtune)=@VLOCK@
-* Start the detector idle
-* Its operating point can hold a state active, which pumps until the first edge and drags vctrl far
-* from the preset.
-.ic v(xana.xpfd.ub)={vdd} v(xana.xpfd.db)={vdd}
+* Start the detector idle and its fb side disarmed
+* fb can sit high at the operating point, where the down latch holds either state. Left armed, it
+* pumps down from the start until the first reference edge and drags vctrl far from the preset.
+.ic v(xana.xpfd.ub)={vdd} v(xana.xpfd.db)={vdd} v(xana.xpfd.d3)=0 v(xana.xpfd.d5)={vdd}
 @NODESET@
 
 .options method=trap

@@ -24,15 +24,16 @@ Operating conditions
    * - Output
      - 3.2 GHz in the tank, 1.6 GHz clk_phy into 50 fF
    * - Loop
-     - N = 32, Icp = 200 uA, R = 10 kohm, C1 = 34 pF, C2 = 0.9 pF, and a third
-       pole of R3 = 3.0 kohm and C3 = 0.5 pF at the varactor row
+     - N = 32, Icp = 200 uA, R = 8.5 kohm, C1 = 60 pF, C2 = 0.70 pF, and a
+       third pole of R3 = 2.0 kohm and C3 = 0.10 pF at the varactor row
 
 Analog ports
 ------------
 
-The analog top ``gopril_analog`` contains every block. The control logic that
-drives its enables, band and preset is not built yet, so these ports are driven
-by the testbenches.
+The analog top ``gopril_analog`` contains every block. The control logic
+``gopril_logic`` (see the Control logic document) drives its enables, band and
+preset from the reference clock. The two are not yet joined in one top, so the
+analog benches drive these ports themselves.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +64,9 @@ by the testbenches.
      - drives vctrl and the filter's capacitor node to mid-rail
    * - pwin
      - output
-     - high after a comparison whose phase error exceeded about 300 ps (design
-       runs only; no bench judges it yet)
+     - set at each comparison and held until the next: high when the phase
+       error exceeded the window, low below it. The window lies between
+       @PWIN@ (detector bench, schematic, every corner at -40 and 125 C)
    * - vctrl, vfilt
      - analog
      - control voltage and the filter's capacitor node
@@ -72,23 +74,32 @@ by the testbenches.
      - analog
      - tank nodes
 
-Standby and relock
-------------------
+Start-up, standby and relock
+----------------------------
+
+After rst_n is released the bias starts and the sequencer waits 128 reference
+cycles. It then enables the oscillator with vctrl and the filter held at
+mid-rail, waits 32 cycles and releases the dividers on a reference edge. div8
+is preset while disabled, so fb first rises one reference period after the
+release. The band search takes four steps of 8 + 256 cycles, then preset is
+released and the pump enabled. @COLD@
 
 In standby the pump is off and in preset, the oscillator, buffer and dividers
 are off, and the bias stays on, so that vctrl and the filter's capacitor node
-sit at mid-rail and the band code is kept. On wake the oscillator is enabled,
-preset is released after 32 reference cycles and the pump is enabled, and the
-loop settles from mid-rail in the stored band. The wake time is a row of the
-phase-domain model, which is not built yet.
+sit at mid-rail and the band code is kept. lock falls without setting lol. When
+standby falls with a valid band, the oscillator is enabled, the dividers are
+released on a reference edge 32 cycles later, preset is released and the pump
+enabled, and the loop settles from mid-rail in the stored band. @WAKE@
 
 Performance
 -----------
 
 The figures, each with its corner, its source and the bench that made it, are
-in the results table of the README. All of them come from transistor-level
-schematics with estimated wire loads. None comes from an extracted layout or
-from the model yet.
+in the results table of the README. They come from transistor-level schematics
+with estimated wire loads, or from the phase-domain model fed by those
+schematics at the same corner. Jitter and phase noise are estimates from the
+impulse sensitivity function and .noise. None comes from an extracted layout
+yet.
 
 Power
 -----

@@ -222,8 +222,13 @@ Detector active at the loop's start
    With the tristate NAND detector, a design run of the loop bench at tt
    (signoff sim) found vctrl at 0.30 V instead of the 0.90 V preset at the first
    reference edge, because the operating point held dn active until that edge.
-   The error then undershot to -566 ps where the model gives -80 ps. The loop
-   deck now starts the detector idle with .ic on xana.xpfd.ub and xana.xpfd.db.
+   The error then undershot to -566 ps where the model gives -80 ps. Setting
+   ub and db idle by .ic was not enough: a second run at tt still read 0.37 V
+   and -494 ps, because fb sits high at the operating point, where the down
+   latch (d3 and d5) holds either state, and it came up armed and pulled db
+   low again 0.2 ns into the run. The loop deck now also sets d3 low and d5
+   high, and a 9 ns run of the same deck showed db high and vctrl within
+   25 mV of the preset until fb's first edge.
 
 Lean detector
 -------------

@@ -17,60 +17,46 @@ ref_in -50R-> [pfd] -up/dn-> [cp] --vctrl--+--> [vco] -outp/outn-> [cml2cmos] ->
 
 ## Results
 
-Every figure below comes from ngspice runs of the bench named beside it, with the
-SKY130 models. "Schematic" means the blocks' hand-written transistor netlists
-with junction areas and estimated wire loads. Nothing is extracted from a layout
-yet. Figures at several corners give the worst one and where it falls. Each was
-made by a whole `.ci/run` in a clean clone on the committed netlists, and the
-lock, pump, div and power figures were first seen in single-bench runs
-(`signoff sim signoff/gopril.toml BENCH --corner CORNER`) that gave the same
-values. The phase-domain model, the control
-logic and the layout are not built yet, so their rows have no figure and stand
-in `signoff/pending`.
+Every figure below comes from ngspice runs of the bench named beside it, with
+the SKY130 models, or from the phase-domain model fed by block runs at the same
+corner. "Schematic" means the blocks' hand-written transistor netlists with
+junction areas and estimated wire loads. "Model" means the NumPy and SciPy model
+in `model/`, whose inputs the model bench measures on the schematic at each
+corner. Jitter and phase noise are estimates from the impulse sensitivity
+function and .noise, because ngspice has no periodic noise analysis. Nothing is
+extracted from a layout yet. A figure at several corners gives the worst one and
+where it falls.
 
-| Row | Limit | Figure | Where | Source and run |
-|---|---|---|---|---|
-| lock_tt | at most 20 ps | 1.52 ps | tt | schematic, loop bench, worst of the last 20 cycles, 1.5 us after a 0.5 ns step, 1402 s of CPU |
-| lock_tt_cycles | at least 10 cycles | 10 cycles | tt | schematic, loop bench |
-| lock | at most 20 ps | 6.12 ps | ff (tt 1.52, ss 1.55) | schematic, loop bench at each corner |
-| lock_cycles | at least 10 cycles | 0 cycles, unmet | ff (10 at tt and ss) | schematic, loop bench |
-| vco_low | at most 3.12 GHz | 3.051 GHz | ff, -40 C | schematic, vco bench, 6 corner points and tt at 27 C |
-| vco_high | at least 3.28 GHz | 3.396 GHz | ss, -40 C | schematic, vco bench |
-| vco_overlap | at least 0.333 steps | 4.92 steps | ss, -40 C | schematic, vco bench |
-| vco_start (own) | at most 100 ns | 33.1 ns | ss, 125 C | schematic, vco bench, start from en |
-| div_range | at least 3.6 GHz | 4.3 GHz | ss, -40 C | schematic, div bench, bisection to 0.1 GHz |
-| phy_duty | 45 to 55% | 47.25 to 49.61% | ss, -40 C to ff, 125 C | schematic, div bench |
-| bias_start | at most 1.0 us | 0.069 us | ss | schematic, bias bench |
-| bias_start_ends (own) | at most 1.0 us | 0.076 us | ss, -40 C | schematic, bias bench, start from en and from a supply ramp |
-| bias_start_slow (own) | at most 1.0 us | 0 us | every point | schematic, bias bench, 100 us supply ramp |
-| spur | at most -40 dBc | -79.26 dBc | ss (tt -81.71, ff -81.27) | schematic, pump bench with its own Kvco run |
-| spur_mismatch | at most -40 dBc | -75.34 dBc | ss, worst of 8 samples | schematic, pump bench |
-| pump_offset | at most 10 ps | 7.36 ps | ss, mid-rail (tt 4.89, ff 6.85) | schematic, pump bench, worst of the low, mid and high window points |
-| power | at most 36 mW | 13.89 mW | tt | schematic, power bench, whole top near 3.2 GHz |
-| standby_power (stretch) | at most 0.5 mW | 0.474 mW | tt | schematic, power bench |
+@RESULTS@
 
-The loop bench picks its band with the search's rule from short oscillator runs,
-presets vctrl, the filter node and the varactor row to the lock voltage, applies a
-0.5 ns phase step and runs 1.5 us with every analog block on transistors. Beside
-its rows it prints the error at the detector's core, the slope of the error over
-the last 20 cycles and the tank ripple at the pump's node:
+The loop bench picks its band with the search's rule from short runs of the
+whole analog top, presets vctrl, the filter node and the varactor row to the
+lock voltage, starts the detector idle, applies a 0.5 ns phase step and runs
+1.5 us with every analog block on transistors at 50 points a tank cycle. It
+measures the model's inputs for that corner beside the run and compares the
+model's response to the same step:
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| error at the pins, ps | 1.52 | 1.55 | 6.12 |
-| error at the detector's core, ps | 7.13 | 8.14 | 11.62 |
-| slope over the last 20 cycles, ps a cycle | 0.091 | 0.158 | 0.025 |
-| 6.4 GHz ripple at the pump's node, mV peak to peak | 0.75 | 0.39 | 1.30 |
-| CPU, s, alone and in CI | 1402, 1510 | 1319, 1414 | 1519, 1630 |
+@LOOP@
 
-At tt and ss the error is still creeping up when the run ends, as the filter's
-C1 charges through R. The pump bench puts the zero-charge point, where the loop
-will settle, at 2.8 ps at tt and 7.4 ps at ss, so lock_cycles at ss holds at the
-end of the run only because the error has not yet left the 5 ps band that the
-cycle count allows. At ff the loop has settled at 6.1 ps and the last ten
-charges share the error's sign, so no cycle counts. The lock transient at tt is
-in `doc/plots/lock_tt.png`, drawn by `scripts/plot_lock.py` (`make plots`) from
-the bench's cycle table.
+The error still moves on C1's tail when the run ends, by the slope in the
+table, so the lock figures are taken on that tail (item `loop-settling` in
+`signoff/pending`). The lock transient at tt is in `doc/plots/lock_tt.png`,
+drawn by `scripts/plot_lock.py` (`make plots`) from the bench's cycle table.
+
+The model bench measures every block at the corner (the band table at -40, 27
+and 125 C, the pump's currents, the filter, the control port, the detector, the
+start times, the dividers' restart phase and the noise sources) and runs the
+model:
+
+@MODEL@
+
+The phase noise by source at tt is in `doc/plots/phase_noise.png`, drawn by
+`scripts/plot_noise.py` from the table that the model bench writes.
+
+Each block's shortest bench was also run once at the crossings of the
+specification's ranges (slow and cold, fast and hot at low supply, and passives
+against transistors). The results and what missed there are in
+`doc/crossings.rst`.
 
 ## Using it
 
@@ -82,7 +68,9 @@ open list in `signoff/pending`, which CI prints.
 | Command | What it does |
 |---|---|
 | `make` | runs the closed loop on transistors at the typical corner, prints its figures and draws `doc/plots/lock_tt.png` |
-| `make test` | runs the measurement tests and `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the unit tests (the measurements, the model, the logic's lint and harness) and `signoff run` on each configuration in `signoff/` |
+| `make lint` | runs Verilator's lint on the control logic |
+| `make -j4 crossings` | runs each block's shortest bench at the crossing corners of `benches/crossings.toml`, outside CI, into `build/crossings/` |
 
 `make test` is the test command that CI runs. `.ci/run` installs the Python
 packages, runs it, prints `signoff/pending` and ends with its elapsed and CPU
@@ -94,8 +82,11 @@ minutes. One bench at one corner runs with
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, and `gopril_analog.spice`, which only instantiates them |
-| `spice/behavioural/` | behavioural oscillator and dividers for the split loop run |
-| `benches/` | ngspice testbenches, and the closed-loop bench `loop.py` with its deck templates |
-| `gopril/` | waveform reading and loop measurements, with their tests in `tests/` |
+| `spice/behavioural/` | behavioural oscillator and dividers for a split loop run |
+| `benches/` | ngspice testbenches, the model and loop bench `pll.py` with its deck templates, and the logic bench `logic.py` |
+| `model/` | the phase-domain model: plant, logic rules, open-loop gain, noise, and the block measurements that feed it |
+| `rtl/` | the control logic in SystemVerilog, one module a file |
+| `tb/` | the logic's cocotb testbench around the model's plant, and its Icarus reset test |
+| `gopril/` | waveform reading, loop measurements and the ngspice runner, with their tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | design review, design failures, control logic and plots |
+| `doc/` | datasheet, design review, design failures, control logic, crossings and plots |

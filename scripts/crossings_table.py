@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ("ss_cold", "ff_hot_low", "ss_passive_low", "ff_passive_high")
-ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*?) \((at .*?)\) at (\w+)(.*)$")
+ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (.*?) \((at .*?)\) at (\w+)(.*)$")
+UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 
 
 def read(folder):
@@ -20,6 +21,13 @@ def read(folder):
         found = 0
         for line in log.read_text(errors="replace").splitlines():
             match = ROW.match(line.strip())
+            unmeasured = UNMEASURED.match(line.strip())
+            if unmeasured:
+                name = unmeasured.group(1)
+                rows.setdefault(name, {})[corner] = ("not measured", unmeasured.group(2).split(";")[0], "", "")
+                benches[name] = bench
+                found += 1
+                continue
             if not match:
                 continue
             name, verdict, figure, limit, _, rest = match.groups()
@@ -41,7 +49,7 @@ def main():
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Bench", "     - Limit"] + [f"     - {corner}" for corner in CORNERS]
     for name in sorted(rows, key=lambda row: (benches[row], row)):
-        limit = next(iter(rows[name].values()))[2].replace("at ", "")
+        limit = next((entry[2] for entry in rows[name].values() if entry[2]), "")
         lines += [f"   * - {name}", f"     - {benches[name]}", f"     - {limit}"]
         for corner in CORNERS:
             if corner not in rows[name]:
@@ -50,7 +58,10 @@ def main():
             verdict, figure, _, rest = rows[name][corner]
             where = re.search(r"temp=(-?\d+)", rest)
             text = figure + (f" at {where.group(1)} C" if where else "")
-            lines.append(f"     - {text}" + ("" if verdict == "met" else f", {verdict}"))
+            if verdict == "not measured":
+                lines.append(f"     - not measured, {figure}")
+            else:
+                lines.append(f"     - {text}" + ("" if verdict == "met" else f", {verdict}"))
     Path(sys.argv[2]).write_text("\n".join(lines) + "\n")
     print(f"wrote {sys.argv[2]} with {len(rows)} rows")
 

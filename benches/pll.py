@@ -221,7 +221,8 @@ def judge(path, vdd, behavioural, capacitances):
 def detector_values(parameters, corner, folder):
     """The parameters with the detector's delay, offset and window threshold measured at the corner."""
     found = detector.measure(corner, folder)
-    return replace(parameters, pfd_delay_s=found["delay_s"], pfd_offset_s=found["offset_s"], pwin_s=found["pwin_s"])
+    return replace(parameters, pfd_delay_s=found["delay_s"], pfd_offset_s=found["offset_s"], pwin_s=found["pwin_s"],
+                   charge_curve=found["charge_curve"])
 
 
 def measure_step_inputs(corner, folder, code):
@@ -400,7 +401,9 @@ def loop_bench(corner, folder, behavioural, stop):
 
     # Judge the run and compare it with the model
     figures, good, errors = judge(path, vdd, behavioural, row_capacitances(parameters))
-    model, _ = step_errors(parameters, PHASE_STEP, errors.size, temp, code)
+    # Start the model from the transistors' first error, the step that the deck really applied
+    model, _ = step_errors(parameters, errors[0], errors.size, temp, code)
+    figures["step_ps"] = errors[0] * 1e12
     figures["model_error_pct"] = measure.step_agreement(errors, model, PHASE_STEP)
     figures["undershoot_ps"] = measure.undershoot(errors) * 1e12
     figures["model_undershoot_ps"] = measure.undershoot(model) * 1e12

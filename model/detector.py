@@ -36,7 +36,9 @@ def parse(text):
         raise BenchError("detector: the charge gain must be positive")
     if values["pwin_lead_ps"] <= 0 or values["pwin_lag_ps"] <= 0:
         raise BenchError("detector: pwin thresholds must be positive magnitudes")
+    curve = charge_curve(text)
     return {
+        "charge_curve": curve,
         "delay_s": values["delay_ps"],
         "offset_s": values["offset_ps"],
         "gain_a": values["gain_ua"],
@@ -44,6 +46,26 @@ def parse(text):
         "pwin_lead_s": values["pwin_lead_ps"],
         "pwin_lag_s": values["pwin_lag_ps"],
     }
+
+
+def charge_curve(text):
+    """(error, charge) pairs of one comparison, sorted by error, from the charge_point lines."""
+    points = []
+    for line in re.findall(r"^charge_point = (.*)$", text, re.M):
+        words = line.split()
+        try:
+            error, charge = (float(word) for word in words)
+        except ValueError:
+            raise BenchError(f"detector: charge_point reads {line!r}") from None
+        if not all(value == value and abs(value) != float("inf") for value in (error, charge)):
+            raise BenchError("detector: a charge point is not finite")
+        points.append((error, charge))
+    points.sort()
+    if len(points) < 6:
+        raise BenchError(f"detector: {len(points)} charge points, six or more are needed")
+    if not (points[0][0] < 0 < points[-1][0] and points[0][1] > 0 > points[-1][1]):
+        raise BenchError("detector: the charge does not oppose the error at both ends of the sweep")
+    return tuple(points)
 
 
 def measure(corner, folder):

@@ -213,6 +213,9 @@ class Parameters:
     pfd_delay_s: float = 150e-12
     pfd_offset_s: float = 0.0
     pwin_s: float = 300e-12
+    # net charge of one comparison against the error at the pins, (seconds, coulombs) pairs; empty
+    # takes the pump's currents alone
+    charge_curve: tuple = ()
 
     # start-up
     osc_start_s: float = 33e-9

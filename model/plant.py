@@ -121,6 +121,7 @@ class Plant:
         self.pump_v = [float(value) for value in p.pump_v]
         self.pump_up = [float(value) for value in p.pump_up]
         self.pump_dn = [float(value) for value in p.pump_dn]
+        self.excess = excess_charge(p)
         self.shapes = p.band_table._shapes
         self.temps = p.band_table.temps
         self._weights = None
@@ -230,6 +231,20 @@ class Plant:
             total.append(gain * state + drive * (leak * second + charge * spread))
         return z, total
 
+    def _kick(self, z, total, comparisons, resets):
+        """Add each comparison's charge beyond the pump's currents, put in as it resets."""
+        errors, charges = self.excess
+        z, total = list(z), list(total)
+        for core, reset in zip(comparisons, resets):
+            charge = interpolate_clamped(core, errors, charges)
+            remaining = self.period - min(max(reset, 0.0), self.period)
+            for k in self.modes:
+                lam = self.lam[k]
+                growth = math.exp(lam * remaining)
+                z[k] += self.drive[k] * charge * growth
+                total[k] += self.drive[k] * charge * ((growth - 1) / lam if lam else remaining)
+        return z, total
+
     def _advance(self, z, duration, current):
         """Modal states after `duration` at a constant current, and their integrals over it."""
         integral = []
@@ -258,6 +273,7 @@ class Plant:
         events.sort()
         pieces = []
         comparisons = []
+        resets = []
         now = 0.0
         for when, kind in events + [(period, 2)]:
             # Clear the flip-flops at a pending reset
@@ -284,7 +300,8 @@ class Plant:
             if self.up and self.dn:
                 self.reset_at = when + delay
                 comparisons.append(self.up_rise - self.dn_rise)
-        return pieces, comparisons
+                resets.append(self.reset_at)
+        return pieces, comparisons, resets
 
     def _fb_edges(self, frequency, active_from, release):
         """fb's rising edges in this cycle and its count of oscillator cycles at the end."""
@@ -359,9 +376,11 @@ class Plant:
             fb_core = self.carry + [t + p.pfd_offset_s for t in edges]
             carry = [t - period for t in fb_core if t >= period]
             fb_core = [max(t, 0.0) for t in fb_core if t < period]
-            pieces, comparisons = self._detector(fb_core)
+            pieces, comparisons, resets = self._detector(fb_core)
 
             z, total = self._integrate(pieces, up_current, down_current, leak)
+            if pumping and self.excess:
+                z, total = self._kick(z, total, comparisons, resets)
             mean_control = math.fsum(map(float.__mul__, self.read_control, total)) / period
             mean = self.frequency(band, mean_control) if oscillating else 0.0
             converged = abs(mean - frequency) * period < 1e-4
@@ -408,6 +427,26 @@ class Plant:
                        out_of_window=not window_low <= vctrl <= window_high)
 
 
+def excess_charge(parameters):
+    """Charge of one comparison beyond the pump's mid-rail currents, against the error at the core.
+
+    The curve is measured at the pins, so the core error is shifted by the detector's offset.
+    Past the ends of the sweep the excess holds its end value, since the pump's own current then
+    carries the slope.
+    """
+    if not parameters.charge_curve:
+        return None
+    up = float(np.interp(parameters.preset_v, parameters.pump_v, parameters.pump_up))
+    down = float(np.interp(parameters.preset_v, parameters.pump_v, parameters.pump_dn))
+    errors, charges = [], []
+    for error, charge in parameters.charge_curve:
+        core = error - parameters.pfd_offset_s
+        ideal = -down * core if core > 0 else -up * core
+        errors.append(core)
+        charges.append(charge - ideal)
+    return errors, charges
+
+
 def interpolate_clamped(x, xs, ys):
     if x <= xs[0]:
         return ys[0]
@@ -446,6 +485,11 @@ def locked_plant(parameters, band, temp_c, volts, lead_s=0.0):
     if core_lead > 0:
         plant.dn, plant.dn_rise = True, -core_lead
         plant.count = frequency * core_lead
+
+        # Put in the part of the down pulse that ran before the reference edge
+        # The first cycle integrates only from its reference edge on.
+        charge = -plant.pump(volts)[1] * core_lead
+        plant.z = [state + drive * charge for state, drive in zip(plant.z, plant.drive)]
     else:
         plant.count = parameters.divide + frequency * core_lead
     return plant

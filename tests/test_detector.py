@@ -16,6 +16,12 @@ gain_ua = 329.6
 pwin low at the zero-charge point: 1
 pwin_lead_ps = 280.0
 pwin_lag_ps = 254.0
+charge_point = 1.5E-10 -3.1E-14
+charge_point = -3.0E-10 6.2E-14
+charge_point = 6.0E-11 -1.6E-14
+charge_point = -6.0E-11 1.5E-14
+charge_point = 3.0E-10 -6.1E-14
+charge_point = -1.5E-10 3.2E-14
 """
 
 
@@ -72,3 +78,19 @@ def test_empty_log_fails():
     print("parsing an empty log")
     with pytest.raises(BenchError):
         detector.parse("")
+
+
+def test_charge_curve_is_sorted_by_error():
+    print("reading the charge sweep")
+    curve = detector.parse(LOG)["charge_curve"]
+    assert [point[0] for point in curve] == pytest.approx([-3e-10, -1.5e-10, -6e-11, 6e-11, 1.5e-10, 3e-10])
+    assert curve[0][1] == pytest.approx(6.2e-14) and curve[-1][1] == pytest.approx(-6.1e-14)
+
+
+def test_charge_curve_of_the_wrong_sign_or_too_short_fails():
+    with pytest.raises(BenchError):
+        detector.parse(LOG.replace("charge_point = -3.0E-10 6.2E-14", "charge_point = -3.0E-10 -6.2E-14"))
+    with pytest.raises(BenchError):
+        detector.parse(LOG.replace("charge_point = 1.5E-10 -3.1E-14\n", ""))
+    with pytest.raises(BenchError):
+        detector.parse(LOG.replace("charge_point = 1.5E-10 -3.1E-14", "charge_point = 1.5E-10 nope"))

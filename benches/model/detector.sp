@@ -128,6 +128,25 @@ let shift = pe - $ek
 set shift = $&shift
 echo "pin error $&pe s: charge $&q C"
 destroy all
+
+* Sweep the net charge of one comparison across the error
+* The loop's gain near lock differs from the pump's current, so the model takes this curve.
+foreach e -300e-12 -150e-12 -60e-12 -25e-12 25e-12 60e-12 150e-12 300e-12
+  let ek = $e - $shift
+  set ek = $&ek
+  alterparam e1 = $ek
+  alterparam e2 = $ek
+  alterparam e3 = $ek
+  reset
+  tran 10p 15n
+  meas tran q integ i(vmeas) from=9.5n to=14.5n
+  meas tran tr when v(ref_in)=$mid rise=1 td=11n
+  meas tran tf when v(fb)=$mid rise=1 td=11n
+  let pe = tr - tf
+  echo "charge_point = $&pe $&q"
+  destroy all
+end
+
 let zero = $zero
 let shift = $shift
 let slope = $slope

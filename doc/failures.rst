@@ -359,6 +359,23 @@ Typed-in values from design runs
    209.9 uA against 199.5 uA. Only bench runs are typed into the model's
    typical parameters.
 
+Model against the transistor step
+   In the first clean-clone CI run of the joined loop, the model missed the
+   transistor loop's response to the 0.5 ns step by 26.3 to 34.2% of the step
+   (model_agreement, at most 20%), and undershot to -59 to -75 ps where the
+   transistors went to -123 to -210 ps. Three causes were found in the tt case,
+   rerunning the model on the same run's measured inputs. The model dropped the
+   part of the first down pulse that ran before the reference edge, because its
+   first cycle starts at that edge (28% before, 18.9% with it put back as an
+   initial charge, both with the next fix). The detector and pump deliver more
+   charge than the pump's current times the error: 436 uA of slope at 25 ps and
+   244 uA at 300 ps at tt (the detector's model deck, swept from -300 to
+   300 ps), and the model now adds that measured excess at each comparison.
+   The deck's real first error is 565 ps, not 500 ps, because fb comes 65 ps
+   earlier in the loop run than in the run that places the reference, and the
+   model now starts from the transistors' first error (16.8%). The undershoot
+   is still about half the transistors' (-100 against -183 ps at tt).
+
 Noise estimate
 --------------
 

@@ -6,6 +6,7 @@ import math
 import resource
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -89,10 +90,12 @@ def choose_band(folder, corner):
 def fit_band(folder, corner, code, offset=0.1):
     """Frequency of the chosen band either side of mid-rail, with the pump idle and preset off."""
     vdd = float(corner["vdd"])
-    points = {}
-    for side, volts in (("low", vdd / 2 - offset), ("high", vdd / 2 + offset)):
-        points[volts] = band_run(folder, corner, f"fit_{side}", code, 0, volts)
-    (v_low, f_low), (v_high, f_high) = sorted(points.items())
+    sides = (("low", vdd / 2 - offset), ("high", vdd / 2 + offset))
+
+    # Run both sides at once, since the loop waits for them
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(band_run, folder, corner, f"fit_{side}", code, 0, volts) for side, volts in sides]
+        (v_low, f_low), (v_high, f_high) = [(volts, run.result()) for (_, volts), run in zip(sides, runs)]
     kvco = (f_high - f_low) / (v_high - v_low)
     if not kvco > 0:
         raise BenchError(f"the oscillator's gain is {kvco / 1e6:.1f} MHz/V, not positive")
@@ -414,7 +417,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("model", "loop"))
     parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
-    parser.add_argument("--stop", type=float, default=1.5e-6, help="simulated time after the phase step starts, s")
+    parser.add_argument("--stop", type=float, default=1.3e-6, help="simulated time after the phase step starts, s")
     options = parser.parse_args()
     try:
         corner = environment()

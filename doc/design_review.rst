@@ -101,15 +101,16 @@ named without a figure, you read the figure from the CI run.
      - 3 us of closed loop at 3.2 GHz took about 40 minutes a corner.
      - medium
      - Start from a preset lock voltage with a 0.5 ns phase step and run
-       1.5 us at 50 points a tank cycle (6.25 ps). The band runs that set the
+       1.3 us at 50 points a tank cycle (6.25 ps), so that the loop bench and
+       the fault reruns fit CI's 30 minutes. The band runs that set the
        lock voltage use the same step, because integration at that step
        moves the tank's frequency by a few MHz. The split run is not wired.
      - loop bench, which prints cpu_s. A design run of the loop at tt with
        the earlier filter and detector took 1132 s of CPU at 6.25 ps against
        about 1400 s at 5 ps, with a lock error of 1.94 ps against 1.52 ps.
-       With the 80 pF filter the model's step response still moves by about
-       0.15 ps a cycle after 1.5 us, so the transistor run ends on the C1
-       tail. This stays open.
+       In the first clean-clone CI run of the joined loop (1.5 us, 60 pF
+       filter) the error still moved by 0.09 to 0.15 ps a cycle at the end,
+       so the transistor run ends on the C1 tail. This stays open.
    * - R9
      - The first count could start while the filter's big capacitor still
        charged through R, 0.3 V short. cml2cmos and cp took currents that the

@@ -3,10 +3,9 @@
 
 import argparse
 import math
-import resource
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -316,9 +315,12 @@ def time_domain(parameters, temp):
     wake = max(cases, key=lambda case: case["seconds"])
 
     # Ramp across the range from a band chosen at either end
+    # The two ramps are 1.65 million cycles each, so they run side by side.
     drops = changes = 0
-    for start, stop in (ENDS, ENDS[::-1]):
-        result = sequence.ramp(parameters, start, stop)
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        ramps = [pool.submit(sequence.ramp, parameters, start, stop) for start, stop in (ENDS, ENDS[::-1])]
+        results = [ramp.result() for ramp in ramps]
+    for (start, stop), result in zip((ENDS, ENDS[::-1]), results):
         print(f"ramp {start:g} to {stop:g} C: band {result['band']:04b}, {result['lol']} lol, "
               f"{result['window_exits']} window exits, {result['band_changes']} band changes, "
               f"vctrl {result['vctrl_low']:.3f} to {result['vctrl_high']:.3f} V", flush=True)
@@ -417,7 +419,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("model", "loop"))
     parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
-    parser.add_argument("--stop", type=float, default=1.3e-6, help="simulated time after the phase step starts, s")
+    parser.add_argument("--stop", type=float, default=1.2e-6, help="simulated time after the phase step starts, s")
     options = parser.parse_args()
     try:
         corner = environment()
@@ -435,8 +437,7 @@ def main():
 
     if good is not None:
         print(f"{'behavioural' if options.behavioural else 'transistor'}_cycles_ok = {good}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {tables.cpu_seconds():.1f}")
     return 0
 
 

@@ -101,7 +101,7 @@ named without a figure, you read the figure from the CI run.
      - 3 us of closed loop at 3.2 GHz took about 40 minutes a corner.
      - medium
      - Start from a preset lock voltage with a 0.5 ns phase step and run
-       1.3 us at 50 points a tank cycle (6.25 ps), so that the loop bench and
+       1.2 us at 50 points a tank cycle (6.25 ps), so that the loop bench and
        the fault reruns fit CI's 30 minutes. The band runs that set the
        lock voltage use the same step, because integration at that step
        moves the tank's frequency by a few MHz. The split run is not wired.

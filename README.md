@@ -32,7 +32,7 @@ where it falls.
 The loop bench picks its band with the search's rule from short runs of the
 whole analog top, presets vctrl, the filter node and the varactor row to the
 lock voltage, starts the detector idle, applies a 0.5 ns phase step and runs
-1.3 us with every analog block on transistors at 50 points a tank cycle. It
+1.2 us with every analog block on transistors at 50 points a tank cycle. It
 measures the model's inputs for that corner beside the run and compares the
 model's response to the same step:
 

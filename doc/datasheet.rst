@@ -66,7 +66,7 @@ analog benches drive these ports themselves.
      - output
      - set at each comparison and held until the next: high when the phase
        error exceeded the window, low below it. The window lies between
-       @PWIN@ (detector bench, schematic, every corner at -40 and 125 C)
+       183 and 410 ps (pfd bench, schematic, every corner at -40 and 125 C)
    * - vctrl, vfilt
      - analog
      - control voltage and the filter's capacitor node
@@ -82,14 +82,21 @@ cycles. It then enables the oscillator with vctrl and the filter held at
 mid-rail, waits 32 cycles and releases the dividers on a reference edge. div8
 is preset while disabled, so fb first rises one reference period after the
 release. The band search takes four steps of 8 + 256 cycles, then preset is
-released and the pump enabled. @COLD@
+released and the pump enabled. In the model the loop reaches lock with the
+phase error under 20 ps 13.44 to 13.76 us after rst_n at tt, ss and ff.
 
 In standby the pump is off and in preset, the oscillator, buffer and dividers
 are off, and the bias stays on, so that vctrl and the filter's capacitor node
 sit at mid-rail and the band code is kept. lock falls without setting lol. When
 standby falls with a valid band, the oscillator is enabled, the dividers are
 released on a reference edge 32 cycles later, preset is released and the pump
-enabled, and the loop settles from mid-rail in the stored band. @WAKE@
+enabled, and the loop settles from mid-rail in the stored band. In the model it
+relocks with the error under 20 ps within 1.79 to 2.35 us (worst at ss), from
+the dividers' measured restart phase, also when the band was chosen at one
+temperature end and the wake comes at the other.
+
+The model figures come from the model bench in the clean-clone CI run of commit
+29ad89a.
 
 Performance
 -----------
@@ -111,8 +118,8 @@ Power
      - Power at tt
      - Source
    * - Active, every block running near 3.2 GHz
-     - 13.89 mW
-     - schematic, power bench at tt
+     - 15.76 mW
+     - schematic, power bench at tt, CI run of 29ad89a
    * - Standby, bias, pump buffer and preset on
-     - 0.474 mW
-     - schematic, power bench at tt
+     - 0.439 mW
+     - schematic, power bench at tt, CI run of 29ad89a

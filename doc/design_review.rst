@@ -230,7 +230,9 @@ named without a figure, you read the figure from the CI run.
        transistor cycles started in lock are not wired, so the split run
        does not yet stand in.
      - loop bench's cpu_s at each corner and the elapsed and CPU minutes
-       that ``.ci/run`` prints.
+       that ``.ci/run`` prints: 927 to 1030 s of CPU for the loop bench and
+       23 minutes and 139.0 CPU-minutes for CI (clean-clone CI run of
+       29ad89a). The split run stays open.
    * - R20
      - offset_ps left out mid-rail, and no bench judges pwin.
      - medium
@@ -304,7 +306,9 @@ named without a figure, you read the figure from the CI run.
        faults are aimed at short benches, except c1_unit_on_vctrl, which
        reruns the model bench at every corner. See also R19.
      - The model bench's cpu_blocks_s, the loop bench's cpu_s, and the
-       elapsed and CPU minutes that ``.ci/run`` prints.
+       elapsed and CPU minutes that ``.ci/run`` prints. One model pass took
+       249 to 326 s of CPU (model bench, CI run of 29ad89a), above the
+       5 minutes aimed for at ff, which stays open.
    * - R26
      - The varactor wells put the tank's second harmonic on the control line,
        59 mV peak to peak at 6.4 GHz at the pump (design run of the

@@ -328,7 +328,27 @@ cosh overflow at the leak bench's operating point
 Ripple above 2 mV with C2 of 0.5 pF
    With C2 = 0.5 pF the tank's second harmonic at the pump's node reached
    2.07 mV at ff and -40 C (leak bench). C2 = 0.70 pF and C1 = 80 pF bring the
-   worst to 1.55 mV.
+   worst to 1.55 mV. The leak bench's figure covers the 80 pF filter. In the
+   transistor loop at ff the same component reads 2.93 mV with the final
+   60 pF filter (loop bench, CI run of 29ad89a), which stays open.
+
+Wake past 3 us with the 80 pF filter
+   With C1 = 80 pF and R = 8.1 kohm the zero sat at 250 kHz and the C1 tail was
+   slow. A wake from mid-rail with the band chosen at 125 C and the wake at
+   -40 C took 3.34 us at ss (model bench design run at ss, from the dividers'
+   measured restart phase). C1 = 60 pF and R = 8.5 kohm put the zero at
+   310 kHz, and the worst wake fell to 2.35 us at ss (model bench, CI run of
+   29ad89a), with the lowest margin over the reachable lock points at
+   51.4 degrees (ff) against 55 with 80 pF.
+
+CI over 30 minutes
+   The first clean-clone CI runs of the joined design took 34 minutes (with two
+   other runs on the machine) and 31 minutes (004e467, 172.7 CPU-minutes). The
+   1.5 us transistor loop bound the bench phase, and the fault on the model
+   row reran the model bench, whose two 1.65-million-cycle temperature ramps
+   ran one after the other. The loop now runs 1.2 us, the two ramps run in two
+   processes, and CI took 23 minutes and 139.0 CPU-minutes (29ad89a), then
+   20 minutes and 114.3 CPU-minutes (da38652).
 
 Low gain at the span ends
    With 0.77 pF coupling MIMs the local Kvco within 56 MHz of mid-rail fell to

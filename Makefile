@@ -3,13 +3,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint
+.PHONY: lock test unit signoff plots crossings lint layout
 
 # Typical-corner closed loop on transistors
 lock:
 	tclsh scripts/lock.tcl tt
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -31,3 +31,17 @@ crossings-%:
 # Control logic, Verilator lint
 lint:
 	verilator --lint-only -Wall --top-module gopril_logic rtl/*.sv
+
+# Drawn cells, one Magic script each
+# Magic exits 0 after an error in its script, so the log is searched and the GDS must be new.
+LAYOUT_CELLS := cml2cmos tspc_div2
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.mag
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@if grep -q "^Error" build/layout/$*.log; then grep "^Error" build/layout/$*.log; exit 1; fi
+	test -s $@

@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint layout
+.PHONY: lock test unit signoff plots crossings lint layout plot-layout
 
 # Typical-corner closed loop on transistors
 lock:
@@ -45,3 +45,7 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@if grep -q "^Error" build/layout/$*.log; then grep "^Error" build/layout/$*.log; exit 1; fi
 	test -s $@
+
+# Drawn cells side by side, with the klayout module of the EDA Python
+plot-layout: layout
+	$(PYTHON_EXE) scripts/plot_layout.py doc/plots/prescaler_layout.png $(LAYOUT_CELLS:%=build/layout/%.gds)

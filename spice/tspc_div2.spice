@@ -10,42 +10,43 @@ XMenn enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1
 
 * gate the clock
 * With en low the gated clock ck stays low and every stage below holds a static level.
-* wide so that the short low phase of a 5 GHz input still lifts clkb fully
-XMgp1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.305 pd=6.58 ps=9.87
+* 8 um, so clkb rises early and ck's low phase, which holds both precharges, gains time
+XMgp1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
 * static enable input, small
 XMgp2 clkb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stack of two, twice the inverter's NMOS
 XMgn1 clkb clk gmid vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
 * stack of two, twice the inverter's NMOS
 XMgn2 gmid en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
-* drives about 30 fF of clock gates with sharp edges
-XMcp ck clkb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45
-* half the PMOS
-XMcn ck clkb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
+* drives about 30 fF of clock gates and wiring with sharp edges
+XMcp ck clkb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
+* three quarters of the PMOS, so ck falls early for the same reason
+XMcn ck clkb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * sample the fed-back output
-* stacked PMOS, twice the NMOS, must finish within the low phase
-XMp1 a1 c vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stacked PMOS, three times the NMOS, must finish within the low phase at ss and -40 C
+XMp1 a1 c vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
 * same as the stacked partner
-XMp2 a ck a1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* single NMOS, half the PMOS stack
+XMp2 a ck a1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
+* single NMOS, a third of the PMOS stack, as a has most of a clock period to fall
 XMn1 a c vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge and evaluate
-* precharge needs only the low phase
-XMp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* precharge needs only the low phase, and 3 um lets the drawn b node finish it at ss and -40 C
+XMp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
 * discharge of b sets the maximum frequency
-XMn2 b a b1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* At 3 um b falls before the next stage's pull-down has dragged c low, which at ss and 125 C it did not at 2 um.
+XMn2 b a b1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
 * same as the stacked partner
-XMn3 b1 ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn3 b1 ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
 
 * hold the divided state
 * twice the NMOS, speeds the late rising edge of c
 XMp4 c b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
-* stacked, equal to the precharge stage
-XMn4 c ck c1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stacked, kept at 2 um, because a stronger pull-down drags c lower before b has fallen
+XMn4 c ck c1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.435 pd=2.58 ps=3.87
 * same as the stacked partner
-XMn5 c1 b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn5 c1 b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.435 pd=2.58 ps=3.87
 
 * park the latch when disabled
 * With the gated clock low, c would float. This pull-down parks it at 0, which every other node agrees with, so nothing fights.
@@ -71,6 +72,7 @@ XMrn1 r2 c vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd
 * drives clk_phy (50 fF) and the next divider
 XMqp q qx vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
 * ratio set with the resampling stage for 49 % duty cycle at tt
-XMqn q qx vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
+* 2.5 um, not 3, because the drawn qx and q wiring delays the rising edge of q and took about 2 % off the duty cycle.
+XMqn q qx vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=2 ad=0.3625 as=0.5438 pd=3.08 ps=4.62
 
 .ends tspc_div2

@@ -4,8 +4,7 @@ Design failures
 Each failure met while designing the blocks is kept here with its cause and its
 fix, so that it is not met again. Figures come from ngspice runs of the
 schematics with the SKY130 models, in the bench or run that each note names,
-unless the note marks them as model figures. None comes from an extracted
-layout.
+unless the note marks them as model figures or as extracted.
 
 Bias
 ----
@@ -202,6 +201,60 @@ Divider phase after a wake
    release on a reference rising edge, fb returns within about 0.2 to 1.1 ns
    after the next reference edge. The div bench kept div_range and phy_duty
    at every corner with the preset in place.
+
+Drawn cells
+-----------
+
+The figures in this section come from the prescaler bench and the div bench
+with the named cell extracted from its Magic layout (``signoff sim`` design
+runs), unless a note says otherwise.
+
+Two-finger NMOS gates left open
+   The kit's generator puts the channel-side contact of a two-finger nfet on
+   the right finger. The first tspc_div2 script wired to the left one, so LVS
+   found an nfet gate missing on en and on clk and several nets split. The
+   local-interconnect wires now land on the right-hand contacts.
+
+Gate contacts too close to the taps
+   Magic's full rules flagged licon.14 (pfet gate contacts 0.155 um from the
+   n-tap, 0.19 um needed) and licon.9 with psdm.5a (nfet gate contacts 0.16 um
+   from the p-tap, 0.235 um needed) in tspc_div2. The tap strips and then the
+   device rows were moved apart.
+
+Metal slips after a rail moved
+   Moving a rail left the source risers short of it (met1.2), and the redraw
+   left li and metal1 notches at the clk wire and the ck via and a clk pin
+   0.135 um from the clkb contact. Each was extended or moved until both DRC
+   decks were clean.
+
+Precharge of b unfinished at ss and -40 C
+   With the schematic's first sizes the extracted tspc_div2 divided only up
+   to 3.6 GHz at ss and -40 C, against 4.25 GHz on the schematic. b reached
+   only 1.1 V in the short low phase of ck, which follows the buffer's output
+   being high about 55% of the time, so c fell slowly and a could not rise.
+   The 2.85 fF of b's wiring weighed most: without it fmax read 3.91 GHz. The
+   precharge device xmp3 and the sampling stack xmp1 and xmp2 are 3 um, and
+   the clock gate's xmgp1 (8 um) and xmcn (6 um) are wider, so that ck falls
+   earlier and its low phase grows.
+
+Race in the c stage at ss and 125 C
+   After that change fmax at ss and 125 C fell to 4.06 GHz, because c's
+   pull-down pulled c low before b had fallen and q came out as runt pulses.
+   Widening the b discharge xmn2 and xmn3 from 2 to 3 um raised it. Widening
+   xmn4 and xmn5 instead made it worse (4.15 to 4.03 GHz), so they stay 2 um.
+
+Duty cycle taken by the wiring
+   The extracted wiring of qx and q took about two points off the duty cycle
+   of clk_phy, to 45.1% at ss and -40 C against the 45% row (div bench). The
+   output NMOS xmqn is 2.5 um in place of 3 um, which gives 47.0%.
+
+Bisection passed above a failure
+   The prescaler bench first halved a 0 to 7.2 GHz bracket. At ss and 125 C
+   the extracted divider failed from 4.20 to 4.45 GHz and passed again at
+   4.5 GHz, which the bisection reported as fmax. The bench now climbs from
+   3.6 GHz in 0.4 GHz steps to the first failure, halves the gap below it
+   twice, and checks six periods of q and two of q4 to within 0.1 of an
+   input cycle. The same netlist then reads 4.1 GHz.
 
 Loop bench
 ----------

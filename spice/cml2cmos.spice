@@ -12,7 +12,7 @@ XMdsw dsw en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=0.87 pd=
 * mirror the tail current
 * 25 times the diode, 0.5 mA
 * The 20 uA of ib charges this gate at start-up, so its area is kept small (L = 0.3) to start within a few ns.
-XMtail tail ib tsw vss sky130_fd_pr__nfet_01v8 l=0.3 w=30 nf=6 ad=2.61 as=3.48 pd=21.48 ps=28.64
+XMtail tail ib tsw vss sky130_fd_pr__nfet_01v8 l=0.3 w=30 nf=6 ad=3.48 as=2.61 pd=28.64 ps=21.48
 * wide so that the tail keeps its headroom
 XMtsw tsw en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=24 ps=30
 
@@ -29,12 +29,6 @@ XRbp vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=40 mult=1
 * matches the other side
 XRbn vbg gn vss sky130_fd_pr__res_high_po w=0.35 l=40 mult=1
 
-* add tap wire loads
-* 30 um of met3 from the tank at 0.1 fF/um
-Cwinp inp vss 3f
-* 30 um of met3 from the tank at 0.1 fF/um
-Cwinn inn vss 3f
-
 * couple the tank to the pair
 * The series MIM and the gate form a divider that passes about 70 % of the tank swing and shows the tank about 4 fF a side.
 * 14 fF against about 5 fF of gate
@@ -47,14 +41,14 @@ XCinn inn gn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=1
 XMinp dn gp tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
 * matches the other side
 XMinn dp gn tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
-* 1.2 kohm, 0.6 V swing at 0.5 mA, pole above 5 GHz
-XRlp vdd dp vss sky130_fd_pr__res_high_po w=1 l=2.5 mult=1
+* 1.7 kohm at the kit's 0.69 um width, 0.85 V of swing at 0.5 mA, so the larger first inverter still sees about 0.5 V at 4 GHz at ss and -40 C
+XRlp vdd dp vss sky130_fd_pr__res_high_po w=0.69 l=2.6 mult=1
 * matches the other side
-XRln vdd dn vss sky130_fd_pr__res_high_po w=1 l=2.5 mult=1
+XRln vdd dn vss sky130_fd_pr__res_high_po w=0.69 l=2.6 mult=1
 
 * couple one output to the inverter
-* 100 fF, several times the inverter's gate so that little swing is lost
-XCout dp x0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
+* 100 fF, about twice the first inverter's gate and wiring, so that about 80 % of the swing reaches x0
+XCout dp x0 sky130_fd_pr__cap_mim_m3_1 w=5.75 l=8.45 mult=1
 * about the load of the coupling path, keeps the two outputs balanced
 XCdum dn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
 
@@ -62,27 +56,24 @@ XCdum dn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
 * 38 kohm holds the input at the trip point without loading the 3 GHz swing
 XRfb x1 x0 vss sky130_fd_pr__res_high_po w=0.35 l=40 mult=1
 * 3 to 1 like the next stage, so the self-biased level sits at that stage's trip point
-XMsbp x1 x0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.305 pd=6.58 ps=9.87
-* gain at 5 GHz at ss and -40 C, gate still small against the coupling cap
-XMsbn x1 x0 sfoot vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsbp x1 x0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=6 ad=2.61 as=3.045 pd=19.74 ps=23.03
+* sized with the drawn wiring of about 9 fF at x0 and 7 fF at x1, so the extracted chain still gains at 4 GHz at ss and -40 C
+XMsbn x1 x0 sfoot vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=4 ad=1.0875 as=0.87 pd=8.95 ps=7.16
 * With en low the footer opens and the pull-up holds the input high, so no current flows through the inverter or its resistor.
 * three times the pull-down, so it barely moves the trip point
-XMsbf sfoot en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.305 pd=6.58 ps=9.87
+XMsbf sfoot en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=6 ad=2.61 as=3.045 pd=19.74 ps=23.03
 * least size, static
 XMsbu x0 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * drive the output
 * 3 to 1 keeps the duty cycle near 50 % at the slow corner
 XMd1p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.305 pd=6.58 ps=9.87
-* same as the first stage
+* 3 to 1 like the first stage, and a third of its size so that it loads x1 lightly
 XMd1n x2 x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * drives the first divider's clock gate
-XMd2p out x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=9 nf=3 ad=1.305 as=1.305 pd=10.74 ps=10.74
-* 3 to 1 ratio as the stage before
+* 1.5 to 1 rather than 3 to 1. The weaker pull-up loads x2 lightly and keeps clk high for a little under half the period, which the first divider needs at ss and -40 C.
+XMd2p out x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4.5 nf=2 ad=0.6525 as=0.9788 pd=5.08 ps=7.62
+* two thirds of the pull-up's width, so that clk falls fast
 XMd2n out x2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
-
-* add output wire load
-* 20 um of met2 to the first divider at 0.1 fF/um
-Cwout out vss 2f
 
 .ends cml2cmos

@@ -42,8 +42,9 @@ cwdnb dnb 0 6f
 xlpf vctrl vfilt vtune 0 lpf
 xvco vdd 0 vtune vdd vdd vdd 0 en vb outp outn vco
 xbuf vdd 0 outp outn en ib clk cml2cmos
-* tspc_div2 clock input, about 6 fF
-cclk clk 0 6f
+* load with the first divider and clk_phy
+xdiv2 vdd 0 clk en phy tspc_div2
+cphy phy 0 50f
 * control line from pump and filter to the varactors, 200 um of met2
 cwctrl vctrl 0 20f
 

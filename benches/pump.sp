@@ -74,8 +74,9 @@ rtun tun vco_ctrl 10k
 veno eno 0 dc {enosc}
 xvco vddo 0 vco_ctrl vddo vddo vddo 0 eno vbo outp outn vco
 xbuf vddo 0 outp outn eno ibo clk cml2cmos
-* tspc_div2 clock input, about 6 fF
-cclk clk 0 6f
+* load with the first divider and clk_phy
+xdiv2 vddo 0 clk eno phy tspc_div2
+cphy phy 0 50f
 * Kick the tank so that each gain run skips the start-up
 ikick outn outp dc 0 pulse(0 {kick} 2.2n 20p 20p 100p 1)
 

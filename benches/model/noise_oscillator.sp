@@ -25,7 +25,9 @@ ven en 0 {vdd}
 * Oscillator and its buffer
 xvco vdd 0 vctrl b0 b1 b2 b3 en vb outp outn vco
 xbuf vddb 0 outp outn en ib clk cml2cmos
-cclk clk 0 6f
+* load with the first divider and clk_phy
+xdiv2 vddb 0 clk en phy tspc_div2
+cphy phy 0 50f
 
 * Hold the tank
 * The sources short the tank at every frequency, so their currents are the noise that the

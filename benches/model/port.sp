@@ -27,8 +27,9 @@ vtune ctrl 0 dc {vdd/2} ac 1
 * oscillator and its buffer
 xvco vdd 0 ctrl b0 b1 b2 b3 en vb outp outn vco
 xbuf vddb 0 outp outn en ib clk cml2cmos
-* tspc_div2 clock input, about 6 fF
-cclk clk 0 6f
+* load with the first divider and clk_phy
+xdiv2 vddb 0 clk en phy tspc_div2
+cphy phy 0 50f
 
 .control
 set num_threads=1

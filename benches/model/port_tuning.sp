@@ -30,8 +30,9 @@ ven en 0 {vdd}
 * oscillator and its buffer
 xvco vdd 0 vctrl b0 b1 b2 b3 en vb outp outn vco
 xbuf vddb 0 outp outn en ib clk cml2cmos
-* tspc_div2 clock input, about 6 fF
-cclk clk 0 6f
+* load with the first divider and clk_phy
+xdiv2 vddb 0 clk en phy tspc_div2
+cphy phy 0 50f
 
 * start kick, 5 mA for 100 ps
 ikick outn outp pulse(0 5m 0.2n 20p 20p 100p 1)

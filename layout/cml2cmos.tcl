@@ -107,11 +107,11 @@ device Rfb res_high_po_0p35 11.695 8.08 0 l 10 nx 4 guard 0
 
 # place the inverters, n-channel row and p-channel row
 device Msbn nfet_01v8 15.2 2.55 0 w 1.5 l 0.15 nf 4 guard 0 viagate 0
-device Md1n nfet_01v8 17.46 2.3 0 w 2 l 0.15 nf 1 guard 0 viagate 0
-device Md2n nfet_01v8 19.3 2.3 1 w 1.5 l 0.15 nf 2 guard 0 viagate 0
+device Md1n nfet_01v8 17.7 2.3 1 w 1.5 l 0.15 nf 2 guard 0 viagate 0
+device Md2n nfet_01v8 19.78 2.3 1 w 1.5 l 0.15 nf 2 guard 0 viagate 0
 device Msbp pfet_01v8 15.2 5.8 0 w 3 l 0.15 nf 6 guard 0 viagate 0
-device Md1p pfet_01v8 17.7 5.8 0 w 3 l 0.15 nf 2 guard 0 viagate 0
-device Md2p pfet_01v8 19.3 5.425 0 w 2.25 l 0.15 nf 2 guard 0 viagate 0
+device Md1p pfet_01v8 17.94 5.8 0 w 3 l 0.15 nf 3 guard 0 viagate 0
+device Md2p pfet_01v8 20.02 5.425 0 w 2.25 l 0.15 nf 3 guard 0 viagate 0
 
 # place the footer, the bias switches and the mirror diode above the inverters
 device Msbf nfet_01v8 15.5 13.5 0 w 3 l 0.15 nf 6 guard 0 viagate 0
@@ -120,9 +120,9 @@ device Mdio nfet_01v8 19.6 13.0 0 w 1.2 l 0.3 nf 1 guard 0 viagate 0
 device Mbsw nfet_01v8 20.7 13.0 0 w 0.42 l 0.15 nf 1 guard 0 viagate 0
 
 # draw the n-wells and their taps
-rect nwell 13.3 3.75 20.1 8.85
+rect nwell 13.3 3.75 21.1 8.85
 tap ns 13.9 19.9 8.25
-rect metal1 13.4 7.95 20.3 8.55
+rect metal1 13.4 7.95 20.5 8.55
 via 13.6 8.25 2
 via 13.6 17.7 2
 rect metal2 13.415 8.25 13.785 17.7
@@ -289,11 +289,12 @@ rect poly 13.925 7.38 16.475 7.53
 rect poly 14.405 1.57 15.995 1.72
 rect poly 14.795 3.6 15.125 3.95
 rect poly 15.755 3.6 16.085 3.95
-rect poly 17.385 7.38 18.015 7.53
-rect poly 17.295 3.6 17.625 3.95
-rect poly 18.985 6.63 19.615 6.78
-rect poly 18.985 1.32 19.615 1.47
-rect poly 18.895 3.4 19.225 3.95
+rect poly 17.385 7.38 18.495 7.53
+rect poly 17.385 1.32 18.015 1.47
+rect poly 17.295 3.4 17.625 3.95
+rect poly 19.465 6.63 20.575 6.78
+rect poly 19.465 1.32 20.095 1.47
+rect poly 19.375 3.4 19.705 3.95
 
 # wire x1: first inverter drains, feedback resistor end and second inverter gates
 foreach x {14.24 15.2 16.16} {
@@ -303,15 +304,19 @@ rect metal1 14.125 3.46 17.245 3.69
 rect metal1 12.815 2.2 14.355 2.45
 licon 17.1 3.575
 rect locali 16.95 3.49 17.625 3.66
+rect locali 17.295 3.24 17.625 4.065
 
 # wire x2: second inverter drains to the output stage gates
-rect metal1 17.565 3.3 17.815 4.3
-rect metal1 17.565 3.865 18.645 4.095
-licon 18.5 3.98
-rect locali 18.35 3.895 19.225 4.065
+rect metal1 17.565 3.0 17.815 4.3
+rect metal1 18.545 3.865 18.775 4.3
+rect metal1 17.565 3.865 19.145 4.095
+licon 19.0 3.98
+rect locali 18.9 3.895 19.705 4.065
 
 # wire out: output stage drains
-rect metal1 19.185 3.05 19.415 4.3
+rect metal1 19.665 3.05 19.895 4.3
+rect metal1 19.665 3.45 20.855 3.7
+rect metal1 20.625 3.45 20.855 4.3
 
 # wire sfoot: pull-down sources up to the footer on metal3
 foreach x {14.72 15.68} {
@@ -334,13 +339,13 @@ via 16.7 16.45 3
 rect metal3 9.43 16.3 21.7 16.6
 
 # wire the inverter sources to the rails
-foreach x {17.24 18.82 19.78} {
+foreach x {17.22 18.18 19.3 20.26} {
     rect metal1 [expr {$x - 0.115}] 0.6 [expr {$x + 0.115}] 1.6
 }
 foreach x {13.76 14.72 15.68 16.64 17.22 18.18} {
     rect metal1 [expr {$x - 0.115}] 7.3 [expr {$x + 0.115}] 7.95
 }
-foreach x {18.82 19.78} {
+foreach x {19.3 20.26} {
     rect metal1 [expr {$x - 0.115}] 6.55 [expr {$x + 0.115}] 7.95
 }
 
@@ -376,7 +381,7 @@ foreach {name layer x1 y1 x2 y2} {
     inn metal4 3.85 17.5 4.35 18.0
     en metal3 20.5 16.3 21.0 16.6
     ib metal3 5.0 15.55 5.5 15.85
-    out metal1 19.185 3.3 19.415 4.05
+    out metal1 19.665 3.3 19.895 4.05
 } {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer

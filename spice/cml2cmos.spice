@@ -66,14 +66,15 @@ XMsbf sfoot en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=6 ad=2.61 as=3.045
 XMsbu x0 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * drive the output
-* 3 to 1 keeps the duty cycle near 50 % at the slow corner
-XMd1p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.305 pd=6.58 ps=9.87
-* 3 to 1 like the first stage, and a third of its size so that it loads x1 lightly
-XMd1n x2 x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives the first divider's clock gate
-* 1.5 to 1 rather than 3 to 1. The weaker pull-up loads x2 lightly and keeps clk high for a little under half the period, which the first divider needs at ss and -40 C.
-XMd2p out x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4.5 nf=2 ad=0.6525 as=0.9788 pd=5.08 ps=7.62
-* two thirds of the pull-up's width, so that clk falls fast
+* Both stages are sized for the drawn first divider, whose clock gate loads out more than the schematic's.
+* 3 to 1 keeps the duty cycle near 50 % at the slow corner, and 9 um drives the wider output stage
+XMd1p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* 3 to 1 like the first stage, and half its size so that it loads x1 lightly
+XMd1n x2 x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
+* 6.75 um charges the extracted clock gate and its wiring within the high half period at ss
+* 2.25 to 1 rather than 3 to 1. The weaker pull-up loads x2 lightly and keeps clk high for a little under half the period, which the first divider needs at ss and -40 C.
+XMd2p out x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6.75 nf=3 ad=1.305 as=1.305 pd=10.16 ps=10.16
+* 3 um already pulls the drawn clock gate down fast, so only the pull-up grows
 XMd2n out x2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37
 
 .ends cml2cmos

@@ -104,9 +104,68 @@ Performance
 The figures, each with its corner, its source and the bench that made it, are
 in the results table of the README. They come from transistor-level schematics
 with estimated wire loads, or from the phase-domain model fed by those
-schematics at the same corner. Jitter and phase noise are estimates from the
-impulse sensitivity function and .noise. None comes from an extracted layout
-yet.
+schematics at the same corner. The buffer cml2cmos and both divide-by-2 cells
+are drawn, so every bench that contains them simulates their extracted
+netlists, and a figure that includes them says so. Jitter and phase noise are
+estimates from the impulse sensitivity function and .noise.
+
+Drawn cells
+-----------
+
+The oscillator's buffer cml2cmos and the TSPC divide-by-2 tspc_div2 are drawn
+in Magic from the kit's device generators, one script each in ``layout/``
+(``make layout``). Both pass the kit's DRC decks and netgen LVS, and Magic's
+capacitance extraction replaces their estimated wire loads. Both divide-by-2
+instances use the drawn tspc_div2. The plot ``doc/plots/prescaler_layout.png``
+shows the two cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cml2cmos
+     - tspc_div2
+     - Source
+   * - Area
+     - @CML_AREA@ um2 (40.0 x 18.0 um)
+     - @DIV_AREA@ um2 (18.2 x 11.0 um)
+     - layout, prescaler configuration, @RUN@
+   * - Extracted wiring capacitance
+     - @CML_WIRE@ fF
+     - @DIV_WIRE@ fF
+     - extracted, prescaler configuration, @RUN@
+   * - DRC errors, LVS
+     - 0, matched
+     - 0, matched
+     - prescaler configuration, @RUN@
+
+The prescaler bench drives the extracted buffer from a tank stand-in (220 ohm a
+side, the smallest amplitude of the corners at the run's temperature), loads
+the extracted first divide-by-2 with 50 fF of clk_phy and the extracted second
+one, and finds the highest input frequency that is divided by exactly 2. Its
+scan climbs from 3.6 GHz in 0.4 GHz steps and stops at 7.2 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmax at -40 C
+     - fmax at 125 C
+   * - tt, 1.8 V
+     - @TT_M40@ GHz
+     - @TT_125@ GHz
+   * - ss, 1.71 V
+     - @SS_M40@ GHz
+     - @SS_125@ GHz
+   * - ff, 1.89 V
+     - @FF_M40@ GHz
+     - @FF_125@ GHz
+
+These are extracted figures from the prescaler bench in @RUN@. The
+specification asks for at least 3.6 GHz. With the divider chain in the div
+bench (extracted buffer and divide-by-2 cells, schematic div8) the chain
+divides by 32 up to @DIV_FMAX@ GHz at worst, and clk_phy's duty cycle lies
+between @DUTY_MIN@ and @DUTY_MAX@% (same run).
 
 Power
 -----

@@ -161,9 +161,14 @@ named without a figure, you read the figure from the CI run.
      - The extracted prescaler was simulated only in its own bench, so no run
        showed the loop, the band table or the PHY clock with the drawn block.
      - medium
-     - Once drawn, the extracted cml2cmos and first tspc_div2 replace their
-       schematics in the loop, vco and div benches, and those figures say so.
-     - The prescaler layout, not built yet.
+     - The drawn cml2cmos and tspc_div2 carry their ``layout`` key in the
+       loop's configuration, so every bench that contains them (loop, model,
+       vco, div, power, pump, port and leak) simulates their extracted
+       netlists, and both divide-by-2 instances use the drawn cell. Their
+       own configuration holds the extracted pair to prescaler_fmax.
+     - Prescaler bench (row prescaler_fmax, DRC and LVS in the prescaler
+       configuration), and the loop, vco, div and power benches on the
+       extracted cells in CI.
    * - R15
      - The detector is a dynamic arm-and-evaluate design, not the tristate
        NAND detector, and its reset has no delay stage.

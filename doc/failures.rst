@@ -248,6 +248,57 @@ Duty cycle taken by the wiring
    of clk_phy, to 45.1% at ss and -40 C against the 45% row (div bench). The
    output NMOS xmqn is 2.5 um in place of 3 um, which gives 47.0%.
 
+Load resistors at a width the kit does not draw
+   The kit draws high-poly resistors only at fixed widths, and a 1 um one
+   broke the contact rule at its heads. cml2cmos's loads are the 0.69 um
+   device at the length that gives the same resistance.
+
+Output capacitor did not fit
+   A 7 x 7 um MIM could not sit below the input capacitor, which needs
+   1.34 um to unrelated metal3 and 1.2 um between bottom plates. It is
+   5.75 x 8.45 um, still about 103 fF.
+
+First buffer drawing at 2.925 GHz
+   The kit's multi-finger transistors contact their gates alternately top and
+   bottom, and the first cml2cmos script joined them with local-interconnect
+   loops. These put 13 fF on x0 and 5 fF on x1, and the prescaler bench read
+   2.925 GHz at ss and -40 C with the buffer extracted. Without the chain's
+   wiring it read 4.16 GHz. The gate fingers are now tied by poly straps and
+   the n and p rows brought together, so that their gate pads meet in poly.
+
+Self-biased inverter short of gain
+   With the cleaner wiring (about 14 fF on x0, 5 fF of it to dp, and 7 fF on
+   x1) a doubled first inverter still read 3.6 GHz, with only 0.48 V of swing
+   at x0, and larger later stages made it worse. The self-biased inverter is
+   three times its first size (xmsbp 18 um, xmsbn 6 um, footer 18 um) and the
+   loads rose to about 1.7 kohm.
+
+Asymmetric gate load
+   The ib wire ran beside gn's gate loop and gave gn 0.3 fF more than gp. It
+   now runs on the cell's axis past both inputs, and gp and gn read 4.21 and
+   4.26 fF.
+
+Layout slips in the buffer
+   Both DRC decks and LVS found, and the script now avoids: resistor segments
+   at the cell's edge closer than 0.785 um to n-type diffusion, facing gate
+   pads crowded because the pfet's gate contacts sit 0.045 um further out
+   than the nfet's, n-well islands from the generator's own wells under the
+   shared well, a footer gate contact near the substrate tap, a metal2 pad
+   that shorted en to vdd, and an output source strip that missed the vss
+   rail.
+
+Drawn cells sized apart
+   Each cell was first sized for its own extracted wiring with the other
+   cell as schematic, and each read 4.05 GHz or more at ss and -40 C. Joined,
+   both extracted, the prescaler bench read 3.49 GHz at ss at both
+   temperature ends. The divider's wider clock gate (xmgp1 8 um) loaded the
+   buffer's output, whose driver had been halved to shorten clk's high phase,
+   so ck stayed high only about a third of the period and c could not
+   discharge. Design runs on the extracted netlists with only device widths
+   scaled found the buffer's drivers the cheapest fix. xmd1p is 9 um, xmd1n
+   3 um and xmd2p 6.75 um, and the prescaler bench reads 4.0 GHz at ss and
+   -40 C and 4.2 GHz at ss and 125 C, both cells extracted.
+
 Bisection passed above a failure
    The prescaler bench first halved a 0 to 7.2 GHz bracket. At ss and 125 C
    the extracted divider failed from 4.20 to 4.45 GHz and passed again at

@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 PIXELS_PER_UM = 30
 GAP_UM = 4.0
-TEXT_LAYER = (83, 44)
+TEXT_LAYER = (68, 5)
 
 
 def joined(gds_files):
@@ -33,7 +33,7 @@ def joined(gds_files):
                                      db.DTrans(x - box.left, -box.bottom)))
         label = db.DText(f"{cells[0].name} {box.width():.1f} x {box.height():.1f} um",
                          x, -2.0)
-        label.size = 1.2
+        label.size = 1.5
         top.shapes(text_layer).insert(label)
         print(f"plot_layout: {cells[0].name} is {box.width():.2f} x {box.height():.2f} um")
         x += box.width() + GAP_UM

@@ -20,12 +20,15 @@ ref_in -50R-> [pfd] -up/dn-> [cp] --vctrl--+--> [vco] -outp/outn-> [cml2cmos] ->
 Every figure below comes from ngspice runs of the bench named beside it, with
 the SKY130 models, or from the phase-domain model fed by block runs at the same
 corner. "Schematic" means the blocks' hand-written transistor netlists with
-junction areas and estimated wire loads. "Model" means the NumPy and SciPy model
-in `model/`, whose inputs the model bench measures on the schematic at each
-corner. Jitter and phase noise are estimates from the impulse sensitivity
-function and .noise, because ngspice has no periodic noise analysis. Nothing is
-extracted from a layout yet. A figure at several corners gives the worst one and
-where it falls.
+junction areas and estimated wire loads. The oscillator's buffer cml2cmos and
+the TSPC divide-by-2 tspc_div2 are drawn in Magic, and every bench that contains
+them simulates their extracted netlists (both divide-by-2 instances use the
+drawn cell). The Source column marks such figures "with drawn prescaler".
+"Extracted" means the two drawn cells alone. "Model" means the NumPy and SciPy
+model in `model/`, whose inputs the model bench measures at each corner on the
+same netlists. Jitter and phase noise are estimates from the impulse
+sensitivity function and .noise, because ngspice has no periodic noise
+analysis. A figure at several corners gives the worst one and where it falls.
 
 Each figure below is from the clean-clone CI run (`.ci/run`) of commit
 29ad89a, which ended in `SIGNOFF OPEN`. "(own)" marks the project's own rows.
@@ -145,15 +148,17 @@ against transistors). The results and what missed there are in
 ## Using it
 
 You need the `signoff` command, the project's sign-off tool, on your path, with
-ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+ngspice, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 open list in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the closed loop on transistors at the typical corner, prints its figures and draws `doc/plots/lock_tt.png` |
-| `make test` | runs the unit tests (the measurements, the model, the logic's lint and harness) and `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the unit tests (the measurements, the model, the logic's lint and harness), builds the layout and runs `signoff run` on each configuration in `signoff/` (`gopril.toml` for the whole IP, `prescaler.toml` for the drawn cells) |
 | `make lint` | runs Verilator's lint on the control logic |
+| `make layout` | builds the drawn cells' GDS and .mag in `build/layout/` from the Magic scripts in `layout/` |
+| `make plot-layout` | draws `doc/plots/prescaler_layout.png` from that GDS with the klayout module of `$PYTHON_EXE` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossing corners of `benches/crossings.toml`, outside CI, into `build/crossings/` |
 
 `make test` is the test command that CI runs. `.ci/run` installs the Python
@@ -166,11 +171,12 @@ minutes. One bench at one corner runs with
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, and `gopril_analog.spice`, which only instantiates them |
+| `layout/` | one Magic script a drawn cell (cml2cmos, tspc_div2), placing the kit's device generators and drawing the wiring |
 | `spice/behavioural/` | behavioural oscillator and dividers for a split loop run |
 | `benches/` | ngspice testbenches, the model and loop bench `pll.py` with its deck templates, and the logic bench `logic.py` |
 | `model/` | the phase-domain model: plant, logic rules, open-loop gain, noise, and the block measurements that feed it |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
 | `tb/` | the logic's cocotb testbench around the model's plant, and its Icarus reset test |
 | `gopril/` | waveform reading, loop measurements and the ngspice runner, with their tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `signoff/` | the sign-off configurations of the IP and of the drawn cells, their locked limits and the open list |
 | `doc/` | datasheet, design review, design failures, control logic, crossings and plots |

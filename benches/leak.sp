@@ -42,9 +42,10 @@ cwdnb dnb 0 6f
 xlpf vctrl vfilt vtune 0 lpf
 xvco vdd 0 vtune vdd vdd vdd 0 en vb outp outn vco
 xbuf vdd 0 outp outn en ib clk cml2cmos
-* load with the first divider and clk_phy
-xdiv2 vdd 0 clk en phy tspc_div2
-cphy phy 0 50f
+* load with the first divider's clock input
+* The drawn tspc_div2 takes 16 fF of charge per clock edge (extracted, tt). A capacitor stands in
+* for it because the divider's edges would set the time step of every oscillator run.
+cclk clk 0 16f
 * control line from pump and filter to the varactors, 200 um of met2
 cwctrl vctrl 0 20f
 

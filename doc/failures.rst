@@ -299,6 +299,16 @@ Drawn cells sized apart
    3 um and xmd2p 6.75 um, and the prescaler bench reads 4.0 GHz at ss and
    -40 C and 4.2 GHz at ss and 125 C, both cells extracted.
 
+Divider load set every oscillator run's time step
+   The drawn first divide-by-2 was first placed, with 50 fF of clk_phy, as the
+   buffer's load in every bench and model deck that runs the oscillator. Its
+   sharp edges set ngspice's time step there, and in the clean-clone CI run of
+   cf5818e the vco bench took 19 minutes in place of 3.5, the pump bench 20 in
+   place of 6, the model bench 13.5 in place of 3 and the leak bench 10 in
+   place of 3, so CI took over 40 minutes. Those decks now load the buffer
+   with 16 fF, the charge per clock edge of the extracted divider at tt. The
+   div, power and loop benches keep the drawn dividers themselves.
+
 Bisection passed above a failure
    The prescaler bench first halved a 0 to 7.2 GHz bracket. At ss and 125 C
    the extracted divider failed from 4.20 to 4.45 GHz and passed again at

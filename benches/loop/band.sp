@@ -31,7 +31,8 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 .ic v(vctrl)=@VCTRL@ v(vfilt)=@VCTRL@ v(xana.vtune)=@VCTRL@
 .nodeset v(outp)={vdd} v(outn)={vdd} v(vctrl)=@VCTRL@
 
-.options method=trap
+* KLU only speeds the solve, with results equal to the default solver
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -34,7 +34,8 @@ cphy clk_phy 0 50f
 .ic v(xana.xpfd.ub)={vdd} v(xana.xpfd.db)={vdd} v(xana.xpfd.d3)=0 v(xana.xpfd.d5)={vdd}
 @NODESET@
 
-.options method=trap
+* KLU only speeds the solve, with results equal to the default solver
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -29,9 +29,10 @@ ren enr en 100
 * oscillator loaded by its buffer, and the buffer by the first divider's clock input
 xvco vdd 0 vctrl b0 b1 b2 b3 en vb outp outn vco
 xbuf vdd 0 outp outn en ib clk cml2cmos
-* load with the first divider and clk_phy
-xdiv2 vdd 0 clk en phy tspc_div2
-cphy phy 0 50f
+* load with the first divider's clock input
+* The drawn tspc_div2 takes 16 fF of charge per clock edge (extracted, tt). A capacitor stands in
+* for it because the divider's edges would set the time step of every oscillator run.
+cclk clk 0 16f
 
 .control
 set num_threads=1

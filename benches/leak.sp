@@ -2,8 +2,9 @@
 
 * A 1 Tohm shunt on every node keeps the varactors' inner nodes from leaving the operating-point
 * matrix singular, where Newton drives a varactor's charge expression past cosh's range. It adds
-* under 0.01 nA to the node's current.
-.options method=trap rshunt=1e12
+* under 0.01 nA to the node's current. KLU in place of the default solver avoids the same overflow
+* in the operating point with the extracted buffer at tt and -40 C.
+.options method=trap rshunt=1e12 klu
 
 * supplies
 * The pump, the oscillator and the bench mirror have their own sources.
@@ -44,7 +45,7 @@ xvco vdd 0 vtune vdd vdd vdd 0 en vb outp outn vco
 xbuf vdd 0 outp outn en ib clk cml2cmos
 * load with the first divider's clock input
 * The drawn tspc_div2 takes 16 fF of charge per clock edge (extracted, tt). A capacitor stands in
-* for it because the divider's edges would set the time step of every oscillator run.
+* for it to keep the oscillator runs short.
 cclk clk 0 16f
 * control line from pump and filter to the varactors, 200 um of met2
 cwctrl vctrl 0 20f

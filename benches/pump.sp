@@ -76,7 +76,7 @@ xvco vddo 0 vco_ctrl vddo vddo vddo 0 eno vbo outp outn vco
 xbuf vddo 0 outp outn eno ibo clk cml2cmos
 * load with the first divider's clock input
 * The drawn tspc_div2 takes 16 fF of charge per clock edge (extracted, tt). A capacitor stands in
-* for it because the divider's edges would set the time step of every oscillator run.
+* for it to keep the oscillator runs short.
 cclk clk 0 16f
 * Kick the tank so that each gain run skips the start-up
 ikick outn outp dc 0 pulse(0 {kick} 2.2n 20p 20p 100p 1)

@@ -83,7 +83,7 @@ mid-rail, waits 32 cycles and releases the dividers on a reference edge. div8
 is preset while disabled, so fb first rises one reference period after the
 release. The band search takes four steps of 8 + 256 cycles, then preset is
 released and the pump enabled. In the model the loop reaches lock with the
-phase error under 20 ps 13.44 to 13.76 us after rst_n at tt, ss and ff.
+phase error under 20 ps 13.47 to 13.82 us after rst_n at tt, ss and ff.
 
 In standby the pump is off and in preset, the oscillator, buffer and dividers
 are off, and the bias stays on, so that vctrl and the filter's capacitor node
@@ -91,12 +91,12 @@ sit at mid-rail and the band code is kept. lock falls without setting lol. When
 standby falls with a valid band, the oscillator is enabled, the dividers are
 released on a reference edge 32 cycles later, preset is released and the pump
 enabled, and the loop settles from mid-rail in the stored band. In the model it
-relocks with the error under 20 ps within 1.79 to 2.35 us (worst at ss), from
+relocks with the error under 20 ps within 1.53 to 2.36 us (worst at ss), from
 the dividers' measured restart phase, also when the band was chosen at one
 temperature end and the wake comes at the other.
 
 The model figures come from the model bench in the clean-clone CI run of commit
-29ad89a.
+d116ee1, whose block measurements include the drawn buffer extracted.
 
 Performance
 -----------
@@ -127,17 +127,17 @@ shows the two cells.
      - tspc_div2
      - Source
    * - Area
-     - @CML_AREA@ um2 (40.0 x 18.0 um)
-     - @DIV_AREA@ um2 (18.2 x 11.0 um)
-     - layout, prescaler configuration, @RUN@
+     - 720 um2 (40.0 x 18.0 um)
+     - 201 um2 (18.2 x 11.0 um)
+     - layout, prescaler configuration, the clean-clone CI run of d116ee1
    * - Extracted wiring capacitance
-     - @CML_WIRE@ fF
-     - @DIV_WIRE@ fF
-     - extracted, prescaler configuration, @RUN@
+     - 108.5 fF
+     - 54.1 fF
+     - extracted, prescaler configuration, the clean-clone CI run of d116ee1
    * - DRC errors, LVS
      - 0, matched
      - 0, matched
-     - prescaler configuration, @RUN@
+     - prescaler configuration, the clean-clone CI run of d116ee1
 
 The prescaler bench drives the extracted buffer from a tank stand-in (220 ohm a
 side, the smallest amplitude of the corners at the run's temperature), loads
@@ -152,20 +152,20 @@ scan climbs from 3.6 GHz in 0.4 GHz steps and stops at 7.2 GHz.
      - fmax at -40 C
      - fmax at 125 C
    * - tt, 1.8 V
-     - @TT_M40@ GHz
-     - @TT_125@ GHz
+     - 5.1 GHz
+     - 5.5 GHz
    * - ss, 1.71 V
-     - @SS_M40@ GHz
-     - @SS_125@ GHz
+     - 4.0 GHz
+     - 4.2 GHz
    * - ff, 1.89 V
-     - @FF_M40@ GHz
-     - @FF_125@ GHz
+     - 7.2 GHz (scan end)
+     - 7.2 GHz (scan end)
 
-These are extracted figures from the prescaler bench in @RUN@. The
+These are extracted figures from the prescaler bench in the clean-clone CI run of d116ee1. The
 specification asks for at least 3.6 GHz. With the divider chain in the div
 bench (extracted buffer and divide-by-2 cells, schematic div8) the chain
-divides by 32 up to @DIV_FMAX@ GHz at worst, and clk_phy's duty cycle lies
-between @DUTY_MIN@ and @DUTY_MAX@% (same run).
+divides by 32 up to 4.2 GHz at worst, and clk_phy's duty cycle lies
+between 47.5 and 51.8% (same run).
 
 Power
 -----
@@ -177,8 +177,10 @@ Power
      - Power at tt
      - Source
    * - Active, every block running near 3.2 GHz
-     - 15.76 mW
-     - schematic, power bench at tt, CI run of 29ad89a
+     - 16.23 mW
+     - schematic with the drawn prescaler extracted, power bench at tt,
+       clean-clone CI run of d116ee1
    * - Standby, bias, pump buffer and preset on
      - 0.439 mW
-     - schematic, power bench at tt, CI run of 29ad89a
+     - schematic with the drawn prescaler extracted, power bench at tt,
+       clean-clone CI run of d116ee1

@@ -299,15 +299,36 @@ Drawn cells sized apart
    3 um and xmd2p 6.75 um, and the prescaler bench reads 4.0 GHz at ss and
    -40 C and 4.2 GHz at ss and 125 C, both cells extracted.
 
-Divider load set every oscillator run's time step
+Drawn cells slowed every oscillator run
    The drawn first divide-by-2 was first placed, with 50 fF of clk_phy, as the
-   buffer's load in every bench and model deck that runs the oscillator. Its
-   sharp edges set ngspice's time step there, and in the clean-clone CI run of
-   cf5818e the vco bench took 19 minutes in place of 3.5, the pump bench 20 in
-   place of 6, the model bench 13.5 in place of 3 and the leak bench 10 in
-   place of 3, so CI took over 40 minutes. Those decks now load the buffer
-   with 16 fF, the charge per clock edge of the extracted divider at tt. The
-   div, power and loop benches keep the drawn dividers themselves.
+   buffer's load in every bench and model deck that runs the oscillator. In
+   the clean-clone CI run of cf5818e the vco bench took 19 minutes against 3.5
+   in the run before the cells were drawn, the pump bench 20 against 6, the
+   model bench 13.5 against 3, the leak bench 10 against 3, and the spec pass
+   43 minutes. Those decks now load the buffer with 16 fF, the charge per
+   clock edge of the extracted divider at tt, and the div, power and loop
+   benches keep the drawn dividers themselves. In the CI run of d116ee1 the
+   leak bench took under a minute, but the vco bench still took 12
+   minutes, the pump bench 16 and the model bench 9, and the spec pass 26.
+   The extracted buffer itself is the cause there: Magic gives its 47
+   transistor fingers as separate devices and its 29 resistor segments each
+   with the kit's head resistance and parasitic capacitance, against 17
+   devices in the schematic. A 40 ns start of the oscillator with the
+   extracted buffer took 7.9 s of CPU against 4.6 s with the schematic
+   buffer, for the same 8026 time points, and 7.0 s with its wiring
+   capacitors removed (design runs at tt, -40 C). The loop decks are solved
+   with KLU, which gave the same waveforms 13% faster in a 30 ns design run.
+   CI's time stays open.
+
+Leak bench stopped in its operating point
+   In the clean-clone CI run of d116ee1 the leak bench's run at tt and -40 C
+   stopped with "out of range for cosh" in a varactor during the operating
+   point's gmin stepping, once the extracted buffer and the 16 fF divider load
+   were in the deck, so rows leak and pump_ripple had no value there. More gmin
+   steps or a nodeset on the tank did not help. With KLU in place of the
+   default solver the operating point converges with no error, and the bench
+   reads 1.83 nA and 1.10 mV there and the same figures as that CI run at its
+   other corners (``signoff sim`` design runs at tt, ss and ff).
 
 Bisection passed above a failure
    The prescaler bench first halved a 0 to 7.2 GHz bracket. At ss and 125 C

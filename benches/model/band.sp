@@ -31,7 +31,7 @@ xvco vdd 0 vctrl b0 b1 b2 b3 en vb outp outn vco
 xbuf vdd 0 outp outn en ib clk cml2cmos
 * load with the first divider's clock input
 * The drawn tspc_div2 takes 16 fF of charge per clock edge (extracted, tt). A capacitor stands in
-* for it because the divider's edges would set the time step of every oscillator run.
+* for it to keep the oscillator runs short.
 cclk clk 0 16f
 
 * start kick

@@ -31,49 +31,53 @@ sensitivity function and .noise, because ngspice has no periodic noise
 analysis. A figure at several corners gives the worst one and where it falls.
 
 Each figure below is from the clean-clone CI run (`.ci/run`) of commit
-29ad89a, which ended in `SIGNOFF OPEN`. "(own)" marks the project's own rows.
+d116ee1. Its gopril configuration ended in `SIGNOFF FAIL`, only because the
+leak bench's run at tt and -40 C stopped in its operating point (the leak
+bench now uses KLU, see the design failures), and its prescaler configuration
+in `SIGNOFF PASS`. "(own)" marks the project's own rows.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| lock_tt | at most 20 | 11.95 ps | tt | schematic, loop bench |
-| lock_tt_cycles | at least 10 | 10 cycles | tt | schematic, loop bench |
-| lock | at most 20 | 12.18 ps | ss (3 points from 2.364 to 12.18) | schematic, loop bench |
-| lock_cycles | at least 10 | 10 cycles | tt (3 points from 10 to 10) | schematic, loop bench |
-| model_agreement | at most 20 | 27.6 %, unmet | ff (3 points from 10.64 to 27.6) | model against schematic, loop bench |
-| vco_low | at most 3.12 | 3.007 GHz | ff, -40 C (6 points from 2.833 to 3.007) | schematic, vco bench |
-| vco_high | at least 3.28 | 3.441 GHz | ss, -40 C (6 points from 3.441 to 3.564) | schematic, vco bench |
-| vco_overlap | at least 0.3333 | 6.174 steps | ss, -40 C (6 points from 6.174 to 8.794) | schematic, vco bench |
-| cold_lock | at most 20 | 13.76 us | ss (3 points from 13.44 to 13.76) | model, model bench |
-| wake_lock | at most 3 | 2.35 us | ss (3 points from 1.79 to 2.35) | model, model bench |
-| ramp_lock_drops | at most 0 | 0 | tt (3 points from 0 to 0) | model, model bench |
-| ramp_band_changes | at most 0 | 0 | tt (3 points from 0 to 0) | model, model bench |
-| bandwidth | at least 1.5, at most 3 | 2.438 MHz | ss (3 points from 2.105 to 2.438) | model, model bench (open-loop crossover) |
-| phase_margin | at least 50 | 54.83 deg | tt (3 points from 54.83 to 55.42) | model, model bench |
-| jitter | at most 1.5 | 0.3907 ps | tt | model, estimate from ISF and .noise |
-| jitter_stretch (stretch) | at most 1.1 | 0.3907 ps | tt | model, estimate from ISF and .noise |
-| vco_phase_noise (stretch) | at most -110 | -116.7 dBc/Hz | ss | model, estimate from ISF and .noise |
-| spur | at most -40 | -71.8 dBc | ss (3 points from -76.75 to -71.8) | schematic, pump bench with its own Kvco run |
-| spur_mismatch | at most -40 | -70.13 dBc | ss sample 4 (8 points from -77.22 to -70.13) | schematic, pump bench, 8 mismatch samples |
-| pump_offset | at most 10 | 6.508 ps | ff (3 points from 6.281 to 6.508) | schematic, pump bench, worst of low, mid and high |
-| div_range | at least 3.6 | 4.3 GHz | ss, -40 C (6 points from 4.3 to 6.3) | schematic, div bench |
-| phy_duty | at least 45, at most 55 | 47.25 % | ss, -40 C (6 points from 47.25 to 49.6) | schematic, div bench |
-| bias_start | at most 1 | 0.06909 us | ss (3 points from 0.06058 to 0.06909) | schematic, bias bench |
-| power | at most 36 | 15.76 mW | tt | schematic, power bench |
-| standby_power (stretch) | at most 0.5 | 0.4388 mW | tt | schematic, power bench |
+| lock_tt | at most 20 | 11.91 ps | tt | schematic with drawn prescaler, loop bench |
+| lock_tt_cycles | at least 10 | 10 cycles | tt | schematic with drawn prescaler, loop bench |
+| lock | at most 20 | 12.07 ps | ss (3 values, 2.3972 to 12.074) | schematic with drawn prescaler, loop bench |
+| lock_cycles | at least 10 | 10 cycles | tt (3 values, 10 to 10) | schematic with drawn prescaler, loop bench |
+| model_agreement | at most 20 | 27.62 %, unmet | ff (3 values, 11.06 to 27.62) | model against schematic with drawn prescaler, loop bench |
+| vco_low | at most 3.12 | 3.007 GHz | ff, -40 C (6 values, 2.833 to 3.007) | schematic with drawn prescaler, vco bench |
+| vco_high | at least 3.28 | 3.442 GHz | ss, -40 C (6 values, 3.442 to 3.565) | schematic with drawn prescaler, vco bench |
+| vco_overlap | at least 0.3333 | 6.173 steps | ss, -40 C (6 values, 6.173 to 8.79) | schematic with drawn prescaler, vco bench |
+| cold_lock | at most 20 | 13.82 us | ss (3 values, 13.47 to 13.82) | model on schematic with drawn prescaler, model bench |
+| wake_lock | at most 3 | 2.36 us | ss (3 values, 1.53 to 2.36) | model on schematic with drawn prescaler, model bench |
+| ramp_lock_drops | at most 0 | 0 | tt (3 values, 0 to 0) | model on schematic with drawn prescaler, model bench |
+| ramp_band_changes | at most 0 | 0 | tt (3 values, 0 to 0) | model on schematic with drawn prescaler, model bench |
+| bandwidth | at least 1.5, at most 3 | 2.438 MHz | ss (3 values, 2.1053 to 2.4381) | model on schematic with drawn prescaler, model bench (open-loop crossover) |
+| phase_margin | at least 50 | 54.82 deg | tt (3 values, 54.822 to 55.415) | model on schematic with drawn prescaler, model bench |
+| jitter | at most 1.5 | 0.3907 ps | tt | model, estimate from ISF and .noise on schematic with drawn prescaler |
+| jitter_stretch (stretch) | at most 1.1 | 0.3907 ps | tt | model, estimate from ISF and .noise on schematic with drawn prescaler |
+| vco_phase_noise (stretch) | at most -110 | -116.7 dBc/Hz | ss | model, estimate from ISF and .noise on schematic with drawn prescaler |
+| spur | at most -40 | -71.79 dBc | ss (3 values, -76.75 to -71.79) | schematic with drawn prescaler, pump bench with its own Kvco run |
+| spur_mismatch | at most -40 | -70.13 dBc | ss sample 4 (8 values, -77.22 to -70.13) | schematic with drawn prescaler, pump bench, 8 mismatch samples |
+| pump_offset | at most 10 | 6.508 ps | ff (3 values, 6.2813 to 6.5085) | schematic with drawn prescaler, pump bench, worst of low, mid and high |
+| div_range | at least 3.6 | 4.2 GHz | ss, -40 C (6 values, 4.2 to 6.3) | schematic with drawn prescaler, div bench |
+| phy_duty | at least 45, at most 55 | 47.48 % | ss, -40 C (6 values, 47.48 to 51.768) | schematic with drawn prescaler, div bench |
+| bias_start | at most 1 | 0.06909 us | ss (3 values, 0.060585 to 0.069092) | schematic, bias bench |
+| power | at most 36 | 16.23 mW | tt | schematic with drawn prescaler, power bench |
+| standby_power (stretch) | at most 0.5 | 0.4388 mW | tt | schematic with drawn prescaler, power bench |
 | logic_bench | at most 0 | 0 | tt | cocotb on Icarus around the model plant, logic bench |
 | logic_checks | at least 20 | 353 | tt | logic bench |
 | logic_reset | at most 0 | 0 | tt | Icarus reset test, logic bench |
+| prescaler_fmax | at least 3.6 | 4.0 GHz | ss, -40 C (6 values, 4.0 to 7.2) | extracted cml2cmos and tspc_div2, prescaler bench |
 | flow_violations | at most 0 | no figure, open |  | the OpenROAD flow of the logic is not written yet |
 | flow_setup | at least 0 ns | no figure, open |  | the OpenROAD flow of the logic is not written yet |
 | flow_hold | at least 0 ns | no figure, open |  | the OpenROAD flow of the logic is not written yet |
-| vco_start (own) | at most 100 | 34.37 ns | ss, 125 C (6 points from 13.19 to 34.37) | schematic, vco bench |
-| bias_start_ends (own) | at most 1 | 0.07588 us | ss, -40 C (6 points from 0.05194 to 0.07588) | schematic, bias bench |
-| bias_start_slow (own) | at most 1 | 0 us | tt, -40 C (6 points from 0 to 0) | schematic, bias bench |
-| pwin_low (own) | at least 150 | 183.1 ps | ff, -40 C (6 points from 183.1 to 384) | schematic, pfd bench |
-| pwin_high (own) | at most 450 | 410 ps | ss, -40 C (6 points from 186.3 to 409.9) | schematic, pfd bench |
-| varactor_lag (own) | at most 3 | 1.89 deg | ss (3 points from 1.796 to 1.889) | schematic, port bench |
-| leak (own) | at most 40 | 1.797 nA | tt, -40 C (6 points from 0.1647 to 1.796) | schematic, leak bench |
-| pump_ripple (own) | at most 2 | 1.551 mV | ff, -40 C (6 points from 0.3385 to 1.551) | schematic, leak bench |
+| vco_start (own) | at most 100 | 34.37 ns | ss, 125 C (6 values, 12.921 to 34.374) | schematic with drawn prescaler, vco bench |
+| bias_start_ends (own) | at most 1 | 0.07588 us | ss, -40 C (6 values, 0.051936 to 0.075876) | schematic, bias bench |
+| bias_start_slow (own) | at most 1 | 0 us | tt, -40 C (6 values, 0 to 0) | schematic, bias bench |
+| pwin_low (own) | at least 150 | 183.1 ps | ff, -40 C (6 values, 183.1 to 384.03) | schematic, pfd bench |
+| pwin_high (own) | at most 450 | 410 ps | ss, -40 C (6 values, 186.34 to 409.95) | schematic, pfd bench |
+| varactor_lag (own) | at most 3 | 1.89 deg | ss (3 values, 1.7965 to 1.8895) | schematic with drawn prescaler, port bench |
+| leak (own) | at most 40 | 1.835 nA | tt, -40 C (6 values, 0.1615 to 1.835) | schematic with drawn prescaler, leak bench with KLU, `signoff sim` design runs at tt, ss and ff after d116ee1 (that CI run had no value at tt, -40 C) |
+| pump_ripple (own) | at most 2 | 1.552 mV | ff, -40 C (6 values, 0.3394 to 1.552) | as for leak |
 
 The loop bench picks its band with the search's rule from short runs of the
 whole analog top, presets vctrl, the filter node and the varactor row to the
@@ -85,20 +89,21 @@ model's response to the same step (same CI run):
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band chosen by the search rule | 8 | 10 | 5 |
-| lock voltage, V | 0.900 | 0.890 | 0.971 |
-| Kvco from the two fit runs, MHz/V | 337 | 325 | 304 |
-| first error at the pins, ps | 565.0 | 565.0 | 565.0 |
-| error at the pins, worst of the last 20 cycles, ps | 11.95 | 12.18 | 2.36 |
-| error at the detector core, ps | 12.55 | 14.47 | 3.42 |
-| slope over the last 20 cycles, ps a cycle | 0.266 | 0.217 | 0.212 |
+| lock voltage, V | 0.900 | 0.890 | 0.970 |
+| Kvco from the two fit runs, MHz/V | 338 | 325 | 304 |
+| first error at the pins, ps | 565.0 | 565.0 | 565.1 |
+| error at the pins, worst of the last 20 cycles, ps | 11.91 | 12.07 | 2.40 |
+| error at the detector core, ps | 12.51 | 14.37 | 3.45 |
+| slope over the last 20 cycles, ps a cycle | 0.255 | 0.214 | 0.220 |
 | 6.4 GHz ripple at the pump node, mV peak to peak | 1.65 | 0.88 | 2.93 |
 | good cycles of the last 10 | 10 | 10 | 10 |
-| undershoot after the step, transistors, ps | -183 | -123 | -210 |
+| undershoot after the step, transistors, ps | -183 | -125 | -211 |
 | undershoot after the step, model, ps | -77 | -70 | -75 |
-| model against transistors, % of the step | 21.1 | 10.6 | 27.6 |
-| CPU, s | 968 | 927 | 1030 |
+| model against transistors, % of the step | 21.2 | 11.1 | 27.6 |
+| CPU, s | 1264 | 1182 | 1322 |
 
-The loop's CPU includes the model's input runs beside it. The model misses the
+The loop's CPU includes the model's input runs beside it, and the drawn
+buffer and divide-by-2 cells run extracted in it. The model misses the
 transistors by more than 20% of the step at tt and ff (row model_agreement,
 open in `signoff/pending`), because the transistor loop undershoots about twice
 as far as the model. The 6.4 GHz ripple at the pump's node reads 2.93 mV at ff
@@ -118,23 +123,23 @@ model (same CI run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| open-loop crossover at the lock point, MHz (row bandwidth) | 2.38 | 2.44 | 2.10 |
+| open-loop crossover at the lock point, MHz (row bandwidth) | 2.38 | 2.44 | 2.11 |
 | closed-loop -3 dB point, MHz | 4.19 | 4.29 | 3.64 |
 | phase margin at the lock point, deg (row phase_margin) | 54.8 | 55.4 | 55.4 |
-| crossover over the reachable lock points, MHz | 1.92 to 2.66 | 1.85 to 2.44 | 1.75 to 2.76 |
-| lowest margin over the reachable lock points, deg | 52.7 | 55.4 | 51.4 |
+| crossover over the reachable lock points, MHz | 2.13 to 2.65 | 1.85 to 2.44 | 1.75 to 2.76 |
+| lowest margin over the reachable lock points, deg | 52.8 | 55.4 | 51.4 |
 | Kvco at the lock point, MHz/V | 323 | 349 | 264 |
 | b = C1/C2 with the row and port | 21.0 | 26.7 | 16.8 |
 | third pole, MHz | 37.4 | 39.5 | 37.6 |
 | jitter 10 kHz to 50 MHz, ps rms (estimate) | 0.391 | 0.633 | 0.406 |
-| jitter of the oscillator / pump / filter / edges, ps | 0.130 / 0.318 / 0.181 / 0.041 | 0.099 / 0.577 / 0.234 / 0.062 | 0.224 / 0.311 / 0.130 / 0.029 |
+| jitter of the oscillator / pump / filter / edges, ps | 0.130 / 0.319 / 0.181 / 0.041 | 0.100 / 0.577 / 0.234 / 0.062 | 0.225 / 0.311 / 0.130 / 0.029 |
 | oscillator phase noise at 1 MHz, dBc/Hz (estimate) | -112.1 | -116.7 | -107.8 |
-| cold start to lock under 20 ps, us | 13.68 | 13.76 | 13.44 |
-| wake to lock under 20 ps, worst case, us | 1.97 | 2.35 | 1.79 |
-| dividers restart latency, ns | 10.11 | 10.37 | 9.91 |
-| oscillator start from en, ns | 20.1 | 34.4 | 13.1 |
+| cold start to lock under 20 ps, us | 13.72 | 13.82 | 13.47 |
+| wake to lock under 20 ps, worst case, us | 1.74 | 2.36 | 1.53 |
+| dividers restart latency, ns | 10.18 | 10.48 | 9.97 |
+| oscillator start from en, ns | 19.8 | 34.4 | 13.1 |
 | lock drops and band changes on the ramps | 0 and 0 | 0 and 0 | 0 and 0 |
-| CPU, s | 272 | 249 | 326 |
+| CPU, s | 470 | 427 | 531 |
 
 The phase noise by source at tt is in `doc/plots/phase_noise.png`, drawn by
 `scripts/plot_noise.py` from the table that the model bench wrote in the same

@@ -309,7 +309,7 @@ Drawn cells slowed every oscillator run
    clock edge of the extracted divider at tt, and the div, power and loop
    benches keep the drawn dividers themselves. In the CI run of d116ee1 the
    leak bench took under a minute, but the vco bench still took 12
-   minutes, the pump bench 16 and the model bench 9, and the spec pass 26.
+   minutes, the pump bench 16 and the model bench 9, and the spec pass 29.
    The extracted buffer itself is the cause there: Magic gives its 47
    transistor fingers as separate devices and its 29 resistor segments each
    with the kit's head resistance and parasitic capacitance, against 17

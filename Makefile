@@ -3,18 +3,27 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint layout plot-layout
+.PHONY: lock test unit signoff plots crossings lint layout plot-layout setup
 
 # Typical-corner closed loop on transistors
-lock:
+lock: setup layout
 	tclsh scripts/lock.tcl tt
 
-test: unit layout signoff
+test: setup unit layout signoff
 
-unit:
+# Install the Python packages that the benches, the model and the tests import
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	@echo "installing the Python packages of requirements.txt"
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup layout
 	tclsh scripts/signoff.tcl $(CONFIGS)
 
 plots:

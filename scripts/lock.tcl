@@ -6,11 +6,51 @@ if {$corner eq ""} {
 }
 set plot_only [expr {"--plot-only" in $argv}]
 
+# Follow the bench's own log while it runs, since signoff prints only at the end
+proc follow {log} {
+    global offset
+    if {[file exists $log] && [file size $log] > $offset} {
+        set channel [open $log r]
+        seek $channel $offset
+        set text [read $channel]
+        set offset [tell $channel]
+        close $channel
+        puts -nonewline $text
+        flush stdout
+    }
+}
+
+proc relay {channel log} {
+    global done
+    if {[gets $channel line] >= 0} {
+        puts $line
+        return
+    }
+    if {[eof $channel]} {
+        follow $log
+        fconfigure $channel -blocking 1
+        set done [expr {[catch {close $channel}] ? 1 : 0}]
+    }
+}
+
+proc poll {log} {
+    follow $log
+    after 5000 [list poll $log]
+}
+
 # Run the loop bench
 if {!$plot_only} {
-    puts "signoff sim signoff/gopril.toml loop --corner $corner"
-    if {[catch {exec signoff sim signoff/gopril.toml loop --corner $corner >@ stdout 2>@ stderr} message]} {
-        puts stderr "loop bench failed: $message"
+    puts "signoff sim signoff/gopril.toml loop --corner $corner (about 20 minutes of CPU)"
+    set log build/signoff/gopril.sim.loop/spec/loop/$corner/command.log
+    file delete -force build/signoff/gopril.sim.loop
+    set offset 0
+    set channel [open |[list signoff sim signoff/gopril.toml loop --corner $corner 2>@1] r]
+    fconfigure $channel -blocking 0 -buffering line
+    fileevent $channel readable [list relay $channel $log]
+    after 5000 [list poll $log]
+    vwait done
+    if {$done} {
+        puts stderr "loop bench failed"
         exit 1
     }
 }

@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint layout plot-layout setup
+.PHONY: lock test unit signoff plots crossings lint layout plot-layout plot-tuning setup
 
 # Typical-corner closed loop on transistors
 lock: setup layout
@@ -58,3 +58,11 @@ build/layout/%.gds: layout/%.tcl
 # Drawn cells side by side, with the klayout module of the EDA Python
 plot-layout: layout
 	$(PYTHON_EXE) scripts/plot_layout.py doc/plots/prescaler_layout.png $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Band table at tt and both temperature ends, from the vco bench
+VCO_RUNS := build/signoff/gopril.sim.vco/spec/vco
+
+plot-tuning: setup layout
+	signoff sim signoff/gopril.toml vco --corner tt
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png "vco bench at tt, $$(git rev-parse --short HEAD), schematic with drawn prescaler" \
+		-40=$(VCO_RUNS)/tt_temp_-40/run.log 27=$(VCO_RUNS)/tt/run.log 125=$(VCO_RUNS)/tt_temp_125/run.log

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from gopril import measure, raw  # noqa: E402
 from gopril.run import BenchError, environment, fill, ngspice  # noqa: E402
 from model import detector, noise, openloop, port, sequence, tables  # noqa: E402
-from model.parameters import Parameters, ParameterError  # noqa: E402
+from model.parameters import Parameters, ParameterError, run_header, save  # noqa: E402
 from model.plant import lock_voltage  # noqa: E402
 from model.step import searched_band, step_errors  # noqa: E402
 
@@ -342,6 +342,8 @@ def model_bench(corner, folder):
     volts = lock_voltage(parameters, band, temp)
     parameters = replace(parameters, port=port.measure(corner, folder, band, volts))
     parameters = detector_values(parameters, corner, folder).check()
+    save(parameters, folder / "parameters.json", run_header("model", corner["corner"], temp))
+    print(f"parameters written to {folder / 'parameters.json'}", flush=True)
     print(f"band_code = {band}")
     print(f"vlock_v = {volts:.4f}")
     print(f"pfd_delay_ps = {parameters.pfd_delay_s * 1e12:.2f}")

@@ -1,7 +1,11 @@
 """Model parameters."""
 
 import bisect
-from dataclasses import dataclass, field, replace
+import json
+import subprocess
+from dataclasses import dataclass, field, fields, replace
+from datetime import datetime, timezone
+from pathlib import Path
 
 import numpy as np
 
@@ -9,6 +13,8 @@ from model.port import PortFit
 
 BANDS = 16
 TEMPS = (-40.0, 27.0, 125.0)
+ROOT = Path(__file__).resolve().parent.parent
+PORT_FIELDS = ("cp", "cs", "rs", "gain", "tau")
 
 
 class ParameterError(ValueError):
@@ -321,3 +327,86 @@ class Parameters:
         """Parameters whose every band lies below 3.2 GHz by more than the varactor's reach."""
         base = base or cls.typical()
         return replace(base, band_table=slow_table(base.band_table, base.ftarget))
+
+
+# Parameter files
+def run_header(bench, corner, temp):
+    """Where a parameter file comes from: the bench, its corner, the commit and the date of the run."""
+    def git(*arguments):
+        done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else ""
+
+    commit = git("rev-parse", "HEAD") or "unknown"
+    if git("status", "--porcelain", "--untracked-files=no"):
+        commit += " with uncommitted changes"
+    return {"bench": bench, "corner": corner, "temp_c": float(temp), "commit": commit,
+            "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "generated": f"written by the {bench} bench from its own measurements; do not edit by hand"}
+
+
+def to_json(parameters, header):
+    """A dictionary of every field, ready for json.dump."""
+    record = {"header": dict(header)}
+    for item in fields(parameters):
+        value = getattr(parameters, item.name)
+        if item.name == "band_table":
+            value = {"temps": list(value.temps),
+                     "curves": [{"band": band, "temp_c": temp, "vctrl": list(volts), "hertz": list(hertz)}
+                                for (band, temp), (volts, hertz) in sorted(value.curves.items())]}
+        elif item.name == "port":
+            value = {name: float(getattr(value, name)) for name in PORT_FIELDS}
+        elif item.name == "charge_curve":
+            value = [[float(error), float(charge)] for error, charge in value]
+        elif isinstance(value, tuple):
+            value = [float(entry) for entry in value]
+        elif isinstance(value, (np.floating, np.integer)):
+            value = value.item()
+        record[item.name] = value
+    return record
+
+
+def from_json(record):
+    """Parameters and header from a dictionary of to_json; a missing or garbled field fails."""
+    if not isinstance(record, dict) or not isinstance(record.get("header"), dict):
+        raise ParameterError("parameter file: no header")
+    values = {}
+    try:
+        for item in fields(Parameters):
+            if item.name not in record:
+                raise ParameterError(f"parameter file: {item.name} is missing")
+            value = record[item.name]
+            if item.name == "band_table":
+                curves = {(int(curve["band"]), float(curve["temp_c"])): (curve["vctrl"], curve["hertz"])
+                          for curve in value["curves"]}
+                value = BandTable(curves, tuple(value["temps"]))
+            elif item.name == "port":
+                value = PortFit(**{name: float(value[name]) for name in PORT_FIELDS})
+            elif item.name == "charge_curve":
+                value = tuple((float(error), float(charge)) for error, charge in value)
+            elif item.name == "sources":
+                value = dict(value)
+            elif item.name == "divide":
+                value = int(value)
+            elif isinstance(value, list):
+                value = tuple(float(entry) for entry in value)
+            else:
+                value = float(value)
+            values[item.name] = value
+    except ParameterError:
+        raise
+    except (KeyError, TypeError, ValueError) as error:
+        raise ParameterError(f"parameter file: {item.name} is garbled ({error})") from None
+    return Parameters(**values).check(), record["header"]
+
+
+def save(parameters, path, header):
+    Path(path).write_text(json.dumps(to_json(parameters, header), indent=1) + "\n")
+
+
+def load(path):
+    """Parameters and header from a file that save wrote."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ParameterError(f"parameter file {path}: {error}") from None
+    return from_json(record)

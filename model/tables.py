@@ -10,11 +10,15 @@ import numpy as np
 
 from gopril.run import BenchError, fill, ngspice
 from model.parameters import BANDS, TEMPS, BandTable, Parameters
+from model.port import PortFit
 
 RUNS_AT_ONCE = 2
 FINE_POINTS = 7
 LINE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+# The band search holds the filter in preset, so a bare port serves it until the port is measured
+# at the searched band's lock point
+SEARCH_PORT = PortFit(cp=0.0, cs=0.0, rs=0.0, gain=1.0, tau=0.0)
 
 
 def cpu_seconds():
@@ -246,7 +250,7 @@ def measure_all(corner, folder, base=None):
     """Parameters of the model at the corner, with the CPU time that the measurements took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    base = base or Parameters.typical()
+    base = base or Parameters(port=SEARCH_PORT)
     before = cpu_seconds()
     vdd = float(corner["vdd"])
 
@@ -269,5 +273,5 @@ def measure_all(corner, folder, base=None):
         osc_start_s=oscillator, bias_start_s=bias,
         restart_phase_s=restart[0], restart_spread_s=restart[1],
         sources={"corner": corner.get("corner"), "bands_in_reach": reach,
-                 "from_typical": "port, pfd_delay_s, pfd_offset_s, pwin_s"})
+                 "as_designed": "port, pfd_delay_s, pfd_offset_s, pwin_s"})
     return parameters.check(), cpu_seconds() - before

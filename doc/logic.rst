@@ -68,9 +68,6 @@ Ports
    * - ``lock``, ``lol``, ``cal_fail``
      - out
      - status
-   * - ``cp_trim[3:0]``
-     - out
-     - pump trim register, passed through
 
 Every output leaves a flop. During reset all enables are low, ``preset`` is
 high, the band is 0000 and the status outputs are low.
@@ -159,20 +156,17 @@ on which ``reg_we`` is high.
      - forced band
      - 3 to 0: band code applied by force band
      - 0
-   * - 2
-     - pump trim
-     - 3 to 0: ``cp_trim``
-     - 0
    * - 3
      - lock thresholds
      - 4 to 0: cycles of ``pwin`` low for lock, minus one. 7 to 5: cycles of
        ``pwin`` high for loss of lock, minus one.
      - 31 and 3 (32 and 4 cycles)
-   * - 4 to 7
+   * - 2, 4 to 7
      - none
      - writes are ignored
      -
 
+The pump current is fixed by the pump's own reference and cannot be trimmed.
 Every write to the control register also writes search on lol, so you must
 set bit 2 with each command that should keep it. A forced band uses the
 forced band register as it stands when the command acts.
@@ -240,8 +234,8 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
    * - ``wake_typical``
      - parked outputs, wake without a search or the bias wait, dividers 32
        cycles after the oscillator, lock within 3 us
-   * - ``registers_thresholds_and_trim``
-     - ``cp_trim`` and a lock threshold of 8 cycles
+   * - ``registers_thresholds``
+     - a lock threshold of 8 cycles
    * - ``lol_without_search``
      - a 50 MHz step: ``lol`` after 4 cycles of ``pwin`` high, relock on the
        same band, ``lol`` held until cleared

@@ -17,8 +17,7 @@ module gopril_logic (
     output logic [3:0] band,
     output logic       lock,
     output logic       lol,
-    output logic       cal_fail,
-    output logic [3:0] cp_trim
+    output logic       cal_fail
 );
 
     logic       rst_sync_n;
@@ -79,7 +78,6 @@ module gopril_logic (
         .lol_clear    (lol_clear),
         .search_on_lol(search_on_lol),
         .forced_band  (forced_band),
-        .cp_trim      (cp_trim),
         .lock_cycles  (lock_cycles),
         .lol_cycles   (lol_cycles)
     );

@@ -11,14 +11,12 @@ module registers (
     output logic       lol_clear,
     output logic       search_on_lol,
     output logic [3:0] forced_band,
-    output logic [3:0] cp_trim,
     output logic [5:0] lock_cycles,
     output logic [3:0] lol_cycles
 );
 
     localparam logic [2:0] CONTROL    = 3'd0;
     localparam logic [2:0] FORCED     = 3'd1;
-    localparam logic [2:0] TRIM       = 3'd2;
     localparam logic [2:0] THRESHOLDS = 3'd3;
 
     logic [4:0] lock_field;
@@ -31,7 +29,6 @@ module registers (
             lol_clear     <= 1'b0;
             search_on_lol <= 1'b0;
             forced_band   <= '0;
-            cp_trim       <= '0;
             lock_field    <= 5'd31;
             lol_field     <= 3'd3;
         end else begin
@@ -48,7 +45,6 @@ module registers (
                         lol_clear     <= wdata[3];
                     end
                     FORCED:     forced_band <= wdata[3:0];
-                    TRIM:       cp_trim     <= wdata[3:0];
                     THRESHOLDS: {lol_field, lock_field} <= wdata;
                     default: ;
                 endcase

@@ -5,7 +5,7 @@
 module reset_tb;
 
     localparam int CYCLES = 400;
-    localparam int WIDTH = 17;
+    localparam int WIDTH = 13;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -16,14 +16,14 @@ module reset_tb;
     logic       fb = 1'b0;
     logic       pwin = 1'b0;
     logic       en_bias, en_osc, en_div, en_cp, preset, lock, lol, cal_fail;
-    logic [3:0] band, cp_trim;
+    logic [3:0] band;
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown = '0;
     int         unknowns;
 
     gopril_logic dut (.*);
 
-    assign outputs = {en_bias, en_osc, en_div, en_cp, preset, band, lock, lol, cal_fail, cp_trim};
+    assign outputs = {en_bias, en_osc, en_div, en_cp, preset, band, lock, lol, cal_fail};
 
     always #5 clk = ~clk;
 

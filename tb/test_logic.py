@@ -6,8 +6,8 @@ from dataclasses import replace
 import cocotb
 
 import tables
-from harness import (CLEAR_LOL, CONTROL, FORCE, FORCED, LOCK_ERROR_S, RESTART, SEARCH_ON_LOL, THRESHOLDS, TRIM,
-                     Harness, settled_error)
+from harness import (CLEAR_LOL, CONTROL, FORCE, FORCED, LOCK_ERROR_S, RESTART, SEARCH_ON_LOL, THRESHOLDS, Harness,
+                     settled_error)
 from model.parameters import Parameters
 
 BIAS_CYCLES = 128
@@ -250,14 +250,11 @@ async def wake_typical(dut):
 
 
 @cocotb.test()
-async def registers_thresholds_and_trim(dut):
-    harness = await start(dut, "registers_thresholds_and_trim", typical())
+async def registers_thresholds(dut):
+    harness = await start(dut, "registers_thresholds", typical())
     await harness.run(4)
     harness.write(THRESHOLDS, (1 << 5) | 7)
-    harness.write(TRIM, 0x0B)
     harness.lock_cycles, harness.lol_cycles = 8, 2
-    await harness.run(3)
-    harness.check("cp_trim follows its register", int(dut.cp_trim.value) == 0x0B, f"{int(dut.cp_trim.value):#x}")
     await lock_and_settle(harness, COLD_LIMIT, "cold start with 8-cycle lock")
     harness.finish()
 

@@ -41,9 +41,9 @@ def test_reset_leaves_no_unknown(tmp_path):
 def test_reset_test_counts_a_register_without_reset(tmp_path):
     for source in (ROOT / "rtl").glob("*.sv"):
         shutil.copy(source, tmp_path)
-    path = tmp_path / "registers.sv"
+    path = tmp_path / "band_search.sv"
     text = path.read_text()
-    assert "cp_trim       <= '0;" in text
-    path.write_text(text.replace("cp_trim       <= '0;", ""))
+    assert "code       <= '0;" in text
+    path.write_text(text.replace("code       <= '0;", ""))
     unknowns, code = reset_test(tmp_path, sorted(tmp_path.glob("*.sv")))
     assert unknowns == 4 and code != 0

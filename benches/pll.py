@@ -334,6 +334,7 @@ def time_domain(parameters, temp):
 
 def model_bench(corner, folder):
     temp = float(corner["temp"])
+    header = run_header("model", corner["corner"], temp)
 
     # Measure the blocks
     parameters, spent = tables.measure_all(corner, folder)
@@ -342,7 +343,7 @@ def model_bench(corner, folder):
     volts = lock_voltage(parameters, band, temp)
     parameters = replace(parameters, port=port.measure(corner, folder, band, volts))
     parameters = detector_values(parameters, corner, folder).check()
-    save(parameters, folder / "parameters.json", run_header("model", corner["corner"], temp))
+    save(parameters, folder / "parameters.json", header)
     print(f"parameters written to {folder / 'parameters.json'}", flush=True)
     print(f"band_code = {band}")
     print(f"vlock_v = {volts:.4f}")

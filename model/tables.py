@@ -272,6 +272,5 @@ def measure_all(corner, folder, base=None):
         r=lpf["r"], c1=lpf["c1"], c2=lpf["c2"], r3=lpf["r3"], c3=lpf["c3"],
         osc_start_s=oscillator, bias_start_s=bias,
         restart_phase_s=restart[0], restart_spread_s=restart[1],
-        sources={"corner": corner.get("corner"), "bands_in_reach": reach,
-                 "as_designed": "port, pfd_delay_s, pfd_offset_s, pwin_s"})
+        sources={"corner": corner.get("corner"), "bands_in_reach": reach})
     return parameters.check(), cpu_seconds() - before

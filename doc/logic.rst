@@ -81,7 +81,9 @@ oscillator has started before the dividers run. ``en_div`` is then released on
 a reference edge, so that fb returns at a known phase, and the band search
 starts on the same edge. When the search succeeds, ``preset`` is released and
 the pump is enabled on the same edge, and the loop waits for lock. The search ends
-about 12.5 us after reset, or 15.2 us when code 0000 is counted.
+about 12.5 us after reset, or 15.2 us when code 0000 is counted. When a forced
+band replaces the search, the dividers are released as at a wake, one cycle
+ahead of the pump.
 
 Band search
 -----------
@@ -125,8 +127,46 @@ search or a start-up wait and while ``rst_n`` is released.
 
 When ``standby`` falls with ``band_valid`` set, the oscillator is enabled with
 ``preset`` high, and after 32 cycles the dividers are released on a reference
-edge while ``preset`` is released and the pump enabled. Without ``band_valid``
-the whole cold sequence runs, bias wait included.
+edge. The pump is enabled and ``preset`` released one cycle later, because fb's
+first edge comes about one reference period after the release. The detector is
+held cleared while ``en_div`` is low, so the reference edges of standby arm
+nothing, and the first comparison is fb's first edge against the reference edge
+that follows the release. Without ``band_valid`` the whole cold sequence runs,
+bias wait included.
+
+.. list-table:: Wake with a valid band
+   :header-rows: 1
+
+   * - Edge
+     - ``en_osc``
+     - ``en_div``
+     - ``en_cp``
+     - ``preset``
+   * - before 0
+     - 0
+     - 0
+     - 0
+     - 1
+   * - 0 to 31
+     - 1
+     - 0
+     - 0
+     - 1
+   * - 32
+     - 1
+     - 1
+     - 0
+     - 1
+   * - 33 on
+     - 1
+     - 1
+     - 1
+     - 0
+
+Edges are counted from the one on which the sequencer first sees ``standby``
+low, which is the third reference edge after ``standby`` falls at the pin
+because of its synchronizer. Each row gives the outputs as they stand just
+after that edge.
 
 ``band_valid`` is set by a search that ends without ``cal_fail`` and by a
 forced band. It is cleared by reset and at the start of every search, whether
@@ -233,7 +273,8 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
        loss of lock over two count windows
    * - ``wake_typical``
      - parked outputs, wake without a search or the bias wait, dividers 32
-       cycles after the oscillator, lock within 3 us
+       cycles after the oscillator and on a reference edge, pump and
+       ``preset`` exactly one cycle later, lock within 3 us
    * - ``registers_thresholds``
      - a lock threshold of 8 cycles
    * - ``lol_without_search``
@@ -261,7 +302,10 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
      - a restart written in standby is held, then a search after the wake
    * - ``force_in_standby``
      - a forced band written in standby is stored at once, and the wake uses
-       it without a search
+       it without a search, with the wake's order of release
+   * - ``force_in_cold_start``
+     - a forced band written during the bias wait replaces the search, and
+       the dividers are released one cycle ahead of the pump
    * - ``force_while_locked``
      - a forced band while locked with search on lol set: lock drops without
        ``lol``, no search, relock on the forced band

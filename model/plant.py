@@ -132,6 +132,7 @@ class Plant:
         self.osc_was_on = False
         self.osc_on_at = None
         self.dividers_running = False
+        self.dividers_enabled = False
         self.count = 0.0
         self.up = self.dn = False
         self.up_rise = self.dn_rise = 0.0
@@ -265,11 +266,12 @@ class Plant:
         return out, integral
 
     # Detector
-    def _detector(self, fb_core):
+    def _detector(self, fb_core, reference=True):
         """Run the tristate detector over one cycle: current pieces and the cycle's comparisons."""
         period = self.period
         delay = self.parameters.pfd_delay_s
-        events = [(0.0, 0)] + [(t, 1) for t in fb_core]
+        events = [(0.0, 0)] if reference else []
+        events += [(t, 1) for t in fb_core]
         events.sort()
         pieces = []
         comparisons = []
@@ -343,6 +345,16 @@ class Plant:
         if running_from >= period or not controls.dividers_on:
             self.dividers_running = False
 
+        # Hold the detector cleared while en_div is low
+        # en_div rises just after the reference edge that launches it, so that edge arms nothing either.
+        cleared = not (controls.dividers_on and self.dividers_enabled)
+        self.dividers_enabled = bool(controls.dividers_on)
+        if cleared:
+            self.up = self.dn = False
+            self.reset_at = None
+        if not controls.dividers_on:
+            self.carry = []
+
         # Hold the filter in preset
         if controls.preset:
             self.preset_to(p.preset_v)
@@ -376,7 +388,7 @@ class Plant:
             fb_core = self.carry + [t + p.pfd_offset_s for t in edges]
             carry = [t - period for t in fb_core if t >= period]
             fb_core = [max(t, 0.0) for t in fb_core if t < period]
-            pieces, comparisons, resets = self._detector(fb_core)
+            pieces, comparisons, resets = self._detector(fb_core, reference=not cleared)
 
             z, total = self._integrate(pieces, up_current, down_current, leak)
             if pumping and self.excess:
@@ -478,6 +490,7 @@ def locked_plant(parameters, band, temp_c, volts, lead_s=0.0):
     plant.osc_was_on = True
     plant.osc_on_at = -1.0
     plant.dividers_running = True
+    plant.dividers_enabled = True
     plant.last, plant.last_frequency = band, frequency
 
     # Place fb's last edge lead_s before the first reference edge, as the detector sees it

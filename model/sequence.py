@@ -122,7 +122,10 @@ class Loop:
         self.search()
 
     def wake(self):
-        """Oscillator start in preset and the dividers' release with the stored band."""
+        """Oscillator start in preset, then the dividers' release with the stored band.
+
+        The logic enables the pump and releases preset one cycle after the dividers.
+        """
         self.wait(OSC_WAIT, osc_on=True, dividers_on=False, pump_on=False, preset=True)
         self.step(True, True, False, True)
 

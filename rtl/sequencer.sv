@@ -33,11 +33,12 @@ module sequencer (
     localparam logic [7:0] BIAS_CYCLES = 8'd128;
     localparam logic [7:0] OSC_CYCLES  = 8'd32;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         RESET,
         BIAS_WAIT,
         OSC_WAIT,
         WAKE_WAIT,
+        RELEASE,
         SEARCH,
         LOCK_WAIT,
         LOCKED,
@@ -111,14 +112,20 @@ module sequencer (
                         take = 1'b1;
                         if (pending_force) begin
                             search_load = 1'b1;
-                            state_next  = LOCK_WAIT;
+                            state_next  = RELEASE;
                         end else if (state == OSC_WAIT || pending_restart) begin
                             search_start = 1'b1;
                             state_next   = SEARCH;
                         end else begin
-                            state_next = LOCK_WAIT;
+                            state_next = RELEASE;
                         end
                     end
+                end
+
+                RELEASE: begin
+                    // Keep the pump off for the dividers' first cycle, because fb's first edge
+                    // comes about one reference period after the release
+                    state_next = LOCK_WAIT;
                 end
 
                 SEARCH: begin
@@ -200,6 +207,7 @@ module sequencer (
                 RESET:               enables_next = 6'b000010;
                 BIAS_WAIT:           enables_next = 6'b100010;
                 OSC_WAIT, WAKE_WAIT: enables_next = 6'b110010;
+                RELEASE:             enables_next = 6'b111010;
                 SEARCH, FAILED:      enables_next = 6'b111010;
                 LOCK_WAIT:           enables_next = 6'b111100;
                 default:             enables_next = 6'b111101;

@@ -6,6 +6,7 @@ import math
 import os
 from dataclasses import dataclass
 
+import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -17,6 +18,7 @@ FB_HIGH_PS = 4_000
 PWIN_AT_PS = 5_000
 WRITE_AT_PS = 2_000
 LOCK_ERROR_S = 20e-12
+WATCHED = ("en_div", "en_cp", "preset")
 
 CONTROL, FORCED, THRESHOLDS = 0, 1, 3
 RESTART, FORCE, SEARCH_ON_LOL, CLEAR_LOL = 0x01, 0x02, 0x04, 0x08
@@ -51,6 +53,8 @@ class Harness:
         self.plant = Plant(parameters, temp_c=temp_c)
         self.parameters = parameters
         self.trace = []
+        self.edge_times = []
+        self.changes = {name: [] for name in WATCHED}
         self.events = []
         self.order = 0
         self.writes = []
@@ -114,8 +118,21 @@ class Harness:
         dut.standby.value = self.standby
         dut.rst_n.value = 0
         Clock(dut.clk, PERIOD_PS, unit="ps").start()
+        for name in WATCHED:
+            cocotb.start_soon(self._watch(name))
         await self.run(cycles)
         self._at(self.now + PERIOD_PS + WRITE_AT_PS, "rst_n", 1)
+
+    # Output changes
+    async def _watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await signal.value_change
+            self.changes[name].append((get_sim_time("ps"), int(signal.value)))
+
+    def changed_at_edge(self, name, cycle, value):
+        """True when name took value in the time step of cycle's clock edge."""
+        return (self.edge_times[cycle], value) in self.changes[name]
 
     # Cycle loop
     async def step(self):
@@ -124,6 +141,7 @@ class Harness:
         await self._read
         now = get_sim_time("ps")
         self.now = now
+        self.edge_times.append(now)
         controls = Controls(band=int(dut.band.value), osc_on=bool(dut.en_osc.value),
                             dividers_on=bool(dut.en_div.value), pump_on=bool(dut.en_cp.value),
                             preset=bool(dut.preset.value))

@@ -130,6 +130,24 @@ async def cold_start(harness, label="cold start"):
     return taken
 
 
+def check_release(harness, since, label):
+    """en_div rises on a reference edge, and en_cp and preset follow exactly one cycle later."""
+    rises = harness.rises("en_div", since)
+    if not rises or rises[0] + 1 >= len(harness.trace):
+        harness.check(f"{label}: dividers released", False, "no release seen")
+        return
+    at = rises[0]
+    first, second = harness.trace[at], harness.trace[at + 1]
+    times = [time for time, value in harness.changes["en_div"] if value and time > harness.edge_times[0]]
+    harness.check(f"{label}: en_div rises on a reference edge", harness.changed_at_edge("en_div", at, 1),
+                  f"edge at {harness.edge_times[at]} ps, en_div rises at {times} ps")
+    harness.check(f"{label}: pump off and preset on in the dividers' first cycle",
+                  not first.en_cp and first.preset)
+    harness.check(f"{label}: en_cp rises and preset falls exactly one cycle after en_div",
+                  second.en_cp and not second.preset and harness.changed_at_edge("en_cp", at + 1, 1)
+                  and harness.changed_at_edge("preset", at + 1, 0))
+
+
 def check_parked(harness, since, band, label="standby"):
     """Every cycle of standby, after the synchronizer, holds the parked outputs and the band."""
     trace = [s for s in harness.trace[since + 4:] if s.standby]
@@ -244,8 +262,7 @@ async def wake_typical(dut):
     harness.check("wake: oscillator on without the bias wait", osc and osc[0] - fall <= 4, f"{osc[:1]} from {fall}")
     harness.check("wake: dividers released 32 cycles after the oscillator", osc and div and div[0] - osc[0] == OSC_CYCLES)
     harness.check("wake: no search, band kept", all(s.band == band for s in harness.trace[fall:]))
-    harness.check("wake: pump enabled with the dividers",
-                  div and harness.trace[div[0]].en_cp and not harness.trace[div[0]].preset)
+    check_release(harness, fall, "wake")
     harness.finish()
 
 
@@ -455,6 +472,25 @@ async def force_in_standby(dut):
     fall = await unpark(harness)
     await lock_and_settle(harness, 600, "wake on the forced band")
     harness.check("wake on the forced band: no search", all(s.band == forced for s in harness.trace[fall:]))
+    check_release(harness, fall, "wake on the forced band")
+    harness.finish()
+
+
+@cocotb.test()
+async def force_in_cold_start(dut):
+    harness = await start(dut, "force_in_cold_start", typical())
+    forced = next(iter(expected(harness.parameters)))[0]
+    await harness.run(4)
+    harness.write(FORCED, forced)
+    harness.write(CONTROL, FORCE)
+    since = harness.cycle
+    await lock_and_settle(harness, COLD_LIMIT, "band forced in the cold start")
+    released = [s for s in harness.trace[since:] if s.en_div]
+    harness.check("band forced in the cold start: no search, forced band kept",
+                  released and all(s.band == forced for s in released)
+                  and sum(s.preset for s in released) == 1 and harness.trace[-1].band_valid,
+                  f"band {harness.trace[-1].band:04b}, forced {forced:04b}")
+    check_release(harness, since, "band forced in the cold start")
     harness.finish()
 
 

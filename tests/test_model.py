@@ -100,7 +100,7 @@ def test_fb_starts_at_the_restart_phase_after_the_oscillator():
 def test_a_held_up_pulse_stops_at_the_rail_and_preset_brings_vctrl_back():
     parameters = Parameters.typical()
     plant = locked_plant(parameters, 8, 27.0, 0.9)
-    pumping = Controls(band=8, osc_on=True, dividers_on=False, pump_on=True, preset=False)
+    pumping = Controls(band=8, osc_on=False, dividers_on=True, pump_on=True, preset=False)
     outputs = [plant.cycle(pumping) for _ in range(400)]
     print(f"vctrl after 400 cycles of up: {outputs[-1].vctrl:.3f} V")
     assert outputs[-1].out_of_window and outputs[-1].pwin
@@ -109,6 +109,28 @@ def test_a_held_up_pulse_stops_at_the_rail_and_preset_brings_vctrl_back():
     held = plant.cycle(Controls(band=8, osc_on=True, dividers_on=False, pump_on=False, preset=True))
     assert held.vctrl == pytest.approx(parameters.preset_v)
     assert not held.out_of_window
+
+
+def test_the_detector_is_cleared_while_the_dividers_are_held():
+    parameters = Parameters.typical()
+    plant = locked_plant(parameters, 8, 27.0, 0.9)
+    held = Controls(band=8, osc_on=True, dividers_on=False, pump_on=True, preset=False)
+    outputs = [plant.cycle(held) for _ in range(50)]
+    print(f"vctrl after 50 cycles with the dividers held: {outputs[-1].vctrl:.6f} V")
+    assert outputs[-1].vctrl == pytest.approx(0.9, abs=1e-6)
+    assert not plant.up and not plant.dn
+
+
+@pytest.mark.parametrize("latency_ns", [10.3, 9.8])
+def test_the_first_comparison_after_a_wake_is_fb_against_the_next_reference_edge(latency_ns):
+    parameters = replace(Parameters.typical(), restart_phase_s=latency_ns * NS)
+    loop = sequence.Loop(parameters, 27.0)
+    loop.band, loop.band_valid, loop.bias_ready = 8, True, True
+    loop.standby(4)
+    loop.wake()
+    out = loop.step(True, True, True, False)
+    print(f"first error after a wake with {latency_ns} ns of latency: {out.error_s / PS:.1f} ps")
+    assert out.error_s == pytest.approx((10.0 - latency_ns) * NS, abs=20 * PS)
 
 
 def test_a_linear_loop_follows_the_second_order_step_response():

@@ -213,10 +213,13 @@ def out_of_reach(harness, band, temp_c):
 
 
 def lasting_parameters():
-    """Typical shifted up so that a low band is chosen, stepping down beyond the pump's compliance."""
+    """Typical shifted up so that a low band is chosen, stepping down until that band tops out, at
+    the pump's compliance, 40 MHz under the target."""
     base = typical()
     start_table = tables.shifted(base.band_table, 112e6)
-    return tables.with_table(base, tables.stepped(start_table, tables.shifted(base.band_table, 112e6 - 230e6)))
+    band = max(code for code, _, _ in expected(tables.with_table(base, start_table)))
+    drop = start_table.frequency(band, base.compliance[1], 27.0) - (base.ftarget - 40e6)
+    return tables.with_table(base, tables.stepped(start_table, tables.shifted(start_table, -drop)))
 
 
 def check_lol_timing(harness, label):
@@ -516,9 +519,10 @@ async def force_while_locked(dut):
 
 
 def short_parameters():
-    """Typical shifted down by 30 MHz, which leaves band 0000 out of reach."""
+    """Typical shifted down until band 0000 tops out, at the pump's compliance, 40 MHz under the target."""
     base = typical()
-    return tables.with_table(base, tables.shifted(base.band_table, -30e6))
+    top = base.band_table.frequency(0, base.compliance[1], 27.0)
+    return tables.with_table(base, tables.shifted(base.band_table, min(0.0, base.ftarget - 40e6 - top)))
 
 
 async def forced_cannot_lock(harness):

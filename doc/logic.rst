@@ -251,7 +251,10 @@ Verification
 ------------
 
 The testbench in ``tb/`` runs the logic in Icarus through cocotb, around the
-plant of the model (``model.plant``) with its typical parameters. Every
+plant of the model (``model.plant``) with its typical parameters. These are
+the parameters that the model bench measured on the built design at tt, kept in
+``tests/cases/model/typical_parameters.json`` with the run that made them, and
+a unit test fails when their filter differs from the netlist's. Every
 reference cycle it reads the logic's outputs, advances the plant by one cycle,
 and drives the returned fb edges and ``pwin``. Tables for the special cases
 are shifted copies of the typical band table, the table that is slow

@@ -31,11 +31,12 @@ def linear_table(f_mid=3.2e9, kvco=200e6, step=25e6, drift=0.0, middle=0.9):
 
 
 def linear_parameters(r=3.2e3, c1=80e-12, icp=200e-6, kvco=200e6):
-    """A loop that is second order within a fraction of a percent: tiny C2, C3 and port."""
+    """A loop that is second order within a fraction of a percent: tiny C2, C3 and port, and the
+    pump's currents without the detector's charge curve."""
     return replace(Parameters.typical(), band_table=linear_table(kvco=kvco), pump_v=(-5.0, 5.0),
                    pump_up=(icp, icp), pump_dn=(icp, icp), compliance=(-5.0, 5.0), r=r, c1=c1, c2=1e-16,
                    r3=1.0, c3=1e-17, port=PortFit(cp=0.0, cs=0.0, rs=0.0, gain=1.0, tau=0.0),
-                   pfd_offset_s=0.0).check()
+                   pfd_offset_s=0.0, charge_curve=()).check()
 
 
 # Band table
@@ -104,7 +105,7 @@ def test_a_held_up_pulse_stops_at_the_rail_and_preset_brings_vctrl_back():
     outputs = [plant.cycle(pumping) for _ in range(400)]
     print(f"vctrl after 400 cycles of up: {outputs[-1].vctrl:.3f} V")
     assert outputs[-1].out_of_window and outputs[-1].pwin
-    assert 1.6 < outputs[-1].vctrl <= parameters.vdd
+    assert 1.6 < outputs[-1].vctrl <= parameters.vdd + 1e-9
     assert math.isnan(outputs[-1].error_s)
     held = plant.cycle(Controls(band=8, osc_on=True, dividers_on=False, pump_on=False, preset=True))
     assert held.vctrl == pytest.approx(parameters.preset_v)

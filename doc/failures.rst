@@ -511,8 +511,8 @@ Three-point band curves
 
 Typed-in values from design runs
    Design runs without the project's ``.spiceinit`` gave a down current of
-   209.9 uA against 199.5 uA. Only bench runs are typed into the model's
-   typical parameters.
+   209.9 uA against 199.5 uA. The model's typical parameters are now written
+   by a model bench run and kept as a case file.
 
 Model against the transistor step
    In the first clean-clone CI run of the joined loop, the model missed the
@@ -584,3 +584,24 @@ Plant not found by the simulator
 Lock timing counted from the wrong edge
    A lock-timing check failed when pwin was already low before the wait
    began. The check counts from whichever started later.
+
+Pump enabled on the dividers' release
+   The sequencer went from the wake's oscillator wait to waiting for lock on
+   one edge, raising ``en_div`` and ``en_cp`` and dropping ``preset``
+   together, while the model held the pump off for one cycle after the
+   release. The detector had no clear and the reference set its up state
+   through standby, so at a wake the pump sourced through the divider's 10 ns
+   restart latency, about 2 pC, enough to lift vctrl by about 0.7 V on the
+   model's plant (design review R30). The sequencer now releases the dividers
+   on a reference edge and enables the pump and releases ``preset`` one cycle
+   later, the model follows that order with its detector held cleared while
+   ``en_div`` is low, and the logic bench checks the order edge by edge.
+
+Logic bench on the first loop's filter
+   The logic bench's plant took typed-in typical parameters that still held
+   the first loop's filter (10 kohm, 34 pF, 0.93 pF, 3 kohm, 0.5 pF) and a
+   port fitted before the varactor feeds were mended, so its 3 us wake and
+   20 us cold checks ran on a loop about 1.5 times faster than the one built
+   (design review R29). The typical parameters are now a model bench run at
+   tt kept as a case file, and a unit test fails when their filter differs
+   from the netlist.

@@ -227,7 +227,8 @@ as follows:
    * - locked, waiting for lock, failed search, after lol
      - at once
      - at once
-   * - band search, bias wait, oscillator wait (cold or wake)
+   * - band search, bias wait, oscillator wait (cold or wake), the dividers'
+       first cycle
      - held until it ends
      - held until it ends
    * - standby
@@ -334,6 +335,29 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
 Every case also checks that the bias is on whenever the oscillator is, that
 the dividers run only with the oscillator, that the pump is never on in
 preset, and that ``lock`` is never asserted with ``cal_fail``.
+
+The results below come from a design run of the logic bench (``signoff sim``)
+at commit 0d7e0ab. Its plant ran on the parameters of the model bench run of
+commit 676c8b7 at tt (model on the schematic with the drawn prescaler).
+
+.. list-table:: Results on the built loop
+   :header-rows: 1
+
+   * - Result
+     - Figure
+     - Bench limit
+   * - failed checks
+     - 0 of 368
+     - 0
+   * - unknown output bits after reset
+     - 0
+     - 0
+   * - cold start, ``lock`` asserted after reset
+     - 1289 cycles (12.9 us)
+     - 2000 cycles
+   * - wake, ``lock`` asserted after ``standby`` falls
+     - 71 cycles (0.71 us)
+     - 300 cycles
 
 You can run the bench with ``python3 benches/logic.py`` and one case with
 ``python3 benches/logic.py CASE``, and lint the RTL with ``make lint``

@@ -204,13 +204,12 @@ module sequencer (
             enables_next = 6'b100010;
         end else begin
             case (state_next)
-                RESET:               enables_next = 6'b000010;
-                BIAS_WAIT:           enables_next = 6'b100010;
-                OSC_WAIT, WAKE_WAIT: enables_next = 6'b110010;
-                RELEASE:             enables_next = 6'b111010;
-                SEARCH, FAILED:      enables_next = 6'b111010;
-                LOCK_WAIT:           enables_next = 6'b111100;
-                default:             enables_next = 6'b111101;
+                RESET:                   enables_next = 6'b000010;
+                BIAS_WAIT:               enables_next = 6'b100010;
+                OSC_WAIT, WAKE_WAIT:     enables_next = 6'b110010;
+                RELEASE, SEARCH, FAILED: enables_next = 6'b111010;
+                LOCK_WAIT:               enables_next = 6'b111100;
+                default:                 enables_next = 6'b111101;
             endcase
         end
     end

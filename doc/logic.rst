@@ -68,9 +68,6 @@ Ports
    * - ``lock``, ``lol``, ``cal_fail``
      - out
      - status
-   * - ``cp_trim[3:0]``
-     - out
-     - pump trim register, passed through
 
 Every output leaves a flop. During reset all enables are low, ``preset`` is
 high, the band is 0000 and the status outputs are low.
@@ -84,7 +81,9 @@ oscillator has started before the dividers run. ``en_div`` is then released on
 a reference edge, so that fb returns at a known phase, and the band search
 starts on the same edge. When the search succeeds, ``preset`` is released and
 the pump is enabled on the same edge, and the loop waits for lock. The search ends
-about 12.5 us after reset, or 15.2 us when code 0000 is counted.
+about 12.5 us after reset, or 15.2 us when code 0000 is counted. When a forced
+band replaces the search, the dividers are released as at a wake, one cycle
+ahead of the pump.
 
 Band search
 -----------
@@ -128,8 +127,46 @@ search or a start-up wait and while ``rst_n`` is released.
 
 When ``standby`` falls with ``band_valid`` set, the oscillator is enabled with
 ``preset`` high, and after 32 cycles the dividers are released on a reference
-edge while ``preset`` is released and the pump enabled. Without ``band_valid``
-the whole cold sequence runs, bias wait included.
+edge. The pump is enabled and ``preset`` released one cycle later, because fb's
+first edge comes about one reference period after the release. The detector is
+held cleared while ``en_div`` is low, so the reference edges of standby arm
+nothing, and the first comparison is fb's first edge against the reference edge
+that follows the release. Without ``band_valid`` the whole cold sequence runs,
+bias wait included.
+
+.. list-table:: Wake with a valid band
+   :header-rows: 1
+
+   * - Edge
+     - ``en_osc``
+     - ``en_div``
+     - ``en_cp``
+     - ``preset``
+   * - before 0
+     - 0
+     - 0
+     - 0
+     - 1
+   * - 0 to 31
+     - 1
+     - 0
+     - 0
+     - 1
+   * - 32
+     - 1
+     - 1
+     - 0
+     - 1
+   * - 33 on
+     - 1
+     - 1
+     - 1
+     - 0
+
+Edges are counted from the one on which the sequencer first sees ``standby``
+low, which is the third reference edge after ``standby`` falls at the pin
+because of its synchronizer. Each row gives the outputs as they stand just
+after that edge.
 
 ``band_valid`` is set by a search that ends without ``cal_fail`` and by a
 forced band. It is cleared by reset and at the start of every search, whether
@@ -159,20 +196,17 @@ on which ``reg_we`` is high.
      - forced band
      - 3 to 0: band code applied by force band
      - 0
-   * - 2
-     - pump trim
-     - 3 to 0: ``cp_trim``
-     - 0
    * - 3
      - lock thresholds
      - 4 to 0: cycles of ``pwin`` low for lock, minus one. 7 to 5: cycles of
        ``pwin`` high for loss of lock, minus one.
      - 31 and 3 (32 and 4 cycles)
-   * - 4 to 7
+   * - 2, 4 to 7
      - none
      - writes are ignored
      -
 
+The pump current is fixed by the pump's own reference and cannot be trimmed.
 Every write to the control register also writes search on lol, so you must
 set bit 2 with each command that should keep it. A forced band uses the
 forced band register as it stands when the command acts.
@@ -193,7 +227,8 @@ as follows:
    * - locked, waiting for lock, failed search, after lol
      - at once
      - at once
-   * - band search, bias wait, oscillator wait (cold or wake)
+   * - band search, bias wait, oscillator wait (cold or wake), the dividers'
+       first cycle
      - held until it ends
      - held until it ends
    * - standby
@@ -217,7 +252,10 @@ Verification
 ------------
 
 The testbench in ``tb/`` runs the logic in Icarus through cocotb, around the
-plant of the model (``model.plant``) with its typical parameters. Every
+plant of the model (``model.plant``) with its typical parameters. These are
+the parameters that the model bench measured on the built design at tt, kept in
+``tests/cases/model/typical_parameters.json`` with the run that made them, and
+a unit test fails when their filter differs from the netlist's. Every
 reference cycle it reads the logic's outputs, advances the plant by one cycle,
 and drives the returned fb edges and ``pwin``. Tables for the special cases
 are shifted copies of the typical band table, the table that is slow
@@ -239,9 +277,10 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
        loss of lock over two count windows
    * - ``wake_typical``
      - parked outputs, wake without a search or the bias wait, dividers 32
-       cycles after the oscillator, lock within 3 us
-   * - ``registers_thresholds_and_trim``
-     - ``cp_trim`` and a lock threshold of 8 cycles
+       cycles after the oscillator and on a reference edge, pump and
+       ``preset`` exactly one cycle later, lock within 3 us
+   * - ``registers_thresholds``
+     - a lock threshold of 8 cycles
    * - ``lol_without_search``
      - a 50 MHz step: ``lol`` after 4 cycles of ``pwin`` high, relock on the
        same band, ``lol`` held until cleared
@@ -267,7 +306,10 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
      - a restart written in standby is held, then a search after the wake
    * - ``force_in_standby``
      - a forced band written in standby is stored at once, and the wake uses
-       it without a search
+       it without a search, with the wake's order of release
+   * - ``force_in_cold_start``
+     - a forced band written during the bias wait replaces the search, and
+       the dividers are released one cycle ahead of the pump
    * - ``force_while_locked``
      - a forced band while locked with search on lol set: lock drops without
        ``lol``, no search, relock on the forced band
@@ -293,6 +335,29 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
 Every case also checks that the bias is on whenever the oscillator is, that
 the dividers run only with the oscillator, that the pump is never on in
 preset, and that ``lock`` is never asserted with ``cal_fail``.
+
+The results below come from a design run of the logic bench (``signoff sim``)
+at commit 0d7e0ab. Its plant ran on the parameters of the model bench run of
+commit 676c8b7 at tt (model on the schematic with the drawn prescaler).
+
+.. list-table:: Results on the built loop
+   :header-rows: 1
+
+   * - Result
+     - Figure
+     - Bench limit
+   * - failed checks
+     - 0 of 368
+     - 0
+   * - unknown output bits after reset
+     - 0
+     - 0
+   * - cold start, ``lock`` asserted after reset
+     - 1289 cycles (12.9 us)
+     - 2000 cycles
+   * - wake, ``lock`` asserted after ``standby`` falls
+     - 71 cycles (0.71 us)
+     - 300 cycles
 
 You can run the bench with ``python3 benches/logic.py`` and one case with
 ``python3 benches/logic.py CASE``, and lint the RTL with ``make lint``

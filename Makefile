@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint layout plot-layout
+.PHONY: lock test unit signoff plots crossings lint layout plot-layout flow
 
 # Typical-corner closed loop on transistors
 lock:
@@ -31,6 +31,10 @@ crossings-%:
 # Control logic, Verilator lint
 lint:
 	verilator --lint-only -Wall --top-module gopril_logic rtl/*.sv
+
+# Control logic through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/flow.tcl
 
 # Drawn cells, one Magic script each
 # Magic exits 0 after an error in its script, so the log is searched and the GDS must be new.

@@ -5,7 +5,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build flow]
 set log [file join $work flow.log]
 
-# Use at most two cores, since other runs share the machine
+# Use at most two cores, since other runs share the machine. nproc follows OMP_NUM_THREADS, which
+# signoff sets to 1, so the flow runs on one core inside a sign-off run.
 set cores [exec nproc]
 if {$cores > 2} {
     set cores 2
@@ -34,7 +35,7 @@ proc stage {target} {
 
 file mkdir $work
 close [open $log w]
-puts "flow: $cores cores, log in $log"
+puts "flow: NUM_CORES=$cores, log in $log"
 
 # Start from the RTL every time, with no report left from an earlier run
 foreach folder {logs objects reports results} {

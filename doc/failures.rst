@@ -584,3 +584,34 @@ Plant not found by the simulator
 Lock timing counted from the wrong edge
    A lock-timing check failed when pwin was already low before the wait
    began. The check counts from whichever started later.
+
+Control logic layout
+--------------------
+
+Slow corner at the wrong temperature
+   The first flow took the 100 C, 1.60 V cell view as its slow corner. At
+   1.60 V the sky130hd cells are slower cold. On that run's clock-tree
+   database, OpenSTA with the 5% derate gave a worst setup slack of 0.52 ns
+   with the 100 C view and -1.29 ns with the -40 C view. The slow corner is now
+   the -40 C, 1.60 V view.
+
+Count subtraction through the kit's adders
+   With the platform's adder map, the band counter's subtraction was built from
+   a chain of the kit's half and full adders, whose path took 9.3 ns of the
+   10 ns period at the 100 C slow corner before the clock tree was built. The
+   flow now leaves the adders to ABC, and the worst setup slack at the cold slow
+   corner is 1.729 ns after routing.
+
+Routing left shorts in one cluster
+   In the first flow, at 40% utilization, detailed routing kept 19 met1 shorts
+   and spacing violations between two pairs of nets near the core's centre over
+   several iterations, and the run was stopped. The next run, at 35% and with
+   the two changes above, routed with no violation at its fourth iteration.
+   That run changed three things at once, so the utilization alone is not shown
+   to be the fix.
+
+Metal fill on layers the kit does not list
+   With ``USE_FILL`` set, the flow's density fill wrote its shapes to GDS
+   layers 7/28, 9/28, 11/28 and 13/28, which the kit's KLayout layer table does
+   not list, and KLayout's DRC passed them. The fill is off again, as in the
+   flow's stock setting, and metal fill is left to the chip.

@@ -67,9 +67,9 @@ in `SIGNOFF PASS`. "(own)" marks the project's own rows.
 | logic_checks | at least 20 | 353 | tt | logic bench |
 | logic_reset | at most 0 | 0 | tt | Icarus reset test, logic bench |
 | prescaler_fmax | at least 3.6 | 4.0 GHz | ss, -40 C (6 values, 4.0 to 7.2) | extracted cml2cmos and tspc_div2, prescaler bench |
-| flow_violations | at most 0 | no figure, open |  | the OpenROAD flow of the logic is not written yet |
-| flow_setup | at least 0 ns | no figure, open |  | the OpenROAD flow of the logic is not written yet |
-| flow_hold | at least 0 ns | no figure, open |  | the OpenROAD flow of the logic is not written yet |
+| flow_violations | at most 0 | 0 | tt | stock OpenROAD flow on sky130hd, routing, antennas and KLayout DRC, flow bench, `signoff sim` run of cbe751b |
+| flow_setup | at least 0 ns | 1.729 ns | tt (slow cell corner) | as for flow_violations, 5% derate |
+| flow_hold | at least 0 ns | 0.103 ns | tt (fast cell corner) | as for flow_violations, 5% derate |
 | vco_start (own) | at most 100 | 34.37 ns | ss, 125 C (6 values, 12.921 to 34.374) | schematic with drawn prescaler, vco bench |
 | bias_start_ends (own) | at most 1 | 0.07588 us | ss, -40 C (6 values, 0.051936 to 0.075876) | schematic, bias bench |
 | bias_start_slow (own) | at most 1 | 0 us | tt, -40 C (6 values, 0 to 0) | schematic, bias bench |
@@ -153,7 +153,7 @@ against transistors). The results and what missed there are in
 ## Using it
 
 You need the `signoff` command, the project's sign-off tool, on your path, with
-ngspice, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+ngspice, Magic, netgen, KLayout, Yosys, the OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 open list in `signoff/pending`, which CI prints.
 
@@ -162,6 +162,7 @@ open list in `signoff/pending`, which CI prints.
 | `make` | runs the closed loop on transistors at the typical corner, prints its figures and draws `doc/plots/lock_tt.png` |
 | `make test` | runs the unit tests (the measurements, the model, the logic's lint and harness), builds the layout and runs `signoff run` on each configuration in `signoff/` (`gopril.toml` for the whole IP, `prescaler.toml` for the drawn cells) |
 | `make lint` | runs Verilator's lint on the control logic |
+| `make flow` | takes the control logic through the stock OpenROAD flow on sky130hd into `build/flow/` (see the Control logic layout document) |
 | `make layout` | builds the drawn cells' GDS and .mag in `build/layout/` from the Magic scripts in `layout/` |
 | `make plot-layout` | draws `doc/plots/prescaler_layout.png` from that GDS with the klayout module of `$PYTHON_EXE` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossing corners of `benches/crossings.toml`, outside CI, into `build/crossings/` |
@@ -181,7 +182,8 @@ minutes. One bench at one corner runs with
 | `benches/` | ngspice testbenches, the model and loop bench `pll.py` with its deck templates, and the logic bench `logic.py` |
 | `model/` | the phase-domain model: plant, logic rules, open-loop gain, noise, and the block measurements that feed it |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
+| `flow/` | the control logic's configuration, constraints and script for the stock OpenROAD flow |
 | `tb/` | the logic's cocotb testbench around the model's plant, and its Icarus reset test |
 | `gopril/` | waveform reading, loop measurements and the ngspice runner, with their tests in `tests/` |
 | `signoff/` | the sign-off configurations of the IP and of the drawn cells, their locked limits and the open list |
-| `doc/` | datasheet, design review, design failures, control logic, crossings and plots |
+| `doc/` | datasheet, design review, design failures, control logic, control logic layout, crossings and plots |

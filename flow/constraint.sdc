@@ -9,7 +9,7 @@ set io_fraction 0.2
 create_clock -name clk -period $period [get_ports clk]
 create_clock -name fb -period $period [get_ports fb]
 
-# fb has no phase relation to clk. Only the synchronisers and the stopped count cross between
+# fb has no phase relation to clk. Only the synchronizers and the stopped count cross between
 # the two, so the domains are cut from each other and nothing else is relaxed.
 set_clock_groups -asynchronous -group {clk} -group {fb}
 

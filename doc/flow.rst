@@ -16,10 +16,11 @@ the flow's targets ``synth``, ``floorplan``, ``place``, ``cts``, ``route`` and
 ``finish``, then its KLayout DRC (``drc``), and prints each target with its
 time. It takes as many cores as ``nproc`` gives, but at most two, because other
 runs share the machine. Note that ``nproc`` follows ``OMP_NUM_THREADS``, which
-signoff sets to 1, so the flow runs on one core inside a sign-off run. The flow's own output goes to ``build/flow/flow.log``.
-Its results, reports and logs are under ``build/flow/results``,
-``build/flow/reports`` and ``build/flow/logs``, each in
-``sky130hd/gopril_logic/base``, and the final layout is ``6_final.gds``.
+signoff sets to 1, so the flow runs on one core inside a sign-off run. The
+flow's own output goes to ``build/flow/flow.log``. Its results, reports and
+logs are under ``build/flow/results``, ``build/flow/reports`` and
+``build/flow/logs``, each in ``sky130hd/gopril_logic/base``, and the final
+layout is ``6_final.gds``.
 
 The sign-off bench ``flow`` runs ``benches/flow.py``, which runs the script and
 then reads the reports. ``python3 benches/flow.py --reports-only`` reads the
@@ -53,22 +54,22 @@ corners (0.95 on early paths and 1.05 on late ones).
    :header-rows: 1
 
    * - Corner
+     - Process, temperature, supply
      - Cell Liberty
-     - Checks
    * - slow
+     - ss, -40 C, 1.60 V
      - ``sky130_fd_sc_hd__ss_n40C_1v60``
-     - setup and hold
    * - fast
+     - ff, -40 C, 1.95 V
      - ``sky130_fd_sc_hd__ff_n40C_1v95``
-     - setup and hold
 
 The kit has no cell views at the IP's supply ends of 1.71 and 1.89 V, so each
 corner lies just outside the supply range. At 1.60 V the cells are slower at
--40 C than at 100 C, so the slow corner is the cold one. The flow repairs both
-corners, with a hold margin of 0.1 ns and a setup margin of 0.2 ns. Synthesis
-maps to the typical cells, as the stock flow does, and leaves the adders to ABC
-(``ADDER_MAP_FILE`` is empty) because the kit's full adders are too slow at the
-slow corner.
+-40 C than at 100 C, so the slow corner is the cold one (Design failures, Slow
+corner at the wrong temperature). The flow repairs both corners, with a hold
+margin of 0.1 ns and a setup margin of 0.2 ns. Synthesis maps to the typical
+cells, as the stock flow does, and leaves the adders to ABC (``ADDER_MAP_FILE``
+is empty) because the kit's full adders are too slow at the slow corner.
 
 The rows are filled with filler cells. The flow's metal density fill
 (``USE_FILL``) stays off, as in its stock setting, because in a trial run it

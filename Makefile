@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint layout plot-layout plot-tuning setup
+.PHONY: lock test unit signoff plots crossings lint layout plot-layout plot-tuning setup flow
 
 # Typical-corner closed loop on transistors
 lock: setup layout
@@ -40,6 +40,10 @@ crossings-%:
 # Control logic, Verilator lint
 lint:
 	verilator --lint-only -Wall --top-module gopril_logic rtl/*.sv
+
+# Control logic through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/flow.tcl
 
 # Drawn cells, one Magic script each
 # Magic exits 0 after an error in its script, so the log is searched and the GDS must be new.

@@ -24,6 +24,21 @@ charge_point = 3.0E-10 -6.1E-14
 charge_point = -1.5E-10 3.2E-14
 """
 
+ZERO = -4.9973e-12
+GAIN = 380e-6
+
+
+def slope_lines(gain=GAIN, zero=ZERO, steps=(-6, -4, -2, 0, 2, 4, 6), bend=0.0):
+    """slope_point lines on a line of slope -gain through zero, with a bend that is even about zero."""
+    lines = []
+    for step in steps:
+        error = zero + step * 1e-12
+        lines.append(f"slope_point = {error:.6e} {-gain * (error - zero) + bend * (step * 1e-12) ** 2:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+LOG += slope_lines()
+
 
 def test_known_answer():
     print("parsing a log with known figures")
@@ -94,3 +109,52 @@ def test_charge_curve_of_the_wrong_sign_or_too_short_fails():
         detector.parse(LOG.replace("charge_point = 1.5E-10 -3.1E-14\n", ""))
     with pytest.raises(BenchError):
         detector.parse(LOG.replace("charge_point = 1.5E-10 -3.1E-14", "charge_point = 1.5E-10 nope"))
+
+
+def test_slope_at_the_zero_charge_point():
+    print("fitting a slope of 380 uA through the zero-charge point")
+    figures = detector.parse(LOG)
+    assert figures["pump_gain_a"] == pytest.approx(GAIN, rel=1e-4)
+
+
+def test_slope_of_a_bent_curve_is_taken_at_its_centre():
+    print("fitting a curve that bends evenly about the zero-charge point")
+    curve = detector.read_points(slope_lines(bend=2e9), "slope_point")
+    assert detector.zero_slope(curve, ZERO) == pytest.approx(GAIN, rel=1e-4)
+
+
+@pytest.mark.parametrize("gain", [150e-6, 460e-6])
+def test_slope_in_both_orders(gain):
+    print(f"fitting {gain * 1e6:.0f} uA from points listed from either end")
+    lines = slope_lines(gain).splitlines()
+    for ordered in (lines, lines[::-1]):
+        curve = detector.read_points("\n".join(ordered), "slope_point")
+        assert detector.zero_slope(curve, ZERO) == pytest.approx(gain, rel=1e-4)
+
+
+def test_slope_of_the_wrong_sign_fails():
+    print("giving the charge the sign of the error")
+    with pytest.raises(BenchError):
+        detector.zero_slope(detector.read_points(slope_lines(-GAIN), "slope_point"), ZERO)
+
+
+@pytest.mark.parametrize("steps", [(-2, 0, 2, 4), (-2, 2, 4, 6, 8), (-6, -4, -2, 0, 2, 25), (-1, -0.5, 0, 0.5, 1)])
+def test_short_one_sided_or_far_slope_points_fail(steps):
+    print(f"fitting points at {steps} ps from the zero-charge point")
+    with pytest.raises(BenchError):
+        detector.zero_slope(detector.read_points(slope_lines(steps=steps), "slope_point"), ZERO)
+
+
+@pytest.mark.parametrize("garbled", ["slope_point = 1.0E-12", "slope_point = 1.0E-12 nope", "slope_point = nan 1e-15"])
+def test_garbled_slope_point_fails(garbled):
+    print(f"adding the line {garbled!r}")
+    with pytest.raises(BenchError):
+        detector.parse(LOG + garbled + "\n")
+
+
+def test_missing_slope_points_fail():
+    print("dropping the slope points")
+    text = "\n".join(line for line in LOG.splitlines() if not line.startswith("slope_point"))
+    with pytest.raises(BenchError):
+        detector.parse(text)
+

@@ -127,7 +127,27 @@ set zero = $&zero
 let shift = pe - $ek
 set shift = $&shift
 echo "pin error $&pe s: charge $&q C"
+echo "slope_point = $&pe $&q"
 destroy all
+
+* Sweep a few picoseconds either side of the zero-charge point
+* The loop's small-signal gain is the slope here, and the steering's changeover can lift it well above
+* the pump's static current, so the 10 ps secant above only places the zero.
+foreach d -6e-12 -4e-12 -2e-12 2e-12 4e-12 6e-12
+  let ek = $zero + $d - $shift
+  set ek = $&ek
+  alterparam e1 = $ek
+  alterparam e2 = $ek
+  alterparam e3 = $ek
+  reset
+  tran 10p 15n
+  meas tran q integ i(vmeas) from=9.5n to=14.5n
+  meas tran tr when v(ref_in)=$mid rise=1 td=11n
+  meas tran tf when v(fb)=$mid rise=1 td=11n
+  let pe = tr - tf
+  echo "slope_point = $&pe $&q"
+  destroy all
+end
 
 * Sweep the net charge of one comparison across the error
 * The loop's gain near lock differs from the pump's current, so the model takes this curve.

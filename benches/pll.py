@@ -221,10 +221,10 @@ def judge(path, vdd, behavioural, capacitances):
 
 # Model inputs
 def detector_values(parameters, corner, folder):
-    """The parameters with the detector's delay, offset and window threshold measured at the corner."""
+    """The parameters with the detector's delay, offset, window threshold and gain measured at the corner."""
     found = detector.measure(corner, folder)
     return replace(parameters, pfd_delay_s=found["delay_s"], pfd_offset_s=found["offset_s"], pwin_s=found["pwin_s"],
-                   charge_curve=found["charge_curve"])
+                   charge_curve=found["charge_curve"], pump_gain_a=found["pump_gain_a"])
 
 
 def measure_step_inputs(corner, folder, code):
@@ -240,14 +240,21 @@ def measure_step_inputs(corner, folder, code):
     return detector_values(parameters, corner, folder).check()
 
 
+def static_current(parameters, volts):
+    """The mean of the pump's up and down DC currents at vctrl."""
+    up, down = parameters.pump(volts)
+    return (up + down) / 2
+
+
 def loop_at(parameters, band, temp, volts):
-    """The open-loop values at one lock point, with the local Kvco and the pump's mean current."""
+    """The open-loop values at one lock point, with the local Kvco and the pump's gain at the zero-charge point."""
+    if parameters.pump_gain_a is None:
+        raise ParameterError("the pump's gain at the zero-charge point was not measured")
     delta = 0.01
     kvco = (parameters.frequency(band, volts + delta, temp) - parameters.frequency(band, volts - delta, temp)) / (2 * delta)
-    up, down = parameters.pump(volts)
-    return openloop.Loop(icp=(up + down) / 2, kvco=kvco, r=parameters.r, c1=parameters.c1, c2=parameters.c2,
-                         r3=parameters.r3, c3=parameters.c3, port=parameters.port, divide=parameters.divide,
-                         fref=parameters.fref, delay=parameters.pfd_delay_s)
+    return openloop.Loop(pump_gain=parameters.pump_gain_a, kvco=kvco, r=parameters.r, c1=parameters.c1,
+                         c2=parameters.c2, r3=parameters.r3, c3=parameters.c3, port=parameters.port,
+                         divide=parameters.divide, fref=parameters.fref, delay=parameters.pfd_delay_s)
 
 
 def row_capacitances(parameters):
@@ -256,17 +263,23 @@ def row_capacitances(parameters):
 
 
 # Model bench
-def frequency_domain(parameters, temp, bands):
-    """Bandwidth and margin at the searched lock point and at every lock point that drift reaches."""
-    band = bands[temp]
+def lock_point(parameters, band, temp):
+    """Bandwidth and margin at the band's lock point, with the figures that set them."""
     volts = lock_voltage(parameters, band, temp)
     loop = loop_at(parameters, band, temp, volts)
     bandwidth, margin = openloop.crossover(loop), openloop.phase_margin(loop)
     print(f"kvco_mhz_v = {loop.kvco / 1e6:.2f}")
-    print(f"icp_ua = {loop.icp * 1e6:.2f}")
+    print(f"icp_ua = {static_current(parameters, volts) * 1e6:.2f}")
+    print(f"pump_gain_ua = {loop.pump_gain * 1e6:.2f}")
     print(f"closed_bw_mhz = {openloop.closed_loop_bandwidth(loop) / 1e6:.4f}")
     print(f"capacitance_ratio = {openloop.capacitance_ratio(loop):.2f}")
     print(f"third_pole_mhz = {openloop.third_pole(loop) / 1e6:.2f}")
+    return loop, bandwidth, margin
+
+
+def frequency_domain(parameters, temp, bands):
+    """Bandwidth and margin at the searched lock point and at every lock point that drift reaches."""
+    loop, bandwidth, margin = lock_point(parameters, bands[temp], temp)
 
     # Follow every chosen band to both temperature ends
     span = []
@@ -356,7 +369,7 @@ def model_bench(corner, folder):
 
     # Estimate the noise
     inputs = noise.measure(corner, folder, band, volts)
-    estimate = noise.estimate(inputs, lambda frequency: openloop.open_loop(frequency, loop), icp=loop.icp,
+    estimate = noise.estimate(inputs, lambda frequency: openloop.open_loop(frequency, loop), pump_gain=loop.pump_gain,
                               kvco=loop.kvco, folder=folder)
     for name, value in estimate["jitter_by_source_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")

@@ -323,9 +323,9 @@ def windowed_psd(frequency, grid, density, duty, fref=FREF, harmonics=1000):
     return total
 
 
-def pump_input_psd(density, icp):
-    """Pump current noise as detector-input phase: i_n^2 (2 pi / Icp)^2."""
-    return np.asarray(density) * (2 * np.pi / icp) ** 2
+def pump_input_psd(density, gain):
+    """Pump current noise as detector-input phase: i_n^2 (2 pi / Kpd)^2, Kpd the loop's pump gain in A."""
+    return np.asarray(density) * (2 * np.pi / gain) ** 2
 
 
 def tuning_psd(frequency, density, kvco):
@@ -647,10 +647,12 @@ def oscillator_phase_noise(inputs, offset):
             + tail_phase_noise(offset, inputs.gamma_tail, inputs.tail_frequency, inputs.tail_density, inputs.q_max))
 
 
-def estimate(inputs, open_loop, icp, kvco, divide=DIVIDE, fref=FREF, folder=None, points=2000):
+def estimate(inputs, open_loop, pump_gain, kvco, divide=DIVIDE, fref=FREF, folder=None, points=2000):
     """Output phase noise by source and the integrated jitter, from a callable open-loop gain G(f).
 
-    kvco is the oscillator's gain in Hz/V from the varactor row, icp the pump current in A.
+    kvco is the oscillator's gain in Hz/V from the varactor row, and pump_gain the slope of the
+    pump's charge against error at the zero-charge point in A, the same gain that G(f) holds, so
+    that the pump's own noise reaches the output through the filter alone.
     """
     carrier = fref * divide
     grid = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), points)
@@ -662,7 +664,7 @@ def estimate(inputs, open_loop, icp, kvco, divide=DIVIDE, fref=FREF, folder=None
     edge_flicker = loglog(grid, inputs.edge_frequency, inputs.edge_flicker)
     sources = {
         "oscillator": free * closed,
-        "pump": pump_input_psd(pump, icp) * forward,
+        "pump": pump_input_psd(pump, pump_gain) * forward,
         "filter": tuning_psd(grid, tuning, kvco) * closed,
         "edges": edge_input_psd(grid, inputs.edge_variance, edge_flicker, fref) * forward,
     }

@@ -10,9 +10,13 @@ from model.port import PortFit
 
 @dataclass(frozen=True)
 class Loop:
-    """The loop's values at one lock point, in SI units (kvco in Hz/V)."""
+    """The loop's values at one lock point, in SI units (kvco in Hz/V).
 
-    icp: float
+    pump_gain is the slope of the pump's charge per comparison against the error at the
+    zero-charge point, in amperes, which is the loop's gain rather than the pump's static current.
+    """
+
+    pump_gain: float
     kvco: float
     r: float
     c1: float
@@ -25,9 +29,9 @@ class Loop:
     delay: float = 0.0
 
 
-def pump(icp):
+def pump(gain):
     """Charge pump gain, A/rad."""
-    return icp / (2 * np.pi)
+    return gain / (2 * np.pi)
 
 
 def port_admittance(s, port):
@@ -66,9 +70,9 @@ def detector_delay(s, delay):
 
 
 def open_loop(frequency, loop):
-    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco H(s)/s / N exp(-s Tref/2) exp(-s td)."""
+    """G(s) = Kpd/(2 pi) Z(s) 2 pi Kvco H(s)/s / N exp(-s Tref/2) exp(-s td)."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return (pump(loop.icp)
+    return (pump(loop.pump_gain)
             * filter_impedance(s, loop.r, loop.c1, loop.c2, loop.r3, loop.c3, loop.port)
             * oscillator(s, loop.kvco, loop.port) / loop.divide
             * sampling_lag(s, loop.fref) * detector_delay(s, loop.delay))

@@ -216,6 +216,8 @@ class Parameters:
     # net charge of one comparison against the error at the pins, (seconds, coulombs) pairs; empty
     # takes the pump's currents alone
     charge_curve: tuple = ()
+    # slope of that charge against the error at the zero-charge point, A; the loop's small-signal gain
+    pump_gain_a: float = None
 
     # start-up
     osc_start_s: float = 33e-9
@@ -259,6 +261,8 @@ class Parameters:
         for name in ("pfd_delay_s", "pfd_offset_s", "restart_phase_s", "restart_spread_s", "leak_a"):
             if not np.isfinite(getattr(self, name)):
                 bad.append(f"{name} is not finite")
+        if self.pump_gain_a is not None and not (np.isfinite(self.pump_gain_a) and self.pump_gain_a > 0):
+            bad.append(f"pump_gain_a = {self.pump_gain_a}")
         if self.restart_spread_s < 0:
             bad.append("restart_spread_s is negative")
         volts = np.asarray(self.pump_v, dtype=float)

@@ -335,3 +335,18 @@ def test_the_tank_sense_reads_a_differential_resistor_whole_and_a_grounded_one_h
     grounded = raw.read(tmp_path / "grounded.raw", ["frequency", "onoise_spectrum"])
     assert across["onoise_spectrum"] ** 2 == pytest.approx(np.full(4, 4 * kt / 1e3), rel=1e-3)
     assert grounded["onoise_spectrum"] ** 2 == pytest.approx(np.full(4, kt / 1e3), rel=1e-3)
+
+
+@pytest.mark.parametrize("gain", [200e-6, 370e-6])
+def test_pump_noise_reaches_the_output_through_the_filter_alone(gain):
+    print(f"pump noise at the output with a pump gain of {gain * 1e6:.0f} uA")
+    from model import openloop
+    loop = openloop.Loop(pump_gain=gain, kvco=300e6, r=8.5e3, c1=60e-12, c2=2.2e-12, fref=np.inf)
+    frequency = np.geomspace(1e4, 5e7, 50)
+    s = 2j * np.pi * frequency
+    density = 1e-22
+    output = noise.pump_input_psd(density, gain) * np.abs(
+        noise.input_transfer(lambda f: openloop.open_loop(f, loop), frequency)) ** 2
+    filtered = openloop.filter_impedance(s, loop.r, loop.c1, loop.c2) * 2 * np.pi * loop.kvco / s
+    expected = density * np.abs(filtered / (1 + openloop.open_loop(frequency, loop))) ** 2
+    np.testing.assert_allclose(output, expected, rtol=1e-9)

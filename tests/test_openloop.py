@@ -21,7 +21,7 @@ def thesis_loop(b, crossover, icp=ICP):
     wc = 2 * np.pi * crossover
     tau = np.sqrt(b + 1) / wc
     c_series = 2 * np.pi * KVCO * icp / (2 * np.pi * DIVIDE) * b / (b + 1) * tau**2 / np.sqrt(b + 1)
-    return Loop(icp=icp, kvco=KVCO, r=tau / c_series, c1=c_series, c2=c_series / b,
+    return Loop(pump_gain=icp, kvco=KVCO, r=tau / c_series, c1=c_series, c2=c_series / b,
                 divide=DIVIDE, fref=np.inf)
 
 
@@ -70,7 +70,7 @@ def test_swapped_pole_and_zero_fails_the_known_answer(monkeypatch):
 def test_twice_the_pump_current_moves_the_crossover():
     loop = thesis_loop(16, 2.2e6)
     doubled = thesis_loop(16, 2.2e6)
-    doubled = Loop(**{**doubled.__dict__, "icp": 2 * ICP})
+    doubled = Loop(**{**doubled.__dict__, "pump_gain": 2 * ICP})
     ratio = openloop.crossover(doubled) / openloop.crossover(loop)
     print(f"crossover ratio for twice Icp: {ratio:.3f}")
     assert 1.3 < ratio < 2.0
@@ -116,12 +116,12 @@ def test_closed_loop_bandwidth_lies_above_the_crossover():
 
 def test_capacitance_ratio_counts_the_port_and_c3():
     port = PortFit(cp=1e-12, cs=0.0, rs=1.0, gain=1.0, tau=0.0)
-    loop = Loop(icp=ICP, kvco=KVCO, r=8e3, c1=40e-12, c2=0.5e-12, r3=1e3, c3=1e-12, port=port)
+    loop = Loop(pump_gain=ICP, kvco=KVCO, r=8e3, c1=40e-12, c2=0.5e-12, r3=1e3, c3=1e-12, port=port)
     assert openloop.capacitance_ratio(loop) == pytest.approx(16.0, rel=1e-9)
     assert openloop.capacitance_ratio(Loop(**{**loop.__dict__, "c1": 20e-12})) == pytest.approx(8.0)
 
 
 def test_a_loop_without_gain_has_no_crossover():
-    loop = Loop(icp=0.0, kvco=KVCO, r=8e3, c1=40e-12, c2=2e-12)
+    loop = Loop(pump_gain=0.0, kvco=KVCO, r=8e3, c1=40e-12, c2=2e-12)
     with pytest.raises(ValueError):
         openloop.crossover(loop)

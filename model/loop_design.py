@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop filter sizing from the measured control port and gain."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -11,9 +12,9 @@ from scipy.interpolate import CubicSpline  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
 
 from gopril.run import BenchError, environment  # noqa: E402
-from model import port  # noqa: E402
-from model.openloop import (Loop, capacitance_ratio, closed_loop_bandwidth, crossover,  # noqa: E402
-                            phase_margin, third_pole)
+from model import detector, port  # noqa: E402
+from model.openloop import (Loop, capacitance_at, capacitance_ratio, closed_loop_bandwidth,  # noqa: E402
+                            crossover, phase_margin, third_pole)
 from model.port import PortFit  # noqa: E402
 
 TARGET = 3.2e9
@@ -26,6 +27,12 @@ DELAY = 0.3e-9
 
 # Filter of spice/lpf.spice
 FILTER = {"r": 8.5e3, "c1": 60e-12, "c2": 0.7e-12, "r3": 2.0e3, "c3": 0.1e-12}
+
+# Pump gain at the zero-charge point, uA
+# The loop's gain is the slope of the pump's charge against error there, not its static current.
+# Schematic figures of the pump of commit 175b7a6, pump_gain_ua of the gain bench at each corner
+# (signoff sim signoff/gopril.toml gain --corner C).
+PUMP_GAIN = {"tt": 370.0, "ss": 334.0, "ff": 478.1}
 
 # Resistor and MIM corners against tt
 # Design runs: a res_high_po_1p41 of l = 20.5 (5.00, 5.64 and 4.30 kohm) and a 41.1 um MIM (3.40,
@@ -67,12 +74,37 @@ POINTS = [
 ]
 
 
-def loop_at(corner, kvco, port):
-    """The loop at one corner, with the filter's resistors and capacitors at that corner."""
+def loop_at(corner, kvco, port, gain, design=None):
+    """The loop at one corner, with the filter's resistors and capacitors at that corner.
+
+    gain is the pump's gain at the zero-charge point at that corner, in A.
+    """
+    design = design or FILTER
     resistor, capacitor = RESISTOR[corner], CAPACITOR[corner]
-    return Loop(icp=ICP / resistor, kvco=kvco, port=port, delay=DELAY,
-                r=FILTER["r"] * resistor, c1=FILTER["c1"] * capacitor, c2=FILTER["c2"] * capacitor,
-                r3=FILTER["r3"] * resistor, c3=FILTER["c3"] * capacitor)
+    return Loop(pump_gain=gain, kvco=kvco, port=port, delay=DELAY,
+                r=design["r"] * resistor, c1=design["c1"] * capacitor, c2=design["c2"] * capacitor,
+                r3=design["r3"] * resistor, c3=design["c3"] * capacitor)
+
+
+def rescaled(design, ratio, port_capacitance):
+    """The filter whose impedance near the crossover is 1/ratio of the design's, for a gain ratio times higher.
+
+    R falls and C1 rises by the ratio, so the zero stays put, and C2 is set so that C2, C3 and the
+    port together rise by the ratio. R3 and C3 keep the third pole where it was.
+    """
+    if not ratio > 0:
+        raise ValueError(f"gain ratio {ratio} is not positive")
+    shunt = design["c2"] + design["c3"] + port_capacitance
+    c2 = ratio * shunt - design["c3"] - port_capacitance
+    if not c2 > 0:
+        raise ValueError(f"a gain ratio of {ratio:.3f} leaves no room for C2 beside the port")
+    return {**design, "r": design["r"] / ratio, "c1": design["c1"] * ratio, "c2": c2}
+
+
+def gain_ratio(gains):
+    """Geometric mean over the corners of the pump's gain against the current that the filter was sized for."""
+    ratios = [gains[corner] / (ICP / RESISTOR[corner]) for corner in gains]
+    return float(np.exp(np.mean(np.log(ratios))))
 
 
 def search(corner, folder):
@@ -89,8 +121,10 @@ def search(corner, folder):
 
 
 def measure_points(corner, folder):
-    """POINTS rows at one corner: the searched band's lock point and span ends, with their ports."""
+    """POINTS rows at one corner: the searched band's lock point and span ends, with their ports, and the pump's gain."""
     vdd = float(corner["vdd"])
+    gain = detector.measure(corner, folder)["pump_gain_a"]
+    print(f"pump_gain_ua = {gain * 1e6:.1f}", flush=True)
     band = search(corner, folder)
     volts = vdd / 2 + np.linspace(-0.45, 0.45, 13)
     curve = CubicSpline(volts, port.tuning(corner, folder, band, list(volts), name=f"sweep_{band:02d}"))
@@ -114,19 +148,30 @@ def measure_points(corner, folder):
               f'{fit.gain:.4f}, {fit.tau * 1e9:.3f}),', flush=True)
 
 
-def main():
-    if "--measure" in sys.argv:
-        corner = environment()
-        measure_points(corner, Path(corner["dir"]))
-        return
-    print(f"filter: R {FILTER['r'] / 1e3:.2f} kohm, C1 {FILTER['c1'] * 1e12:.1f} pF, "
-          f"C2 {FILTER['c2'] * 1e12:.2f} pF, R3 {FILTER['r3'] / 1e3:.2f} kohm, C3 {FILTER['c3'] * 1e12:.2f} pF")
-    print(f"Icp R = {ICP * FILTER['r']:.3f} V")
+def gains_from(text):
+    """PUMP_GAIN with corners replaced from CORNER=UA words, in A."""
+    gains = {corner: value * 1e-6 for corner, value in PUMP_GAIN.items()}
+    for word in text.split(",") if text else []:
+        corner, _, value = word.partition("=")
+        if corner.strip() not in gains:
+            raise ValueError(f"unknown corner in {word!r}")
+        gains[corner.strip()] = float(value) * 1e-6
+        if not gains[corner.strip()] > 0:
+            raise ValueError(f"the pump's gain in {word!r} is not positive")
+    return gains
+
+
+def evaluate(design, gains):
+    """Crossover and margin of a filter at every design point, printed as a table."""
+    print(f"filter: R {design['r'] / 1e3:.2f} kohm, C1 {design['c1'] * 1e12:.1f} pF, "
+          f"C2 {design['c2'] * 1e12:.2f} pF, R3 {design['r3'] / 1e3:.2f} kohm, C3 {design['c3'] * 1e12:.2f} pF")
+    print("pump gain at the zero-charge point: " + ", ".join(f"{corner} {gain * 1e6:.0f} uA"
+                                                              for corner, gain in gains.items()))
     print("corner temp point  vctrl  Kvco   fc MHz  PM deg  f3dB MHz    b  pole/fc")
     worst_margin, bandwidths = 180.0, []
     for corner, temp, point, vctrl, kvco, cp, cs, rs, gain, tau in POINTS:
-        port = PortFit(cp=cp * 1e-12, cs=cs * 1e-12, rs=rs * 1e3, gain=gain, tau=tau * 1e-9)
-        loop = loop_at(corner, kvco * 1e6, port)
+        fit = PortFit(cp=cp * 1e-12, cs=cs * 1e-12, rs=rs * 1e3, gain=gain, tau=tau * 1e-9)
+        loop = loop_at(corner, kvco * 1e6, fit, gains[corner], design)
         fc = crossover(loop)
         margin = phase_margin(loop)
         worst_margin = min(worst_margin, margin)
@@ -135,6 +180,30 @@ def main():
               f"{closed_loop_bandwidth(loop) / 1e6:9.2f} {capacitance_ratio(loop):5.1f} {third_pole(loop) / fc:8.1f}")
     print(f"worst phase margin {worst_margin:.2f} deg, crossover {min(bandwidths) / 1e6:.3f} "
           f"to {max(bandwidths) / 1e6:.3f} MHz")
+    return worst_margin, min(bandwidths), max(bandwidths)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--measure", action="store_true", help="measure the design points at signoff's corner")
+    parser.add_argument("--pump-gain", default="", metavar="CORNER=UA,...",
+                        help="the pump's gain at the zero-charge point in place of PUMP_GAIN, such as tt=220,ss=205")
+    parser.add_argument("--rescale", action="store_true",
+                        help="also size the filter for the gain's ratio to the current it was sized for")
+    options = parser.parse_args()
+    if options.measure:
+        corner = environment()
+        measure_points(corner, Path(corner["dir"]))
+        return
+
+    gains = gains_from(options.pump_gain)
+    evaluate(FILTER, gains)
+    if options.rescale:
+        ratio = gain_ratio(gains)
+        lock = next(row for row in POINTS if row[0] == "tt" and row[1] == 27 and row[2] == "lock")
+        fit = PortFit(cp=lock[5] * 1e-12, cs=lock[6] * 1e-12, rs=lock[7] * 1e3, gain=lock[8], tau=lock[9] * 1e-9)
+        print(f"gain over the sized current, geometric mean of the corners: {ratio:.3f}")
+        evaluate(rescaled(FILTER, ratio, capacitance_at(fit, 2e6)), gains)
 
 
 if __name__ == "__main__":

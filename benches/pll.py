@@ -220,11 +220,12 @@ def judge(path, vdd, behavioural, capacitances):
 
 
 # Model inputs
-def detector_values(parameters, corner, folder):
+def detector_values(parameters, corner, folder, found=None):
     """The parameters with the detector's delay, offset, window threshold and gain measured at the corner."""
-    found = detector.measure(corner, folder)
-    return replace(parameters, pfd_delay_s=found["delay_s"], pfd_offset_s=found["offset_s"], pwin_s=found["pwin_s"],
-                   charge_curve=found["charge_curve"], pump_gain_a=found["pump_gain_a"])
+    found = found or detector.measure(corner, folder)
+    names = {"delay_s": "pfd_delay_s", "offset_s": "pfd_offset_s", "pwin_s": "pwin_s", "charge_curve": "charge_curve",
+             "pump_gain_a": "pump_gain_a"}
+    return replace(parameters, **{field: found[name] for name, field in names.items() if name in found})
 
 
 def measure_step_inputs(corner, folder, code):
@@ -385,6 +386,37 @@ def model_bench(corner, folder):
         raise BenchError("a start-up case never locked")
 
 
+# Short bench of the open-loop figures
+def gain_bench(corner, folder):
+    """Bandwidth and margin at the corner's lock point, from only the blocks that set them."""
+    temp = float(corner["temp"])
+
+    # Run the detector beside the pump, filter and band table
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        found = pool.submit(detector.measure, corner, folder, False)
+        volts, up, down = tables.pump_currents(corner, folder)
+        lpf = tables.filter_values(corner, folder)
+        table, _ = tables.band_table(corner, folder, temps=(temp,))
+        found = found.result()
+    print(f"cpu_blocks_s = {tables.cpu_seconds():.1f}", flush=True)
+
+    # Pick the band and its lock point, then measure the port there
+    # The start times, pwin and the charge curve keep their typical values, because the frequency
+    # domain reads none of them.
+    parameters = replace(Parameters.typical(), vdd=float(corner["vdd"]), window=None, preset_v=None, compliance=None,
+                         band_table=table, pump_v=volts, pump_up=up, pump_dn=down, **lpf)
+    band = searched_band(parameters, temp)
+    volts = lock_voltage(parameters, band, temp)
+    parameters = replace(parameters, port=port.measure(corner, folder, band, volts))
+    parameters = detector_values(parameters, corner, folder, found).check()
+    print(f"band_code = {band}")
+    print(f"vlock_v = {volts:.4f}")
+
+    _, bandwidth, margin = lock_point(parameters, band, temp)
+    print(f"bw_mhz = {bandwidth / 1e6:.4f}")
+    print(f"pm_deg = {margin:.3f}")
+
+
 # Loop bench
 def loop_bench(corner, folder, behavioural, stop):
     vdd = float(corner["vdd"])
@@ -430,7 +462,7 @@ def loop_bench(corner, folder, behavioural, stop):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("model", "loop"))
+    parser.add_argument("bench", choices=("model", "gain", "loop"))
     parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
     parser.add_argument("--stop", type=float, default=1.2e-6, help="simulated time after the phase step starts, s")
     options = parser.parse_args()
@@ -439,6 +471,9 @@ def main():
         folder = Path(corner["dir"])
         if options.bench == "model":
             model_bench(corner, folder)
+            good = None
+        elif options.bench == "gain":
+            gain_bench(corner, folder)
             good = None
         else:
             figures, good = loop_bench(corner, folder, options.behavioural, options.stop)

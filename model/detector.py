@@ -10,21 +10,22 @@ from gopril.run import BenchError, fill, ngspice
 PICOSECOND = 1e-12
 MICROAMP = 1e-6
 FIGURES = ("delay_ps", "offset_ps", "gain_ua", "pwin_lead_ps", "pwin_lag_ps")
+SHORT_FIGURES = ("delay_ps", "offset_ps", "gain_ua")
 SLOPE_POINTS = 5
 SLOPE_SPAN = 10e-12
 
 
-def parse(text):
+def parse(text, full=True):
     """Detector figures in seconds and amperes from the log of benches/model/detector.sp.
 
     offset_s is the error t_ref - t_fb at the pins for which the pump's net charge is zero,
     positive when fb leads, so the loop settles there. gain_a is the secant of the net charge of
     one comparison against the error that placed that point, and pump_gain_a the slope at it,
     fitted to the slope_point lines. pwin_s is the mean of the errors at which pwin rises with
-    fb leading and lagging.
+    fb leading and lagging. A short run (full false) gives neither pwin nor the charge curve.
     """
     values = {}
-    for name in FIGURES:
+    for name in FIGURES if full else SHORT_FIGURES:
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
         if not found:
             raise BenchError(f"detector: no {name} in the log")
@@ -39,14 +40,19 @@ def parse(text):
         raise BenchError("detector: the delay must be positive")
     if values["gain_ua"] <= 0:
         raise BenchError("detector: the charge gain must be positive")
-    if values["pwin_lead_ps"] <= 0 or values["pwin_lag_ps"] <= 0:
-        raise BenchError("detector: pwin thresholds must be positive magnitudes")
-    return {
-        "charge_curve": charge_curve(text),
+    figures = {
         "pump_gain_a": zero_slope(read_points(text, "slope_point"), values["offset_ps"]),
         "delay_s": values["delay_ps"],
         "offset_s": values["offset_ps"],
         "gain_a": values["gain_ua"],
+    }
+    if not full:
+        return figures
+
+    if values["pwin_lead_ps"] <= 0 or values["pwin_lag_ps"] <= 0:
+        raise BenchError("detector: pwin thresholds must be positive magnitudes")
+    return figures | {
+        "charge_curve": charge_curve(text),
         "pwin_s": (values["pwin_lead_ps"] + values["pwin_lag_ps"]) / 2,
         "pwin_lead_s": values["pwin_lead_ps"],
         "pwin_lag_s": values["pwin_lag_ps"],
@@ -100,9 +106,13 @@ def charge_curve(text):
     return tuple(points)
 
 
-def measure(corner, folder):
-    """Delay, offset, gain and pwin threshold of the detector with the pump and filter at the corner."""
+def measure(corner, folder, full=True):
+    """Delay, offset, gain and pwin threshold of the detector with the pump and filter at the corner.
+
+    A short run (full false) stops after the zero-charge point and the slope there.
+    """
     folder = Path(folder)
-    deck = fill("model/detector.sp", {"HEADER": corner["header"], "NETLIST": corner["netlist"]})
+    deck = fill("model/detector.sp", {"HEADER": corner["header"], "NETLIST": corner["netlist"],
+                                      "FULL": 1 if full else 0})
     log = ngspice(folder, "detector", deck)
-    return parse(log.read_text(errors="replace"))
+    return parse(log.read_text(errors="replace"), full)

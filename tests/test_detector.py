@@ -158,3 +158,14 @@ def test_missing_slope_points_fail():
     with pytest.raises(BenchError):
         detector.parse(text)
 
+
+def test_short_run_gives_the_gain_without_pwin():
+    print("parsing a short run's log")
+    text = "\n".join(line for line in LOG.splitlines()
+                     if not line.startswith(("pwin", "charge_point")))
+    figures = detector.parse(text, full=False)
+    assert figures["pump_gain_a"] == pytest.approx(GAIN, rel=1e-4)
+    assert figures["delay_s"] == pytest.approx(238.01e-12, rel=1e-9)
+    assert "pwin_s" not in figures and "charge_curve" not in figures
+    with pytest.raises(BenchError):
+        detector.parse(text)

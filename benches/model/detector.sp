@@ -67,6 +67,8 @@ cvco vtune 0 1.6p
 
 .control
 set num_threads=1
+* The short gain bench needs only the zero-charge point and the slope there
+set full = @FULL@
 op
 let mid = v(vdd)/2
 set mid = $&mid
@@ -151,20 +153,22 @@ end
 
 * Sweep the net charge of one comparison across the error
 * The loop's gain near lock differs from the pump's current, so the model takes this curve.
-foreach e -300e-12 -150e-12 -60e-12 -25e-12 25e-12 60e-12 150e-12 300e-12
-  let ek = $e - $shift
-  set ek = $&ek
-  alterparam e1 = $ek
-  alterparam e2 = $ek
-  alterparam e3 = $ek
-  reset
-  tran 10p 15n
-  meas tran q integ i(vmeas) from=9.5n to=14.5n
-  meas tran tr when v(ref_in)=$mid rise=1 td=11n
-  meas tran tf when v(fb)=$mid rise=1 td=11n
-  let pe = tr - tf
-  echo "charge_point = $&pe $&q"
-  destroy all
+if $full = 1
+  foreach e -300e-12 -150e-12 -60e-12 -25e-12 25e-12 60e-12 150e-12 300e-12
+    let ek = $e - $shift
+    set ek = $&ek
+    alterparam e1 = $ek
+    alterparam e2 = $ek
+    alterparam e3 = $ek
+    reset
+    tran 10p 15n
+    meas tran q integ i(vmeas) from=9.5n to=14.5n
+    meas tran tr when v(ref_in)=$mid rise=1 td=11n
+    meas tran tf when v(fb)=$mid rise=1 td=11n
+    let pe = tr - tf
+    echo "charge_point = $&pe $&q"
+    destroy all
+  end
 end
 
 let zero = $zero
@@ -182,109 +186,111 @@ let base = zero - shift
 * Find where pwin rises each way
 * Each run has two comparisons at the zero-charge point around six steps of each sign, 3.5 ns apart,
 * and pwin is sampled before the next comparison. Two more runs divide the bracket where it rose.
-alterparam per = 3.5n
-set lo0 = 0
-set lo1 = 0
-set hi0 = 700e-12
-set hi1 = 700e-12
-set lowzero = 1
-let run = 0
-while run < 3
-  set run = $&run
-  let w0 = $hi0 - $lo0
-  let w1 = $hi1 - $lo1
-  set w0 = $&w0
-  set w1 = $&w1
-  let ek = base
-  alterparam e1 = $&ek
-  alterparam e14 = $&ek
-  let ek = base + $lo0 + $w0*1/6
-  alterparam e2 = $&ek
-  let ek = base + $lo0 + $w0*2/6
-  alterparam e3 = $&ek
-  let ek = base + $lo0 + $w0*3/6
-  alterparam e4 = $&ek
-  let ek = base + $lo0 + $w0*4/6
-  alterparam e5 = $&ek
-  let ek = base + $lo0 + $w0*5/6
-  alterparam e6 = $&ek
-  let ek = base + $lo0 + $w0*6/6
-  alterparam e7 = $&ek
-  let ek = base - $lo1 - $w1*1/6
-  alterparam e8 = $&ek
-  let ek = base - $lo1 - $w1*2/6
-  alterparam e9 = $&ek
-  let ek = base - $lo1 - $w1*3/6
-  alterparam e10 = $&ek
-  let ek = base - $lo1 - $w1*4/6
-  alterparam e11 = $&ek
-  let ek = base - $lo1 - $w1*5/6
-  alterparam e12 = $&ek
-  let ek = base - $lo1 - $w1*6/6
-  alterparam e13 = $&ek
-  reset
-  tran 20p 51n
-  set f0 = 0
-  set f1 = 0
-  let k = 1
-  while k < 15
-    let at = 2e-9 + k*3.5e-9 - 0.3e-9
-    meas tran pw find v(pwin) at=$&at
-    if k = 1 | k = 14
-      if pw > $mid
-        set lowzero = 0
+if $full = 1
+  alterparam per = 3.5n
+  set lo0 = 0
+  set lo1 = 0
+  set hi0 = 700e-12
+  set hi1 = 700e-12
+  set lowzero = 1
+  let run = 0
+  while run < 3
+    set run = $&run
+    let w0 = $hi0 - $lo0
+    let w1 = $hi1 - $lo1
+    set w0 = $&w0
+    set w1 = $&w1
+    let ek = base
+    alterparam e1 = $&ek
+    alterparam e14 = $&ek
+    let ek = base + $lo0 + $w0*1/6
+    alterparam e2 = $&ek
+    let ek = base + $lo0 + $w0*2/6
+    alterparam e3 = $&ek
+    let ek = base + $lo0 + $w0*3/6
+    alterparam e4 = $&ek
+    let ek = base + $lo0 + $w0*4/6
+    alterparam e5 = $&ek
+    let ek = base + $lo0 + $w0*5/6
+    alterparam e6 = $&ek
+    let ek = base + $lo0 + $w0*6/6
+    alterparam e7 = $&ek
+    let ek = base - $lo1 - $w1*1/6
+    alterparam e8 = $&ek
+    let ek = base - $lo1 - $w1*2/6
+    alterparam e9 = $&ek
+    let ek = base - $lo1 - $w1*3/6
+    alterparam e10 = $&ek
+    let ek = base - $lo1 - $w1*4/6
+    alterparam e11 = $&ek
+    let ek = base - $lo1 - $w1*5/6
+    alterparam e12 = $&ek
+    let ek = base - $lo1 - $w1*6/6
+    alterparam e13 = $&ek
+    reset
+    tran 20p 51n
+    set f0 = 0
+    set f1 = 0
+    let k = 1
+    while k < 15
+      let at = 2e-9 + k*3.5e-9 - 0.3e-9
+      meas tran pw find v(pwin) at=$&at
+      if k = 1 | k = 14
+        if pw > $mid
+          set lowzero = 0
+        end
       end
-    end
-    if k > 1 & k < 8
-      let i = k - 1
-      if pw > $mid & $f0 = 0
-        set f0 = $&i
+      if k > 1 & k < 8
+        let i = k - 1
+        if pw > $mid & $f0 = 0
+          set f0 = $&i
+        end
       end
-    end
-    if k > 7 & k < 14
-      let i = k - 7
-      if pw > $mid & $f1 = 0
-        set f1 = $&i
+      if k > 7 & k < 14
+        let i = k - 7
+        if pw > $mid & $f1 = 0
+          set f1 = $&i
+        end
       end
+      let k = k + 1
     end
-    let k = k + 1
-  end
-  echo "pwin run $run: first high step $f0 (fb leading) and $f1 (fb lagging)"
-  destroy all
-  if $f0 = 0
-    if $run = 0
-      set lo0 = $hi0
+    echo "pwin run $run: first high step $f0 (fb leading) and $f1 (fb lagging)"
+    destroy all
+    if $f0 = 0
+      if $run = 0
+        set lo0 = $hi0
+      end
+    else
+      let x = $lo0 + $w0*$f0/6
+      set hi0 = $&x
+      let x = $lo0 + $w0*($f0 - 1)/6
+      set lo0 = $&x
     end
-  else
-    let x = $lo0 + $w0*$f0/6
-    set hi0 = $&x
-    let x = $lo0 + $w0*($f0 - 1)/6
-    set lo0 = $&x
-  end
-  if $f1 = 0
-    if $run = 0
-      set lo1 = $hi1
+    if $f1 = 0
+      if $run = 0
+        set lo1 = $hi1
+      end
+    else
+      let x = $lo1 + $w1*$f1/6
+      set hi1 = $&x
+      let x = $lo1 + $w1*($f1 - 1)/6
+      set lo1 = $&x
     end
-  else
-    let x = $lo1 + $w1*$f1/6
-    set hi1 = $&x
-    let x = $lo1 + $w1*($f1 - 1)/6
-    set lo1 = $&x
+    let run = $run + 1
   end
-  let run = $run + 1
+  let lead = ($lo0 + $hi0)/2*1e12
+  let lag = ($lo1 + $hi1)/2*1e12
+  echo "pwin low at the zero-charge point: $lowzero"
+  echo "pwin_lead_ps = $&lead"
+  echo "pwin_lag_ps = $&lag"
+  let low = lead
+  let high = lag
+  if lag < lead
+    let low = lag
+    let high = lead
+  end
+  echo "pwin_rise_min_ps = $&low"
+  echo "pwin_rise_max_ps = $&high"
 end
-let lead = ($lo0 + $hi0)/2*1e12
-let lag = ($lo1 + $hi1)/2*1e12
-echo "pwin low at the zero-charge point: $lowzero"
-echo "pwin_lead_ps = $&lead"
-echo "pwin_lag_ps = $&lag"
-let low = lead
-let high = lag
-if lag < lead
-  let low = lag
-  let high = lead
-end
-echo "pwin_rise_min_ps = $&low"
-echo "pwin_rise_max_ps = $&high"
 .endc
 .end

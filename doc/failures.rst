@@ -584,3 +584,34 @@ Plant not found by the simulator
 Lock timing counted from the wrong edge
    A lock-timing check failed when pwin was already low before the wait
    began. The check counts from whichever started later.
+
+Loop gain
+---------
+
+Bandwidth and margin from the static current
+   The model took the mean of the pump's DC up and down currents at the lock
+   point as the loop's gain. The slope of the pump's charge against error at
+   the zero-charge point is 370 uA at tt against a static current of 200 uA
+   (334 against 159 uA at ss, 478 against 251 uA at ff), so the model's
+   crossover at the lock point is 3.94 MHz and its margin 42.6 degrees at tt,
+   where the static current gave 2.4 MHz and 54.8 degrees (gain bench, model
+   on schematic, ``signoff sim`` runs at tt, ss and ff). The model bench and
+   the gain bench now take the slope for the bandwidth, the margin and the
+   noise transfer, and print it beside the static current. The rows stay open
+   until the pump's slope comes within 15% of its current, or the filter is
+   resized for the slope with ``model/loop_design.py --rescale``.
+
+No detector point near lock
+   The detector deck's charge sweep came no nearer the zero-charge point than
+   25 ps, and its 10 ps secant was centred on the deck's own zero of the
+   error, not on the zero-charge point. A sweep in 2 ps steps to 6 ps either
+   side of the zero-charge point now gives the slope, from a straight-line
+   fit. The secant only places the zero-charge point.
+
+Fault pass rerunning the model bench
+   The planted C1 fault reran the whole model bench at every corner, 10 to 12
+   minutes of CI. It is now aimed at the margin row of the gain bench, which
+   measures only the pump's currents, the filter, the band table at the
+   corner's temperature, the control port and the detector's zero-charge
+   point, and stops the detector deck before its coarse sweep and its pwin
+   search.

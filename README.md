@@ -50,8 +50,8 @@ in `SIGNOFF PASS`. "(own)" marks the project's own rows.
 | wake_lock | at most 3 | 2.36 us | ss (3 values, 1.53 to 2.36) | model on schematic with drawn prescaler, model bench |
 | ramp_lock_drops | at most 0 | 0 | tt (3 values, 0 to 0) | model on schematic with drawn prescaler, model bench |
 | ramp_band_changes | at most 0 | 0 | tt (3 values, 0 to 0) | model on schematic with drawn prescaler, model bench |
-| bandwidth | at least 1.5, at most 3 | 2.438 MHz | ss (3 values, 2.1053 to 2.4381) | model on schematic with drawn prescaler, model bench (open-loop crossover) |
-| phase_margin | at least 50 | 54.82 deg | tt (3 values, 54.822 to 55.415) | model on schematic with drawn prescaler, model bench |
+| bandwidth | at least 1.5, at most 3 | 2.438 MHz | ss (3 values, 2.1053 to 2.4381) | model on schematic with drawn prescaler, model bench (open-loop crossover), with the pump's static current as the loop's gain |
+| phase_margin | at least 50 | 54.82 deg | tt (3 values, 54.822 to 55.415) | model on schematic with drawn prescaler, model bench, with the pump's static current as the loop's gain |
 | jitter | at most 1.5 | 0.3907 ps | tt | model, estimate from ISF and .noise on schematic with drawn prescaler |
 | jitter_stretch (stretch) | at most 1.1 | 0.3907 ps | tt | model, estimate from ISF and .noise on schematic with drawn prescaler |
 | vco_phase_noise (stretch) | at most -110 | -116.7 dBc/Hz | ss | model, estimate from ISF and .noise on schematic with drawn prescaler |
@@ -73,6 +73,8 @@ in `SIGNOFF PASS`. "(own)" marks the project's own rows.
 | vco_start (own) | at most 100 | 34.37 ns | ss, 125 C (6 values, 12.921 to 34.374) | schematic with drawn prescaler, vco bench |
 | bias_start_ends (own) | at most 1 | 0.07588 us | ss, -40 C (6 values, 0.051936 to 0.075876) | schematic, bias bench |
 | bias_start_slow (own) | at most 1 | 0 us | tt, -40 C (6 values, 0 to 0) | schematic, bias bench |
+| loop_gain_bw (own) | at least 1.5, at most 3 | 4.402 MHz, unmet | ss (3 values, 3.6119 to 4.402) | model on schematic with drawn prescaler, gain bench, `signoff sim` runs of 67d4e5f (not in that CI run) |
+| loop_gain_pm (own) | at least 50 | 38.77 deg, unmet | ss (3 values, 38.774 to 45.467) | as for loop_gain_bw |
 | pwin_low (own) | at least 150 | 183.1 ps | ff, -40 C (6 values, 183.1 to 384.03) | schematic, pfd bench |
 | pwin_high (own) | at most 450 | 410 ps | ss, -40 C (6 values, 186.34 to 409.95) | schematic, pfd bench |
 | varactor_lag (own) | at most 3 | 1.89 deg | ss (3 values, 1.7965 to 1.8895) | schematic with drawn prescaler, port bench |
@@ -144,6 +146,38 @@ model (same CI run):
 The phase noise by source at tt is in `doc/plots/phase_noise.png`, drawn by
 `scripts/plot_noise.py` from the table that the model bench wrote in the same
 CI run.
+
+The bandwidth and margin of that CI run took the mean of the pump's DC up and
+down currents at the lock point as the loop's gain. The loop's small-signal
+gain is the slope of the pump's charge against error at the zero-charge point,
+which the detector deck of the model bench now measures in 2 ps steps to 6 ps
+either side of that point (design review R27). With the pump of that run the
+slope is close to twice the static current, and both rows miss (open in
+`signoff/pending`). In a `signoff sim` run of the model bench at tt of commit 67d4e5f the slope reads 370.0 uA against 199.6 uA, the crossover 3.94 MHz (3.55 to 4.31 MHz over the reachable lock points), the margin 42.6 degrees (39.7 at worst over those points) and the jitter estimate 0.293 ps, the pump's share falling to 0.232 ps because its noise now reaches the output through the filter alone. That run took 1353 s of CPU on the shared machine and needed a longer time-out than the bench's 15 minutes, which was raised for it alone.
+
+The gain bench runs the same script (`benches/pll.py gain`) for the two rows
+loop_gain_bw and loop_gain_pm. It measures only what the frequency domain needs
+at the corner: the pump's DC currents, the filter, the band table at the
+corner's temperature, from which the search's rule picks the band and its lock
+point, the control port at that point, and the detector's zero-charge point
+with the slope there. It then prints the bandwidth and margin through the same
+functions as the model bench, and the planted C1 fault is aimed at its margin
+row. Its figures come from `signoff sim` runs at each corner of commit 67d4e5f
+(model on schematic with drawn prescaler):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band chosen by the search rule | 9 | 11 | 6 |
+| lock voltage, V | 0.842 | 0.811 | 0.916 |
+| Kvco at the lock point, MHz/V | 322.9 | 348.7 | 264.1 |
+| pump's static current at the lock point, uA (icp_ua) | 199.6 | 158.5 | 250.9 |
+| pump's gain at the zero-charge point, uA (pump_gain_ua) | 370.0 | 334.0 | 478.1 |
+| open-loop crossover, MHz (row loop_gain_bw) | 3.94 | 4.40 | 3.61 |
+| phase margin, deg (row loop_gain_pm) | 42.6 | 38.8 | 45.5 |
+| CPU, s | 109 | 132 | 203 |
+
+The CPU figures were taken on a machine shared with other runs. The same
+bench at tt on a copy with the C1 fault planted did the same work in 209 s.
 
 Each block's shortest bench was also run once at the crossings of the
 specification's ranges (slow and cold, fast and hot at low supply, and passives

@@ -123,7 +123,7 @@ def search(corner, folder):
 def measure_points(corner, folder):
     """POINTS rows at one corner: the searched band's lock point and span ends, with their ports, and the pump's gain."""
     vdd = float(corner["vdd"])
-    gain = detector.measure(corner, folder)["pump_gain_a"]
+    gain = detector.measure(corner, folder, full=False)["pump_gain_a"]
     print(f"pump_gain_ua = {gain * 1e6:.1f}", flush=True)
     band = search(corner, folder)
     volts = vdd / 2 + np.linspace(-0.45, 0.45, 13)

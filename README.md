@@ -153,7 +153,14 @@ gain is the slope of the pump's charge against error at the zero-charge point,
 which the detector deck of the model bench now measures in 2 ps steps to 6 ps
 either side of that point (design review R27). With the pump of that run the
 slope is close to twice the static current, and both rows miss (open in
-`signoff/pending`). In a `signoff sim` run of the model bench at tt of commit 67d4e5f the slope reads 370.0 uA against 199.6 uA, the crossover 3.94 MHz (3.55 to 4.31 MHz over the reachable lock points), the margin 42.6 degrees (39.7 at worst over those points) and the jitter estimate 0.293 ps, the pump's share falling to 0.232 ps because its noise now reaches the output through the filter alone. That run took 1353 s of CPU on the shared machine and needed a longer time-out than the bench's 15 minutes, which was raised for it alone.
+`signoff/pending`). In a `signoff sim` run of the model bench at tt of commit
+67d4e5f (model on schematic with drawn prescaler) the slope reads 370.0 uA
+against 199.6 uA, the crossover 3.94 MHz (3.55 to 4.31 MHz over the reachable
+lock points), the margin 42.6 degrees (39.7 at worst over those points) and the
+jitter estimate 0.293 ps, the pump's share falling to 0.232 ps because in band
+its noise current is divided by the larger gain. That run took 1353 s of CPU on
+the shared machine and needed a longer time-out than the bench's 15 minutes,
+which was raised for it alone.
 
 The gain bench runs the same script (`benches/pll.py gain`) for the two rows
 loop_gain_bw and loop_gain_pm. It measures only what the frequency domain needs

@@ -151,6 +151,8 @@ class Parameters:
     # net charge of one comparison against the error at the pins, (seconds, coulombs) pairs; empty
     # takes the pump's currents alone
     charge_curve: tuple = ()
+    # slope of that charge against the error at the zero-charge point, A; the loop's small-signal gain
+    pump_gain_a: float = None
 
     # start-up
     osc_start_s: float = None
@@ -195,6 +197,8 @@ class Parameters:
             value = getattr(self, name)
             if value is None or not np.isfinite(value):
                 bad.append(f"{name} is not finite")
+        if self.pump_gain_a is not None and not (np.isfinite(self.pump_gain_a) and self.pump_gain_a > 0):
+            bad.append(f"pump_gain_a = {self.pump_gain_a}")
         if self.restart_spread_s is not None and self.restart_spread_s < 0:
             bad.append("restart_spread_s is negative")
         volts = np.asarray(self.pump_v, dtype=float)
@@ -279,6 +283,9 @@ def from_json(record):
             if item.name not in record:
                 raise ParameterError(f"parameter file: {item.name} is missing")
             value = record[item.name]
+            if value is None and item.default is None:
+                values[item.name] = None
+                continue
             if item.name == "band_table":
                 curves = {(int(curve["band"]), float(curve["temp_c"])): (curve["vctrl"], curve["hertz"])
                           for curve in value["curves"]}

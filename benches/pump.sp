@@ -38,7 +38,7 @@ ven en 0 dc {enl}
 vpre preset 0 dc {prl}
 vsupd vddd 0 dc {vdd}
 vsupc vddc 0 dc {vdd}
-xpfd vddd 0 ref_in fb up upb dn dnb pwin pfd
+xpfd vddd 0 ref_in fb vddd up upb dn dnb pwin pfd
 * routing from the detector to the pump, 6 fF each as in the analog top
 cwup up 0 6f
 cwupb upb 0 6f

@@ -15,7 +15,7 @@ xdiv2b vdd vss clk_phy en_div clk_div4 tspc_div2
 xdiv8 vdd vss clk_div4 en_div fb div8
 
 * Detector, pump and filter
-xpfd vdd vss ref_in fb up upb dn dnb pwin pfd
+xpfd vdd vss ref_in fb en_div up upb dn dnb pwin pfd
 xcp vdd vss up upb dn dnb en_cp preset ib_cp vctrl vfilt cp
 xlpf vctrl vfilt vtune vss lpf
 

@@ -1,6 +1,6 @@
 * Phase-frequency detector
 
-.subckt pfd vdd vss ref_in fb up upb dn dnb pwin
+.subckt pfd vdd vss ref_in fb en up upb dn dnb pwin
 
 * Receivers
 * Both invert, so the core sees each rising pin edge as a falling edge. The reference receiver's NMOS is
@@ -118,7 +118,7 @@ xgrp3 rst d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * pulses at the pump's pins are then 235 ps at tt and 270 ps at ss, long enough for the pump's
 * switches to turn fully on (no dead zone at 1 ps). Longer pulses widen the spread of the pump's
 * offset across the window, because the up and down currents differ most while both are on.
-xdl1n rd1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xdl1n rd1 rst dls vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdl1p rd1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -126,6 +126,16 @@ xdlon rstd rd1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xdlop rstd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
 + ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+
+* Clear
+* en low holds rd1 high and so both states reset, while the dividers are held. The clear only
+* slows rd1's fall, when a reset ends, so the delay from rst's fall to rstd's fall is kept.
+* twice the stage's NMOS, so that the stack releases the reset about as fast as the inverter did
+xdlen dls en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* least width, because it only holds rd1 high while en is low and loads rd1 by about 0.3 fF
+xdlep rd1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Up drivers
 * upb drives the main switch through two inverters and up drives the dummy through a transmission

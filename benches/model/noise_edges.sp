@@ -30,7 +30,7 @@ xmpd pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xmpm ib pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Detector and pump at lock, vctrl held
-xpfd vdd 0 ref_in fb up upb dn dnb pwin pfd
+xpfd vdd 0 ref_in fb vdd up upb dn dnb pwin pfd
 * routing from the detector to the pump, 6 fF each as in the analog top
 cwup up 0 6f
 cwupb upb 0 6f

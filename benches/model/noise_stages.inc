@@ -22,4 +22,4 @@ vin4 in4s 0 dc {vdd/2} ac 1
 rin4 in4s in4 50
 cin4 in4 0 300f
 vin5 in5 0 dc {vdd/2} ac 1
-xrx vdd 0 in4 in5 rup rupb rdn rdnb rpwin pfd
+xrx vdd 0 in4 in5 vdd rup rupb rdn rdnb rpwin pfd

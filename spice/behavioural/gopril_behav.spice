@@ -18,7 +18,7 @@ rphy clk_phy vss 1k
 rn outn vss 1k
 
 * Detector, pump and filter
-xpfd vdd vss ref_in fb up upb dn dnb pwin pfd
+xpfd vdd vss ref_in fb en_div up upb dn dnb pwin pfd
 xcp vdd vss up upb dn dnb en_cp preset ib_cp vctrl vfilt cp
 xlpf vctrl vfilt vtune vss lpf
 

@@ -229,3 +229,45 @@ def undershoot(errors):
     if not opposite.any():
         return 0.0
     return float(errors[opposite][np.argmax(np.abs(errors[opposite]))])
+
+
+def excursion(t, v, reference, start, stop):
+    """Largest departure of v from reference between start and stop, signed, and its time."""
+    t, v = _trace(t, v)
+    if not np.isfinite(reference):
+        raise MeasureError("the reference level is not finite")
+    times, values = _window(t, v, start, stop)
+    index = int(np.argmax(np.abs(values - reference)))
+    return float(values[index] - reference), float(times[index])
+
+
+def quiet_windows(ref_edges, fb_edges, frequency, periods, guard):
+    """Windows of whole tank periods that end guard before the earlier edge of each comparison."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or ref_edges.shape != fb_edges.shape:
+        raise MeasureError("each reference edge needs its fb edge")
+    if not (frequency > 0 and guard >= 0):
+        raise MeasureError("the tank frequency must be positive and the guard not negative")
+    if not (np.isfinite(periods) and periods >= 1 and periods == int(periods)):
+        raise MeasureError("a window must hold a whole number of periods")
+    stops = np.minimum(ref_edges, fb_edges) - guard
+    return stops - periods / frequency, stops
+
+
+def first_opposed(errors, charges, small):
+    """Index of the first cycle from which every error of small or more meets a charge against it.
+
+    Gives the number of cycles when the last such cycle still has a charge of the wrong sign.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("errors and charges must cover the same cycles, one or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an error or a charge is not finite")
+    if not small >= 0:
+        raise MeasureError("the smallest error judged must not be negative")
+    wrong = (np.abs(errors) >= small) & ~(np.sign(charges) == -np.sign(errors))
+    found = np.nonzero(wrong)[0]
+    return int(found[-1] + 1) if found.size else 0

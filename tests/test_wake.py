@@ -1,0 +1,176 @@
+"""Tests of the wake bench's measurements."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gopril import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+PS = 1e-12
+NS = 1e-9
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("wake_bench", ROOT / "benches" / "wake.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def clock(edges, t, width=5 * NS, rise=50 * PS):
+    """A 0 to 1 square wave with linear edges, rising at the given times."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v = np.maximum(v, np.clip((t - edge) / rise + 0.5, 0, 1) * (t < edge + width))
+    return v
+
+
+# Excursion
+def test_excursion_finds_a_known_peak_and_its_time():
+    t = np.linspace(0, 100 * NS, 1001)
+    v = 0.9 + 0.25 * np.exp(-(((t - 40 * NS) / (5 * NS)) ** 2))
+    value, when = measure.excursion(t, v, 0.9, 0, 100 * NS)
+    assert value == pytest.approx(0.25, rel=1e-3)
+    assert when == pytest.approx(40 * NS)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.5), (-0.5, 0.3), (0.5, -0.3), (-0.3, 0.5)])
+def test_excursion_keeps_the_larger_departure_in_either_order_and_its_sign(first, second):
+    t = np.array([0, 1, 2, 3, 4]) * NS
+    v = 0.9 + np.array([0, first, 0, second, 0])
+    value, when = measure.excursion(t, v, 0.9, 0, 4 * NS)
+    expected = first if abs(first) > abs(second) else second
+    assert value == pytest.approx(expected)
+    assert when == pytest.approx((1 if expected == first else 3) * NS)
+
+
+def test_excursion_ignores_what_lies_outside_its_window():
+    t = np.array([0, 1, 2, 3, 4]) * NS
+    v = np.array([0.9, 1.6, 0.9, 1.0, 0.9])
+    value, _ = measure.excursion(t, v, 0.9, 2 * NS, 4 * NS)
+    assert value == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("t, v, reference, start, stop", [
+    ([0, 1, 2], [0.9, 1.0, 0.9], 0.9, 0, 3),
+    ([0, 1, 2], [0.9, 1.0, 0.9], 0.9, 1.5, 1.0),
+    ([0, 1, 2], [0.9, np.nan, 0.9], 0.9, 0, 2),
+    ([0, 1, 2], [0.9, 1.0], 0.9, 0, 2),
+    ([0, 1, 2], [0.9, 1.0, 0.9], np.nan, 0, 2),
+])
+def test_excursion_refuses_a_garbled_input(t, v, reference, start, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(t, v, reference, start, stop)
+
+
+# Quiet windows
+def test_quiet_windows_end_before_the_earlier_edge():
+    ref = np.array([10, 20, 30]) * NS
+    fb = ref + np.array([0.4, -0.2, 0.0]) * NS
+    starts, stops = measure.quiet_windows(ref, fb, 3.2e9, 8, 0.3 * NS)
+    assert stops == pytest.approx(np.array([9.7, 19.5, 29.7]) * NS)
+    assert stops - starts == pytest.approx(np.full(3, 2.5 * NS))
+
+
+@pytest.mark.parametrize("ref, fb, frequency, periods, guard", [
+    ([], [], 3.2e9, 8, 0.3e-9),
+    ([10e-9, 20e-9], [10e-9], 3.2e9, 8, 0.3e-9),
+    ([10e-9], [10e-9], 0.0, 8, 0.3e-9),
+    ([10e-9], [10e-9], 3.2e9, 7.5, 0.3e-9),
+    ([10e-9], [10e-9], 3.2e9, 8, -0.3e-9),
+])
+def test_quiet_windows_refuse_a_garbled_input(ref, fb, frequency, periods, guard):
+    with pytest.raises(measure.MeasureError):
+        measure.quiet_windows(ref, fb, frequency, periods, guard)
+
+
+def test_charge_of_a_known_step_on_both_capacitors():
+    # 2 pC lands between the first and second comparisons, shared so that both nodes rise by 32 mV.
+    t = np.linspace(0, 30 * NS, 30001)
+    c1, c2 = 60e-12, 2.5e-12
+    rise = 2e-12 / (c1 + c2)
+    step = 0.9 + rise * np.clip((t - 12 * NS) / NS, 0, 1)
+    ref = np.array([10, 20, 30]) * NS - 1 * PS
+    starts, stops = measure.quiet_windows(ref, ref + 0.1 * NS, 3.2e9, 8, 0.3 * NS)
+    charges = measure.corrections(t, [step, step], [c1, c2], starts, stops)
+    assert charges == pytest.approx([2e-12, 0.0], abs=1e-16)
+
+
+# Recovery of the pump's charge
+def test_recovery_starts_after_the_last_charge_of_the_wrong_sign():
+    # fb lags, so the pump must source: the first three cycles sink instead.
+    errors = np.array([-300, -350, -400, -380, -300, -200]) * PS
+    charges = np.array([-50, -50, -40, 20, 60, 40]) * 1e-15
+    assert measure.first_opposed(errors, charges, 50 * PS) == 3
+
+
+def test_recovery_follows_the_sign_of_the_error():
+    errors = np.array([300, 350, 400]) * PS
+    assert measure.first_opposed(errors, np.array([50, -20, -40]) * 1e-15, 50 * PS) == 1
+    assert measure.first_opposed(errors, np.array([-50, -20, -40]) * 1e-15, 50 * PS) == 0
+    assert measure.first_opposed(errors, np.array([-50, -20, 40]) * 1e-15, 50 * PS) == 3
+
+
+def test_recovery_passes_over_small_errors():
+    errors = np.array([-300, 10, -20, -300]) * PS
+    charges = np.array([50, 5, -5, 60]) * 1e-15
+    assert measure.first_opposed(errors, charges, 50 * PS) == 0
+
+
+@pytest.mark.parametrize("errors, charges, small", [
+    ([], [], 50e-12),
+    ([-300e-12, -200e-12], [50e-15], 50e-12),
+    ([-300e-12, np.nan], [50e-15, 40e-15], 50e-12),
+    ([-300e-12], [50e-15], -1.0),
+])
+def test_recovery_refuses_a_garbled_input(errors, charges, small):
+    with pytest.raises(measure.MeasureError):
+        measure.first_opposed(errors, charges, small)
+
+
+# The bench's own steps
+def waveforms(up_pulse_at=None):
+    t = np.linspace(0, 80 * NS, 80001)
+    ref = 2 * NS + np.arange(8) * 10 * NS
+    release = 42.3 * NS
+    fb = np.array([52.4, 62.3, 72.2]) * NS
+    up = np.zeros_like(t)
+    if up_pulse_at is not None:
+        up = clock([up_pulse_at], t, width=0.3 * NS)
+    return t, {"time": t, "v(ref_in)": 1.8 * clock(ref, t), "v(fb)": 1.8 * clock(fb, t), "v(xana.up)": 1.8 * up,
+               "v(xana.dn)": np.zeros_like(t)}, release
+
+
+def test_clear_counts_the_held_edges_and_sees_up_stay_low():
+    bench = load_bench()
+    _, data, release = waveforms()
+    held, up, down = bench.clear_figures(data, 1.8, release)
+    assert held == 5
+    assert up == pytest.approx(0.0) and down == pytest.approx(0.0)
+
+
+def test_clear_reports_an_up_pulse_armed_while_held():
+    bench = load_bench()
+    _, data, release = waveforms(up_pulse_at=32 * NS)
+    _, up, _ = bench.clear_figures(data, 1.8, release)
+    assert up == pytest.approx(1.8)
+
+
+def test_comparisons_start_at_the_first_reference_edge_after_the_release():
+    bench = load_bench()
+    _, data, release = waveforms()
+    ref, errors, paired = bench.comparisons(data, 1.8, release)
+    assert ref[0] == pytest.approx(52 * NS, abs=1 * PS)
+    assert errors == pytest.approx(np.array([-0.4, -0.3, -0.2]) * NS, abs=1 * PS)
+    assert paired[0] == pytest.approx(52.4 * NS, abs=1 * PS)
+
+
+def test_comparisons_fail_when_fb_never_restarts():
+    bench = load_bench()
+    t, data, release = waveforms()
+    data["v(fb)"] = np.zeros_like(t)
+    with pytest.raises(bench.BenchError):
+        bench.comparisons(data, 1.8, release)

@@ -81,7 +81,7 @@ def filter_capacitances(corner, folder, code, volts):
 
 
 def judge(data, vdd, capacitances):
-    """Print the clear, each cycle's charge, the up source's recovery and the excursion."""
+    """Print the clear, each cycle's charge, the up source's recovery and the excursion, and return the last three."""
     t = data["time"]
 
     # Find the enables' edges
@@ -142,6 +142,7 @@ def judge(data, vdd, capacitances):
     print(f"largest excursion {excursion * 1e3:+.1f} mV at {(when - release) * 1e9:.2f} ns after release, "
           f"{np.abs(settled).max() * 1e3:.1f} mV in the quiet windows")
     print(f"excursion_mv = {abs(excursion) * 1e3:.2f}")
+    return {"excursion": excursion, "recovery_cycles": max(recovered - after, 0), "charges": charges}
 
 def main():
     try:

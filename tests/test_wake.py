@@ -174,3 +174,51 @@ def test_comparisons_fail_when_fb_never_restarts():
     data["v(fb)"] = np.zeros_like(t)
     with pytest.raises(bench.BenchError):
         bench.comparisons(data, 1.8, release)
+
+
+def wake_run(early_cycles):
+    """A wake with fb 100 ps late in every cycle, whose pump sinks 50 fC for early_cycles, then sources 40 fC."""
+    t = np.arange(0, 346e-9, 10 * PS)
+    vdd = 1.8
+    ref = 2 * NS + np.arange(35) * 10 * NS
+    fb = ref[5:] + 100 * PS
+    capacitance = 60e-12
+    level = np.full_like(t, 0.9)
+    for index, edge in enumerate(ref[5:]):
+        charge = -50e-15 if index < early_cycles else 40e-15
+        level += charge / (3 * capacitance) * np.clip((t - edge - 0.5 * NS) / NS, 0, 1)
+    bump = 0.2 * np.exp(-(((t - 155 * NS) / (0.3 * NS)) ** 2))
+    data = {"time": t, "v(ref_in)": vdd * clock(ref, t), "v(fb)": vdd * clock(fb, t),
+            "v(xana.up)": np.zeros_like(t), "v(xana.dn)": np.zeros_like(t),
+            "v(en_div)": vdd * np.clip((t - 42.3 * NS) / (0.1 * NS), 0, 1),
+            "v(en_cp)": vdd * np.clip((t - 52.3 * NS) / (0.1 * NS), 0, 1),
+            "v(vfilt)": level, "v(vctrl)": level + bump, "v(xana.vtune)": level}
+    return data, vdd, [capacitance] * 3
+
+
+def test_judge_finds_the_known_charges_recovery_and_excursion():
+    bench = load_bench()
+    data, vdd, capacitances = wake_run(early_cycles=3)
+    figures = bench.judge(data, vdd, capacitances)
+    charges = figures["charges"]
+    assert charges[:3] == pytest.approx(np.full(3, -50e-15), rel=1e-3)
+    assert charges[3:] == pytest.approx(np.full(charges.size - 3, 40e-15), rel=1e-3)
+    # The pump was enabled during comparison 0, so two full cycles came after it with the wrong sign.
+    assert figures["recovery_cycles"] == 2
+    # The bump at 155 ns rides on the level reached after three sinks and eight sources of charge.
+    expected = 0.2 + (-3 * 50e-15 + 8 * 40e-15) / (3 * 60e-12)
+    assert figures["excursion"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_judge_reports_a_recovery_within_a_cycle():
+    bench = load_bench()
+    data, vdd, capacitances = wake_run(early_cycles=1)
+    assert bench.judge(data, vdd, capacitances)["recovery_cycles"] == 0
+
+
+def test_judge_fails_without_en_cp():
+    bench = load_bench()
+    data, vdd, capacitances = wake_run(early_cycles=1)
+    data["v(en_cp)"] = np.zeros_like(data["time"])
+    with pytest.raises(bench.BenchError):
+        bench.judge(data, vdd, capacitances)

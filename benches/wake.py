@@ -101,7 +101,7 @@ def judge(data, vdd, capacitances):
     ref, errors, paired = comparisons(data, vdd, release)
     up_rises = measure.crossings(t, data["v(xana.up)"], vdd / 2)
     early = np.count_nonzero((up_rises > release) & (up_rises < ref[0] - pll.CORE_MATCH))
-    print(f"up pulses between the release and the first comparison: {early}")
+    print(f"early_pulses = {early}")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"restart_latency_ns = {(paired[0] - release) * 1e9:.3f}")
 
@@ -130,7 +130,7 @@ def judge(data, vdd, capacitances):
     recovered = measure.first_opposed(errors[:-1], charges, SMALL_ERROR)
     after = int(np.searchsorted(ref, enable))
     if recovered >= charges.size:
-        print("the pump's charge still opposed no error at the window's end")
+        print("the pump's charge still had the wrong sign in the window's last cycle")
     else:
         print(f"the charge opposes every error of {SMALL_ERROR * 1e12:.0f} ps or more from cycle {recovered}, "
               f"{(ref[recovered] - enable) * 1e9:.1f} ns after en_cp's rise")
@@ -143,6 +143,7 @@ def judge(data, vdd, capacitances):
           f"{np.abs(settled).max() * 1e3:.1f} mV in the quiet windows")
     print(f"excursion_mv = {abs(excursion) * 1e3:.2f}")
     return {"excursion": excursion, "recovery_cycles": max(recovered - after, 0), "charges": charges}
+
 
 def main():
     try:

@@ -58,7 +58,8 @@ analog benches drive these ports themselves.
      - band code, frequency rising with the code
    * - en_bias, en_osc, en_div, en_cp
      - input
-     - enables of the bias, the oscillator and buffer, the dividers and the pump
+     - enables of the bias, the oscillator and buffer, the dividers and the
+       pump. en_div low also holds the detector's two states reset
    * - preset
      - input
      - drives vctrl and the filter's capacitor node to mid-rail
@@ -97,6 +98,18 @@ temperature end and the wake comes at the other.
 
 The model figures come from the model bench in the clean-clone CI run of commit
 d116ee1, whose block measurements include the drawn buffer extracted.
+
+The reference keeps running through standby while fb is stopped, so the
+detector is held cleared while en_div is low. Its first comparison after the
+release then starts from the idle state, and no charge armed during standby
+reaches the filter. The wake bench runs the first 300 ns after the dividers'
+release with every block on transistors and the enables driven in the logic's
+order (results in the README). Note that the pump's up source comes on only
+90 to 120 ns after en_cp's rise. For the first 8 to 11 comparisons the pump
+only sinks the reset overlap's charge while fb lags, so the error grows before
+the loop answers it, and vctrl departs from its preset by 258.7 mV at tt,
+461.7 mV at ss and 361.5 mV at ff (wake bench, design runs with the drawn
+prescaler extracted). The model's wake does not yet include this delay.
 
 Performance
 -----------

@@ -327,3 +327,21 @@ named without a figure, you read the figure from the CI run.
        without the oscillator.
      - leak bench (row pump_ripple, 2 mV at most). loop bench, which prints
        ripple_mv at the pump and ripple_row_mv at the row.
+   * - R30
+     - The detector had no reset, so the reference, which keeps running
+       through standby while fb is stopped, armed its up state. At wake the
+       pump sourced until fb's first edge, about 2 pC, which lifted vctrl by
+       about 0.7 V on the model's plant. The logic and the model also ordered
+       the wake differently.
+     - high
+     - The detector takes an en input, fed from en_div, that holds both states
+       reset while the dividers are held. It acts on the first inverter of
+       the reset delay, which becomes a NAND, so the reset delay and pwin keep
+       their timing (pwin_low, pwin_high and pump_offset rerun with it).
+     - wake bench (row wake_excursion), which runs the first 300 ns after
+       the dividers' release on transistors with en_div, preset and en_cp
+       driven in the logic's order, and prints how high up and dn rise while
+       en_div is low. The clear holds at tt, ss and ff, but the row is open
+       at ss and ff (461.7 and 361.5 mV against 340 mV), because the pump's
+       up source comes on 90 to 120 ns after en_cp's rise (design failures,
+       Detector clear and wake).

@@ -584,3 +584,36 @@ Plant not found by the simulator
 Lock timing counted from the wrong edge
    A lock-timing check failed when pwin was already low before the wait
    began. The check counts from whichever started later.
+
+Detector clear and wake
+-----------------------
+
+Detector armed through standby
+   The tristate detector had no reset input, and the reference keeps running
+   through standby while fb is stopped, so the reference set the up state and
+   held it. At wake the pump then sourced until fb's first edge, about 10 ns
+   after the dividers' release, which is about 2 pC and lifted vctrl by about
+   0.7 V on the model's plant (design review R30). The detector now has an en
+   input, fed from en_div, that holds both states reset while the dividers
+   are held. It acts on the first inverter of the reset delay, which becomes a
+   NAND of rst and en, so the delay from rst to rstd and the window flag keep
+   their timing.
+
+Wake deck stopped on the varactor model
+   The wake deck's operating point, solved with preset high and nothing set on
+   the control line, passed through a point at which the varactor model's
+   cosh overflowed. ngspice printed an error and went on with gmin stepping,
+   and the bench refuses any run whose log holds an error. A .nodeset at
+   mid-rail on vctrl, vfilt and the varactor row removes it.
+
+Up source late after en_cp's rise
+   With the detector cleared, the wake bench still moved vctrl 461.7 mV from
+   its preset at ss and 361.5 mV at ff, against 340 mV (258.7 mV at tt, design
+   runs with the drawn prescaler extracted). While en_cp is low the pump holds
+   vbp at the rail, and after en_cp's rise the matching amplifier slews it down
+   at about 7 mV/ns (vbp from 1.68 V to 0.86 V in 120 ns at ss, in a run with
+   vbp probed), while the down sink's bias settles within 10 ns. For 8 to 11
+   comparisons the pump then sinks about 50 fC, the reset overlap's down
+   current, although fb lags, and the error grows to -1.0 ns at ff and -2.0 ns
+   at ss before the loop pulls vctrl past its lock point. This is not mended
+   yet and the row stays open.

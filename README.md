@@ -78,6 +78,7 @@ in `SIGNOFF PASS`. "(own)" marks the project's own rows.
 | varactor_lag (own) | at most 3 | 1.89 deg | ss (3 values, 1.7965 to 1.8895) | schematic with drawn prescaler, port bench |
 | leak (own) | at most 40 | 1.835 nA | tt, -40 C (6 values, 0.1615 to 1.835) | schematic with drawn prescaler, leak bench with KLU, `signoff sim` design runs at tt, ss and ff after d116ee1 (that CI run had no value at tt, -40 C) |
 | pump_ripple (own) | at most 2 | 1.552 mV | ff, -40 C (6 values, 0.3394 to 1.552) | as for leak |
+| wake_excursion (own) | at most 340 | 461.7 mV, unmet | ss (3 values, 258.7 to 461.71) | schematic with drawn prescaler, wake bench, `signoff sim` design runs at tt, ss and ff with the detector's clear of a25e446 |
 
 The loop bench picks its band with the search's rule from short runs of the
 whole analog top, presets vctrl, the filter node and the varactor row to the
@@ -144,6 +145,41 @@ model (same CI run):
 The phase noise by source at tt is in `doc/plots/phase_noise.png`, drawn by
 `scripts/plot_noise.py` from the table that the model bench wrote in the same
 CI run.
+
+The wake bench runs the first 300 ns after the dividers' release with every
+analog block on transistors. It picks its band with the search's rule from
+short runs of the analog top, drives en_div, preset and en_cp from 200 ohm
+sources in the logic's order (en_div 0.3 ns after a reference edge, preset
+released and the pump enabled one cycle later), and starts the tank with a
+kick 40 ns before the release in place of the 32-cycle wait. The band only
+moves the lock point, and the excursion is taken from vctrl's preset value.
+The charge of each cycle is C1, C2 and the varactor row with the port
+(measured at the corner) times the change of vfilt, vctrl and the row over
+whole tank periods before each comparison. The figures come from `signoff sim`
+design runs with the detector's clear of commit a25e446:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band chosen by the search rule | 8 | 10 | 5 |
+| band's offset from 3.2 GHz at mid-rail, MHz | -0.07 | -11.28 | -7.73 |
+| highest level on up and dn over 5 reference edges with en_div low, mV | 2 | 3 | 2 |
+| fb's first edge after the release, ns | 10.08 | 10.53 | 9.99 |
+| first error at the pins, ps | -365.5 | -817.8 | -284.3 |
+| comparisons after en_cp's rise with a charge of the wrong sign | 8 | 11 | 8 |
+| largest error, ps | -862 | -2025 | -1039 |
+| largest departure in the quiet windows, mV | 113.0 | 268.5 | 143.7 |
+| largest departure of vctrl from its preset, mV (row wake_excursion) | 258.7 | 461.7 | 361.5 |
+| CPU, s | 1114 | 1018 | 1261 |
+
+The detector's clear holds at every corner, and the first comparison after the
+release starts from the idle state. With the clear in place the pfd bench gives
+pwin's threshold between 183.1 and 409.95 ps at tt, ss and ff and both
+temperature ends, as before, and the pump bench's offset is 6.17, 6.28 and 6.64
+ps at tt, ss and ff (`signoff sim` design runs without the mismatch samples).
+The pump's up source, though, comes on only 90 to 120 ns after en_cp's rise, so
+the error grows before the loop answers it and vctrl overshoots past 340 mV at
+ss and ff (row wake_excursion, open in `signoff/pending`, see the design
+failures).
 
 Each block's shortest bench was also run once at the crossings of the
 specification's ranges (slow and cold, fast and hot at low supply, and passives

@@ -45,10 +45,12 @@ got its preset, and the div bench ran with both. The filter change moves only
 the pump bench among them, which carries the filter as its load.
 
 Two items missed at ss_cold. The pump's static offset read 35.8 ps at the
-window's high point against the 10 ps row, and its cause is not found yet. One
-of the eight mismatch samples of the pump bench stopped with a time step too
-small in the varactor during the bench's own Kvco run. Both stand open in
-``signoff/pending`` (``crossing-pump-ss-cold``). div_range met its 3.6 GHz at
+window's high point against the 10 ps row. One of the eight mismatch samples
+of the pump bench stopped with a time step too small in the varactor during
+the bench's own Kvco run. The offset was mended in the pump's buffer and is
+held by the row pump_offset_cold (see the design failures, Charge pump). The
+mismatch samples have not been rerun and stand open in ``signoff/pending``
+(``crossing-pump-ss-cold``). div_range met its 3.6 GHz at
 ss_passive_low with no margin at the bench's 0.1 GHz resolution.
 
 .. include:: crossings_table.rst

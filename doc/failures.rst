@@ -584,3 +584,29 @@ Plant not found by the simulator
 Lock timing counted from the wrong edge
    A lock-timing check failed when pwin was already low before the wait
    began. The check counts from whichever started later.
+
+Charge pump
+-----------
+
+Buffer out of range at slow and cold
+   With ss devices and passives at 1.71 V and -40 C, vbuf sat 160 mV below
+   vctrl at the window's high point, because the buffer's NMOS pair could not
+   pull o1 low enough for its output PMOS to source the sink's 60 uA and the
+   starved up source's shortfall. Each changeover then moved the source's node
+   between the two levels, and the pump bench's offset read 35.8 ps there. A
+   narrow, long NMOS pair (2 um by 1 um) and a 48 um output PMOS bring vbuf
+   within 23 mV and the high point to 11.9 ps.
+
+Offset at the low end at slow and cold
+   With the buffer mended, the low point still read 12.3 ps at ss and -40 C,
+   where the static up current sat 1.5 to 2.4% below the down current. An up
+   replica 1.5% narrower than an eighth of the output raises the up current
+   by as much. The pump bench then gives 9.42, 4.34 and 8.72 ps at the low,
+   mid and high points there, 5.96 ps at ss and 8.25 ps at ff (worst of the
+   three), and up exceeds down by 2.0% at the low end at ff.
+
+Wider up source at slow and cold
+   A 320 um by 0.5 um up source with a 1 um by 1 um matching pair kept the
+   matching loop in regulation at the high point, but its larger drain moved
+   the offset there from 35.8 to 51.0 ps (pump bench, ss at -40 C). The
+   source keeps its 160 um by 1 um size.

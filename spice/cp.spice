@@ -84,9 +84,10 @@ xmdndm vbuf dnb ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Replica branch
-* One eighth of the output branch with both switches on, 25 uA
-xmrup rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
+* One eighth of the output branch with both switches on, 25 uA. The up replica is 1.5% narrower than an
+* eighth, which raises the output up current by as much and centres the offset over the window.
+xmrup rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19.7 l=1 nf=2
++ ad=2.857 as=5.713 pd=20.28 ps=40.56
 xmrupsw x vss rps vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
 + ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmrdnsw x vdd rns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -132,11 +133,13 @@ xmsp2 bin presetb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Buffer first stage
-* NMOS and PMOS pairs summed at o1 cover the window, 10 uA tails
-xmba1 ba1 vbuf btn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmba2 o1 bin btn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS and PMOS pairs summed at o1 cover the window, 10 uA tails.
+* The NMOS pair is narrow and long so that its tail, and with it the lowest o1, sits low enough for
+* vbuf to follow vctrl at the top of the window with slow devices at 1.71 V and -40 C.
+xmba1 ba1 vbuf btn vss sky130_fd_pr__nfet_01v8 w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmba2 o1 bin btn vss sky130_fd_pr__nfet_01v8 w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmba3 ba1 ba1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmba4 o1 ba1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
@@ -155,10 +158,11 @@ xmbb5 btp pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Buffer output stage
-* The PMOS is sized for about 0.9 V of gate drive at 60 uA, which keeps o1 inside both pairs' output range.
+* The PMOS is sized so that o1 stays inside both pairs' output range while vbuf sources the sink's 60 uA
+* and the difference of the idle up and down currents at the top of the window at 1.71 V and -40 C.
 * The 60 uA sink sets the preset slew downwards.
-xmbo1 vbuf o1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2
-+ ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmbo1 vbuf o1 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6
++ ad=6.96 as=9.28 pd=49.74 ps=66.32
 xmbo2 vbuf ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 * Miller capacitor, 0.85 pF, for a stable buffer with C1 switched on in preset

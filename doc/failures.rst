@@ -588,6 +588,22 @@ Lock timing counted from the wrong edge
 Charge pump
 -----------
 
+Gain near lock set by the detector
+   The pfd bench gives the net charge of one comparison a slope of 1.67 times
+   the pump's static current within 4 ps of the zero-charge point at tt
+   (gain_ratio, schematic). Design runs of the same stimulus at tt show that
+   the up and down pulses at the pump's pins already differ by about 1.8 times
+   the phase error, also with plain capacitors in place of the pump. The state
+   nodes ub and db fall only to about 0.2 V and rise again over about 200 ps
+   after the reset, so the time at which each crosses mid-rail moves with the
+   other state's arrival (+0.4 and -0.3 ps a picosecond). The pump's
+   changeover gaps swing its source nodes by 0.2 to 0.35 V and put charge
+   kicks into vctrl, but the charge follows the pin widths to within 1%.
+   In design runs with ss devices at -40 C, drivers inside the pump that turn
+   each switch on fast and off slowly cut the up source's swing from 0.22 to
+   0.12 V and left the slope at 1.46 times the current at the window's low
+   point, so they were not kept. The row pump_gain stays open.
+
 Buffer out of range at slow and cold
    With ss devices and passives at 1.71 V and -40 C, vbuf sat 160 mV below
    vctrl at the window's high point, because the buffer's NMOS pair could not

@@ -626,3 +626,14 @@ Wider up source at slow and cold
    matching loop in regulation at the high point, but its larger drain moved
    the offset there from 35.8 to 51.0 ps (pump bench, ss at -40 C). The
    source keeps its 160 um by 1 um size.
+
+Slow recovery from en
+   en low pulls vbp to vdd and vbn to ground. After en rises, the down
+   current settles within 2% in 7 to 14 ns at the three corners (396 ns with
+   ss devices at -40 C), but the matching amplifier's 5 uA
+   tails slew vbp back through the up source's gate and the 0.85 pF Miller
+   capacitor, so the up current takes 207 to 300 ns over the corners
+   (pump_wake bench, schematic). Holding vbp at its on value while en is low
+   means the sources stay on in standby (about 0.36 mW more) and the pump
+   holds its own switches off, because the detector can still pulse while en
+   is low. This is not mended and stays open.

@@ -630,10 +630,12 @@ Wider up source at slow and cold
 Slow recovery from en
    en low pulls vbp to vdd and vbn to ground. After en rises, the down
    current settles within 2% in 7 to 14 ns at the three corners (396 ns with
-   ss devices at -40 C), but the matching amplifier's 5 uA
-   tails slew vbp back through the up source's gate and the 0.85 pF Miller
-   capacitor, so the up current takes 207 to 300 ns over the corners
-   (pump_wake bench, schematic). Holding vbp at its on value while en is low
-   means the sources stay on in standby (about 0.36 mW more) and the pump
-   holds its own switches off, because the detector can still pulse while en
-   is low. This is not mended and stays open.
+   ss devices at -40 C), but the matching amplifier's 5 uA tails slew vbp back
+   through the up source's gate and the 0.85 pF Miller capacitor, so the up
+   current takes 207 to 300 ns over the corners (pump_wake bench, schematic).
+   A gate, source or drain switch on the sources disturbs vbp by tens of
+   millivolts at wake, which the same slow loop must remove. In a design run
+   at tt with the sources left on while en is low (xmoffn and xmoffp removed),
+   both currents stay within 2% throughout. That costs about 0.36 mW in
+   standby and is safe only while the detector is held cleared whenever en is
+   low, so it is not done and stays open.

@@ -589,9 +589,9 @@ Charge pump
 -----------
 
 Gain near lock set by the detector
-   The pfd bench gives the net charge of one comparison a slope of 1.67 times
-   the pump's static current within 4 ps of the zero-charge point at tt
-   (gain_ratio, schematic). Design runs of the same stimulus at tt show that
+   The pfd bench gives the net charge of one comparison a slope of 1.71, 1.67
+   and 1.77 times the pump's static current within 4 ps of the zero-charge
+   point at ss, tt and ff (gain_ratio, schematic). Design runs of the same stimulus at tt show that
    the up and down pulses at the pump's pins already differ by about 1.8 times
    the phase error, also with plain capacitors in place of the pump. The state
    nodes ub and db fall only to about 0.2 V and rise again over about 200 ps

@@ -700,3 +700,58 @@ Up source late after en_cp's rise
    current, although fb lags, and the error grows to -1.0 ns at ff and -2.0 ns
    at ss before the loop pulls vctrl past its lock point. This is not mended
    yet and the row stays open.
+
+Charge pump
+-----------
+
+Gain near lock set by the detector
+   The pfd bench gives the net charge of one comparison a slope of 1.71, 1.67
+   and 1.77 times the pump's static current within 4 ps of the zero-charge
+   point at ss, tt and ff (gain_ratio, schematic). Design runs of the same stimulus at tt show that
+   the up and down pulses at the pump's pins already differ by about 1.8 times
+   the phase error, also with plain capacitors in place of the pump. The state
+   nodes ub and db fall only to about 0.2 V and rise again over about 200 ps
+   after the reset, so the time at which each crosses mid-rail moves with the
+   other state's arrival (+0.4 and -0.3 ps a picosecond). The pump's
+   changeover gaps swing its source nodes by 0.2 to 0.35 V and put charge
+   kicks into vctrl, but the charge follows the pin widths to within 1%.
+   In design runs with ss devices at -40 C, drivers inside the pump that turn
+   each switch on fast and off slowly cut the up source's swing from 0.22 to
+   0.12 V and left the slope at 1.46 times the current at the window's low
+   point, so they were not kept. The row pump_gain stays open.
+
+Buffer out of range at slow and cold
+   With ss devices and passives at 1.71 V and -40 C, vbuf sat 160 mV below
+   vctrl at the window's high point, because the buffer's NMOS pair could not
+   pull o1 low enough for its output PMOS to source the sink's 60 uA and the
+   starved up source's shortfall. Each changeover then moved the source's node
+   between the two levels, and the pump bench's offset read 35.8 ps there. A
+   narrow, long NMOS pair (2 um by 1 um) and a 48 um output PMOS bring vbuf
+   within 23 mV and the high point to 11.9 ps.
+
+Offset at the low end at slow and cold
+   With the buffer mended, the low point still read 12.3 ps at ss and -40 C,
+   where the static up current sat 1.5 to 2.4% below the down current. An up
+   replica 1.5% narrower than an eighth of the output raises the up current
+   by as much. The pump bench then gives 9.42, 4.34 and 8.72 ps at the low,
+   mid and high points there, 5.96 ps at ss and 8.25 ps at ff (worst of the
+   three), and up exceeds down by 2.0% at the low end at ff.
+
+Wider up source at slow and cold
+   A 320 um by 0.5 um up source with a 1 um by 1 um matching pair kept the
+   matching loop in regulation at the high point, but its larger drain moved
+   the offset there from 35.8 to 51.0 ps (pump bench, ss at -40 C). The
+   source keeps its 160 um by 1 um size.
+
+Slow recovery from en
+   en low pulls vbp to vdd and vbn to ground. After en rises, the down
+   current settles within 2% in 7 to 14 ns at the three corners (396 ns with
+   ss devices at -40 C), but the matching amplifier's 5 uA tails slew vbp back
+   through the up source's gate and the 0.85 pF Miller capacitor, so the up
+   current takes 207 to 300 ns over the corners (pump_wake bench, schematic).
+   A gate, source or drain switch on the sources disturbs vbp by tens of
+   millivolts at wake, which the same slow loop must remove. In a design run
+   at tt with the sources left on while en is low (xmoffn and xmoffp removed),
+   both currents stay within 2% throughout. That costs about 0.36 mW in
+   standby and is safe only while the detector is held cleared whenever en is
+   low, so it is not done and stays open.

@@ -229,3 +229,81 @@ def undershoot(errors):
     if not opposite.any():
         return 0.0
     return float(errors[opposite][np.argmax(np.abs(errors[opposite]))])
+
+
+def window_frequencies(edges, start, width):
+    """Frequency of a clock in consecutive windows of width from start, from its rising edges.
+
+    Each window counts the whole periods between its first and last edge, so a
+    window needs three edges or more.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("a frequency needs three rising edges or more, in order")
+    if not width > 0:
+        raise MeasureError("the window must have a positive width")
+    count = int((edges[-1] - start) // width)
+    if count < 1:
+        raise MeasureError("the edges do not span one window")
+    starts = start + width * np.arange(count)
+    frequencies = np.empty(count)
+    for index, low in enumerate(starts):
+        inside = edges[(edges >= low) & (edges < low + width)]
+        if inside.size < 3:
+            raise MeasureError(f"the window at {low * 1e9:.3f} ns holds {inside.size} edges")
+        frequencies[index] = (inside.size - 1) / (inside[-1] - inside[0])
+    return starts, frequencies
+
+
+def settling_time(times, values, tolerance):
+    """First time from which every value stays within tolerance of the last one."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or values.shape != times.shape or times.size < 2:
+        raise MeasureError("a settling time needs two values or more, one a time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("a settling record holds values that are not finite")
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+    outside = np.nonzero(np.abs(values - values[-1]) > tolerance)[0]
+    return float(times[0] if outside.size == 0 else times[outside[-1] + 1])
+
+
+def secant(first, second, target):
+    """Input at which a rising line through two (input, output) points reaches target, with its slope."""
+    (x0, y0), (x1, y1) = first, second
+    if not all(np.isfinite(value) for value in (x0, y0, x1, y1, target)):
+        raise MeasureError("a secant point is not finite")
+    if x1 == x0:
+        raise MeasureError("a secant needs two distinct inputs")
+    slope = (y1 - y0) / (x1 - x0)
+    if not slope > 0:
+        raise MeasureError(f"the secant's slope {slope:.4g} is not positive")
+    return float(x1 + (target - y1) / slope), float(slope)
+
+
+def decay(times, values, tau=None):
+    """Amplitude at time zero and time constant of values = A exp(-t / tau).
+
+    With tau given only the amplitude is fitted, by least squares, and the
+    values may take either sign. Without it both come from a straight line
+    through the logarithms, and every value must have one sign.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or values.shape != times.shape or times.size < 3:
+        raise MeasureError("a decay needs three values or more, one a time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("a decay record holds values that are not finite")
+    if tau is not None:
+        if not tau > 0:
+            raise MeasureError("the time constant must be positive")
+        shape = np.exp(-times / tau)
+        return float(np.sum(values * shape) / np.sum(shape * shape)), float(tau)
+    sign = np.sign(values[0])
+    if sign == 0 or np.any(np.sign(values) != sign):
+        raise MeasureError("a decay without a given time constant needs values of one sign")
+    rate, offset = np.polyfit(times, np.log(np.abs(values)), 1)
+    if not rate < 0:
+        raise MeasureError("the values do not decay")
+    return float(sign * np.exp(offset)), float(-1 / rate)

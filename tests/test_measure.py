@@ -434,3 +434,79 @@ def test_undershoot_takes_the_peak_of_the_opposite_sign():
     assert measure.undershoot(np.array([500, 200, 50, 1]) * PS) == 0.0
     with pytest.raises(measure.MeasureError):
         measure.undershoot(np.array([0.0, 1.0]))
+
+
+# Band run settling
+def test_window_frequencies_follow_a_frequency_step():
+    print("3.2 GHz for 10 ns, then 3.3 GHz")
+    first = np.arange(0, 10 * NS, 1 / 3.2e9)
+    edges = np.concatenate((first, first[-1] + np.arange(1, 40) / 3.3e9))
+    starts, frequencies = measure.window_frequencies(edges, 0.0, 2 * NS)
+    assert starts == pytest.approx(np.arange(10) * 2 * NS)
+    assert frequencies[:4] == pytest.approx(3.2e9, rel=1e-9)
+    assert 3.2e9 < frequencies[4] < 3.3e9
+    assert frequencies[5:] == pytest.approx(3.3e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges, width", [([1 * NS, 2 * NS], 1 * NS), ([1, 2, 2, 3], 1.0),
+                                          ([0, 1, np.nan, 3], 1.0), ([0, 1, 2, 3], 0.0), ([0, 1, 2, 3], 5.0),
+                                          ([0, 0.1, 0.2, 1.5, 2.1, 2.2, 2.3, 3.5], 1.0)])
+def test_window_frequencies_refuse_short_or_garbled_edges(edges, width):
+    with pytest.raises(measure.MeasureError):
+        measure.window_frequencies(edges, 0.0, width)
+
+
+def test_settling_time_is_the_last_exit_from_the_band_in_either_direction():
+    print("an exponential settling toward 3.2 GHz from above and from below")
+    times = np.arange(1, 151) * 2 * NS
+    falling = 3.2e9 + 12e6 * np.exp(-times / (25 * NS))
+    settled = measure.settling_time(times, falling, 0.1e6)
+    # 12 MHz exp(-t/25 ns) falls to 0.1 MHz at 119.7 ns
+    assert settled == pytest.approx(120 * NS)
+    assert measure.settling_time(times, 2 * 3.2e9 - falling, 0.1e6) == pytest.approx(settled)
+    assert measure.settling_time(times, np.full(150, 3.2e9), 0.1e6) == pytest.approx(2 * NS)
+    assert measure.settling_time(times, falling, 0.2e6) < settled
+
+
+@pytest.mark.parametrize("times, values, tolerance", [([1.0], [1.0], 0.1), ([1.0, 2.0], [1.0], 0.1),
+                                                      ([1.0, 2.0], [1.0, np.nan], 0.1), ([1.0, 2.0], [1.0, 1.0], 0.0)])
+def test_settling_time_refuses_garbled_records(times, values, tolerance):
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, values, tolerance)
+
+
+def test_secant_lands_on_a_line_from_either_side():
+    print("secant through 3.190 GHz at 0.90 V and 3.199 GHz at 0.93 V")
+    volts, slope = measure.secant((0.90, 3.190e9), (0.93, 3.199e9), 3.2e9)
+    assert slope == pytest.approx(300e6)
+    assert volts == pytest.approx(0.90 + 10e6 / 300e6)
+    assert measure.secant((0.93, 3.199e9), (0.90, 3.190e9), 3.2e9) == pytest.approx((volts, slope))
+
+
+@pytest.mark.parametrize("first, second", [((0.9, 3.2e9), (0.9, 3.21e9)), ((0.9, 3.21e9), (0.95, 3.2e9)),
+                                           ((0.9, np.nan), (0.95, 3.2e9))])
+def test_secant_refuses_a_flat_falling_or_garbled_pair(first, second):
+    with pytest.raises(measure.MeasureError):
+        measure.secant(first, second, 3.2e9)
+
+
+@pytest.mark.parametrize("amplitude", [27e-3, -4e-3])
+def test_decay_recovers_amplitude_and_time_constant(amplitude):
+    print(f"{amplitude * 1e3:+.0f} mV decaying in 23 ns")
+    times = np.arange(10, 120, 2.5) * NS
+    values = amplitude * np.exp(-times / (23 * NS))
+    fitted, tau = measure.decay(times, values)
+    assert fitted == pytest.approx(amplitude, rel=1e-6)
+    assert tau == pytest.approx(23 * NS, rel=1e-6)
+    assert measure.decay(times, values, 23 * NS)[0] == pytest.approx(amplitude, rel=1e-9)
+    # A time constant twice too long misses the amplitude by far
+    assert measure.decay(times, values, 46 * NS)[0] != pytest.approx(amplitude, rel=0.3)
+
+
+@pytest.mark.parametrize("times, values, tau", [([1, 2], [1, 0.5], None), ([1, 2, 3], [1, -0.5, 0.2], None),
+                                                ([1, 2, 3], [1, 2, 4], None), ([1, 2, 3], [1, np.nan, 0.2], None),
+                                                ([1, 2, 3], [1, 0.5, 0.25], 0.0)])
+def test_decay_refuses_growth_mixed_signs_or_garbled_values(times, values, tau):
+    with pytest.raises(measure.MeasureError):
+        measure.decay(times, values, tau)
+

@@ -5,8 +5,8 @@ import argparse
 import math
 import sys
 import threading
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-from dataclasses import replace
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -39,31 +39,97 @@ GUARD = 0.3e-9               # quiet windows end this long before the earlier ed
 SETTLE = 2e-9                # the ripple window starts at least this long after the previous comparison
 
 
-START, STOP_BAND = 7e-9, 10e-9   # a band run: settled from 7 ns, ends at 10 ns
+# Band runs
+BAND_WINDOW = 2e-9           # frequency windows of a band run
+SETTLED = 0.1e6              # a run has settled once its windows stay within this of its last
+COUNT = 5e-9                 # a run's frequency is counted over its last 5 ns
+SEARCH_STOP = 10e-9          # a trial of the search, with the pump's buffer holding vctrl
+SETTLING_STOP = 120e-9       # the first run of the chosen band, from the filter preset alone
+PRESET_STOP = 35e-9          # a run started low by the filter's start-up step
+DECAY_FROM = 10e-9           # the filter's slow mode is fitted from here, after the tank's start
+DECAY_PERIODS = 8            # tank periods in each mean of the slow mode
+SECANT_SPAN = 0.03           # the placement's second run lies this far from the settled first, V
 
 
-def frequency(data, start, stop):
-    """Oscillator frequency from the tank's rising zero crossings between start and stop."""
-    edges = measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
-    edges = edges[(edges > start) & (edges < stop)]
-    if edges.size < 4:
-        raise BenchError(f"the oscillator gave {edges.size} cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+@dataclass(frozen=True)
+class Start:
+    """The filter's preset for a run: the vctrl wanted once the tank runs, and the start-up step."""
+
+    vctrl: float
+    charge_v: float = 0.0
+
+    @property
+    def low(self):
+        return self.vctrl - self.charge_v
+
+    def lines(self):
+        # Start vctrl and the varactor row below vfilt by the step that the tank's start puts on them
+        # The varactors' wells take a charge as the amplitude grows, which lifts vctrl and the row by
+        # about 30 mV, and that leaks into C1 through R over some 25 ns. Started low by that step, the
+        # filter sits at the wanted vctrl from the first nanoseconds.
+        return f".ic v(vctrl)={self.low:.6f} v(vfilt)={self.vctrl:.6f} v(xana.vtune)={self.low:.6f}"
+
+
+@dataclass(frozen=True)
+class BandRun:
+    """A band run's frequency and mean vctrl over its last COUNT, and how it settled."""
+
+    frequency: float
+    vctrl: float
+    settling: float
+    residual: float = 0.0
+    tau: float = math.nan
 
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def band_run(folder, corner, name, code, preset, vctrl):
-    """Frequency of one band, from a short run with the pump idle."""
+def settled_run(data, stop, fit=True, tau=None):
+    """Frequency, means and settling of a band run, and the filter's slow mode fitted from DECAY_FROM."""
+    t = data["time"]
+    edges = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0)
+    if edges.size < 4 or edges[-1] < stop - COUNT:
+        raise BenchError(f"the oscillator gave {edges.size} cycles in {stop * 1e9:.1f} ns")
+
+    # Follow the frequency window by window
+    starts, frequencies = measure.window_frequencies(edges, BAND_WINDOW, BAND_WINDOW)
+    settling = measure.settling_time(starts + BAND_WINDOW, frequencies, SETTLED)
+
+    # Count whole periods at the end
+    counted = edges[edges >= stop - COUNT]
+    if counted.size < 4:
+        raise BenchError(f"the oscillator gave {counted.size} cycles in the last {COUNT * 1e9:.0f} ns")
+    frequency = (counted.size - 1) / (counted[-1] - counted[0])
+    vctrl = float(measure.averages(t, data["v(vctrl)"], [counted[0]], [counted[-1]])[0])
+    if not fit:
+        return BandRun(frequency=frequency, vctrl=vctrl, settling=settling)
+
+    # Fit the slow mode of vctrl against vfilt
+    marks = edges[edges >= DECAY_FROM][::DECAY_PERIODS]
+    if marks.size < 4:
+        raise BenchError("too few tank periods to fit the filter's slow mode")
+    gaps = measure.averages(t, data["v(vctrl)"] - data["v(vfilt)"], marks[:-1], marks[1:])
+    centres = (marks[:-1] + marks[1:]) / 2
+    if tau is None:
+        # Fit only the part well above the last tenths of a millivolt
+        keep = np.abs(gaps) > 0.1 * np.abs(gaps).max()
+        residual, tau = measure.decay(centres[keep], gaps[keep])
+    else:
+        residual, tau = measure.decay(centres, gaps, tau)
+    return BandRun(frequency=frequency, vctrl=vctrl, settling=settling, residual=residual, tau=tau)
+
+
+def band_run(folder, corner, name, code, preset, start, stop, fit=True, tau=None):
+    """One band run from start, with the pump idle, and what it settled to."""
     vdd = float(corner["vdd"])
     levels = {f"B{bit}": level * vdd for bit, level in enumerate(bits(code))}
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
-              "PRESET": preset, "VCTRL": vctrl, "STOP": f"{STOP_BAND:.4e}", "STEP": f"{TRANSISTOR_STEP:.4e}",
-              "RAW": f"{name}.raw", **levels}
+              "PRESET": preset, "VCTRL": f"{start.low:.6f}", "PRESETS": start.lines(), "STOP": f"{stop:.4e}",
+              "STEP": f"{TRANSISTOR_STEP:.4e}", "RAW": f"{name}.raw", **levels}
     ngspice(folder, name, fill("loop/band.sp", values))
-    return frequency(raw.read(folder / f"{name}.raw", ["time", "v(outp)", "v(outn)"]), START, STOP_BAND)
+    names = ["time", "v(outp)", "v(outn)", "v(vctrl)", "v(vfilt)"]
+    return settled_run(raw.read(folder / f"{name}.raw", names), stop, fit, tau)
 
 
 def choose_band(folder, corner):
@@ -73,7 +139,9 @@ def choose_band(folder, corner):
 
     def measured(code):
         if code not in table:
-            table[code] = band_run(folder, corner, f"band_{code:02d}", code, vdd, vdd / 2)
+            # The pump's buffer holds vctrl here, so the filter has no slow mode to fit
+            run = band_run(folder, corner, f"band_{code:02d}", code, vdd, Start(vdd / 2), SEARCH_STOP, fit=False)
+            table[code] = run.frequency
             print(f"f_band{code:02d}_ghz = {table[code] / 1e9:.5f}", flush=True)
         return table[code]
 
@@ -86,22 +154,51 @@ def choose_band(folder, corner):
     return code, table
 
 
-def fit_band(folder, corner, code, offset=0.1):
-    """Frequency of the chosen band either side of mid-rail, with the pump idle and preset off."""
+def place(folder, corner, code):
+    """The preset at which the chosen band runs at FTARGET once settled, its own run and the slope there.
+
+    A run from the filter preset alone gives the settling and the filter's start-up step. A second
+    run, started low by that step, places the voltage by a secant, a third runs there, one secant
+    step from it gives the preset, and a run from that preset gives the start's offset.
+    """
     vdd = float(corner["vdd"])
-    sides = (("low", vdd / 2 - offset), ("high", vdd / 2 + offset))
 
-    # Run both sides at once, since the loop waits for them
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(band_run, folder, corner, f"fit_{side}", code, 0, volts) for side, volts in sides]
-        (v_low, f_low), (v_high, f_high) = [(volts, run.result()) for (_, volts), run in zip(sides, runs)]
-    kvco = (f_high - f_low) / (v_high - v_low)
-    if not kvco > 0:
-        raise BenchError(f"the oscillator's gain is {kvco / 1e6:.1f} MHz/V, not positive")
-    return kvco
+    # Settle from the filter preset alone
+    first = band_run(folder, corner, "settle", code, 0, Start(vdd / 2), SETTLING_STOP)
+    print(f"settle: f {first.frequency / 1e9:.6f} GHz at vctrl {first.vctrl:.5f} V, within {SETTLED / 1e6:g} MHz "
+          f"from {first.settling * 1e9:.1f} ns, start-up step {first.residual * 1e3:.2f} mV decaying in "
+          f"{first.tau * 1e9:.1f} ns", flush=True)
+    charge = first.residual
+
+    def preset_run(name, volts):
+        nonlocal charge
+        start = Start(volts, charge)
+        run = band_run(folder, corner, name, code, 0, start, PRESET_STOP, tau=first.tau)
+        print(f"{name}: preset {volts:.5f} V, f {run.frequency / 1e9:.6f} GHz at vctrl {run.vctrl:.5f} V, within "
+              f"{SETTLED / 1e6:g} MHz from {run.settling * 1e9:.1f} ns, slow mode left {run.residual * 1e3:+.3f} mV",
+              flush=True)
+        charge += run.residual
+        return start, run
+
+    # Place by a secant through two settled runs
+    side = math.copysign(SECANT_SPAN, FTARGET - first.frequency)
+    _, second = preset_run("span", first.vctrl + side)
+    points = [(first.vctrl, first.frequency), (first.vctrl + side, second.frequency)]
+    placed, _ = measure.secant(points[0], points[1], FTARGET)
+
+    # Take one secant step from a run at the placed voltage
+    _, third = preset_run("placed", placed)
+    nearest = min(points, key=lambda point: abs(point[0] - placed))
+    final, slope = measure.secant(nearest, (placed, third.frequency), FTARGET)
+
+    # Run from the final preset for the start's offset
+    start, check = preset_run("start", final)
+    print(f"settling_ns = {first.settling * 1e9:.1f}")
+    print(f"preset_settling_ns = {check.settling * 1e9:.1f}")
+    return start, check, slope
 
 
-def loop_deck(corner, code, vlock, tref, stop, behavioural, fit):
+def loop_deck(corner, code, start, tref, stop, behavioural, fit):
     vdd = float(corner["vdd"])
     levels = {f"B{bit}": level * vdd for bit, level in enumerate(bits(code))}
     if behavioural:
@@ -110,20 +207,22 @@ def loop_deck(corner, code, vlock, tref, stop, behavioural, fit):
                          for name in ("osc_phase.spice", "div_phase.spice", "gopril_behav.spice"))
         topcell = f"gopril_behav fmid={fmid:.6e} kvco={kvco:.6e} vmid={vmid:.6f}"
         kick, nodeset, step = "", "", "20p"
+        # The behavioural oscillator has no tank to settle
+        start = Start(start.vctrl)
     else:
         tops = f'.include "{ROOT / "spice" / "gopril_analog.spice"}"'
         topcell = "gopril_analog"
         kick = "* Start kick, zero after 300 ps\nikick outn outp pulse(0 5m 100p 20p 20p 100p 1)"
-        nodeset = f".nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vctrl)={vlock:.6f}"
+        nodeset = f".nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vctrl)={start.low:.6f}"
         step = f"{TRANSISTOR_STEP:.4e}"
     return {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOPS": tops, "TOPCELL": topcell,
-            "VLOCK": f"{vlock:.6f}", "KICK": kick, "NODESET": nodeset, "STEP": step, "STOP": f"{stop:.6e}", "TREF": f"{tref:.6e}",
-            **levels}
+            "PRESETS": start.lines(), "KICK": kick, "NODESET": nodeset, "STEP": step, "STOP": f"{stop:.6e}",
+            "TREF": f"{tref:.6e}", **levels}
 
 
-def run_loop(folder, corner, code, vlock, behavioural, fit, stop):
+def run_loop(folder, corner, code, start, behavioural, fit, stop):
     """First find when fb first rises with the reference held off, then run from a reference 0.5 ns after it."""
-    values = loop_deck(corner, code, vlock, 1e-6, 20e-9, behavioural, fit) | {"RAW": "first.raw"}
+    values = loop_deck(corner, code, start, 1e-6, 20e-9, behavioural, fit) | {"RAW": "first.raw"}
     ngspice(folder, "first", fill("loop/closed.sp", values))
     data = raw.read(folder / "first.raw", ["time", "v(fb)"])
     edges = measure.crossings(data["time"], data["v(fb)"], float(corner["vdd"]) / 2)
@@ -132,7 +231,7 @@ def run_loop(folder, corner, code, vlock, behavioural, fit, stop):
     tref = edges[0] + PHASE_STEP
     print(f"first_fb_ns = {edges[0] * 1e9:.4f}")
 
-    values = loop_deck(corner, code, vlock, tref, stop, behavioural, fit) | {"RAW": "loop.raw"}
+    values = loop_deck(corner, code, start, tref, stop, behavioural, fit) | {"RAW": "loop.raw"}
     ngspice(folder, "loop", fill("loop/closed.sp", values))
     return folder / "loop.raw"
 
@@ -213,6 +312,7 @@ def judge(path, vdd, behavioural, capacitances):
         "slope_ps_per_cycle": measure.slope(errors[-LOCK_CYCLES:]) * 1e12,
         "ripple_mv": ripples[0] * 1e3,
         "ripple_row_mv": ripples[1] * 1e3,
+        "vctrl_end_v": vctrl_mean[-1],
     }
     if not all(np.isfinite(value) for value in figures.values()):
         raise BenchError(f"a figure is not finite: {figures}")
@@ -377,15 +477,11 @@ def loop_bench(corner, folder, behavioural, stop):
     vdd = float(corner["vdd"])
     temp = float(corner["temp"])
 
-    # Pick the band as the search would, and the lock voltage
-    code, table = choose_band(folder, corner)
-    kvco = fit_band(folder, corner, code)
-    vlock = vdd / 2 + (FTARGET - table[code]) / kvco
+    # Pick the band as the search would
+    code, _ = choose_band(folder, corner)
     print(f"band_code = {code}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"vlock_v = {vlock:.4f}")
 
-    # Measure the model's inputs beside the transistor run
+    # Measure the model's inputs beside the placement and the transistor run
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     measured = {}
@@ -398,7 +494,15 @@ def loop_bench(corner, folder, behavioural, stop):
 
     worker = threading.Thread(target=measure_inputs)
     worker.start()
-    path = run_loop(folder, corner, code, vlock, behavioural, (table[code], kvco, vdd / 2), stop)
+
+    # Place the lock point from settled runs
+    start, check, kvco = place(folder, corner, code)
+    offset = check.frequency - FTARGET
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"vlock_v = {start.vctrl:.5f}")
+    print(f"start offset {offset / 1e6:+.4f} MHz", flush=True)
+
+    path = run_loop(folder, corner, code, start, behavioural, (check.frequency, kvco, start.vctrl), stop)
     worker.join()
     if "error" in measured:
         raise BenchError(f"the model's inputs: {measured['error']}")
@@ -406,9 +510,12 @@ def loop_bench(corner, folder, behavioural, stop):
 
     # Judge the run and compare it with the model
     figures, good, errors = judge(path, vdd, behavioural, row_capacitances(parameters))
-    # Start the model from the transistors' first error, the step that the deck really applied
-    model, _ = step_errors(parameters, errors[0], errors.size, temp, code)
+    # Start the model from the transistors' first error and start offset
+    model, _ = step_errors(parameters, errors[0], errors.size, temp, code, offset_hz=offset)
     figures["step_ps"] = errors[0] * 1e12
+    figures["start_offset_mhz"] = offset / 1e6
+    # The loop settles where the start's run would read FTARGET, so the gap gives the offset the loop saw
+    figures["loop_offset_mhz"] = (check.vctrl - figures["vctrl_end_v"]) * kvco / 1e6
     figures["model_error_pct"] = measure.step_agreement(errors, model, PHASE_STEP)
     figures["undershoot_ps"] = measure.undershoot(errors) * 1e12
     figures["model_undershoot_ps"] = measure.undershoot(model) * 1e12

@@ -510,3 +510,43 @@ def test_decay_refuses_growth_mixed_signs_or_garbled_values(times, values, tau):
     with pytest.raises(measure.MeasureError):
         measure.decay(times, values, tau)
 
+
+# Band run of the loop bench
+def tank_record(stop, drift_hz, gap_v, tau=24 * NS, step=10 * PS):
+    """A tank settling to 3.2 GHz from drift_hz above, and vctrl above vfilt by gap_v decaying in tau."""
+    t = np.arange(0, stop, step)
+    frequency = 3.2e9 + drift_hz * np.exp(-t / tau)
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    swing = 0.6 * np.sin(phase)
+    # A second harmonic on vctrl, which whole-period means take out
+    vctrl = 0.92 + gap_v * np.exp(-t / tau) + 2e-3 * np.sin(2 * phase)
+    return {"time": t, "v(outp)": 1.8 + swing, "v(outn)": 1.8 - swing, "v(vctrl)": vctrl,
+            "v(vfilt)": np.full_like(t, 0.92)}
+
+
+@pytest.mark.parametrize("drift, gap", [(10e6, 30e-3), (-4e6, -12e-3)])
+def test_band_run_reads_settling_frequency_and_start_up_step(drift, gap):
+    print(f"tank {drift / 1e6:+.0f} MHz off, vctrl {gap * 1e3:+.0f} mV off, both decaying in 24 ns")
+    bench = load_bench()
+    run = bench.settled_run(tank_record(150 * NS, drift, gap), 150 * NS)
+    assert run.frequency == pytest.approx(3.2e9, abs=0.05e6)
+    assert run.vctrl == pytest.approx(0.92 + gap * np.exp(-147.5 / 24), abs=0.02e-3)
+    # The drift comes within 0.1 MHz of the last window's, which lies 2 ns from the end, and the
+    # settling is read at the end of the first 2 ns window that stays inside
+    last = abs(drift) * np.exp(-147 / 24)
+    inside = 24 * NS * np.log(abs(drift) / (0.1e6 + last))
+    assert inside - 1 * NS < run.settling < inside + 4 * NS
+    assert run.residual == pytest.approx(gap, rel=0.02)
+    assert run.tau == pytest.approx(24 * NS, rel=0.02)
+    known = bench.settled_run(tank_record(40 * NS, drift, gap), 40 * NS, tau=24 * NS)
+    assert known.residual == pytest.approx(gap, rel=0.02)
+    assert known.frequency - 3.2e9 == pytest.approx(drift * np.exp(-37.5 / 24), rel=0.05)
+
+
+def test_band_run_refuses_a_tank_that_stops():
+    bench = load_bench()
+    record = tank_record(40 * NS, 1e6, 10e-3)
+    record["v(outp)"] = np.where(record["time"] > 20 * NS, 1.8, record["v(outp)"])
+    record["v(outn)"] = np.where(record["time"] > 20 * NS, 1.8, record["v(outn)"])
+    with pytest.raises((bench.BenchError, measure.MeasureError)):
+        bench.settled_run(record, 40 * NS)

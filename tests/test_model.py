@@ -135,6 +135,18 @@ def test_the_step_starts_with_fb_ahead_and_is_corrected_downwards():
     assert abs(errors[-1]) < 20 * PS
 
 
+@pytest.mark.parametrize("offset", [2e6, -1e6])
+def test_a_start_off_lock_drifts_fb_by_the_offset(offset):
+    print(f"step of zero from a start {offset / 1e6:+.0f} MHz off lock")
+    parameters = linear_parameters()
+    errors, _ = step_errors(parameters, step_s=0.0, cycles=3, band=8, offset_hz=offset)
+    # fb gains offset / fref of a tank cycle each reference cycle before the pump answers
+    drift = offset / 3.2e9 * 10 * NS
+    assert errors[1] - errors[0] == pytest.approx(drift, rel=0.1)
+    centred, _ = step_errors(parameters, step_s=0.0, cycles=3, band=8)
+    assert max(abs(error) for error in centred) < 0.01 * PS
+
+
 def test_lock_voltage_meets_the_target():
     parameters = Parameters.typical()
     volts = lock_voltage(parameters, 8, 27.0)

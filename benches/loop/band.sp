@@ -28,7 +28,7 @@ cphy clk_phy 0 50f
 ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 
 * Filter preset
-.ic v(vctrl)=@VCTRL@ v(vfilt)=@VCTRL@ v(xana.vtune)=@VCTRL@
+@PRESETS@
 .nodeset v(outp)={vdd} v(outn)={vdd} v(vctrl)=@VCTRL@
 
 * KLU only speeds the solve, with results equal to the default solver
@@ -37,7 +37,7 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 .control
 set num_threads=1
 set filetype=binary
-save v(outp) v(outn) v(vctrl)
+save v(outp) v(outn) v(vctrl) v(vfilt)
 tran @STEP@ @STOP@ 0 @STEP@
 write @RAW@
 .endc

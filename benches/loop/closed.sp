@@ -26,8 +26,8 @@ cphy clk_phy 0 50f
 
 @KICK@
 
-* Filter preset at the lock voltage
-.ic v(vctrl)=@VLOCK@ v(vfilt)=@VLOCK@ v(xana.vtune)=@VLOCK@
+* Filter preset at the lock point
+@PRESETS@
 * Start the detector idle and its fb side disarmed
 * fb can sit high at the operating point, where the down latch holds either state. Left armed, it
 * pumps down from the start until the first reference edge and drags vctrl far from the preset.

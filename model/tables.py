@@ -71,6 +71,56 @@ def run_all(jobs):
 
 
 # Band table
+# The table's points are counted from 4.5 ns, while the tank's amplitude and bias nodes still settle,
+# so one long run a temperature measures how far that count lies from the settled tank's.
+DRIFT_CODE = 8
+DRIFT_STOP = 50e-9
+DRIFT_FROM = 40e-9
+DRIFT_PERIODS = 28
+
+
+def drift_commands(vdd):
+    """Control lines that count one band early, as the table does, and again once settled."""
+    lines = ["reset"]
+    lines += [f"alter vb{bit} dc = {((DRIFT_CODE >> bit) & 1) * vdd:.4f}" for bit in range(4)]
+    lines += [f"alter vtune dc = {vdd / 2:.5f}",
+              f"tran 5p {DRIFT_STOP:.3e} 0 5p",
+              "let vd = v(outp) - v(outn)",
+              "meas tran tfirst when vd=0 rise=1 from=4.5n",
+              "meas tran tlast when vd=0 rise=12 from=4.5n",
+              "meas tran tsettled when vd=0 rise=1 from={:.3e}".format(DRIFT_FROM),
+              "meas tran tend when vd=0 rise={} from={:.3e}".format(DRIFT_PERIODS + 1, DRIFT_FROM),
+              "let early = 11/(tlast - tfirst)*1e-9",
+              f"let settled = {DRIFT_PERIODS}/(tend - tsettled)*1e-9",
+              "echo band_early = $&early",
+              "echo band_settled = $&settled"]
+    return "\n".join(lines)
+
+
+def band_drift(corner, folder, temps):
+    """Settled frequency less the table's early count, in Hz, at each temperature."""
+    vdd = float(corner["vdd"])
+    temps = sorted(temps)
+    jobs = [(folder, f"band_drift_{temp:+.0f}".replace("+", "p").replace("-", "m"), "model/band.sp",
+             {"HEADER": header_at(corner, folder, temp), "NETLIST": corner["netlist"], "POINTS": drift_commands(vdd)})
+            for temp in temps]
+    drift = {}
+    for temp, log in zip(temps, run_all(jobs)):
+        early, settled = drift_from_log(log)
+        drift[temp] = settled - early
+        print(f"band {DRIFT_CODE} at mid-rail and {temp:g} C: {early / 1e9:.6f} GHz counted from 4.5 ns, "
+              f"{settled / 1e9:.6f} GHz from {DRIFT_FROM * 1e9:.0f} ns", flush=True)
+    return drift
+
+
+def drift_from_log(log):
+    """The early and the settled frequency of a drift run, in Hz."""
+    early, settled = one_value(log, "band_early") * 1e9, one_value(log, "band_settled") * 1e9
+    if not (1e9 < early < 10e9 and 1e9 < settled < 10e9):
+        raise BenchError(f"{Path(log).name}: a frequency outside 1 to 10 GHz")
+    return early, settled
+
+
 def band_commands(points, vdd):
     """Control lines that measure the frequency at each (code, vctrl) from its own operating point."""
     lines = []
@@ -90,8 +140,8 @@ def band_commands(points, vdd):
     return "\n".join(lines)
 
 
-def band_runs(corner, folder, stage, requests):
-    """Frequencies in Hz for {temp: [(code, vctrl), ...]}, one deck a temperature."""
+def band_runs(corner, folder, stage, requests, drift=None):
+    """Frequencies in Hz for {temp: [(code, vctrl), ...]}, one deck a temperature, each moved by drift[temp]."""
     vdd = float(corner["vdd"])
     jobs = []
     temps = sorted(requests)
@@ -108,7 +158,8 @@ def band_runs(corner, folder, stage, requests):
         hertz = [row[0] * 1e9 for row in found]
         if not all(1e9 < value < 10e9 for value in hertz):
             raise BenchError(f"{Path(log).name}: a frequency outside 1 to 10 GHz")
-        result[temp] = dict(zip(requests[temp], hertz))
+        shift = drift[temp] if drift else 0.0
+        result[temp] = {point: value + shift for point, value in zip(requests[temp], hertz)}
     return result
 
 
@@ -126,7 +177,9 @@ def band_table(corner, folder, temps=TEMPS):
     """Every band at mid-rail at each temperature, and a fine curve for the bands that the search picks."""
     vdd = float(corner["vdd"])
     middle = vdd / 2
-    mid = band_runs(corner, folder, "band_mid", {temp: [(code, middle) for code in range(BANDS)] for temp in temps})
+    drift = band_drift(corner, folder, temps)
+    mid = band_runs(corner, folder, "band_mid", {temp: [(code, middle) for code in range(BANDS)] for temp in temps},
+                    drift)
 
     # Choose the bands that the search picks at each temperature
     reach = set()
@@ -134,7 +187,7 @@ def band_table(corner, folder, temps=TEMPS):
         reach.add(search_code({code: mid[temp][(code, middle)] for code in range(BANDS)}))
     volts = [vdd / 2 - 0.45 + 0.9 * k / (FINE_POINTS - 1) for k in range(FINE_POINTS)]
     fine_points = [(code, v) for code in sorted(reach) for v in volts if abs(v - middle) > 1e-9]
-    fine = band_runs(corner, folder, "band_fine", {temp: fine_points for temp in temps})
+    fine = band_runs(corner, folder, "band_fine", {temp: fine_points for temp in temps}, drift)
 
     curves = {}
     for temp in temps:

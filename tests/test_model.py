@@ -13,7 +13,7 @@ from model.parameters import BANDS, TEMPS, BandTable, ParameterError, Parameters
 from model.plant import Controls, Plant, lock_voltage, locked_plant
 from model.port import PortFit
 from model.step import step_errors
-from model.tables import filter_from_log, one_value, pump_from_log, read_values, search_code
+from model.tables import drift_from_log, filter_from_log, one_value, pump_from_log, read_values, search_code
 
 CASES = Path(__file__).parent / "cases" / "model"
 NS = 1e-9
@@ -216,6 +216,24 @@ def test_filter_values_are_read_from_the_log():
 def test_a_garbled_or_missing_filter_log_fails(name):
     with pytest.raises((BenchError, FileNotFoundError)):
         filter_from_log(CASES / name, 1e5)
+
+
+def test_band_drift_is_read_from_the_log(tmp_path):
+    print("band 8 counted at 3.19617 GHz early and 3.19434 GHz settled")
+    log = tmp_path / "drift.log"
+    log.write_text("Circuit: Gopril model band table\nband_early = 3.19617\nband_settled = 3.19434\n")
+    early, settled = drift_from_log(log)
+    assert settled - early == pytest.approx(-1.83e6, abs=1e3)
+
+
+@pytest.mark.parametrize("text", ["band_early = 3.19617\n", "band_early = 3.19617\nband_settled = 3.1x\n",
+                                  "band_early = 3.19617\nband_settled = 0.0\n",
+                                  "band_early = 3.19617\nband_settled = 3.19\nband_settled = 3.19\n"])
+def test_a_garbled_or_missing_band_drift_fails(tmp_path, text):
+    log = tmp_path / "drift.log"
+    log.write_text(text)
+    with pytest.raises(BenchError):
+        drift_from_log(log)
 
 
 def test_pump_currents_are_read_from_the_log():

@@ -327,3 +327,19 @@ named without a figure, you read the figure from the CI run.
        without the oscillator.
      - leak bench (row pump_ripple, 2 mV at most). loop bench, which prints
        ripple_mv at the pump and ripple_row_mv at the row.
+   * - R28
+     - The loop bench placed vctrl from band runs counted 7 to 10 ns after
+       the kick, and the loop settled 10 to 30 mV away from it, a frequency
+       step of 3 to 9 MHz beside the phase step (CI run of 175b7a6).
+     - high
+     - As the tank starts, the varactors' wells take a charge that lifts
+       vctrl and the row by about 35 mV, and it leaks into C1 in about
+       24 ns. The bench fits that step from one 120 ns run, starts every
+       later run low by it, places vctrl by a secant through two runs and
+       takes one secant step from a run at the placed voltage. The model's
+       step starts from the same offset, and its band table is moved by the
+       drift between its early count and the settled tank.
+     - loop bench figures settling_ns, preset_settling_ns, start_offset_mhz
+       (under 1 MHz) and loop_offset_mhz, and row model_agreement. At tt the
+       start's run read +0.009 MHz at 0.9219 V (design run with signoff
+       sim).

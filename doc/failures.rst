@@ -584,3 +584,39 @@ Plant not found by the simulator
 Lock timing counted from the wrong edge
    A lock-timing check failed when pwin was already low before the wait
    began. The check counts from whichever started later.
+
+Loop start
+----------
+
+Lock voltage placed from early counts
+   The loop bench placed vctrl from band runs counted 7 to 10 ns after the
+   kick and a Kvco from two runs 0.1 V either side of mid-rail, and the loop
+   then settled 10 to 30 mV away (design review R28). As the tank's amplitude
+   grows, the varactors' wells take a charge that lifts vctrl and the varactor
+   row by about 35 mV at tt, and that charge leaks into C1 through R with a
+   time constant of 24 ns. A band run from the plain filter preset came within
+   0.1 MHz of its final frequency only after 104 ns (tt, signoff sim design
+   run). The bench now fits that start-up step and its time constant from one
+   120 ns run, starts every later run with vctrl and the row low by the step,
+   and places the lock voltage with a secant through two such runs and one
+   secant step. Those runs settle within 0.1 MHz by 28 to 32 ns, on the
+   amplitude and the bias nodes alone, and the start's run read +0.009 MHz
+   at 0.9219 V at tt (the same design run).
+
+Bias nodes preset by .ic
+   Presetting the oscillator's bias and varactor nodes by .ic to their
+   settled means made a run of the model's band deck at tt (plain ngspice)
+   start 4.1 MHz above its settled frequency, against 2.8 MHz without the
+   presets. The nodes left out
+   (the resistors' bodies and the tap string) came up at their operating
+   point, and the preset nodes moved back toward it and settled again over
+   about 10 ns. The presets were dropped, and the band runs count from 30 ns
+   instead.
+
+Model band table counted early
+   The model's band table is counted from 4.5 ns, when band 8 at mid-rail
+   still reads 1.8 MHz above its frequency from 40 ns (model bench, design
+   run with signoff sim at tt). One
+   50 ns run at each temperature now measures that drift, and every point of
+   the table is moved by it, which costs far less than counting each point
+   after 40 ns.

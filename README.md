@@ -80,11 +80,39 @@ in `SIGNOFF PASS`. "(own)" marks the project's own rows.
 | pump_ripple (own) | at most 2 | 1.552 mV | ff, -40 C (6 values, 0.3394 to 1.552) | as for leak |
 
 The loop bench picks its band with the search's rule from short runs of the
-whole analog top, presets vctrl, the filter node and the varactor row to the
-lock voltage, starts the detector idle, applies a 0.5 ns phase step and runs
-1.2 us with every analog block on transistors at 50 points a tank cycle. It
-measures the model's inputs for that corner beside the run and compares the
-model's response to the same step (same CI run):
+whole analog top, and places the lock point from band runs with the pump idle.
+As the tank starts, the varactors' wells take a charge that lifts vctrl and the
+varactor row by about 35 mV, and it leaks into C1 through R in about 24 ns. A
+first run of 120 ns from the plain filter preset measures that step and how
+long the frequency takes to settle, and every later run starts vctrl and the
+row low by the step, so that it settles on the tank's amplitude alone. A secant
+through two runs places vctrl, one secant step from a run there gives the
+preset, and a run from that preset gives the start's frequency offset
+(start_offset_mhz), which must be under 1 MHz. The loop starts from the same
+preset with the detector idle, applies a 0.5 ns phase step and runs 1.2 us with
+every analog block on transistors at 50 points a tank cycle. It measures the
+model's inputs for that corner beside the run, and starts the model's response
+to the same step from the same frequency offset. After the run it prints
+loop_offset_mhz, the gap between the start's vctrl and the vctrl at which the
+loop settles, through the local Kvco.
+
+| Placement at tt (design run with `signoff sim`) | Value |
+|---|---|
+| settling from the plain filter preset, within 0.1 MHz, ns | 104 |
+| start-up step on vctrl, mV, and its time constant, ns | 35.0 and 23.7 |
+| settling of a run started low by the step, ns | 28 to 32 |
+| lock voltage, V | 0.9219 |
+| local Kvco at the lock voltage, MHz/V | 378 |
+| start offset, MHz | +0.009 |
+
+The model's band table is counted from 4.5 ns after the kick. One 50 ns run at
+each temperature measures how far band 8 at mid-rail moves from that count to
+its settled frequency (-1.83 MHz at 27 C, -1.27 MHz at -40 C and -1.29 MHz at
+125 C, model bench design run at tt), and every point of the table is moved by
+it.
+
+The figures below come from the CI run of d116ee1, before the start was placed
+from settled runs:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -341,5 +341,6 @@ named without a figure, you read the figure from the CI run.
        drift between its early count and the settled tank.
      - loop bench figures settling_ns, preset_settling_ns, start_offset_mhz
        (under 1 MHz) and loop_offset_mhz, and row model_agreement. At tt the
-       start's run read +0.009 MHz at 0.9219 V (design run with signoff
-       sim).
+       start's run read +0.009 MHz at 0.9219 V, and a loop run from it cut
+       to 0.6 us gave 3.35% against 20% (design runs with signoff sim). ff
+       and ss were not run from the new start.

@@ -601,7 +601,9 @@ Lock voltage placed from early counts
    and places the lock voltage with a secant through two such runs and one
    secant step. Those runs settle within 0.1 MHz by 28 to 32 ns, on the
    amplitude and the bias nodes alone, and the start's run read +0.009 MHz
-   at 0.9219 V at tt (the same design run).
+   at 0.9219 V at tt (the same design run). A loop run from that start, cut
+   to 0.6 us, undershot to -82.3 ps against the model's -76.9 ps and met
+   model_agreement at 3.35% (design run at tt).
 
 Bias nodes preset by .ic
    Presetting the oscillator's bias and varactor nodes by .ic to their

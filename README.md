@@ -105,6 +105,21 @@ loop settles, through the local Kvco.
 | local Kvco at the lock voltage, MHz/V | 378 |
 | start offset, MHz | +0.009 |
 
+A design run of the loop bench at tt from this start, cut to 0.6 us with
+`--stop` (`signoff sim`), gave the figures below. The transistors undershoot to
+-82.3 ps against the model's -76.9 ps, and the model meets model_agreement at
+3.35% of the step where the CI run of d116ee1 read 21.2%. The error still moves
+0.36 ps a cycle at 0.6 us, and the run took 2960 s of CPU on a loaded machine.
+
+| Figure at tt, 0.6 us design run | Value |
+|---|---|
+| error at the pins, worst of the last 20 cycles, ps | 16.20 |
+| slope over the last 20 cycles, ps a cycle | 0.360 |
+| good cycles of the last 10 | 10 |
+| loop_offset_mhz, from where the loop settles | 0.219 |
+| undershoot, transistors and model, ps | -82.3 and -76.9 |
+| model against transistors, % of the step | 3.35 |
+
 The model's band table is counted from 4.5 ns after the kick. One 50 ns run at
 each temperature measures how far band 8 at mid-rail moves from that count to
 its settled frequency (-1.83 MHz at 27 C, -1.27 MHz at -40 C and -1.29 MHz at

@@ -13,7 +13,7 @@ from model.parameters import BANDS, TEMPS, BandTable, ParameterError, Parameters
 from model.plant import Controls, Plant, lock_voltage, locked_plant
 from model.port import PortFit
 from model.step import step_errors
-from model.tables import filter_from_log, one_value, pump_from_log, read_values, search_code
+from model.tables import drift_from_log, filter_from_log, one_value, pump_from_log, read_values, search_code
 
 CASES = Path(__file__).parent / "cases" / "model"
 NS = 1e-9
@@ -158,6 +158,18 @@ def test_the_step_starts_with_fb_ahead_and_is_corrected_downwards():
     assert abs(errors[-1]) < 20 * PS
 
 
+@pytest.mark.parametrize("offset", [2e6, -1e6])
+def test_a_start_off_lock_drifts_fb_by_the_offset(offset):
+    print(f"step of zero from a start {offset / 1e6:+.0f} MHz off lock")
+    parameters = linear_parameters()
+    errors, _ = step_errors(parameters, step_s=0.0, cycles=3, band=8, offset_hz=offset)
+    # fb gains offset / fref of a tank cycle each reference cycle before the pump answers
+    drift = offset / 3.2e9 * 10 * NS
+    assert errors[1] - errors[0] == pytest.approx(drift, rel=0.1)
+    centred, _ = step_errors(parameters, step_s=0.0, cycles=3, band=8)
+    assert max(abs(error) for error in centred) < 0.01 * PS
+
+
 def test_lock_voltage_meets_the_target():
     parameters = Parameters.typical()
     volts = lock_voltage(parameters, 8, 27.0)
@@ -227,6 +239,24 @@ def test_filter_values_are_read_from_the_log():
 def test_a_garbled_or_missing_filter_log_fails(name):
     with pytest.raises((BenchError, FileNotFoundError)):
         filter_from_log(CASES / name, 1e5)
+
+
+def test_band_drift_is_read_from_the_log(tmp_path):
+    print("band 8 counted at 3.19617 GHz early and 3.19434 GHz settled")
+    log = tmp_path / "drift.log"
+    log.write_text("Circuit: Gopril model band table\nband_early = 3.19617\nband_settled = 3.19434\n")
+    early, settled = drift_from_log(log)
+    assert settled - early == pytest.approx(-1.83e6, abs=1e3)
+
+
+@pytest.mark.parametrize("text", ["band_early = 3.19617\n", "band_early = 3.19617\nband_settled = 3.1x\n",
+                                  "band_early = 3.19617\nband_settled = 0.0\n",
+                                  "band_early = 3.19617\nband_settled = 3.19\nband_settled = 3.19\n"])
+def test_a_garbled_or_missing_band_drift_fails(tmp_path, text):
+    log = tmp_path / "drift.log"
+    log.write_text(text)
+    with pytest.raises(BenchError):
+        drift_from_log(log)
 
 
 def test_pump_currents_are_read_from_the_log():

@@ -3,18 +3,18 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint layout plot-layout
+.PHONY: lock test unit signoff plots crossings lint layout extracted plot-layout
 
 # Typical-corner closed loop on transistors
-lock:
+lock: extracted
 	tclsh scripts/lock.tcl tt
 
-test: unit layout signoff
+test: unit extracted signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	tclsh scripts/signoff.tcl $(CONFIGS)
 
 plots:
@@ -25,7 +25,7 @@ CROSSING_BENCHES := vco div pump bias pfd port leak
 
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 
-crossings-%:
+crossings-%: extracted
 	tclsh scripts/crossings.tcl $*
 
 # Control logic, Verilator lint
@@ -45,6 +45,19 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@if grep -q "^Error" build/layout/$*.log; then grep "^Error" build/layout/$*.log; exit 1; fi
 	test -s $@
+
+# Drawn cells' netlists for the benches
+# Once a cell's own netlist is set, signoff extract writes that one, so Magic's netlist is taken
+# with the cell's netlist variable emptied, and a last run matches the reduced netlists.
+REDUCED := $(LAYOUT_CELLS:%=build/reduced/%.spice)
+
+extracted: $(REDUCED)
+	signoff extract signoff/gopril.toml --out build/signoff/reduced --to build/reduced/matched $(LAYOUT_CELLS)
+
+build/reduced/%.spice: build/layout/%.gds scripts/reduce_extracted.py
+	signoff extract signoff/gopril.toml -D $*_netlist= --out build/signoff/extract-$* $*
+	@mkdir -p build/reduced
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/$*.spice $@
 
 # Drawn cells side by side, with the klayout module of the EDA Python
 plot-layout: layout

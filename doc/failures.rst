@@ -584,3 +584,68 @@ Plant not found by the simulator
 Lock timing counted from the wrong edge
    A lock-timing check failed when pwin was already low before the wait
    began. The check counts from whichever started later.
+
+Extracted netlists
+------------------
+
+The figures in this section come from ``signoff sim`` and ngspice design runs
+at tt on the shared machine, at -40 C unless a note gives the temperature.
+The start run is the vco bench's start from en with the schematic oscillator,
+cut to 40 ns, with the buffer and its 16 fF clock load, and it has 8026 time
+points with every netlist. Its CPU time is the least of three to seven runs,
+because the load of other runs on the machine stretched single runs up to 2.5
+times.
+
+Every finger simulated alone
+   Magic gives every finger of a drawn transistor as a device of its own, 45
+   in cml2cmos and 47 in tspc_div2, where the schematics have 15 and 26
+   transistors. The start run took 11.9 s of CPU with Magic's buffer, 7.3 s
+   with its parallel fingers merged and 6.3 s with the schematic buffer.
+   ``scripts/reduce_extracted.py`` now merges each group of parallel fingers
+   of one size into one device, and every bench of the gopril configuration
+   simulates that netlist (``make extracted``). Two vco bench runs with the
+   extracted buffer, started side by side, took 784 s of CPU with Magic's
+   netlist and 514 s with the merged one, and gave the same fmin, fmax,
+   overlap and start (2.936 GHz, 3.508 GHz, 7.093 steps, 18.63 ns). With both
+   drawn cells extracted, the prescaler bench read 5.1 and 5.5 GHz at -40 and
+   125 C with either netlist, and the div bench gave the same division range
+   and duty cycle (6.0 and 5.4 GHz, 48.56 and 50.34%) in 380 s of CPU against
+   690 s, in runs one after the other.
+
+Merged widths changed the model bin
+   ngspice picks the kit's model bin by a device's total width, not by the
+   width of one finger. Six 3 um pfet fingers written as one device of
+   w=18 nf=6 fell into the bin for 7 um and wider and carried 6.5% more
+   current than the six fingers (vgs of -1.8 V and vds of -0.1 V, tt,
+   -40 C), and six 5 um nfet fingers of l=0.3 carried 3.2% more with 0.9 V on
+   gate and drain.
+   The merged device keeps the finger's width and takes the number of fingers
+   as m, which ngspice applies to one model evaluation. Its currents then
+   equal the fingers' to six digits, and the start run's 20th clock edge falls
+   at the same time to 0.01 ps. mult takes the same number, because the kit
+   passes it only to its mismatch term, so that a mismatch sample keeps the
+   spread of that many fingers. Note that the schematics write their
+   multi-finger transistors as w=18 nf=6, so part of the difference between a
+   schematic run and an extracted one is the model bin.
+
+Resistor segments left as drawn
+   The bias resistors are drawn as 3 to 10 segments, and Magic gives each
+   segment with its own contact heads. One resistor of the summed length
+   drops the inner heads, about 0.72 kohm each at nominal or 4.5 to 6% of each
+   resistor, and a length that keeps the resistance fails the size match
+   (xrbtop 28.93 against 27 um, 1% allowed). Merged and lengthened, the
+   segments saved about 10% of the instructions of the start run's first
+   10 ns (callgrind), which the reducer gives up to keep the drawn
+   resistance.
+
+Small couplings lumped to ground
+   Moving every coupling under 0.1 fF to ground on both of its nets gave no
+   gain that the shared machine could resolve (start run with the fingers and
+   the resistor segments merged, 6.7 s with it against 6.5 s without), so the
+   wiring stays as Magic gives it.
+
+Reducer read its own netlist
+   Once a cell's own netlist is set, ``signoff extract`` writes that netlist
+   to ``build/extracted`` in place of Magic's, and the next reduction read
+   it. The configuration names the netlists through [vars], and ``make
+   extracted`` empties them for Magic's run.

@@ -23,7 +23,11 @@ corner. "Schematic" means the blocks' hand-written transistor netlists with
 junction areas and estimated wire loads. The oscillator's buffer cml2cmos and
 the TSPC divide-by-2 tspc_div2 are drawn in Magic, and every bench that contains
 them simulates their extracted netlists (both divide-by-2 instances use the
-drawn cell). The Source column marks such figures "with drawn prescaler".
+drawn cell). In the gopril configuration that netlist is Magic's extraction
+with each transistor's parallel fingers merged into one device, which gives the
+same bench figures with fewer device evaluations. The figures below were made
+before that merge, on Magic's netlist as written. The Source column marks such
+figures "with drawn prescaler".
 "Extracted" means the two drawn cells alone. "Model" means the NumPy and SciPy
 model in `model/`, whose inputs the model bench measures at each corner on the
 same netlists. Jitter and phase noise are estimates from the impulse
@@ -163,6 +167,7 @@ open list in `signoff/pending`, which CI prints.
 | `make test` | runs the unit tests (the measurements, the model, the logic's lint and harness), builds the layout and runs `signoff run` on each configuration in `signoff/` (`gopril.toml` for the whole IP, `prescaler.toml` for the drawn cells) |
 | `make lint` | runs Verilator's lint on the control logic |
 | `make layout` | builds the drawn cells' GDS and .mag in `build/layout/` from the Magic scripts in `layout/` |
+| `make extracted` | extracts the drawn cells with `signoff extract`, merges their parallel fingers into `build/reduced/` and matches the result against the schematics (`make test` and `make` run it first) |
 | `make plot-layout` | draws `doc/plots/prescaler_layout.png` from that GDS with the klayout module of `$PYTHON_EXE` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossing corners of `benches/crossings.toml`, outside CI, into `build/crossings/` |
 

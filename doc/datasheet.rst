@@ -123,8 +123,8 @@ The benches of the gopril configuration simulate Magic's extraction with each
 group of parallel fingers merged into one device of m fingers
 (``make extracted``). It keeps each finger's width, every resistor segment and
 every wiring capacitor, and has 48 devices in cml2cmos and 26 in tspc_div2,
-against Magic's 78 and 47. The prescaler configuration signs off
-Magic's netlist as written.
+against Magic's 78 and 47. The prescaler configuration signs off Magic's
+netlist as written.
 
 .. list-table::
    :header-rows: 1

@@ -610,7 +610,10 @@ Every finger simulated alone
    drawn cells extracted, the prescaler bench read 5.1 and 5.5 GHz at -40 and
    125 C with either netlist, and the div bench gave the same division range
    and duty cycle (6.0 and 5.4 GHz, 48.56 and 50.34%) in 380 s of CPU against
-   690 s, in runs one after the other.
+   690 s, in runs one after the other. The model bench at tt gave every row's
+   figure of the clean-clone CI run of d116ee1 with the merged netlists
+   (cold_lock 13.72 us, wake_lock 1.74 us, bandwidth 2.384 MHz, phase_margin
+   54.82 deg, jitter 0.3907 ps).
 
 Merged widths changed the model bin
    ngspice picks the kit's model bin by a device's total width, not by the

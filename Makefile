@@ -3,13 +3,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint layout plot-layout plot-tuning setup flow
+.PHONY: lock test unit signoff plots crossings lint layout extracted plot-layout plot-tuning setup flow
 
 # Typical-corner closed loop on transistors
-lock: setup layout
+lock: setup extracted
 	tclsh scripts/lock.tcl tt
 
-test: setup unit layout signoff
+test: setup unit extracted signoff
 
 # Install the Python packages that the benches, the model and the tests import
 setup: build/setup.stamp
@@ -23,7 +23,7 @@ build/setup.stamp: requirements.txt
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extracted
 	tclsh scripts/signoff.tcl $(CONFIGS)
 
 plots:
@@ -34,7 +34,7 @@ CROSSING_BENCHES := vco div pump bias pfd port leak
 
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 
-crossings-%:
+crossings-%: extracted
 	tclsh scripts/crossings.tcl $*
 
 # Control logic, Verilator lint
@@ -58,6 +58,19 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@if grep -q "^Error" build/layout/$*.log; then grep "^Error" build/layout/$*.log; exit 1; fi
 	test -s $@
+
+# Drawn cells' netlists for the benches
+# Once a cell's own netlist is set, signoff extract writes that one, so Magic's netlist is taken
+# with the cell's netlist variable emptied, and a last run matches the reduced netlists.
+REDUCED := $(LAYOUT_CELLS:%=build/reduced/%.spice)
+
+extracted: $(REDUCED)
+	signoff extract signoff/gopril.toml --out build/signoff/reduced --to build/reduced/matched $(LAYOUT_CELLS)
+
+build/reduced/%.spice: build/layout/%.gds scripts/reduce_extracted.py
+	signoff extract signoff/gopril.toml -D $*_netlist= --out build/signoff/extract-$* $*
+	@mkdir -p build/reduced
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/$*.spice $@
 
 # Drawn cells side by side, with the klayout module of the EDA Python
 plot-layout: layout

@@ -283,13 +283,14 @@ open list in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the closed loop on transistors at the typical corner, prints its figures and draws `doc/plots/lock_tt.png` |
-| `make test` | runs the unit tests (the measurements, the model, the logic's lint and harness), builds the layout and runs `signoff run` on each configuration in `signoff/` (`gopril.toml` for the whole IP, `prescaler.toml` for the drawn cells) |
+| `make` | installs the Python packages of `requirements.txt`, builds and extracts the drawn cells, then runs the closed loop on transistors at the typical corner, printing the bench's progress and its figures, and draws `doc/plots/lock_tt.png` (about 20 minutes of CPU) |
+| `make test` | installs the same packages, runs the unit tests (the measurements, the model, the logic's lint and harness), builds and extracts the layout and runs `signoff run` on each configuration in `signoff/` side by side (`gopril.toml` for the whole IP, `prescaler.toml` for the drawn cells), each output line marked with its configuration |
 | `make lint` | runs Verilator's lint on the control logic |
 | `make flow` | takes the control logic through the stock OpenROAD flow on sky130hd into `build/flow/` (see the Control logic layout document) |
 | `make layout` | builds the drawn cells' GDS and .mag in `build/layout/` from the Magic scripts in `layout/` |
 | `make extracted` | extracts the drawn cells with `signoff extract`, merges their parallel fingers into `build/reduced/` and matches the result against the schematics (`make test` and `make` run it first) |
 | `make plot-layout` | draws `doc/plots/prescaler_layout.png` from that GDS with the klayout module of `$PYTHON_EXE` |
+| `make plot-tuning` | runs the vco bench at tt and both temperature ends and draws the band table's tuning curves, `doc/plots/tuning.png` |
 | `make -j4 crossings` | runs each block's shortest bench at the crossing corners of `benches/crossings.toml`, outside CI, into `build/crossings/` |
 
 `make test` is the test command that CI runs. `.ci/run` installs the Python

@@ -443,7 +443,8 @@ Charge gain above the pump current
    Near lock the pump's net charge per unit of phase error is 292 to 453 uA
    against 200 uA of pump current, in the detector runs that feed the model
    (gain_ua), because both switches of a pair are briefly off at the
-   changeover. This is not mended and stays open.
+   changeover. The cause was later found in the detector (Detector gain near
+   lock).
 
 Control port, leakage and filter
 --------------------------------
@@ -584,3 +585,35 @@ Plant not found by the simulator
 Lock timing counted from the wrong edge
    A lock-timing check failed when pwin was already low before the wait
    began. The check counts from whichever started later.
+
+Detector gain near lock
+-----------------------
+
+Width difference 1.8 times the error
+   With plain capacitors in place of the pump, the up and down pulses at the
+   pump's pins differ by 2.1 times the phase error (up against dn) and 1.7
+   times (upb against dnb) from -10 to +10 ps (detector-alone design deck, tt,
+   schematic). Two causes add up. ub and db carry the drivers and the window,
+   so they fall only to 0.20 to 0.25 V before the reset, at a level set by the
+   error, and rise from there. The reset NAND reads u1 and d1, and the charge
+   of its stack slows the later side's u1 and so the fall of its state.
+
+   Buffers that carry the drivers and the window, and a reset that reads ub
+   and db through small inverters of its own, bring the slope to 1.05 at tt,
+   1.07 at ss and 1.04 at ff (design deck). gain_ua is then 210 uA at tt,
+   172 and 167 uA at ss (-40 and 125 C) and 258 and 243 uA at ff (-40 and
+   125 C) in design runs of the detector bench (schematic), and pwin and the
+   dead zone stay within their rows. The change is not in the detector,
+   because it moves pump_offset past 10 ps at one corner. Design runs of the
+   pump bench (schematic) give 8.9, 9.8 and 10.4 ps at tt, ss and ff, against
+   6.6 ps at ff before the change, because the low and mid points at ff move
+   by about -4 ps.
+
+   The pulse width was tried both ways. Pulses of 215 ps at tt raise the slope
+   to 1.09 (design deck), because the drivers have not settled when the reset
+   arrives. Pulses of 280 ps give 1.03 (design deck) but 12.6 ps of
+   pump_offset at tt (pump bench, schematic). Pulses of 230 ps give 9.0, 10.5
+   and 9.9 ps at tt, ss and ff (pump bench, schematic), so shorter pulses help
+   ff and hurt ss, and no width meets both. The next step is to re-center the
+   drivers' crossing for the buffered states at ff (the upb pull-down and the
+   transmission gates) with the pump bench at all three corners.

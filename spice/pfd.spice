@@ -18,7 +18,9 @@ xrfp ckf fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * Up flip-flop
 * Four NAND gates: u1 takes the falling ckr while ub is idle, u3 and u5 are the latch that
 * disarms the state after a reset until ckr has risen again, and ub (low when up is active)
-* needs u1, u3 and the reset. Its NMOS stack is wide because its fall starts the pump.
+* needs u1, u3 and the reset. Its NMOS stack is wide because its fall starts the pump. The PMOS
+* on rstd is wider than the other two because it returns ub after the reset and so sets the pulse
+* width (see the delay stage).
 xgu1n0 gu1s0 ub vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgu1n1 u1 ckr gu1s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
@@ -53,8 +55,8 @@ xgup0 ub u1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgup1 ub u3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgup2 ub rstd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgup2 ub rstd vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * Down flip-flop
 * The same gates for ckf
@@ -92,38 +94,44 @@ xgdp0 db d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgdp1 db d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgdp2 db rstd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgdp2 db rstd vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * Reset
-* NAND of both armed states, wide NMOS for its four-high stack
-xgrn0 grs0 d3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
-+ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgrn1 grs1 d1 grs0 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
-+ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgrn2 grs2 u3 grs1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
-+ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgrn3 rst u1 grs2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
-+ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgrp0 rst u1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* NAND of both active states. It reads ub and db through small inverters of its own, because a
+* gate on u1 and d1 loaded the later side's edge by the charge of its stack and so stretched the
+* width difference with the error. The inverters are small to keep ub and db light, and the NAND's
+* NMOS is doubled for its two-high stack.
+xrun ur ub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrup ur ub vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgrp1 rst u3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xrdn dr db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdp dr db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgrp2 rst d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xgrn0 grs0 dr vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgrn1 rst ur grs0 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgrp0 rst ur vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgrp3 rst d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xgrp1 rst dr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * Delay stage
-* Two inverters, 92 ps at tt, 123 ps at ss and 72 ps at ff from rst to rstd. The shortest up and down
-* pulses at the pump's pins are then 235 ps at tt and 270 ps at ss, long enough for the pump's
-* switches to turn fully on (no dead zone at 1 ps). Longer pulses widen the spread of the pump's
-* offset across the window, because the up and down currents differ most while both are on.
+* Two inverters from rst to rstd. rd1's PMOS and rstd's NMOS are doubled so that the reset edge
+* is sharp on the 14 um of gates that rstd drives. The shortest up and down pulses at the pump's
+* pins are then about 245 ps at tt, 310 ps at ss and 195 ps at ff, long enough for the pump's
+* switches to turn fully on. Shorter pulses leave the drivers unsettled at the reset and raise the
+* width difference above the error. Longer pulses widen the spread of the pump's offset across the
+* window, because the up and down currents differ most while both are on.
 xdl1n rd1 rst dls vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdl1p rd1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdlon rstd rd1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdl1p rd1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
++ ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xdlon rstd rd1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xdlop rstd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
 + ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
@@ -137,19 +145,41 @@ xdlen dls en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
 xdlep rd1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* State buffers
+* ub and db drive only their own flip-flop and two small inverters, so that each reaches the rail
+* before the reset acts and rises from there whatever the error. A heavily loaded ub stopped near
+* 0.2 V at a level set by the error and made the width difference 1.8 times the error. The second
+* inverter of each pair carries the drivers and the window, sized for about 35 fF.
+xuin ui ub vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xuip ui ub vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xubn uo ui vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+xubp uo ui vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
++ ad=1.218 as=1.218 pd=8.98 ps=8.98
+xdin di db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdip di db vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdbn do di vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+xdbp do di vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
++ ad=1.218 as=1.218 pd=8.98 ps=8.98
+
 * Up drivers
 * upb drives the main switch through two inverters and up drives the dummy through a transmission
 * gate and an inverter, sized so that the two cross within about 12 ps at every corner. The weak upb pull-down
 * (2.4 um) sets when the up switch turns on against the down switch, which puts the pump's
 * zero-charge point within 7 ps of zero at the window's ends and mid-rail.
 * The final stages drive the pump's 10 um switches and 6 fF of routing each.
-xuan ua ub vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+xuan ua uo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xuap ua ub vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+xuap ua uo vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
 + ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xutn ut vdd ub vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xutn ut vdd uo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xutp ut vss ub vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
+xutp ut vss uo vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
 + ad=0.406 as=0.406 pd=3.38 ps=3.38
 xuon upb ua vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15
 + ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -162,13 +192,13 @@ xuqp up ut vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
 
 * Down drivers
 * dnb drives the dummy through two inverters and dn the main switch through the gate and an inverter
-xdan da db vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+xdan da do vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xdap da db vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+xdap da do vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
 + ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xdtn dt vdd db vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xdtn dt vdd do vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdtp dt vss db vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
+xdtp dt vss do vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
 + ad=0.406 as=0.406 pd=3.38 ps=3.38
 xdon dnb da vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
 + ad=0.609 as=0.609 pd=4.78 ps=4.78
@@ -184,13 +214,13 @@ xdqp dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 * 10 fF. late then rises about 300 ps after the first state at tt, so pwin is set by errors above
 * 275 ps at tt, 185 ps at ff and 390 ps at ss. The RC sets most of that time, so it moves less
 * over corners than a chain of gates would.
-xwan0 was0 db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xwan0 was0 do vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwan1 any ub was0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xwan1 any uo was0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwap0 any ub vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+xwap0 any uo vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
 + ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xwap1 any db vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+xwap1 any do vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
 + ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xwr any rcn vss sky130_fd_pr__res_high_po_0p35 l=12
 xwc rcn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -204,17 +234,17 @@ xwl2p late lateb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * both rises when the second state goes active. Its two PMOS stacks are built in both orders, so that
 * the clock comes as early whichever state arrives last.
-xwbp0 wbs0 db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwbp0 wbs0 do vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwbp1 both ub wbs0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwbp1 both uo wbs0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwbp2 wbs1 ub vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwbp2 wbs1 uo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwbp3 both db wbs1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwbp3 both do wbs1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwbn0 both ub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xwbn0 both uo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwbn1 both db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xwbn1 both do vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwkn bothb both vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through it:
 headroom, range, stability and start-up at the worst corner, the logic's
 sequences, and the CPU time of the longest run. R15 to R26 came from later
 readings of the first transistor loop, its netlists, logs and waveforms, and of
-the revised plan. Each finding below gives its failing case, its severity, the
+the revised plan, and R27 to R31 from a reading of the joined loop, model and
+logic. Each finding below gives its failing case, its severity, the
 fix now in the design, and the test or run that covers it. A finding whose part
 is not built yet names that part, and the part stands in ``signoff/pending``
 until it is built.
@@ -327,6 +328,56 @@ named without a figure, you read the figure from the CI run.
        without the oscillator.
      - leak bench (row pump_ripple, 2 mV at most). loop bench, which prints
        ripple_mv at the pump and ripple_row_mv at the row.
+   * - R27
+     - Near lock the pump's charge against error rose 1.8 times as fast as
+       its static current (300, 373 and 461 uA at ss, tt and ff), while
+       the bandwidth, margin and noise transfer used the static current.
+       With the measured slope the crossover was 3.6 to 4.4 MHz and the
+       margin 39 to 46 degrees (gain bench, model).
+     - high
+     - The cause was the detector, not the pump's changeover: with plain
+       capacitors on its pins the pulse widths differed by 1.7 to 2.1 times
+       the error, because ub and db carried the drivers and stopped short of
+       the rail, and the reset's stack slowed the later side. Each state now
+       drives its own two-inverter buffer, and the reset NAND reads ub and
+       db through small inverters (width slope 1.04 to 1.07 at the corners,
+       detector-alone design deck). The model takes the slope at the
+       zero-charge point, from a 2 ps sweep to 6 ps either side, for the
+       bandwidth, the margin and the noise transfer, and prints it beside
+       the static current.
+     - pfd bench (row pump_gain, 0.85 to 1.15 of the static current at
+       every corner). Model bench rows bandwidth and phase_margin, and the
+       gain bench's rows loop_gain_bw and loop_gain_pm, at which the
+       c1_unit_on_vctrl fault is aimed.
+   * - R28
+     - The loop bench placed vctrl from band runs counted 7 to 10 ns after
+       the kick, and the loop settled 10 to 30 mV away from it, a frequency
+       step of 3 to 9 MHz beside the phase step (CI run of 175b7a6).
+     - high
+     - As the tank starts, the varactors' wells take a charge that lifts
+       vctrl and the row by about 35 mV, and it leaks into C1 in about
+       24 ns. The bench fits that step from one 120 ns run, starts every
+       later run low by it, places vctrl by a secant through two runs and
+       takes one secant step from a run at the placed voltage. The model's
+       step starts from the same offset, and its band table is moved by the
+       drift between its early count and the settled tank.
+     - loop bench figures settling_ns, preset_settling_ns, start_offset_mhz
+       (under 1 MHz) and loop_offset_mhz, and row model_agreement. At tt the
+       start's run read +0.009 MHz at 0.9219 V, and a loop run from it cut
+       to 0.6 us gave 3.35% against 20% (design runs with signoff sim). ff
+       and ss were not run from the new start.
+   * - R29
+     - The logic bench's plant took typed-in typical values that still held
+       the first loop's filter and an early port fit, so its wake and cold
+       checks ran on a loop about 1.5 times faster than the one built.
+     - medium
+     - The model bench writes the parameters that it measured to a file.
+       A run of it at tt is kept as the case file
+       ``tests/cases/model/typical_parameters.json``, whose header names the
+       run, and the logic bench and the model's tests load it.
+     - logic bench rows logic_bench and logic_checks on that file, and a
+       unit test that fails when its filter differs from ``spice/lpf.spice``
+       by more than 5% (one missing C1 unit is 6.7%).
    * - R30
      - The detector had no reset, so the reference, which keeps running
        through standby while fb is stopped, armed its up state. At wake the
@@ -345,21 +396,16 @@ named without a figure, you read the figure from the CI run.
        at ss and ff (461.7 and 361.5 mV against 340 mV), because the pump's
        up source comes on 90 to 120 ns after en_cp's rise (design failures,
        Detector clear and wake).
-
-   * - R28
-     - The loop bench placed vctrl from band runs counted 7 to 10 ns after
-       the kick, and the loop settled 10 to 30 mV away from it, a frequency
-       step of 3 to 9 MHz beside the phase step (CI run of 175b7a6).
-     - high
-     - As the tank starts, the varactors' wells take a charge that lifts
-       vctrl and the row by about 35 mV, and it leaks into C1 in about
-       24 ns. The bench fits that step from one 120 ns run, starts every
-       later run low by it, places vctrl by a secant through two runs and
-       takes one secant step from a run at the placed voltage. The model's
-       step starts from the same offset, and its band table is moved by the
-       drift between its early count and the settled tank.
-     - loop bench figures settling_ns, preset_settling_ns, start_offset_mhz
-       (under 1 MHz) and loop_offset_mhz, and row model_agreement. At tt the
-       start's run read +0.009 MHz at 0.9219 V, and a loop run from it cut
-       to 0.6 us gave 3.35% against 20% (design runs with signoff sim). ff
-       and ss were not run from the new start.
+   * - R31
+     - At ss devices and passives, 1.71 V and -40 C, the pump bench's offset
+       read 35.8 ps at the window's high point, and a mismatch sample
+       stopped.
+     - medium
+     - The buffer's output sat 160 mV below vctrl there, because its NMOS
+       pair could not pull o1 low enough. A narrow, long NMOS pair and a
+       48 um output PMOS bring it within 23 mV, and an up replica 1.5%
+       narrower than an eighth of the output centres the offset over the
+       window.
+     - pump bench at ss and -40 C (row pump_offset_cold, 10 ps at most).
+       The eight mismatch samples were not rerun at that crossing, which
+       stays listed in ``signoff/pending``.

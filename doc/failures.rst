@@ -880,11 +880,10 @@ Width difference 1.8 times the error
    1.07 at ss and 1.04 at ff (design deck). gain_ua is then 210 uA at tt,
    172 and 167 uA at ss (-40 and 125 C) and 258 and 243 uA at ff (-40 and
    125 C) in design runs of the detector bench (schematic), and pwin and the
-   dead zone stay within their rows. The change is not in the detector,
-   because it moves pump_offset past 10 ps at one corner. Design runs of the
-   pump bench (schematic) give 8.9, 9.8 and 10.4 ps at tt, ss and ff, against
-   6.6 ps at ff before the change, because the low and mid points at ff move
-   by about -4 ps.
+   dead zone stay within their rows. The detector now has that change, which
+   costs margin on pump_offset. Design runs of the pump bench (schematic)
+   give 8.9, 9.8 and 10.4 ps at tt, ss and ff, against 6.6 ps at ff before
+   the change, because the low and mid points at ff move by about -4 ps.
 
    The pulse width was tried both ways. Pulses of 215 ps at tt raise the slope
    to 1.09 (design deck), because the drivers have not settled when the reset

@@ -639,3 +639,32 @@ Slow recovery from en
    both currents stay within 2% throughout. That costs about 0.36 mW in
    standby and is safe only while the detector is held cleared whenever en is
    low, so it is not done and stays open.
+
+Drain switches for the wake
+   In design runs the sources stayed biased while en was low, xmoffp and
+   xmoffn were removed, and wide switches in series with the sources' drains
+   (gates on en's complement and on en) cut their current instead. The replica
+   branch then held vbp through standby and vbn stayed on its diode. With a
+   240 um up switch and a 60 um down switch, each dropping about 7 mV at
+   200 uA, and the 0.8 pF xcgr of the next note, the down current settled
+   within 2% in 4.3 to 6.1 ns at tt, ss, ff and with ss devices at -40 C, and
+   the up current in 40 to 53 ns (pump_wake bench, schematic). The up source's
+   drain sits at vdd while it is cut off, and its first connection pulls vbp
+   down by about 80 mV at tt through the source's gate, which the matching
+   loop takes that long to remove. A MOS capacitor on vbp whose channel forms
+   as en rises cancelled part of that kick, but the up current then settled in
+   5.7 to 41.6 ns at tt and with ss devices at -40 C, unevenly with the
+   capacitor's size. The pump bench's offset with ss devices at -40 C rose
+   from 9.42 ps to 25.3, 21.3 and 18.1 ps with up switches of 240, 140 and
+   80 um (down switches about a quarter as wide, xcgr at 0.8 pF), while the static
+   up and down currents stayed within 0.3% of each other, so the growth is
+   dynamic. The change was not kept.
+
+Reference loop ringing at slow and cold
+   With ss devices at -40 C, the pump's reference loop (the reference
+   amplifier and xmpref) rings near 11 MHz late in the pump_wake run and still
+   grows at its end, so the down current does not settle within 2% for
+   397 ns (pump_wake bench, schematic). In a design run a 0.8 pF dominant-pole
+   capacitor xcgr, up from 0.2 pF, removed the ringing and the down current
+   settled in 18.4 ns. That capacitor has not been run in the pump bench, so
+   it is not in the schematic yet.

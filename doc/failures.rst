@@ -657,8 +657,9 @@ Drain switches for the wake
    capacitor's size. The pump bench's offset with ss devices at -40 C rose
    from 9.42 ps to 25.3, 21.3 and 18.1 ps with up switches of 240, 140 and
    80 um (down switches about a quarter as wide, xcgr at 0.8 pF), while the static
-   up and down currents stayed within 0.3% of each other, so the growth is
-   dynamic. The change was not kept.
+   up and down currents stayed within 0.3% of each other. With the 0.8 pF
+   xcgr alone the offset there read 9.42 ps, so the growth comes from the
+   switches. The change was not kept.
 
 Reference loop ringing at slow and cold
    With ss devices at -40 C, the pump's reference loop (the reference
@@ -666,5 +667,5 @@ Reference loop ringing at slow and cold
    grows at its end, so the down current does not settle within 2% for
    397 ns (pump_wake bench, schematic). In a design run a 0.8 pF dominant-pole
    capacitor xcgr, up from 0.2 pF, removed the ringing and the down current
-   settled in 18.4 ns. That capacitor has not been run in the pump bench, so
-   it is not in the schematic yet.
+   settled in 18.4 ns. With that capacitor alone the pump bench's offset
+   with ss devices at -40 C read 9.42 ps, as before.

@@ -76,10 +76,10 @@ build/reduced/%.spice: build/layout/%.gds scripts/reduce_extracted.py
 plot-layout: layout
 	$(PYTHON_EXE) scripts/plot_layout.py doc/plots/prescaler_layout.png $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-# Band table at tt and both temperature ends, from the vco bench
-VCO_RUNS := build/signoff/gopril.sim.vco/spec/vco
+# Band table at tt, 27 C and both temperature ends, from the vco bench
+TUNING_RUNS := build/signoff/tuning/spec/vco
 
-plot-tuning: setup layout
-	signoff sim signoff/gopril.toml vco --corner tt
+plot-tuning: setup extracted
+	signoff sim signoff/gopril.toml vco --corner tt --at temp=-40,27,125 --out build/signoff/tuning
 	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png "vco bench at tt, $$(git rev-parse --short HEAD), schematic with drawn prescaler" \
-		-40=$(VCO_RUNS)/tt_temp_-40/run.log 27=$(VCO_RUNS)/tt/run.log 125=$(VCO_RUNS)/tt_temp_125/run.log
+		$$(for temp in -40 27 125; do echo $$temp=$$(ls -d $(TUNING_RUNS)/tt_temp_$$temp* | head -n 1)/run.log; done)

@@ -67,7 +67,8 @@ analog benches drive these ports themselves.
      - output
      - set at each comparison and held until the next: high when the phase
        error exceeded the window, low below it. The window lies between
-       183 and 410 ps (pfd bench, schematic, every corner at -40 and 125 C)
+       177 and 397 ps (pfd bench, schematic, every corner at -40 and 125 C,
+       CI run of 3ab4e89)
    * - vctrl, vfilt
      - analog
      - control voltage and the filter's capacitor node
@@ -84,20 +85,22 @@ mid-rail, waits 32 cycles and releases the dividers on a reference edge. div8
 is preset while disabled, so fb first rises one reference period after the
 release. The band search takes four steps of 8 + 256 cycles, then preset is
 released and the pump enabled. In the model the loop reaches lock with the
-phase error under 20 ps 13.47 to 13.82 us after rst_n at tt, ss and ff.
+phase error under 20 ps 13.15 to 13.56 us after rst_n at tt, ss and ff.
 
 In standby the pump is off and in preset, the oscillator, buffer and dividers
 are off, and the bias stays on, so that vctrl and the filter's capacitor node
 sit at mid-rail and the band code is kept. lock falls without setting lol. When
 standby falls with a valid band, the oscillator is enabled, the dividers are
-released on a reference edge 32 cycles later, preset is released and the pump
-enabled, and the loop settles from mid-rail in the stored band. In the model it
-relocks with the error under 20 ps within 1.53 to 2.36 us (worst at ss), from
-the dividers' measured restart phase, also when the band was chosen at one
-temperature end and the wake comes at the other.
+released on a reference edge 32 cycles later, and one cycle after that preset
+is released and the pump enabled. The loop then settles from mid-rail in the
+stored band. In the model it relocks with the error under 20 ps within 2.15 us
+at ff and 2.44 us at tt, from the dividers' measured restart phase, also when
+the band was chosen at one temperature end and the wake comes at the other. At
+ss the wake from a band chosen at 125 C into -40 C takes 3.21 us, over the
+specification's 3 us, and is listed as open.
 
 The model figures come from the model bench in the clean-clone CI run of commit
-d116ee1, whose block measurements include the drawn buffer extracted.
+3ab4e89, whose block measurements include the drawn cells extracted.
 
 The reference keeps running through standby while fb is stopped, so the
 detector is held cleared while en_div is low. Its first comparison after the
@@ -107,9 +110,10 @@ release with every block on transistors and the enables driven in the logic's
 order (results in the README). Note that the pump's up source comes on only
 90 to 120 ns after en_cp's rise. For the first 8 to 11 comparisons the pump
 only sinks the reset overlap's charge while fb lags, so the error grows before
-the loop answers it, and vctrl departs from its preset by 258.7 mV at tt,
-461.7 mV at ss and 361.5 mV at ff (wake bench, design runs with the drawn
-prescaler extracted). The model's wake does not yet include this delay.
+the loop answers it, and vctrl departs from its preset by 251.6 mV at tt,
+455.1 mV at ss and 358.0 mV at ff (wake bench, schematic with the drawn
+prescaler extracted, CI run of 3ab4e89). The model's wake does not yet include
+this delay.
 
 Performance
 -----------
@@ -186,6 +190,17 @@ specification asks for at least 3.6 GHz. With the divider chain in the div
 bench (extracted buffer and divide-by-2 cells, schematic div8) the chain
 divides by 32 up to 4.2 GHz at worst, and clk_phy's duty cycle lies
 between 47.5 and 51.8% (same run).
+
+Control logic
+-------------
+
+The control logic ``gopril_logic`` is synthesised and laid out by the stock
+OpenROAD flow on sky130hd (``make flow``, see the Control logic layout
+document). In the flow bench of the clean-clone CI run of 3ab4e89 it takes
+8707 um2 of cells (1054 cells without fillers), routes with no routing, antenna
+or KLayout DRC violation, and keeps 2.752 ns of setup slack and 0.117 ns of hold
+slack at its slow and fast cell corners with a 5% derate. Its registers are
+listed in the Control logic document. The pump current is not trimmable.
 
 Power
 -----

@@ -719,7 +719,8 @@ Gain near lock set by the detector
    In design runs with ss devices at -40 C, drivers inside the pump that turn
    each switch on fast and off slowly cut the up source's swing from 0.22 to
    0.12 V and left the slope at 1.46 times the current at the window's low
-   point, so they were not kept. The row pump_gain stays open.
+   point, so they were not kept. The detector was mended instead (Detector
+   gain near lock).
 
 Buffer out of range at slow and cold
    With ss devices and passives at 1.71 V and -40 C, vbuf sat 160 mV below

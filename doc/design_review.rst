@@ -346,9 +346,12 @@ named without a figure, you read the figure from the CI run.
        bandwidth, the margin and the noise transfer, and prints it beside
        the static current.
      - pfd bench (row pump_gain, 0.85 to 1.15 of the static current at
-       every corner). Model bench rows bandwidth and phase_margin, and the
-       gain bench's rows loop_gain_bw and loop_gain_pm, at which the
-       c1_unit_on_vctrl fault is aimed.
+       every corner: 0.89 to 1.10). Model bench rows bandwidth (2.20 to
+       2.74 MHz) and phase_margin (52.7 to 55.0 degrees), and the gain
+       bench's rows loop_gain_bw and loop_gain_pm, at which the
+       c1_unit_on_vctrl fault is aimed (CI run of 3ab4e89). The buffered
+       states moved the pump's offset by about -4 ps, so pump_offset reads
+       10.4 to 14.0 ps and is open.
    * - R28
      - The loop bench placed vctrl from band runs counted 7 to 10 ns after
        the kick, and the loop settled 10 to 30 mV away from it, a frequency
@@ -393,9 +396,11 @@ named without a figure, you read the figure from the CI run.
        the dividers' release on transistors with en_div, preset and en_cp
        driven in the logic's order, and prints how high up and dn rise while
        en_div is low. The clear holds at tt, ss and ff, but the row is open
-       at ss and ff (461.7 and 361.5 mV against 340 mV), because the pump's
-       up source comes on 90 to 120 ns after en_cp's rise (design failures,
-       Detector clear and wake).
+       at ss and ff (455.1 and 358.0 mV against 340 mV, CI run of 3ab4e89),
+       because the pump's up source comes on 90 to 120 ns after en_cp's rise
+       (design failures, Detector clear and wake, Charge pump). The logic
+       bench checks the order edge by edge, and the model's wake follows it
+       (row wake_lock, open at ss with 3.21 us).
    * - R31
      - At ss devices and passives, 1.71 V and -40 C, the pump bench's offset
        read 35.8 ps at the window's high point, and a mismatch sample
@@ -406,6 +411,7 @@ named without a figure, you read the figure from the CI run.
        48 um output PMOS bring it within 23 mV, and an up replica 1.5%
        narrower than an eighth of the output centres the offset over the
        window.
-     - pump bench at ss and -40 C (row pump_offset_cold, 10 ps at most).
-       The eight mismatch samples were not rerun at that crossing, which
-       stays listed in ``signoff/pending``.
+     - pump bench at ss and -40 C (row pump_offset_cold, 10 ps at most,
+       8.02 ps in the CI run of 3ab4e89). The eight mismatch samples were
+       not rerun at that crossing, which stays listed in
+       ``signoff/pending``.

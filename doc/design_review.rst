@@ -365,10 +365,10 @@ named without a figure, you read the figure from the CI run.
        step starts from the same offset, and its band table is moved by the
        drift between its early count and the settled tank.
      - loop bench figures settling_ns, preset_settling_ns, start_offset_mhz
-       (under 1 MHz) and loop_offset_mhz, and row model_agreement. At tt the
-       start's run read +0.009 MHz at 0.9219 V, and a loop run from it cut
-       to 0.6 us gave 3.35% against 20% (design runs with signoff sim). ff
-       and ss were not run from the new start.
+       (under 1 MHz) and loop_offset_mhz, and row model_agreement. The start
+       offset reads +0.009, -0.041 and -0.186 MHz at tt, ss and ff, and the
+       model follows the transistors within 4.4, 5.4 and 5.6% of the step
+       (loop bench, `signoff sim` run on 9ecc125).
    * - R29
      - The logic bench's plant took typed-in typical values that still held
        the first loop's filter and an early port fit, so its wake and cold

@@ -924,3 +924,27 @@ Reference loop ringing at slow and cold
    capacitor xcgr, up from 0.2 pF, removed the ringing and the down current
    settled in 18.4 ns. With that capacitor alone the pump bench's offset
    with ss devices at -40 C read 9.42 ps, as before.
+
+Integration
+-----------
+
+Import lost in a merge
+   Joining the loop start and the gain bench into one ``benches/pll.py``
+   dropped ``ThreadPoolExecutor`` from its imports, which the gain bench's
+   side runs still use, so the gain bench stopped with a NameError at tt
+   (``signoff sim`` run). The import is back, and the CI run of 3ab4e89
+   ran the gain bench at every corner.
+
+Loop bench past its time limit
+   With the settled start's runs and 1.2 us of loop, each loop bench took
+   3316 to 3569 s of CPU (``signoff sim`` run on 9ecc125), and in the CI run
+   of 3ab4e89, on a machine shared with other runs, its three benches were
+   about to pass the 60-minute limit and were stopped by hand. The limit is
+   now 110 minutes. The loop's length is not yet cut to what its settling
+   needs.
+
+Open list out of step with the design
+   A row left in ``signoff/pending`` after its item passes fails the run (the
+   c1_unit_on_vctrl row in the faults pass of the CI run of 3ab4e89, once the
+   detector's repair made loop_gain_pm pass). The open list is now set from
+   that run and the loop run on 9ecc125.

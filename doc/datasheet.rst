@@ -1,11 +1,66 @@
 Gopril datasheet
 ================
 
-Gopril is a 3.2 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It multiplies
-a 100 MHz reference by 32 in a capacitive-feedback (K-block) LC oscillator and
-gives the PHY 1.6 GHz from its first divide-by-2. A 4-bit MIM bank sets the band
-and three AC-coupled varactor slices on vctrl carry the fine tuning and the
-temperature drift.
+Gopril is a 3.2 GHz integer-N charge-pump PLL for the PHY of a wide
+stacked-memory interface, on SKY130 at 1.8 V. It multiplies a 100 MHz reference
+by 32 in a capacitive-feedback (K-block) LC oscillator and gives the PHY
+1.6 GHz from its first divide-by-2. A 4-bit switched MIM bank sets the band,
+which a successive-approximation search chooses at start-up, and three
+AC-coupled varactor slices on the control voltage carry the fine tuning and the
+whole temperature drift, so the loop holds lock from -40 to 125 C without a
+band change. The loop is type II and third order, with its crossover near
+2.5 MHz. In standby the oscillator and dividers stop, the band code is kept and
+the control voltage is held at mid-rail, so a wake needs no band search. You
+receive two parts: the analog top ``gopril_analog`` in SPICE and the control
+logic ``gopril_logic`` in SystemVerilog, which you connect as described under
+Connecting the two parts.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 55 30
+
+   * - Block
+     - Function
+     - Design values
+   * - bias
+     - Beta multiplier with start-up. Feeds the oscillator, the buffer and
+       the pump, and stays on in standby.
+     - ib_cp for the pump, ib_buf for the buffer
+   * - vco
+     - K-block LC oscillator. The coil is a pi model inside the block. A
+       4-bit binary MIM bank (b0 the smallest step) and three varactor
+       slices, AC-coupled and biased from their own tap string, tune it.
+     - 2 nH, Q = 11 at 27 C, 16 bands of about 0.8%
+   * - cml2cmos
+     - CML pair on the tank and a self-biased inverter to rail-to-rail CMOS.
+       Drawn in Magic.
+     - see Drawn cells
+   * - tspc_div2
+     - TSPC divide-by-2, used twice: 3.2 to 1.6 GHz, which also drives
+       clk_phy, and 1.6 to 0.8 GHz. Drawn in Magic.
+     - see Drawn cells
+   * - div8
+     - Static divide-by-8 to fb. Its count is preset while it is disabled, so
+       fb restarts at a known phase.
+     - 100 MHz out
+   * - pfd
+     - Reference and feedback receivers, tristate NAND detector with a reset
+       delay stage, and the phase window flag pwin. en_div low holds both
+       states reset.
+     - reset delay of two inverters
+   * - cp
+     - Current-steering pump with a unity-gain buffer for matching. Its
+       current is set by a fraction of vdd across res_high_po, so that
+       Icp·R of the filter holds over process and temperature. preset drives
+       vctrl and vfilt to mid-rail.
+     - Icp = 200 uA
+   * - lpf
+     - Second-order passive filter with a third pole at the varactor row, of
+       res_high_po and cap_mim_m3_1.
+     - R = 8.5 kohm, C1 = 60 pF, C2 = 0.70 pF, R3 = 2.0 kohm, C3 = 0.10 pF
 
 Operating conditions
 --------------------
@@ -14,193 +69,501 @@ Operating conditions
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - Supply
-     - 1.71 to 1.89 V
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+     - Note
+   * - Supply vdd
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+     - analog top and control logic
    * - Temperature
-     - -40 to 125 C
-   * - Reference
-     - 100 MHz through 50 ohm, 100 ps edges
-   * - Output
-     - 3.2 GHz in the tank, 1.6 GHz clk_phy into 50 fF
-   * - Loop
-     - N = 32, Icp = 200 uA, R = 8.5 kohm, C1 = 60 pF, C2 = 0.70 pF, and a
-       third pole of R3 = 2.0 kohm and C3 = 0.10 pF at the varactor row
+     - -40
+     - 27
+     - 125
+     - C
+     -
+   * - Reference frequency
+     -
+     - 100
+     -
+     - MHz
+     - N = 32 is fixed
+   * - Reference source
+     -
+     - 50
+     -
+     - ohm
+     - 0 to vdd with 100 ps edges, into the pad's 300 fF
+   * - clk_phy load
+     -
+     - 50
+     -
+     - fF
+     - the PHY's clock input
+   * - Control voltage window
+     - vdd/2 - 0.45
+     -
+     - vdd/2 + 0.45
+     - V
+     - pump current within 10% over it
 
-Analog ports
-------------
-
-The analog top ``gopril_analog`` contains every block. The control logic
-``gopril_logic`` (see the Control logic document) drives its enables, band and
-preset from the reference clock. The two are not yet joined in one top, so the
-analog benches drive these ports themselves.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - vdd, vss
-     - supply
-     - 1.8 V supply and ground
-   * - ref_in
-     - input
-     - 100 MHz reference, after the 50 ohm source
-   * - clk_phy
-     - output
-     - 1.6 GHz PHY clock
-   * - fb
-     - output
-     - divided clock, 100 MHz
-   * - b0 to b3
-     - input
-     - band code, frequency rising with the code
-   * - en_bias, en_osc, en_div, en_cp
-     - input
-     - enables of the bias, the oscillator and buffer, the dividers and the
-       pump. en_div low also holds the detector's two states reset
-   * - preset
-     - input
-     - drives vctrl and the filter's capacitor node to mid-rail
-   * - pwin
-     - output
-     - set at each comparison and held until the next: high when the phase
-       error exceeded the window, low below it. The window lies between
-       177 and 397 ps (pfd bench, schematic, every corner at -40 and 125 C,
-       CI run of 3ab4e89)
-   * - vctrl, vfilt
-     - analog
-     - control voltage and the filter's capacitor node
-   * - outp, outn
-     - analog
-     - tank nodes
-
-Start-up, standby and relock
-----------------------------
-
-After rst_n is released the bias starts and the sequencer waits 128 reference
-cycles. It then enables the oscillator with vctrl and the filter held at
-mid-rail, waits 32 cycles and releases the dividers on a reference edge. div8
-is preset while disabled, so fb first rises one reference period after the
-release. The band search takes four steps of 8 + 256 cycles, then preset is
-released and the pump enabled. In the model the loop reaches lock with the
-phase error under 20 ps 13.15 to 13.56 us after rst_n at tt, ss and ff.
-
-In standby the pump is off and in preset, the oscillator, buffer and dividers
-are off, and the bias stays on, so that vctrl and the filter's capacitor node
-sit at mid-rail and the band code is kept. lock falls without setting lol. When
-standby falls with a valid band, the oscillator is enabled, the dividers are
-released on a reference edge 32 cycles later, and one cycle after that preset
-is released and the pump enabled. The loop then settles from mid-rail in the
-stored band. In the model it relocks with the error under 20 ps within 2.15 us
-at ff and 2.44 us at tt, from the dividers' measured restart phase, also when
-the band was chosen at one temperature end and the wake comes at the other. At
-ss the wake from a band chosen at 125 C into -40 C takes 3.21 us, over the
-specification's 3 us, and is listed as open.
-
-The model figures come from the model bench in the clean-clone CI run of commit
-3ab4e89, whose block measurements include the drawn cells extracted.
-
-The reference keeps running through standby while fb is stopped, so the
-detector is held cleared while en_div is low. Its first comparison after the
-release then starts from the idle state, and no charge armed during standby
-reaches the filter. The wake bench runs the first 300 ns after the dividers'
-release with every block on transistors and the enables driven in the logic's
-order (results in the README). Note that the pump's up source comes on only
-90 to 120 ns after en_cp's rise. For the first 8 to 11 comparisons the pump
-only sinks the reset overlap's charge while fb lags, so the error grows before
-the loop answers it, and vctrl departs from its preset by 251.6 mV at tt,
-455.1 mV at ss and 358.0 mV at ff (wake bench, schematic with the drawn
-prescaler extracted, CI run of 3ab4e89). The model's wake does not yet include
-this delay.
-
-Performance
------------
-
-The figures, each with its corner, its source and the bench that made it, are
-in the results table of the README. They come from transistor-level schematics
-with estimated wire loads, or from the phase-domain model fed by those
-schematics at the same corner. The buffer cml2cmos and both divide-by-2 cells
-are drawn, so every bench that contains them simulates their extracted
-netlists, and a figure that includes them says so. Jitter and phase noise are
-estimates from the impulse sensitivity function and .noise.
-
-Drawn cells
------------
-
-The oscillator's buffer cml2cmos and the TSPC divide-by-2 tspc_div2 are drawn
-in Magic from the kit's device generators, one script each in ``layout/``
-(``make layout``). Both pass the kit's DRC decks and netgen LVS, and Magic's
-capacitance extraction replaces their estimated wire loads. Both divide-by-2
-instances use the drawn tspc_div2. The plot ``doc/plots/prescaler_layout.png``
-shows the two cells.
-
-The benches of the gopril configuration simulate Magic's extraction with each
-group of parallel fingers merged into one device of m fingers
-(``make extracted``). It keeps each finger's width, every resistor segment and
-every wiring capacitor, and has 48 devices in cml2cmos and 26 in tspc_div2,
-against Magic's 78 and 47. The prescaler configuration signs off Magic's
-netlist as written.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - cml2cmos
-     - tspc_div2
-     - Source
-   * - Area
-     - 720 um2 (40.0 x 18.0 um)
-     - 201 um2 (18.2 x 11.0 um)
-     - layout, prescaler configuration, the clean-clone CI run of d116ee1
-   * - Extracted wiring capacitance
-     - 108.5 fF
-     - 54.1 fF
-     - extracted, prescaler configuration, the clean-clone CI run of d116ee1
-   * - DRC errors, LVS
-     - 0, matched
-     - 0, matched
-     - prescaler configuration, the clean-clone CI run of d116ee1
-
-The prescaler bench drives the extracted buffer from a tank stand-in (220 ohm a
-side, the smallest amplitude of the corners at the run's temperature), loads
-the extracted first divide-by-2 with 50 fF of clk_phy and the extracted second
-one, and finds the highest input frequency that is divided by exactly 2. Its
-scan climbs from 3.6 GHz in 0.4 GHz steps and stops at 7.2 GHz.
+The figures of this datasheet come from three corners of process, supply and
+temperature. The oscillator, divider, prescaler, detector, leakage and bias
+benches also run each corner at -40 and 125 C. Each block's shortest bench was
+run once at the crossings that the three corners leave out (slow and cold,
+fast and hot at low supply, and passives against transistors), with results in
+the Corner crossings document.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - fmax at -40 C
-     - fmax at 125 C
-   * - tt, 1.8 V
-     - 5.1 GHz
-     - 5.5 GHz
-   * - ss, 1.71 V
-     - 4.0 GHz
-     - 4.2 GHz
-   * - ff, 1.89 V
-     - 7.2 GHz (scan end)
-     - 7.2 GHz (scan end)
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss
+     - slow
+     - 1.71 V
+     - 125 C
+     - high
+   * - ff
+     - fast
+     - 1.89 V
+     - -40 C
+     - low
 
-These are extracted figures from the prescaler bench in the clean-clone CI run of d116ee1. The
-specification asks for at least 3.6 GHz. With the divider chain in the div
-bench (extracted buffer and divide-by-2 cells, schematic div8) the chain
-divides by 32 up to 4.2 GHz at worst, and clk_phy's duty cycle lies
-between 47.5 and 51.8% (same run).
+Analog top ports
+----------------
 
-Control logic
--------------
+``gopril_analog`` (``spice/gopril_analog.spice``) contains every analog block.
 
-The control logic ``gopril_logic`` is synthesised and laid out by the stock
-OpenROAD flow on sky130hd (``make flow``, see the Control logic layout
-document). In the flow bench of the clean-clone CI run of 3ab4e89 it takes
-8707 um2 of cells (1054 cells without fillers), routes with no routing, antenna
-or KLayout DRC violation, and keeps 2.752 ns of setup slack and 0.117 ns of hold
-slack at its slow and fast cell corners with a 5% derate. Its registers are
-listed in the Control logic document. The pump current is not trimmable.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 9 28 40
+
+   * - Port
+     - Direction
+     - Type
+     - Allowed range
+     - Description
+   * - vdd
+     - input
+     - supply
+     - 1.71 to 1.89 V
+     - supply of every analog block
+   * - vss
+     - input
+     - supply
+     - 0 V
+     - ground
+   * - ref_in
+     - input
+     - digital
+     - 0 to vdd, 100 MHz, 100 ps edges, from a 50 ohm source
+     - reference to the detector's receiver
+   * - clk_phy
+     - output
+     - digital
+     - 0 to vdd, 1.6 GHz, 50 fF load
+     - PHY clock from the first divide-by-2
+   * - fb
+     - output
+     - digital
+     - 0 to vdd, 100 MHz
+     - divided clock for the logic's fb input. The top already carries its
+       15 fF of wiring to the detector, and no further load has been
+       simulated.
+   * - b0, b1, b2, b3
+     - input
+     - digital
+     - 0 or vdd, static while the loop runs
+     - band code, b0 the least significant bit, frequency rising with the
+       code
+   * - en_bias
+     - input
+     - digital
+     - 0 or vdd
+     - enables the bias
+   * - en_osc
+     - input
+     - digital
+     - 0 or vdd
+     - enables the oscillator and its buffer
+   * - en_div
+     - input
+     - digital
+     - 0 or vdd
+     - enables the dividers. While low it presets div8 and holds the
+       detector's states reset.
+   * - en_cp
+     - input
+     - digital
+     - 0 or vdd
+     - enables the pump
+   * - preset
+     - input
+     - digital
+     - 0 or vdd
+     - drives vctrl and vfilt to mid-rail while high
+   * - pwin
+     - output
+     - digital
+     - 0 to vdd, changes once a reference cycle
+     - set at each comparison and held until the next. High when the phase
+       error exceeded the window, low below it.
+   * - vctrl
+     - output
+     - analog
+     - vdd/2 ± 0.45 V in lock
+     - control voltage. Leave it unconnected, because a probe's capacitance
+       adds to C2 (0.70 pF) and its leakage to the node's 40 nA.
+   * - vfilt
+     - output
+     - analog
+     - within the vctrl window in lock
+     - the filter's capacitor node. Leave it unconnected.
+   * - outp, outn
+     - output
+     - analog
+     - tank nodes at 3.2 GHz
+     - for observation only. Leave them unconnected, because any load moves
+       the band table.
+
+Control logic ports
+-------------------
+
+``gopril_logic`` (``rtl/gopril_logic.sv``) is clocked by the reference. Every
+output leaves a flop. The flow's constraints give every input except the two
+clocks an input delay of 2 ns and every output an output delay of 2 ns on
+``clk``, so drive the register port from ``clk`` and take the outputs on the
+next edge. During reset every enable is low, preset is high, the band is 0000
+and the status outputs are low. The routed block takes its supply on the
+stock flow's grid (VDD and VSS) at the same 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 9 9 28 36
+
+   * - Port
+     - Direction
+     - Type
+     - Allowed range
+     - Description
+   * - clk
+     - input
+     - digital
+     - 100 MHz, 0 to vdd
+     - reference clock, the same reference as ref_in
+   * - rst_n
+     - input
+     - digital
+     - asynchronous
+     - reset, active low, released through a two-flop synchronizer
+   * - standby
+     - input
+     - digital
+     - asynchronous
+     - parks the loop while high, through a two-flop synchronizer
+   * - reg_we
+     - input
+     - digital
+     - synchronous to clk
+     - write enable, one write for each clock edge on which it is high
+   * - reg_addr[2:0]
+     - input
+     - digital
+     - synchronous to clk, 0 to 7
+     - register address
+   * - reg_wdata[7:0]
+     - input
+     - digital
+     - synchronous to clk
+     - write data
+   * - fb
+     - input
+     - digital
+     - 100 MHz, asynchronous to clk
+     - divided clock from the analog top, clocking the band counter only
+   * - pwin
+     - input
+     - digital
+     - asynchronous
+     - phase window flag from the analog top, through a two-flop
+       synchronizer
+   * - en_bias, en_osc, en_div, en_cp
+     - output
+     - digital
+     - 0 or vdd
+     - enables of the bias, oscillator, dividers and pump
+   * - preset
+     - output
+     - digital
+     - 0 or vdd
+     - holds vctrl and vfilt at mid-rail
+   * - band[3:0]
+     - output
+     - digital
+     - 0000 to 1111
+     - band code
+   * - lock
+     - output
+     - digital
+     - 0 or vdd
+     - high while the loop is locked
+   * - lol
+     - output
+     - digital
+     - 0 or vdd
+     - loss of lock, held until written clear
+   * - cal_fail
+     - output
+     - digital
+     - 0 or vdd
+     - the band search found no band within 3 counts of 256. lock is never
+       asserted while it is high.
+
+Connecting the two parts
+------------------------
+
+The two parts are not joined in one netlist, and no run has simulated the
+routed logic with the analog top. The logic bench joins the RTL with the
+model's plant. Connect them as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gopril_logic
+     - gopril_analog
+   * - clk
+     - the reference that drives ref_in, as a CMOS clock
+   * - fb, pwin
+     - fb, pwin
+   * - en_bias, en_osc, en_div, en_cp, preset
+     - the ports of the same names
+   * - band[0], band[1], band[2], band[3]
+     - b0, b1, b2, b3
+
+Registers
+---------
+
+The register port has no read side. A write takes effect on the clock edge on
+which ``reg_we`` is high. lock, lol, cal_fail and band are read on their pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 7 9 14 46
+
+   * - Address
+     - Field
+     - Bits
+     - Reset
+     - Access
+     - Description
+   * - 0
+     - restart
+     - 0
+     - 0
+     - write, command
+     - starts a band search
+   * - 0
+     - force_band
+     - 1
+     - 0
+     - write, command
+     - applies the forced band without a search. A write that sets both
+       command bits is taken as force_band.
+   * - 0
+     - search_on_lol
+     - 2
+     - 0
+     - write
+     - starts a new search on loss of lock. Every write to address 0 also
+       writes this bit, so set it with each command that should keep it.
+   * - 0
+     - lol_clear
+     - 3
+     - 0
+     - write one to clear
+     - clears lol
+   * - 0
+     - unused
+     - 7 to 4
+     - 0
+     - ignored
+     -
+   * - 1
+     - forced_band
+     - 3 to 0
+     - 0000
+     - write
+     - band applied by force_band, as it stands when the command acts
+   * - 1
+     - unused
+     - 7 to 4
+     - 0
+     - ignored
+     -
+   * - 3
+     - lock_cycles
+     - 4 to 0
+     - 31
+     - write
+     - consecutive cycles of pwin low for lock, minus one (32 cycles at
+       reset)
+   * - 3
+     - lol_cycles
+     - 7 to 5
+     - 3
+     - write
+     - consecutive cycles of pwin high for loss of lock, minus one (4
+       cycles at reset)
+   * - 2, 4 to 7
+     - none
+     - 7 to 0
+     -
+     - ignored
+     - writes have no effect
+
+The pump current has no trim. The Control logic document gives the rules by
+which band commands are held or act in each state.
+
+Sequences
+---------
+
+This section follows the loop from reset through standby and back. The cycles
+are those of the RTL at 100 MHz. The measured times name their source and run
+(see Runs).
+
+Start-up and band search
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+After ``rst_n`` is released the logic enables the bias and waits 128 cycles.
+It then enables the oscillator with preset high and waits 32 cycles, and
+releases the dividers on a reference edge. The band search starts on that
+edge. Each step sets a trial code, MSB first, waits 8 cycles and counts fb
+over 256 reference cycles, so 256 counts is 3.2 GHz and one count is
+12.5 MHz. A bit is kept while its count is 257 or less, which leaves the chosen
+band between 12.5 MHz below and 25 MHz above 3.2 GHz. If no trial was kept,
+code 0000 is counted once more. When the search succeeds, preset is released
+and the pump enabled on one edge, and the loop waits for lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 28 34
+
+   * - Step
+     - Cycles
+     - Measured time
+     - Source, run
+   * - bias wait
+     - 128 (1.28 us)
+     - bias settled after |bias_min| to |bias_max| us
+     - schematic, CI 3ab4e89 (row bias_start_ends)
+   * - oscillator wait
+     - 32 (0.32 us)
+     - oscillator and buffer running |osc_min| to |osc_max| ns after en
+     - extracted, CI 3ab4e89 (row vco_start)
+   * - dividers' release
+     - 1
+     - fb's first rise |restart_min| to |restart_max| ns after en_div
+     - extracted, model bench, CI 3ab4e89
+   * - band search, each step
+     - 271 (2.71 us)
+     - 4 steps, or 5 when code 0000 is counted
+     - RTL
+   * - end of the search
+     - about 1250 (12.5 us) after reset, about 1520 (15.2 us) with code
+       0000
+     -
+     - RTL
+   * - lock asserted
+     - 32 cycles of pwin low
+     - 1289 cycles (12.9 us) after reset
+     - RTL on the model's plant, logic 0d7e0ab
+   * - phase error under 20 ps
+     -
+     - |cold_min| to |cold_max| us after reset over tt, ss and ff
+     - model, CI 3ab4e89 (row cold_lock)
+
+Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~
+
+``lock`` is asserted after 32 consecutive cycles of ``pwin`` low. The window
+between the errors that keep ``pwin`` low and those that raise it is given in
+the performance table (rows pwin_low and pwin_high). While locked, the logic
+counts fb over back-to-back windows of 256 cycles, and it drops ``lock`` and
+sets ``lol`` after 4 consecutive cycles of ``pwin`` high or on a count outside
+254 to 258. The two cycle thresholds are in register 3. ``lol`` stays set
+until you write lol_clear. With search_on_lol set, a new band search starts at
+once (2.71 us a step, as at start-up). Otherwise the loop waits for lock again
+on the same band, and ``lock`` can return while ``lol`` stays set. No model or
+transistor run records the time of a relock after ``lol``.
+
+Standby
+~~~~~~~
+
+While ``standby`` is high the pump is off, preset is high, the oscillator and
+dividers are off and the bias stays on, so vctrl and vfilt sit at mid-rail and
+the band code is kept. ``lock`` falls without setting ``lol``. The enables
+change on the third reference edge after ``standby`` rises at the pin, because
+of its synchronizer. Standby acts in every state, also during a search or a
+start-up wait, and a search cut short by standby leaves no valid band, so the
+next wake runs the whole cold sequence. The power in standby is under Power.
+
+Wake and relock
+~~~~~~~~~~~~~~~
+
+When ``standby`` falls with a valid band, the logic enables the oscillator
+with preset high, releases the dividers on a reference edge 32 cycles later,
+and enables the pump and releases preset one cycle after that, because fb's
+first edge comes about one reference period after the release. The detector is
+held cleared while ``en_div`` is low, so the reference edges of standby arm
+nothing. The loop then settles from mid-rail in the stored band. Edges below
+are counted from the one on which the logic first sees ``standby`` low, the
+third reference edge after it falls at the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 28 34
+
+   * - Step
+     - Edge
+     - Measured figure
+     - Source, run
+   * - oscillator enabled, preset high
+     - 0
+     - oscillator running |osc_min| to |osc_max| ns after en
+     - extracted, CI 3ab4e89 (row vco_start)
+   * - dividers released
+     - 32
+     - fb's first rise |restart_min| to |restart_max| ns later
+     - extracted, model bench, CI 3ab4e89
+   * - pump enabled, preset released
+     - 33
+     - vctrl departs from its preset by |exc_min| mV at tt and up to
+       |exc_max| mV in the next 300 ns
+     - extracted, CI 3ab4e89 (row wake_excursion)
+   * - phase error under 20 ps
+     -
+     - |wake_min| to |wake_max| us after edge 0, worst case over the band
+       chosen at one temperature end and woken at the other
+     - model, CI 3ab4e89 (row wake_lock)
+
+Note that the pump's up source comes on only 90 to 120 ns after en_cp rises,
+so for the first 8 to 11 comparisons the pump sinks the reset overlap's charge
+while fb lags, and the error grows before the loop answers it. The model's wake
+does not include this delay. Both the wake time at ss and the excursion at ss
+and ff miss their limits (see Open items).
 
 Power
 -----
@@ -209,13 +572,665 @@ Power
    :header-rows: 1
 
    * - Mode
-     - Power at tt
+     - Conditions
+     - Power
+     - Limit
+     - Source, run
+   * - Active
+     - tt, every block running, oscillator at 3.2 GHz, clk_phy into 50 fF
+     - |power_active| mW
+     - at most 36 mW
+     - extracted, power bench, CI 3ab4e89 (row power)
+   * - Standby
+     - tt, bias, pump buffer and preset on
+     - |power_standby| mW
+     - at most 0.5 mW (stretch)
+     - extracted, power bench, CI 3ab4e89 (row standby_power)
+
+Power is held at the typical corner alone, as the specification bounds it
+there. No run records the power at ss or ff.
+
+Performance
+-----------
+
+The table gives every figure over the corners of its run. Minimum and maximum
+are the lowest and highest values over every corner and temperature that the
+run covers, and typical is the value at tt and 27 C. A typical marked "not
+run" belongs to a bench that runs each corner at -40 and 125 C only, and
+"not recorded" to a figure whose value at tt the project does not record. The
+conditions give where the figure is worst. The limit is the specification's,
+or the project's own where it is marked "own", and a figure that misses it is
+marked "unmet".
+
+The source says how the figure was made. "Extracted" is a transistor run in
+which the drawn cml2cmos, and tspc_div2 where the bench has the divider, are
+simulated from their extracted netlists (Magic's capacitance extraction with
+parallel fingers merged), while every other block is its schematic with
+junction areas and estimated wire loads. "Schematic" is a run of schematics
+alone. "Model" is the phase-domain model in NumPy and SciPy, fed by block runs
+of the same corner that contain the extracted cells. Jitter and phase noise are
+estimates from the impulse sensitivity function and .noise, because ngspice
+has no periodic noise analysis.
+
+.. Figures used in more than one table of this document
+.. |bias_min| replace:: 0.052
+.. |bias_max| replace:: 0.076
+.. |osc_min| replace:: 12.9
+.. |osc_max| replace:: 34.4
+.. |restart_min| replace:: 9.97
+.. |restart_typ| replace:: 10.18
+.. |restart_max| replace:: 10.48
+.. |cold_min| replace:: 13.15
+.. |cold_typ| replace:: 13.15
+.. |cold_max| replace:: 13.56
+.. |wake_min| replace:: 2.15
+.. |wake_typ| replace:: 2.44
+.. |wake_max| replace:: 3.21
+.. |exc_min| replace:: 251.6
+.. |exc_ff| replace:: 358.0
+.. |exc_max| replace:: 455.1
+.. |offset_min| replace:: 10.44
+.. |offset_ss| replace:: 11.02
+.. |offset_max| replace:: 14.04
+.. |cycles_min| replace:: 0
+.. |power_active| replace:: 15.97
+.. |power_standby| replace:: 0.440
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 7 7 7 7 12 8 12
+
+   * - Parameter (row)
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
      - Source
-   * - Active, every block running near 3.2 GHz
-     - 16.23 mW
-     - schematic with the drawn prescaler extracted, power bench at tt,
-       clean-clone CI run of d116ee1
-   * - Standby, bias, pump buffer and preset on
-     - 0.439 mW
-     - schematic with the drawn prescaler extracted, power bench at tt,
-       clean-clone CI run of d116ee1
+     - Run
+   * - Lowest frequency of the band table (vco_low)
+     - every corner at -40 and 125 C, over the window, worst at ff, -40 C
+     - 2.833
+     - not run
+     - 3.007
+     - GHz
+     - at most 3.12
+     - extracted
+     - CI 3ab4e89
+   * - Highest frequency of the band table (vco_high)
+     - every corner at -40 and 125 C, worst at ss, -40 C
+     - 3.442
+     - not run
+     - 3.565
+     - GHz
+     - at least 3.28
+     - extracted
+     - CI 3ab4e89
+   * - Overlap of adjacent bands (vco_overlap)
+     - every corner at -40 and 125 C, worst at ss, -40 C
+     - 6.17
+     - not run
+     - 8.79
+     - steps
+     - at least 0.333
+     - extracted
+     - CI 3ab4e89
+   * - Oscillator and buffer start from en (vco_start)
+     - every corner at -40 and 125 C, no initial condition, worst at ss,
+       125 C
+     - |osc_min|
+     - not run
+     - |osc_max|
+     - ns
+     - at most 100 (own)
+     - extracted
+     - CI 3ab4e89
+   * - Kvco at the lock point
+     - tt, ss, ff, highest at ss
+     - 268
+     - 334
+     - 349
+     - MHz/V
+     -
+     - extracted
+     - CI 3ab4e89
+   * - Varactor lag at 2.2 MHz (varactor_lag)
+     - tt, ss, ff, worst over the window, worst at ss
+     - 1.80
+     - not recorded
+     - 1.89
+     - deg
+     - at most 3 (own)
+     - extracted
+     - CI 3ab4e89
+   * - Pump current at the lock point
+     - tt, ss, ff
+     - 159.7
+     - 201.4
+     - 252.8
+     - uA
+     -
+     - schematic
+     - CI 3ab4e89
+   * - Pump gain near lock over its current (pump_gain)
+     - tt, ss, ff, within 4 ps of the zero-charge point, worst at tt
+     - 0.89
+     - 0.89
+     - 1.10
+     - ratio
+     - 0.85 to 1.15 (own)
+     - schematic
+     - CI 3ab4e89
+   * - Open-loop crossover at the lock point (bandwidth, loop_gain_bw)
+     - tt, ss, ff, with the pump's gain near lock
+     - 2.20
+     - 2.58
+     - 2.74
+     - MHz
+     - 1.5 to 3
+     - model
+     - CI 3ab4e89
+   * - Open-loop crossover over the lock points that drift reaches
+     - tt, ss, ff, lowest and highest at ff
+     - 1.82
+     - 2.23 to 2.81
+     - 2.88
+     - MHz
+     -
+     - model
+     - CI 3ab4e89
+   * - Closed-loop -3 dB point
+     - tt, ss, ff
+     - 3.84
+     - 4.57
+     - 4.87
+     - MHz
+     -
+     - model
+     - CI 3ab4e89
+   * - Phase margin at the lock point (phase_margin, loop_gain_pm)
+     - tt, ss, ff, worst at ss
+     - 52.7
+     - 54.3
+     - 55.0
+     - deg
+     - at least 50
+     - model
+     - CI 3ab4e89
+   * - Lowest phase margin over the lock points that drift reaches
+     - tt, ss, ff, worst at ff
+     - 50.7
+     - 52.5
+     - 52.7
+     - deg
+     -
+     - model
+     - CI 3ab4e89
+   * - Settled phase error at the pins (lock, lock_tt)
+     - tt, ss, ff, closed loop 1.2 us after a 0.5 ns step, worst at ff
+     - 2.45
+     - 4.26
+     - 9.76
+     - ps
+     - at most 20
+     - extracted
+     - loop 9ecc125
+   * - Good cycles of the last ten (lock_cycles, lock_tt_cycles)
+     - tt, ss, ff, same run, worst at ff
+     - |cycles_min|, unmet
+     - 10
+     - 10
+     - cycles
+     - at least 10
+     - extracted
+     - loop 9ecc125
+   * - Model against transistors on the step (model_agreement)
+     - tt, ss, ff, largest gap in % of the step, worst at ff
+     - 4.40
+     - 4.40
+     - 5.63
+     - %
+     - at most 20
+     - model and extracted
+     - loop 9ecc125
+   * - 6.4 GHz ripple at the pump's node in the closed loop
+     - tt, ss, ff, worst at ff
+     - 0.88
+     - 1.65
+     - 2.93
+     - mV pp
+     -
+     - extracted
+     - loop 9ecc125
+   * - Cold start to lock with the error under 20 ps (cold_lock)
+     - tt, ss, ff, from the release of rst_n, worst at ff
+     - |cold_min|
+     - |cold_typ|
+     - |cold_max|
+     - us
+     - at most 20
+     - model
+     - CI 3ab4e89
+   * - Wake to lock with the error under 20 ps (wake_lock)
+     - tt, ss, ff, band chosen at either temperature end and woken at
+       either, worst at ss
+     - |wake_min|
+     - |wake_typ|
+     - |wake_max|, unmet
+     - us
+     - at most 3
+     - model
+     - CI 3ab4e89
+   * - Departure of vctrl from its preset at wake (wake_excursion)
+     - tt, ss, ff, 300 ns after the dividers' release, worst at ss
+     - |exc_min|
+     - |exc_min|
+     - |exc_max|, unmet
+     - mV
+     - at most 340 (own)
+     - extracted
+     - CI 3ab4e89
+   * - Restart latency of the dividers
+     - tt, ss, ff, from en_div to fb's first rise
+     - |restart_min|
+     - |restart_typ|
+     - |restart_max|
+     - ns
+     -
+     - extracted
+     - CI 3ab4e89
+   * - Lock drops on 10 C/ms ramps (ramp_lock_drops)
+     - tt, ss, ff, -40 to 125 C and back, band chosen at either end
+     - 0
+     - 0
+     - 0
+     -
+     - at most 0
+     - model
+     - CI 3ab4e89
+   * - Band changes on the same ramps (ramp_band_changes)
+     - tt, ss, ff
+     - 0
+     - 0
+     - 0
+     -
+     - at most 0
+     - model
+     - CI 3ab4e89
+   * - Integrated jitter, 10 kHz to 50 MHz (jitter, jitter_stretch)
+     - tt, ss, ff, estimate, largest at ss
+     - 0.378
+     - 0.378
+     - 0.605
+     - ps rms
+     - at most 1.5 at tt, stretch 1.1
+     - model
+     - CI 3ab4e89
+   * - Oscillator phase noise at 1 MHz (vco_phase_noise)
+     - tt, ss, ff, estimate, worst at ff
+     - -119.3
+     - -119.3
+     - -108.5
+     - dBc/Hz
+     - stretch at most -110 at ss (-116.8)
+     - model
+     - CI 3ab4e89
+   * - Reference spur (spur)
+     - tt, ss, ff, untrimmed, worst at ss
+     - -73.71
+     - not recorded
+     - -71.93
+     - dBc
+     - at most -40 at ss
+     - extracted
+     - CI 3ab4e89
+   * - Reference spur over 8 mismatch samples (spur_mismatch)
+     - ss, fixed seed
+     -
+     -
+     - -69.1
+     - dBc
+     - at most -40
+     - extracted
+     - CI 3ab4e89
+   * - Static phase offset of detector and pump (pump_offset)
+     - tt, ss, ff, worst of the window's low, mid and high points, worst
+       at ff
+     - |offset_min|, unmet
+     - |offset_min|
+     - |offset_max|, unmet
+     - ps
+     - at most 10
+     - extracted
+     - CI 3ab4e89
+   * - Static phase offset, slow and cold (pump_offset_cold)
+     - ss devices, passives high, 1.71 V, -40 C
+     -
+     -
+     - 8.02
+     - ps
+     - at most 10 (own)
+     - extracted
+     - CI 3ab4e89
+   * - Smallest error that raises pwin (pwin_low)
+     - every corner at -40 and 125 C, either sign, worst at ff, -40 C
+     - 176.6
+     - not run
+     - 384.0
+     - ps
+     - at least 150 (own)
+     - schematic
+     - CI 3ab4e89
+   * - Largest error that raises pwin (pwin_high)
+     - every corner at -40 and 125 C, either sign, worst at ss, -40 C
+     - 196.1
+     - not run
+     - 397.0
+     - ps
+     - at most 450 (own)
+     - schematic
+     - CI 3ab4e89
+   * - Leakage into the control node (leak)
+     - every corner at -40 and 125 C, pump idle, oscillator running, worst
+       at tt, -40 C
+     - 0.161
+     - not run
+     - 0.640
+     - nA
+     - at most 40 (own)
+     - extracted
+     - CI 3ab4e89
+   * - 6.4 GHz ripple at the pump's node (pump_ripple)
+     - every corner at -40 and 125 C, worst at ff, -40 C
+     - 0.339
+     - not run
+     - 1.550
+     - mV
+     - at most 2 (own)
+     - extracted
+     - CI 3ab4e89
+   * - Highest input divided by exactly 32 (div_range)
+     - every corner at -40 and 125 C, worst at ss, -40 C
+     - 4.2
+     - not run
+     - 6.3
+     - GHz
+     - at least 3.6
+     - extracted
+     - CI 3ab4e89
+   * - clk_phy duty cycle (phy_duty)
+     - every corner at -40 and 125 C, worst at ss, -40 C
+     - 47.48
+     - not run
+     - 51.77
+     - %
+     - 45 to 55
+     - extracted
+     - CI 3ab4e89
+   * - Highest input divided by exactly 2 by the drawn pair (prescaler_fmax)
+     - every corner at -40 and 125 C, worst at ss, -40 C, 5.1 and 5.5 GHz
+       at tt, -40 and 125 C, scan ends at 7.2 GHz
+     - 4.0
+     - not run
+     - 7.2 or more
+     - GHz
+     - at least 3.6
+     - extracted
+     - CI d116ee1
+   * - Bias start, supply ramp or en (bias_start)
+     - tt, ss, ff, worst at ss
+     - 0.061
+     - not recorded
+     - 0.069
+     - us
+     - at most 1
+     - schematic
+     - CI 3ab4e89
+   * - Bias start at both temperature ends (bias_start_ends)
+     - every corner at -40 and 125 C, worst at ss, -40 C
+     - |bias_min|
+     - not run
+     - |bias_max|
+     - us
+     - at most 1 (own)
+     - schematic
+     - CI 3ab4e89
+   * - Bias settling after a 100 us supply ramp ends (bias_start_slow)
+     - every corner at -40 and 125 C, en high
+     - 0
+     - not run
+     - 0
+     - us
+     - at most 1 (own)
+     - schematic
+     - CI 3ab4e89
+   * - Active power (power)
+     - tt
+     -
+     - |power_active|
+     -
+     - mW
+     - at most 36
+     - extracted
+     - CI 3ab4e89
+   * - Standby power (standby_power)
+     - tt
+     -
+     - |power_standby|
+     -
+     - mW
+     - stretch at most 0.5
+     - extracted
+     - CI 3ab4e89
+   * - Failed checks of the logic bench (logic_bench, logic_checks)
+     - RTL in Icarus around the model's plant
+     -
+     - 0 of 368
+     -
+     - checks
+     - 0 failed, at least 20 made
+     - RTL
+     - CI 3ab4e89
+   * - Unknown output bits after reset (logic_reset)
+     - Icarus
+     -
+     - 0
+     -
+     - bits
+     - 0
+     - RTL
+     - CI 3ab4e89
+   * - Routing, antenna and DRC violations (flow_violations)
+     - stock OpenROAD flow on sky130hd
+     -
+     - 0
+     -
+     -
+     - 0
+     - routed
+     - CI 3ab4e89
+   * - Worst setup slack (flow_setup)
+     - slow and fast cell corners, 5% derate
+     - 2.752
+     -
+     -
+     - ns
+     - at least 0
+     - routed
+     - CI 3ab4e89
+   * - Worst hold slack (flow_hold)
+     - slow and fast cell corners, 5% derate
+     - 0.117
+     -
+     -
+     - ns
+     - at least 0
+     - routed
+     - CI 3ab4e89
+
+Open items
+----------
+
+The rows below miss their limits in the runs above and stand open in the
+project's open list. Each gives its present figure, which is also its best
+figure on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 48
+
+   * - Row
+     - Limit
+     - Figure, run
+     - Cause
+   * - pump_offset, unmet
+     - at most 10 ps
+     - |offset_min| ps at tt, |offset_ss| ps at ss, |offset_max| ps at ff
+       (extracted, CI 3ab4e89)
+     - The detector's buffered states, which bring the loop's gain near lock
+       to the pump's current, moved every point by about -4 ps. The drivers
+       are not yet re-centred for them. With the earlier detector the row
+       read 5.4 to 8.3 ps, but the loop's gain near lock was 1.8 times the
+       pump's current.
+   * - wake_lock, unmet
+     - at most 3 us
+     - |wake_max| us at ss (model, CI 3ab4e89)
+     - The band chosen at 125 C and woken at -40 C locks 126 mV below
+       mid-rail, and the settling from such far lock points is not yet made
+       faster.
+   * - wake_excursion, unmet (own)
+     - at most 340 mV
+     - |exc_max| mV at ss, |exc_ff| mV at ff (extracted, CI 3ab4e89)
+     - The pump's up source comes on 90 to 120 ns after en_cp rises, so the
+       error builds up before the loop answers it.
+   * - lock_cycles, unmet
+     - at least 10
+     - |cycles_min| of 10 at ff (extracted, loop 9ecc125)
+     - At the end of the run the error still grows by 0.14 ps a cycle toward
+       the offset of the detector and pump, so each cycle's charge has the
+       error's sign. The run is not long enough for the loop to settle at
+       ff.
+   * - mismatch at slow and cold
+     - spur and offset rows
+     - not rerun
+     - One of the eight mismatch samples of the pump bench stopped at ss
+       devices, 1.71 V and -40 C before the pump's buffer was widened, and the
+       samples have not been run there since.
+
+Other items of the open list are measured but not mended. The closed loop's
+6.4 GHz ripple at ff is above the 2 mV designed for (performance table). The
+loop's error still moves by 0.14 to 0.16 ps a cycle at the end of its 1.2 us
+run (extracted, loop 9ecc125), and the split run that would carry the settling
+further is not wired. The pump's offset is measured with the oscillator off.
+The pump's up current takes 207 to 300 ns to settle within 2% after en rises
+(schematic, runs of the pump_wake development bench at tt, ss and ff outside
+CI). The temperature ramps run the model with the logic's
+rules written in Python, not the RTL. The pump and the oscillator's bias diode
+set most of the jitter and of the 1 MHz phase noise. The CI run takes longer
+than its aim.
+
+Drawn cells
+-----------
+
+The oscillator's buffer cml2cmos and the TSPC divide-by-2 tspc_div2 are drawn
+in Magic from the kit's device generators, one script each in ``layout/``
+(``make layout``). Both pass the kit's DRC decks and netgen LVS. Both
+divide-by-2 instances use the drawn tspc_div2. The benches of the IP simulate
+Magic's extraction with each group of parallel fingers merged into one device
+of m fingers (``make extracted``), which keeps each finger's width, every
+resistor segment and every wiring capacitor, with 48 devices in cml2cmos and 26
+in tspc_div2 against Magic's 78 and 47. The prescaler configuration signs off
+Magic's netlist as written. The drawn cells have not changed since the run
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cml2cmos
+     - tspc_div2
+     - Source, run
+   * - Area
+     - 720 um2 (40.0 x 18.0 um)
+     - 201 um2 (18.2 x 11.0 um)
+     - layout, CI d116ee1
+   * - Extracted wiring capacitance
+     - 108.5 fF
+     - 54.1 fF
+     - extracted, CI d116ee1
+   * - DRC errors, LVS
+     - 0, matched
+     - 0, matched
+     - layout, CI d116ee1
+
+The prescaler bench drives the extracted buffer from a tank stand-in (220 ohm
+a side, with the smallest amplitude of the corners at the run's temperature),
+loads the extracted first divide-by-2 with 50 fF of clk_phy and the extracted
+second one, and finds the highest input frequency that is divided by exactly 2.
+Its scan climbs from 3.6 GHz in 0.4 GHz steps and stops at 7.2 GHz. The
+performance table gives its figures (row prescaler_fmax).
+
+Control logic
+-------------
+
+The stock OpenROAD flow on sky130hd takes ``gopril_logic`` from its RTL to a
+routed block (``make flow``, see the Control logic layout document). In CI
+3ab4e89 the block took 8707 um2 of cells (1054 cells without fillers). Its
+timing was closed at the kit's slow cells at 1.60 V and -40 C and fast cells
+at 1.95 V and -40 C, the cell views nearest the supply range, with a 5%
+derate. Its verification figures are in the performance table.
+
+Plots
+-----
+
+.. figure:: plots/tuning.png
+
+   Band table at tt: the 16 bands at the window's low, mid and high points at
+   -40, 27 and 125 C. The -40 and 125 C curves come from the vco bench in CI
+   3ab4e89, and the 27 C curves from a ``signoff sim`` run of the vco bench at
+   tt on the same oscillator and buffer netlists (extracted). Drawn by
+   ``scripts/plot_tuning.py`` (``make plot-tuning``).
+
+.. figure:: plots/lock_tt.png
+
+   Closed loop on transistors at tt from a 0.5 ns phase step: the error at
+   the pins and vctrl at each reference edge (extracted, loop 9ecc125). Drawn
+   by ``scripts/plot_lock.py`` from the bench's cycle table (``make plots``
+   after ``make``).
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise at the output by source at tt, an estimate from the impulse
+   sensitivity function and .noise (model, from the table that the model
+   bench wrote in CI 3ab4e89). Drawn by ``scripts/plot_noise.py``.
+
+.. figure:: plots/prescaler_layout.png
+
+   The drawn cml2cmos and tspc_div2 at one scale, from the GDS that
+   ``make layout`` builds (layout, unchanged since CI d116ee1). Drawn by
+   ``scripts/plot_layout.py`` (``make plot-layout``).
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Run
+     - What was run
+   * - CI 3ab4e89
+     - The clean-clone CI run (``.ci/run``) of commit 3ab4e89, every bench
+       of both configurations at tt, ss and ff. Its three loop benches were
+       stopped before they ended, and loop 9ecc125 stands in for them.
+   * - loop 9ecc125
+     - ``signoff sim signoff/gopril.toml loop`` at tt, ss and ff on commit
+       9ecc125, whose netlists and benches are those of 3ab4e89.
+   * - CI d116ee1
+     - The clean-clone CI run of commit d116ee1. Its prescaler configuration
+       gives the drawn cells' figures.
+   * - logic 0d7e0ab
+     - ``signoff sim`` of the logic bench at commit 0d7e0ab, its plant on the
+       parameters that a model bench run at tt measured on commit 676c8b7,
+       before the detector's states were buffered.

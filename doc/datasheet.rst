@@ -8,8 +8,8 @@ by 32 in a capacitive-feedback (K-block) LC oscillator and gives the PHY
 which a successive-approximation search chooses at start-up, and three
 AC-coupled varactor slices on the control voltage carry the fine tuning and the
 whole temperature drift, so the loop holds lock from -40 to 125 C without a
-band change. The loop is type II and third order, with its crossover near
-2.5 MHz. In standby the oscillator and dividers stop, the band code is kept and
+band change. The loop is type II and third order, and its bandwidth lies
+between 1.5 and 3 MHz at every corner. In standby the oscillator and dividers stop, the band code is kept and
 the control voltage is held at mid-rail, so a wake needs no band search. You
 receive two parts: the analog top ``gopril_analog`` in SPICE and the control
 logic ``gopril_logic`` in SystemVerilog, which you connect as described under
@@ -463,7 +463,7 @@ and the pump enabled on one edge, and the loop waits for lock.
 
    * - Step
      - Cycles
-     - Measured time
+     - Time or figure
      - Source, run
    * - bias wait
      - 128 (1.28 us)
@@ -473,8 +473,8 @@ and the pump enabled on one edge, and the loop waits for lock.
      - 32 (0.32 us)
      - oscillator and buffer running |osc_min| to |osc_max| ns after en
      - extracted, CI 3ab4e89 (row vco_start)
-   * - dividers' release
-     - 1
+   * - dividers' release, on the edge that starts the search
+     -
      - fb's first rise |restart_min| to |restart_max| ns after en_div
      - extracted, model bench, CI 3ab4e89
    * - band search, each step
@@ -490,7 +490,7 @@ and the pump enabled on one edge, and the loop waits for lock.
      - 32 cycles of pwin low
      - 1289 cycles (12.9 us) after reset
      - RTL on the model's plant, logic 0d7e0ab
-   * - phase error under 20 ps
+   * - lock asserted and the phase error under 20 ps
      -
      - |cold_min| to |cold_max| us after reset over tt, ss and ff
      - model, CI 3ab4e89 (row cold_lock)
@@ -551,9 +551,13 @@ third reference edge after it falls at the pin.
    * - pump enabled, preset released
      - 33
      - vctrl departs from its preset by |exc_min| mV at tt and up to
-       |exc_max| mV in the next 300 ns
+       |exc_max| mV in the 300 ns after the dividers' release
      - extracted, CI 3ab4e89 (row wake_excursion)
-   * - phase error under 20 ps
+   * - lock asserted
+     - 32 cycles of pwin low
+     - 71 cycles (0.71 us) after standby falls
+     - RTL on the model's plant, logic 0d7e0ab
+   * - lock asserted and the phase error under 20 ps
      -
      - |wake_min| to |wake_max| us after edge 0, worst case over the band
        chosen at one temperature end and woken at the other
@@ -577,12 +581,13 @@ Power
      - Limit
      - Source, run
    * - Active
-     - tt, every block running, oscillator at 3.2 GHz, clk_phy into 50 fF
+     - tt, every block enabled, band 7 with vctrl at mid-rail (near
+       3.2 GHz), clk_phy into 50 fF
      - |power_active| mW
      - at most 36 mW
      - extracted, power bench, CI 3ab4e89 (row power)
    * - Standby
-     - tt, bias, pump buffer and preset on
+     - tt, bias and preset on, oscillator, dividers and pump off
      - |power_standby| mW
      - at most 0.5 mW (stretch)
      - extracted, power bench, CI 3ab4e89 (row standby_power)

@@ -6,18 +6,21 @@ headroom, range, stability and start-up at the worst corner, the logic's
 sequences, and the CPU time of the longest run. R15 to R26 came from later
 readings of the first transistor loop, its netlists, logs and waveforms, and of
 the revised plan, and R27 to R31 from a reading of the joined loop, model and
-logic. Each finding below gives its failing case, its severity, the
-fix now in the design, and the test or run that covers it. A finding whose part
-is not built yet names that part, and the part stands in ``signoff/pending``
-until it is built.
+logic. Each finding below gives its failing case, its severity, the fix now in
+the design, and the test or run that covers it. Where nothing covers a finding,
+or the covering row is not met, the last column says so.
 
-Every figure in the table comes from ngspice runs of the schematics unless it
-is marked as a model figure, and each names its bench or run. Where a row is
-named without a figure, you read the figure from the CI run.
+Figures come from ngspice runs of the schematics unless they are marked as
+model or extracted figures, and each names its bench and run. Two runs carry
+the present figures: the clean-clone CI run of commit 3ab4e89 ("CI 3ab4e89"),
+and the ``signoff sim`` runs of the loop bench at tt, ss and ff on commit
+9ecc125 ("loop 9ecc125"), which stand in for that CI run's loop benches. In
+both, every bench that contains the drawn cml2cmos or tspc_div2 simulates
+their extracted netlists. A unit test named below runs in ``make test``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 7 30 28
+   :widths: 5 28 7 28 32
 
    * - ID
      - Failing case
@@ -31,10 +34,11 @@ named without a figure, you read the figure from the CI run.
      - high
      - Window vdd/2 ± 0.45 V, three AC-coupled varactor slices on offset bias
        points, Kvco about 220 MHz/V, band step cut to 0.8%.
-     - vco bench, which prints Kvco and reach for every band at both
-       temperature ends (rows vco_low, vco_high, vco_overlap). The model
-       bench runs the ramps from a band chosen at either end (rows
-       ramp_lock_drops and ramp_band_changes).
+     - vco bench at every corner and both temperature ends, which prints Kvco
+       and reach for every band, rows vco_low (2.833 to 3.007 GHz), vco_high
+       (3.442 to 3.565 GHz) and vco_overlap (6.17 to 8.79 steps), extracted,
+       CI 3ab4e89. Model bench rows ramp_lock_drops and ramp_band_changes,
+       from a band chosen at either end (0 and 0, CI 3ab4e89).
    * - R2
      - A search that kept a bit only below 256 counts could end 47.5 MHz low,
        with vctrl outside the window before any drift, and never counted
@@ -43,21 +47,23 @@ named without a figure, you read the figure from the CI run.
      - Keep the bit while the count is 257 or less, keep every trial's count,
        count code 0000 when no trial was kept, and set cal_fail beyond 3
        counts.
-     - Logic bench (row logic_bench) cases threshold_below and
-       threshold_above (256.9 and 258.1 counts), top_band_short (a table slow
-       everywhere ends at 1111 in cal_fail with lock never asserted),
-       top_band_within_cal_limit and top_band_beyond_cal_limit (253.4 and
-       251.6 counts), fast_everywhere (0000 counted, cal_fail) and
-       fast_within_reach. The model's known-answer tests keep a bit at 257
-       and drop it at 258, and end a table slow everywhere in cal_fail.
+     - Logic bench (row logic_bench, 0 failed of 368 checks in CI 3ab4e89),
+       cases threshold_below and threshold_above (256.9 and 258.1 counts),
+       top_band_short, top_band_within_cal_limit and
+       top_band_beyond_cal_limit (253.4 and 251.6 counts), fast_everywhere
+       and fast_within_reach. Unit tests
+       test_search_keeps_a_bit_at_257_and_drops_it_at_258 and
+       test_a_band_table_slow_everywhere_ends_in_cal_fail.
    * - R3
      - With pump current, Kvco and R free over corners, the product spanned
        3.3 to 1 and the bandwidth left 1.5 to 3 MHz at ss and ff.
      - high
      - Pump current from a fraction of vdd across res_high_po, so that Icp·R
-       tracks the filter. Kvco held within ±15%, b = 16.
-     - pump bench (icp_r_v at every corner). Model bench rows bandwidth and
-       phase_margin, with the figures at the span ends beside them (R24).
+       tracks the filter. Kvco held within ±15%, b = 16 or more.
+     - Model bench rows bandwidth (2.20 to 2.74 MHz) and phase_margin (52.7
+       to 55.0 deg), model, CI 3ab4e89, with the figures at the span ends
+       beside them (R24). The pump bench prints icp_r_v at every corner, but
+       no row holds it.
    * - R4
      - Standby during the second search step kept trial code 1100, and the
        wake never locked. A restart write in standby drove the code to 1111.
@@ -65,7 +71,8 @@ named without a figure, you read the figure from the CI run.
      - band_valid, as described in the Control logic document under Standby
        and wake, and band commands that wait for a safe state.
      - Logic bench cases standby_in_step_1 to standby_in_step_4,
-       standby_through_reset and restart_in_standby.
+       standby_through_reset and restart_in_standby (row logic_bench,
+       CI 3ab4e89).
    * - R5
      - A model with one gain and no window passed the ramp and wake rows by
        construction.
@@ -76,42 +83,42 @@ named without a figure, you read the figure from the CI run.
        tristate detector's reset delay and offset. An exit from the window
        counts as a drop, and the wake case chooses the band at one
        temperature end and wakes at the other.
-     - Model bench rows wake_lock, ramp_lock_drops and ramp_band_changes.
-       Known-answer tests in which a drift larger than the reach reports a
-       drop and a linear plant follows the closed-form second-order step.
+     - Model bench rows ramp_lock_drops and ramp_band_changes (0 and 0) and
+       wake_lock, which is open at ss (3.21 us against 3 us, model,
+       CI 3ab4e89). Unit tests test_a_drift_beyond_the_reach_reports_a_drop
+       and test_a_linear_loop_follows_the_second_order_step_response.
    * - R6
      - A fixed coil Q of 11 hid that start-up at ss and 125 C needs 34% more
        transconductance.
      - medium
      - The coil's series resistance carries met5's temperature coefficient and
        start-up is sized at ss and 125 C.
-     - vco bench at ss and 125 C, which prints amplitude_v and start_ns
-       (row vco_start).
+     - vco bench at ss and 125 C, which prints amplitude_v and start_ns, row
+       vco_start (34.4 ns at worst, at ss and 125 C, against 100 ns,
+       extracted, CI 3ab4e89).
    * - R7
      - Mismatch and a long reset delay added up to 12.5 to 17.5 ps of static
        offset against the 10 ps row.
      - medium
      - Up and down currents within 2% over the window. The tristate NAND
-       detector (R15) resets through a two-inverter delay stage of 92 ps at
-       tt, 123 ps at ss and 72 ps at ff, and the pump's upb pull-down is
-       2.4 um.
-     - pump bench (row pump_offset, the worst of the low, mid and high
-       window points). It reads 6.45 ps at tt, 6.75 ps at ss and 6.48 ps at
-       ff.
+       detector (R15) resets through a two-inverter delay stage just long
+       enough for the pump's switches to turn fully on, and the pump's upb
+       pull-down is 2.4 um.
+     - pump bench, row pump_offset (worst of the low, mid and high window
+       points), which is open: 10.44, 11.02 and 14.04 ps at tt, ss and ff,
+       CI 3ab4e89. The detector's buffered states (R27) moved every point by
+       about -4 ps.
    * - R8
      - 3 us of closed loop at 3.2 GHz took about 40 minutes a corner.
      - medium
      - Start from a preset lock voltage with a 0.5 ns phase step and run
-       1.2 us at 50 points a tank cycle (6.25 ps), so that the loop bench and
-       the fault reruns fit CI's 30 minutes. The band runs that set the
+       1.2 us at 50 points a tank cycle (6.25 ps). The band runs that set the
        lock voltage use the same step, because integration at that step
        moves the tank's frequency by a few MHz. The split run is not wired.
-     - loop bench, which prints cpu_s. A design run of the loop at tt with
-       the earlier filter and detector took 1132 s of CPU at 6.25 ps against
-       about 1400 s at 5 ps, with a lock error of 1.94 ps against 1.52 ps.
-       In the first clean-clone CI run of the joined loop (1.5 us, 60 pF
-       filter) the error still moved by 0.09 to 0.15 ps a cycle at the end,
-       so the transistor run ends on the C1 tail. This stays open.
+     - loop bench, which prints cpu_s: 3437, 3316 and 3569 s at tt, ss and
+       ff with the settled start's runs (loop 9ecc125), over the 30 minutes
+       past which the split run must stand in. The error still moves by 0.14
+       to 0.16 ps a cycle at the end of the run. This stays open.
    * - R9
      - The first count could start while the filter's big capacitor still
        charged through R, 0.3 V short. cml2cmos and cp took currents that the
@@ -119,10 +126,11 @@ named without a figure, you read the figure from the CI run.
      - medium
      - A 128-cycle bias wait, a preset that drives vctrl and the filter's
        capacitor node, and bias outputs ib_cp and ib_buf.
-     - pump bench, whose preset run prints preset_settle_ns with both nodes.
-       Every cold start in the logic bench checks 128 cycles from en_bias to
-       en_osc, and the model bench's cold start (row cold_lock) uses the
-       bias start measured at the corner (bias_start_us).
+     - pump bench, whose preset run prints preset_settle_ns with both nodes,
+       held by no row. Every cold start in the logic bench checks 128 cycles
+       from en_bias to en_osc (CI 3ab4e89). The model bench's cold start
+       (row cold_lock, 13.15 to 13.56 us, model, CI 3ab4e89) uses the bias
+       start measured at the corner.
    * - R10
      - A forced band that cannot lock (0000 at typical) leaves the sequencer
        waiting for lock, and the next band command is held for a state that
@@ -131,7 +139,7 @@ named without a figure, you read the figure from the CI run.
      - Band commands also act while waiting for lock and after lol, and are
        held only during a band search or a timed start-up wait.
      - Logic bench cases forced_cannot_lock_then_band and
-       forced_cannot_lock_then_restart.
+       forced_cannot_lock_then_restart (CI 3ab4e89).
    * - R11
      - The bias bench started the block by a supply ramp, but the chip starts
        it by en on a settled supply, where a capacitor-kicked start-up can stay
@@ -139,51 +147,54 @@ named without a figure, you read the figure from the CI run.
      - high
      - The start-up senses the zero-current state, and the bench starts the
        block both ways and reports the slower.
-     - bias bench (rows bias_start and bias_start_ends).
+     - bias bench rows bias_start (0.061 to 0.069 us), bias_start_ends
+       (0.052 to 0.076 us) and bias_start_slow (0 us after a 100 us ramp),
+       CI 3ab4e89.
    * - R12
      - No run showed the oscillator starting from its enable. A tank started by
        .ic can keep oscillating where its small-signal gain is below one.
      - high
      - The vco bench starts the oscillator and buffer by en, with no initial
        condition, at every corner and both temperature ends.
-     - vco bench (row vco_start). The model bench measures the start from en
-       at the corner (osc_start_ns) and uses it in its cold start and wake
-       (rows cold_lock and wake_lock).
+     - vco bench, row vco_start (12.9 to 34.4 ns, extracted, CI 3ab4e89).
+       The model bench measures the start from en at the corner and uses it
+       in its cold start and wake (rows cold_lock and wake_lock).
    * - R13
      - band_valid survived a failed search triggered by lol, so every later
        wake reused the failed code.
      - high
      - Clear band_valid at the start of every search and set it only on
        success.
-     - Logic bench cases failed_lol_search_then_wake and lol_with_search.
-       The planted fault lol_search_keeps_band_valid, which leaves band_valid
-       set at a lol search, gives 6 failures in the logic bench.
+     - Logic bench cases failed_lol_search_then_wake and lol_with_search
+       (CI 3ab4e89). The planted fault lol_search_keeps_band_valid, which
+       leaves band_valid set at a lol search, must fail logic_bench in the
+       faults pass of every CI run.
    * - R14
      - The extracted prescaler was simulated only in its own bench, so no run
        showed the loop, the band table or the PHY clock with the drawn block.
      - medium
      - The drawn cml2cmos and tspc_div2 carry their ``layout`` key in the
        loop's configuration, so every bench that contains them (loop, model,
-       vco, div, power, pump, port and leak) simulates their extracted
-       netlists, and both divide-by-2 instances use the drawn cell. Their
-       own configuration holds the extracted pair to prescaler_fmax.
-     - Prescaler bench (row prescaler_fmax, DRC and LVS in the prescaler
-       configuration), and the loop, vco, div and power benches on the
-       extracted cells in CI.
+       gain, wake, vco, div, power, pump, port and leak) simulates their
+       extracted netlists, and both divide-by-2 instances use the drawn cell.
+       Their own configuration holds the extracted pair to prescaler_fmax.
+     - Prescaler configuration (row prescaler_fmax, DRC and LVS), which
+       ended in SIGNOFF PASS in CI 3ab4e89. The loop, vco, div and power
+       benches on the extracted cells (CI 3ab4e89 and loop 9ecc125).
    * - R15
      - The detector is a dynamic arm-and-evaluate design, not the tristate
        NAND detector, and its reset has no delay stage.
      - high
      - A tristate NAND detector. Inverting receivers (ckr, ckf) are matched
-       within 2.5 ps at every corner. Two flip-flops of four NAND gates are
-       reset by a 4-input NAND through a two-inverter delay stage (92 ps
-       at tt, 123 ps at ss, 72 ps at ff), and the drivers are sized so that
-       each output pair crosses within 12 ps.
-     - Detector bench at tt, ss, ff and both temperature ends, which finds
-       no dead zone down to 0.5 ps and a delay of 186 to 309 ps. Pump bench
-       rows pump_offset, spur and spur_mismatch (-77.62 dBc at tt,
-       -73.40 dBc at ss, -77.86 dBc at ff, and -78.41 to -71.68 dBc over the
-       8 mismatch samples at ss).
+       for the loop's real edges. Two flip-flops of four NAND gates are reset
+       by a NAND of both buffered states through a two-inverter delay stage,
+       and the drivers are sized so that each output pair crosses within
+       about 12 ps.
+     - pfd bench at every corner and both temperature ends, rows pwin_low,
+       pwin_high and pump_gain (CI 3ab4e89). It prints dead_zone_ps, which
+       no row holds. pump bench rows spur (-73.71 to -71.93 dBc), spur_mismatch
+       (-69.1 dBc at worst over 8 samples at ss) and pump_offset (open, R7),
+       extracted, CI 3ab4e89.
    * - R16
      - The transistor loop ended 31 to 42 ps off, for a reason no bench
        showed.
@@ -197,9 +208,10 @@ named without a figure, you read the figure from the CI run.
        detector and pump benches and the loop deck start it with both states
        idle.
      - loop bench, which prints the error at the pins and at the detector's
-       core and its slope over the last 20 cycles (rows lock_tt and lock).
-       pump bench (row pump_offset). leak bench (row leak). The transistor
-       run still ends on the C1 tail (R8).
+       core and its slope over the last 20 cycles, rows lock_tt and lock
+       (2.45 to 9.76 ps, extracted, loop 9ecc125). pump bench row pump_offset
+       (open, R7). leak bench row leak (0.16 to 0.64 nA, CI 3ab4e89). The
+       transistor run still ends while the error moves (R8).
    * - R17
      - The slow corner seemed to settle with a correction of the wrong sign,
        because the charge was sampled at an arbitrary phase of the tank
@@ -208,24 +220,29 @@ named without a figure, you read the figure from the CI run.
      - The loop bench takes the charge of each cycle from window averages
        over whole tank periods while the pump is idle, with a known-answer
        test. The leak bench holds the control node with the pump idle and
-       the oscillator running, and reads 0.16 to 1.82 nA at every corner and
-       both temperature ends, so the drift was not leakage.
-     - loop bench (rows lock_cycles and lock_tt_cycles) and the tests of
-       ``gopril/measure.py``. leak bench (row leak, 40 nA at most).
+       the oscillator running, and reads 0.16 to 0.64 nA at every corner and
+       both temperature ends (extracted, CI 3ab4e89), so the drift was not
+       leakage.
+     - loop bench rows lock_tt_cycles and lock_cycles: 10 of 10 at tt and
+       ss, 0 of 10 at ff, so lock_cycles is open (extracted, loop 9ecc125).
+       Unit tests of ``gopril/measure.py``, among them
+       test_correction_averages_out_the_tank_ripple and
+       test_good_cycles_need_the_count_and_an_opposed_correction. leak
+       bench row leak.
    * - R18
      - The oscillator's control port loads the filter with 1.05 to 2.1 pF,
        not 0.2 pF.
      - high
-     - The filter is resized with the port measured by the port bench (1.0
-       to 3.0 pF at 2 MHz across the window): R = 8.1 kohm (Icp·R = 1.62 V),
-       C1 = 80 pF, C2 = 0.70 pF, R3 = 2.0 kohm and C3 = 0.10 pF. With the
-       measured port and Kvco at each lock point and span end, the open-loop
-       model gives a margin of 55.25 degrees at worst, at the span ends, and
-       a crossover of 1.51 to 2.78 MHz (model). The model and loop benches measure the
-       port at the corner.
-     - Model bench rows bandwidth and phase_margin. loop bench row
-       model_agreement. The planted fault c1_unit_on_vctrl, which moves 4 pF
-       from C1 to C2, must take phase_margin below 50 degrees.
+     - The filter is sized with the port that the port bench measures and
+       with the measured Kvco and pump gain at each lock point: R = 8.5 kohm,
+       C1 = 60 pF, C2 = 0.70 pF, R3 = 2.0 kohm and C3 = 0.10 pF. The model
+       and loop benches measure the port at the corner.
+     - Model bench rows bandwidth and phase_margin, and gain bench rows
+       loop_gain_bw and loop_gain_pm (same figures, CI 3ab4e89). loop bench
+       row model_agreement (4.40 to 5.63%, loop 9ecc125). The planted fault
+       c1_unit_on_vctrl, which moves one 4 pF unit from C1 to C2, must take
+       loop_gain_pm below 50 degrees, and did in the faults pass of
+       CI 3ab4e89.
    * - R19
      - The transistor loop and CI did not fit their time.
      - high
@@ -235,10 +252,11 @@ named without a figure, you read the figure from the CI run.
        exists as bench loop_behavioural, but no row uses it and the ten
        transistor cycles started in lock are not wired, so the split run
        does not yet stand in.
-     - loop bench's cpu_s at each corner and the elapsed and CPU minutes
-       that ``.ci/run`` prints: 927 to 1030 s of CPU for the loop bench and
-       23 minutes and 139.0 CPU-minutes for CI (clean-clone CI run of
-       29ad89a). The split run stays open.
+     - loop bench's cpu_s (3316 to 3569 s, loop 9ecc125) and the elapsed
+       and CPU minutes that ``.ci/run`` prints: 96 minutes on 8 cores and
+       543 CPU-minutes in CI 3ab4e89, on a machine shared with other runs and
+       with its loop benches stopped. This is open against the 30 minutes
+       aimed for, and so is the split run.
    * - R20
      - offset_ps left out mid-rail, and no bench judges pwin.
      - medium
@@ -246,12 +264,12 @@ named without a figure, you read the figure from the CI run.
        comes from a NAND of both detector states into 12 kohm of res_high_po
        and about 10 fF, and a static master-slave flip-flop samples it at
        each comparison and holds it until the next. The detector bench
-       sweeps the phase error at every corner and both temperature ends, and
-       pwin rises between 183.1 ps (ff, -40 C) and 410.0 ps (ss, -40 C).
-     - pump bench (row pump_offset). Detector bench rows pwin_low (150 ps at
-       least) and pwin_high (450 ps at most). The planted fault
-       pwin_short_resistor, a 1.2 um window resistor in place of 12 um,
-       fails pwin_low at ff (58.3 ps).
+       sweeps the phase error at every corner and both temperature ends.
+     - pump bench row pump_offset (open, R7). pfd bench rows pwin_low
+       (176.6 ps at worst, at ff and -40 C, against 150 ps) and pwin_high
+       (397.0 ps at worst, at ss and -40 C, against 450 ps), CI 3ab4e89.
+       The planted fault pwin_short_resistor, a 1.2 um window resistor in
+       place of 12 um, must fail pwin_low in the faults pass.
    * - R21
      - The varactor feeds put a lag of 10 to 12 degrees into the oscillator's
        gain near the crossover.
@@ -260,11 +278,12 @@ named without a figure, you read the figure from the CI run.
        string of six 0.41 kohm units at 0.5, 0.667 and 0.833 of vdd, which
        en switches off (0.74 mA). The port bench measures the transfer from
        vctrl to the varactors, and the model takes it into its open-loop
-       gain. The lag at 2.2 MHz is 1.87 degrees at tt, 1.89 at ss and 1.80
-       at ff, where the first cut measured 10.3 to 11.3 degrees at tt.
-     - port bench (row varactor_lag, 3 degrees at most). Model bench rows
-       bandwidth and phase_margin. loop bench row model_agreement, printed
-       with the undershoot of the transistors and of the model.
+       gain.
+     - port bench row varactor_lag (1.80 to 1.89 degrees at 2.2 MHz against
+       3, extracted, CI 3ab4e89, where the first cut measured 10.3 to 11.3
+       degrees at tt). Model bench rows bandwidth and phase_margin. loop bench
+       row model_agreement, printed with the undershoot of the transistors
+       and of the model.
    * - R22
      - Band commands in standby and while locked bring R4 back.
      - high
@@ -272,23 +291,19 @@ named without a figure, you read the figure from the CI run.
        standby falls, and a band move while locked drops lock without lol,
        as described in the Control logic document under Band commands.
      - Logic bench cases restart_in_standby, force_in_standby and
-       force_while_locked.
+       force_while_locked (CI 3ab4e89).
    * - R23
      - The dividers restart at an arbitrary phase on wake.
      - high
      - en_div leaves a flop, so the dividers are released on a reference
-       edge once the oscillator runs. div8 held its count while disabled,
-       so fb still came back at a phase that depended on where it stopped.
-       div8 now presets its count to 4 while disabled, so fb first rises on
-       the 8th clk_div4 edge after the release, about one reference period
-       later.
+       edge once the oscillator runs. div8 presets its count to 4 while
+       disabled, so fb first rises on the 8th clk_div4 edge after the
+       release, about one reference period later.
      - The model bench's restart run measures the latency from release to
-       fb's first rise on transistors at the corner (9.91 to 10.43 ns mean,
-       0.31 to 0.63 ns spread at tt, ss and ff and both temperature ends in
-       schematic design runs), and wake_lock starts from that phase and
-       spread. Every cold start
-       and wake in the logic bench checks that en_div rises exactly 32
-       cycles after en_osc.
+       fb's first rise on transistors at the corner (9.97 to 10.48 ns,
+       extracted, CI 3ab4e89), and wake_lock starts from that phase and
+       spread. Every cold start and wake in the logic bench checks that
+       en_div rises exactly 32 cycles after en_osc.
    * - R24
      - The bandwidth holds at mid-rail but not at the lock points that drift
        reaches.
@@ -299,8 +314,10 @@ named without a figure, you read the figure from the CI run.
        local Kvco within 56 MHz of mid-rail is 195 MHz/V (ss, -40 C), where
        0.77 pF gave 121 MHz/V (ff, -40 C), in port_design bench runs.
      - Model bench figures span_bw_low_mhz, span_bw_high_mhz and
-       span_pm_deg, printed beside the bandwidth and phase_margin rows, and
-       row wake_lock.
+       span_pm_deg (crossover 1.82 to 2.88 MHz and margin 50.7 degrees at
+       worst over the reachable lock points, model, CI 3ab4e89), printed
+       beside the rows bandwidth and phase_margin and held by neither. Row
+       wake_lock, open at ss.
    * - R25
      - The CI time budget missed the model passes and the fault reruns.
      - medium
@@ -308,26 +325,26 @@ named without a figure, you read the figure from the CI run.
        their own blocks at the corner. The loop bench measures only what the
        step needs, and the model bench takes 7-point curves only for the
        bands that the search picks. The noise estimate finds the edge stages'
-       trip points in a deck of its own (7 to 16 s against 34 to 55 s). The
-       faults are aimed at short benches, except c1_unit_on_vctrl, which
-       reruns the model bench at every corner. See also R19.
-     - The model bench's cpu_blocks_s, the loop bench's cpu_s, and the
-       elapsed and CPU minutes that ``.ci/run`` prints. One model pass took
-       249 to 326 s of CPU (model bench, CI run of 29ad89a), above the
-       5 minutes aimed for at ff, which stays open.
+       trip points in a deck of its own. The faults are aimed at short
+       benches, and c1_unit_on_vctrl now reruns the short gain bench in place
+       of the model bench.
+     - The model bench's CPU time, 1103 to 1194 s a corner in CI 3ab4e89,
+       above the 5 minutes aimed for, and the CI log's elapsed and CPU
+       minutes (R19). Both are open.
    * - R26
      - The varactor wells put the tank's second harmonic on the control line,
        59 mV peak to peak at 6.4 GHz at the pump (design run of the
        oscillator with its filter at tt).
      - high
      - A third pole from R3 = 2.0 kohm between vctrl and the varactor row
-       and C3 = 0.10 pF at the row, 15 to 22 times the crossover with the
-       port (model), and C2 = 0.70 pF at the pump. The leak bench measures
-       the ripple at the pump's node with the oscillator running, 0.34 to
-       1.55 mV (ff, -40 C). The pump bench still measures its offset
-       without the oscillator.
-     - leak bench (row pump_ripple, 2 mV at most). loop bench, which prints
-       ripple_mv at the pump and ripple_row_mv at the row.
+       and C3 = 0.10 pF at the row, at 37.9 to 39.8 MHz, 14.5 to 17.2 times
+       the crossover (model, CI 3ab4e89), and C2 = 0.70 pF at the pump.
+     - leak bench row pump_ripple (0.34 to 1.55 mV against 2 mV, extracted,
+       CI 3ab4e89). loop bench, which prints ripple_mv at the pump, 0.88 to
+       2.93 mV peak to peak (loop 9ecc125), above the 2 mV designed for at
+       ff, held by no row. The pump bench still measures its offset with the
+       oscillator off, so nothing covers the ripple's effect on the offset
+       outside the closed loop.
    * - R27
      - Near lock the pump's charge against error rose 1.8 times as fast as
        its static current (300, 373 and 461 uA at ss, tt and ff), while
@@ -345,13 +362,12 @@ named without a figure, you read the figure from the CI run.
        zero-charge point, from a 2 ps sweep to 6 ps either side, for the
        bandwidth, the margin and the noise transfer, and prints it beside
        the static current.
-     - pfd bench (row pump_gain, 0.85 to 1.15 of the static current at
-       every corner: 0.89 to 1.10). Model bench rows bandwidth (2.20 to
-       2.74 MHz) and phase_margin (52.7 to 55.0 degrees), and the gain
-       bench's rows loop_gain_bw and loop_gain_pm, at which the
-       c1_unit_on_vctrl fault is aimed (CI run of 3ab4e89). The buffered
-       states moved the pump's offset by about -4 ps, so pump_offset reads
-       10.4 to 14.0 ps and is open.
+     - pfd bench, row pump_gain (0.89 to 1.10 of the static current against
+       0.85 to 1.15). Model bench rows bandwidth (2.20 to 2.74 MHz) and
+       phase_margin (52.7 to 55.0 degrees), and the gain bench's rows
+       loop_gain_bw and loop_gain_pm, at which the c1_unit_on_vctrl fault is
+       aimed (all CI 3ab4e89). The buffered states moved the pump's offset
+       by about -4 ps, so pump_offset is open (R7).
    * - R28
      - The loop bench placed vctrl from band runs counted 7 to 10 ns after
        the kick, and the loop settled 10 to 30 mV away from it, a frequency
@@ -365,10 +381,11 @@ named without a figure, you read the figure from the CI run.
        step starts from the same offset, and its band table is moved by the
        drift between its early count and the settled tank.
      - loop bench figures settling_ns, preset_settling_ns, start_offset_mhz
-       (under 1 MHz) and loop_offset_mhz, and row model_agreement. The start
-       offset reads +0.009, -0.041 and -0.186 MHz at tt, ss and ff, and the
-       model follows the transistors within 4.4, 5.4 and 5.6% of the step
-       (loop bench, `signoff sim` run on 9ecc125).
+       and loop_offset_mhz, and row model_agreement. The start offset reads
+       +0.009, -0.041 and -0.186 MHz at tt, ss and ff, under the 1 MHz
+       aimed for, and the model follows the transistors within 4.40, 5.40
+       and 5.63% of the step (extracted, loop 9ecc125). No row holds the
+       start offset.
    * - R29
      - The logic bench's plant took typed-in typical values that still held
        the first loop's filter and an early port fit, so its wake and cold
@@ -378,9 +395,15 @@ named without a figure, you read the figure from the CI run.
        A run of it at tt is kept as the case file
        ``tests/cases/model/typical_parameters.json``, whose header names the
        run, and the logic bench and the model's tests load it.
-     - logic bench rows logic_bench and logic_checks on that file, and a
-       unit test that fails when its filter differs from ``spice/lpf.spice``
-       by more than 5% (one missing C1 unit is 6.7%).
+     - logic bench rows logic_bench and logic_checks on that file
+       (CI 3ab4e89). Unit tests test_typical_filter_matches_the_netlist and
+       test_one_c1_unit_less_fails, which fail when its filter differs from
+       ``spice/lpf.spice`` by more than 5%. Nothing covers the rest of the
+       file: it comes from a model bench run at tt on commit b58f93c, before
+       the detector's states were buffered, and holds a gain near lock of
+       382 uA against the 209 uA that the model bench now measures at tt
+       (CI 3ab4e89), so the bench again closes around a loop faster than the
+       one built.
    * - R30
      - The detector had no reset, so the reference, which keeps running
        through standby while fb is stopped, armed its up state. At wake the
@@ -391,16 +414,20 @@ named without a figure, you read the figure from the CI run.
      - The detector takes an en input, fed from en_div, that holds both states
        reset while the dividers are held. It acts on the first inverter of
        the reset delay, which becomes a NAND, so the reset delay and pwin keep
-       their timing (pwin_low, pwin_high and pump_offset rerun with it).
+       their timing. The RTL enables the pump and releases preset one cycle
+       after the dividers' release, and the model follows that order.
      - wake bench (row wake_excursion), which runs the first 300 ns after
        the dividers' release on transistors with en_div, preset and en_cp
        driven in the logic's order, and prints how high up and dn rise while
        en_div is low. The clear holds at tt, ss and ff, but the row is open
-       at ss and ff (455.1 and 358.0 mV against 340 mV, CI run of 3ab4e89),
-       because the pump's up source comes on 90 to 120 ns after en_cp's rise
-       (design failures, Detector clear and wake, Charge pump). The logic
-       bench checks the order edge by edge, and the model's wake follows it
-       (row wake_lock, open at ss with 3.21 us).
+       at ss and ff (455.1 and 358.0 mV against 340 mV, extracted,
+       CI 3ab4e89), because the pump's up source comes on 90 to 120 ns after
+       en_cp's rise (P1). The logic bench checks the order edge by edge, and
+       the planted fault wake_pump_with_dividers, which enables the pump on
+       the release, must fail logic_bench. Unit tests
+       test_the_detector_is_cleared_while_the_dividers_are_held and
+       test_the_first_comparison_after_a_wake_is_fb_against_the_next_reference_edge.
+       The model's wake follows the order (row wake_lock, open at ss).
    * - R31
      - At ss devices and passives, 1.71 V and -40 C, the pump bench's offset
        read 35.8 ps at the window's high point, and a mismatch sample
@@ -411,7 +438,110 @@ named without a figure, you read the figure from the CI run.
        48 um output PMOS bring it within 23 mV, and an up replica 1.5%
        narrower than an eighth of the output centres the offset over the
        window.
-     - pump bench at ss and -40 C (row pump_offset_cold, 10 ps at most,
-       8.02 ps in the CI run of 3ab4e89). The eight mismatch samples were
-       not rerun at that crossing, which stays listed in
-       ``signoff/pending``.
+     - pump bench at ss and -40 C, row pump_offset_cold (8.02 ps against
+       10 ps, extracted, CI 3ab4e89). The eight mismatch samples were not
+       rerun at that crossing, so nothing covers that case, and it stays in
+       the open list (P6).
+
+Findings of the project's own
+-----------------------------
+
+These came up in the project's own runs after the review, and each stands in
+the open list or the Design failures document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - After en rises, the pump's up current takes 212, 300 and 207 ns to
+       settle within 2% at tt, ss and ff, because en low pulls vbp to the
+       rail and the matching amplifier slews it back (pump_wake bench,
+       schematic, runs outside CI). At wake the error grows before the loop
+       answers it.
+     - high
+     - None kept. Biased sources with drain switches brought the up current
+       to 40 to 53 ns, but raised pump_offset_cold to 18 to 25 ps.
+     - wake bench row wake_excursion, open at ss and ff (R30). The pump_wake
+       bench prints wake_up_ns and wake_dn_ns, and no row holds them.
+   * - P2
+     - In the closed loop at ff the 6.4 GHz ripple at the pump's node reads
+       2.93 mV peak to peak (loop 9ecc125), above the 2 mV designed for,
+       while the leak bench reads 1.55 mV at worst.
+     - medium
+     - None yet. The third pole is not resized.
+     - The loop bench prints ripple_mv, and no row holds it. Row
+       pump_ripple holds the leak bench's case only.
+   * - P3
+     - The transistor loop's error still moves by 0.14 to 0.16 ps a cycle at
+       the end of its 1.2 us run (loop 9ecc125), so the lock rows are taken
+       before the loop has settled.
+     - medium
+     - None yet. The split run that would carry the settling further is not
+       wired.
+     - The loop bench prints slope_ps_per_cycle, and no row bounds it. Row
+       lock_cycles is open at ff (R17).
+   * - P4
+     - The pump bench measures the static offset with the oscillator off, so
+       the ripple that the running oscillator puts on the pump's node does
+       not enter the pump_offset row.
+     - medium
+     - None yet.
+     - Nothing covers it outside the closed loop, whose rows lock and
+       lock_tt take the settled error with the ripple present.
+   * - P5
+     - The pump's replica sink sets most of the pump's noise, copied eight
+       times into the up source, and the pump is the largest source in the
+       jitter estimate (noise design runs at tt).
+     - low
+     - None. Jitter meets its row.
+     - Model bench row jitter (0.378 ps at tt, estimate, CI 3ab4e89), which
+       holds the total only. No row holds the pump's share.
+   * - P6
+     - At ss devices and passives, 1.71 V and -40 C, one of the pump bench's
+       eight mismatch samples stopped with a time step too small in the
+       varactor during the bench's own Kvco run (``make crossings``, before
+       the buffer was widened).
+     - medium
+     - The buffer was widened for R31. The samples were not rerun.
+     - Nothing covers it. The case stays in the open list.
+   * - P7
+     - The flicker noise of the oscillator's bias diode, mirrored into the
+       tail, sets the 1 MHz phase noise at every corner (noise design runs).
+     - low
+     - None. A larger diode or an RC on vb would gain several dB.
+     - Stretch row vco_phase_noise at ss (-116.8 dBc/Hz, estimate,
+       CI 3ab4e89). At ff the estimate reads -108.5 dBc/Hz, and no row holds
+       that corner.
+   * - P8
+     - The model extends its band table in a straight line past the window
+       to the rails, and its plant cannot change the band table during a
+       run.
+     - low
+     - The logic bench works round both with shifted tables and a second
+       temperature point.
+     - Nothing covers it.
+   * - P9
+     - The temperature ramps run in the model with the logic's rules written
+       in Python, and the logic bench has no ramp case on the RTL.
+     - medium
+     - None yet.
+     - Model bench rows ramp_lock_drops and ramp_band_changes cover the
+       Python rules. Nothing runs the ramps on the RTL.
+   * - P10
+     - ngspice picks the kit's model bin by a device's total width, so
+       Magic's parallel fingers merged as one wide device carried 3 to 6.5%
+       more current than the fingers (design runs, Design failures,
+       Extracted netlists).
+     - medium
+     - The merged device keeps the finger's width and takes the number of
+       fingers as m and mult.
+     - Unit test test_parallel_fingers_merge, and ``make extracted``, which
+       matches the merged netlists against the schematics. The schematics
+       write multi-finger transistors as one wide device, so they carry the
+       same bin shift, and nothing covers that.

@@ -14,6 +14,7 @@ def main(table, picture):
     data = np.genfromtxt(table, delimiter=",", names=True)
     if data.size < 2:
         raise SystemExit(f"{table}: fewer than two cycles")
+    print(f"plotting {data.size} cycles from {table}")
     time_us = data["t_ref_s"] * 1e6
 
     # Phase error and control voltage against time

@@ -33,6 +33,7 @@ def main(table, picture, note=""):
     figure.tight_layout()
     Path(picture).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(picture)
+    print(f"wrote {picture}")
 
 
 if __name__ == "__main__":

@@ -97,7 +97,8 @@ Operating conditions
      - 50
      -
      - ohm
-     - 0 to vdd with 100 ps edges, into the pad's 300 fF
+     - 0 to vdd with 100 ps edges, into about 300 fF of pad, as in the
+       benches
    * - clk_phy load
      -
      - 50
@@ -109,7 +110,7 @@ Operating conditions
      -
      - vdd/2 + 0.45
      - V
-     - pump current within 10% over it
+     - the pump is designed to hold its current within 10% over it
 
 The figures of this datasheet come from three corners of process, supply and
 temperature. The oscillator, divider, prescaler, detector, leakage and bias
@@ -1130,10 +1131,9 @@ run (extracted, loop 9ecc125), and the split run that would carry the settling
 further is not wired. The pump's offset is measured with the oscillator off.
 The pump's up current takes 207 to 300 ns to settle within 2% after en rises
 (schematic, runs of the pump_wake development bench at tt, ss and ff outside
-CI). The temperature ramps run the model with the logic's
-rules written in Python, not the RTL. The pump and the oscillator's bias diode
-set most of the jitter and of the 1 MHz phase noise. The CI run takes longer
-than its aim.
+CI). The temperature ramps run the model with the logic's rules written in
+Python, not the RTL. The pump and the oscillator's bias diode set most of the
+jitter and of the 1 MHz phase noise. The CI run takes longer than its aim.
 
 Drawn cells
 -----------
@@ -1208,7 +1208,8 @@ Plots
 
    Phase noise at the output by source at tt, an estimate from the impulse
    sensitivity function and .noise (model, from the table that the model
-   bench wrote in CI 3ab4e89). Drawn by ``scripts/plot_noise.py``.
+   bench wrote in CI 3ab4e89). Drawn by ``scripts/plot_noise.py`` from the
+   ``phase_noise.csv`` that the model bench writes beside its log.
 
 .. figure:: plots/prescaler_layout.png
 

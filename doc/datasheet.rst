@@ -187,7 +187,7 @@ Analog top ports
    * - b0, b1, b2, b3
      - input
      - digital
-     - 0 or vdd, static while the loop runs
+     - 0 or vdd, from the logic's band outputs
      - band code, b0 the least significant bit, frequency rising with the
        code
    * - en_bias
@@ -227,7 +227,7 @@ Analog top ports
      - analog
      - vdd/2 ± 0.45 V in lock
      - control voltage. Leave it unconnected, because a probe's capacitance
-       adds to C2 (0.70 pF) and its leakage to the node's 40 nA.
+       adds to C2 (0.70 pF) and its leakage to the node's budget of 40 nA.
    * - vfilt
      - output
      - analog

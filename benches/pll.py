@@ -5,7 +5,7 @@ import argparse
 import math
 import sys
 import threading
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -429,15 +429,13 @@ def time_domain(parameters, temp):
     wake = max(cases, key=lambda case: case["seconds"])
 
     # Ramp across the range from a band chosen at either end
-    # The two ramps are 1.65 million cycles each, so they run side by side.
     drops = changes = 0
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        ramps = [pool.submit(sequence.ramp, parameters, start, stop) for start, stop in (ENDS, ENDS[::-1])]
-        results = [ramp.result() for ramp in ramps]
-    for (start, stop), result in zip((ENDS, ENDS[::-1]), results):
+    for start, stop in (ENDS, ENDS[::-1]):
+        result = sequence.ramp(parameters, start, stop)
         print(f"ramp {start:g} to {stop:g} C: band {result['band']:04b}, {result['lol']} lol, "
               f"{result['window_exits']} window exits, {result['band_changes']} band changes, "
-              f"vctrl {result['vctrl_low']:.3f} to {result['vctrl_high']:.3f} V", flush=True)
+              f"vctrl {result['vctrl_low']:.4f} to {result['vctrl_high']:.4f} V, "
+              f"{result['cycles_run']} of {result['cycles']} cycles run", flush=True)
         drops += result["drops"]
         changes += result["band_changes"]
 
@@ -467,14 +465,20 @@ def model_bench(corner, folder):
     print(f"bias_start_us = {parameters.bias_start_s * 1e6:.4f}")
     print(f"restart_phase_ns = {parameters.restart_phase_s * 1e9:.4f}")
 
+    print(f"cpu_inputs_s = {tables.cpu_seconds():.1f}", flush=True)
+
     # Run the time domain, then the frequency domain at the lock points it found
     bands, figures = time_domain(parameters, temp)
+    print(f"cpu_time_domain_s = {tables.cpu_seconds():.1f}", flush=True)
     loop, bandwidth, margin = frequency_domain(parameters, temp, bands)
 
     # Estimate the noise
     inputs = noise.measure(corner, folder, band, volts)
+    print(f"cpu_noise_s = {tables.cpu_seconds():.1f}", flush=True)
     estimate = noise.estimate(inputs, lambda frequency: openloop.open_loop(frequency, loop), pump_gain=loop.pump_gain,
                               kvco=loop.kvco, folder=folder)
+    for name, value in inputs.cpu_steps.items():
+        print(f"cpu_noise_{name}_s = {value:.1f}")
     for name, value in estimate["jitter_by_source_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")
 

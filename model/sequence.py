@@ -15,6 +15,8 @@ LOCK_CYCLES = 32
 LOL_CYCLES = 4
 LOCKED_COUNT_TOLERANCE = 2
 SETTLED_ERROR = 20e-12
+STAIR_C = 0.25
+STAIR_SETTLE = 100
 
 
 @dataclass
@@ -238,8 +240,14 @@ def wake_cases(parameters, bands, phases):
     return results
 
 
-def ramp(parameters, start_c, stop_c, rate_c_per_s=10e3, report=None):
-    """Lock drops and band changes on a temperature ramp, from a band chosen at start_c."""
+def ramp(parameters, start_c, stop_c, rate_c_per_s=10e3, stair_c=STAIR_C, settle=STAIR_SETTLE):
+    """Lock drops and band changes on a temperature ramp, from a band chosen at start_c.
+
+    While lock is asserted the ramp runs as a staircase: each stair of stair_c jumps the
+    temperature over its first cycles at once and runs its last `settle` cycles one by one at the
+    ramp's rate. The loop follows a 10 C/ms ramp within femtoseconds, so the skipped cycles repeat
+    the lock point. Out of lock, every cycle runs. stair_c of zero runs every cycle throughout.
+    """
     loop = Loop(parameters, start_c, record=False)
     loop.cold_start()
     loop.track(4000, stop_after_lock=200)
@@ -251,18 +259,22 @@ def ramp(parameters, start_c, stop_c, rate_c_per_s=10e3, report=None):
     band = loop.band
     cycles = int(round(abs(stop_c - start_c) / rate_c_per_s / parameters.tref))
     step = (stop_c - start_c) / cycles
+    stair = max(int(round(stair_c / abs(step))), 1)
     lowest = highest = loop.plant.vctrl
-    chunk = 10000
+    run = 0
     done = 0
     while done < cycles:
-        for _ in range(min(chunk, cycles - done)):
+        length = min(stair, cycles - done)
+        skipped = length - settle if loop.lock and stair_c > 0 else 0
+        if skipped > 0:
+            loop.plant.temp_c += step * skipped
+        for _ in range(length - max(skipped, 0)):
             loop.plant.temp_c += step
             loop.closed_cycle()
+            run += 1
             volts = loop.plant.vctrl
             lowest, highest = min(lowest, volts), max(highest, volts)
-        done += chunk
-        if report:
-            report(done, loop)
+        done += length
     return {"band": band, "drops": loop.lol_events + loop.window_exits, "band_changes": loop.band_changes,
             "lol": loop.lol_events, "window_exits": loop.window_exits, "vctrl_low": lowest,
-            "vctrl_high": highest, "locked_at_end": loop.lock}
+            "vctrl_high": highest, "locked_at_end": loop.lock, "cycles_run": run, "cycles": cycles}

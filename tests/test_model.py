@@ -225,6 +225,26 @@ def test_a_drift_beyond_the_reach_reports_a_drop():
     assert result["drops"] >= 1
 
 
+@pytest.mark.parametrize("drift", [-0.25e6, -1.0e6])
+def test_a_staircase_ramp_gives_the_figures_of_every_cycle(drift):
+    # 165 C over 60000 cycles, so that the stairs skip most cycles and every cycle still runs in seconds
+    rate = 165 / 60000 / 10e-9
+    parameters = replace(Parameters.typical(), band_table=linear_table(kvco=200e6, drift=drift))
+    every = sequence.ramp(parameters, -40.0, 125.0, rate, stair_c=0)
+    stairs = sequence.ramp(parameters, -40.0, 125.0, rate, stair_c=1.0, settle=100)
+    print(f"{drift / 1e6:+.2f} MHz/C, every cycle: {every}")
+    print(f"{drift / 1e6:+.2f} MHz/C, stairs: {stairs}")
+    assert every["cycles_run"] == 60000 and stairs["cycles_run"] < 60000 / 2
+    for name in ("drops", "band_changes", "lol", "window_exits", "band"):
+        assert stairs[name] == every[name], name
+    assert (every["drops"] >= 1) == (drift < -0.5e6)
+
+    # The relock after a band change swings vctrl by its own path, so only a steady ramp compares it
+    if every["drops"] == 0:
+        assert stairs["vctrl_low"] == pytest.approx(every["vctrl_low"], abs=1e-3)
+        assert stairs["vctrl_high"] == pytest.approx(every["vctrl_high"], abs=1e-3)
+
+
 # Measurement logs
 def test_filter_values_are_read_from_the_log():
     values = filter_from_log(CASES / "filter_good.log", 1e5)

@@ -247,6 +247,8 @@ def ramp(parameters, start_c, stop_c, rate_c_per_s=10e3, stair_c=STAIR_C, settle
     temperature over its first cycles at once and runs its last `settle` cycles one by one at the
     ramp's rate. The loop follows a 10 C/ms ramp within femtoseconds, so the skipped cycles repeat
     the lock point. Out of lock, every cycle runs. stair_c of zero runs every cycle throughout.
+    A first drop comes within a stair of the every-cycle run's, but the relock then starts from
+    another temperature, so the counts after it can differ.
     """
     loop = Loop(parameters, start_c, record=False)
     loop.cold_start()

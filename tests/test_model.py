@@ -235,12 +235,14 @@ def test_a_staircase_ramp_gives_the_figures_of_every_cycle(drift):
     print(f"{drift / 1e6:+.2f} MHz/C, every cycle: {every}")
     print(f"{drift / 1e6:+.2f} MHz/C, stairs: {stairs}")
     assert every["cycles_run"] == 60000 and stairs["cycles_run"] < 60000 / 2
-    for name in ("drops", "band_changes", "lol", "window_exits", "band"):
+    for name in ("band_changes", "lol", "band"):
         assert stairs[name] == every[name], name
-    assert (every["drops"] >= 1) == (drift < -0.5e6)
+    assert (stairs["drops"] >= 1) == (every["drops"] >= 1) == (drift < -0.5e6)
 
-    # The relock after a band change swings vctrl by its own path, so only a steady ramp compares it
+    # The relock after a band change takes its own path, which can leave the window once more or not,
+    # so only a steady ramp compares the counts and vctrl
     if every["drops"] == 0:
+        assert stairs["drops"] == stairs["window_exits"] == every["window_exits"] == 0
         assert stairs["vctrl_low"] == pytest.approx(every["vctrl_low"], abs=1e-3)
         assert stairs["vctrl_high"] == pytest.approx(every["vctrl_high"], abs=1e-3)
 

@@ -948,3 +948,46 @@ Open list out of step with the design
    c1_unit_on_vctrl row in the faults pass of the CI run of 3ab4e89, once the
    detector's repair made loop_gain_pm pass). The open list is now set from
    that run and the loop run on 9ecc125.
+
+Model bench time
+----------------
+
+Temperature ramps cycle by cycle
+   One pass of the model bench took 1194, 1103 and 1178 s of CPU at tt, ss
+   and ff (clean-clone CI run of 3ab4e89), against the 5 minutes a corner
+   aimed for. A ``signoff sim`` run at tt on c569f14, with the CPU printed
+   after each step, took 1019 s: 447 s for the block decks, 187 s for the
+   port and the detector, 279 s for the time domain and 105 s for the noise
+   decks, on a machine with a load of about 12. The two ramps were almost
+   all of the time domain (143 and 133 s in a run of the model alone on the
+   typical parameters), because each runs 1.65 million reference cycles in
+   Python. While lock is asserted, the ramp now runs as a staircase of
+   0.25 C stairs whose last 100 cycles run one by one, so each ramp runs
+   66000 cycles in about 6 s. Out of lock every cycle still runs. The loop
+   follows the ramp within femtoseconds, so the stairs repeat its lock point.
+   On the typical parameters both ramps gave the same band, no loss of lock,
+   no window exit and no band change either way, and vctrl's extremes moved
+   by 0.19 mV at most (0.8831 and 0.9707 V against 0.8829 and 0.9706 V, and
+   0.8046 and 0.9086 V against 0.8048 and 0.9086 V). In a test ramp 27 times
+   as fast with a drift that leaves the window, both runs lost lock once and
+   changed band once, but the relock left the window once in one and twice in
+   the other, because it starts from another temperature. The model bench on
+   8e0e012 gave every row's figure of the run on c569f14 at tt and at ss
+   (bandwidth 2.5808 and 2.7443 MHz, phase_margin 54.250 and 52.744 deg,
+   jitter 0.3778 and 0.6048 ps, vco_phase_noise -119.26 and -116.81 dBc/Hz,
+   cold_lock 13.15 and 13.29 us, wake_lock 2.44 and 3.21 us, no ramp drop
+   and no band change), and took 841 and 763 s of CPU against 1019 and
+   962 s. The time domain took 12.5 and 13.2 s.
+
+Block decks over the budget
+   The decks alone, run one by one at tt from the bench's own decks on a
+   loaded machine, took 2.2 s for each of the 102 band points (after 1 s to
+   read the models), 12.6 s for the 50 ns drift run at 27 C, 195 s for the
+   detector, 41.5 s for the kicked oscillator, 17.8 s for the edge noise,
+   8.2 s for a pushing run, 22.3 s for the divider restart and 13.4 s for
+   the oscillator start. The detector runs 17 transients of 15 ns and three
+   of 51 ns at reltol 1e-4, about 4.6 s each for 15 ns. With reltol 1e-3 a
+   10 ps comparison's charge moved from -2.26 to -2.00 fC, so the tolerance
+   stays. The band points, the detector and the noise decks still hold the
+   pass at 761 to 841 s of CPU a corner on a loaded machine (model bench runs
+   on 8e0e012 at tt, ss and ff).

@@ -991,3 +991,40 @@ Block decks over the budget
    stays. The band points, the detector and the noise decks still hold the
    pass at 761 to 841 s of CPU a corner on a loaded machine (model bench runs
    on 8e0e012 at tt, ss and ff).
+
+Wake from a far lock point
+--------------------------
+
+C1 tail at ss
+   The model's wake read 3.21 us at ss against 3 us (model bench on c569f14
+   and on 8e0e012), with band 1011 chosen at 125 C and the wake at -40 C,
+   where the lock point lies 126 mV below mid-rail. Followed cycle by cycle on
+   that run's parameters, the oscillator restart and fb's first edge take 0.34
+   us, and the control reaches the lock point about 20 cycles later. The error
+   then reads about 800 ps and vctrl sits 130 to 200 mV below vfilt, the drop
+   across R of the mean current that charges C1. The rest is the C1 tail,
+   whose time constant R C1 is 0.68 us at ss (10.1 kohm and 67.2 pF measured),
+   and the error must fall to 20 ps while it settles at the detector's 10.3 ps
+   offset, so the tail has to shrink about 80 times. Lock is asserted at 1.29
+   us, so the lock detector's count is not the limit, and a first fb edge 9.6
+   ns after the release instead of 10.64 ns would save 0.11 us. The error
+   comes within 20 ps of the offset (30 ps) 0.45 us before it falls under 20
+   ps, so a re-centred detector would shorten the wake by about that much.
+   With the earlier detector the same error carried 1.8 times the charge, so
+   the tail reached 20 ps sooner (2.36 us).
+
+   A shorter oscillator wait at wake gave 3.05 us with 16 cycles and 3.01 us
+   with 12 (model on the same parameters), which is not enough alone, so the
+   sequence is unchanged. Changes to the filter and pump were tried in the
+   model on the parameters of the model bench runs on 8e0e012 at tt, ss and
+   ff, with the measured values scaled, and judged by the worst wake and by
+   the lowest margin and the bandwidth over every lock point that the search
+   and drift reach. Twelve C1 units instead of fifteen and R 15% lower (48 pF
+   and 7.2 kohm at tt) gave 1.67, 2.21 and 1.24 us at tt, ss and ff, margins
+   of 54.5, 55.9 and 51.4 degrees against 52.5, 52.7 and 50.7 now, bandwidths
+   from 1.62 to 2.55 MHz, cold start in 12.97 to 13.35 us against 13.15 to
+   13.56 us, and no ramp drop. Eleven units with R 10% lower gave 2.15 us at
+   ss but 49.8 degrees at ff, and eleven units alone 2.38 us and 51.4 degrees
+   at ss. A pump 1.5 times stronger with R two thirds as large gave 2.17 us
+   and 56.4 degrees at ss, with the bandwidth up to 2.88 MHz. None of these
+   has been run on the noise decks or in the transistor loop.

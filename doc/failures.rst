@@ -948,3 +948,83 @@ Open list out of step with the design
    c1_unit_on_vctrl row in the faults pass of the CI run of 3ab4e89, once the
    detector's repair made loop_gain_pm pass). The open list is now set from
    that run and the loop run on 9ecc125.
+
+Model bench time
+----------------
+
+Temperature ramps cycle by cycle
+   One pass of the model bench took 1194, 1103 and 1178 s of CPU at tt, ss
+   and ff (clean-clone CI run of 3ab4e89), against the 5 minutes a corner
+   aimed for. A ``signoff sim`` run at tt on c569f14, with the CPU printed
+   after each step, took 1019 s: 447 s for the block decks, 187 s for the
+   port and the detector, 279 s for the time domain and 105 s for the noise
+   decks, on a machine with a load of about 12. The two ramps were almost
+   all of the time domain (143 and 133 s in a run of the model alone on the
+   typical parameters), because each runs 1.65 million reference cycles in
+   Python. While lock is asserted, the ramp now runs as a staircase of
+   0.25 C stairs whose last 100 cycles run one by one, so each ramp runs
+   66000 cycles in about 6 s. Out of lock every cycle still runs. The loop
+   follows the ramp within femtoseconds, so the stairs repeat its lock point.
+   On the typical parameters both ramps gave the same band, no loss of lock,
+   no window exit and no band change either way, and vctrl's extremes moved
+   by 0.19 mV at most (0.8831 and 0.9707 V against 0.8829 and 0.9706 V, and
+   0.8046 and 0.9086 V against 0.8048 and 0.9086 V). In a test ramp 27 times
+   as fast with a drift that leaves the window, both runs lost lock once and
+   changed band once, but the relock left the window once in one and twice in
+   the other, because it starts from another temperature. The model bench on
+   8e0e012 gave every row's figure of the run on c569f14 at tt and at ss
+   (bandwidth 2.5808 and 2.7443 MHz, phase_margin 54.250 and 52.744 deg,
+   jitter 0.3778 and 0.6048 ps, vco_phase_noise -119.26 and -116.81 dBc/Hz,
+   cold_lock 13.15 and 13.29 us, wake_lock 2.44 and 3.21 us, no ramp drop
+   and no band change), and took 841 and 763 s of CPU against 1019 and
+   962 s. The time domain took 12.5 and 13.2 s.
+
+Block decks over the budget
+   The decks alone, run one by one at tt from the bench's own decks on a
+   loaded machine, took 2.2 s for each of the 102 band points (after 1 s to
+   read the models), 12.6 s for the 50 ns drift run at 27 C, 195 s for the
+   detector, 41.5 s for the kicked oscillator, 17.8 s for the edge noise,
+   8.2 s for a pushing run, 22.3 s for the divider restart and 13.4 s for
+   the oscillator start. The detector runs 17 transients of 15 ns and three
+   of 51 ns at reltol 1e-4, about 4.6 s each for 15 ns. With reltol 1e-3 a
+   10 ps comparison's charge moved from -2.26 to -2.00 fC, so the tolerance
+   stays. The band points, the detector and the noise decks still hold the
+   pass at 761 to 841 s of CPU a corner on a loaded machine (model bench runs
+   on 8e0e012 at tt, ss and ff).
+
+Wake from a far lock point
+--------------------------
+
+C1 tail at ss
+   The model's wake read 3.21 us at ss against 3 us (model bench on c569f14
+   and on 8e0e012), with band 1011 chosen at 125 C and the wake at -40 C,
+   where the lock point lies 126 mV below mid-rail. Followed cycle by cycle on
+   that run's parameters, the oscillator restart and fb's first edge take 0.34
+   us, and the control reaches the lock point about 20 cycles later. The error
+   then reads about 800 ps and vctrl sits 130 to 200 mV below vfilt, the drop
+   across R of the mean current that charges C1. The rest is the C1 tail,
+   whose time constant R C1 is 0.68 us at ss (10.1 kohm and 67.2 pF measured),
+   and the error must fall to 20 ps while it settles at the detector's 10.3 ps
+   offset, so the tail has to shrink about 80 times. Lock is asserted at 1.29
+   us, so the lock detector's count is not the limit, and a first fb edge 9.6
+   ns after the release instead of 10.64 ns would save 0.11 us. The error
+   comes within 20 ps of the offset (30 ps) 0.45 us before it falls under 20
+   ps, so a re-centred detector would shorten the wake by about that much.
+   With the earlier detector the same error carried 1.8 times the charge, so
+   the tail reached 20 ps sooner (2.36 us).
+
+   A shorter oscillator wait at wake gave 3.05 us with 16 cycles and 3.01 us
+   with 12 (model on the same parameters), which is not enough alone, so the
+   sequence is unchanged. Changes to the filter and pump were tried in the
+   model on the parameters of the model bench runs on 8e0e012 at tt, ss and
+   ff, with the measured values scaled, and judged by the worst wake and by
+   the lowest margin and the bandwidth over every lock point that the search
+   and drift reach. Twelve C1 units instead of fifteen and R 15% lower (48 pF
+   and 7.2 kohm at tt) gave 1.67, 2.21 and 1.24 us at tt, ss and ff, margins
+   of 54.5, 55.9 and 51.4 degrees against 52.5, 52.7 and 50.7 now, bandwidths
+   from 1.62 to 2.55 MHz, cold start in 12.97 to 13.35 us against 13.15 to
+   13.56 us, and no ramp drop. Eleven units with R 10% lower gave 2.15 us at
+   ss but 49.8 degrees at ff, and eleven units alone 2.38 us and 51.4 degrees
+   at ss. A pump 1.5 times stronger with R two thirds as large gave 2.17 us
+   and 56.4 degrees at ss, with the bandwidth up to 2.88 MHz. None of these
+   has been run on the noise decks or in the transistor loop.

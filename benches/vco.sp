@@ -58,8 +58,9 @@ set vhigh = "$&vhighv"
 echo vdd $vddx, window $vlow $vmid $vhigh
 
 * start from en, band 7, mid-rail, no kick
+* This run counts no frequency, so 50 points a cycle serve its start time, amplitude and power.
 echo running start-up
-tran 5p 100n 0 5p
+tran 6.25p 100n 0 6.25p
 let vd = v(outp) - v(outn)
 meas tran afinal max vd from=85n to=100n
 meas tran clkmin min v(clk) from=90n to=100n
@@ -80,8 +81,10 @@ echo power_mw = $&power_mw
 
 * sweep the band table
 * Every point starts from its own operating point with en high, so that the bias is settled, and a
-* 5 mA, 100 ps kick at 0.2 ns starts the tank. The frequency is counted over 11 periods at 20.5 to
-* 25 ns, within 3 MHz of its value 60 ns later.
+* 5 mA, 100 ps kick at 0.2 ns starts the tank at its full amplitude within 2 ns. The frequency is
+* counted over 8 periods from 3.5 ns. The tail's gate then takes some 40 ns to settle on its MIM,
+* and the frequency drifts by up to 0.15 MHz/ns meanwhile, so a count at 20 ns reads up to 3.5 MHz
+* higher at the window's top and up to 2 MHz lower at its foot and middle (tt at -40 C, ss at 125 C).
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let codev = $code
   let b0v = (codev - 2*floor(codev/2))*$vddx
@@ -115,11 +118,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alter vtune dc = $vhigh
     end
     echo running band $code $label
-    tran 5p 25n 0 5p
+    tran 5p 7.5n 0 5p
     let vd = v(outp) - v(outn)
-    meas tran tfirst when vd=0 rise=1 from=20.5n to=25n
-    meas tran tlast when vd=0 rise=12 from=20.5n to=25n
-    let fghz = 11/(tlast - tfirst)*1e-9
+    meas tran tfirst when vd=0 rise=1 from=3.5n to=7.5n
+    meas tran tlast when vd=0 rise=9 from=3.5n to=7.5n
+    let fghz = 8/(tlast - tfirst)*1e-9
     if $code < 10
       echo f_b0{$code}_{$label}_ghz = $&fghz
     else

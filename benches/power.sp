@@ -41,7 +41,8 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 set num_threads=1
 
 * Active, every block running near 3.2 GHz
-tran 3p 40n 0 3p
+* 50 points a tank cycle, the loop's own step
+tran 6.25p 40n 0 6.25p
 meas tran iactive avg i(vdd) from=20n to=40n
 let vddv = v(vdd)[0]
 set vddx = $&vddv
@@ -54,6 +55,9 @@ let fosc_ghz = 30/(tlast - tfirst)*1e-9
 echo fosc_ghz = $&fosc_ghz
 
 * Standby: oscillator, dividers and pump off, preset on, bias on
+* Reset first, because an operating point that starts from the active run's last state keeps part
+* of it and read 0.440 mW against 0.417 mW from the DC solution at tt.
+reset
 alter vosc dc = 0
 alter vdiv dc = 0
 alter vcp dc = 0

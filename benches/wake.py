@@ -26,7 +26,7 @@ QUIET_PERIODS = 8
 GUARD = 0.3e-9
 SMALL_ERROR = 50e-12         # errors below this give no useful charge per error
 PROBES = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(xana.vtune)", "v(xana.up)", "v(xana.dn)",
-          "v(en_div)", "v(en_cp)", "v(preset)", "v(outp)", "v(outn)"]
+          "v(en_div)", "v(en_cp)", "v(preset)"]
 
 
 def timing():

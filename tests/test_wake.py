@@ -222,3 +222,14 @@ def test_judge_fails_without_en_cp():
     data["v(en_cp)"] = np.zeros_like(data["time"])
     with pytest.raises(bench.BenchError):
         bench.judge(data, vdd, capacitances)
+
+
+# The run's timing
+def test_timing_holds_three_reference_edges_before_the_release_and_runs_the_whole_window():
+    bench = load_bench()
+    times = {key: float(value) for key, value in bench.timing().items()}
+    release = times["TDIV"]
+    held = times["TREF"] + np.arange(10) / bench.FREF
+    assert np.count_nonzero(held < release) >= 3
+    assert times["TCP"] == pytest.approx(release + 10 * NS)
+    assert times["STOP"] >= release + 300 * NS

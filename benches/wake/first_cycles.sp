@@ -46,8 +46,8 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 .control
 set num_threads=1
 set filetype=binary
-save v(ref_in) v(fb) v(outp) v(outn) v(vctrl) v(vfilt) v(xana.vtune) v(xana.up) v(xana.dn)
-save v(en_div) v(en_cp) v(preset) v(pwin)
+save v(ref_in) v(fb) v(vctrl) v(vfilt) v(xana.vtune) v(xana.up) v(xana.dn)
+save v(en_div) v(en_cp) v(preset)
 tran @STEP@ @STOP@ 0 @STEP@
 write @RAW@
 .endc

@@ -82,9 +82,9 @@ echo power_mw = $&power_mw
 * sweep the band table
 * Every point starts from its own operating point with en high, so that the bias is settled, and a
 * 5 mA, 100 ps kick at 0.2 ns starts the tank at its full amplitude within 2 ns. The frequency is
-* counted over 8 periods from 3.5 ns. The tail's gate then takes some 40 ns to settle on its MIM,
-* and the frequency drifts by up to 0.15 MHz/ns meanwhile, so a count at 20 ns reads up to 3.5 MHz
-* higher at the window's top and up to 2 MHz lower at its foot and middle (tt at -40 C, ss at 125 C).
+* counted over 8 periods from 3.5 ns. The amplitude then sags for some 40 ns, and the frequency
+* drifts by up to 0.15 MHz/ns meanwhile, so a count at 20 ns reads up to 3.5 MHz higher at the
+* window's top and up to 2 MHz lower at its foot and middle (tt at -40 C, ss at 125 C).
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let codev = $code
   let b0v = (codev - 2*floor(codev/2))*$vddx

@@ -948,3 +948,83 @@ Open list out of step with the design
    c1_unit_on_vctrl row in the faults pass of the CI run of 3ab4e89, once the
    detector's repair made loop_gain_pm pass). The open list is now set from
    that run and the loop run on 9ecc125.
+
+Oscillator and wake bench time
+------------------------------
+
+The figures in this section come from ``signoff sim`` runs of one bench at one
+corner on the shared machine, with eight to fourteen other simulations beside
+them, and from ngspice design runs of the same decks. A CPU time is that of the
+whole ``signoff sim`` command, and it varies with the machine's load by up to
+half: the old div bench took 122 s and 177 s at tt and -40 C in two runs.
+
+Band points counted late
+   The vco bench ran 48 band points of 25 ns at 5 ps and counted 11 periods
+   from 20.5 ns, about nine tenths of a run that took 440 s of CPU at tt and
+   -40 C and 303 s at ss and 125 C. A kicked tank reaches its amplitude within
+   2 ns, but the amplitude then sags by 4 to 6% over some 40 ns, near the time
+   constant of the tail gate's MIM filter, and the frequency drifts meanwhile
+   by up to 0.15 MHz/ns, down at the window's foot and middle and up at its
+   top (design runs of band 7 at tt and -40 C). A point now runs 7.5 ns and counts 8 periods
+   from 3.5 ns, and the start run, which counts no frequency, takes 6.25 ps
+   steps. A run takes 149 s at tt and -40 C and 111 s at ss and 125 C. The
+   48 frequencies move by 3.4 MHz at most at tt and -40 C (the top points
+   lower, the others higher) and by 1.2 MHz at ss and 125 C. The other
+   figures are in the table below, with Kvco for band 7 and the largest
+   change of Kvco over the 16 bands.
+
+   ======================  ==========  ==========  ==========  ==========
+   Figure                  tt, -40 C   tt, -40 C   ss, 125 C   ss, 125 C
+                           before      after       before      after
+   ======================  ==========  ==========  ==========  ==========
+   fmin_ghz                2.936       2.937       2.833       2.834
+   fmax_ghz                3.508       3.505       3.450       3.448
+   overlap_steps           7.093       6.960       7.254       7.207
+   start_ns                18.630      18.637      34.375      34.386
+   amplitude_v             1.5025      1.5026      0.8022      0.8022
+   power_mw                11.041      11.069      9.619       9.621
+   step_b07_mhz            27.38       27.39       28.01       28.01
+   kvco_b07_mhz_v          243.9       240.0       253.6       252.2
+   Kvco, largest change    -2.0 %                  -0.8 %
+   kvco_half_spread_pct    5.13        3.22        12.38       13.24
+   CPU, s                  440         149         303         111
+   ======================  ==========  ==========  ==========  ==========
+
+Divider bench step
+   The div bench took 50 points an input cycle in each of its six runs. Its
+   input is a source's sine, not a tank, and at 25 points a cycle the search
+   gives the same fmax (6.0 and 4.2 GHz at tt and ss, -40 C), the duty reads
+   48.555 against 48.564% and 47.379 against 47.480%, and each block's power
+   moves by 0.5% at most (div8 at ss and -40 C). Run side by side at tt and
+   -40 C, the old and new benches took 177 and 104 s of CPU, and at ss and
+   -40 C, one after the other, 188 and 96 s.
+
+Standby power read from the active run's state
+   The power bench's standby run started its operating point from the last
+   state of the active run, kept part of it and read 0.4397 mW at tt. With
+   the active run at 6.25 ps it read 0.4168 mW, and a standby run alone from
+   its own DC solution reads 0.4169 mW, the same from 20 to 200 ns (design
+   run). The bench now resets the circuit before the standby run, as the vco
+   bench does before each band point. The active run takes 6.25 ps steps in
+   place of 3 ps, active_mw reads 15.957 against 15.975 mW and fosc_ghz 3.0414
+   against 3.0443 GHz, and a run takes 141 s of CPU at tt against 228 s.
+
+Wake bench held by its window
+   The wake bench took 879 s of CPU at tt before these changes and 980 s at tt
+   and 863 s at ss after them. It gave every figure of the old bench at tt
+   (excursion 251.59 mV, band 8, first error -355.13 ps) and the excursion of
+   the CI run of 3ab4e89 at ss (455.05 mV). Its four 10 ns band runs of the
+   search's rule take about 25 s each, the filter and port measurements a few
+   seconds, and the rest is the 346 ns transient of every block on transistors.
+   That run takes 55,854 points, so its step is held at 6.25 ps, 50 points a
+   tank cycle, throughout. In a 60 ns design run a step took 3.6 Newton
+   iterations and 13 ms of CPU, three quarters of it in device evaluation, so
+   the 300 ns window alone needs about 620 s on this machine. A release after
+   the second reference edge, with 20 ns of tank in place of 40 ns, shortens
+   the transient by 6% but moved the restart latency from 10.064 to 10.333 ns,
+   the first error from -355 to -623 ps and the excursion from 251.6 to 300.9
+   mV at tt. The 0.27 ns shift is most of a tank cycle, which points to the
+   tank's phase at the release, so the excursion depends on that phase by tens
+   of millivolts. That change was not kept. ngspice's device bypass saved 15%
+   of the 60 ns design run and moved an fb edge by 0.35 ps, and it was not kept
+   either. The bench now saves only the vectors that it reads.

@@ -971,7 +971,8 @@ Band points counted late
    48 frequencies move by 3.4 MHz at most at tt and -40 C (the top points
    lower, the others higher) and by 1.2 MHz at ss and 125 C. The other
    figures are in the table below, with Kvco for band 7 and the largest
-   change of Kvco over the 16 bands.
+   change of Kvco over the 16 bands. At ff and 125 C the new bench took 95 s
+   and met its four rows (fmax 3.564 GHz, start 17.21 ns).
 
    ======================  ==========  ==========  ==========  ==========
    Figure                  tt, -40 C   tt, -40 C   ss, 125 C   ss, 125 C
@@ -997,7 +998,8 @@ Divider bench step
    48.555 against 48.564% and 47.379 against 47.480%, and each block's power
    moves by 0.5% at most (div8 at ss and -40 C). Run side by side at tt and
    -40 C, the old and new benches took 177 and 104 s of CPU, and at ss and
-   -40 C, one after the other, 188 and 96 s.
+   -40 C, one after the other, 188 and 96 s. At ff and 125 C the new bench
+   took 60 s and read 6.3 GHz and 49.96%.
 
 Standby power read from the active run's state
    The power bench's standby run started its operating point from the last

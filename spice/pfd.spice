@@ -169,9 +169,10 @@ xdbp do di vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 
 * Up drivers
 * upb drives the main switch through two inverters and up drives the dummy through a transmission
-* gate and an inverter, sized so that the two cross within about 12 ps at every corner. The weak upb pull-down
-* (2.4 um) sets when the up switch turns on against the down switch, which puts the pump's
-* zero-charge point within 7 ps of zero at the window's ends and mid-rail.
+* gate and an inverter, sized so that the two cross within about 12 ps at every corner. The upb
+* pull-down (3.6 um) sets when the up switch turns on against the down switch. A 2.4 um one left
+* the turn-on on the slow part of the edge, where it moved with the PMOS threshold, and placed the
+* zero-charge point 2 to 4 ps later with slow devices at -40 C than the stronger one does.
 * The final stages drive the pump's 10 um switches and 6 fF of routing each.
 xuan ua uo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -181,8 +182,8 @@ xutn ut vdd uo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xutp ut vss uo vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
 + ad=0.406 as=0.406 pd=3.38 ps=3.38
-xuon upb ua vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15
-+ ad=0.696 as=0.696 pd=5.38 ps=5.38
+xuon upb ua vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15
++ ad=1.044 as=1.044 pd=7.78 ps=7.78
 xuop upb ua vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
 + ad=1.827 as=1.827 pd=13.18 ps=13.18
 xuqn up ut vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15
@@ -191,7 +192,9 @@ xuqp up ut vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
 + ad=1.827 as=1.827 pd=13.18 ps=13.18
 
 * Down drivers
-* dnb drives the dummy through two inverters and dn the main switch through the gate and an inverter
+* dnb drives the dummy through two inverters and dn the main switch through the gate and an inverter.
+* The dn pull-down is narrow, so that the down switch turns off as late as the up switch, which
+* keeps the zero-charge point where it was before the stronger upb pull-down at tt, ss and ff.
 xdan da do vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xdap da do vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
@@ -204,8 +207,8 @@ xdon dnb da vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
 + ad=0.609 as=0.609 pd=4.78 ps=4.78
 xdop dnb da vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 + ad=1.218 as=1.218 pd=8.98 ps=8.98
-xdqn dn dt vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
-+ ad=0.609 as=0.609 pd=4.78 ps=4.78
+xdqn dn dt vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xdqp dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 + ad=1.218 as=1.218 pd=8.98 ps=8.98
 

@@ -170,9 +170,10 @@ xdbp do di vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 * Up drivers
 * upb drives the main switch through two inverters and up drives the dummy through a transmission
 * gate and an inverter, sized so that the two cross within about 12 ps at every corner. The upb
-* pull-down (3.6 um) sets when the up switch turns on against the down switch. A 2.4 um one left
-* the turn-on on the slow part of the edge, where it moved with the PMOS threshold, and placed the
-* zero-charge point 2 to 4 ps later with slow devices at -40 C than the stronger one does.
+* pull-down (3.6 um) sets when the up switch turns on against the down switch. Together with the
+* narrow dn pull-down it moves the pump's offset by -2 to -4 ps with slow devices at -40 C and by
+* under 2.3 ps at tt, ss and ff, against a 2.4 um upb and a 2.1 um dn pull-down. The slow upb fall
+* of the weaker one seems to make the up switch's turn-on follow the PMOS threshold.
 * The final stages drive the pump's 10 um switches and 6 fF of routing each.
 xuan ua uo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -193,8 +194,8 @@ xuqp up ut vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
 
 * Down drivers
 * dnb drives the dummy through two inverters and dn the main switch through the gate and an inverter.
-* The dn pull-down is narrow, so that the down switch turns off as late as the up switch, which
-* keeps the zero-charge point where it was before the stronger upb pull-down at tt, ss and ff.
+* The dn pull-down is narrow, so that the down switch turns off later and makes up for the earlier
+* up turn-on from the stronger upb pull-down at tt, ss and ff.
 xdan da do vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xdap da do vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15

@@ -948,3 +948,63 @@ Open list out of step with the design
    c1_unit_on_vctrl row in the faults pass of the CI run of 3ab4e89, once the
    detector's repair made loop_gain_pm pass). The open list is now set from
    that run and the loop run on 9ecc125.
+
+Offset after the buffered states
+--------------------------------
+
+The figures in this section come from design runs of the pump bench's
+offset part at schematic level: the deck that ``signoff sim`` writes for the
+pump bench, cut after offset_ps, with signoff's ``.spiceinit``. With the
+detector of the CI run of 3ab4e89 it gives that run's figures to four digits
+(10.44 ps at tt, 11.02 ps at ss, 14.04 ps at ff). Each figure is the zero-charge
+point at the window's low, mid and high points, and "ss at -40 C" is the row
+pump_offset_cold.
+
+Spread over process and temperature
+   With the buffered states the three points read -3.0, -10.4 and -10.1 ps at
+   tt, -2.1, -10.2 and -11.0 ps at ss, -6.6, -13.0 and -14.0 ps at ff and
+   +4.0, -0.9 and +8.0 ps at ss and -40 C. Each corner spans 7.4 to 8.9 ps, but
+   the high point moves by 19 ps between ss at 125 C and ss at -40 C with the
+   same detector. The static up current exceeds the down current by 1.5 to
+   2.0% at ff and by 0.7 to 1.1% at tt, against 0.1% at ss and 0.05 to 1.0%
+   below it at ss and -40 C, which over the 195 ps overlap at ff accounts for
+   about -3.5 ps there. To meet 10 ps, ff needs a shift of at least +4 ps
+   while ss at -40 C takes at most +2 ps.
+
+Later down turn-off
+   A 1.26 um dn pull-down in place of 2.1 um turns the down switch off later
+   and moves the points by +5.9, +4.6 and +4.7 ps at ff (-0.7, -8.4 and
+   -9.3 ps) and by +7.0, +3.2 and +4.6 ps at ss and -40 C (+10.9, +2.3 and
+   +12.6 ps), so it alone breaks pump_offset_cold.
+
+Sharper up turn-on
+   With a 2.4 um upb pull-down the up switch's turn-on seems to follow the
+   PMOS threshold on the slow part of upb's fall. A 3.6 um pull-down moves
+   the points by about -4 ps at ff and -8 ps at ss and -40 C. With the
+   1.26 um dn pull-down beside it the points read -1.3, -9.8 and -10.5 ps at
+   tt, -1.0, -10.3 and -10.9 ps at ss, -4.3, -12.7 and -14.1 ps at ff and
+   +1.8, -4.9 and +4.5 ps at ss and -40 C. That centres ss at -40 C and leaves
+   the other corners within 2.3 ps of where they were, so the detector now
+   has these two sizes. ``signoff sim`` runs of the pump bench on b88518a
+   give the same figures, and spur reads -73.4, -71.5 and -74.3 dBc at tt,
+   ss and ff. The pfd bench on the same commit gives gain_ratio 0.90 to 1.06
+   and pwin rising between 176.6 and 393.8 ps over the corners and both
+   temperature ends (``signoff sim``, schematic). pump_offset is still open.
+
+Other driver and receiver sizes
+   From that detector, one run at the high point near the zero-charge point,
+   with the slope of the first detector's two-run sweep there, gives the shift of each change at ff
+   and at ss and -40 C: a 6.3 um up pull-down (dummy on earlier) +10.8 and
+   +18.1 ps, a 2.1 um dnb pull-up +7.6 and +11.3 ps, a 0.84 um dn pull-down
+   +4.7 and +7.0 ps, a 1.05 um reference receiver NMOS +9.5 and +15.3 ps and
+   a 9.45 um upb pull-up -0.2 and +0.3 ps. A 6.0 um upb pull-down with a
+   0.7 um dn pull-down moved ff the wrong way (-5.3 and -13.7 ps at the low
+   and mid points) and ss at -40 C to +2.5 and -8.0 ps. Every change of the detector's timing shifts ss at
+   -40 C 1.5 to 1.7 times as far as ff, while the two rows need the shift
+   at ff to be at least 0.75 times that at ss and -40 C. A static change in
+   the pump acts the same way, because the reset overlap is longer at ss: an
+   up replica 1.8% wider moved the high point by +3.7 ps at ff and +7.4 ps at
+   ss and -40 C (one run each, as above). The detector alone cannot meet
+   both rows, so the spread between ff and ss at -40 C has to come down in
+   the pump, for example with an up current whose excess at ff does not
+   follow it to ss.

@@ -33,11 +33,14 @@ analysis. A figure at several corners gives the worst one and where it falls,
 and "(own)" marks the project's own rows.
 
 Each figure is from the clean-clone CI run (`.ci/run`) of commit 3ab4e89,
-except the loop bench's rows. That run's loop benches were stopped by hand when
+except the loop bench's rows and the pump bench's offset rows. That run's loop benches were stopped by hand when
 they were about to pass the bench's 60-minute limit, which was then raised to
 110 minutes, and the loop bench was rerun at every corner with `signoff sim` on
-commit 9ecc125, whose netlists and benches are those of 3ab4e89. The
-prescaler configuration of the same CI run ended in `SIGNOFF PASS`.
+commit 9ecc125, whose netlists and benches are those of 3ab4e89. The offset
+rows come from `signoff sim` runs of the pump bench at every corner on commit
+b88518a, whose detector has a stronger upb pull-down and a narrower dn
+pull-down. The prescaler configuration of the same CI run ended in
+`SIGNOFF PASS`.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -60,7 +63,7 @@ prescaler configuration of the same CI run ended in `SIGNOFF PASS`.
 | vco_phase_noise (stretch) | at most -110 | -116.81 dBc/Hz | ss | model, estimate from ISF and .noise on schematic with drawn prescaler |
 | spur | at most -40 | -71.93 dBc | ss (3 values, -73.71 to -71.93) | schematic, pump bench |
 | spur_mismatch | at most -40 | -69.1 dBc | ss | schematic, pump bench |
-| pump_offset | at most 10 | 14.0413 ps, unmet | ff (3 values, 10.445 to 14.041) | schematic, pump bench |
+| pump_offset | at most 10 | 14.0699 ps, unmet | ff (3 values, 10.501 to 14.070) | schematic, pump bench (`signoff sim` run on b88518a) |
 | div_range | at least 3.6 | 4.2 GHz | ss, -40 C (6 values, 4.2 to 6.3) | schematic with drawn prescaler, div bench |
 | phy_duty | at least 45, at most 55 | 47.4802 % | ss, -40 C (6 values, 47.48 to 51.768) | schematic with drawn prescaler, div bench |
 | bias_start | at most 1 | 0.06909206 us | ss (3 values, 0.060585 to 0.069092) | schematic, bias bench |
@@ -83,7 +86,7 @@ prescaler configuration of the same CI run ended in `SIGNOFF PASS`.
 | varactor_lag (own) | at most 3 | 1.88952 deg | ss (3 values, 1.7965 to 1.8895) | schematic with drawn prescaler, port bench |
 | leak (own) | at most 40 | 0.6398 nA | tt, -40 C (6 values, 0.16131 to 0.6398) | schematic with drawn prescaler, leak bench |
 | pump_ripple (own) | at most 2 | 1.55007 mV | ff, -40 C (6 values, 0.33937 to 1.5501) | schematic with drawn prescaler, leak bench |
-| pump_offset_cold (own) | at most 10 | 8.01953 ps | ss, -40 C | schematic, pump bench |
+| pump_offset_cold (own) | at most 10 | 4.92544 ps | ss, -40 C | schematic, pump bench (`signoff sim` run on b88518a) |
 | pump_gain (own) | at least 0.85, at most 1.15 | 0.8875 ratio | tt (3 values, 0.8875 to 1.104) | schematic, pfd bench |
 
 ### Closed loop on transistors
@@ -149,8 +152,13 @@ and loop_gain_pm, at which the planted C1 fault is aimed (same CI run):
 | gain bench CPU, s | 203 | 179 | 189 |
 
 The buffered states moved the pump's static offset by about -4 ps at every
-point, so pump_offset now reads 10.4 to 14.0 ps and stays open in
-`signoff/pending`.
+point. A stronger upb pull-down and a narrower dn pull-down then centred the
+offset with slow devices at -40 C (4.93 ps) and left pump_offset at 10.50,
+10.91 and 14.07 ps at tt, ss and ff (`signoff sim` runs on b88518a). It stays
+open in `signoff/pending`, because every change of the detector's timing that
+was tried moves ss at -40 C 1.5 to 1.7 times as far as ff, so the spread
+between those two has to come down in the pump (design failures, Offset after
+the buffered states).
 
 ### Model
 

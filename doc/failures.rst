@@ -948,3 +948,80 @@ Open list out of step with the design
    c1_unit_on_vctrl row in the faults pass of the CI run of 3ab4e89, once the
    detector's repair made loop_gain_pm pass). The open list is now set from
    that run and the loop run on 9ecc125.
+
+Pump recovery from en
+---------------------
+
+The figures in this section come from ngspice design runs of the pump_wake
+bench and of the pump bench's offset sweep alone (schematic), at tt, ss, ff
+and with ss devices at -40 C, unless a note names a ``signoff sim`` run. The
+offset points are those of the low, mid and high points of the window with
+ss devices at -40 C, against 3.98, -0.90 and 8.02 ps for the pump of commit
+c569f14 in a ``signoff sim`` run of the pump bench.
+
+Drain switches with kick cancellers
+   The drain switches of Charge pump, Drain switches for the wake, were tried
+   again with a PMOS capacitor on vbp and an NMOS capacitor on vbn whose
+   channels form or vanish as en rises, sized from the triode-to-saturation
+   change of the sources' gate charge and their overlap. The up current then
+   settled within 2% in 38.6, 33.7, 22.1 and 43.8 ns at tt with cancellers 20,
+   25, 30 and 38 um wide (1.4 um long), and in 20.6 to 46.0 ns with ss devices
+   at -40 C. The residue depends on the canceller's width in no steady way,
+   and the matching amplifier's 5 uA tails need about 26 ns to remove even the
+   130 fC of the uncancelled kick, so the approach was dropped.
+
+Sources left on in preset
+   With xmoffn and xmoffp removed and nothing else changed, both currents stay
+   within 2% through en's rise, but a detector pulse while en is low steers
+   the running source into vctrl. With up held high, preset on and the filter
+   and a 1.6 pF port on vctrl, vctrl rose by 279 mV at tt, because the preset
+   switch passes the 200 uA with about 1.4 kohm. Preset switches 10 and 20
+   times wider still left 250 and 200 mV with ss devices at -40 C, where the
+   switch barely conducts at mid-rail. The detector pulses during the band
+   search would move vctrl in the same way, so the paths to vctrl must be cut.
+
+Enable switches of one type
+   An enable switch between each steering switch and vctrl, a copy that is
+   always on between each dummy switch and vbuf, and a bypass from ps or ns
+   to vbuf while en is low brought both currents within 2% in 0.7 to 1.5 ns.
+   The offset points, though, moved to 9.59, 9.39 and 13.72 ps with a 60 um
+   PMOS up switch and 10 um bypasses on ps and ns. Bypasses from the enable
+   switches' inner nodes to vbuf gave 7.23, 7.35 and 13.04 ps, and a 180 um
+   PMOS up switch -2.70, -0.57 and 11.34 ps. Runs with the enable switch in
+   one path only put the shift in the up path. A PMOS alone barely conducts
+   at the window's low end with ss devices at -40 C and an NMOS alone at the
+   high end, so the switch's inner node and ps move with vctrl. Transmission
+   gates in both paths fixed that (Enable switches as transmission gates).
+
+Bypass broken before the switch made
+   With the 180 um enable switch driven from the minimum-size enable inverter,
+   the bypass turned off about 1 ns before the switch turned on. ps then rose
+   toward vdd, the first connection kicked vbp by 35 mV, and the up current
+   took 12.2 ns to settle with ss devices at -40 C. The enable switches now
+   take en and enb and the bypasses the two later stages of a sized inverter
+   chain, so each path to vctrl is made before its bypass breaks.
+
+Enable switches as transmission gates
+   Each enable switch and its always-on copy is a transmission gate (a 180 um
+   PMOS with a 40 um NMOS in the up path, a 24 um NMOS with a 48 um PMOS in
+   the down path), the replica carries an eighth of each, the bypasses sit on
+   the enable switches' inner nodes, and the sources, the replica and the
+   bias loops run through standby. The up current settles within 2% in 1.15,
+   1.11, 1.16 and 1.02 ns after en rises at tt, ss, ff and with ss devices at
+   -40 C, and the down current in 0.97, 0.78, 0.98 and 1.61 ns. The offset
+   points read 3.75, -7.23 and 8.90 ps (-0.23, -6.33 and +0.88 ps from the
+   pump of c569f14), and 3.77, -7.59 and 8.57 ps with both NMOS and PMOS
+   halves twice as wide. With up held high and preset on, vctrl moved by
+   0.5 mV at tt with the 60 um PMOS enable switch (this check was not rerun
+   with the transmission gates). The pump's supply current in standby rose
+   from 201.5 to 425.8 uA at tt in that design deck, because the sources run
+   into vbuf, and the power bench reads 0.859 mW in standby at tt
+   (``signoff sim`` run), against 0.440 mW before.
+
+Wake deck stopped on the varactor model again
+   With the pump's sources and bias loops running while en_cp is low, the
+   wake deck's operating point at ff started gmin stepping, and the
+   varactor model's cosh overflowed as in Detector clear and wake, Wake deck
+   stopped on the varactor model (``signoff sim`` run of the wake bench). A
+   .nodeset on the pump's vbuf, x, vbp and vbn near their working points is
+   added for it.

@@ -1019,9 +1019,14 @@ Enable switches as transmission gates
    (``signoff sim`` run), against 0.440 mW before.
 
 Wake deck stopped on the varactor model again
-   With the pump's sources and bias loops running while en_cp is low, the
-   wake deck's operating point at ff started gmin stepping, and the
-   varactor model's cosh overflowed as in Detector clear and wake, Wake deck
-   stopped on the varactor model (``signoff sim`` run of the wake bench). A
-   .nodeset on the pump's vbuf, x, vbp and vbn near their working points is
-   added for it.
+   With the transmission-gate pump, the wake bench read 165.31 mV at ss
+   (``signoff sim`` run, 621 s of CPU), but at tt and ff the wake deck's
+   operating point, solved with en_cp low and the pump's loops running,
+   started gmin stepping, and the varactor model's cosh overflowed as in
+   Detector clear and wake, Wake deck stopped on the varactor model. The
+   bench refuses such a run, so row wake_excursion was not measured there. A
+   .nodeset on the pump's vbuf, x, vbp, vbn, ps, ns and the enable switches'
+   inner nodes near their working points did not remove it. The pump was
+   returned to its gate-switched sources, and the transmission-gate pump
+   waits for an operating point that the wake deck reaches without gmin
+   stepping.

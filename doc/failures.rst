@@ -991,31 +991,36 @@ Enable switches of one type
    one path only put the shift in the up path. A PMOS alone barely conducts
    at the window's low end with ss devices at -40 C and an NMOS alone at the
    high end, so the switch's inner node and ps move with vctrl. Transmission
-   gates in both paths fixed that (Enable switches as transmission gates).
+   gates in both paths brought the low and high points back (Enable switches
+   as transmission gates).
 
 Bypass broken before the switch made
    With the 180 um enable switch driven from the minimum-size enable inverter,
    the bypass turned off about 1 ns before the switch turned on. ps then rose
    toward vdd, the first connection kicked vbp by 35 mV, and the up current
-   took 12.2 ns to settle with ss devices at -40 C. The enable switches now
-   take en and enb and the bypasses the two later stages of a sized inverter
-   chain, so each path to vctrl is made before its bypass breaks.
+   took 12.2 ns to settle with ss devices at -40 C. The enable switches were
+   then driven from en and enb and the bypasses from the two later stages of
+   a sized inverter chain, so that each path to vctrl was made before its
+   bypass broke, and the up current settled in 0.8 ns there.
 
 Enable switches as transmission gates
    Each enable switch and its always-on copy is a transmission gate (a 180 um
    PMOS with a 40 um NMOS in the up path, a 24 um NMOS with a 48 um PMOS in
    the down path), the replica carries an eighth of each, the bypasses sit on
    the enable switches' inner nodes, and the sources, the replica and the
-   bias loops run through standby. The up current settles within 2% in 1.15,
-   1.11, 1.16 and 1.02 ns after en rises at tt, ss, ff and with ss devices at
-   -40 C, and the down current in 0.97, 0.78, 0.98 and 1.61 ns. The offset
-   points read 3.75, -7.23 and 8.90 ps (-0.23, -6.33 and +0.88 ps from the
-   pump of c569f14), and 3.77, -7.59 and 8.57 ps with both NMOS and PMOS
-   halves twice as wide. With up held high and preset on, vctrl moved by
+   bias loops run through standby, with the 0.8 pF xcgr. The up current
+   settled within 2% in 1.15, 1.11, 1.16 and 1.02 ns after en rose at tt, ss,
+   ff and with ss devices at -40 C, and the down current in 0.97, 0.78, 0.98
+   and 1.61 ns. The offset points read 3.75, -7.23 and 8.90 ps (-0.23, -6.33
+   and +0.88 ps from the pump of c569f14), and 3.77, -7.59 and 8.57 ps with
+   both NMOS and PMOS halves twice as wide. A ``signoff sim`` run of the pump
+   bench at tt gave -3.04, -9.66 and -8.93 ps (row pump_offset met with
+   9.66 ps), -0.24, -9.44 and -4.52 ps at tt and -40 C, and a spur of
+   -71.88 dBc. With up held high and preset on, vctrl moved by
    0.5 mV at tt with the 60 um PMOS enable switch (this check was not rerun
    with the transmission gates). The pump's supply current in standby rose
    from 201.5 to 425.8 uA at tt in that design deck, because the sources run
-   into vbuf, and the power bench reads 0.859 mW in standby at tt
+   into vbuf, and the power bench read 0.859 mW in standby at tt
    (``signoff sim`` run), against 0.440 mW before.
 
 Wake deck stopped on the varactor model again

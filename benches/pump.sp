@@ -1,11 +1,11 @@
 Detector, pump and filter at lock
-.param tdf=0 vic={vdd/2} vck={vdd} enl={vdd} prl=0 enosc=0 kick=0 vtune={vdd/2}
+.param tdf=0 tclk=2n vic={vdd/2} vck={vdd} enl={vdd} prl=0 enosc=0 kick=0 vtune={vdd/2}
 
 * Supply
 vsup vdd 0 dc {vdd}
 
 * Drive the reference through 50 ohm with 100 ps edges
-vref refsrc 0 dc 0 pulse(0 {vck} 2n 100p 100p 4.9n 10n)
+vref refsrc 0 dc 0 pulse(0 {vck} {tclk} 100p 100p 4.9n 10n)
 rref refsrc ref_in 50
 * pad and ESD estimate, as in the loop
 cpad ref_in 0 300f
@@ -14,7 +14,7 @@ cpad ref_in 0 300f
 * The three inverters are those of div8's fb driver, so that fb has the loop's 35 to 40 ps edges.
 * Their input starts 70 ps early, for their delay less the reference pad's, so that tdf = 0 puts the
 * comparison near the zero-charge point.
-vfbs sb3 0 dc {vck} pulse({vck} 0 {2n+tdf-70p} 40p 40p 4.9n 10n)
+vfbs sb3 0 dc {vck} pulse({vck} 0 {tclk+tdf-70p} 40p 40p 4.9n 10n)
 xfb1p fa sb3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfb1n fa sb3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfb2p fbb fa vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -127,6 +127,8 @@ echo "icp_r_v = $&icp_r_v"
 destroy all
 
 * Find the zero-charge phase at the low end, mid-rail and high end
+* The runs keep 10 ps steps, because at 20 and 40 ps a comparison's net charge at tt moved by up
+* to 0.12 fC (6 ps of offset) from its figure at 10 ps.
 set starts = ( $vlo $vmid $vhi )
 set d1 = -10e-12
 set d2 = 10e-12
@@ -210,6 +212,7 @@ echo "offset_ps = $&worst"
 destroy all
 
 * Measure the oscillator gain at mid-rail +- 0.1 V
+* A 6 ps step gives 50 points a tank cycle at 3.3 GHz.
 alterparam vck = 0
 alterparam enl = 0
 alterparam enosc = $vd
@@ -220,7 +223,7 @@ foreach dv -0.1 0.1
   set vt = $&vt
   alterparam vtune = $vt
   reset
-  tran 3p 10n 0 3p
+  tran 6p 10n 0 6p
   let vdif = v(outp) - v(outn)
   meas tran tfirst when vdif=0 rise=1 td=3.5n
   meas tran tlast when vdif=0 rise=12 td=3.5n
@@ -246,6 +249,9 @@ alterparam kick = 0
 alterparam vtune = $vmid
 
 * Preset from 0 V with the clocks stopped and the pump off
+* The clocks' first edges are moved past the run's end, because their breakpoints alone made
+* the stopped circuit take five steps a nanosecond.
+alterparam tclk = 2u
 alterparam vck = 0
 alterparam enl = 0
 alterparam prl = $vd

@@ -75,7 +75,8 @@ set worst = 0
 set ripplemax = 0
 
 * run through the three points
-tran 5p 736n 0 5p
+* A 6 ps step gives 50 points a tank cycle at 3.3 GHz.
+tran 6p 736n 0 6p
 let vd = v(outp) - v(outn)
 let ileak = -(i(vhold) + i(vholdf))
 

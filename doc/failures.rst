@@ -948,3 +948,71 @@ Open list out of step with the design
    c1_unit_on_vctrl row in the faults pass of the CI run of 3ab4e89, once the
    detector's repair made loop_gain_pm pass). The open list is now set from
    that run and the loop run on 9ecc125.
+
+Bench time
+----------
+
+The pump, leak and detector benches were timed with ``signoff sim`` and
+``-j 1`` on a machine that ran other simulations, where one run's CPU time moves
+by a third with the load, so each pair below ran under about the same load
+(before: the decks of c569f14). The old pump deck alone took 549 to 941 s in
+three such runs, and the pump's pair below ran side by side. The pump bench now
+runs its two oscillator runs at 6 ps steps and its preset run without clock
+breakpoints, and the leak bench runs at 6 ps steps. The detector bench's deck
+is unchanged: 50 ps steps in its window runs gave the same figures in 214 s, so
+they were not kept.
+
+=====  ==========================  =========  ========  ==========================================
+Bench  Run                         Before, s  After, s  Largest change of a figure
+=====  ==========================  =========  ========  ==========================================
+pump   tt, and tt at -40 C         594        534       kvco_mhz_v -0.15 MHz, preset_settle_ns +0.9 ns
+leak   tt at -40 C                 359        278       fosc_high_ghz -1.5 MHz, leak_mid_na -0.006 nA
+pfd    tt at 125 C                 210        210       unchanged deck
+=====  ==========================  =========  ========  ==========================================
+
+The pump bench's offsets, currents, power and spur read exactly the old
+figures at tt and at tt and -40 C, since its comparison runs are unchanged.
+At ss its offsets are the old ones too, kvco_mhz_v reads 0.95 MHz (0.3%)
+lower, the spur 0.02 dB lower and preset_settle_ns 0.1 ns shorter. The same
+oscillator and preset runs in a design deck gave kvco_mhz_v 0.85 MHz lower
+and preset_settle_ns 0.4 ns shorter in the first mismatch sample at ss, and
+at ss and -40 C the new deck reads pump_offset_cold 8.02 ps, with no old run
+to compare. Each bench stays above the time aimed for (3 minutes a run for
+the pump and leak benches and 2 for the detector bench), because most of its
+time goes to comparisons or tank cycles that its figures need at the present
+steps.
+
+Comparisons need 10 ps steps
+   To shorten the pump bench, its comparison runs were tried with longer
+   steps. At 20 and 40 ps a comparison's net charge at tt moved by up to
+   0.12 fC from its figure at 10 ps, which is 6 ps of offset, and at 100 ps
+   by up to 0.19 fC (design runs of the pump bench's deck at tt). A truncation
+   tolerance of 1 in place of 7 held the charge within 0.015 fC at every step
+   from 10 to 100 ps, but it moved fb's edge by 0.1 ps, and at 100 ps steps
+   it moved the bench's offsets by up to 0.58 ps at tt and -40 C (``signoff
+   sim`` run). In the detector bench it made the run slower, 244 s of CPU
+   against 210 s at tt and 125 C. KLU in place of the default solver gave
+   the pump's comparison run no gain. The comparisons keep 10 ps steps and
+   the default tolerance.
+
+Comparisons read early
+   Reading each error's second comparison in place of its fourth, with the
+   two errors of a window point in one run, gave the same offsets within
+   0.17 ps at tt and at tt and -40 C, but moved them by up to 0.96 ps at ss
+   and 0.65 ps in the first mismatch sample at ss (``signoff sim`` runs). At ss
+   the comparisons' pin errors lie 26 to 46 ps from the zero-charge point, so
+   the secant carries the 2% of charge that the pump has not yet settled
+   into the offset. The four comparisons of every run are kept.
+
+Leak points closer together
+   Starting the leak bench's low and high points 160 ns after their steps in
+   place of 200 ns left the high point, which follows a step of 0.9 V,
+   unsettled. Its leakage read -1.15 nA with 1.30 nA of drift between the
+   two halves of the average, against -0.64 nA and -0.23 nA from 200 ns
+   (``signoff sim`` run at tt and -40 C). The points keep 200 ns.
+
+Clock breakpoints in a stopped run
+   The pump bench's preset run stops both clocks by setting their level to
+   zero, but their sources still placed four breakpoints every 10 ns, so the
+   1 us run took 5129 steps. With the clocks' first edges moved past the
+   run's end it takes 1041, and the preset figures agree within 0.9 ns.

@@ -5,6 +5,7 @@ import argparse
 import math
 import sys
 import threading
+import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -37,6 +38,10 @@ QUIET_PERIODS = 8            # tank periods averaged before each comparison, 2.5
 RIPPLE_PERIODS = 16          # tank periods in the ripple's DFT, 5 ns
 GUARD = 0.3e-9               # quiet windows end this long before the earlier edge
 SETTLE = 2e-9                # the ripple window starts at least this long after the previous comparison
+FIRST_STOP = 20e-9           # the run that finds fb's first edge, with the reference held off
+END_GUARD = 5e-9             # a run ends this long after its last reference edge
+SETTLING_RUN = 2.5e-6        # the split run's behavioural settling, five times the C1 tail's time constant
+FULL_RUN = 1.2e-6            # the whole transistor deck from the step, outside CI
 
 
 # Band runs
@@ -53,10 +58,15 @@ SECANT_SPAN = 0.03           # the placement's second run lies this far from the
 
 @dataclass(frozen=True)
 class Start:
-    """The filter's preset for a run: the vctrl wanted once the tank runs, and the start-up step."""
+    """The filter's preset for a run: the vctrl wanted once the tank runs, and the start-up step.
+
+    vfilt and vtune default to vctrl, as in a filter at rest.
+    """
 
     vctrl: float
     charge_v: float = 0.0
+    vfilt: float | None = None
+    vtune: float | None = None
 
     @property
     def low(self):
@@ -67,7 +77,10 @@ class Start:
         # The varactors' wells take a charge as the amplitude grows, which lifts vctrl and the row by
         # about 30 mV, and that leaks into C1 through R over some 25 ns. Started low by that step, the
         # filter sits at the wanted vctrl from the first nanoseconds.
-        return f".ic v(vctrl)={self.low:.6f} v(vfilt)={self.vctrl:.6f} v(xana.vtune)={self.low:.6f}"
+        vfilt = self.vctrl if self.vfilt is None else self.vfilt
+        vtune = self.vctrl if self.vtune is None else self.vtune
+        return (f".ic v(vctrl)={self.low:.6f} v(vfilt)={vfilt:.6f} "
+                f"v(xana.vtune)={vtune - self.charge_v:.6f}")
 
 
 @dataclass(frozen=True)
@@ -206,9 +219,10 @@ def loop_deck(corner, code, start, tref, stop, behavioural, fit):
         tops = "\n".join(f'.include "{ROOT / "spice" / "behavioural" / name}"'
                          for name in ("osc_phase.spice", "div_phase.spice", "gopril_behav.spice"))
         topcell = f"gopril_behav fmid={fmid:.6e} kvco={kvco:.6e} vmid={vmid:.6f}"
-        kick, nodeset, step = "", "", "20p"
+        # A 100 ps step moved the errors after a 3 ns step by under 1 ps against 20 ps, in half the time
+        kick, nodeset, step = "", "", "100p"
         # The behavioural oscillator has no tank to settle
-        start = Start(start.vctrl)
+        start = replace(start, charge_v=0.0)
     else:
         tops = f'.include "{ROOT / "spice" / "gopril_analog.spice"}"'
         topcell = "gopril_analog"
@@ -220,24 +234,55 @@ def loop_deck(corner, code, start, tref, stop, behavioural, fit):
             "TREF": f"{tref:.6e}", **levels}
 
 
-def run_loop(folder, corner, code, start, behavioural, fit, stop):
-    """First find when fb first rises with the reference held off, then run from a reference 0.5 ns after it."""
-    values = loop_deck(corner, code, start, 1e-6, 20e-9, behavioural, fit) | {"RAW": "first.raw"}
-    ngspice(folder, "first", fill("loop/closed.sp", values))
-    data = raw.read(folder / "first.raw", ["time", "v(fb)"])
+def first_edge(folder, corner, code, start, behavioural, fit, name):
+    """When fb first rises with the reference held off."""
+    values = loop_deck(corner, code, start, 1e-6, FIRST_STOP, behavioural, fit) | {"RAW": f"{name}.raw"}
+    ngspice(folder, name, fill("loop/closed.sp", values))
+    data = raw.read(folder / f"{name}.raw", ["time", "v(fb)"])
     edges = measure.crossings(data["time"], data["v(fb)"], float(corner["vdd"]) / 2)
     if edges.size == 0:
-        raise BenchError("fb never rose in the first 20 ns")
-    tref = edges[0] + PHASE_STEP
-    print(f"first_fb_ns = {edges[0] * 1e9:.4f}")
-
-    values = loop_deck(corner, code, start, tref, stop, behavioural, fit) | {"RAW": "loop.raw"}
-    ngspice(folder, "loop", fill("loop/closed.sp", values))
-    return folder / "loop.raw"
+        raise BenchError(f"fb never rose in the first {FIRST_STOP * 1e9:.0f} ns")
+    return edges[0]
 
 
-def judge(path, vdd, behavioural, capacitances):
-    """Figures of the end of the run, and the cycle table beside the raw file.
+def run_loop(folder, corner, code, start, behavioural, fit, name, lead, stop=None, after=0.0):
+    """A loop run whose reference first rises lead after fb's first edge.
+
+    It runs to stop, or else over the comparisons that judge needs, the first judged cycle
+    starting after the time after.
+    """
+    fb = first_edge(folder, corner, code, start, behavioural, fit, f"{name}_first")
+    tref = fb + lead
+    print(f"{name}_first_fb_ns = {fb * 1e9:.4f}")
+    if stop is None:
+        # Skip the comparisons before after, then judge GOOD_CYCLES cycles
+        skipped = max(0, math.ceil((after - tref) * FREF))
+        stop = tref + (skipped + GOOD_CYCLES) / FREF + END_GUARD
+    print(f"{name}: reference from {tref * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns", flush=True)
+    values = loop_deck(corner, code, start, tref, stop, behavioural, fit) | {"RAW": f"{name}.raw"}
+    ngspice(folder, name, fill("loop/closed.sp", values))
+    return folder / f"{name}.raw"
+
+
+def settled_state(path, vdd):
+    """The last comparison's phase error, and vctrl, vfilt and vtune over its quiet window."""
+    names = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(xana.vtune)"]
+    data = raw.read(path, names)
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref_in)"], vdd / 2)
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2)
+    ref = ref[ref < t[-1] - 4e-9]
+    if ref.size < 2:
+        raise BenchError(f"only {ref.size} reference edges in {path.name}")
+    errors, paired = measure.phase_errors(ref, fb, 1 / FREF)
+    tank = DIVIDE / np.median(np.diff(paired))
+    starts, stops = measure.quiet_windows(ref[-1:], paired[-1:], tank, QUIET_PERIODS, GUARD)
+    volts = [float(measure.averages(t, data[name], starts, stops)[0]) for name in names[3:]]
+    return float(errors[-1]), volts
+
+
+def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_CYCLES):
+    """Figures of the last judged comparisons of the run, and the cycle table beside the raw file.
 
     capacitances are those of vfilt, vctrl and the varactor row, measured at the corner.
     """
@@ -252,7 +297,7 @@ def judge(path, vdd, behavioural, capacitances):
     ref = measure.crossings(t, data["v(ref_in)"], vdd / 2)
     fb = measure.crossings(t, data["v(fb)"], vdd / 2)
     ref = ref[ref < t[-1] - 4e-9]
-    if ref.size < LOCK_CYCLES + 1:
+    if ref.size < max(judged, GOOD_CYCLES) + 1:
         raise BenchError(f"only {ref.size} reference edges in the run")
     errors, paired = measure.phase_errors(ref, fb, 1 / FREF)
 
@@ -296,10 +341,10 @@ def judge(path, vdd, behavioural, capacitances):
 
     # Write the cycle table
     vctrl_mean = measure.averages(t, data["v(vctrl)"], starts[first:], stops[first:])
-    table = np.column_stack([ref, errors, np.append(charges, np.nan), np.append(counts, np.nan),
+    cycles = np.column_stack([ref, errors, np.append(charges, np.nan), np.append(counts, np.nan),
                              measure.sample(t, data["v(vctrl)"], ref), core_errors,
                              np.concatenate((np.full(first, np.nan), vctrl_mean))])
-    np.savetxt(path.with_name("cycles.csv"), table, delimiter=",", fmt="%.9e",
+    np.savetxt(path.with_name(table), cycles, delimiter=",", fmt="%.9e",
                header="t_ref_s,error_s,charge_c,oscillator_cycles,vctrl_v,core_error_s,vctrl_quiet_v",
                comments="")
     for index in range(last.start, last.stop):
@@ -307,9 +352,9 @@ def judge(path, vdd, behavioural, capacitances):
               f"count {counts[index]}, charge {charges[index] * 1e15:8.3f} fC", flush=True)
 
     figures = {
-        "lock_error_ps": measure.worst(errors[-LOCK_CYCLES:]) * 1e12,
-        "core_error_ps": measure.worst(core_errors[-LOCK_CYCLES:]) * 1e12,
-        "slope_ps_per_cycle": measure.slope(errors[-LOCK_CYCLES:]) * 1e12,
+        "lock_error_ps": measure.worst(errors[-judged:]) * 1e12,
+        "core_error_ps": measure.worst(core_errors[-judged:]) * 1e12,
+        "slope_ps_per_cycle": measure.slope(errors[-judged:]) * 1e12,
         "ripple_mv": ripples[0] * 1e3,
         "ripple_row_mv": ripples[1] * 1e3,
         "vctrl_end_v": vctrl_mean[-1],
@@ -521,15 +566,8 @@ def gain_bench(corner, folder):
 
 
 # Loop bench
-def loop_bench(corner, folder, behavioural, stop):
-    vdd = float(corner["vdd"])
-    temp = float(corner["temp"])
-
-    # Pick the band as the search would
-    code, _ = choose_band(folder, corner)
-    print(f"band_code = {code}")
-
-    # Measure the model's inputs beside the placement and the transistor run
+def model_inputs(corner, folder, code):
+    """Start the model's inputs in a thread, and give a function that waits for them."""
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     measured = {}
@@ -537,64 +575,136 @@ def loop_bench(corner, folder, behavioural, stop):
     def measure_inputs():
         try:
             measured["parameters"] = measure_step_inputs(corner, model_folder, code)
-        except Exception as error:  # reported after the transistor run
+        except Exception as error:  # reported once the loop runs are done
             measured["error"] = error
+        measured["wall"] = time.monotonic() - began
 
+    began = time.monotonic()
     worker = threading.Thread(target=measure_inputs)
     worker.start()
 
+    def wait():
+        worker.join()
+        if "error" in measured:
+            raise BenchError(f"the model's inputs: {measured['error']}")
+        print(f"model inputs: {measured['wall']:.0f} s of wall time in their own thread", flush=True)
+        return measured["parameters"]
+
+    return wait
+
+
+def step_figures(errors, parameters, temp, code, offset):
+    """The model's response from the same first error and start offset, against the run's."""
+    model, _ = step_errors(parameters, errors[0], errors.size, temp, code, offset_hz=offset)
+    return {
+        "step_ps": errors[0] * 1e12,
+        "model_error_pct": measure.step_agreement(errors, model, PHASE_STEP),
+        "undershoot_ps": measure.undershoot(errors) * 1e12,
+        "model_undershoot_ps": measure.undershoot(model) * 1e12,
+    }
+
+
+def timed(label, work, *args, **keywords):
+    """Run work and print its wall time, which is its CPU time for a lone ngspice run."""
+    began = time.monotonic()
+    result = work(*args, **keywords)
+    print(f"{label}: {time.monotonic() - began:.0f} s of wall time", flush=True)
+    return result
+
+
+def print_figures(title, figures):
+    print(title)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def loop_bench(corner, folder, run, stop):
+    vdd = float(corner["vdd"])
+    temp = float(corner["temp"])
+
+    # Pick the band as the search would
+    code, _ = timed("band search", choose_band, folder, corner)
+    print(f"band_code = {code}")
+
+    # Measure the model's inputs beside the loop's runs
+    inputs = model_inputs(corner, folder, code)
+
     # Place the lock point from settled runs
-    start, check, kvco = place(folder, corner, code)
+    start, check, kvco = timed("placement", place, folder, corner, code)
     offset = check.frequency - FTARGET
+    fit = (check.frequency, kvco, start.vctrl)
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vlock_v = {start.vctrl:.5f}")
     print(f"start offset {offset / 1e6:+.4f} MHz", flush=True)
+    common = {"start_offset_mhz": offset / 1e6}
 
-    path = run_loop(folder, corner, code, start, behavioural, (check.frequency, kvco, start.vctrl), stop)
-    worker.join()
-    if "error" in measured:
-        raise BenchError(f"the model's inputs: {measured['error']}")
-    parameters = measured["parameters"]
+    if run == "full":
+        # Whole transistor deck from the step
+        path = timed("transistor run", run_loop, folder, corner, code, start, False, fit, "loop", PHASE_STEP,
+                     stop=stop)
+        parameters = inputs()
+        figures, good, errors = judge(path, vdd, False, row_capacitances(parameters))
+        figures |= common | step_figures(errors, parameters, temp, code, offset)
+        # The loop settles where the start's run would read FTARGET, so the gap gives the offset the loop saw
+        figures["loop_offset_mhz"] = (check.vctrl - figures["vctrl_end_v"]) * kvco / 1e6
+        print_figures("figures of the transistor run from the step (whole transistor deck)", figures)
+        print(f"transistor_cycles_ok = {good}")
+        return
 
-    # Judge the run and compare it with the model
-    figures, good, errors = judge(path, vdd, behavioural, row_capacitances(parameters))
-    # Start the model from the transistors' first error and start offset
-    model, _ = step_errors(parameters, errors[0], errors.size, temp, code, offset_hz=offset)
-    figures["step_ps"] = errors[0] * 1e12
-    figures["start_offset_mhz"] = offset / 1e6
-    # The loop settles where the start's run would read FTARGET, so the gap gives the offset the loop saw
-    figures["loop_offset_mhz"] = (check.vctrl - figures["vctrl_end_v"]) * kvco / 1e6
-    figures["model_error_pct"] = measure.step_agreement(errors, model, PHASE_STEP)
-    figures["undershoot_ps"] = measure.undershoot(errors) * 1e12
-    figures["model_undershoot_ps"] = measure.undershoot(model) * 1e12
-    return figures, good
+    # Settle with the behavioural oscillator and dividers
+    path = timed("settling run", run_loop, folder, corner, code, start, True, fit, "settling", PHASE_STEP,
+                 stop=stop)
+    error, (vctrl, vfilt, vtune) = settled_state(path, vdd)
+    print(f"settled at {error * 1e12:+.2f} ps with vctrl {vctrl:.5f} V, vfilt {vfilt:.5f} V, vtune {vtune:.5f} V",
+          flush=True)
+
+    # Run the whole transistor deck from the settled state
+    # The tank's start still moves the filter until the placement's start run settled, so the
+    # judged cycles begin after that.
+    locked = Start(vctrl, start.charge_v, vfilt, vtune)
+    lock_path = timed("transistor run", run_loop, folder, corner, code, locked, False, fit, "lock", error,
+                      after=check.settling)
+
+    # Judge both runs
+    parameters = inputs()
+    capacitances = row_capacitances(parameters)
+    settling, settling_good, errors = judge(path, vdd, True, capacitances, "settling_cycles.csv")
+    figures = {f"settling_{name}": value for name, value in settling.items() if not name.startswith("ripple")}
+    figures["settling_drift_ps_per_cycle"] = abs(figures["settling_slope_ps_per_cycle"])
+    figures["settling_loop_offset_mhz"] = (check.vctrl - settling["vctrl_end_v"]) * kvco / 1e6
+    figures["settling_cycles_ok"] = settling_good
+    figures |= common | step_figures(errors, parameters, temp, code, offset)
+    print_figures("figures of the settling run (behavioural oscillator and dividers, transistor detector, pump, "
+                  "filter and bias) and of the model from the same step", figures)
+
+    locked_figures, good, _ = judge(lock_path, vdd, False, capacitances, "lock_cycles.csv", GOOD_CYCLES)
+    locked_figures["start_error_ps"] = error * 1e12
+    print_figures("figures of the transistor run started in lock (whole transistor deck)", locked_figures)
+    print(f"transistor_cycles_ok = {good}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("model", "gain", "loop"))
-    parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
-    parser.add_argument("--stop", type=float, default=1.2e-6, help="simulated time after the phase step starts, s")
+    parser.add_argument("--run", choices=("split", "full"), default="split",
+                        help="the split run (behavioural settling, then ten cycles on transistors started in lock) "
+                             "or the whole transistor deck from the step")
+    parser.add_argument("--stop", type=float, help="simulated time of the settling or full run, s")
     options = parser.parse_args()
     try:
         corner = environment()
         folder = Path(corner["dir"])
         if options.bench == "model":
             model_bench(corner, folder)
-            good = None
         elif options.bench == "gain":
             gain_bench(corner, folder)
-            good = None
         else:
-            figures, good = loop_bench(corner, folder, options.behavioural, options.stop)
-            for name, value in figures.items():
-                print(f"{name} = {value:.4f}")
+            stop = options.stop or (FULL_RUN if options.run == "full" else SETTLING_RUN)
+            loop_bench(corner, folder, options.run, stop)
     except (BenchError, ParameterError, raw.RawError, measure.MeasureError, OSError) as error:
         print(f"{options.bench} bench failed: {error}", file=sys.stderr)
         return 1
 
-    if good is not None:
-        print(f"{'behavioural' if options.behavioural else 'transistor'}_cycles_ok = {good}")
     print(f"cpu_s = {tables.cpu_seconds():.1f}")
     return 0
 

@@ -281,10 +281,11 @@ def settled_state(path, vdd):
     return float(errors[-1]), volts
 
 
-def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_CYCLES):
+def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_CYCLES, ripple=True):
     """Figures of the last judged comparisons of the run, and the cycle table beside the raw file.
 
-    capacitances are those of vfilt, vctrl and the varactor row, measured at the corner.
+    capacitances are those of vfilt, vctrl and the varactor row, measured at the corner. The
+    settling run has no tank and a coarse step, so it is judged without the ripple.
     """
     names = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(xana.vtune)",
              "v(xana.xpfd.ckr)", "v(xana.xpfd.ckf)"]
@@ -333,11 +334,14 @@ def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_
     good = measure.good_cycles(errors[last], counts[last], charges[last], DIVIDE, SMALL_ERROR)
 
     # Measure the tank ripple before the last comparison
-    ripple_start = stops[-1] - RIPPLE_PERIODS / tank
-    if ripple_start < max(ref[-2], paired[-2]) + SETTLE:
-        raise BenchError("no quiet window for the ripple before the last comparison")
-    ripples = [measure.ripple(t, data[name], ripple_start, RIPPLE_PERIODS, tank, 2)
-               for name in ("v(vctrl)", "v(xana.vtune)")]
+    if ripple:
+        ripple_start = stops[-1] - RIPPLE_PERIODS / tank
+        if ripple_start < max(ref[-2], paired[-2]) + SETTLE:
+            raise BenchError("no quiet window for the ripple before the last comparison")
+        ripples = {f"{name}_mv": measure.ripple(t, data[node], ripple_start, RIPPLE_PERIODS, tank, 2) * 1e3
+                   for name, node in (("ripple", "v(vctrl)"), ("ripple_row", "v(xana.vtune)"))}
+    else:
+        ripples = {}
 
     # Write the cycle table
     vctrl_mean = measure.averages(t, data["v(vctrl)"], starts[first:], stops[first:])
@@ -355,8 +359,7 @@ def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_
         "lock_error_ps": measure.worst(errors[-judged:]) * 1e12,
         "core_error_ps": measure.worst(core_errors[-judged:]) * 1e12,
         "slope_ps_per_cycle": measure.slope(errors[-judged:]) * 1e12,
-        "ripple_mv": ripples[0] * 1e3,
-        "ripple_row_mv": ripples[1] * 1e3,
+        **ripples,
         "vctrl_end_v": vctrl_mean[-1],
     }
     if not all(np.isfinite(value) for value in figures.values()):
@@ -668,8 +671,8 @@ def loop_bench(corner, folder, run, stop):
     # Judge both runs
     parameters = inputs()
     capacitances = row_capacitances(parameters)
-    settling, settling_good, errors = judge(path, vdd, True, capacitances, "settling_cycles.csv")
-    figures = {f"settling_{name}": value for name, value in settling.items() if not name.startswith("ripple")}
+    settling, settling_good, errors = judge(path, vdd, True, capacitances, "settling_cycles.csv", ripple=False)
+    figures = {f"settling_{name}": value for name, value in settling.items()}
     figures["settling_drift_ps_per_cycle"] = abs(figures["settling_slope_ps_per_cycle"])
     figures["settling_loop_offset_mhz"] = (check.vctrl - settling["vctrl_end_v"]) * kvco / 1e6
     figures["settling_cycles_ok"] = settling_good

@@ -408,6 +408,72 @@ def test_loop_bench_refuses_a_short_run(tmp_path):
         bench.judge(tmp_path / "loop.raw", 1.8, True, [C1, C2, CROW])
 
 
+SHORT = np.arange(12)
+
+
+@pytest.mark.parametrize("errors, lock, rate", [
+    ((3 + 0.5 * SHORT) * PS, 8.5, 0.5),      # worst last
+    ((8.5 - 0.5 * SHORT) * PS, 7.5, -0.5),   # worst first of the judged ten
+])
+def test_loop_bench_judges_ten_cycles_of_a_run_started_in_lock(tmp_path, errors, lock, rate):
+    print(f"ten judged cycles for errors {errors[0] / PS:.1f} to {errors[-1] / PS:.1f} ps")
+    bench = load_bench()
+    write_loop_raw(tmp_path / "lock.raw", errors, 0.0)
+    figures, good, _ = bench.judge(tmp_path / "lock.raw", 1.8, True, [C1, C2, CROW], "lock_cycles.csv", 10)
+    assert figures["lock_error_ps"] == pytest.approx(lock, abs=0.05)
+    assert figures["slope_ps_per_cycle"] == pytest.approx(rate, abs=0.01)
+    assert good == 10
+    assert (tmp_path / "lock_cycles.csv").exists()
+    assert not (tmp_path / "cycles.csv").exists()
+
+
+def test_loop_bench_refuses_too_few_cycles_for_ten_judged(tmp_path):
+    bench = load_bench()
+    write_loop_raw(tmp_path / "lock.raw", np.full(10, 3 * PS), 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.judge(tmp_path / "lock.raw", 1.8, True, [C1, C2, CROW], "lock_cycles.csv", 10)
+
+
+@pytest.mark.parametrize("errors", [(12 - 0.5 * LINE) * PS, (2.5 + 0.5 * LINE) * PS])
+def test_settled_state_is_the_last_error_and_the_filter_over_its_quiet_window(tmp_path, errors):
+    print(f"settled state after errors {errors[0] / PS:.1f} to {errors[-1] / PS:.1f} ps")
+    bench = load_bench()
+    write_loop_raw(tmp_path / "settling.raw", errors, 0.0)
+    error, volts = bench.settled_state(tmp_path / "settling.raw", 1.8)
+    assert error == pytest.approx(errors[-1], abs=0.05 * PS)
+
+    # Mean of each node over the 8 tank periods, from fb's period, that end 0.3 ns before the last comparison
+    ref = 6 * NS + 10 * NS * np.arange(errors.size)
+    fb = ref - errors
+    t = np.arange(0, ref[-1] + 6 * NS, 5 * PS)
+    steps = np.maximum(ref, fb) + 0.2 * NS
+    charges = -np.where(errors >= 0, 1, -1) * (2 + 0.1 * np.arange(errors.size)) * 1e-15
+    stop = min(ref[-1], fb[-1]) - 0.3 * NS
+    tank = 32 / np.median(np.diff(fb))
+    window = np.linspace(stop - 8 / tank, stop, 20001)
+    wanted = [np.mean(node) for node in staircase(window, steps, charges, 0.15, 0.8e-3, phase=1.3)]
+    assert volts == pytest.approx(wanted, abs=1e-5)
+    # vctrl and vfilt differ by far more than the tolerance, so a swap fails
+    assert abs(volts[0] - volts[1]) > 1e-4
+
+
+def test_settled_state_refuses_a_missing_node_or_a_short_run(tmp_path):
+    bench = load_bench()
+    write_loop_raw(tmp_path / "settling.raw", (12 - 0.5 * LINE) * PS, 0.0, leave_out=("v(vfilt)",))
+    with pytest.raises(raw.RawError):
+        bench.settled_state(tmp_path / "settling.raw", 1.8)
+    write_loop_raw(tmp_path / "short.raw", np.full(1, 3 * PS), 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.settled_state(tmp_path / "short.raw", 1.8)
+
+
+def test_start_in_lock_presets_each_filter_node_below_by_the_tank_step():
+    bench = load_bench()
+    assert bench.Start(0.9, 0.03, 0.91, 0.92).lines() == \
+        ".ic v(vctrl)=0.870000 v(vfilt)=0.910000 v(xana.vtune)=0.890000"
+    assert bench.Start(0.9, 0.03).lines() == ".ic v(vctrl)=0.870000 v(vfilt)=0.900000 v(xana.vtune)=0.870000"
+
+
 # Step agreement
 def test_step_agreement_is_the_largest_gap_in_percent_of_the_step():
     print("model against transistors on a 500 ps step")

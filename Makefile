@@ -3,11 +3,16 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: lock test unit signoff plots crossings lint layout extracted plot-layout plot-tuning setup flow
+.PHONY: lock loop-full test unit signoff plots crossings lint layout extracted plot-layout plot-tuning setup flow
+CORNER ?= tt
 
-# Typical-corner closed loop on transistors
+# Typical-corner closed loop, split run
 lock: setup extracted
-	tclsh scripts/lock.tcl tt
+	tclsh scripts/lock.tcl $(CORNER)
+
+# Whole transistor loop from the phase step, outside CI (make loop-full CORNER=ff)
+loop-full: setup extracted
+	tclsh scripts/lock.tcl $(CORNER) --full
 
 test: setup unit extracted signoff
 
@@ -27,7 +32,7 @@ signoff: setup extracted
 	tclsh scripts/signoff.tcl $(CONFIGS)
 
 plots:
-	tclsh scripts/lock.tcl tt --plot-only
+	tclsh scripts/lock.tcl tt --full --plot-only
 
 # Each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
 CROSSING_BENCHES := vco div pump bias pfd port leak

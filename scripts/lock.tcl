@@ -5,6 +5,20 @@ if {$corner eq ""} {
     set corner tt
 }
 set plot_only [expr {"--plot-only" in $argv}]
+set full [expr {"--full" in $argv}]
+
+# The split run is the loop bench of CI, and the whole transistor run has its own configuration
+if {$full} {
+    set command [list signoff sim benches/loop/full.toml loop_full --corner $corner --out build/signoff/loop_full]
+    set folder build/signoff/loop_full
+    set runs build/signoff/loop_full/spec/loop_full/$corner
+    set cpu "about an hour of CPU"
+} else {
+    set command [list signoff sim signoff/gopril.toml loop --corner $corner]
+    set folder build/signoff/gopril.sim.loop
+    set runs build/signoff/gopril.sim.loop/spec/loop/$corner
+    set cpu "about half an hour of CPU"
+}
 
 # Follow the bench's own log while it runs, since signoff prints only at the end
 proc follow {log} {
@@ -40,11 +54,11 @@ proc poll {log} {
 
 # Run the loop bench
 if {!$plot_only} {
-    puts "signoff sim signoff/gopril.toml loop --corner $corner (about 20 minutes of CPU)"
-    set log build/signoff/gopril.sim.loop/spec/loop/$corner/command.log
-    file delete -force build/signoff/gopril.sim.loop
+    puts "[join $command] ($cpu)"
+    set log $runs/command.log
+    file delete -force $folder
     set offset 0
-    set channel [open |[list signoff sim signoff/gopril.toml loop --corner $corner 2>@1] r]
+    set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0 -buffering line
     fileevent $channel readable [list relay $channel $log]
     after 5000 [list poll $log]
@@ -55,8 +69,12 @@ if {!$plot_only} {
     }
 }
 
-# Draw the lock transient
-set cycles build/signoff/gopril.sim.loop/spec/loop/$corner/cycles.csv
+# Draw the lock transient of the whole transistor run
+if {!$full} {
+    puts "cycle tables: $runs/settling_cycles.csv and $runs/lock_cycles.csv"
+    exit 0
+}
+set cycles $runs/cycles.csv
 if {![file exists $cycles]} {
     puts stderr "no cycle table at $cycles"
     exit 1

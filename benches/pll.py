@@ -255,8 +255,9 @@ def run_loop(folder, corner, code, start, behavioural, fit, name, lead, stop=Non
     tref = fb + lead
     print(f"{name}_first_fb_ns = {fb * 1e9:.4f}")
     if stop is None:
-        # Skip the comparisons before after, then judge GOOD_CYCLES cycles
-        skipped = max(0, math.ceil((after - tref) * FREF))
+        # Skip the comparisons whose quiet window starts before after or before the run
+        quiet = GUARD + QUIET_PERIODS / FTARGET
+        skipped = max(0, math.ceil((max(after, 0.0) + quiet - tref) * FREF))
         stop = tref + (skipped + GOOD_CYCLES) / FREF + END_GUARD
     print(f"{name}: reference from {tref * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns", flush=True)
     values = loop_deck(corner, code, start, tref, stop, behavioural, fit) | {"RAW": f"{name}.raw"}

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 import threading
 import time
@@ -98,6 +99,20 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+spent = []
+
+
+def simulate(folder, name, template, values):
+    """One loop-bench deck through ngspice, with the CPU of its analysis printed and kept."""
+    log = ngspice(folder, name, fill(template, values))
+    found = ANALYSIS.findall(log.read_text(errors="replace"))
+    if not found:
+        raise BenchError(f"{name}: no analysis time in its log")
+    spent.append(float(found[-1]))
+    print(f"{name}: {spent[-1]:.0f} s of CPU", flush=True)
+
+
 def settled_run(data, stop, fit=True, tau=None):
     """Frequency, means and settling of a band run, and the filter's slow mode fitted from DECAY_FROM."""
     t = data["time"]
@@ -140,7 +155,7 @@ def band_run(folder, corner, name, code, preset, start, stop, fit=True, tau=None
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
               "PRESET": preset, "VCTRL": f"{start.low:.6f}", "PRESETS": start.lines(), "STOP": f"{stop:.4e}",
               "STEP": f"{TRANSISTOR_STEP:.4e}", "RAW": f"{name}.raw", **levels}
-    ngspice(folder, name, fill("loop/band.sp", values))
+    simulate(folder, name, "loop/band.sp", values)
     names = ["time", "v(outp)", "v(outn)", "v(vctrl)", "v(vfilt)"]
     return settled_run(raw.read(folder / f"{name}.raw", names), stop, fit, tau)
 
@@ -237,7 +252,7 @@ def loop_deck(corner, code, start, tref, stop, behavioural, fit):
 def first_edge(folder, corner, code, start, behavioural, fit, name):
     """When fb first rises with the reference held off."""
     values = loop_deck(corner, code, start, 1e-6, FIRST_STOP, behavioural, fit) | {"RAW": f"{name}.raw"}
-    ngspice(folder, name, fill("loop/closed.sp", values))
+    simulate(folder, name, "loop/closed.sp", values)
     data = raw.read(folder / f"{name}.raw", ["time", "v(fb)"])
     edges = measure.crossings(data["time"], data["v(fb)"], float(corner["vdd"]) / 2)
     if edges.size == 0:
@@ -261,7 +276,7 @@ def run_loop(folder, corner, code, start, behavioural, fit, name, lead, stop=Non
         stop = tref + (skipped + GOOD_CYCLES) / FREF + END_GUARD
     print(f"{name}: reference from {tref * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns", flush=True)
     values = loop_deck(corner, code, start, tref, stop, behavioural, fit) | {"RAW": f"{name}.raw"}
-    ngspice(folder, name, fill("loop/closed.sp", values))
+    simulate(folder, name, "loop/closed.sp", values)
     return folder / f"{name}.raw"
 
 
@@ -608,14 +623,6 @@ def step_figures(errors, parameters, temp, code, offset):
     }
 
 
-def timed(label, work, *args, **keywords):
-    """Run work and print its wall time, which is its CPU time for a lone ngspice run."""
-    began = time.monotonic()
-    result = work(*args, **keywords)
-    print(f"{label}: {time.monotonic() - began:.0f} s of wall time", flush=True)
-    return result
-
-
 def print_figures(title, figures):
     print(title)
     for name, value in figures.items():
@@ -627,14 +634,14 @@ def loop_bench(corner, folder, run, stop):
     temp = float(corner["temp"])
 
     # Pick the band as the search would
-    code, _ = timed("band search", choose_band, folder, corner)
+    code, _ = choose_band(folder, corner)
     print(f"band_code = {code}")
 
     # Measure the model's inputs beside the loop's runs
     inputs = model_inputs(corner, folder, code)
 
     # Place the lock point from settled runs
-    start, check, kvco = timed("placement", place, folder, corner, code)
+    start, check, kvco = place(folder, corner, code)
     offset = check.frequency - FTARGET
     fit = (check.frequency, kvco, start.vctrl)
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
@@ -644,8 +651,8 @@ def loop_bench(corner, folder, run, stop):
 
     if run == "full":
         # Whole transistor deck from the step
-        path = timed("transistor run", run_loop, folder, corner, code, start, False, fit, "loop", PHASE_STEP,
-                     stop=stop)
+        path = run_loop(folder, corner, code, start, False, fit, "loop", PHASE_STEP, stop=stop)
+        print(f"cpu_loop_runs_s = {sum(spent):.1f}")
         parameters = inputs()
         figures, good, errors = judge(path, vdd, False, row_capacitances(parameters))
         figures |= common | step_figures(errors, parameters, temp, code, offset)
@@ -656,8 +663,7 @@ def loop_bench(corner, folder, run, stop):
         return
 
     # Settle with the behavioural oscillator and dividers
-    path = timed("settling run", run_loop, folder, corner, code, start, True, fit, "settling", PHASE_STEP,
-                 stop=stop)
+    path = run_loop(folder, corner, code, start, True, fit, "settling", PHASE_STEP, stop=stop)
     error, (vctrl, vfilt, vtune) = settled_state(path, vdd)
     print(f"settled at {error * 1e12:+.2f} ps with vctrl {vctrl:.5f} V, vfilt {vfilt:.5f} V, vtune {vtune:.5f} V",
           flush=True)
@@ -666,8 +672,8 @@ def loop_bench(corner, folder, run, stop):
     # The tank's start still moves the filter until the placement's start run settled, so the
     # judged cycles begin after that.
     locked = Start(vctrl, start.charge_v, vfilt, vtune)
-    lock_path = timed("transistor run", run_loop, folder, corner, code, locked, False, fit, "lock", error,
-                      after=check.settling)
+    lock_path = run_loop(folder, corner, code, locked, False, fit, "lock", error, after=check.settling)
+    print(f"cpu_loop_runs_s = {sum(spent):.1f}")
 
     # Judge both runs
     parameters = inputs()

@@ -40,5 +40,6 @@ set filetype=binary
 save v(outp) v(outn) v(vctrl) v(vfilt)
 tran @STEP@ @STOP@ 0 @STEP@
 write @RAW@
+rusage time
 .endc
 .end

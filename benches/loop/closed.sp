@@ -44,5 +44,6 @@ save v(ref_in) v(fb) v(outp) v(outn) v(vctrl) v(vfilt) v(pwin)
 save v(xana.vtune) v(xana.xpfd.ckr) v(xana.xpfd.ckf)
 tran @STEP@ @STOP@ 0 @STEP@
 write @RAW@
+rusage time
 .endc
 .end

@@ -277,11 +277,11 @@ def run_loop(folder, corner, code, start, behavioural, fit, name, lead, stop=Non
     print(f"{name}: reference from {tref * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns", flush=True)
     values = loop_deck(corner, code, start, tref, stop, behavioural, fit) | {"RAW": f"{name}.raw"}
     simulate(folder, name, "loop/closed.sp", values)
-    return folder / f"{name}.raw"
+    return folder / f"{name}.raw", tref
 
 
 def settled_state(path, vdd):
-    """The last comparison's phase error, and vctrl, vfilt and vtune over its quiet window."""
+    """The last comparison's phase error, vctrl, vfilt and vtune over its quiet window, and the first reference edge."""
     names = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(xana.vtune)"]
     data = raw.read(path, names)
     t = data["time"]
@@ -294,7 +294,7 @@ def settled_state(path, vdd):
     tank = DIVIDE / np.median(np.diff(paired))
     starts, stops = measure.quiet_windows(ref[-1:], paired[-1:], tank, QUIET_PERIODS, GUARD)
     volts = [float(measure.averages(t, data[name], starts, stops)[0]) for name in names[3:]]
-    return float(errors[-1]), volts
+    return float(errors[-1]), volts, float(ref[0])
 
 
 def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_CYCLES, ripple=True):
@@ -651,7 +651,7 @@ def loop_bench(corner, folder, run, stop):
 
     if run == "full":
         # Whole transistor deck from the step
-        path = run_loop(folder, corner, code, start, False, fit, "loop", PHASE_STEP, stop=stop)
+        path, _ = run_loop(folder, corner, code, start, False, fit, "loop", PHASE_STEP, stop=stop)
         print(f"cpu_loop_runs_s = {sum(spent):.1f}")
         parameters = inputs()
         figures, good, errors = judge(path, vdd, False, row_capacitances(parameters))
@@ -663,16 +663,22 @@ def loop_bench(corner, folder, run, stop):
         return
 
     # Settle with the behavioural oscillator and dividers
-    path = run_loop(folder, corner, code, start, True, fit, "settling", PHASE_STEP, stop=stop)
-    error, (vctrl, vfilt, vtune) = settled_state(path, vdd)
+    path, tref = run_loop(folder, corner, code, start, True, fit, "settling", PHASE_STEP, stop=stop)
+    error, (vctrl, vfilt, vtune), first_ref = settled_state(path, vdd)
     print(f"settled at {error * 1e12:+.2f} ps with vctrl {vctrl:.5f} V, vfilt {vfilt:.5f} V, vtune {vtune:.5f} V",
           flush=True)
+
+    # Place the reference's source so that its pin edge lands at the settled error
+    # ref_in crosses mid-rail some 65 ps after its source starts to rise, through the source's edge
+    # and the pad's RC, and both runs share that path.
+    delay = first_ref - tref
+    print(f"ref_in crosses mid-rail {delay * 1e12:.1f} ps after its source starts to rise")
 
     # Run the whole transistor deck from the settled state
     # The tank's start still moves the filter until the placement's start run settled, so the
     # judged cycles begin after that.
     locked = Start(vctrl, start.charge_v, vfilt, vtune)
-    lock_path = run_loop(folder, corner, code, locked, False, fit, "lock", error, after=check.settling)
+    lock_path, _ = run_loop(folder, corner, code, locked, False, fit, "lock", error - delay, after=check.settling)
     print(f"cpu_loop_runs_s = {sum(spent):.1f}")
 
     # Judge both runs

@@ -439,8 +439,9 @@ def test_settled_state_is_the_last_error_and_the_filter_over_its_quiet_window(tm
     print(f"settled state after errors {errors[0] / PS:.1f} to {errors[-1] / PS:.1f} ps")
     bench = load_bench()
     write_loop_raw(tmp_path / "settling.raw", errors, 0.0)
-    error, volts = bench.settled_state(tmp_path / "settling.raw", 1.8)
+    error, volts, first = bench.settled_state(tmp_path / "settling.raw", 1.8)
     assert error == pytest.approx(errors[-1], abs=0.05 * PS)
+    assert first == pytest.approx(6 * NS, abs=1 * PS)
 
     # Mean of each node over the 8 tank periods, from fb's period, that end 0.3 ns before the last comparison
     ref = 6 * NS + 10 * NS * np.arange(errors.size)

@@ -948,3 +948,26 @@ Open list out of step with the design
    c1_unit_on_vctrl row in the faults pass of the CI run of 3ab4e89, once the
    detector's repair made loop_gain_pm pass). The open list is now set from
    that run and the loop run on 9ecc125.
+
+Split loop run
+--------------
+
+The figures in this section come from design runs of the split run's decks at
+tt (ngspice, schematic with the drawn prescaler extracted, outside signoff).
+
+Ripple window on the settling run's step
+   The settling run takes a 100 ps time step, since 100 ps moved the errors
+   after a 3 ns step by under 1 ps against 20 ps in half the CPU. The ripple
+   measurement then refused the settling run's waveform as sampled too
+   coarsely for 6.4 GHz, and the judge stopped. The behavioural oscillator has
+   no tank, so the settling run is judged without the ripple, and ripple_mv
+   comes from the transistor run.
+
+Reference placed without its own delay
+   The first transistor run started in lock placed the reference's source at
+   fb's first edge plus the settled error of 3 ps. ref_in crosses mid-rail
+   about 65 ps after its source starts to rise (100 ps edge, 50 ohm and the
+   pad's 300 fF), so the first comparison read 68 ps and the error was still
+   falling from 71 ps to 8 ps over the run's 14 comparisons. The source now
+   starts earlier by the delay that the settling run measures between its
+   source and ref_in's crossing, since both decks share that path.

@@ -468,6 +468,31 @@ def test_settled_state_refuses_a_missing_node_or_a_short_run(tmp_path):
         bench.settled_state(tmp_path / "short.raw", 1.8)
 
 
+@pytest.mark.parametrize("text, seconds", [
+    ("Total analysis time (seconds) = 12.5\n", 12.5),
+    ("Total analysis time (seconds) = 3.25\nTotal analysis time (seconds) = 1.5e+02\n", 150.0),
+    ("Total analysis time (seconds) = 1.5e+02\nTotal analysis time (seconds) = 3.25\n", 3.25),
+    ("no such line\n", None),
+    ("Total analysis time (seconds) = \n", None),
+])
+def test_loop_run_cpu_is_the_last_analysis_time_of_its_log(tmp_path, monkeypatch, text, seconds):
+    bench = load_bench()
+
+    def fake(folder, name, deck):
+        log = Path(folder) / f"{name}.log"
+        log.write_text(text)
+        return log
+
+    monkeypatch.setattr(bench, "ngspice", fake)
+    monkeypatch.setattr(bench, "fill", lambda template, values: "")
+    if seconds is None:
+        with pytest.raises(bench.BenchError):
+            bench.simulate(tmp_path, "run", "loop/closed.sp", {})
+    else:
+        bench.simulate(tmp_path, "run", "loop/closed.sp", {})
+        assert bench.spent[-1] == pytest.approx(seconds)
+
+
 def test_start_in_lock_presets_each_filter_node_below_by_the_tank_step():
     bench = load_bench()
     assert bench.Start(0.9, 0.03, 0.91, 0.92).lines() == \

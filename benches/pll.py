@@ -43,6 +43,11 @@ FIRST_STOP = 20e-9           # the run that finds fb's first edge, with the refe
 END_GUARD = 5e-9             # a run ends this long after its last reference edge
 SETTLING_RUN = 2.5e-6        # the split run's behavioural settling, five times the C1 tail's time constant
 FULL_RUN = 1.2e-6            # the whole transistor deck from the step, outside CI
+# The behavioural divider's edge is fitted to fb's rise time in the placement's runs, because a
+# slower fb edge delays the detector's receiver and moves the settled error. Its tanh edge rises
+# from 10 to 90% in TANH_EDGE / sharp, behind a source resistance of DIV_ROUT ohm.
+TANH_EDGE = 2 * math.atanh(0.8) / (2 * math.pi * FREF)
+DIV_ROUT = 100
 
 
 # Band runs
@@ -93,6 +98,7 @@ class BandRun:
     settling: float
     residual: float = 0.0
     tau: float = math.nan
+    fb_rise: float = math.nan
 
 
 def bits(code):
@@ -156,8 +162,17 @@ def band_run(folder, corner, name, code, preset, start, stop, fit=True, tau=None
               "PRESET": preset, "VCTRL": f"{start.low:.6f}", "PRESETS": start.lines(), "STOP": f"{stop:.4e}",
               "STEP": f"{TRANSISTOR_STEP:.4e}", "RAW": f"{name}.raw", **levels}
     simulate(folder, name, "loop/band.sp", values)
-    names = ["time", "v(outp)", "v(outn)", "v(vctrl)", "v(vfilt)"]
-    return settled_run(raw.read(folder / f"{name}.raw", names), stop, fit, tau)
+    names = ["time", "v(outp)", "v(outn)", "v(vctrl)", "v(vfilt)", "v(fb)"]
+    data = raw.read(folder / f"{name}.raw", names)
+    run = settled_run(data, stop, fit, tau)
+    if not fit:
+        return run
+    return replace(run, fb_rise=fb_rise(data["time"], data["v(fb)"], vdd, DECAY_FROM))
+
+
+def fb_rise(t, v, vdd, after):
+    """fb's 10 to 90% rise time over the edges after after."""
+    return measure.rise_time(t, v, 0.1 * vdd, 0.9 * vdd, after)
 
 
 def choose_band(folder, corner):
@@ -230,10 +245,11 @@ def loop_deck(corner, code, start, tref, stop, behavioural, fit):
     vdd = float(corner["vdd"])
     levels = {f"B{bit}": level * vdd for bit, level in enumerate(bits(code))}
     if behavioural:
-        fmid, kvco, vmid = fit
+        fmid, kvco, vmid, sharp = fit
         tops = "\n".join(f'.include "{ROOT / "spice" / "behavioural" / name}"'
                          for name in ("osc_phase.spice", "div_phase.spice", "gopril_behav.spice"))
-        topcell = f"gopril_behav fmid={fmid:.6e} kvco={kvco:.6e} vmid={vmid:.6f}"
+        topcell = (f"gopril_behav fmid={fmid:.6e} kvco={kvco:.6e} vmid={vmid:.6f} sharp={sharp:.3f} "
+                   f"rout={DIV_ROUT:g}")
         # A 100 ps step moved the errors after a 3 ns step by under 1 ps against 20 ps, in half the time
         kick, nodeset, step = "", "", "100p"
         # The behavioural oscillator has no tank to settle
@@ -643,7 +659,8 @@ def loop_bench(corner, folder, run, stop):
     # Place the lock point from settled runs
     start, check, kvco = place(folder, corner, code)
     offset = check.frequency - FTARGET
-    fit = (check.frequency, kvco, start.vctrl)
+    fit = (check.frequency, kvco, start.vctrl, TANH_EDGE / check.fb_rise)
+    print(f"fb_rise_ps = {check.fb_rise * 1e12:.2f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vlock_v = {start.vctrl:.5f}")
     print(f"start offset {offset / 1e6:+.4f} MHz", flush=True)
@@ -665,6 +682,8 @@ def loop_bench(corner, folder, run, stop):
     # Settle with the behavioural oscillator and dividers
     path, tref = run_loop(folder, corner, code, start, True, fit, "settling", PHASE_STEP, stop=stop)
     error, (vctrl, vfilt, vtune), first_ref = settled_state(path, vdd)
+    data = raw.read(path, ["time", "v(fb)"])
+    print(f"settling_fb_rise_ps = {fb_rise(data['time'], data['v(fb)'], vdd, 0.0) * 1e12:.2f}")
     print(f"settled at {error * 1e12:+.2f} ps with vctrl {vctrl:.5f} V, vfilt {vfilt:.5f} V, vtune {vtune:.5f} V",
           flush=True)
 

@@ -349,3 +349,26 @@ def decay(times, values, tau=None):
     if not rate < 0:
         raise MeasureError("the values do not decay")
     return float(sign * np.exp(offset)), float(-1 / rate)
+
+
+def rise_time(t, v, low, high, after=None):
+    """Median time from low to high over the rising edges of v that start at or after after."""
+    t, v = _trace(t, v)
+    if not high > low:
+        raise MeasureError("the high level must lie above the low level")
+    starts = crossings(t, v, low)
+    ends = crossings(t, v, high)
+    if after is not None:
+        starts = starts[starts >= after]
+    # Pair each start with the first end after it, and keep pairs with no other start between
+    index = np.searchsorted(ends, starts)
+    keep = index < ends.size
+    starts, index = starts[keep], index[keep]
+    if starts.size == 0:
+        raise MeasureError("no rising edge passes both levels")
+    times = ends[index] - starts
+    following = np.append(starts[1:], np.inf)
+    times = times[ends[index] < following]
+    if times.size == 0:
+        raise MeasureError("no rising edge passes both levels")
+    return float(np.median(times))

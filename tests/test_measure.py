@@ -642,3 +642,39 @@ def test_band_run_refuses_a_tank_that_stops():
     record["v(outn)"] = np.where(record["time"] > 20 * NS, 1.8, record["v(outn)"])
     with pytest.raises((bench.BenchError, measure.MeasureError)):
         bench.settled_run(record, 40 * NS)
+
+
+# fb rise time
+def ramps(rises, period=10 * NS, step=1 * PS):
+    """0 to 1.8 V pulses that rise linearly over each given time, one a period."""
+    t = np.arange(0, period * len(rises), step)
+    v = np.zeros_like(t)
+    for index, rise in enumerate(rises):
+        start = index * period + 2 * NS
+        v += 1.8 * np.clip((t - start) / rise, 0, 1) * (t < start + 5 * NS)
+    return t, v
+
+
+@pytest.mark.parametrize("rises, after, wanted", [
+    ([50 * PS] * 4, None, 40 * PS),
+    ([50 * PS, 100 * PS, 200 * PS], None, 80 * PS),     # median, rising times
+    ([200 * PS, 100 * PS, 50 * PS], None, 80 * PS),     # the same, falling
+    ([500 * PS, 50 * PS, 50 * PS], 10 * NS, 40 * PS),   # a slow first edge left out
+])
+def test_rise_time_is_the_median_ten_to_ninety_time(rises, after, wanted):
+    print(f"rise time of edges {[round(rise / PS) for rise in rises]} ps")
+    t, v = ramps(rises)
+    assert measure.rise_time(t, v, 0.18, 1.62, after) == pytest.approx(wanted, abs=0.5 * PS)
+
+
+def test_rise_time_refuses_no_edges_bad_levels_or_a_garbled_waveform():
+    t, v = ramps([50 * PS] * 3)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, np.zeros_like(t), 0.18, 1.62)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, v, 1.62, 0.18)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, v, 0.18, 1.62, 40 * NS)
+    v[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, v, 0.18, 1.62)

@@ -37,7 +37,7 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 .control
 set num_threads=1
 set filetype=binary
-save v(outp) v(outn) v(vctrl) v(vfilt)
+save v(outp) v(outn) v(vctrl) v(vfilt) v(fb)
 tran @STEP@ @STOP@ 0 @STEP@
 write @RAW@
 rusage time

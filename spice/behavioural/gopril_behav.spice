@@ -2,7 +2,7 @@
 * Same ports as gopril_analog; outp and outn carry the oscillator's phase
 * (in cycles, on outp) instead of the tank voltage.
 .subckt gopril_behav vdd vss ref_in clk_phy fb b0 b1 b2 b3 en_bias en_osc en_div en_cp preset pwin
-+ vctrl vfilt outp outn fmid=3.2e9 kvco=220e6 vmid=0.9
++ vctrl vfilt outp outn fmid=3.2e9 kvco=220e6 vmid=0.9 sharp=30 rout=1k
 
 * Bias
 xbias vdd vss en_bias ib_cp ib_buf vb bias
@@ -12,7 +12,7 @@ rib_buf ib_buf vss 50k
 
 * Behavioural oscillator and dividers
 xosc vtune outp osc_phase fmid={fmid} kvco={kvco} vmid={vmid}
-xfb vdd vss outp fb div_phase n=32
+xfb vdd vss outp fb div_phase n=32 sharp={sharp} rout={rout}
 * clk_phy and outn are left idle, to keep the time step long
 rphy clk_phy vss 1k
 rn outn vss 1k

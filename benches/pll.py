@@ -110,13 +110,16 @@ spent = []
 
 
 def simulate(folder, name, template, values):
-    """One loop-bench deck through ngspice, with the CPU of its analysis printed and kept."""
+    """One loop-bench deck through ngspice, with ngspice's own analysis time printed and kept.
+
+    That time is taken from the clock, so on a loaded machine it exceeds the run's CPU.
+    """
     log = ngspice(folder, name, fill(template, values))
     found = ANALYSIS.findall(log.read_text(errors="replace"))
     if not found:
         raise BenchError(f"{name}: no analysis time in its log")
     spent.append(float(found[-1]))
-    print(f"{name}: {spent[-1]:.0f} s of CPU", flush=True)
+    print(f"{name}: {spent[-1]:.0f} s of analysis", flush=True)
 
 
 def settled_run(data, stop, fit=True, tau=None):
@@ -669,7 +672,7 @@ def loop_bench(corner, folder, run, stop):
     if run == "full":
         # Whole transistor deck from the step
         path, _ = run_loop(folder, corner, code, start, False, fit, "loop", PHASE_STEP, stop=stop)
-        print(f"cpu_loop_runs_s = {sum(spent):.1f}")
+        print(f"analysis_loop_runs_s = {sum(spent):.1f}")
         parameters = inputs()
         figures, good, errors = judge(path, vdd, False, row_capacitances(parameters))
         figures |= common | step_figures(errors, parameters, temp, code, offset)
@@ -698,7 +701,7 @@ def loop_bench(corner, folder, run, stop):
     # judged cycles begin after that.
     locked = Start(vctrl, start.charge_v, vfilt, vtune)
     lock_path, _ = run_loop(folder, corner, code, locked, False, fit, "lock", error - delay, after=check.settling)
-    print(f"cpu_loop_runs_s = {sum(spent):.1f}")
+    print(f"analysis_loop_runs_s = {sum(spent):.1f}")
 
     # Judge both runs
     parameters = inputs()

@@ -971,3 +971,14 @@ Reference placed without its own delay
    falling from 71 ps to 8 ps over the run's 14 comparisons. The source now
    starts earlier by the delay that the settling run measures between its
    source and ref_in's crossing, since both decks share that path.
+
+Slow fb edge in the behavioural divider
+   The behavioural divider drove fb through 1 kohm with a tanh edge of 129 ps
+   from 10 to 90%, where div8's output stage gives 44 ps. The settling run at
+   tt then settled with fb 21.8 ps ahead of the reference (``signoff sim`` run
+   of the loop bench at tt), where the whole transistor deck had been heading
+   for about 5 ps, because a slow edge lengthens the delay of the detector's
+   fb receiver (the core error read 12.6 ps). The transistor run started there
+   was still moving 1.4 ps a cycle and read 22.5 ps. The divider's edge is now
+   fitted to fb's rise time in the placement's start run, behind 100 ohm, and
+   gave 46.9 ps in a design run for a 44 ps target.

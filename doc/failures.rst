@@ -976,9 +976,11 @@ Slow fb edge in the behavioural divider
    The behavioural divider drove fb through 1 kohm with a tanh edge of 129 ps
    from 10 to 90%, where div8's output stage gives 44 ps. The settling run at
    tt then settled with fb 21.8 ps ahead of the reference (``signoff sim`` run
-   of the loop bench at tt), where the whole transistor deck had been heading
-   for about 5 ps, because a slow edge lengthens the delay of the detector's
-   fb receiver (the core error read 12.6 ps). The transistor run started there
+   of the loop bench at tt), where the whole transistor deck had ended 4.3 ps
+   off after 1.2 us (``signoff sim`` run on 9ecc125). A slow edge lengthens
+   the delay of the detector's fb receiver (the core error read 12.6 ps), so
+   the loop settles with fb further ahead at the pins. The transistor run
+   started there
    was still moving 1.4 ps a cycle and read 22.5 ps. The divider's edge is now
    fitted to fb's rise time in the placement's start run, behind 100 ohm, and
    gave 46.9 ps in a design run for a 44 ps target.

@@ -980,7 +980,6 @@ Slow fb edge in the behavioural divider
    off after 1.2 us (``signoff sim`` run on 9ecc125). A slow edge lengthens
    the delay of the detector's fb receiver (the core error read 12.6 ps), so
    the loop settles with fb further ahead at the pins. The transistor run
-   started there
-   was still moving 1.4 ps a cycle and read 22.5 ps. The divider's edge is now
-   fitted to fb's rise time in the placement's start run, behind 100 ohm, and
-   gave 46.9 ps in a design run for a 44 ps target.
+   started there was still moving 1.4 ps a cycle and read 22.5 ps. The
+   divider's edge is now fitted to fb's rise time in the placement's start
+   run, behind 100 ohm, and gave 46.9 ps in a design run for a 44 ps target.

@@ -231,14 +231,16 @@ named without a figure, you read the figure from the CI run.
      - high
      - The div bench finds fmax by bisection in six short runs, about a
        minute a point instead of five. The loop runs at 50 points a tank
-       cycle (R8). A settling run with a behavioural oscillator and dividers
-       exists as bench loop_behavioural, but no row uses it and the ten
-       transistor cycles started in lock are not wired, so the split run
-       does not yet stand in.
+       cycle (R8). The loop bench runs the split run at every corner: a
+       settling run with the oscillator and dividers behavioural, fitted to
+       the placement's runs at the corner, then the whole transistor deck
+       started in lock for ten judged cycles.
      - loop bench's cpu_s at each corner and the elapsed and CPU minutes
        that ``.ci/run`` prints: 927 to 1030 s of CPU for the loop bench and
        23 minutes and 139.0 CPU-minutes for CI (clean-clone CI run of
-       29ad89a). The split run stays open.
+       29ad89a). The split loop bench took 1624 and 1862 s of CPU at tt and
+       ff (``signoff sim`` runs), over the 15 minutes aimed for, which stays
+       open.
    * - R20
      - offset_ps left out mid-rail, and no bench judges pwin.
      - medium

@@ -139,7 +139,7 @@ not been run with the split run yet:
 | transistor run: slope over the judged cycles, ps a cycle | -0.35 | -0.12 |
 | transistor run: good cycles of ten (rows lock_tt_cycles, lock_cycles) | 10 | 10 |
 | transistor run: 6.4 GHz ripple at the pump node, mV peak to peak | 1.65 | 2.93 |
-| CPU of the whole bench, s | 1624 | 1862 |
+| CPU of the whole bench, s | 1624 | 1861 |
 
 The transistor run's first comparisons read the placed error (8.91 and
 12.95 ps), and the tank's start then moves the error by about 5 ps within

@@ -983,3 +983,15 @@ Slow fb edge in the behavioural divider
    started there was still moving 1.4 ps a cycle and read 22.5 ps. The
    divider's edge is now fitted to fb's rise time in the placement's start
    run, behind 100 ohm, and gave 46.9 ps in a design run for a 44 ps target.
+
+Tank start in the judged cycles at ss
+   The transistor run skips the comparisons whose quiet window starts before
+   the placement's start run settled within 0.1 MHz. At ss that run settled
+   from 8 ns, so only the first comparison was skipped, and the next two
+   cycles still carried the charge that the varactors' wells take as the
+   tank's amplitude grows (+2.2 and +0.8 fC against an error of +10 ps), so
+   lock_cycles read 8 (``signoff sim`` run of the loop bench at ss). At tt and
+   ff the skip lasted 30 ns and every judged cycle counted. The skip should
+   last until the start-up step's slow mode has decayed, whose time constant
+   the placement fits (21 to 26 ns). That is not done yet, and the row stays
+   open at ss.

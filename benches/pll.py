@@ -697,10 +697,12 @@ def loop_bench(corner, folder, run, stop):
     print(f"ref_in crosses mid-rail {delay * 1e12:.1f} ps after its source starts to rise")
 
     # Run the whole transistor deck from the settled state
-    # The tank's start still moves the filter until the placement's start run settled, so the
-    # judged cycles begin after that.
+    # The tank's start moves the frequency until the placement's start run settled, and the
+    # varactors' wells take charge from the control line for about the slow mode's time constant,
+    # so the judged cycles begin after both.
     locked = Start(vctrl, start.charge_v, vfilt, vtune)
-    lock_path, _ = run_loop(folder, corner, code, locked, False, fit, "lock", error - delay, after=check.settling)
+    lock_path, _ = run_loop(folder, corner, code, locked, False, fit, "lock", error - delay,
+                            after=max(check.settling, check.tau))
     print(f"analysis_loop_runs_s = {sum(spent):.1f}")
 
     # Judge both runs

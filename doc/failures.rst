@@ -991,7 +991,7 @@ Tank start in the judged cycles at ss
    cycles still carried the charge that the varactors' wells take as the
    tank's amplitude grows (+2.2 and +0.8 fC against an error of +10 ps), so
    lock_cycles read 8 (``signoff sim`` run of the loop bench at ss). At tt and
-   ff the skip lasted 30 ns and every judged cycle counted. The skip should
-   last until the start-up step's slow mode has decayed, whose time constant
-   the placement fits (21 to 26 ns). That is not done yet, and the row stays
-   open at ss.
+   ff the skip lasted 30 ns and every judged cycle counted. The skip now also
+   lasts at least the start-up step's time constant, which the placement fits
+   (26.1 ns at ss, 23.7 and 21.1 ns at tt and ff, where the 30 ns skip is
+   kept), and the rerun at ss counted 10 of 10.

@@ -238,9 +238,9 @@ named without a figure, you read the figure from the CI run.
      - loop bench's cpu_s at each corner and the elapsed and CPU minutes
        that ``.ci/run`` prints: 927 to 1030 s of CPU for the loop bench and
        23 minutes and 139.0 CPU-minutes for CI (clean-clone CI run of
-       29ad89a). The split loop bench took 1624 and 1861 s of CPU at tt and
-       ff (``signoff sim`` runs), over the 15 minutes aimed for, which stays
-       open.
+       29ad89a). The split loop bench took 1624, 900 and 1861 s of CPU at
+       tt, ss and ff (``signoff sim`` runs), over the 15 minutes aimed for,
+       which stays open.
    * - R20
      - offset_ps left out mid-rail, and no bench judges pwin.
      - medium

@@ -248,15 +248,14 @@ their extracted netlists. A unit test named below runs in ``make test``.
      - high
      - The div bench finds fmax by bisection in six short runs, about a
        minute a point instead of five. The loop runs at 50 points a tank
-       cycle (R8). A settling run with a behavioural oscillator and dividers
-       exists as bench loop_behavioural, but no row uses it and the ten
-       transistor cycles started in lock are not wired, so the split run
-       does not yet stand in.
-     - loop bench's cpu_s (3316 to 3569 s, loop 9ecc125) and the elapsed
-       and CPU minutes that ``.ci/run`` prints: 96 minutes on 8 cores and
-       543 CPU-minutes in CI 3ab4e89, on a machine shared with other runs and
-       with its loop benches stopped. This is open against the 30 minutes
-       aimed for, and so is the split run.
+       cycle (R8). The loop bench runs the split run at every corner: a
+       settling run with the oscillator and dividers behavioural, fitted to
+       the placement's runs at the corner, then the whole transistor deck
+       started in lock for ten judged cycles.
+     - loop bench's cpu_s at each corner and the elapsed and CPU minutes
+       that ``.ci/run`` prints. The split loop bench took 1624, 900 and
+       1861 s of CPU at tt, ss and ff (``signoff sim`` runs), over the 15
+       minutes aimed for, and the CI time stays open (open item ci-time).
    * - R20
      - offset_ps left out mid-rail, and no bench judges pwin.
      - medium

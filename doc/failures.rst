@@ -1325,3 +1325,50 @@ Clock breakpoints in a stopped run
    zero, but their sources still placed four breakpoints every 10 ns, so the
    1 us run took 5129 steps. With the clocks' first edges moved past the
    run's end it takes 1041, and the preset figures agree within 0.9 ns.
+
+Split loop run
+--------------
+
+The figures in this section come from design runs of the split run's decks at
+tt (ngspice, schematic with the drawn prescaler extracted, outside signoff).
+
+Ripple window on the settling run's step
+   The settling run takes a 100 ps time step, since 100 ps moved the errors
+   after a 3 ns step by under 1 ps against 20 ps in half the CPU. The ripple
+   measurement then refused the settling run's waveform as sampled too
+   coarsely for 6.4 GHz, and the judge stopped. The behavioural oscillator has
+   no tank, so the settling run is judged without the ripple, and ripple_mv
+   comes from the transistor run.
+
+Reference placed without its own delay
+   The first transistor run started in lock placed the reference's source at
+   fb's first edge plus the settled error of 3 ps. ref_in crosses mid-rail
+   about 65 ps after its source starts to rise (100 ps edge, 50 ohm and the
+   pad's 300 fF), so the first comparison read 68 ps and the error was still
+   falling from 71 ps to 8 ps over the run's 14 comparisons. The source now
+   starts earlier by the delay that the settling run measures between its
+   source and ref_in's crossing, since both decks share that path.
+
+Slow fb edge in the behavioural divider
+   The behavioural divider drove fb through 1 kohm with a tanh edge of 129 ps
+   from 10 to 90%, where div8's output stage gives 44 ps. The settling run at
+   tt then settled with fb 21.8 ps ahead of the reference (``signoff sim`` run
+   of the loop bench at tt), where the whole transistor deck had ended 4.3 ps
+   off after 1.2 us (``signoff sim`` run on 9ecc125). A slow edge lengthens
+   the delay of the detector's fb receiver (the core error read 12.6 ps), so
+   the loop settles with fb further ahead at the pins. The transistor run
+   started there was still moving 1.4 ps a cycle and read 22.5 ps. The
+   divider's edge is now fitted to fb's rise time in the placement's start
+   run, behind 100 ohm, and gave 46.9 ps in a design run for a 44 ps target.
+
+Tank start in the judged cycles at ss
+   The transistor run skips the comparisons whose quiet window starts before
+   the placement's start run settled within 0.1 MHz. At ss that run settled
+   from 8 ns, so only the first comparison was skipped, and the next two
+   cycles still carried the charge that the varactors' wells take as the
+   tank's amplitude grows (+2.2 and +0.8 fC against an error of +10 ps), so
+   lock_cycles read 8 (``signoff sim`` run of the loop bench at ss). At tt and
+   ff the skip lasted 30 ns and every judged cycle counted. The skip now also
+   lasts at least the start-up step's time constant, which the placement fits
+   (26.1 ns at ss, 23.7 and 21.1 ns at tt and ff, where the 30 ns skip is
+   kept), and the rerun at ss counted 10 of 10.

@@ -408,6 +408,98 @@ def test_loop_bench_refuses_a_short_run(tmp_path):
         bench.judge(tmp_path / "loop.raw", 1.8, True, [C1, C2, CROW])
 
 
+SHORT = np.arange(12)
+
+
+@pytest.mark.parametrize("errors, lock, rate", [
+    ((3 + 0.5 * SHORT) * PS, 8.5, 0.5),      # worst last
+    ((8.5 - 0.5 * SHORT) * PS, 7.5, -0.5),   # worst first of the judged ten
+])
+def test_loop_bench_judges_ten_cycles_of_a_run_started_in_lock(tmp_path, errors, lock, rate):
+    print(f"ten judged cycles for errors {errors[0] / PS:.1f} to {errors[-1] / PS:.1f} ps")
+    bench = load_bench()
+    write_loop_raw(tmp_path / "lock.raw", errors, 0.0)
+    figures, good, _ = bench.judge(tmp_path / "lock.raw", 1.8, True, [C1, C2, CROW], "lock_cycles.csv", 10)
+    assert figures["lock_error_ps"] == pytest.approx(lock, abs=0.05)
+    assert figures["slope_ps_per_cycle"] == pytest.approx(rate, abs=0.01)
+    assert good == 10
+    assert (tmp_path / "lock_cycles.csv").exists()
+    assert not (tmp_path / "cycles.csv").exists()
+
+
+def test_loop_bench_refuses_too_few_cycles_for_ten_judged(tmp_path):
+    bench = load_bench()
+    write_loop_raw(tmp_path / "lock.raw", np.full(10, 3 * PS), 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.judge(tmp_path / "lock.raw", 1.8, True, [C1, C2, CROW], "lock_cycles.csv", 10)
+
+
+@pytest.mark.parametrize("errors", [(12 - 0.5 * LINE) * PS, (2.5 + 0.5 * LINE) * PS])
+def test_settled_state_is_the_last_error_and_the_filter_over_its_quiet_window(tmp_path, errors):
+    print(f"settled state after errors {errors[0] / PS:.1f} to {errors[-1] / PS:.1f} ps")
+    bench = load_bench()
+    write_loop_raw(tmp_path / "settling.raw", errors, 0.0)
+    error, volts, first = bench.settled_state(tmp_path / "settling.raw", 1.8)
+    assert error == pytest.approx(errors[-1], abs=0.05 * PS)
+    assert first == pytest.approx(6 * NS, abs=1 * PS)
+
+    # Mean of each node over the 8 tank periods, from fb's period, that end 0.3 ns before the last comparison
+    ref = 6 * NS + 10 * NS * np.arange(errors.size)
+    fb = ref - errors
+    t = np.arange(0, ref[-1] + 6 * NS, 5 * PS)
+    steps = np.maximum(ref, fb) + 0.2 * NS
+    charges = -np.where(errors >= 0, 1, -1) * (2 + 0.1 * np.arange(errors.size)) * 1e-15
+    stop = min(ref[-1], fb[-1]) - 0.3 * NS
+    tank = 32 / np.median(np.diff(fb))
+    window = np.linspace(stop - 8 / tank, stop, 20001)
+    wanted = [np.mean(node) for node in staircase(window, steps, charges, 0.15, 0.8e-3, phase=1.3)]
+    assert volts == pytest.approx(wanted, abs=1e-5)
+    # vctrl and vfilt differ by far more than the tolerance, so a swap fails
+    assert abs(volts[0] - volts[1]) > 1e-4
+
+
+def test_settled_state_refuses_a_missing_node_or_a_short_run(tmp_path):
+    bench = load_bench()
+    write_loop_raw(tmp_path / "settling.raw", (12 - 0.5 * LINE) * PS, 0.0, leave_out=("v(vfilt)",))
+    with pytest.raises(raw.RawError):
+        bench.settled_state(tmp_path / "settling.raw", 1.8)
+    write_loop_raw(tmp_path / "short.raw", np.full(1, 3 * PS), 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.settled_state(tmp_path / "short.raw", 1.8)
+
+
+@pytest.mark.parametrize("text, seconds", [
+    ("Total analysis time (seconds) = 12.5\n", 12.5),
+    ("Total analysis time (seconds) = 3.25\nTotal analysis time (seconds) = 1.5e+02\n", 150.0),
+    ("Total analysis time (seconds) = 1.5e+02\nTotal analysis time (seconds) = 3.25\n", 3.25),
+    ("no such line\n", None),
+    ("Total analysis time (seconds) = \n", None),
+])
+def test_loop_run_cpu_is_the_last_analysis_time_of_its_log(tmp_path, monkeypatch, text, seconds):
+    bench = load_bench()
+
+    def fake(folder, name, deck):
+        log = Path(folder) / f"{name}.log"
+        log.write_text(text)
+        return log
+
+    monkeypatch.setattr(bench, "ngspice", fake)
+    monkeypatch.setattr(bench, "fill", lambda template, values: "")
+    if seconds is None:
+        with pytest.raises(bench.BenchError):
+            bench.simulate(tmp_path, "run", "loop/closed.sp", {})
+    else:
+        bench.simulate(tmp_path, "run", "loop/closed.sp", {})
+        assert bench.spent[-1] == pytest.approx(seconds)
+
+
+def test_start_in_lock_presets_each_filter_node_below_by_the_tank_step():
+    bench = load_bench()
+    assert bench.Start(0.9, 0.03, 0.91, 0.92).lines() == \
+        ".ic v(vctrl)=0.870000 v(vfilt)=0.910000 v(xana.vtune)=0.890000"
+    assert bench.Start(0.9, 0.03).lines() == ".ic v(vctrl)=0.870000 v(vfilt)=0.900000 v(xana.vtune)=0.870000"
+
+
 # Step agreement
 def test_step_agreement_is_the_largest_gap_in_percent_of_the_step():
     print("model against transistors on a 500 ps step")
@@ -550,3 +642,39 @@ def test_band_run_refuses_a_tank_that_stops():
     record["v(outn)"] = np.where(record["time"] > 20 * NS, 1.8, record["v(outn)"])
     with pytest.raises((bench.BenchError, measure.MeasureError)):
         bench.settled_run(record, 40 * NS)
+
+
+# fb rise time
+def ramps(rises, period=10 * NS, step=1 * PS):
+    """0 to 1.8 V pulses that rise linearly over each given time, one a period."""
+    t = np.arange(0, period * len(rises), step)
+    v = np.zeros_like(t)
+    for index, rise in enumerate(rises):
+        start = index * period + 2 * NS
+        v += 1.8 * np.clip((t - start) / rise, 0, 1) * (t < start + 5 * NS)
+    return t, v
+
+
+@pytest.mark.parametrize("rises, after, wanted", [
+    ([50 * PS] * 4, None, 40 * PS),
+    ([50 * PS, 100 * PS, 200 * PS], None, 80 * PS),     # median, rising times
+    ([200 * PS, 100 * PS, 50 * PS], None, 80 * PS),     # the same, falling
+    ([500 * PS, 50 * PS, 50 * PS], 10 * NS, 40 * PS),   # a slow first edge left out
+])
+def test_rise_time_is_the_median_ten_to_ninety_time(rises, after, wanted):
+    print(f"rise time of edges {[round(rise / PS) for rise in rises]} ps")
+    t, v = ramps(rises)
+    assert measure.rise_time(t, v, 0.18, 1.62, after) == pytest.approx(wanted, abs=0.5 * PS)
+
+
+def test_rise_time_refuses_no_edges_bad_levels_or_a_garbled_waveform():
+    t, v = ramps([50 * PS] * 3)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, np.zeros_like(t), 0.18, 1.62)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, v, 1.62, 0.18)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, v, 0.18, 1.62, 40 * NS)
+    v[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, v, 0.18, 1.62)

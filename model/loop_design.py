@@ -26,13 +26,13 @@ ICP = 200e-6
 DELAY = 0.3e-9
 
 # Filter of spice/lpf.spice
-FILTER = {"r": 7.2e3, "c1": 48e-12, "c2": 0.7e-12, "r3": 2.0e3, "c3": 0.1e-12}
+FILTER = {"r": 8.1e3, "c1": 52e-12, "c2": 0.7e-12, "r3": 2.0e3, "c3": 0.1e-12}
 
 # Pump gain at the zero-charge point, uA
 # The loop's gain is the slope of the pump's charge against error there, not its static current.
-# Schematic figures of the pump of commit 175b7a6, pump_gain_ua of the gain bench at each corner
-# (signoff sim signoff/gopril.toml gain --corner C).
-PUMP_GAIN = {"tt": 370.0, "ss": 334.0, "ff": 478.1}
+# Schematic figures, pump_gain_ua of the model bench runs on 9a80023 at each corner
+# (signoff sim signoff/gopril.toml model --corner C, or the gain bench, which prints the same figure).
+PUMP_GAIN = {"tt": 209.3, "ss": 182.4, "ff": 260.7}
 
 # Resistor and MIM corners against tt
 # Design runs: a res_high_po_1p41 of l = 20.5 (5.00, 5.64 and 4.30 kohm) and a 41.1 um MIM (3.40,

@@ -3,18 +3,19 @@
 .subckt lpf vctrl vfilt vtune vss
 
 * Zero resistor
-* 7.2 kohm, 15% under the 8.5 kohm that put the crossover at 2.5 MHz, so that with C1 the tail of a
-* wake from a lock point far from mid-rail settles within 2.5 us at ss. The crossover stays within
-* 1.5 to 3 MHz at every lock point. Two 3.6 kohm segments of res_high_po 1.41 um wide, the width of
-* the pump's reference resistor, so that Icp R holds over the corners.
-xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=14.44
-xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=14.44
+* 8.1 kohm. A wake whose lock point lies far from mid-rail ends in the C1 tail, so R C1 is cut from
+* 0.51 to 0.42 us at tt. R is held at the least that keeps the crossover above 1.5 MHz at every
+* lock point and span end at the pump's current (model/loop_design.py), since 7.2 kohm left
+* 1.37 MHz at the high span end at ss and -40 C. Two 4.05 kohm segments of res_high_po 1.41 um
+* wide, the width of the pump's reference resistor, so that Icp R holds over the corners.
+xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=16.33
+xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=16.33
 
 * C1
-* 48 pF. The wake from a far lock point ends in the C1 tail, so R C1 is cut from 0.51 to 0.35 us at
-* tt. C1 falls faster than R, which keeps the zero at 460 kHz and the phase margin above 50 degrees
-* at every lock point and span end. Eleven units with R 10% lower left 49.8 degrees at ff.
-* Twelve 44.57 um square MIM units of 4.0 pF.
+* 52 pF. Thirteen units in place of fifteen shorten the wake's tail, and with 8.1 kohm the zero
+* sits at 380 kHz and the margin at 52 degrees or more at every lock point and span end. Twelve
+* units left 49.8 degrees at ff at the lock points that drift reaches.
+* Thirteen 44.57 um square MIM units of 4.0 pF.
 xc1_01 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_02 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_03 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
@@ -27,6 +28,7 @@ xc1_09 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_10 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_11 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_12 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xc1_13 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * C2
 * 0.70 pF at the pump's node. The control port and C3 behind R3 add to it at the crossover and set

@@ -24,7 +24,7 @@ MIM_F_PER_UM = 0.19e-15
 
 # The file's values are measured at tt and carry what the parse leaves out: the resistors' own
 # capacitance to the substrate (a few fF at each end) and their voltage coefficient. 5% covers
-# them and still tells one C1 unit of twelve and every value of the first loop's filter.
+# them and still tells one C1 unit of thirteen and every value of the first loop's filter.
 TOLERANCE = 0.05
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
@@ -145,8 +145,8 @@ def record():
 def test_netlist_reads_the_built_filter():
     drawn = filter_values(LPF.read_text())
     print(", ".join(f"{name} {value:.4g}" for name, value in drawn.items()))
-    assert abs(drawn["r"] - 7.2e3) < 0.1e3
-    assert abs(drawn["c1"] - 48e-12) < 1e-12
+    assert abs(drawn["r"] - 8.1e3) < 0.1e3
+    assert abs(drawn["c1"] - 52e-12) < 1e-12
     assert abs(drawn["c2"] - 0.73e-12) < 0.02e-12
     assert abs(drawn["r3"] - 2.0e3) < 0.1e3
     assert abs(drawn["c3"] - 0.10e-12) < 0.01e-12
@@ -163,7 +163,7 @@ def test_first_loop_filter_fails_against_the_netlist():
 
 def test_one_c1_unit_less_fails():
     text = LPF.read_text()
-    line = "xc1_12 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57\n"
+    line = "xc1_13 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57\n"
     assert line in text
     assert [item.split(":")[0] for item in mismatches(record(), filter_values(text.replace(line, "")))] == ["c1"]
 

@@ -60,7 +60,7 @@ Blocks
    * - lpf
      - Second-order passive filter with a third pole at the varactor row, of
        res_high_po and cap_mim_m3_1.
-     - R = 8.5 kohm, C1 = 60 pF, C2 = 0.70 pF, R3 = 2.0 kohm, C3 = 0.10 pF
+     - R = 8.1 kohm, C1 = 52 pF, C2 = 0.70 pF, R3 = 2.0 kohm, C3 = 0.10 pF
 
 Operating conditions
 --------------------

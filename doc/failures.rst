@@ -1028,3 +1028,38 @@ C1 tail at ss
    at ss. A pump 1.5 times stronger with R two thirds as large gave 2.17 us
    and 56.4 degrees at ss, with the bandwidth up to 2.88 MHz. None of these
    has been run on the noise decks or in the transistor loop.
+
+Twelve C1 units and R 15% lower
+   The filter was first built with twelve C1 units and R of 7.2 kohm (48.0
+   pF and 7.21 kohm measured at tt). The model bench gave wake_lock 2.21,
+   1.67 and 1.24 us at ss, tt and ff, margins of 55.9, 54.5 and 51.4
+   degrees at worst over the reachable lock points, bandwidths from 1.62 to
+   2.56 MHz and cold_lock 12.97 to 13.35 us, with no ramp drop (model bench
+   runs on 9a80023 at tt and ff, and at ss on 6b19cc8 with the same filter
+   uncommitted). The gain bench on f060c49 gave 1.96 MHz and 53.0 degrees at
+   ff and 2.43 MHz and 55.9 degrees at ss. The design points of
+   model/loop_design.py, whose span ends lie 56 MHz either side of the band's
+   mid-rail frequency, then left the crossover at 1.37 MHz at the high span
+   end at ss and -40 C with the pump's static current, under the 1.5 MHz
+   that its test holds. The port_design bench at ss and -40 C on f060c49
+   measured that point again at 1.100 V and 195.1 MHz/V, as in the table, so
+   the filter was changed.
+
+Thirteen C1 units and R of 8.1 kohm
+   R sets the crossover at the span end, so it was held at 8.1 kohm, the
+   least that keeps that end above 1.5 MHz (1.51 MHz). In the model on the
+   parameters of the runs above with R and C1 scaled, twelve units with 8.1
+   kohm gave wakes of 2.48, 1.90 and 1.44 us at ss, tt and ff but 49.8
+   degrees at ff, twelve units with 8.2 kohm 49.6 degrees, and eleven units
+   with 8.1 kohm 49.0 degrees. Thirteen units with 8.1 kohm gave 2.69, 2.05
+   and 1.58 us with 50.5 degrees or more, and model/loop_design.py gives
+   52.2 degrees and 1.51 to 2.76 MHz over every lock point and span end at
+   the pump's static current. The filter was built so.
+   The model bench gave wake_lock 2.68 and 2.04 us at ss and tt, margins of
+   53.5 and 52.9 degrees at worst over the reachable lock points against 55.9
+   and 54.5 with 7.2 kohm, bandwidths from 2.02 to 2.71 MHz, cold_lock 13.36
+   and 13.05 us, jitter 0.597 and 0.376 ps, and no ramp drop or band change
+   (model bench runs on 961b124 at ss and 9a477eb at tt, 52.0 pF and 8.08
+   kohm measured at tt). The wake now meets its row but not the 2.5 us of
+   the plan's lock budget at ss, where R C1 is 0.56 us (9.65 kohm and 58.2
+   pF measured).

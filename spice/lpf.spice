@@ -12,9 +12,10 @@ xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=16.33
 xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=16.33
 
 * C1
-* 52 pF. Thirteen units in place of fifteen shorten the wake's tail, and with 8.1 kohm the zero
-* sits at 380 kHz and the margin at 52 degrees or more at every lock point and span end. Twelve
-* units left 49.8 degrees at ff at the lock points that drift reaches.
+* 52 pF. Thirteen units in place of fifteen shorten the wake's tail to 2.68 us at ss. With 8.1 kohm
+* the zero sits at 380 kHz, and C1 stays 15 to 23 times C2 with the row and the control port, which
+* holds the margin at 50.7 degrees or more at every lock point that drift reaches. Twelve units left
+* 49.8 degrees there at ff.
 * Thirteen 44.57 um square MIM units of 4.0 pF.
 xc1_01 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_02 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57

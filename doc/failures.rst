@@ -1062,4 +1062,8 @@ Thirteen C1 units and R of 8.1 kohm
    (model bench runs on 961b124 at ss and 9a477eb at tt, 52.0 pF and 8.08
    kohm measured at tt). The wake now meets its row but not the 2.5 us of
    the plan's lock budget at ss, where R C1 is 0.56 us (9.65 kohm and 58.2
-   pF measured).
+   pF measured). At ff the model bench on 5faf060 gave 1.56 us, 50.7
+   degrees at worst, 1.74 to 2.76 MHz and cold_lock 13.37 us, so the row is
+   met at every corner. With the last C1 unit moved to vctrl (the planted
+   fault, on a copy of 2d33d7f), the gain bench at ff gave 42.3 degrees
+   against the 54.0 of the model bench at ff.

@@ -3,17 +3,20 @@
 .subckt lpf vctrl vfilt vtune vss
 
 * Zero resistor
-* 8.5 kohm puts the crossover at 2.5 MHz at the typical lock point and keeps it within 1.57 to
-* 2.87 MHz over every lock point and span end (model/loop_design.py). Two 4.25 kohm segments of res_high_po 1.41 um wide,
-* the width of the pump's reference resistor, so that Icp R holds at 1.70 V.
-xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=17.19
-xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=17.19
+* 8.1 kohm. A wake whose lock point lies far from mid-rail ends in the C1 tail, so R C1 is cut from
+* 0.51 to 0.42 us at tt. R is held at the least that keeps the crossover above 1.5 MHz at every
+* lock point and span end at the pump's current (model/loop_design.py), since 7.2 kohm left
+* 1.37 MHz at the high span end at ss and -40 C. Two 4.05 kohm segments of res_high_po 1.41 um
+* wide, the width of the pump's reference resistor, so that Icp R holds over the corners.
+xr1 vctrl rmid vss sky130_fd_pr__res_high_po_1p41 l=16.33
+xr2 rmid vfilt vss sky130_fd_pr__res_high_po_1p41 l=16.33
 
 * C1
-* 60 pF, 15 to 33 times C2 with the row and the control port, puts the zero at 310 kHz and the
-* margin at 52 degrees or more at every lock point and span end. 80 pF gave 55 degrees but a C1 tail
-* slow enough to hold a wake from mid-rail at ss past 3 us.
-* Fifteen 44.57 um square MIM units of 4.0 pF.
+* 52 pF. Thirteen units in place of fifteen shorten the wake's tail to 2.68 us at ss. With 8.1 kohm
+* the zero sits at 380 kHz, and C1 stays 15 to 23 times C2 with the row and the control port, which
+* holds the margin at 50.7 degrees or more at every lock point that drift reaches. Twelve units left
+* 49.8 degrees there at ff.
+* Thirteen 44.57 um square MIM units of 4.0 pF.
 xc1_01 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_02 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_03 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
@@ -27,8 +30,6 @@ xc1_10 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_11 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_12 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xc1_13 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xc1_14 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xc1_15 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * C2
 * 0.70 pF at the pump's node. The control port and C3 behind R3 add to it at the crossover and set

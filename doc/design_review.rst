@@ -234,9 +234,11 @@ their extracted netlists. A unit test named below runs in ``make test``.
        not 0.2 pF.
      - high
      - The filter is sized with the port that the port bench measures and
-       with the measured Kvco and pump gain at each lock point: R = 8.5 kohm,
-       C1 = 60 pF, C2 = 0.70 pF, R3 = 2.0 kohm and C3 = 0.10 pF. The model
-       and loop benches measure the port at the corner.
+       with the measured Kvco and pump gain at each lock point: R = 8.1 kohm,
+       C1 = 52 pF (thirteen 4 pF units, resized from 8.5 kohm and 60 pF for
+       the wake from a far lock point), C2 = 0.70 pF, R3 = 2.0 kohm and
+       C3 = 0.10 pF. The model and loop benches measure the port at the
+       corner.
      - Model bench rows bandwidth and phase_margin, and gain bench rows
        loop_gain_bw and loop_gain_pm (same figures, CI 3ab4e89). loop bench
        row model_agreement (4.40 to 5.63%, loop 9ecc125). The planted fault

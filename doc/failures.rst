@@ -1373,6 +1373,20 @@ Tank start in the judged cycles at ss
    (26.1 ns at ss, 23.7 and 21.1 ns at tt and ff, where the 30 ns skip is
    kept), and the rerun at ss counted 10 of 10.
 
+Transistor lock point away from the settling run's at ss
+   With the thirteen-unit filter, the clean-clone CI run of 6c38c41 counted
+   9 of 10 at ss (10 of 10 at tt and ff). The settling run ends at +9.48 ps,
+   but the whole transistor deck started from that state moves its error
+   from 9.4 to 14.0 ps over the judged cycles, so its own lock point lies
+   about 5 ps further out, and the first judged cycle (+10.75 ps) still
+   carries +0.69 fC, the sign of the error. The transistor run is therefore
+   not yet started in lock at ss. The three records of the row are the
+   whole 1.2 us transistor run on 9ecc125 (0 of 10 at ff, the error still
+   drifting), the split run with the longer skip on 92aab05 (10 of 10 at
+   every corner with the fifteen-unit filter), and this run. Starting the
+   transistor run at the transistor deck's own settled error, for example
+   from a short transistor run of the placed state, is the next step.
+
 Twelve C1 units and R 15% lower
    The filter was first built with twelve C1 units and R of 7.2 kohm (48.0
    pF and 7.21 kohm measured at tt). The model bench gave wake_lock 2.21,

@@ -32,63 +32,59 @@ impulse sensitivity function and .noise, because ngspice has no periodic noise
 analysis. A figure at several corners gives the worst one and where it falls,
 and "(own)" marks the project's own rows.
 
-Each figure is from the clean-clone CI run (`.ci/run`) of commit 3ab4e89,
-except the loop bench's rows and the pump bench's offset rows. The loop rows
-come from `signoff sim` runs of the loop bench's split run at every corner on
-commit 44980fc (ff on dbec2b8, whose bench differs only in a printed label, and
-ss on 92aab05, whose transistor run skips longer where the start run settles
-early), whose netlists are those of 3ab4e89. The offset rows come from
-`signoff sim` runs of the pump bench at every corner on commit b88518a, whose
-detector has a stronger upb pull-down and a narrower dn pull-down. The
-prescaler configuration of the same CI run ended in `SIGNOFF PASS`.
+Each figure is from the clean-clone CI run (`.ci/run`) of commit 6c38c41, in
+which the prescaler configuration ended in `SIGNOFF PASS` and the gopril
+configuration missed exactly lock_cycles (9 of 10 at ss), pump_offset and
+wake_excursion, the three rows that the open list holds. That run took 37
+minutes on 8 cores and 253.8 CPU-minutes.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| lock_tt | at most 20 | 14.40 ps | tt | schematic with drawn prescaler, loop bench, transistor run of the split run (`signoff sim` run on 44980fc) |
-| lock_tt_cycles | at least 10 | 10 cycles | tt | schematic with drawn prescaler, loop bench, transistor run of the split run (`signoff sim` run on 44980fc) |
-| lock | at most 20 | 17.73 ps | ff (3 values, 14.20 to 17.73) | schematic with drawn prescaler, loop bench, transistor run of the split run (`signoff sim` runs) |
-| lock_cycles | at least 10 | 10 cycles | every corner | schematic with drawn prescaler, loop bench, transistor run of the split run (`signoff sim` runs) |
-| model_agreement | at most 20 | 8.94 % | ss (3 values, 2.97 to 8.94) | model against the settling run of the split run (behavioural oscillator and dividers, the rest schematic), loop bench (`signoff sim` runs) |
-| loop_settled (own) | at most 0.05 | 0.0289 ps/cycle | ss (3 values, 0.0038 to 0.0289) | settling run of the split run (behavioural oscillator and dividers, the rest schematic), loop bench (`signoff sim` runs) |
-| vco_low | at most 3.12 | 3.007 GHz | ff, -40 C (6 values, 2.833 to 3.007) | schematic with drawn prescaler, vco bench |
-| vco_high | at least 3.28 | 3.442 GHz | ss, -40 C (6 values, 3.442 to 3.565) | schematic with drawn prescaler, vco bench |
-| vco_overlap | at least 0.3333 | 6.173 steps | ss, -40 C (6 values, 6.173 to 8.79) | schematic with drawn prescaler, vco bench |
-| cold_lock | at most 20 | 13.56 us | ff (3 values, 13.15 to 13.56) | model on schematic with drawn prescaler, model bench |
-| wake_lock | at most 3 | 3.21 us, unmet | ss (3 values, 2.15 to 3.21) | model on schematic with drawn prescaler, model bench |
+| lock_tt | at most 20 | 14.2413 ps | tt | schematic with drawn prescaler, loop bench, transistor run of the split run |
+| lock_tt_cycles | at least 10 | 10 cycles | tt | schematic with drawn prescaler, loop bench, transistor run of the split run |
+| lock | at most 20 | 17.247 ps | ff (3 values, 14.133 to 17.247) | schematic with drawn prescaler, loop bench, transistor run of the split run |
+| lock_cycles | at least 10 | 9 cycles, unmet | ss (3 values, 9 to 10) | schematic with drawn prescaler, loop bench, transistor run of the split run |
+| model_agreement | at most 20 | 8.9889 % | ss (3 values, 3.0775 to 8.9889) | model against the settling run of the split run (behavioural oscillator and dividers, the rest schematic), loop bench |
+| vco_low | at most 3.12 | 3.008 GHz | ff, -40 C (6 values, 2.834 to 3.008) | schematic with drawn prescaler, vco bench |
+| vco_high | at least 3.28 | 3.436 GHz | ss, -40 C (6 values, 3.436 to 3.564) | schematic with drawn prescaler, vco bench |
+| vco_overlap | at least 0.3333 | 6.001 steps | ss, -40 C (6 values, 6.001 to 8.785) | schematic with drawn prescaler, vco bench |
+| cold_lock | at most 20 | 13.38 us | ss (3 values, 13.05 to 13.38) | model on schematic with drawn prescaler, model bench |
+| wake_lock | at most 3 | 2.63 us | ss (3 values, 1.51 to 2.63) | model on schematic with drawn prescaler, model bench |
 | ramp_lock_drops | at most 0 | 0 | tt (3 values, 0 to 0) | model on schematic with drawn prescaler, model bench |
 | ramp_band_changes | at most 0 | 0 | tt (3 values, 0 to 0) | model on schematic with drawn prescaler, model bench |
-| bandwidth | at least 1.5, at most 3 | 2.7443 MHz | ss (3 values, 2.2037 to 2.7443) | model on schematic with drawn prescaler, model bench |
-| phase_margin | at least 50 | 52.744 deg | ss (3 values, 52.744 to 54.967) | model on schematic with drawn prescaler, model bench |
-| jitter | at most 1.5 | 0.3778 ps | tt | model, estimate from ISF and .noise on schematic with drawn prescaler |
-| jitter_stretch (stretch) | at most 1.1 | 0.3778 ps | tt | model, estimate from ISF and .noise on schematic with drawn prescaler |
+| bandwidth | at least 1.5, at most 3 | 2.5454 MHz | tt (3 values, 2.1221 to 2.5454) | model on schematic with drawn prescaler, model bench |
+| phase_margin | at least 50 | 53.937 deg | ff (3 values, 53.937 to 54.484) | model on schematic with drawn prescaler, model bench |
+| jitter | at most 1.5 | 0.3772 ps | tt | model, estimate from ISF and .noise on schematic with drawn prescaler |
+| jitter_stretch (stretch) | at most 1.1 | 0.3772 ps | tt | model, estimate from ISF and .noise on schematic with drawn prescaler |
 | vco_phase_noise (stretch) | at most -110 | -116.81 dBc/Hz | ss | model, estimate from ISF and .noise on schematic with drawn prescaler |
-| spur | at most -40 | -71.93 dBc | ss (3 values, -73.71 to -71.93) | schematic, pump bench |
-| spur_mismatch | at most -40 | -69.1 dBc | ss | schematic, pump bench |
-| pump_offset | at most 10 | 14.0699 ps, unmet | ff (3 values, 10.501 to 14.070) | schematic, pump bench (`signoff sim` run on b88518a) |
+| spur | at most -40 | -71.52 dBc | ss (3 values, -74.27 to -71.52) | schematic, pump bench |
+| spur_mismatch | at most -40 | -69.77 dBc | ss | schematic, pump bench |
+| pump_offset | at most 10 | 14.0673 ps, unmet | ff (3 values, 10.498 to 14.067) | schematic, pump bench |
 | div_range | at least 3.6 | 4.2 GHz | ss, -40 C (6 values, 4.2 to 6.3) | schematic with drawn prescaler, div bench |
-| phy_duty | at least 45, at most 55 | 47.4802 % | ss, -40 C (6 values, 47.48 to 51.768) | schematic with drawn prescaler, div bench |
+| phy_duty | at least 45, at most 55 | 47.3788 % | ss, -40 C (6 values, 47.379 to 51.787) | schematic with drawn prescaler, div bench |
 | bias_start | at most 1 | 0.06909206 us | ss (3 values, 0.060585 to 0.069092) | schematic, bias bench |
-| power | at most 36 | 15.9746 mW | tt | schematic with drawn prescaler, power bench |
-| standby_power (stretch) | at most 0.5 | 0.4397 mW | tt | schematic with drawn prescaler, power bench |
+| power | at most 36 | 15.9603 mW | tt | schematic with drawn prescaler, power bench |
+| standby_power (stretch) | at most 0.5 | 0.4168 mW | tt | schematic with drawn prescaler, power bench |
 | logic_bench | at most 0 | 0 | tt | logic bench |
 | logic_checks | at least 20 | 368 | tt | logic bench |
 | logic_reset | at most 0 | 0 | tt | logic bench |
 | flow_violations | at most 0 | 0 | tt | stock OpenROAD flow on sky130hd, flow bench |
 | flow_setup | at least 0 | 2.752 ns | tt | stock OpenROAD flow on sky130hd, flow bench |
 | flow_hold | at least 0 | 0.117 ns | tt | stock OpenROAD flow on sky130hd, flow bench |
-| loop_gain_bw (own) | at least 1.5, at most 3 | 2.7443 MHz | ss (3 values, 2.2037 to 2.7443) | model on schematic with drawn prescaler, gain bench |
-| loop_gain_pm (own) | at least 50 | 52.744 deg | ss (3 values, 52.744 to 54.967) | model on schematic with drawn prescaler, gain bench |
-| wake_excursion (own) | at most 340 | 455.05 mV, unmet | ss (3 values, 251.59 to 455.05) | schematic with drawn prescaler, wake bench |
-| vco_start (own) | at most 100 | 34.375 ns | ss, 125 C (6 values, 12.921 to 34.375) | schematic with drawn prescaler, vco bench |
+| loop_settled (own) | at most 0.05 | 0.0217 ps/cycle | ss (3 values, 0.0006 to 0.0217) | settling run of the split run (behavioural oscillator and dividers, the rest schematic), loop bench |
+| loop_gain_bw (own) | at least 1.5, at most 3 | 2.576 MHz | tt (3 values, 2.1221 to 2.576) | model on schematic with drawn prescaler, gain bench |
+| loop_gain_pm (own) | at least 50 | 53.796 deg | tt (3 values, 53.796 to 54.484) | model on schematic with drawn prescaler, gain bench |
+| wake_excursion (own) | at most 340 | 448.98 mV, unmet | ss (3 values, 248.89 to 448.98) | schematic with drawn prescaler, wake bench |
+| vco_start (own) | at most 100 | 34.3863 ns | ss, 125 C (6 values, 12.927 to 34.386) | schematic with drawn prescaler, vco bench |
 | bias_start_ends (own) | at most 1 | 0.07587602 us | ss, -40 C (6 values, 0.051936 to 0.075876) | schematic, bias bench |
 | bias_start_slow (own) | at most 1 | 0 us | tt, -40 C (6 values, 0 to 0) | schematic, bias bench |
-| pwin_low (own) | at least 150 | 176.621 ps | ff, -40 C (6 values, 176.62 to 384.03) | schematic, pfd bench |
-| pwin_high (own) | at most 450 | 396.992 ps | ss, -40 C (6 values, 196.06 to 396.99) | schematic, pfd bench |
+| pwin_low (own) | at least 150 | 176.621 ps | ff, -40 C (6 values, 176.62 to 390.51) | schematic, pfd bench |
+| pwin_high (own) | at most 450 | 393.75 ps | ss, -40 C (6 values, 196.06 to 393.75) | schematic, pfd bench |
 | varactor_lag (own) | at most 3 | 1.88952 deg | ss (3 values, 1.7965 to 1.8895) | schematic with drawn prescaler, port bench |
-| leak (own) | at most 40 | 0.6398 nA | tt, -40 C (6 values, 0.16131 to 0.6398) | schematic with drawn prescaler, leak bench |
-| pump_ripple (own) | at most 2 | 1.55007 mV | ff, -40 C (6 values, 0.33937 to 1.5501) | schematic with drawn prescaler, leak bench |
-| pump_offset_cold (own) | at most 10 | 4.92544 ps | ss, -40 C | schematic, pump bench (`signoff sim` run on b88518a) |
-| pump_gain (own) | at least 0.85, at most 1.15 | 0.8875 ratio | tt (3 values, 0.8875 to 1.104) | schematic, pfd bench |
+| leak (own) | at most 40 | 0.650354 nA | ss, -40 C (6 values, 0.16309 to 0.65035) | schematic with drawn prescaler, leak bench |
+| pump_ripple (own) | at most 2 | 1.54365 mV | ff, -40 C (6 values, 0.33434 to 1.5436) | schematic with drawn prescaler, leak bench |
+| pump_offset_cold (own) | at most 10 | 4.9475 ps | ss, -40 C | schematic, pump bench |
+| pump_gain (own) | at least 0.85, at most 1.15 | 0.9317 ratio | ff (3 values, 0.9317 to 1.0558) | schematic, pfd bench |
 
 ### Closed loop on transistors
 
@@ -104,8 +100,8 @@ inputs for the corner beside these runs.
 
 The whole transistor deck takes about 2.5 s of CPU for each simulated
 nanosecond, and 1.2 us after the 0.5 ns phase step its error still moved 0.14
-to 0.16 ps a cycle, because the C1 tail of the filter's 310 kHz zero decays in
-about 0.5 us. At every corner it would need far more than 30 minutes, so the
+to 0.16 ps a cycle, because the C1 tail of the filter's zero (then 310 kHz)
+decays in about 0.5 us (runs on 9ecc125). At every corner it would need far more than 30 minutes, so the
 loop bench runs the split run that the specification allows in its place.
 Each figure's name gives its run:
 
@@ -122,41 +118,36 @@ transistor run starts vctrl, vfilt and the varactor row at the state in which
 the settling run ended, less the tank's start-up step, and places the
 reference's source so that ref_in's edge falls at the settling run's last
 error. The comparisons before the placement's start run had settled are
-skipped, and the next ten are judged. The figures come from `signoff sim`
-runs of the loop bench at every corner (schematic with drawn prescaler, on
-44980fc, ff on dbec2b8, ss on 92aab05). The CPU at ss was taken on a machine
-with little other work, and at tt and ff on a loaded one:
+skipped, and the next ten are judged. The figures come from the clean-clone
+CI run of 6c38c41 (schematic with drawn prescaler, thirteen-unit filter):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band chosen by the search rule | 8 | 10 | 5 |
 | lock voltage, V | 0.9219 | 0.9012 | 1.0013 |
-| start offset from 3.2 GHz, MHz (under 1) | +0.009 | -0.041 | -0.186 |
+| start offset from 3.2 GHz, MHz (under 1) | +0.005 | -0.041 | -0.182 |
 | fb rise time in the start run, ps | 43.6 | 53.9 | 37.4 |
-| settling run: error at the end, ps | 8.92 | 9.49 | 13.01 |
-| settling run: slope over the last 20 cycles, ps a cycle (row loop_settled) | 0.0068 | 0.0289 | 0.0038 |
-| settling run: undershoot after the step, ps | -67.4 | -61.0 | -68.0 |
-| model: undershoot after the same step, ps | -63.0 | -49.8 | -71.7 |
-| model against the settling run, % of the step (row model_agreement) | 8.30 | 8.94 | 2.97 |
-| transistor run: reference placed at, ps | 8.92 | 9.48 | 12.96 |
-| transistor run: error, worst of the ten judged cycles, ps (rows lock_tt, lock) | 14.40 | 14.20 | 17.73 |
-| transistor run: error at the detector core, ps | 13.81 | 11.91 | 16.71 |
-| transistor run: slope over the judged cycles, ps a cycle | -0.35 | +0.13 | -0.12 |
-| transistor run: good cycles of ten (rows lock_tt_cycles, lock_cycles) | 10 | 10 | 10 |
+| settling run: error at the end, ps | 8.75 | 9.48 | 12.48 |
+| settling run: slope over the last 20 cycles, ps a cycle (row loop_settled) | 0.0040 | 0.0217 | 0.0006 |
+| settling run: undershoot after the step, ps | -73.2 | -66.6 | -81.2 |
+| model: undershoot after the same step, ps | -70.4 | -55.5 | -82.9 |
+| model against the settling run, % of the step (row model_agreement) | 8.06 | 8.99 | 3.08 |
+| transistor run: first error read, ps | 8.74 | 9.41 | 12.41 |
+| transistor run: error, worst of the ten judged cycles, ps (rows lock_tt, lock) | 14.24 | 14.13 | 17.25 |
+| transistor run: error at the detector core, ps | 13.65 | 11.84 | 16.24 |
+| transistor run: slope over the judged cycles, ps a cycle | -0.33 | +0.20 | -0.09 |
+| transistor run: good cycles of ten (rows lock_tt_cycles, lock_cycles) | 10 | 9 | 10 |
 | transistor run: 6.4 GHz ripple at the pump node, mV peak to peak | 1.65 | 0.88 | 2.93 |
-| CPU of the whole bench, s | 1624 | 900 | 1861 |
+| CPU of the whole bench, s | 1016 | 949 | 1150 |
 
-The transistor run's first comparisons read the placed error (8.91, 9.49 and
-12.95 ps), and the tank's start then moves the error by 4 to 5 ps within four
-cycles before the loop pulls it back. At tt it falls to 11.5 ps by the run's
-end with corrections of -0.26 fC a cycle. At ff it falls to 15.6 ps and then
-grows again by about 0.25 ps a cycle, with corrections of -0.7 fC a cycle
-against it. At ss the first cycles carry the charge that the varactors'
-wells take as the tank starts (+2.3, +2.2 and +0.8 fC), the bench skips them
-for the start-up step's time constant (26 ns there), and the error then grows
-from 11.9 to 14.2 ps with corrections of about -0.5 fC a cycle. The transistor
-run does not show a settled loop within its ten cycles at any corner, only
-the count and the sign of each correction.
+In the signoff sim runs of the same bench with the earlier fifteen-unit filter
+(44980fc, dbec2b8 and 92aab05) every corner counted 10 of 10. With the
+thirteen-unit filter the error at ss grows from 9.4 to 14.0 ps over the judged
+cycles, so the transistor deck's own lock point lies about 5 ps beyond the
+settling run's, and the first judged cycle (+10.75 ps) still carries +0.69 fC
+of the error's sign, so lock_cycles reads 9 there (open list). The transistor
+run does not show a settled loop within its ten cycles at any corner, only the
+count and the sign of each correction.
 
 The whole transistor run from the step stays available outside CI as
 `make loop-full` (`CORNER=ff` for another corner), which runs the loop bench

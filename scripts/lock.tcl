@@ -17,7 +17,7 @@ if {$full} {
     set command [list signoff sim signoff/gopril.toml loop --corner $corner]
     set folder build/signoff/gopril.sim.loop
     set runs build/signoff/gopril.sim.loop/spec/loop/$corner
-    set cpu "about half an hour of CPU"
+    set cpu "about 20 minutes of CPU"
 }
 
 # Follow the bench's own log while it runs, since signoff prints only at the end

@@ -283,7 +283,7 @@ open list in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt`, builds and extracts the drawn cells, then runs the loop bench's split run at the typical corner (`CORNER=ff` for another), printing the bench's progress and its figures (about 30 minutes of CPU) |
+| `make` | installs the Python packages of `requirements.txt`, builds and extracts the drawn cells, then runs the loop bench's split run at the typical corner (`CORNER=ff` for another), printing the bench's progress and its figures (about 17 minutes of CPU in the CI run of 6c38c41) |
 | `make loop-full` | runs the whole transistor loop from the 0.5 ns step for 1.2 us at the typical corner (`CORNER=ff` for another), outside CI, into `build/signoff/loop_full/`, and draws `doc/plots/lock_tt.png` (`lock_ff.png` at ff) from its cycle table (about an hour of CPU) |
 | `make test` | installs the same packages, runs the unit tests (the measurements, the model, the logic's lint and harness), builds and extracts the layout and runs `signoff run` on each configuration in `signoff/` side by side (`gopril.toml` for the whole IP, `prescaler.toml` for the drawn cells), each output line marked with its configuration |
 | `make lint` | runs Verilator's lint on the control logic |

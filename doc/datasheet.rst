@@ -469,15 +469,15 @@ and the pump enabled on one edge, and the loop waits for lock.
    * - bias wait
      - 128 (1.28 us)
      - bias settled after |bias_min| to |bias_max| us
-     - schematic, CI 3ab4e89 (row bias_start_ends)
+     - schematic, CI 6c38c41 (row bias_start_ends)
    * - oscillator wait
      - 32 (0.32 us)
      - oscillator and buffer running |osc_min| to |osc_max| ns after en
-     - extracted, CI 3ab4e89 (row vco_start)
+     - extracted, CI 6c38c41 (row vco_start)
    * - dividers' release, on the edge that starts the search
      -
      - fb's first rise |restart_min| to |restart_max| ns after en_div
-     - extracted, model bench, CI 3ab4e89
+     - extracted, model bench, CI 6c38c41
    * - band search, each step
      - 271 (2.71 us)
      - 4 steps, or 5 when code 0000 is counted
@@ -494,7 +494,7 @@ and the pump enabled on one edge, and the loop waits for lock.
    * - lock asserted and the phase error under 20 ps
      -
      - |cold_min| to |cold_max| us after reset over tt, ss and ff
-     - model, CI 3ab4e89 (row cold_lock)
+     - model, CI 6c38c41 (row cold_lock)
 
 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~
@@ -544,16 +544,16 @@ third reference edge after it falls at the pin.
    * - oscillator enabled, preset high
      - 0
      - oscillator running |osc_min| to |osc_max| ns after en
-     - extracted, CI 3ab4e89 (row vco_start)
+     - extracted, CI 6c38c41 (row vco_start)
    * - dividers released
      - 32
      - fb's first rise |restart_min| to |restart_max| ns later
-     - extracted, model bench, CI 3ab4e89
+     - extracted, model bench, CI 6c38c41
    * - pump enabled, preset released
      - 33
      - vctrl departs from its preset by |exc_min| mV at tt and up to
        |exc_max| mV in the 300 ns after the dividers' release
-     - extracted, CI 3ab4e89 (row wake_excursion)
+     - extracted, CI 6c38c41 (row wake_excursion)
    * - lock asserted
      - 32 cycles of pwin low
      - 71 cycles (0.71 us) after standby falls
@@ -562,13 +562,13 @@ third reference edge after it falls at the pin.
      -
      - |wake_min| to |wake_max| us after edge 0, worst case over the band
        chosen at one temperature end and woken at the other
-     - model, CI 3ab4e89 (row wake_lock)
+     - model, CI 6c38c41 (row wake_lock)
 
 Note that the pump's up source comes on only 90 to 120 ns after en_cp rises,
 so for the first 8 to 11 comparisons the pump sinks the reset overlap's charge
 while fb lags, and the error grows before the loop answers it. The model's wake
-does not include this delay. Both the wake time at ss and the excursion at ss
-and ff miss their limits (see Open items).
+does not include this delay. The excursion at ss and ff misses its limit (see
+Open items).
 
 Power
 -----
@@ -586,12 +586,12 @@ Power
        3.2 GHz), clk_phy into 50 fF
      - |power_active| mW
      - at most 36 mW
-     - extracted, power bench, CI 3ab4e89 (row power)
+     - extracted, power bench, CI 6c38c41 (row power)
    * - Standby
      - tt, bias and preset on, oscillator, dividers and pump off
      - |power_standby| mW
      - at most 0.5 mW (stretch)
-     - extracted, power bench, CI 3ab4e89 (row standby_power)
+     - extracted, power bench, CI 6c38c41 (row standby_power)
 
 Power is held at the typical corner alone, as the specification bounds it
 there. No run records the power at ss or ff.
@@ -618,6 +618,12 @@ of the same corner that contain the extracted cells. Jitter and phase noise are
 estimates from the impulse sensitivity function and .noise, because ngspice
 has no periodic noise analysis.
 
+The closed-loop rows come from the loop bench's split run. A settling run of
+2.5 us from a 0.5 ns phase step, with the oscillator and dividers behavioural
+and every other block a schematic, brings the loop to lock. A transistor run of
+every analog block then starts in the state in which the settling run ended and
+judges ten reference cycles.
+
 .. Figures used in more than one table of this document
 .. |bias_min| replace:: 0.052
 .. |bias_max| replace:: 0.076
@@ -626,21 +632,21 @@ has no periodic noise analysis.
 .. |restart_min| replace:: 9.97
 .. |restart_typ| replace:: 10.18
 .. |restart_max| replace:: 10.48
-.. |cold_min| replace:: 13.15
-.. |cold_typ| replace:: 13.15
-.. |cold_max| replace:: 13.56
-.. |wake_min| replace:: 2.15
-.. |wake_typ| replace:: 2.44
-.. |wake_max| replace:: 3.21
-.. |exc_min| replace:: 251.6
-.. |exc_ff| replace:: 358.0
-.. |exc_max| replace:: 455.1
-.. |offset_min| replace:: 10.44
-.. |offset_ss| replace:: 11.02
-.. |offset_max| replace:: 14.04
-.. |cycles_min| replace:: 0
-.. |power_active| replace:: 15.97
-.. |power_standby| replace:: 0.440
+.. |cold_min| replace:: 13.05
+.. |cold_typ| replace:: 13.05
+.. |cold_max| replace:: 13.38
+.. |wake_min| replace:: 1.51
+.. |wake_typ| replace:: 1.99
+.. |wake_max| replace:: 2.63
+.. |exc_min| replace:: 248.9
+.. |exc_ff| replace:: 354.6
+.. |exc_max| replace:: 449.0
+.. |offset_min| replace:: 10.50
+.. |offset_ss| replace:: 10.91
+.. |offset_max| replace:: 14.07
+.. |cycles_min| replace:: 9
+.. |power_active| replace:: 15.96
+.. |power_standby| replace:: 0.417
 
 .. list-table::
    :header-rows: 1
@@ -657,41 +663,40 @@ has no periodic noise analysis.
      - Run
    * - Lowest frequency of the band table (vco_low)
      - every corner at -40 and 125 C, over the window, worst at ff, -40 C
-     - 2.833
+     - 2.834
      - not run
-     - 3.007
+     - 3.008
      - GHz
      - at most 3.12
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Highest frequency of the band table (vco_high)
      - every corner at -40 and 125 C, worst at ss, -40 C
-     - 3.442
+     - 3.436
      - not run
-     - 3.565
+     - 3.564
      - GHz
      - at least 3.28
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Overlap of adjacent bands (vco_overlap)
      - every corner at -40 and 125 C, worst at ss, -40 C
-     - 6.17
+     - 6.00
      - not run
      - 8.79
      - steps
      - at least 0.333
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Oscillator and buffer start from en (vco_start)
-     - every corner at -40 and 125 C, no initial condition, worst at ss,
-       125 C
+     - every corner at -40 and 125 C, no initial condition, worst at ss, 125 C
      - |osc_min|
      - not run
      - |osc_max|
      - ns
      - at most 100 (own)
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Kvco at the lock point
      - tt, ss, ff, highest at ss
      - 268
@@ -700,16 +705,16 @@ has no periodic noise analysis.
      - MHz/V
      -
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Varactor lag at 2.2 MHz (varactor_lag)
      - tt, ss, ff, worst over the window, worst at ss
      - 1.80
-     - not recorded
+     - 1.87
      - 1.89
      - deg
      - at most 3 (own)
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Pump current at the lock point
      - tt, ss, ff
      - 159.7
@@ -718,116 +723,128 @@ has no periodic noise analysis.
      - uA
      -
      - schematic
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Pump gain near lock over its current (pump_gain)
-     - tt, ss, ff, within 4 ps of the zero-charge point, worst at tt
-     - 0.89
-     - 0.89
-     - 1.10
+     - tt, ss, ff, within 4 ps of the zero-charge point, worst at ff
+     - 0.93
+     - 0.96
+     - 1.06
      - ratio
      - 0.85 to 1.15 (own)
      - schematic
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Open-loop crossover at the lock point (bandwidth, loop_gain_bw)
-     - tt, ss, ff, with the pump's gain near lock
-     - 2.20
-     - 2.58
-     - 2.74
+     - tt, ss, ff, with the pump's gain near lock, model bench (2.58 at tt in
+       the gain bench)
+     - 2.12
+     - 2.55
+     - 2.55
      - MHz
      - 1.5 to 3
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Open-loop crossover over the lock points that drift reaches
      - tt, ss, ff, lowest and highest at ff
-     - 1.82
-     - 2.23 to 2.81
-     - 2.88
+     - 1.75
+     - 2.20 to 2.77
+     - 2.78
      - MHz
      -
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Closed-loop -3 dB point
-     - tt, ss, ff
-     - 3.84
-     - 4.57
-     - 4.87
+     - tt, ss, ff, model bench
+     - 3.69
+     - 4.51
+     - 4.51
      - MHz
      -
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Phase margin at the lock point (phase_margin, loop_gain_pm)
-     - tt, ss, ff, worst at ss
-     - 52.7
-     - 54.3
-     - 55.0
+     - tt, ss, ff, model bench, worst at ff (53.8 at tt in the gain bench)
+     - 53.9
+     - 54.0
+     - 54.5
      - deg
      - at least 50
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Lowest phase margin over the lock points that drift reaches
      - tt, ss, ff, worst at ff
-     - 50.7
-     - 52.5
-     - 52.7
+     - 50.6
+     - 52.4
+     - 54.5
      - deg
      -
      - model
-     - CI 3ab4e89
-   * - Settled phase error at the pins (lock, lock_tt)
-     - tt, ss, ff, closed loop 1.2 us after a 0.5 ns step, worst at ff
-     - 2.45
-     - 4.26
-     - 9.76
+     - CI 6c38c41
+   * - Phase error at the pins in lock (lock, lock_tt)
+     - tt, ss, ff, worst of the ten judged cycles of the split run's transistor
+       run, started in lock, worst at ff
+     - 14.13
+     - 14.24
+     - 17.25
      - ps
      - at most 20
      - extracted
-     - loop 9ecc125
-   * - Good cycles of the last ten (lock_cycles, lock_tt_cycles)
-     - tt, ss, ff, same run, worst at ff
+     - CI 6c38c41
+   * - Good cycles of the ten judged (lock_cycles, lock_tt_cycles)
+     - tt, ss, ff, same run, worst at ss
      - |cycles_min|, unmet
      - 10
      - 10
      - cycles
      - at least 10
      - extracted
-     - loop 9ecc125
-   * - Model against transistors on the step (model_agreement)
-     - tt, ss, ff, largest gap in % of the step, worst at ff
-     - 4.40
-     - 4.40
-     - 5.63
+     - CI 6c38c41
+   * - Model against the settling run on the step (model_agreement)
+     - tt, ss, ff, largest gap in % of the step, settling run with behavioural
+       oscillator and dividers, worst at ss
+     - 3.08
+     - 8.06
+     - 8.99
      - %
      - at most 20
-     - model and extracted
-     - loop 9ecc125
+     - model and schematic
+     - CI 6c38c41
+   * - Slope of the settling run's error over its last 20 cycles (loop_settled)
+     - tt, ss, ff, same settling run, size of the slope, worst at ss
+     - 0.0006
+     - 0.0040
+     - 0.0217
+     - ps a cycle
+     - at most 0.05 (own)
+     - schematic
+     - CI 6c38c41
    * - 6.4 GHz ripple at the pump's node in the closed loop
-     - tt, ss, ff, worst at ff
+     - tt, ss, ff, split run's transistor run, worst at ff
      - 0.88
      - 1.65
      - 2.93
      - mV pp
      -
      - extracted
-     - loop 9ecc125
+     - CI 6c38c41
    * - Cold start to lock with the error under 20 ps (cold_lock)
-     - tt, ss, ff, from the release of rst_n, worst at ff
+     - tt, ss, ff, from the release of rst_n, worst at ss
      - |cold_min|
      - |cold_typ|
      - |cold_max|
      - us
      - at most 20
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Wake to lock with the error under 20 ps (wake_lock)
-     - tt, ss, ff, band chosen at either temperature end and woken at
-       either, worst at ss
+     - tt, ss, ff, band chosen at either temperature end and woken at either,
+       worst at ss
      - |wake_min|
      - |wake_typ|
-     - |wake_max|, unmet
+     - |wake_max|
      - us
      - at most 3
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Departure of vctrl from its preset at wake (wake_excursion)
      - tt, ss, ff, 300 ns after the dividers' release, worst at ss
      - |exc_min|
@@ -836,7 +853,7 @@ has no periodic noise analysis.
      - mV
      - at most 340 (own)
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Restart latency of the dividers
      - tt, ss, ff, from en_div to fb's first rise
      - |restart_min|
@@ -845,16 +862,17 @@ has no periodic noise analysis.
      - ns
      -
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Lock drops on 10 C/ms ramps (ramp_lock_drops)
-     - tt, ss, ff, -40 to 125 C and back, band chosen at either end
+     - tt, ss, ff, -40 to 125 C and back, band chosen at either end, run as
+       a staircase while locked
      - 0
      - 0
      - 0
      -
      - at most 0
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Band changes on the same ramps (ramp_band_changes)
      - tt, ss, ff
      - 0
@@ -863,16 +881,16 @@ has no periodic noise analysis.
      -
      - at most 0
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Integrated jitter, 10 kHz to 50 MHz (jitter, jitter_stretch)
      - tt, ss, ff, estimate, largest at ss
-     - 0.378
-     - 0.378
-     - 0.605
+     - 0.377
+     - 0.377
+     - 0.629
      - ps rms
      - at most 1.5 at tt, stretch 1.1
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Oscillator phase noise at 1 MHz (vco_phase_noise)
      - tt, ss, ff, estimate, worst at ff
      - -119.3
@@ -881,81 +899,80 @@ has no periodic noise analysis.
      - dBc/Hz
      - stretch at most -110 at ss (-116.8)
      - model
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Reference spur (spur)
      - tt, ss, ff, untrimmed, worst at ss
-     - -73.71
-     - not recorded
-     - -71.93
+     - -74.27
+     - -73.44
+     - -71.52
      - dBc
      - at most -40 at ss
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Reference spur over 8 mismatch samples (spur_mismatch)
      - ss, fixed seed
+     - -80.9
      -
-     -
-     - -69.1
+     - -69.8
      - dBc
      - at most -40
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Static phase offset of detector and pump (pump_offset)
-     - tt, ss, ff, worst of the window's low, mid and high points, worst
-       at ff
+     - tt, ss, ff, worst of the window's low, mid and high points, worst at ff
      - |offset_min|, unmet
      - |offset_min|
      - |offset_max|, unmet
      - ps
      - at most 10
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Static phase offset, slow and cold (pump_offset_cold)
      - ss devices, passives high, 1.71 V, -40 C
      -
      -
-     - 8.02
+     - 4.95
      - ps
      - at most 10 (own)
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Smallest error that raises pwin (pwin_low)
      - every corner at -40 and 125 C, either sign, worst at ff, -40 C
      - 176.6
      - not run
-     - 384.0
+     - 390.5
      - ps
      - at least 150 (own)
      - schematic
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Largest error that raises pwin (pwin_high)
      - every corner at -40 and 125 C, either sign, worst at ss, -40 C
      - 196.1
      - not run
-     - 397.0
+     - 393.8
      - ps
      - at most 450 (own)
      - schematic
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Leakage into the control node (leak)
-     - every corner at -40 and 125 C, pump idle, oscillator running, worst
-       at tt, -40 C
-     - 0.161
+     - every corner at -40 and 125 C, pump idle, oscillator running, worst at
+       ss, -40 C
+     - 0.163
      - not run
-     - 0.640
+     - 0.650
      - nA
      - at most 40 (own)
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - 6.4 GHz ripple at the pump's node (pump_ripple)
      - every corner at -40 and 125 C, worst at ff, -40 C
-     - 0.339
+     - 0.334
      - not run
-     - 1.550
+     - 1.544
      - mV
      - at most 2 (own)
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Highest input divided by exactly 32 (div_range)
      - every corner at -40 and 125 C, worst at ss, -40 C
      - 4.2
@@ -964,35 +981,35 @@ has no periodic noise analysis.
      - GHz
      - at least 3.6
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - clk_phy duty cycle (phy_duty)
      - every corner at -40 and 125 C, worst at ss, -40 C
-     - 47.48
+     - 47.38
      - not run
-     - 51.77
+     - 51.79
      - %
      - 45 to 55
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Highest input divided by exactly 2 by the drawn pair (prescaler_fmax)
-     - every corner at -40 and 125 C, worst at ss, -40 C, 5.1 and 5.5 GHz
-       at tt, -40 and 125 C, scan ends at 7.2 GHz
+     - every corner at -40 and 125 C, worst at ss, -40 C, 5.1 and 5.5 GHz at
+       tt, -40 and 125 C, scan ends at 7.2 GHz
      - 4.0
      - not run
      - 7.2 or more
      - GHz
      - at least 3.6
      - extracted
-     - CI d116ee1
+     - CI 6c38c41
    * - Bias start, supply ramp or en (bias_start)
      - tt, ss, ff, worst at ss
      - 0.061
-     - not recorded
+     - 0.065
      - 0.069
      - us
      - at most 1
      - schematic
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Bias start at both temperature ends (bias_start_ends)
      - every corner at -40 and 125 C, worst at ss, -40 C
      - |bias_min|
@@ -1001,7 +1018,7 @@ has no periodic noise analysis.
      - us
      - at most 1 (own)
      - schematic
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Bias settling after a 100 us supply ramp ends (bias_start_slow)
      - every corner at -40 and 125 C, en high
      - 0
@@ -1010,7 +1027,7 @@ has no periodic noise analysis.
      - us
      - at most 1 (own)
      - schematic
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Active power (power)
      - tt
      -
@@ -1019,7 +1036,7 @@ has no periodic noise analysis.
      - mW
      - at most 36
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Standby power (standby_power)
      - tt
      -
@@ -1028,7 +1045,7 @@ has no periodic noise analysis.
      - mW
      - stretch at most 0.5
      - extracted
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Failed checks of the logic bench (logic_bench, logic_checks)
      - RTL in Icarus around the model's plant
      -
@@ -1037,7 +1054,7 @@ has no periodic noise analysis.
      - checks
      - 0 failed, at least 20 made
      - RTL
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Unknown output bits after reset (logic_reset)
      - Icarus
      -
@@ -1046,7 +1063,7 @@ has no periodic noise analysis.
      - bits
      - 0
      - RTL
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Routing, antenna and DRC violations (flow_violations)
      - stock OpenROAD flow on sky130hd
      -
@@ -1055,7 +1072,7 @@ has no periodic noise analysis.
      -
      - 0
      - routed
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Worst setup slack (flow_setup)
      - slow and fast cell corners, 5% derate
      - 2.752
@@ -1064,7 +1081,7 @@ has no periodic noise analysis.
      - ns
      - at least 0
      - routed
-     - CI 3ab4e89
+     - CI 6c38c41
    * - Worst hold slack (flow_hold)
      - slow and fast cell corners, 5% derate
      - 0.117
@@ -1073,7 +1090,7 @@ has no periodic noise analysis.
      - ns
      - at least 0
      - routed
-     - CI 3ab4e89
+     - CI 6c38c41
 
 Open items
 ----------
@@ -1226,13 +1243,23 @@ Runs
 
    * - Run
      - What was run
+   * - CI 6c38c41
+     - The clean-clone CI run (``.ci/run``) of commit 6c38c41, every bench
+       of both configurations at tt, ss and ff, with the thirteen-unit filter
+       (C1 = 52 pF, R = 8.1 kohm) and the loop bench's split run. The
+       prescaler configuration ended in ``SIGNOFF PASS``, and the gopril
+       configuration missed exactly lock_cycles, pump_offset and
+       wake_excursion, which the open list holds. It took 37 minutes on 8
+       cores and 253.8 CPU-minutes.
    * - CI 3ab4e89
-     - The clean-clone CI run (``.ci/run``) of commit 3ab4e89, every bench
-       of both configurations at tt, ss and ff. Its three loop benches were
-       stopped before they ended, and loop 9ecc125 stands in for them.
+     - The clean-clone CI run of commit 3ab4e89, before the thirteen-unit
+       filter and the split loop run. Its three loop benches were stopped
+       before they ended. It gives the tuning and phase noise plots.
    * - loop 9ecc125
      - ``signoff sim signoff/gopril.toml loop`` at tt, ss and ff on commit
-       9ecc125, whose netlists and benches are those of 3ab4e89.
+       9ecc125, the whole transistor run 1.2 us from the 0.5 ns step, before
+       the split run and with the earlier filter (zero at 310 kHz). It gives
+       the lock plot.
    * - CI d116ee1
      - The clean-clone CI run of commit d116ee1. Its prescaler configuration
        gives the drawn cells' figures.

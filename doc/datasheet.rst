@@ -1107,33 +1107,29 @@ figure on the design as it stands.
      - Limit
      - Figure, run
      - Cause
+   * - lock_cycles, unmet
+     - at least 10
+     - |cycles_min| of 10 at ss, 10 of 10 at tt and ff (extracted, CI 6c38c41)
+     - The settling run ends at +9.48 ps at ss, but the transistor deck's own
+       lock point lies about 5 ps further out, so the error grows from 9.4 to
+       14.0 ps over the judged cycles and the first of them still carries
+       charge of the error's sign. A transistor run started at the transistor
+       deck's own settled error is not built yet.
    * - pump_offset, unmet
      - at most 10 ps
      - |offset_min| ps at tt, |offset_ss| ps at ss, |offset_max| ps at ff
-       (extracted, CI 3ab4e89)
-     - The detector's buffered states, which bring the loop's gain near lock
-       to the pump's current, moved every point by about -4 ps. The drivers
-       are not yet re-centred for them. With the earlier detector the row
-       read 5.4 to 8.3 ps, but the loop's gain near lock was 1.8 times the
-       pump's current.
-   * - wake_lock, unmet
-     - at most 3 us
-     - |wake_max| us at ss (model, CI 3ab4e89)
-     - The band chosen at 125 C and woken at -40 C locks 126 mV below
-       mid-rail, and the settling from such far lock points is not yet made
-       faster.
+       (extracted, CI 6c38c41)
+     - The window's high point ranges from -14.1 ps at ff to +4.5 ps with
+       slow devices at -40 C, where the row pump_offset_cold is met. Every
+       change of the detector's timing that was tried moves slow and cold 1.5
+       to 1.7 times as far as ff, so the pump's spread over process and
+       temperature must come down first, starting with the up current's
+       excess of 1.5 to 2.0% at ff.
    * - wake_excursion, unmet (own)
      - at most 340 mV
-     - |exc_max| mV at ss, |exc_ff| mV at ff (extracted, CI 3ab4e89)
+     - |exc_max| mV at ss, |exc_ff| mV at ff (extracted, CI 6c38c41)
      - The pump's up source comes on 90 to 120 ns after en_cp rises, so the
        error builds up before the loop answers it.
-   * - lock_cycles, unmet
-     - at least 10
-     - |cycles_min| of 10 at ff (extracted, loop 9ecc125)
-     - At the end of the run the error still grows by 0.14 ps a cycle toward
-       the offset of the detector and pump, so each cycle's charge has the
-       error's sign. The run is not long enough for the loop to settle at
-       ff.
    * - mismatch at slow and cold
      - spur and offset rows
      - not rerun
@@ -1142,15 +1138,16 @@ figure on the design as it stands.
        samples have not been run there since.
 
 Other items of the open list are measured but not mended. The closed loop's
-6.4 GHz ripple at ff is above the 2 mV designed for (performance table). The
-loop's error still moves by 0.14 to 0.16 ps a cycle at the end of its 1.2 us
-run (extracted, loop 9ecc125), and the split run that would carry the settling
-further is not wired. The pump's offset is measured with the oscillator off.
-The pump's up current takes 207 to 300 ns to settle within 2% after en rises
-(schematic, runs of the pump_wake development bench at tt, ss and ff outside
-CI). The temperature ramps run the model with the logic's rules written in
-Python, not the RTL. The pump and the oscillator's bias diode set most of the
-jitter and of the 1 MHz phase noise. The CI run takes longer than its aim.
+6.4 GHz ripple at ff reads 2.93 mV, above the 2 mV designed for (extracted, CI
+6c38c41). The pump's offset is measured with the oscillator off. The pump's up
+current takes 207 to 300 ns to settle within 2% after en rises (schematic, runs
+of the pump_wake development bench at tt, ss and ff outside CI). The pump and
+the oscillator's bias diode set most of the jitter and of the 1 MHz phase
+noise. The model extends its band table in a straight line past the window, and
+the temperature ramps run the model with the logic's rules written in Python,
+not the RTL. CI 6c38c41 took 37 minutes and 253.8 CPU-minutes against the 30
+minutes and 180 CPU-minutes aimed for, and its loop, wake and model benches
+each took longer than their aim.
 
 Drawn cells
 -----------

@@ -1160,8 +1160,8 @@ Magic's extraction with each group of parallel fingers merged into one device
 of m fingers (``make extracted``), which keeps each finger's width, every
 resistor segment and every wiring capacitor, with 48 devices in cml2cmos and 26
 in tspc_div2 against Magic's 78 and 47. The prescaler configuration signs off
-Magic's netlist as written. The drawn cells have not changed since the run
-below.
+Magic's netlist as written. The drawn cells have not changed since CI
+d116ee1.
 
 .. list-table::
    :header-rows: 1
@@ -1173,15 +1173,15 @@ below.
    * - Area
      - 720 um2 (40.0 x 18.0 um)
      - 201 um2 (18.2 x 11.0 um)
-     - layout, CI d116ee1
+     - layout, CI 6c38c41
    * - Extracted wiring capacitance
      - 108.5 fF
      - 54.1 fF
-     - extracted, CI d116ee1
+     - extracted, CI 6c38c41
    * - DRC errors, LVS
      - 0, matched
      - 0, matched
-     - layout, CI d116ee1
+     - layout, CI 6c38c41
 
 The prescaler bench drives the extracted buffer from a tank stand-in (220 ohm
 a side, with the smallest amplitude of the corners at the run's temperature),
@@ -1195,7 +1195,7 @@ Control logic
 
 The stock OpenROAD flow on sky130hd takes ``gopril_logic`` from its RTL to a
 routed block (``make flow``, see the Control logic layout document). In CI
-3ab4e89 the block took 8707 um2 of cells (1054 cells without fillers). Its
+6c38c41 the block took 8707 um2 of cells (1054 cells without fillers). Its
 timing was closed at the kit's slow cells at 1.60 V and -40 C and fast cells
 at 1.95 V and -40 C, the cell views nearest the supply range, with a 5%
 derate. Its verification figures are in the performance table.
@@ -1258,8 +1258,8 @@ Runs
        the split run and with the earlier filter (zero at 310 kHz). It gives
        the lock plot.
    * - CI d116ee1
-     - The clean-clone CI run of commit d116ee1. Its prescaler configuration
-       gives the drawn cells' figures.
+     - The clean-clone CI run of commit d116ee1. The drawn cells have not
+       changed since.
    * - logic 0d7e0ab
      - ``signoff sim`` of the logic bench at commit 0d7e0ab, its plant on the
        parameters that a model bench run at tt measured on commit 676c8b7,

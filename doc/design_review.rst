@@ -11,12 +11,16 @@ the design, and the test or run that covers it. Where nothing covers a finding,
 or the covering row is not met, the last column says so.
 
 Figures come from ngspice runs of the schematics unless they are marked as
-model or extracted figures, and each names its bench and run. Two runs carry
+model or extracted figures, and each names its bench and run. Three runs carry
 the present figures: the clean-clone CI run of commit 3ab4e89 ("CI 3ab4e89"),
-and the ``signoff sim`` runs of the loop bench at tt, ss and ff on commit
-9ecc125 ("loop 9ecc125"), which stand in for that CI run's loop benches. In
-both, every bench that contains the drawn cml2cmos or tspc_div2 simulates
-their extracted netlists. A unit test named below runs in ``make test``.
+the ``signoff sim`` runs of the loop bench at tt, ss and ff on commit 9ecc125
+("loop 9ecc125"), which stand in for that CI run's loop benches, and the
+clean-clone CI run of commit 6c38c41 ("CI 6c38c41"), with the thirteen-unit
+filter and the loop bench's split run. Where CI 6c38c41 changed a figure of
+CI 3ab4e89, the cell gives the new figure. In each of these runs, every bench
+that contains the drawn cml2cmos or tspc_div2 simulates their extracted
+netlists. A unit test named below runs in
+``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +39,9 @@ their extracted netlists. A unit test named below runs in ``make test``.
      - Window vdd/2 ± 0.45 V, three AC-coupled varactor slices on offset bias
        points, Kvco about 220 MHz/V, band step cut to 0.8%.
      - vco bench at every corner and both temperature ends, which prints Kvco
-       and reach for every band, rows vco_low (2.833 to 3.007 GHz), vco_high
-       (3.442 to 3.565 GHz) and vco_overlap (6.17 to 8.79 steps), extracted,
-       CI 3ab4e89. Model bench rows ramp_lock_drops and ramp_band_changes,
+       and reach for every band, rows vco_low (2.834 to 3.008 GHz), vco_high
+       (3.436 to 3.564 GHz) and vco_overlap (6.00 to 8.79 steps), extracted,
+       CI 6c38c41. Model bench rows ramp_lock_drops and ramp_band_changes,
        from a band chosen at either end (0 and 0, CI 3ab4e89).
    * - R2
      - A search that kept a bit only below 256 counts could end 47.5 MHz low,
@@ -60,8 +64,8 @@ their extracted netlists. A unit test named below runs in ``make test``.
      - high
      - Pump current from a fraction of vdd across res_high_po, so that Icp·R
        tracks the filter. Kvco held within ±15%, b = 16 or more.
-     - Model bench rows bandwidth (2.20 to 2.74 MHz) and phase_margin (52.7
-       to 55.0 deg), model, CI 3ab4e89, with the figures at the span ends
+     - Model bench rows bandwidth (2.12 to 2.55 MHz) and phase_margin (53.9
+       to 54.5 deg), model, CI 6c38c41, with the figures at the span ends
        beside them (R24). The pump bench prints icp_r_v at every corner, but
        no row holds it.
    * - R4
@@ -84,8 +88,8 @@ their extracted netlists. A unit test named below runs in ``make test``.
        counts as a drop, and the wake case chooses the band at one
        temperature end and wakes at the other.
      - Model bench rows ramp_lock_drops and ramp_band_changes (0 and 0) and
-       wake_lock, which is open at ss (3.21 us against 3 us, model,
-       CI 3ab4e89). Unit tests test_a_drift_beyond_the_reach_reports_a_drop
+       wake_lock (2.63 us at worst, at ss, against 3 us, model,
+       CI 6c38c41). Unit tests test_a_drift_beyond_the_reach_reports_a_drop
        and test_a_linear_loop_follows_the_second_order_step_response.
    * - R6
      - A fixed coil Q of 11 hid that start-up at ss and 125 C needs 34% more
@@ -105,8 +109,8 @@ their extracted netlists. A unit test named below runs in ``make test``.
        enough for the pump's switches to turn fully on, and the pump's upb
        pull-down is 2.4 um.
      - pump bench, row pump_offset (worst of the low, mid and high window
-       points), which is open: 10.44, 11.02 and 14.04 ps at tt, ss and ff,
-       CI 3ab4e89. The detector's buffered states (R27) moved every point by
+       points), which is open: 10.50, 10.91 and 14.07 ps at tt, ss and ff,
+       CI 6c38c41. The detector's buffered states (R27) moved every point by
        about -4 ps.
    * - R8
      - 3 us of closed loop at 3.2 GHz took about 40 minutes a corner.
@@ -129,7 +133,7 @@ their extracted netlists. A unit test named below runs in ``make test``.
      - pump bench, whose preset run prints preset_settle_ns with both nodes,
        held by no row. Every cold start in the logic bench checks 128 cycles
        from en_bias to en_osc (CI 3ab4e89). The model bench's cold start
-       (row cold_lock, 13.15 to 13.56 us, model, CI 3ab4e89) uses the bias
+       (row cold_lock, 13.05 to 13.38 us, model, CI 6c38c41) uses the bias
        start measured at the corner.
    * - R10
      - A forced band that cannot lock (0000 at typical) leaves the sequencer
@@ -192,9 +196,9 @@ their extracted netlists. A unit test named below runs in ``make test``.
        about 12 ps.
      - pfd bench at every corner and both temperature ends, rows pwin_low,
        pwin_high and pump_gain (CI 3ab4e89). It prints dead_zone_ps, which
-       no row holds. pump bench rows spur (-73.71 to -71.93 dBc), spur_mismatch
-       (-69.1 dBc at worst over 8 samples at ss) and pump_offset (open, R7),
-       extracted, CI 3ab4e89.
+       no row holds. pump bench rows spur (-74.27 to -71.52 dBc), spur_mismatch
+       (-69.8 dBc at worst over 8 samples at ss) and pump_offset (open, R7),
+       extracted, CI 6c38c41.
    * - R16
      - The transistor loop ended 31 to 42 ps off, for a reason no bench
        showed.
@@ -210,7 +214,7 @@ their extracted netlists. A unit test named below runs in ``make test``.
      - loop bench, which prints the error at the pins and at the detector's
        core and its slope over the last 20 cycles, rows lock_tt and lock
        (2.45 to 9.76 ps, extracted, loop 9ecc125). pump bench row pump_offset
-       (open, R7). leak bench row leak (0.16 to 0.64 nA, CI 3ab4e89). The
+       (open, R7). leak bench row leak (0.16 to 0.65 nA, CI 6c38c41). The
        transistor run still ends while the error moves (R8).
    * - R17
      - The slow corner seemed to settle with a correction of the wrong sign,
@@ -220,8 +224,8 @@ their extracted netlists. A unit test named below runs in ``make test``.
      - The loop bench takes the charge of each cycle from window averages
        over whole tank periods while the pump is idle, with a known-answer
        test. The leak bench holds the control node with the pump idle and
-       the oscillator running, and reads 0.16 to 0.64 nA at every corner and
-       both temperature ends (extracted, CI 3ab4e89), so the drift was not
+       the oscillator running, and reads 0.16 to 0.65 nA at every corner and
+       both temperature ends (extracted, CI 6c38c41), so the drift was not
        leakage.
      - loop bench rows lock_tt_cycles and lock_cycles: 10 of 10 at tt and
        ss, 0 of 10 at ff, so lock_cycles is open (extracted, loop 9ecc125).
@@ -268,7 +272,7 @@ their extracted netlists. A unit test named below runs in ``make test``.
        sweeps the phase error at every corner and both temperature ends.
      - pump bench row pump_offset (open, R7). pfd bench rows pwin_low
        (176.6 ps at worst, at ff and -40 C, against 150 ps) and pwin_high
-       (397.0 ps at worst, at ss and -40 C, against 450 ps), CI 3ab4e89.
+       (393.8 ps at worst, at ss and -40 C, against 450 ps), CI 6c38c41.
        The planted fault pwin_short_resistor, a 1.2 um window resistor in
        place of 12 um, must fail pwin_low in the faults pass.
    * - R21
@@ -315,10 +319,10 @@ their extracted netlists. A unit test named below runs in ``make test``.
        local Kvco within 56 MHz of mid-rail is 195 MHz/V (ss, -40 C), where
        0.77 pF gave 121 MHz/V (ff, -40 C), in port_design bench runs.
      - Model bench figures span_bw_low_mhz, span_bw_high_mhz and
-       span_pm_deg (crossover 1.82 to 2.88 MHz and margin 50.7 degrees at
-       worst over the reachable lock points, model, CI 3ab4e89), printed
+       span_pm_deg (crossover 1.75 to 2.78 MHz and margin 50.6 degrees at
+       worst over the reachable lock points, model, CI 6c38c41), printed
        beside the rows bandwidth and phase_margin and held by neither. Row
-       wake_lock, open at ss.
+       wake_lock (2.63 us at ss, model, CI 6c38c41).
    * - R25
      - The CI time budget missed the model passes and the fault reruns.
      - medium
@@ -329,7 +333,7 @@ their extracted netlists. A unit test named below runs in ``make test``.
        trip points in a deck of its own. The faults are aimed at short
        benches, and c1_unit_on_vctrl now reruns the short gain bench in place
        of the model bench.
-     - The model bench's CPU time, 1103 to 1194 s a corner in CI 3ab4e89,
+     - The model bench's CPU time, 388 to 428 s a corner in CI 6c38c41,
        above the 5 minutes aimed for, and the CI log's elapsed and CPU
        minutes (R19). Both are open.
    * - R26
@@ -340,8 +344,8 @@ their extracted netlists. A unit test named below runs in ``make test``.
      - A third pole from R3 = 2.0 kohm between vctrl and the varactor row
        and C3 = 0.10 pF at the row, at 37.9 to 39.8 MHz, 14.5 to 17.2 times
        the crossover (model, CI 3ab4e89), and C2 = 0.70 pF at the pump.
-     - leak bench row pump_ripple (0.34 to 1.55 mV against 2 mV, extracted,
-       CI 3ab4e89). loop bench, which prints ripple_mv at the pump, 0.88 to
+     - leak bench row pump_ripple (0.33 to 1.54 mV against 2 mV, extracted,
+       CI 6c38c41). loop bench, which prints ripple_mv at the pump, 0.88 to
        2.93 mV peak to peak (loop 9ecc125), above the 2 mV designed for at
        ff, held by no row. The pump bench still measures its offset with the
        oscillator off, so nothing covers the ripple's effect on the offset
@@ -363,12 +367,13 @@ their extracted netlists. A unit test named below runs in ``make test``.
        zero-charge point, from a 2 ps sweep to 6 ps either side, for the
        bandwidth, the margin and the noise transfer, and prints it beside
        the static current.
-     - pfd bench, row pump_gain (0.89 to 1.10 of the static current against
-       0.85 to 1.15). Model bench rows bandwidth (2.20 to 2.74 MHz) and
-       phase_margin (52.7 to 55.0 degrees), and the gain bench's rows
-       loop_gain_bw and loop_gain_pm, at which the c1_unit_on_vctrl fault is
-       aimed (all CI 3ab4e89). The buffered states moved the pump's offset
-       by about -4 ps, so pump_offset is open (R7).
+     - pfd bench, row pump_gain (0.93 to 1.06 of the static current against
+       0.85 to 1.15). Model bench rows bandwidth (2.12 to 2.55 MHz) and
+       phase_margin (53.9 to 54.5 degrees), and the gain bench's rows
+       loop_gain_bw and loop_gain_pm (2.58 MHz and 53.8 degrees at tt), at
+       which the c1_unit_on_vctrl fault is aimed (all CI 6c38c41). The
+       buffered states moved the pump's offset by about -4 ps, so
+       pump_offset is open (R7).
    * - R28
      - The loop bench placed vctrl from band runs counted 7 to 10 ns after
        the kick, and the loop settled 10 to 30 mV away from it, a frequency
@@ -402,8 +407,8 @@ their extracted netlists. A unit test named below runs in ``make test``.
        ``spice/lpf.spice`` by more than 5%. Nothing covers the rest of the
        file: it comes from a model bench run at tt on commit b58f93c, before
        the detector's states were buffered, and holds a gain near lock of
-       382 uA against the 209 uA that the model bench now measures at tt
-       (CI 3ab4e89), so the bench again closes around a loop faster than the
+       382 uA against the 215 uA that the model bench now measures at tt
+       (CI 6c38c41), so the bench again closes around a loop faster than the
        one built.
    * - R30
      - The detector had no reset, so the reference, which keeps running
@@ -421,8 +426,8 @@ their extracted netlists. A unit test named below runs in ``make test``.
        the dividers' release on transistors with en_div, preset and en_cp
        driven in the logic's order, and prints how high up and dn rise while
        en_div is low. The clear holds at tt, ss and ff, but the row is open
-       at ss and ff (455.1 and 358.0 mV against 340 mV, extracted,
-       CI 3ab4e89), because the pump's up source comes on 90 to 120 ns after
+       at ss and ff (449.0 and 354.6 mV against 340 mV, extracted,
+       CI 6c38c41), because the pump's up source comes on 90 to 120 ns after
        en_cp's rise (P1). The logic bench checks the order edge by edge, and
        the planted fault wake_pump_with_dividers, which enables the pump on
        the release, must fail logic_bench. Unit tests
@@ -439,8 +444,8 @@ their extracted netlists. A unit test named below runs in ``make test``.
        48 um output PMOS bring it within 23 mV, and an up replica 1.5%
        narrower than an eighth of the output centres the offset over the
        window.
-     - pump bench at ss and -40 C, row pump_offset_cold (8.02 ps against
-       10 ps, extracted, CI 3ab4e89). The eight mismatch samples were not
+     - pump bench at ss and -40 C, row pump_offset_cold (4.95 ps against
+       10 ps, extracted, CI 6c38c41). The eight mismatch samples were not
        rerun at that crossing, so nothing covers that case, and it stays in
        the open list (P6).
 
@@ -501,7 +506,7 @@ the open list or the Design failures document.
        jitter estimate (noise design runs at tt).
      - low
      - None. Jitter meets its row.
-     - Model bench row jitter (0.378 ps at tt, estimate, CI 3ab4e89), which
+     - Model bench row jitter (0.377 ps at tt, estimate, CI 6c38c41), which
        holds the total only. No row holds the pump's share.
    * - P6
      - At ss devices and passives, 1.71 V and -40 C, one of the pump bench's

@@ -190,16 +190,17 @@ near lock was about 1.8 times the pump's current. Each state now drives its own
 buffer and the reset reads the states through small inverters. The pfd bench
 prints the slope over the pump's static current (row pump_gain), and the short
 gain bench runs the same functions as the model bench for the rows loop_gain_bw
-and loop_gain_pm, at which the planted C1 fault is aimed (same CI run):
+and loop_gain_pm, at which the planted C1 fault is aimed (CI run of 6c38c41,
+with the thirteen-unit filter):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | pump's static current at the lock point, uA | 201.4 | 159.7 | 252.8 |
-| slope at the zero-charge point, uA (model's detector deck) | 209.4 | 182.3 | 259.9 |
-| slope over the static current, pfd bench, -40 and 125 C | 0.93 and 0.94 | 0.98 and 1.10 | 0.92 and 0.92 |
-| open-loop crossover, MHz (rows bandwidth, loop_gain_bw) | 2.58 | 2.74 | 2.20 |
-| phase margin, deg (rows phase_margin, loop_gain_pm) | 54.3 | 52.7 | 55.0 |
-| gain bench CPU, s | 203 | 179 | 189 |
+| slope at the zero-charge point, uA (model's detector deck) | 215.4 | 173.1 | 259.8 |
+| slope over the static current, pfd bench (row pump_gain) | 0.955 | 1.056 | 0.932 |
+| open-loop crossover, MHz (row loop_gain_bw) | 2.58 | 2.53 | 2.12 |
+| phase margin, deg (row loop_gain_pm) | 53.8 | 54.5 | 53.9 |
+| gain bench CPU, s | 93 | 89 | 96 |
 
 The buffered states moved the pump's static offset by about -4 ps at every
 point. A stronger upb pull-down and a narrower dn pull-down then centred the
@@ -215,32 +216,35 @@ the buffered states).
 The model bench measures every block at the corner (the band table at -40, 27
 and 125 C, moved by the settled tank's drift, the pump's currents and gain, the
 filter, the control port, the detector, the start times, the dividers' restart
-phase and the noise sources) and runs the model (same CI run):
+phase and the noise sources) and runs the model (CI run of 6c38c41, with the
+thirteen-unit filter; the rows marked 3ab4e89 are that run's, with the
+fifteen-unit filter, because the bench no longer prints them):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| open-loop crossover at the lock point, MHz (row bandwidth) | 2.58 | 2.74 | 2.20 |
-| closed-loop -3 dB point, MHz | 4.57 | 4.87 | 3.84 |
-| phase margin at the lock point, deg (row phase_margin) | 54.3 | 52.7 | 55.0 |
-| crossover over the reachable lock points, MHz | 2.23 to 2.81 | 2.10 to 2.74 | 1.82 to 2.88 |
-| lowest margin over the reachable lock points, deg | 52.5 | 52.7 | 50.7 |
+| open-loop crossover at the lock point, MHz (row bandwidth) | 2.55 | 2.53 | 2.12 |
+| closed-loop -3 dB point, MHz | 4.51 | 4.48 | 3.69 |
+| phase margin at the lock point, deg (row phase_margin) | 54.0 | 54.5 | 53.9 |
+| crossover over the reachable lock points, MHz | 2.20 to 2.77 | 1.92 to 2.53 | 1.75 to 2.78 |
+| lowest margin over the reachable lock points, deg | 52.4 | 54.5 | 50.6 |
 | Kvco at the lock point, MHz/V | 334 | 349 | 268 |
-| b = C1/C2 with the row and port | 22.0 | 26.8 | 16.9 |
+| b = C1/C2 with the row and port | 19.0 | 23.2 | 14.6 |
 | third pole, MHz | 39.8 | 39.6 | 37.9 |
-| jitter 10 kHz to 50 MHz, ps rms (estimate) | 0.378 | 0.605 | 0.394 |
-| jitter of the oscillator / pump / filter / edges, ps | 0.066 / 0.323 / 0.179 / 0.043 | 0.094 / 0.551 / 0.221 / 0.067 | 0.199 / 0.313 / 0.130 / 0.030 |
+| jitter 10 kHz to 50 MHz, ps rms (estimate) | 0.377 | 0.629 | 0.402 |
+| jitter of the oscillator / pump / filter / edges, ps | 0.066 / 0.323 / 0.178 / 0.043 | 0.097 / 0.575 / 0.226 / 0.064 | 0.203 / 0.320 / 0.130 / 0.030 |
 | oscillator phase noise at 1 MHz, dBc/Hz (estimate) | -119.3 | -116.8 | -108.5 |
-| cold start to lock under 20 ps, us | 13.15 | 13.29 | 13.56 |
-| wake to lock under 20 ps, worst case, us | 2.44 | 3.21 | 2.15 |
+| cold start to lock under 20 ps, us | 13.05 | 13.38 | 13.37 |
+| wake to lock under 20 ps, worst case, us | 1.99 | 2.63 | 1.51 |
 | dividers restart latency, ns | 10.18 | 10.48 | 9.97 |
 | oscillator start from en, ns | 19.8 | 34.4 | 13.1 |
 | lock drops and band changes on the ramps | 0 and 0 | 0 and 0 | 0 and 0 |
-| CPU, s | 1194 | 1103 | 1178 |
+| CPU, s | 428 | 388 | 423 |
 
 The worst wake at ss is the band chosen at 125 C and woken at -40 C, whose lock
-point lies 126 mV below mid-rail. It took 2.36 us with the earlier detector,
-whose gain near lock was 1.8 times the pump's current, and reads 3.21 us with
-the loop's true gain (row wake_lock, open in `signoff/pending`). The phase
+point lies 126 mV below mid-rail. After the control reaches the lock point, the
+C1 tail sets the rest of the time. With the fifteen-unit filter (R C1 0.68 us
+at ss) it read 3.21 us (CI run of 3ab4e89), and with thirteen units and 8.1
+kohm (R C1 0.56 us) it reads 2.63 us (row wake_lock, met). The phase
 noise by source at tt is in `doc/plots/phase_noise.png`, drawn by
 `scripts/plot_noise.py` from the table that the model bench wrote in the same
 CI run, and the band table at tt is in `doc/plots/tuning.png` (`make
@@ -257,17 +261,22 @@ kick 40 ns before the release in place of the 32-cycle wait. The detector's
 clear holds at every corner (up and dn stay at 0 mV over five reference edges
 with en_div low). The pump's up source, though, comes on only 90 to 120 ns
 after en_cp's rise, because en low pulls its gate to the rail, so the error
-grows before the loop answers it (same CI run):
+grows before the loop answers it (CI run of 6c38c41):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| largest departure of vctrl from its preset, mV (row wake_excursion, 340 mV) | 251.6 | 455.1 | 358.0 |
-| CPU, s | 952 | 853 | 1047 |
+| largest departure of vctrl from its preset, mV (row wake_excursion, 340 mV) | 248.9 | 449.0 | 354.6 |
+| CPU, s | 618 | 591 | 701 |
 
 Keeping the pump's sources biased through standby and cutting their drains
 brought the up current's recovery from 212 to 300 ns down to 40 to 53 ns, but
-moved pump_offset_cold to 18 to 25 ps, so it was not kept (design failures,
-Charge pump). Row wake_excursion stays open.
+moved pump_offset_cold to 18 to 25 ps, so it was not kept. A pump that keeps
+its sources and bias loops running and cuts only its paths to vctrl with
+transmission gates settled within 2% in 0.8 to 1.6 ns and read 165.3 mV at ss
+(`signoff sim` run on 52bd01a), but it doubles the standby power (0.859 mW) and
+the wake deck's operating point then fails at tt and ff, so it was not kept
+either (design failures, Charge pump and Pump recovery from en). Row
+wake_excursion stays open.
 
 Each block's shortest bench was also run once at the crossings of the
 specification's ranges (slow and cold, fast and hot at low supply, and passives

@@ -118,7 +118,9 @@ netlists. A unit test named below runs in
      - Start from a preset lock voltage with a 0.5 ns phase step and run
        1.2 us at 50 points a tank cycle (6.25 ps). The band runs that set the
        lock voltage use the same step, because integration at that step
-       moves the tank's frequency by a few MHz. The split run is not wired.
+       moves the tank's frequency by a few MHz. Since the whole deck takes
+       far more than 30 minutes a corner, the loop bench runs the split run
+       at every corner, and the whole run is kept as ``make loop-full``.
      - loop bench, which prints cpu_s: 3437, 3316 and 3569 s at tt, ss and
        ff with the settled start's runs (loop 9ecc125), over the 30 minutes
        past which the split run must stand in. The error still moves by 0.14
@@ -227,8 +229,10 @@ netlists. A unit test named below runs in
        the oscillator running, and reads 0.16 to 0.65 nA at every corner and
        both temperature ends (extracted, CI 6c38c41), so the drift was not
        leakage.
-     - loop bench rows lock_tt_cycles and lock_cycles: 10 of 10 at tt and
-       ss, 0 of 10 at ff, so lock_cycles is open (extracted, loop 9ecc125).
+     - loop bench rows lock_tt_cycles and lock_cycles, from the split run's
+       transistor run: 10 of 10 at tt and ff and 9 of 10 at ss, so
+       lock_cycles is open (extracted, CI 6c38c41; 0 of 10 at ff in the
+       whole 1.2 us run, loop 9ecc125).
        Unit tests of ``gopril/measure.py``, among them
        test_correction_averages_out_the_tank_ripple and
        test_good_cycles_need_the_count_and_an_opposed_correction. leak
@@ -389,9 +393,10 @@ netlists. A unit test named below runs in
      - loop bench figures settling_ns, preset_settling_ns, start_offset_mhz
        and loop_offset_mhz, and row model_agreement. The start offset reads
        +0.009, -0.041 and -0.186 MHz at tt, ss and ff, under the 1 MHz
-       aimed for, and the model follows the transistors within 4.40, 5.40
-       and 5.63% of the step (extracted, loop 9ecc125). No row holds the
-       start offset.
+       aimed for. The model followed the whole transistor deck within 4.40,
+       5.40 and 5.63% of the step (extracted, loop 9ecc125), and follows the
+       split run's settling run within 8.06, 8.99 and 3.08% (CI 6c38c41).
+       No row holds the start offset.
    * - R29
      - The logic bench's plant took typed-in typical values that still held
        the first loop's filter and an early port fit, so its wake and cold
@@ -488,10 +493,13 @@ the open list or the Design failures document.
        the end of its 1.2 us run (loop 9ecc125), so the lock rows are taken
        before the loop has settled.
      - medium
-     - None yet. The split run that would carry the settling further is not
-       wired.
-     - The loop bench prints slope_ps_per_cycle, and no row bounds it. Row
-       lock_cycles is open at ff (R17).
+     - The split run carries the settling 2.5 us with behavioural
+       oscillator and dividers, then judges ten cycles of the whole
+       transistor deck started at its end state.
+     - Own row loop_settled bounds the settling run's slope at 0.05 ps a
+       cycle (0.0006 to 0.0217, CI 6c38c41). The transistor run still moves
+       by 0.09 to 0.33 ps a cycle over its judged cycles, and row
+       lock_cycles is open at ss (R17).
    * - P4
      - The pump bench measures the static offset with the oscillator off, so
        the ripple that the running oscillator puts on the pump's node does

@@ -121,10 +121,11 @@ netlists. A unit test named below runs in
        moves the tank's frequency by a few MHz. Since the whole deck takes
        far more than 30 minutes a corner, the loop bench runs the split run
        at every corner, and the whole run is kept as ``make loop-full``.
-     - loop bench, which prints cpu_s: 3437, 3316 and 3569 s at tt, ss and
-       ff with the settled start's runs (loop 9ecc125), over the 30 minutes
-       past which the split run must stand in. The error still moves by 0.14
-       to 0.16 ps a cycle at the end of the run. This stays open.
+     - loop bench, which prints cpu_s: the whole run took 3437, 3316 and
+       3569 s at tt, ss and ff (loop 9ecc125), over the 30 minutes past which
+       the split run must stand in, and the split run takes 1016, 949 and
+       1150 s (CI 6c38c41), over the 15 minutes aimed for (open item
+       loop-cpu).
    * - R9
      - The first count could start while the filter's big capacitor still
        charged through R, 0.3 V short. cml2cmos and cp took currents that the

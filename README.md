@@ -36,7 +36,11 @@ Each figure is from the clean-clone CI run (`.ci/run`) of commit 6c38c41, in
 which the prescaler configuration ended in `SIGNOFF PASS` and the gopril
 configuration missed exactly lock_cycles (9 of 10 at ss), pump_offset and
 wake_excursion, the three rows that the open list holds. That run took 37
-minutes on 8 cores and 253.8 CPU-minutes.
+minutes on 8 cores and 253.8 CPU-minutes. The clean-clone CI run of 58b3e4a,
+which added lock_cycles to the open list and changed nothing that a bench
+reads, gave the same figures and ended in `SIGNOFF OPEN` for gopril and
+`SIGNOFF PASS` for the prescaler (67 minutes and 279.3 CPU-minutes on a machine
+that also ran a release run and a `make`).
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|

@@ -144,7 +144,7 @@ class Loop:
         else:
             self.low_run, self.high_run = self.low_run + 1, 0
         if not self.lock:
-            if not self.lol and not self.cal_fail and self.low_run >= LOCK_CYCLES:
+            if not self.cal_fail and self.low_run >= LOCK_CYCLES:
                 self.lock = True
                 self.gate = self.gate_edges = 0
                 self.note("lock")
@@ -172,6 +172,7 @@ class Loop:
         return locked_at
 
     def loss_of_lock(self):
+        """lol stays set, as the logic's does until it is written clear, and lock can return while it is."""
         self.lock = False
         self.lol = True
         self.lol_events += 1
@@ -182,7 +183,6 @@ class Loop:
             self.search()
             if self.band != before:
                 self.band_changes += 1
-            self.lol = False
 
 
 def settled_at(errors, start, limit=SETTLED_ERROR):

@@ -247,6 +247,19 @@ def test_a_staircase_ramp_gives_the_figures_of_every_cycle(drift):
         assert stairs["vctrl_high"] == pytest.approx(every["vctrl_high"], abs=1e-3)
 
 
+@pytest.mark.parametrize("search_on_lol", [False, True])
+def test_lock_returns_after_lol_while_lol_stays_set(search_on_lol):
+    loop = sequence.Loop(Parameters.typical(), 27.0, search_on_lol=search_on_lol, record=False)
+    loop.cold_start()
+    assert loop.track(2000) is not None
+    band = loop.band
+    loop.loss_of_lock()
+    assert not loop.lock and loop.lol
+    assert loop.track(2000) is not None
+    print(f"search on lol {search_on_lol}: band {band:04b} then {loop.band:04b}, lol {loop.lol}")
+    assert loop.lock and loop.lol and loop.lol_events == 1 and loop.band == band
+
+
 # Measurement logs
 def test_filter_values_are_read_from_the_log():
     values = filter_from_log(CASES / "filter_good.log", 1e5)

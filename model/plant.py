@@ -95,6 +95,9 @@ class Plant:
         p = parameters.check()
         self.parameters = p
         self.temp_c = float(temp_c)
+        self.ramp_from_c = self.ramp_to_c = self.temp_c
+        self.ramp_step_c = 0.0
+        self.ramp_done = 0
         self.start_phase_s = p.restart_phase_s if start_phase_s is None else float(start_phase_s)
         self.period = p.tref
         self.divide = p.divide
@@ -161,6 +164,39 @@ class Plant:
     @property
     def vcontrol(self):
         return math.fsum(map(float.__mul__, self.read_control, self.z))
+
+    # Temperature
+    def ramp(self, stop_c, rate_c_per_s):
+        """Move the temperature to stop_c at rate_c_per_s, by an equal step at the start of each later
+        cycle, and return the ramp's length in cycles."""
+        if not rate_c_per_s > 0:
+            raise ParameterError(f"ramp rate {rate_c_per_s} is not positive")
+        span = float(stop_c) - self.temp_c
+        cycles = max(int(round(abs(span) / rate_c_per_s / self.period)), 1)
+        self.ramp_from_c, self.ramp_to_c = self.temp_c, float(stop_c)
+        self.ramp_step_c = span / cycles
+        self.ramp_done = 0
+        return cycles
+
+    def _follow(self, cycles):
+        if not self.ramp_step_c:
+            return
+        self.ramp_done += cycles
+        temp = self.ramp_from_c + self.ramp_step_c * self.ramp_done
+        if (temp - self.ramp_to_c) * self.ramp_step_c >= 0:
+            temp, self.ramp_step_c = self.ramp_to_c, 0.0
+        self.temp_c = temp
+
+    def skip(self, cycles):
+        """Let cycles pass at the lock point without running them.
+
+        The temperature and the time move on, while the filter, fb's phase and the detector keep
+        their state. This holds only for a loop that is locked and follows the ramp closely.
+        """
+        if cycles < 0:
+            raise ParameterError(f"cannot skip {cycles} cycles")
+        self._follow(cycles)
+        self.time += cycles * self.period
 
     # Oscillator
     def frequency(self, band, volts):
@@ -333,6 +369,7 @@ class Plant:
         band = int(controls.band)
         if not 0 <= band < 16:
             raise ParameterError(f"band {band} is outside 0 to 15")
+        self._follow(1)
 
         # Start or stop the oscillator
         if controls.osc_on and not self.osc_was_on:

@@ -15,6 +15,7 @@ LOCK_CYCLES = 32
 LOL_CYCLES = 4
 LOCKED_COUNT_TOLERANCE = 2
 SETTLED_ERROR = 20e-12
+RAMP_RATE = 10e3
 STAIR_C = 0.25
 STAIR_SETTLE = 100
 
@@ -240,7 +241,28 @@ def wake_cases(parameters, bands, phases):
     return results
 
 
-def ramp(parameters, start_c, stop_c, rate_c_per_s=10e3, stair_c=STAIR_C, settle=STAIR_SETTLE):
+def stair_cycles(cycles, span_c, stair_c):
+    """Cycles in one stair of stair_c on a ramp of span_c over `cycles` cycles, or zero to run every cycle."""
+    if stair_c <= 0:
+        return 0
+    return max(int(round(stair_c * cycles / abs(span_c))), 1)
+
+
+def staircase(cycles, stair, settle, locked):
+    """(skipped, run) cycles of each stair of a ramp.
+
+    A stair that starts with locked() true skips all but its last `settle` cycles, and any other
+    stair runs whole. locked is asked as each stair starts, after the one before has run.
+    """
+    done = 0
+    while done < cycles:
+        length = min(stair, cycles - done) if stair else cycles - done
+        skipped = max(length - settle, 0) if stair and locked() else 0
+        yield skipped, length - skipped
+        done += length
+
+
+def ramp(parameters, start_c, stop_c, rate_c_per_s=RAMP_RATE, stair_c=STAIR_C, settle=STAIR_SETTLE):
     """Lock drops and band changes on a temperature ramp, from a band chosen at start_c.
 
     While lock is asserted the ramp runs as a staircase: each stair of stair_c jumps the
@@ -259,24 +281,19 @@ def ramp(parameters, start_c, stop_c, rate_c_per_s=10e3, stair_c=STAIR_C, settle
     # Count only what happens on the ramp
     loop.lol_events = loop.window_exits = loop.band_changes = 0
     band = loop.band
-    cycles = int(round(abs(stop_c - start_c) / rate_c_per_s / parameters.tref))
-    step = (stop_c - start_c) / cycles
-    stair = max(int(round(stair_c / abs(step))), 1)
-    lowest = highest = loop.plant.vctrl
+    plant = loop.plant
+    cycles = plant.ramp(stop_c, rate_c_per_s)
+    stair = stair_cycles(cycles, stop_c - start_c, stair_c)
+    lowest = highest = plant.vctrl
     run = 0
-    done = 0
-    while done < cycles:
-        length = min(stair, cycles - done)
-        skipped = length - settle if loop.lock and stair_c > 0 else 0
-        if skipped > 0:
-            loop.plant.temp_c += step * skipped
-        for _ in range(length - max(skipped, 0)):
-            loop.plant.temp_c += step
+    for skipped, length in staircase(cycles, stair, settle, lambda: loop.lock):
+        plant.skip(skipped)
+        for _ in range(length):
             loop.closed_cycle()
-            run += 1
-            volts = loop.plant.vctrl
+            volts = plant.vctrl
             lowest, highest = min(lowest, volts), max(highest, volts)
-        done += length
+        run += length
     return {"band": band, "drops": loop.lol_events + loop.window_exits, "band_changes": loop.band_changes,
             "lol": loop.lol_events, "window_exits": loop.window_exits, "vctrl_low": lowest,
-            "vctrl_high": highest, "locked_at_end": loop.lock, "cycles_run": run, "cycles": cycles}
+            "vctrl_high": highest, "locked_at_end": loop.lock, "cycles_run": run, "cycles": cycles,
+            "temp_c": plant.temp_c}

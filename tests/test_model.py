@@ -260,6 +260,58 @@ def test_lock_returns_after_lol_while_lol_stays_set(search_on_lol):
     assert loop.lock and loop.lol and loop.lol_events == 1 and loop.band == band
 
 
+@pytest.mark.parametrize("start, stop", [(-40.0, 125.0), (125.0, -40.0)])
+def test_a_ramp_moves_the_temperature_a_step_a_cycle_and_stops_at_its_end(start, stop):
+    plant = Plant(Parameters.typical(), temp_c=start)
+    cycles = plant.ramp(stop, 10e3)
+    print(f"{start:g} to {stop:g} C: {cycles} cycles")
+    assert cycles == 1_650_000
+    controls = Controls(band=8, osc_on=False, dividers_on=False, pump_on=False, preset=True)
+    plant.cycle(controls)
+    assert plant.temp_c == pytest.approx(start + math.copysign(1e-4, stop - start), abs=1e-9)
+    plant.skip(cycles // 2 - 1)
+    assert plant.temp_c == pytest.approx((start + stop) / 2, abs=1e-9)
+    assert plant.time == pytest.approx(cycles // 2 * 10 * NS)
+    plant.skip(cycles)
+    plant.cycle(controls)
+    assert plant.temp_c == stop
+
+
+def test_a_bad_ramp_or_skip_fails():
+    plant = Plant(Parameters.typical())
+    with pytest.raises(ParameterError):
+        plant.ramp(125.0, 0.0)
+    with pytest.raises(ParameterError):
+        plant.ramp(125.0, -10e3)
+    with pytest.raises(ParameterError):
+        plant.skip(-1)
+
+
+@pytest.mark.parametrize("drift", [-1.0e6, 0.5e6])
+def test_the_band_table_follows_the_ramp(drift):
+    # 10 C at 10 C/ms is 100000 cycles, so fb's frequency moves by 10 times the drift
+    parameters = replace(Parameters.typical(), band_table=linear_table(kvco=200e6, drift=drift))
+    plant = locked_plant(parameters, 8, 27.0, 0.9)
+    controls = Controls(band=8, osc_on=True, dividers_on=True, pump_on=False, preset=False)
+    plant.ramp(37.0, 10e3)
+    plant.skip(99_999)
+    plant.cycle(controls)
+    assert plant.temp_c == 37.0
+    moved = plant.last_frequency - 3.2e9
+    print(f"{drift / 1e6:+.1f} MHz/C over 10 C: {moved / 1e6:+.3f} MHz")
+    assert moved == pytest.approx(10 * drift, rel=1e-3)
+
+
+def test_a_staircase_skips_only_stairs_that_start_locked():
+    assert list(sequence.staircase(10, 4, 1, lambda: True)) == [(3, 1), (3, 1), (1, 1)]
+    assert list(sequence.staircase(10, 4, 1, lambda: False)) == [(0, 4), (0, 4), (0, 2)]
+    assert list(sequence.staircase(10, 0, 1, lambda: True)) == [(0, 10)]
+    answers = iter([True, False, True])
+    assert list(sequence.staircase(12, 4, 2, lambda: next(answers))) == [(2, 2), (0, 4), (2, 2)]
+    assert sequence.stair_cycles(1_650_000, -165.0, 2.5) == 25_000
+    assert sequence.stair_cycles(1_650_000, 165.0, 0.0) == 0
+
+
 # Measurement logs
 def test_filter_values_are_read_from_the_log():
     values = filter_from_log(CASES / "filter_good.log", 1e5)

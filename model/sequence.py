@@ -262,7 +262,8 @@ def staircase(cycles, stair, settle, locked):
         done += length
 
 
-def ramp(parameters, start_c, stop_c, rate_c_per_s=RAMP_RATE, stair_c=STAIR_C, settle=STAIR_SETTLE):
+def ramp(parameters, start_c, stop_c, rate_c_per_s=RAMP_RATE, stair_c=STAIR_C, settle=STAIR_SETTLE,
+         band=None):
     """Lock drops and band changes on a temperature ramp, from a band chosen at start_c.
 
     While lock is asserted the ramp runs as a staircase: each stair of stair_c jumps the
@@ -270,10 +271,13 @@ def ramp(parameters, start_c, stop_c, rate_c_per_s=RAMP_RATE, stair_c=STAIR_C, s
     ramp's rate. The loop follows a 10 C/ms ramp within femtoseconds, so the skipped cycles repeat
     the lock point. Out of lock, every cycle runs. stair_c of zero runs every cycle throughout.
     A first drop comes within a stair of the every-cycle run's, but the relock then starts from
-    another temperature, so the counts after it can differ.
+    another temperature, so the counts after it can differ. A band, when given, replaces the
+    search's choice, since a count near the keep threshold can read either way.
     """
     loop = Loop(parameters, start_c, record=False)
     loop.cold_start()
+    if band is not None:
+        loop.band = band
     loop.track(4000, stop_after_lock=200)
     if not loop.lock:
         raise RuntimeError(f"no lock at {start_c:g} C before the ramp")
@@ -286,14 +290,17 @@ def ramp(parameters, start_c, stop_c, rate_c_per_s=RAMP_RATE, stair_c=STAIR_C, s
     stair = stair_cycles(cycles, stop_c - start_c, stair_c)
     lowest = highest = plant.vctrl
     run = 0
+    first_drop_c = None
     for skipped, length in staircase(cycles, stair, settle, lambda: loop.lock):
         plant.skip(skipped)
         for _ in range(length):
             loop.closed_cycle()
             volts = plant.vctrl
             lowest, highest = min(lowest, volts), max(highest, volts)
+            if first_drop_c is None and loop.lol_events + loop.window_exits:
+                first_drop_c = plant.temp_c
         run += length
     return {"band": band, "drops": loop.lol_events + loop.window_exits, "band_changes": loop.band_changes,
             "lol": loop.lol_events, "window_exits": loop.window_exits, "vctrl_low": lowest,
             "vctrl_high": highest, "locked_at_end": loop.lock, "cycles_run": run, "cycles": cycles,
-            "temp_c": plant.temp_c}
+            "vctrl_end": plant.vctrl, "temp_c": plant.temp_c, "first_drop_c": first_drop_c}

@@ -62,6 +62,7 @@ class Harness:
         self.lock_cycles = 32
         self.lol_cycles = 4
         self.drop_edges = 0
+        self.skipped = 0
         self.checks = 0
         self.failures = []
         self.results = os.environ.get("LOGIC_RESULTS")
@@ -184,6 +185,11 @@ class Harness:
                 time = when
             self.signals[name].value = value
         return self.trace[-1]
+
+    def skip(self, cycles):
+        """Let cycles pass in the plant alone, with the logic's clock held, as a ramp's staircase does."""
+        self.plant.skip(cycles)
+        self.skipped += cycles
 
     async def run(self, cycles):
         for _ in range(cycles):

@@ -8,6 +8,7 @@ import cocotb
 import tables
 from harness import (CLEAR_LOL, CONTROL, FORCE, FORCED, LOCK_ERROR_S, RESTART, SEARCH_ON_LOL, THRESHOLDS, Harness,
                      settled_error)
+from model import sequence
 from model.parameters import Parameters
 
 BIAS_CYCLES = 128
@@ -16,6 +17,12 @@ STEP_CYCLES = 8 + 256
 COLD_LIMIT = 2000        # 20 us from rst_n
 WAKE_LIMIT = 300         # 3 us from standby's fall
 STEP_TEMP = 28.0         # a stepped table reads its second half here
+ENDS = (-40.0, 125.0)
+RAMP_STAIR_C = 2.5
+RAMP_SETTLE = 300        # longer than a locked count window of 256 cycles
+SETTLED_SPREAD_S = 0.1e-12
+MODEL_VCTRL_V = 1e-3
+AFTER_DROP = 2000        # long enough for lol, a search and a relock
 
 
 def typical():
@@ -659,3 +666,103 @@ async def oscillator_never_starts(dut):
     harness.check("stopped fb: 1111 with cal_fail, band_valid low, no lock",
                   last.band == 15 and last.cal_fail and not last.band_valid and not any(s.lock for s in harness.trace))
     harness.finish()
+
+
+# Temperature ramps
+
+async def ramp_case(dut, case, start_c, stop_c):
+    """Calibrate at start_c, then ramp to stop_c at 10 C/ms and hold lock and band throughout.
+
+    While lock is asserted the ramp runs as the model's staircase: each stair of RAMP_STAIR_C skips
+    its first cycles in the plant alone and clocks the logic through its last RAMP_SETTLE cycles.
+    A stair that starts out of lock runs whole, and the ramp stops AFTER_DROP cycles after the
+    first drop.
+    """
+    parameters = typical()
+    low, high = parameters.window
+    harness = Harness(dut, case, parameters, temp_c=start_c)
+    await harness.reset()
+    harness.write(CONTROL, SEARCH_ON_LOL)
+    await cold_start(harness, f"calibration at {start_c:g} C")
+    band = harness.trace[-1].band
+    since = harness.cycle + 1
+
+    # Run the stairs
+    plant = harness.plant
+    cycles = plant.ramp(stop_c, sequence.RAMP_RATE)
+    stair = sequence.stair_cycles(cycles, stop_c - start_c, RAMP_STAIR_C)
+    stairs = 0
+    unsettled = []
+    widest = 0.0
+    first_drop = None
+    for skipped, run in sequence.staircase(cycles, stair, RAMP_SETTLE, lambda: harness.trace[-1].lock):
+        harness.skip(skipped)
+        for _ in range(run):
+            sample = await harness.step()
+            if first_drop is None and (not sample.lock or not low <= sample.vctrl <= high):
+                first_drop = (plant.temp_c, harness.cycle)
+                print(f"{case}: first drop at {plant.temp_c:.2f} C, band {sample.band:04b}, "
+                      f"lock {sample.lock}, vctrl {sample.vctrl:.4f} V", flush=True)
+            if first_drop and harness.cycle - first_drop[1] >= AFTER_DROP:
+                break
+        stairs += 1
+        errors = [s.error_s for s in harness.trace[-20:]]
+        spread = max(errors) - min(errors) if not any(math.isnan(e) for e in errors) else math.inf
+        if first_drop is None:
+            widest = max(widest, spread)
+            if not spread < SETTLED_SPREAD_S:
+                unsettled.append(round(plant.temp_c, 2))
+        if stairs % 10 == 0 or plant.temp_c == stop_c:
+            last = harness.trace[-1]
+            print(f"{case}: {plant.temp_c:6.1f} C, band {last.band:04b}, lock {last.lock}, "
+                  f"vctrl {last.vctrl:.4f} V, error {last.error_s * 1e12:.2f} ps", flush=True)
+        if first_drop and harness.cycle - first_drop[1] >= AFTER_DROP:
+            print(f"{case}: ramp stopped {AFTER_DROP} cycles after the first drop, at {plant.temp_c:.2f} C")
+            break
+
+    # Judge the ramp
+    ramp = harness.trace[since:]
+    label = f"ramp {start_c:g} to {stop_c:g} C"
+    outside = [not low <= s.vctrl <= high for s in harness.trace[since - 1:]]
+    exits = sum(1 for k, s in enumerate(ramp) if s.en_cp and outside[k + 1] and not outside[k])
+    drops = sum(1 for a, b in zip(harness.trace[since - 1:], ramp) if a.lock and not b.lock)
+    volts = [s.vctrl for s in ramp]
+    harness.check(f"{label}: 16.5 ms at 10 C/ms, to the far end",
+                  abs(cycles * parameters.tref * sequence.RAMP_RATE - abs(stop_c - start_c)) < 0.01
+                  and plant.temp_c == stop_c and harness.skipped + len(ramp) == cycles,
+                  f"{cycles} cycles, {len(ramp)} run, {harness.skipped} skipped, {plant.temp_c:g} C at the end")
+    harness.check(f"{label}: lock held on every cycle run", drops == 0 and all(s.lock for s in ramp),
+                  f"{drops} drops, {sum(not s.lock for s in ramp)} cycles unlocked")
+    harness.check(f"{label}: no lol", not any(s.lol for s in ramp))
+    harness.check(f"{label}: band never changes", all(s.band == band for s in ramp),
+                  f"band {band:04b}, seen {sorted({s.band for s in ramp})}")
+    harness.check(f"{label}: vctrl within the window", exits == 0 and not any(outside),
+                  f"{exits} exits, {min(volts):.4f} to {max(volts):.4f} V, window {low:g} to {high:g} V")
+    harness.check(f"{label}: every stair ends settled, so the skipped cycles sit at the lock point",
+                  not unsettled, f"{len(unsettled)} of {stairs} unsettled (at {unsettled[:3]} C), "
+                  f"widest spread over a stair's last 20 cycles {widest * 1e12:.3f} ps")
+
+    # Compare with the model's own ramp from the same band on the same staircase
+    model = sequence.ramp(parameters, start_c, stop_c, stair_c=RAMP_STAIR_C, settle=RAMP_SETTLE, band=band)
+    logic_drop = first_drop[0] if first_drop else None
+    model_drop = model["first_drop_c"]
+    same = (logic_drop is None) == (model_drop is None)
+    if same and logic_drop is not None:
+        same = abs(logic_drop - model_drop) <= RAMP_STAIR_C
+    harness.check(f"{label}: the model's ramp drops first within a stair of the logic's",
+                  same, f"model {model_drop}, logic {logic_drop}")
+    harness.check(f"{label}: the model's ramp ends at the same vctrl within 1 mV",
+                  plant.temp_c == stop_c and abs(model["vctrl_end"] - volts[-1]) < MODEL_VCTRL_V,
+                  f"model {model['vctrl_end']:.4f} V, logic {volts[-1]:.4f} V, model span "
+                  f"{model['vctrl_low']:.4f} to {model['vctrl_high']:.4f} V")
+    harness.finish()
+
+
+@cocotb.test()
+async def ramp_from_cold(dut):
+    await ramp_case(dut, "ramp_from_cold", *ENDS)
+
+
+@cocotb.test()
+async def ramp_from_hot(dut):
+    await ramp_case(dut, "ramp_from_hot", *ENDS[::-1])

@@ -312,6 +312,34 @@ def test_a_staircase_skips_only_stairs_that_start_locked():
     assert sequence.stair_cycles(1_650_000, 165.0, 0.0) == 0
 
 
+def test_a_ramp_from_a_given_band_keeps_it():
+    rate = 165 / 20000 / 10e-9
+    parameters = replace(Parameters.typical(), band_table=linear_table(kvco=200e6, drift=-0.25e6))
+    searched = sequence.ramp(parameters, -40.0, 125.0, rate)
+    given = sequence.ramp(parameters, -40.0, 125.0, rate, band=searched["band"] - 1)
+    print(f"searched: {searched}")
+    print(f"given: {given}")
+    assert given["band"] == searched["band"] - 1 and given["band_changes"] == 0
+    assert given["vctrl_end"] > searched["vctrl_end"] + 0.05
+    assert given["temp_c"] == searched["temp_c"] == 125.0
+
+
+def test_the_first_drop_comes_where_the_lock_point_leaves_the_window():
+    # The straight bands put the lock point at the window's top where the drift has used up
+    # kvco times the distance from the lock point at -40 C
+    rate = 165 / 20000 / 10e-9
+    parameters = replace(Parameters.typical(), band_table=linear_table(kvco=200e6, drift=-1.0e6))
+    result = sequence.ramp(parameters, -40.0, 125.0, rate)
+    band = result["band"]
+    start = 0.9 + (3.2e9 - (3.2e9 + (band - 8) * 25e6 - 1.0e6 * (-40.0 - 27.0))) / 200e6
+    expected = -40.0 + (parameters.window[1] - start) * 200e6 / 1.0e6
+    print(f"band {band}, lock point {start:.4f} V at -40 C, first drop at {result['first_drop_c']} C, "
+          f"expected {expected:.2f} C")
+    assert result["first_drop_c"] == pytest.approx(expected, abs=2.0)
+    steady = replace(Parameters.typical(), band_table=linear_table(kvco=200e6, drift=-0.25e6))
+    assert sequence.ramp(steady, -40.0, 125.0, rate)["first_drop_c"] is None
+
+
 # Measurement logs
 def test_filter_values_are_read_from_the_log():
     values = filter_from_log(CASES / "filter_good.log", 1e5)

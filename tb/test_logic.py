@@ -749,8 +749,9 @@ async def ramp_case(dut, case, start_c, stop_c):
     same = (logic_drop is None) == (model_drop is None)
     if same and logic_drop is not None:
         same = abs(logic_drop - model_drop) <= RAMP_STAIR_C
-    harness.check(f"{label}: the model's ramp drops first within a stair of the logic's",
-                  same, f"model {model_drop}, logic {logic_drop}")
+    harness.check(f"{label}: the model's ramp drops first within a stair of the logic's", same,
+                  "first drop at " + ", ".join(f"{name} {'none' if at is None else f'{at:.2f} C'}"
+                                               for name, at in (("model", model_drop), ("logic", logic_drop))))
     harness.check(f"{label}: the model's ramp ends at the same vctrl within 1 mV",
                   plant.temp_c == stop_c and abs(model["vctrl_end"] - volts[-1]) < MODEL_VCTRL_V,
                   f"model {model['vctrl_end']:.4f} V, logic {volts[-1]:.4f} V, model span "

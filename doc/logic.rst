@@ -260,7 +260,9 @@ reference cycle it reads the logic's outputs, advances the plant by one cycle,
 and drives the returned fb edges and ``pwin``. Tables for the special cases
 are shifted copies of the typical band table, the table that is slow
 everywhere, and stepped tables that change during a run when the plant's
-temperature moves from 27 to 28 C. Every check is counted, and a case that
+temperature moves from 27 to 28 C. In the ramp cases the plant's temperature
+follows the ramp, and its band table is interpolated between the tables
+measured at -40, 27 and 125 C. Every check is counted, and a case that
 fails or stops early counts as a failure. The bench is run by the ``logic``
 command bench (``benches/logic.py``), which also runs the Icarus reset test
 (``tb/reset_tb.sv``) and prints ``failures``, ``checks`` and
@@ -331,14 +333,49 @@ command bench (``benches/logic.py``), which also runs the Icarus reset test
      - band 1111 at 251.6 counts: ``cal_fail``, no lock
    * - ``oscillator_never_starts``
      - fb never runs: every trial counts 0, code 1111 with ``cal_fail``
+   * - ``ramp_from_cold``, ``ramp_from_hot``
+     - a search at one temperature end with search on lol set, then a
+       10 C/ms ramp to the other end: ``lock`` held, no ``lol``, the band
+       unchanged and vctrl within the window on every cycle run, and the
+       model's own ramp from the same band dropping at the same stair and
+       ending within 1 mV of the logic's vctrl
 
 Every case also checks that the bias is on whenever the oscillator is, that
 the dividers run only with the oscillator, that the pump is never on in
 preset, and that ``lock`` is never asserted with ``cal_fail``.
 
+A ramp across the range takes 16.5 ms, or 1.65 million reference cycles, so
+the ramp cases run it as a staircase of 66 stairs of 2.5 C. Each stair that
+starts with ``lock`` asserted moves the plant's temperature over its first
+24700 cycles at once, with the logic's clock held, and then clocks the logic
+and the plant through its last 300 cycles at the ramp's rate. The skipped
+cycles are sound because the locked loop follows a 10 C/ms ramp closely. In
+design runs of the model's loop with every cycle of the ramp run, on the same
+parameters, the phase error stayed between 13.43 and 13.49 ps from -40 C
+(band 1000) and between 13.49 and 13.66 ps from 125 C (band 1001), moving
+only with the lock point, far below the 269 ps at which ``pwin`` rises.
+Through such cycles ``pwin`` stays low and every count is within one of 256,
+so the lock detector's state does not change. Between two measured
+temperatures the lock point's vctrl moves in one direction, so its extremes
+fall at the ends of stairs, which are run. Near 27 C they can be missed by
+the drift over one stair, which is under 1 MHz (about 4 mV). The jump at the
+start of a stair adds a phase transient of up to about 10 ps (model design
+runs), which can only make a case harsher. The 300 cycles run are longer than
+a count window of 256 cycles, so every stair ends at least one count while
+locked. A case checks that each stair ends with its error spread under 0.1 ps
+over the last 20 cycles, so that the next skip starts at the lock point. A
+stair that starts out of lock runs whole, and the ramp stops 2000 cycles
+after the first drop, which leaves time for ``lol``, a search and a relock.
+
+The search chooses the band as the chip would, so a band whose count lies
+within one of the keep threshold can be chosen or not, depending on fb's
+phase at the gate. The model's own ramp is therefore started from the band
+that the logic chose.
+
 The results below come from a design run of the logic bench (``signoff sim``)
-at commit 0d7e0ab. Its plant ran on the parameters of the model bench run of
-commit 676c8b7 at tt (model on the schematic with the drawn prescaler).
+at commit c865e74, which took 48 s of CPU. Its plant ran on the parameters of
+the model bench run of commit 9a477eb at tt (model on the schematic with the
+drawn prescaler).
 
 .. list-table:: Results on the built loop
    :header-rows: 1
@@ -347,17 +384,29 @@ commit 676c8b7 at tt (model on the schematic with the drawn prescaler).
      - Figure
      - Bench limit
    * - failed checks
-     - 0 of 368
+     - 0 of 412
      - 0
    * - unknown output bits after reset
      - 0
      - 0
    * - cold start, ``lock`` asserted after reset
-     - 1289 cycles (12.9 us)
+     - 1327 cycles (13.3 us)
      - 2000 cycles
    * - wake, ``lock`` asserted after ``standby`` falls
-     - 71 cycles (0.71 us)
+     - 96 cycles (0.96 us)
      - 300 cycles
+   * - ramp from -40 C, band and vctrl
+     - 1000, 0.8831 to 0.9709 V
+     - 0.45 to 1.35 V
+   * - ramp from 125 C, band and vctrl
+     - 1010, 0.7132 to 0.8376 V
+     - 0.45 to 1.35 V
+   * - ramps, lock drops and band changes
+     - 0 and 0
+     - 0 and 0
+   * - ramps, cycles run of 1.65 million
+     - 19800 each
+     -
 
 You can run the bench with ``python3 benches/logic.py`` and one case with
 ``python3 benches/logic.py CASE``, and lint the RTL with ``make lint``

@@ -1425,3 +1425,44 @@ Thirteen C1 units and R of 8.1 kohm
    met at every corner. With the last C1 unit moved to vctrl (the planted
    fault, on a copy of 2d33d7f), the gain bench at ff gave 42.3 degrees
    against the 54.0 of the model bench at ff.
+
+Ramp case on the logic
+----------------------
+
+Band chosen at 125 C
+   The first run of the ramp cases (design run of the logic bench, RTL on the
+   model's plant) compared the logic's band with that of the model's own ramp
+   and failed from 125 C, where the logic kept band 1010 and the model 1001.
+   Band 1010 counts 257.74 there, within one of the keep threshold, and the
+   logic's synchronised gate read 257 where the model's count read 258. The
+   search allows both. The model's ramp in the case now starts from the
+   logic's band, and the case compares where each ramp first drops and vctrl
+   at the far end. Note that from 125 C the model bench's ramp rows cover
+   band 1001 alone, while the chip can also keep 1010, whose lock point falls
+   to 0.7162 V at -40 C (logic bench on c865e74), inside the window.
+
+Lock held outside the window
+   On a copy of c865e74 whose plant drifted six times as far during the ramp
+   (a deliberate test bug, not kept), the ramp from 125 C left the window at
+   62.53 C in the logic and in the model alike, and vctrl fell to 0.325 V in
+   the 2000 cycles that followed while ``lock`` stayed asserted without
+   ``lol``. The band table is extended in a straight line past the window and
+   the pump keeps most of its current there, so the lock detector alone does
+   not see the exit. The case counts an exit from the window as a drop, as
+   the model does, and failed three checks. The ramp from -40 C stayed inside
+   the window on that copy (1.2034 V at most) and with twelve times the drift
+   (1.3402 V), because the typical table's drift over the range falls from
+   30.5 MHz at 0.9 V to 0.2 MHz at 1.35 V in band 1000.
+
+Unbounded run after a drop
+   A stair that starts out of lock runs whole, so a ramp that lost lock early
+   would clock up to 1.65 million cycles, about 12 minutes of CPU at 0.45 ms a
+   cycle, beyond the bench's 10 minutes. A copy with four times the drift ran
+   25000 cycles a stair after its drop. The ramp now stops 2000 cycles after
+   the first drop, and its length check then fails.
+
+Model's lol rule
+   The model's loop cleared ``lol`` after a search on lol and never relocked
+   while ``lol`` was set, whereas the logic keeps ``lol`` until it is written
+   clear and relocks on the same band while it is set. The ramps set search on
+   lol, so their figures did not change. The model now follows the logic.

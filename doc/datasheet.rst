@@ -1143,9 +1143,7 @@ Other items of the open list are measured but not mended. The closed loop's
 current takes 207 to 300 ns to settle within 2% after en rises (schematic, runs
 of the pump_wake development bench at tt, ss and ff outside CI). The pump and
 the oscillator's bias diode set most of the jitter and of the 1 MHz phase
-noise. The model extends its band table in a straight line past the window, and
-the temperature ramps run the model with the logic's rules written in Python,
-not the RTL. CI 6c38c41 took 37 minutes and 253.8 CPU-minutes against the 30
+noise. The model extends its band table in a straight line past the window. CI 6c38c41 took 37 minutes and 253.8 CPU-minutes against the 30
 minutes and 180 CPU-minutes aimed for, and its loop, wake and model benches
 each took longer than their aim.
 

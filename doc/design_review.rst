@@ -538,16 +538,23 @@ the open list or the Design failures document.
        to the rails, and its plant cannot change the band table during a
        run.
      - low
-     - The logic bench works round both with shifted tables and a second
-       temperature point.
-     - Nothing covers it.
+     - The plant now follows a temperature ramp during a run, with its band
+       table interpolated between the tables at -40, 27 and 125 C. The
+       straight-line extension past the window stays.
+     - The logic bench's ramp cases ramp_from_cold and ramp_from_hot cover
+       the plant's moving table. Nothing covers the extension past the
+       window, which stays open (open item model-table-edges).
    * - P9
      - The temperature ramps run in the model with the logic's rules written
        in Python, and the logic bench has no ramp case on the RTL.
      - medium
-     - None yet.
-     - Model bench rows ramp_lock_drops and ramp_band_changes cover the
-       Python rules. Nothing runs the ramps on the RTL.
+     - The logic bench runs a 10 C/ms ramp across the range on the RTL from
+       either end, as a staircase of 66 stairs of 2.5 C, and the model's
+       lol rule was made to match the RTL's (Design failures, Ramp case on
+       the logic).
+     - The logic bench's cases ramp_from_cold and ramp_from_hot, which also
+       compare the RTL with the model's own ramp, and the model bench rows
+       ramp_lock_drops and ramp_band_changes.
    * - P10
      - ngspice picks the kit's model bin by a device's total width, so
        Magic's parallel fingers merged as one wide device carried 3 to 6.5%

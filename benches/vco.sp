@@ -46,8 +46,8 @@ ikick outn outp pulse(0 0 2.2n 20p 20p 100p 1)
 set num_threads=1
 
 * supply and window
-op
-let vddv = v(vdd)
+* Read from the source, so that no operating point is solved for it.
+let vddv = @vcore[dc]
 let vlowv = vddv/2 - 0.45
 let vmidv = vddv/2
 let vhighv = vddv/2 + 0.45
@@ -82,9 +82,11 @@ echo power_mw = $&power_mw
 * sweep the band table
 * Every point starts from its own operating point with en high, so that the bias is settled, and a
 * 5 mA, 100 ps kick at 0.2 ns starts the tank at its full amplitude within 2 ns. The frequency is
-* counted over 8 periods from 3.5 ns. The amplitude then sags for some 40 ns, and the frequency
-* drifts by up to 0.15 MHz/ns meanwhile, so a count at 20 ns reads up to 3.5 MHz higher at the
-* window's top and up to 2 MHz lower at its foot and middle (tt at -40 C, ss at 125 C).
+* counted over 2 periods from 3.5 ns between interpolated crossings, at 50 points a tank cycle.
+* The run stops at 4.75 ns, which holds three periods after 3.5 ns down to 2.4 GHz. The amplitude
+* then sags for some 40 ns, and the frequency drifts by up to 0.15 MHz/ns meanwhile, so a count at
+* 20 ns reads up to 3.5 MHz higher at the window's top and up to 2 MHz lower at its foot and middle
+* (tt at -40 C, ss at 125 C).
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let codev = $code
   let b0v = (codev - 2*floor(codev/2))*$vddx
@@ -118,11 +120,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alter vtune dc = $vhigh
     end
     echo running band $code $label
-    tran 5p 7.5n 0 5p
+    tran 6.25p 4.75n 0 6.25p
     let vd = v(outp) - v(outn)
-    meas tran tfirst when vd=0 rise=1 from=3.5n to=7.5n
-    meas tran tlast when vd=0 rise=9 from=3.5n to=7.5n
-    let fghz = 8/(tlast - tfirst)*1e-9
+    meas tran tfirst when vd=0 rise=1 from=3.5n to=4.75n
+    meas tran tlast when vd=0 rise=3 from=3.5n to=4.75n
+    let fghz = 2/(tlast - tfirst)*1e-9
     if $code < 10
       echo f_b0{$code}_{$label}_ghz = $&fghz
     else

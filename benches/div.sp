@@ -43,11 +43,12 @@ Cfb fb 0 10f
 set num_threads=1
 
 * search fmax by bisection from 3.2 GHz
-* The 3.2 GHz run also gives duty and power, and the search stops there with fmax at 0 if it fails. Five halvings take the 3.2 to 6.4 GHz bracket to 0.1 GHz, so fmax reads at most 6.3 GHz.
+* The 3.2 GHz run also gives duty and power, and the search stops there with fmax at 0 if it fails. Four halvings take the 3.2 to 6.4 GHz bracket to 0.2 GHz, so fmax reads at most 6.2 GHz.
+* fmax is the highest frequency that passed, so the 0.2 GHz grid can only read lower than a finer one.
 let fpass = 0
 let ffail = 6.4e9
 let fnow = 3.2e9
-let nruns = 6
+let nruns = 5
 let duty = -1
 let pcml = -1
 let pdiva = -1
@@ -62,6 +63,7 @@ while k lt nruns
   let tstop = 12e-9 + 3.2*32/fnow
   alterparam fin = $&fnow
   reset
+  save v(fb) v(ck16) i(vmcml) i(vmdiva) i(vmdivb) i(vmdiv8)
   echo "search: run $&k at fin = $&fnow Hz"
   tran $&tstep $&tstop 0 $&tstep
 

@@ -41,17 +41,19 @@ ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 set num_threads=1
 
 * Active, every block running near 3.2 GHz
-* 50 points a tank cycle, the loop's own step
-tran 6.25p 40n 0 6.25p
-meas tran iactive avg i(vdd) from=20n to=40n
-let vddv = v(vdd)[0]
+* 50 points a tank cycle, the loop's own step. The average spans one reference period from 20 ns,
+* with one reference edge and one fb edge in it.
+let vddv = @vdd[dc]
 set vddx = $&vddv
+save i(vdd) outp outn
+tran 6.25p 30n 0 6.25p
+meas tran iactive avg i(vdd) from=20n to=30n
 let active_mw = -iactive*vddv*1e3
 echo active_mw = $&active_mw
 let vd = v(outp) - v(outn)
-meas tran tfirst when vd=0 rise=20 td=20n
-meas tran tlast when vd=0 rise=50 td=20n
-let fosc_ghz = 30/(tlast - tfirst)*1e-9
+meas tran tfirst when vd=0 rise=1 td=20n
+meas tran tlast when vd=0 rise=25 td=20n
+let fosc_ghz = 24/(tlast - tfirst)*1e-9
 echo fosc_ghz = $&fosc_ghz
 
 * Standby: oscillator, dividers and pump off, preset on, bias on
@@ -63,8 +65,9 @@ alter vdiv dc = 0
 alter vcp dc = 0
 alter vpreset dc = $vddx
 destroy all
-tran 50p 60n 0 50p
-meas tran istandby avg i(vdd) from=40n to=60n
+save i(vdd)
+tran 50p 30n 0 50p
+meas tran istandby avg i(vdd) from=20n to=30n
 let standby_mw = -istandby*$vddx*1e3
 echo standby_mw = $&standby_mw
 .endc

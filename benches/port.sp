@@ -35,8 +35,8 @@ cclk clk 0 16f
 set num_threads=1
 
 * window from the supply
-op
-let vddv = v(vdd)
+* Read from the source, so that no operating point is solved for it.
+let vddv = @vcore[dc]
 set vddx = "$&vddv"
 set worstlag = 0
 set gainatlag = 1

@@ -257,8 +257,8 @@ netlists. A unit test named below runs in
    * - R19
      - The transistor loop and CI did not fit their time.
      - high
-     - The div bench finds fmax by bisection in six short runs, about a
-       minute a point instead of five. The loop runs at 50 points a tank
+     - The div bench finds fmax by bisection in five short runs of about
+       ten seconds each. The loop runs at 50 points a tank
        cycle (R8). The loop bench runs the split run at every corner: a
        settling run with the oscillator and dividers behavioural, fitted to
        the placement's runs at the corner, then the whole transistor deck

@@ -1425,3 +1425,155 @@ Thirteen C1 units and R of 8.1 kohm
    met at every corner. With the last C1 unit moved to vctrl (the planted
    fault, on a copy of 2d33d7f), the gain bench at ff gave 42.3 degrees
    against the 54.0 of the model bench at ff.
+
+Oscillator, divider and power bench time
+----------------------------------------
+
+The figures in this section come from ``signoff sim`` runs of one bench at one
+corner on the shared machine, with five to nine other simulations beside them,
+and from ngspice design runs of the same decks with ``rusage`` after each
+analysis. The old decks are those of 0b7635f. A CPU time is that of the whole
+``signoff sim`` command, and it moves by up to a fifth with the machine's load,
+so the paired runs in the first table ran one right after the other. The other
+runs of that table ran in two groups about twenty minutes apart, at loads of 6
+to 9 before and 5 to 7 after.
+
+=====  =================  =========  ========
+Bench  Run                Before, s  After, s
+=====  =================  =========  ========
+vco    tt, -40 C, paired  103        64
+vco    tt, -40 C          96         68
+vco    ss, 125 C          84         74
+vco    ff, -40 C          92         66
+div    tt, -40 C, paired  71         51
+div    tt, -40 C          56         49
+div    ss, 125 C          48         41
+div    ff, -40 C          58         58
+power  tt, paired         89         64
+power  tt                 78         69
+port   tt, paired         2.6        2.7
+=====  =================  =========  ========
+
+Where the time went
+   In a design run of the old vco deck at tt and -40 C, a band point took
+   1.5 s of CPU. Its transient took 1.35 s for 1526 points of 5 ps at 3.2
+   Newton iterations a point, its operating point 0.06 s and the reload after
+   ``reset`` 0.07 s. The start run took about 14 s for 16,026 points, so the
+   48 band points were four fifths of the bench. In a design run of the new
+   power deck at tt the active run's transient took 10.7 ms a point at 3.8
+   iterations, its operating point 1.4 s and the standby run 5 s. Each run of the div bench
+   takes 7 to 10 s for 3500 to 4400 points.
+
+Band points
+   A band point now takes 6.25 ps steps, 50 points a tank cycle at 3.2 GHz.
+   It counts two periods from 3.5 ns between interpolated crossings and stops
+   at 4.75 ns, which holds three periods after 3.5 ns down to 2.4 GHz. The
+   kick and the 3.5 ns before the count are kept, because the tank is not
+   settled much earlier. In design runs of band 7 at tt and -40 C the
+   amplitude reaches 99.5% of its peak at 3.5 ns and the frequency is then
+   within 0.6 MHz of its value at 4.75 ns, while at 2 ns the top of the
+   window still reads 5 MHz high. Counts over two, three and four periods
+   from 3.5 ns agree within 0.15 MHz. The longer step lowers every frequency
+   by 0.9 to 2.0 MHz. This is the trapezoidal rule's own error, which grows
+   with the square of the step (1.4 MHz at 3.07 GHz and 1.8 MHz at 3.29 GHz
+   in the design runs). The bench no longer solves an operating point only to
+   read vdd, which now comes from its source, and the port bench does the
+   same.
+
+A point without reset
+   To save the reload, band 7 was run at the window's foot after another
+   point without ``reset``, and at its top after an operating point with the
+   supplies at zero. The first read 3091.3 MHz against 3072.1 MHz from a
+   reset circuit, and the second 3333.7 MHz against 3287.8 MHz (design runs
+   at tt and -40 C). Every point still starts from a reset circuit.
+
+Start run kept at 100 ns
+   At ss and 125 C the tank starts at 34 ns, and at 100 ns its amplitude is
+   still falling by 0.7 to 0.9% every 5 ns (0.810 V from 80 to 85 ns and
+   0.790 V from 95 to 100 ns), with the core current falling alongside
+   (design run). A shorter start run would move amplitude_v and power_mw, so
+   it keeps its 100 ns and its windows, and its figures are unchanged.
+
+Divider search on a 0.2 GHz grid
+   The search now halves the 3.2 to 6.4 GHz bracket four times in place of
+   five, so the bench runs five transients in place of six. fmax is the
+   highest frequency that divided by exactly 32, so on the coarser grid it can
+   only read lower, by 0.1 GHz at most. The row's 3.6 GHz lies on both grids,
+   so its verdict cannot change. The 3.2 GHz run, which gives the duty and
+   each block's power, is unchanged, and every run saves only the vectors
+   that it reads. The 12 ns before the count is kept. At ss and 125 C and
+   4.2 GHz the divide-by-4 output still skipped cycles until 7.7 ns (design
+   run), and by the deck's own note the buffer settles within about 8 ns at
+   ss and -40 C.
+
+Power windows
+   The active run now stops at 30 ns and averages from 20 to 30 ns, one
+   reference period with one reference edge and one fb edge in it, in place
+   of 20 to 40 ns. The standby run stops at 30 ns and averages from 20 to
+   30 ns in place of 40 to 60 ns. Both save only what they read. active_mw
+   rises by 0.34% and standby_mw by 0.01%. fosc_ghz, now counted over 24
+   periods from 20 ns, reads 7.2 MHz higher, because the loop is still
+   moving vctrl during the run. The 20 ns before the window is kept, since
+   the average over the reference period from 10 to 20 ns is 1.5% above that
+   from 20 to 30 ns (design run of the old deck in ngspice's default mode,
+   which reads 16.09 mW in place of the bench's 15.96 mW).
+
+The vco bench's frequencies are lower by the step's error given above. Its
+other figures read as below, and the last rows give the range of the change
+over the 16 bands, in MHz and MHz/V.
+
+==========================  =========  ============  =========  ============  =========  ============
+Figure                      tt, -40 C  tt, -40 C     ss, 125 C  ss, 125 C     ff, -40 C  ff, -40 C
+                            before     after         before     after         before     after
+==========================  =========  ============  =========  ============  =========  ============
+fmin_ghz                    2.937      2.936         2.834      2.833         3.008      3.007
+fmax_ghz                    3.505      3.503         3.448      3.447         3.563      3.561
+overlap_steps               6.960      6.965         7.207      7.199         7.439      7.428
+start_ns                    18.637     18.637        34.386     34.386        12.927     12.927
+amplitude_v                 1.5026     1.5026        0.8022     0.8022        1.5691     1.5691
+power_mw                    11.069     11.069        9.621      9.621         11.842     11.842
+step_b07_mhz                27.39      27.34         28.01      27.99         27.37      27.39
+kvco_b07_mhz_v              240.0      239.7         252.2      251.8         254.1      253.9
+kvco_half_spread_pct        3.22       3.03          13.24      13.24         18.42      18.18
+f_bNN, change in MHz                   -1.9 to -1.0             -2.0 to -1.1             -1.8 to -0.9
+kvco_bNN_mhz_v, change                 -0.6 to -0.2             -0.7 to -0.3             -0.3 to 0.0
+reach_up_bNN_mhz, change               -0.6 to -0.3             -0.4 to 0.0              -0.5 to -0.2
+reach_down_bNN_mhz, change             0.0 to +0.1              -0.6 to 0.0              +0.2 to +0.3
+==========================  =========  ============  =========  ============  =========  ============
+
+The div bench gives the old figures exactly, except fmax at ff and -40 C,
+where the coarser grid reads 6.2 GHz against 6.3 GHz.
+
+============  =========  =========  =========  =========  =========  =========
+Figure        tt, -40 C  tt, -40 C  ss, 125 C  ss, 125 C  ff, -40 C  ff, -40 C
+              before     after      before     after      before     after
+============  =========  =========  =========  =========  =========  =========
+fmax_ghz      6.0        6.0        4.2        4.2        6.3        6.2
+phy_duty_pct  48.555     48.555     51.787     51.787     48.800     48.800
+cml2cmos_mw   1.7671     1.7671     1.6737     1.6737     2.0631     2.0631
+div2a_mw      1.7024     1.7024     1.5367     1.5367     1.9067     1.9067
+div2b_mw      0.6850     0.6850     0.6536     0.6536     0.7654     0.7654
+div8_mw       0.1382     0.1382     0.1344     0.1344     0.1534     0.1534
+============  =========  =========  =========  =========  =========  =========
+
+The power bench runs at tt only.
+
+==========  ==========  =========
+Figure      tt, before  tt, after
+==========  ==========  =========
+active_mw   15.960      16.015
+standby_mw  0.41685     0.41689
+fosc_ghz    3.0422      3.0494
+==========  ==========  =========
+
+The aims were 70, 50 and 90 s a run under the load of the clean-clone CI run
+of 6c38c41, where the old benches took 111 to 149, about 100 and 141 s. The
+paired runs here cut the vco bench by 38%, the div bench by 28% and the power
+bench by 28%. The div bench's own cut is one transient in six, about 17%, and
+the rest of its 28% is the load's. Scaled by 38%, 17% and 28%, the benches
+would take about 70 to 90, 85 and 100 s on that load, so none of the three
+aims is met. What is left is time that a figure needs at the steps that it needs: the
+3.5 ns before each band point's count and the 100 ns start run, the 12 ns
+settling and three fb periods of each divider run, and the 20 ns and one
+reference period of the active power run, all at 50 points a tank cycle or 25
+points an input cycle.

@@ -1501,10 +1501,11 @@ Divider search on a 0.2 GHz grid
    only read lower, by 0.1 GHz at most. The row's 3.6 GHz lies on both grids,
    so its verdict cannot change. The 3.2 GHz run, which gives the duty and
    each block's power, is unchanged, and every run saves only the vectors
-   that it reads. The 12 ns before the count is kept. At ss and 125 C and
-   4.2 GHz the divide-by-4 output still skipped cycles until 7.7 ns (design
-   run), and by the deck's own note the buffer settles within about 8 ns at
-   ss and -40 C.
+   that it reads. The 12 ns before the count is kept, because the chain is
+   not settled much earlier. At ss and 125 C and 4.2 GHz the divide-by-4
+   output still skipped cycles until 7.7 ns, and at ss and -40 C the buffer's
+   bias node vbg still rose by 3 mV from 10 to 16 ns, while at 4.2 GHz the
+   1.6 GHz duty fell from 46.4% at 11 ns to 45.4% at 22 ns (design runs).
 
 Power windows
    The active run now stops at 30 ns and averages from 20 to 30 ns, one

@@ -1465,9 +1465,12 @@ Where the time went
    takes 7 to 10 s for 3500 to 4400 points.
 
 Band points
-   A band point now takes 6.25 ps steps, 50 points a tank cycle at 3.2 GHz.
-   It counts two periods from 3.5 ns between interpolated crossings and stops
-   at 4.75 ns, which holds three periods after 3.5 ns down to 2.4 GHz. The
+   Every one of the 48 points is still run, because each band's Kvco and
+   reach use its low, mid and high points and the overlap is taken as a share
+   of the step between mid points. A band point now takes 6.25 ps steps, 50
+   points a tank cycle at 3.2 GHz. It counts two periods from 3.5 ns between
+   interpolated crossings and stops at 4.75 ns, which holds three periods
+   after 3.5 ns down to 2.4 GHz. The
    kick and the 3.5 ns before the count are kept, because the tank is not
    settled much earlier. In design runs of band 7 at tt and -40 C the
    amplitude reaches 99.5% of its peak at 3.5 ns and the frequency is then

@@ -1,4 +1,7 @@
 Detector with the loop's input edges, pump and filter
+.include "@HEADER@"
+.include "@NETLIST@"
+
 .param vck={vdd} vic={vdd/2} per=5n e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0 e9=0 e10=0 e11=0 e12=0 e13=0 e14=0
 
 * Supply
@@ -41,8 +44,6 @@ cfb fb 0 20f
 ibs pbd 0 dc 20u
 xmpd pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpm ib pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpu ibu pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpn ibn pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Detector, pump and filter
 xpfd vdd 0 ref_in fb vdd up upb dn dnb pwin pfd
@@ -63,26 +64,14 @@ cvco vtune 0 1.6p
 * first 2 ns and upset the pump's matching loop for tens of nanoseconds
 .ic v(xpfd.ub)={vdd} v(xpfd.db)={vdd}
 
-* Static pumps for the current against which the gain is judged
-* One has up held on and one has dn held on, both at mid-rail.
-vst st 0 dc {vdd/2}
-vmu st stu dc 0
-xsu vdd 0 vdd 0 0 vdd vdd 0 ibu stu stu cp
-vmd st std dc 0
-xsd vdd 0 0 vdd vdd 0 vdd 0 ibn std std cp
+* The static pumps that the gain is judged against are solved in a deck of their own, because in
+* this one they doubled the time of every transient.
 
 .options method=trap reltol=1e-4
 
 .control
 set num_threads=1
-op
-let mid = v(vdd)/2
-set mid = $&mid
-let icp_up_static_ua = -i(vmu)*1e6
-let icp_dn_static_ua = i(vmd)*1e6
-echo "icp_up_static_ua = $&icp_up_static_ua"
-echo "icp_dn_static_ua = $&icp_dn_static_ua"
-destroy all
+set mid = @MID@
 
 * Find the zero-charge error from two runs either side
 * The third comparison is judged, after two with the same error. Comparisons are 5 ns apart.

@@ -210,8 +210,10 @@ echo "dead_zone_ps = $&dead"
 destroy all
 
 * Find where pwin rises each way
-* Each run has two comparisons at the zero-charge point around six steps of each sign, 3.5 ns apart,
-* and pwin is sampled before the next comparison. Two more runs divide the bracket where it rose.
+* Each run has two comparisons at the zero-charge point around steps of each sign, 3.5 ns apart,
+* and pwin is sampled before the next comparison. The first run has six steps each way up to
+* 700 ps. Two more runs divide the bracket where it rose into six, and test only its five inner
+* points, because its upper end is known to be high.
 alterparam per = 3.5n
 set lo0 = 0
 set lo1 = 0
@@ -221,58 +223,58 @@ set lowzero = 1
 let run = 0
 while run < 3
   set run = $&run
+  let n = 6
+  if $run > 0
+    let n = 5
+  end
+  set n = $&n
   let w0 = $hi0 - $lo0
   let w1 = $hi1 - $lo1
   set w0 = $&w0
   set w1 = $&w1
+
+  * place the comparisons
   let ek = base
   alterparam e1 = $&ek
-  alterparam e14 = $&ek
-  let ek = base + $lo0 + $w0*1/6
-  alterparam e2 = $&ek
-  let ek = base + $lo0 + $w0*2/6
-  alterparam e3 = $&ek
-  let ek = base + $lo0 + $w0*3/6
-  alterparam e4 = $&ek
-  let ek = base + $lo0 + $w0*4/6
-  alterparam e5 = $&ek
-  let ek = base + $lo0 + $w0*5/6
-  alterparam e6 = $&ek
-  let ek = base + $lo0 + $w0*6/6
-  alterparam e7 = $&ek
-  let ek = base - $lo1 - $w1*1/6
-  alterparam e8 = $&ek
-  let ek = base - $lo1 - $w1*2/6
-  alterparam e9 = $&ek
-  let ek = base - $lo1 - $w1*3/6
-  alterparam e10 = $&ek
-  let ek = base - $lo1 - $w1*4/6
-  alterparam e11 = $&ek
-  let ek = base - $lo1 - $w1*5/6
-  alterparam e12 = $&ek
-  let ek = base - $lo1 - $w1*6/6
-  alterparam e13 = $&ek
+  let slot = 2*$n + 2
+  set slot = $&slot
+  alterparam e$slot = $&ek
+  let i = 1
+  while i <= $n
+    let slot = 1 + i
+    set slot = $&slot
+    let ek = base + $lo0 + $w0*i/6
+    alterparam e$slot = $&ek
+    let slot = 1 + $n + i
+    set slot = $&slot
+    let ek = base - $lo1 - $w1*i/6
+    alterparam e$slot = $&ek
+    let i = i + 1
+  end
   reset
-  tran 20p 51n
+  let stop = 2e-9 + (2*$n + 2)*3.5e-9
+  tran 20p $&stop
+
+  * read pwin after each comparison
   set f0 = 0
   set f1 = 0
   let k = 1
-  while k < 15
+  while k <= 2*$n + 2
     let at = 2e-9 + k*3.5e-9 - 0.3e-9
     meas tran pw find v(pwin) at=$&at
-    if k = 1 | k = 14
+    if k = 1 | k = 2*$n + 2
       if pw > $mid
         set lowzero = 0
       end
     end
-    if k > 1 & k < 8
+    if k > 1 & k <= $n + 1
       let i = k - 1
       if pw > $mid & $f0 = 0
         set f0 = $&i
       end
     end
-    if k > 7 & k < 14
-      let i = k - 7
+    if k > $n + 1 & k <= 2*$n + 1
+      let i = k - $n - 1
       if pw > $mid & $f1 = 0
         set f1 = $&i
       end
@@ -281,9 +283,15 @@ while run < 3
   end
   echo "pwin run $run: first high step $f0 (fb leading) and $f1 (fb lagging)"
   destroy all
+
+  * narrow each bracket
+  * With no inner point high, the rise lies above the last one.
   if $f0 = 0
     if $run = 0
       set lo0 = $hi0
+    else
+      let x = $lo0 + $w0*5/6
+      set lo0 = $&x
     end
   else
     let x = $lo0 + $w0*$f0/6
@@ -294,6 +302,9 @@ while run < 3
   if $f1 = 0
     if $run = 0
       set lo1 = $hi1
+    else
+      let x = $lo1 + $w1*5/6
+      set lo1 = $&x
     end
   else
     let x = $lo1 + $w1*$f1/6

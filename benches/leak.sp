@@ -40,9 +40,9 @@ cwctrl vctrl 0 20f
 * add up to the node's leakage but for the pump's share. One run steps through the three
 * points, because an operating point after a reset sometimes fails to converge. Each step is held
 * only until its window ends, which leaves room for 100 cycles down to 2.9 GHz.
-vhold hold 0 pwl(0 {vdd/2} 245n {vdd/2} 246n {vdd/2-0.45} 423n {vdd/2-0.45} 424n {vdd/2+0.45})
+vhold hold 0 pwl(0 {vdd/2} 245n {vdd/2} 246n {vdd/2-0.45} 463n {vdd/2-0.45} 464n {vdd/2+0.45})
 rhold hold vctrl 1k
-vholdf vfilt 0 pwl(0 {vdd/2} 245n {vdd/2} 246n {vdd/2-0.45} 423n {vdd/2-0.45} 424n {vdd/2+0.45})
+vholdf vfilt 0 pwl(0 {vdd/2} 245n {vdd/2} 246n {vdd/2-0.45} 463n {vdd/2-0.45} 464n {vdd/2+0.45})
 
 * guess the varactor nodes
 .nodeset v(vtune)={vdd/2} v(xvco.tap1)={vdd/2} v(xvco.tap2)={2*vdd/3} v(xvco.tap3)={5*vdd/6}
@@ -60,7 +60,7 @@ set num_threads=1
 
 * run through the three points
 * A 6 ps step gives 50 points a tank cycle at 3.3 GHz.
-tran 6p 560n 0 6p
+tran 6p 600n 0 6p
 let vd = v(outp) - v(outn)
 let ileak = -(i(vhold) + i(vholdf))
 
@@ -69,10 +69,11 @@ let ileak = -(i(vhold) + i(vholdf))
 * 40 ns, and the varactors' mean charge follows the amplitude. The current into the node decays
 * with it (56 nA at 60 ns, 0.4 nA at 180 ns at tt and -40 C), so it is averaged over 100 whole
 * tank cycles from 200 ns after the start, and the drift between the two halves is printed beside it.
-* After a step the current settles faster, within about 0.1 nA by 140 ns after the step down and
-* 100 ns after the step up. From there on the high point's average wanders by up to 3 nA with the
-* window's start, with a period of about 44 ns, which the mid and low points do not show.
-foreach start 200 386 524
+* After a step the current settles faster. It is within about 0.1 nA 170 ns after the step down at
+* ss and 125 C (140 ns at tt and -40 C), so the low point waits 180 ns, and 100 ns after the step
+* up. From there on the high point's average wanders by up to 3 nA with the window's start, which
+* the mid and low points do not show.
+foreach start 200 426 564
   let tstart = $start*1e-9
   set label = mid
   if $start > 300

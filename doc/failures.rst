@@ -1425,3 +1425,118 @@ Thirteen C1 units and R of 8.1 kohm
    met at every corner. With the last C1 unit moved to vctrl (the planted
    fault, on a copy of 2d33d7f), the gain bench at ff gave 42.3 degrees
    against the 54.0 of the model bench at ff.
+
+Detector and leak bench time
+----------------------------
+
+The pfd and leak benches are commands (``benches/pfd.py`` and
+``benches/leak.py``) that run small decks through the corner's header and
+netlist, so that no device runs in a transient that does not need it. The
+figures that the rows use keep their names.
+
+The detector bench solves its two static pumps in a deck of their own and runs
+its comparisons without them, because they doubled the time of every
+transient. Its second and third pwin runs test only the five inner points of
+their bracket, since the run before has already found the upper end high. The
+comparisons keep their 10 ps steps and the window runs their 20 ps steps. 50 ps
+steps in a window run took 17% fewer points, but moved the margin between the
+window's late signal and its clock by up to 1.1 ps, a third of the search's
+step (design run at tt), so they were not taken.
+
+The leak bench runs the oscillator without the idle pump. At 50 points a tank
+cycle the pump took more than half of each step (20 ns of the deck at tt and
+-40 C took 8.35 s with the pump and 3.67 s without it). A second deck solves
+the idle pump alone at the three points for its own current into vctrl and
+vfilt, and runs an AC analysis from the varactor row to vctrl at twice the tank
+frequency that the oscillator's run measured there. Each point's leakage is
+the sum of the two currents, and the ripple at the pump's node is the row's
+ripple times that transfer. The low point is averaged from 180 ns after its
+step and the high point from 100 ns after its step, in place of 200 ns, so the
+oscillator's run is 600 ns long in place of 736 ns.
+
+The runs below were made with ``signoff sim`` and ``-j 1``, one at a time, at a
+load average of 5 to 8 on the 8 cores. Before is the decks of 0b7635f and after
+the decks of this change. Every figure in this section is from the schematic,
+with the drawn buffer extracted in the leak bench.
+
+=====  ===============  =========  ========
+Bench  Run              Before, s  After, s
+=====  ===============  =========  ========
+pfd    tt               112        60
+pfd    ss at -40 C      127        58
+pfd    ff at 125 C      130        57
+leak   tt at -40 C      230        99
+leak   ss at 125 C      247        89
+leak   ff at -40 C      241        100
+=====  ===============  =========  ========
+
+Every figure of the detector bench reads exactly as before in these three
+runs, and the planted fault pwin_short_resistor, applied to a copy, still
+fails row pwin_low at ff and -40 C (105.32 ps). A pwin figure can still move
+by one step of its search (3.24 ps) where a comparison lies within a fraction
+of a picosecond of pwin's threshold, because the comparisons before it are no
+longer the same. The leak bench's figures compare with the old ones as
+follows, over the same three runs.
+
+============================  ===================================================
+Figure                        New against old
+============================  ===================================================
+fosc                          the same to 0.1 MHz
+row ripple                    within 0.03%
+pump's share of the leakage   under 0.03 nA at these points
+leak at the mid point         within 0.011 nA
+leak at the low point         within 0.07 nA
+leak at the high point        within 1.7 nA (see High point wander)
+ripple at the pump's node     0.7 to 5.1% higher (see Ripple from the transfer)
+============================  ===================================================
+
+Deck run by hand without the start-up file
+   A copy of the detector deck run by hand read an offset of -1.40 ps at tt
+   against 9.90 ps from ``signoff sim``. signoff's start-up file sets
+   ``numdgt=10``, and without it the deck's ``set`` variables, which carry the
+   secant's errors and charges from run to run, kept four digits. Run a deck by
+   hand with ``SPICE_USERINIT_DIR`` set to the ``spice`` folder of a
+   ``signoff sim`` run.
+
+Ripple run with the pump
+   The first split of the leak bench kept the pump in a second oscillator run
+   for the ripple, 224 ns long with 32-cycle windows from 70 ns after the start
+   and 55 ns after each step. Each run paid for the tank's start, and the bench
+   took 190 s against 230 s at tt and -40 C. Its 32-cycle transform also read
+   the ripple 1.1% low at the low and high points, because the integral's
+   partial steps at the window's ends let the control voltage's DC leak into a
+   ripple of 0.5 mV. The AC transfer from the row replaced that run.
+
+Ripple from the transfer
+   The transfer gives a ripple 0.7 to 1.4% above the old transform at tt and
+   -40 C and at ff and -40 C, and 1.3 to 5.1% above it at ss and 125 C, where
+   the ripple is 0.2 to 0.33 mV on a DC of up to 1.35 V. A transform of the old
+   run's waveform with the window's ends placed exactly lies 0.4 to 0.6% under
+   the transfer's figure at tt and -40 C and at ss and 125 C, where the old
+   transform read 1.0 to 4.4% low. The rest matches the trapezoidal rule at 25
+   points a cycle of the second harmonic, which moves an RC response by about
+   0.5% (tan(pi/25)/(pi/25) = 1.0053).
+
+Low point at 140 ns
+   With the low point averaged from 140 ns after its step, it read -0.40 nA
+   at ss and 125 C against 0.05 nA before, with 0.46 nA of drift between the
+   halves. The old run's waveform there settles within 0.1 nA only from 170
+   ns after the step (0.46 nA at 140 ns), so the low point now waits 180 ns.
+
+High point wander
+   From about 100 ns after the step up, the high point's 100-cycle average
+   wanders with its window's start: from -2.1 to +2.6 nA between 100 and 200 ns
+   after the step at tt and -40 C (period about 44 ns), and from -3.1 to -0.3 nA
+   at ss and 125 C, in the old deck. The mid and low points settle smoothly.
+   The oscillator's run without the pump shows it too (0.6 to 1.4 nA of drift
+   between the halves), so it is not the pump's. The high point's leakage
+   therefore moves by up to about 3 nA whenever its window moves, against the
+   row's 40 nA.
+
+Pump gain at ss and 27 C
+   The detector bench run with ss devices at 1.71 V and 27 C, a point between
+   the specification's corners that CI does not run, reads gain_ratio 0.7936
+   (slope 133.84 uA against 168.6 uA static), under row pump_gain's 0.85, in
+   the old deck and the new alike. At ss and -40 C and at ss and 125 C it reads
+   1.0307 and 1.0558. The pump's slope at the zero-charge point was not
+   studied further there.

@@ -1441,7 +1441,10 @@ their bracket, since the run before has already found the upper end high. The
 comparisons keep their 10 ps steps and the window runs their 20 ps steps. 50 ps
 steps in a window run took 17% fewer points, but moved the margin between the
 window's late signal and its clock by up to 1.1 ps, a third of the search's
-step (design run at tt), so they were not taken.
+step (design run at tt), so they were not taken. The comparisons' 10 ps is not
+fine enough to spare either: the judged charge at an error of 10 ps read
+0.168 fC at 10 ps steps, 0.215 fC at 5 ps and 0.266 fC at 20 ps (design runs
+at tt), so the offset carries about 0.25 ps from the step already.
 
 The leak bench runs the oscillator without the idle pump. At 50 points a tank
 cycle the pump took more than half of each step (20 ns of the deck at tt and

@@ -1,4 +1,7 @@
 Detector with the loop's input edges, pump and filter
+.include "@HEADER@"
+.include "@NETLIST@"
+
 .param vck={vdd} vic={vdd/2} per=5n e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0 e9=0 e10=0 e11=0 e12=0 e13=0 e14=0
 
 * Supply
@@ -41,8 +44,6 @@ cfb fb 0 20f
 ibs pbd 0 dc 20u
 xmpd pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpm ib pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpu ibu pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpn ibn pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Detector, pump and filter
 xpfd vdd 0 ref_in fb vdd up upb dn dnb pwin pfd
@@ -63,26 +64,14 @@ cvco vtune 0 1.6p
 * first 2 ns and upset the pump's matching loop for tens of nanoseconds
 .ic v(xpfd.ub)={vdd} v(xpfd.db)={vdd}
 
-* Static pumps for the current against which the gain is judged
-* One has up held on and one has dn held on, both at mid-rail.
-vst st 0 dc {vdd/2}
-vmu st stu dc 0
-xsu vdd 0 vdd 0 0 vdd vdd 0 ibu stu stu cp
-vmd st std dc 0
-xsd vdd 0 0 vdd vdd 0 vdd 0 ibn std std cp
+* The static pumps that the gain is judged against are solved in a deck of their own, because in
+* this one they doubled the time of every transient.
 
 .options method=trap reltol=1e-4
 
 .control
 set num_threads=1
-op
-let mid = v(vdd)/2
-set mid = $&mid
-let icp_up_static_ua = -i(vmu)*1e6
-let icp_dn_static_ua = i(vmd)*1e6
-echo "icp_up_static_ua = $&icp_up_static_ua"
-echo "icp_dn_static_ua = $&icp_dn_static_ua"
-destroy all
+set mid = @MID@
 
 * Find the zero-charge error from two runs either side
 * The third comparison is judged, after two with the same error. Comparisons are 5 ns apart.
@@ -221,8 +210,10 @@ echo "dead_zone_ps = $&dead"
 destroy all
 
 * Find where pwin rises each way
-* Each run has two comparisons at the zero-charge point around six steps of each sign, 3.5 ns apart,
-* and pwin is sampled before the next comparison. Two more runs divide the bracket where it rose.
+* Each run has two comparisons at the zero-charge point around steps of each sign, 3.5 ns apart,
+* and pwin is sampled before the next comparison. The first run has six steps each way up to
+* 700 ps. Two more runs divide the bracket where it rose into six, and test only its five inner
+* points, because its upper end is known to be high.
 alterparam per = 3.5n
 set lo0 = 0
 set lo1 = 0
@@ -232,58 +223,58 @@ set lowzero = 1
 let run = 0
 while run < 3
   set run = $&run
+  let n = 6
+  if $run > 0
+    let n = 5
+  end
+  set n = $&n
   let w0 = $hi0 - $lo0
   let w1 = $hi1 - $lo1
   set w0 = $&w0
   set w1 = $&w1
+
+  * place the comparisons
   let ek = base
   alterparam e1 = $&ek
-  alterparam e14 = $&ek
-  let ek = base + $lo0 + $w0*1/6
-  alterparam e2 = $&ek
-  let ek = base + $lo0 + $w0*2/6
-  alterparam e3 = $&ek
-  let ek = base + $lo0 + $w0*3/6
-  alterparam e4 = $&ek
-  let ek = base + $lo0 + $w0*4/6
-  alterparam e5 = $&ek
-  let ek = base + $lo0 + $w0*5/6
-  alterparam e6 = $&ek
-  let ek = base + $lo0 + $w0*6/6
-  alterparam e7 = $&ek
-  let ek = base - $lo1 - $w1*1/6
-  alterparam e8 = $&ek
-  let ek = base - $lo1 - $w1*2/6
-  alterparam e9 = $&ek
-  let ek = base - $lo1 - $w1*3/6
-  alterparam e10 = $&ek
-  let ek = base - $lo1 - $w1*4/6
-  alterparam e11 = $&ek
-  let ek = base - $lo1 - $w1*5/6
-  alterparam e12 = $&ek
-  let ek = base - $lo1 - $w1*6/6
-  alterparam e13 = $&ek
+  let slot = 2*$n + 2
+  set slot = $&slot
+  alterparam e$slot = $&ek
+  let i = 1
+  while i <= $n
+    let slot = 1 + i
+    set slot = $&slot
+    let ek = base + $lo0 + $w0*i/6
+    alterparam e$slot = $&ek
+    let slot = 1 + $n + i
+    set slot = $&slot
+    let ek = base - $lo1 - $w1*i/6
+    alterparam e$slot = $&ek
+    let i = i + 1
+  end
   reset
-  tran 20p 51n
+  let stop = 2e-9 + (2*$n + 2)*3.5e-9
+  tran 20p $&stop
+
+  * read pwin after each comparison
   set f0 = 0
   set f1 = 0
   let k = 1
-  while k < 15
+  while k <= 2*$n + 2
     let at = 2e-9 + k*3.5e-9 - 0.3e-9
     meas tran pw find v(pwin) at=$&at
-    if k = 1 | k = 14
+    if k = 1 | k = 2*$n + 2
       if pw > $mid
         set lowzero = 0
       end
     end
-    if k > 1 & k < 8
+    if k > 1 & k <= $n + 1
       let i = k - 1
       if pw > $mid & $f0 = 0
         set f0 = $&i
       end
     end
-    if k > 7 & k < 14
-      let i = k - 7
+    if k > $n + 1 & k <= 2*$n + 1
+      let i = k - $n - 1
       if pw > $mid & $f1 = 0
         set f1 = $&i
       end
@@ -292,9 +283,15 @@ while run < 3
   end
   echo "pwin run $run: first high step $f0 (fb leading) and $f1 (fb lagging)"
   destroy all
+
+  * narrow each bracket
+  * With no inner point high, the rise lies above the last one.
   if $f0 = 0
     if $run = 0
       set lo0 = $hi0
+    else
+      let x = $lo0 + $w0*5/6
+      set lo0 = $&x
     end
   else
     let x = $lo0 + $w0*$f0/6
@@ -305,6 +302,9 @@ while run < 3
   if $f1 = 0
     if $run = 0
       set lo1 = $hi1
+    else
+      let x = $lo1 + $w1*5/6
+      set lo1 = $&x
     end
   else
     let x = $lo1 + $w1*$f1/6

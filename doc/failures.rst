@@ -1425,3 +1425,87 @@ Thirteen C1 units and R of 8.1 kohm
    met at every corner. With the last C1 unit moved to vctrl (the planted
    fault, on a copy of 2d33d7f), the gain bench at ff gave 42.3 degrees
    against the 54.0 of the model bench at ff.
+
+Ripple at the pump's node
+-------------------------
+
+The figures in this section come from ngspice runs of the schematic with the
+drawn prescaler extracted at ff (1.89 V and -40 C) unless a note names
+another corner. They are ``signoff sim`` runs of the named bench, or design
+runs outside signoff of the loop bench's transistor deck (every analog block
+on transistors, band 5 preset at the loop's lock voltage of 1.0013 V, the
+reference running) and of the leak bench's deck.
+
+Two measures of one ripple
+   The loop bench's ripple_mv is the peak to peak of the 6.4 GHz component
+   at vctrl, while the leak bench's ripple_mv (row pump_ripple) is its
+   amplitude, half of that. The leak bench's deck held at its mid-rail point
+   (band 7, 0.945 V) and measured as the loop bench measures read 2.50 mV
+   where the leak bench reports 1.26 mV, so that bench's worst point
+   (1.54 mV at the window's high point) is 3.09 mV peak to peak.
+
+Ripple in the loop at ff
+   With R3 of 2.0 kohm the transistor deck read 2.92 mV peak to peak at the
+   pump's node and 139 mV on the varactor row, as the loop bench's 2.93 mV in
+   the CI run of 6c38c41. The row carries 47.7 times the pump's ripple there
+   and 48.3 times in the leak bench's deck, so the third pole attenuates
+   alike in both benches. The ripple window starts 2 ns or more after the
+   pump's last pulse, and the pump's switching adds nothing that this ratio
+   shows. The rest of the difference is the row's own ripple, the second
+   harmonic that the varactors' wells take from the tank. The loop at ff
+   locks in band 5 near 1.0 V, where the leak bench's deck held in the same
+   band reads 129 mV on the row and 2.69 mV at the pump. The tank also swings
+   wider in the loop (3.13 V peak to peak differential against 2.93 V), where
+   vb comes from the bias block in place of the bench's ideal 20 uA mirror.
+   That last cause was not isolated by a run.
+
+Third pole's resistor raised to 3.3 kohm
+   The ripple at the pump falls as 1/(R3 C2), with the wiring counted in C2.
+   R3 adds lag only through the port and C3 behind it, while C2 adds to the
+   filter's main pole through R, so R3 is the cheaper of the two. In
+   model/loop_design.py with the pump gains of the CI run of 6c38c41, R3 of
+   3.5 kohm cut the ripple by about 1.75 and lowered the worst margin over
+   the design points from 50.7 to 48.4 degrees, and C2 of 1.3 pF cut it by
+   about as much for 48.1 degrees. R3 was raised to 3.3 kohm with C2 and C3
+   kept. A design run of the transistor deck with 3.27 kohm read 1.80 mV at
+   54 ns where 2.0 kohm read 2.94 mV. The table gives the runs of the filter
+   of c90e29d against the CI run of 6c38c41, where a range covers that run's
+   three corners:
+
+   ====================================  ======================  ====================  ====================
+   Figure                                Bench, corner           R3 2.0 kohm           R3 3.3 kohm
+   ====================================  ======================  ====================  ====================
+   ripple_mv, mV peak to peak            loop, ff                2.93                  1.77
+   ripple_row_mv, mV peak to peak        loop, ff                139 (design run)      139.9
+   ripple_mv, mV peak to peak            loop, tt                1.65                  0.99
+   pump's node ripple, mV peak to peak   design run, ss          0.88 (loop bench)     0.53
+   pump_ripple, mV amplitude             leak, ff                1.54                  0.93
+   leak, nA                              leak, ff                0.30                  0.32
+   lock, ps                              loop, tt and ff         14.24, 17.25          14.15, 17.67
+   lock_cycles                           loop, tt and ff         10, 10                10, 10
+   model_agreement, %                    loop, tt and ff         8.06, 3.08            12.42, 8.88
+   settling run's undershoot, ps         loop, tt and ff         -73.2, -81.2          -86.8, -87.4
+   model's undershoot, ps                loop, tt and ff         -70.4, -82.9          -80.0, -88.7
+   loop_gain_pm, deg                     gain, tt, ss and ff     53.80, 54.48, 53.94   51.92, 52.56, 52.21
+   third pole, MHz                       gain, ff                37.9                  22.8
+   phase_margin, deg                     model, tt and ff        53.94 at ff           52.14, 52.21
+   wake_lock, us                         model, tt and ff        1.51 to 2.63          1.99, 1.52
+   span_pm_deg, deg                      model, tt and ff        50.6 or more          50.50, 48.66
+   ====================================  ======================  ====================  ====================
+
+   The loop settles with less damping, and at tt the model follows it less
+   closely, though within its row. Both leak bench columns come from
+   ``signoff sim`` runs on 0b7635f and c90e29d. The node's DC leakage does
+   not depend on R3, and its change lies within the drift of 0.1 nA that the
+   bench prints between the halves of its window.
+
+Margin at the lock points that drift reaches
+   Every row holds with R3 of 3.3 kohm, but the model bench's margin over
+   the lock points that drift reaches from the searched band (span_pm_deg)
+   fell from 50.6 to 48.66 degrees at ff, under the 50 degrees that design
+   review R24 holds there. No five-element filter meets both targets at ff.
+   In model/loop_design.py a worst margin of 50 degrees allows R3 of about
+   2.4 kohm and 2.4 mV, and cutting C3 to 0.02 pF buys about 0.5 degrees.
+   More C1 buys margin back but lengthens the wake, which reads 2.63 us at
+   ss against its 3 us row (CI run of 6c38c41), so it was not tried. The
+   margin at the drift's lock points stays open.

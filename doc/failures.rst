@@ -1488,9 +1488,9 @@ Third pole's resistor raised to 3.3 kohm
    model's undershoot, ps                loop, tt and ff         -70.4, -82.9          -80.0, -88.7
    loop_gain_pm, deg                     gain, tt, ss and ff     53.80, 54.48, 53.94   51.92, 52.56, 52.21
    third pole, MHz                       gain, ff                37.9                  22.8
-   phase_margin, deg                     model, tt and ff        53.94 at ff           52.14, 52.21
-   wake_lock, us                         model, tt and ff        1.51 to 2.63          1.99, 1.52
-   span_pm_deg, deg                      model, tt and ff        50.6 or more          50.50, 48.66
+   phase_margin, deg                     model, tt, ss and ff    53.94 at ff           52.14, 52.56, 52.21
+   wake_lock, us                         model, tt, ss and ff    1.51 to 2.63          1.99, 2.62, 1.52
+   span_pm_deg, deg                      model, tt, ss and ff    50.6 or more          50.50, 52.56, 48.66
    ====================================  ======================  ====================  ====================
 
    The loop settles with less damping, and at tt the model follows it less

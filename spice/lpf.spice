@@ -42,8 +42,7 @@ xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
 * row at ff, which the pump's switches and amplifiers would sense. R3 and C2 divide it by about 80 at
 * ff, which leaves 1.8 mV at the pump. R3 = 3.3 kohm with C3 and the port (1.4 to 2.6 pF over the
 * window) puts the pole 8 to 13 times above the crossover at each lock point and costs about 2 degrees
-* of margin against the 2.0 kohm that left 2.9 mV. Note that the lock points that drift reaches at ff
-* keep only 48.7 degrees, so R3 must not rise further.
+* of margin against the 2.0 kohm that left 2.9 mV.
 xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=13.24
 * C3, 0.1 pF at the varactor row
 xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

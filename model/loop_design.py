@@ -26,7 +26,7 @@ ICP = 200e-6
 DELAY = 0.3e-9
 
 # Filter of spice/lpf.spice
-FILTER = {"r": 8.1e3, "c1": 52e-12, "c2": 0.7e-12, "r3": 3.3e3, "c3": 0.1e-12}
+FILTER = {"r": 8.1e3, "c1": 52e-12, "c2": 0.7e-12, "r3": 2.0e3, "c3": 0.1e-12}
 
 # Pump gain at the zero-charge point, uA
 # The loop's gain is the slope of the pump's charge against error there, not its static current.

@@ -33,17 +33,15 @@ xc1_13 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * C2
 * 0.70 pF at the pump's node. The control port and C3 behind R3 add to it at the crossover and set
-* the pole above it, so C2 is kept small, and R3 carries the attenuation of the tank's second
-* harmonic instead.
+* the pole above it, so C2 is kept small. With R3 it holds the tank's second harmonic at the pump
+* under 2 mV (0.50 pF left 2.07 mV at ff and -40 C at the window's high point).
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
 
 * Third pole
-* The varactor wells carry the tank's second harmonic, up to 140 mV peak to peak at 6.4 GHz on the
-* row at ff, which the pump's switches and amplifiers would sense. R3 and C2 divide it by about 80 at
-* ff, which leaves 1.8 mV at the pump. R3 = 3.3 kohm with C3 and the port (1.4 to 2.6 pF over the
-* window) puts the pole 8 to 13 times above the crossover at each lock point and costs about 2 degrees
-* of margin against the 2.0 kohm that left 2.9 mV.
-xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=13.24
+* The varactor wells carry the tank's common-mode second harmonic (15 to 80 mV at 6.4 GHz at the
+* row), which the pump's switches and amplifiers would sense. R3 = 2.0 kohm with C3 and the port
+* (1.4 to 2.6 pF over the window) puts the pole 15 to 22 times above the crossover at each lock point.
+xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=7.48
 * C3, 0.1 pF at the varactor row
 xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 

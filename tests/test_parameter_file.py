@@ -148,7 +148,7 @@ def test_netlist_reads_the_built_filter():
     assert abs(drawn["r"] - 8.1e3) < 0.1e3
     assert abs(drawn["c1"] - 52e-12) < 1e-12
     assert abs(drawn["c2"] - 0.73e-12) < 0.02e-12
-    assert abs(drawn["r3"] - 3.3e3) < 0.1e3
+    assert abs(drawn["r3"] - 2.0e3) < 0.1e3
     assert abs(drawn["c3"] - 0.10e-12) < 0.01e-12
 
 
@@ -177,9 +177,9 @@ def test_a_missing_value_in_the_file_fails():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=13.24", "xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=13.2x4"),
-    ("xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=13.24", "xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41"),
-    ("xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=13.24", "xr3 vctrl vtune vss sky130_fd_pr__res_xhigh_po_1p41 l=13.24"),
+    ("xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=7.48", "xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=7.4x8"),
+    ("xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=7.48", "xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41"),
+    ("xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=7.48", "xr3 vctrl vtune vss sky130_fd_pr__res_xhigh_po_1p41 l=7.48"),
     ("cwctrl vctrl vss 30f", "cwctrl vctrl vss 30q"),
     (".ends lpf", ""),
 ])
@@ -192,7 +192,7 @@ def test_a_garbled_netlist_fails(old, new):
 
 def test_a_missing_resistor_fails():
     text = LPF.read_text()
-    line = "xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=13.24\n"
+    line = "xr3 vctrl vtune vss sky130_fd_pr__res_high_po_1p41 l=7.48\n"
     assert line in text
     drawn = filter_values(text.replace(line, ""))
     assert [item.split(":")[0] for item in mismatches(record(), drawn)] == ["r3"]

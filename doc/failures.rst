@@ -1822,5 +1822,16 @@ Margin at the lock points that drift reaches
    In model/loop_design.py a worst margin of 50 degrees allows R3 of about
    2.4 kohm and 2.4 mV, and cutting C3 to 0.02 pF buys about 0.5 degrees.
    More C1 buys margin back but lengthens the wake, which reads 2.63 us at
-   ss against its 3 us row (CI run of 6c38c41), so it was not tried. The
-   margin at the drift's lock points stays open.
+   ss against its 3 us row (CI run of 6c38c41), so it was not tried.
+
+Third pole kept at 2.0 kohm
+   Design review R26 sets the target as the 6.4 GHz component at the pump's
+   node, 2 mV or less, in the same terms in which it gives 29 mV at 6.4 GHz
+   for a waveform of 58 mV peak to peak, so the target is the component's
+   amplitude, as row pump_ripple holds it. The loop bench's 2.93 mV peak to
+   peak at ff (CI run of 6c38c41) is an amplitude of 1.47 mV, within the
+   target, and the open item that compared it with 2 mV compared a peak to
+   peak figure with an amplitude. The 3.3 kohm resistor bought ripple that
+   the target does not need at the cost of R24's margin at ff, so R3 was
+   returned to 2.0 kohm (filter of 0b7635f) and the typical parameters with
+   it. The loop bench still prints ripple_mv peak to peak.

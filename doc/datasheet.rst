@@ -1137,9 +1137,7 @@ figure on the design as it stands.
        devices, 1.71 V and -40 C before the pump's buffer was widened, and the
        samples have not been run there since.
 
-Other items of the open list are measured but not mended. The closed loop's
-6.4 GHz ripple at ff reads 2.93 mV, above the 2 mV designed for (extracted, CI
-6c38c41). The pump's offset is measured with the oscillator off. The pump's up
+Other items of the open list are measured but not mended. The pump's offset is measured with the oscillator off. The pump's up
 current takes 207 to 300 ns to settle within 2% after en rises (schematic, runs
 of the pump_wake development bench at tt, ss and ff outside CI). The pump and
 the oscillator's bias diode set most of the jitter and of the 1 MHz phase

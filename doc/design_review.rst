@@ -351,7 +351,7 @@ netlists. A unit test named below runs in
        the crossover (model, CI 3ab4e89), and C2 = 0.70 pF at the pump.
      - leak bench row pump_ripple (0.33 to 1.54 mV against 2 mV, extracted,
        CI 6c38c41). loop bench, which prints ripple_mv at the pump, 0.88 to
-       2.93 mV peak to peak (loop 9ecc125), above the 2 mV designed for at
+       2.93 mV peak to peak (loop 9ecc125), an amplitude of 1.47 mV at
        ff, held by no row. The pump bench still measures its offset with the
        oscillator off, so nothing covers the ripple's effect on the offset
        outside the closed loop.
@@ -483,12 +483,17 @@ the open list or the Design failures document.
        bench prints wake_up_ns and wake_dn_ns, and no row holds them.
    * - P2
      - In the closed loop at ff the 6.4 GHz ripple at the pump's node reads
-       2.93 mV peak to peak (loop 9ecc125), above the 2 mV designed for,
-       while the leak bench reads 1.55 mV at worst.
-     - medium
-     - None yet. The third pole is not resized.
+       2.93 mV peak to peak (loop 9ecc125), while the leak bench reads 1.55
+       mV at worst, which looked like a miss of the 2 mV of R26.
+     - low
+     - None needed. The loop bench prints the component's peak to peak and
+       the leak bench its amplitude, and R26's 2 mV is an amplitude, so the
+       loop's figure is 1.47 mV. A third pole with R3 of 3.3 kohm brought it
+       to 1.77 mV peak to peak but left 48.66 degrees at the drift's lock
+       points at ff, under R24's 50, and was not kept (Design failures,
+       Ripple at the pump's node).
      - The loop bench prints ripple_mv, and no row holds it. Row
-       pump_ripple holds the leak bench's case only.
+       pump_ripple holds the leak bench's case.
    * - P3
      - The transistor loop's error still moves by 0.14 to 0.16 ps a cycle at
        the end of its 1.2 us run (loop 9ecc125), so the lock rows are taken

@@ -1139,9 +1139,7 @@ figure on the design as it stands.
 
 Other items of the open list are measured but not mended. The pump's offset is measured with the oscillator off. The pump's up
 current takes 207 to 300 ns to settle within 2% after en rises (schematic, runs
-of the pump_wake development bench at tt, ss and ff outside CI). The pump and
-the oscillator's bias diode set most of the jitter and of the 1 MHz phase
-noise. The model extends its band table in a straight line past the window. CI 6c38c41 took 37 minutes and 253.8 CPU-minutes against the 30
+of the pump_wake development bench at tt, ss and ff outside CI). The model extends its band table in a straight line past the window. CI 6c38c41 took 37 minutes and 253.8 CPU-minutes against the 30
 minutes and 180 CPU-minutes aimed for, and its loop, wake and model benches
 each took longer than their aim.
 
@@ -1220,6 +1218,15 @@ Plots
    sensitivity function and .noise (model, from the table that the model
    bench wrote in CI 3ab4e89). Drawn by ``scripts/plot_noise.py`` from the
    ``phase_noise.csv`` that the model bench writes beside its log.
+
+   The pump is the largest source of jitter in the estimate. Most of its
+   noise comes from the replica sink xmrdn, which the matching amplifier
+   copies eight times into the up source. The flicker noise of the
+   oscillator's bias diode xmref, mirrored 237 times into the tail, sets the
+   1 MHz phase noise at every corner (noise design runs at tt and ss). Both
+   rows, jitter and vco_phase_noise, are met with these sources as they are,
+   and a larger diode or an RC filter on vb would gain several dB of phase
+   noise.
 
 .. figure:: plots/prescaler_layout.png
 

@@ -1,18 +1,18 @@
-#!/usr/bin/env python3
 """Reference spur and preset settling from the pump bench's waveforms."""
 import math
 import os
-import re
-import sys
 
 FREF = 100e6
 CYCLE = (31e-9, 41e-9)
 SETTLE_BAND = 0.010
 
 
+class PostError(RuntimeError):
+    """A waveform that is missing, garbled or too short to measure."""
+
+
 def fail(message):
-    print("pump_post: " + message, file=sys.stderr)
-    sys.exit(1)
+    raise PostError(message)
 
 
 def read_columns(path, count):
@@ -34,13 +34,6 @@ def read_columns(path, count):
     if len(rows) < 10:
         fail("too few points in " + path)
     return rows
-
-
-def read_figure(log, name):
-    match = re.findall(r"^%s = ([-+0-9.eE]+)\s*$" % name, log, re.M)
-    if not match:
-        fail("no %s in run.log" % name)
-    return float(match[-1])
 
 
 def fundamental(rows, start, stop, frequency):
@@ -74,35 +67,27 @@ def settle_time(rows, target, band):
     return last
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    log_path = os.path.join(folder, "run.log")
-    if not os.path.isfile(log_path):
-        fail("missing run.log")
-    log = open(log_path, errors="replace").read()
+def report(kvco_mhz_v, target, ripple_path, preset_path):
+    """Figure lines for the spur and for the preset's settling to target."""
+    lines = []
 
     # Spur from the ripple at the reference frequency
-    kvco = read_figure(log, "kvco_mhz_v") * 1e6
-    ripple = read_columns(os.path.join(folder, "spur.txt"), 1)
+    ripple = read_columns(ripple_path, 1)
     amplitude = fundamental(ripple, CYCLE[0], CYCLE[1], FREF)
-    print("ripple_uv = %.4g" % (amplitude * 1e6))
+    lines.append("ripple_uv = %.4g" % (amplitude * 1e6))
     if amplitude <= 0:
         fail("no ripple found")
-    print("spur_dbc = %.2f" % (20 * math.log10(kvco * amplitude / (2 * FREF))))
+    lines.append("spur_dbc = %.2f" % (20 * math.log10(kvco_mhz_v * 1e6 * amplitude / (2 * FREF))))
 
     # Preset settling to mid-rail
-    target = read_figure(log, "preset_target_v")
-    preset = read_columns(os.path.join(folder, "preset.txt"), 2)
+    preset = read_columns(preset_path, 2)
     settled = settle_time(preset, target, SETTLE_BAND)
     if settled is None:
-        print("preset_settle_ns = %.1f" % (preset[-1][0] * 1e9))
-        print("preset_settled = 0")
+        lines.append("preset_settle_ns = %.1f" % (preset[-1][0] * 1e9))
+        lines.append("preset_settled = 0")
     else:
-        print("preset_settle_ns = %.1f" % (settled * 1e9))
-        print("preset_settled = 1")
-    print("preset_vctrl_v = %.4f" % preset[-1][1])
-    print("preset_vfilt_v = %.4f" % preset[-1][2])
-
-
-if __name__ == "__main__":
-    main()
+        lines.append("preset_settle_ns = %.1f" % (settled * 1e9))
+        lines.append("preset_settled = 1")
+    lines.append("preset_vctrl_v = %.4f" % preset[-1][1])
+    lines.append("preset_vfilt_v = %.4f" % preset[-1][2])
+    return lines

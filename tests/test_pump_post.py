@@ -1,7 +1,6 @@
-"""Pump bench post script"""
+"""Pump bench spur and preset measurements"""
 import math
 import os
-import subprocess
 import sys
 
 import pytest
@@ -9,8 +8,6 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import pump_post  # noqa: E402
-
-SCRIPT = os.path.join(HERE, "..", "benches", "pump_post.py")
 
 
 def sine_rows(amplitude, phase=0.3, ramp=0.0):
@@ -22,27 +19,23 @@ def sine_rows(amplitude, phase=0.3, ramp=0.0):
     return rows
 
 
-def write_case(folder, amplitude=1e-3, settle_at=200e-9, kvco=200.0):
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write("kvco_mhz_v = %g\npreset_target_v = 0.9\n" % kvco)
-    with open(os.path.join(folder, "spur.txt"), "w") as handle:
+def write_case(folder, amplitude=1e-3, settle_at=200e-9):
+    ripple = os.path.join(folder, "spur.txt")
+    preset = os.path.join(folder, "preset.txt")
+    with open(ripple, "w") as handle:
         for t, v in sine_rows(amplitude):
             handle.write(" %e %e\n" % (t, v))
-    with open(os.path.join(folder, "preset.txt"), "w") as handle:
+    with open(preset, "w") as handle:
         for index in range(1001):
             t = index * 1e-9
             vctrl = 0.9 if t > settle_at else 0.5
             vfilt = 0.9 if t > settle_at / 2 else 0.5
             handle.write(" %e %e %e %e\n" % (t, vctrl, t, vfilt))
+    return ripple, preset
 
 
-def run_script(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
-
-
-def figures(output):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+def figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
 def test_fundamental_known_amplitude():
@@ -58,13 +51,13 @@ def test_fundamental_ignores_drift():
 
 def test_spur_and_settling(tmp_path):
     print("checking the spur formula and the later of two settling times")
-    write_case(tmp_path, amplitude=1e-3, settle_at=200e-9, kvco=200.0)
-    result = run_script(tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    ripple, preset = write_case(tmp_path, amplitude=1e-3, settle_at=200e-9)
+    values = figures(pump_post.report(200.0, 0.9, ripple, preset))
     assert values["spur_dbc"] == pytest.approx(-60.0, abs=0.05)
     assert values["preset_settle_ns"] == pytest.approx(200.0, abs=1.5)
     assert values["preset_settled"] == 1
+    values = figures(pump_post.report(400.0, 0.9, ripple, preset))
+    assert values["spur_dbc"] == pytest.approx(-60.0 + 6.02, abs=0.05)
 
 
 def test_settling_takes_the_later_node(tmp_path):
@@ -77,14 +70,16 @@ def test_settling_takes_the_later_node(tmp_path):
 
 def test_missing_input_fails(tmp_path):
     print("checking a missing waveform")
-    write_case(tmp_path)
-    os.remove(os.path.join(tmp_path, "spur.txt"))
-    assert run_script(tmp_path).returncode != 0
+    ripple, preset = write_case(tmp_path)
+    os.remove(ripple)
+    with pytest.raises(pump_post.PostError):
+        pump_post.report(200.0, 0.9, ripple, preset)
 
 
 def test_garbled_input_fails(tmp_path):
     print("checking a garbled waveform")
-    write_case(tmp_path)
-    with open(os.path.join(tmp_path, "preset.txt"), "a") as handle:
+    ripple, preset = write_case(tmp_path)
+    with open(preset, "a") as handle:
         handle.write(" 1e-6 nonsense\n")
-    assert run_script(tmp_path).returncode != 0
+    with pytest.raises(pump_post.PostError):
+        pump_post.report(200.0, 0.9, ripple, preset)

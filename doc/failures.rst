@@ -1425,3 +1425,131 @@ Thirteen C1 units and R of 8.1 kohm
    met at every corner. With the last C1 unit moved to vctrl (the planted
    fault, on a copy of 2d33d7f), the gain bench at ff gave 42.3 degrees
    against the 54.0 of the model bench at ff.
+
+Pump bench time
+---------------
+
+The pump bench runs as a command bench (``benches/pump.py``) of six small
+decks, one after another, each on the corner's header and netlist. A deck
+holds only the blocks that its own analyses drive:
+
+=============  ===============================================  ==============================  ===========
+Deck           Blocks                                           Analyses                        CPU at tt
+=============  ===============================================  ==============================  ===========
+static         detector, pump, filter, two static pumps and     operating point and DC sweep    4.6 s
+               the filter resistor copy
+oscillator     oscillator in band 7, its buffer and its own     two 10 ns runs at 6 ps          3.9 s
+               bias mirror
+low, high      detector, pump and filter with the fb driver,    two 42 ns comparisons at 10 ps  25.1, 23.5 s
+               the bias mirror and the spare mirrors' loads
+mid            the same                                         three comparisons               29.9 s
+preset         the same                                         1 us at 1 ns                    2.8 s
+=============  ===============================================  ==============================  ===========
+
+The spare mirrors of the comparison and preset decks each keep a load, so that
+pbd carries the same gates and drain voltages as in the whole circuit. ibu and
+ibn each get a static pump's 20 uA diode with the gates that it drives, vb gets
+the oscillator's diode, and the buffer's ib sits at vdd, where en low leaves
+it. The second comparison of each start point alters the fb source in place of
+a reset, because a reset parses the deck and the kit's models again. Every
+transient still finds its own operating point from the .ic lines.
+
+The time step and the four comparisons of a run are kept, since either change
+moved the offsets (Bench time). Each comparison run ends 1 ns after its
+measured cycle, so it is no longer than the settling that it waits for. The
+three start points, the zero-charge run at mid-rail, the 1 us preset run (which
+has not settled at its end with ss devices at -40 C) and the 10 ns oscillator
+runs are kept as they were.
+
+Where the time went
+   ngspice's own analysis times of the old deck at tt (242 s of CPU, the deck
+   of 0b7635f run by ngspice with signoff's start-up file) were 175 s in the
+   seven comparisons (24 to 26 s each, about 4500 time points), 25 s in the two
+   oscillator runs, 5.2 s in the preset run, 5.1 s in the DC sweep and 1.4 s
+   in the operating point. The other 26 s went to the first parse and eleven
+   resets. Every analysis solved the whole circuit. A comparison without the
+   static pumps, the oscillator and its buffer, which idle there, takes 10.5
+   to 12.5 s at tt.
+
+Old and new figures
+   The old figures below come from the deck of 0b7635f and the new ones from
+   the decks of b78184b, each in a ``signoff sim`` run that ran one deck at a
+   time (sample 1 from ``--corner ss --samples 2 -j 1``). Every figure that
+   both decks draw alike agrees within these tolerances: the offsets within
+   0.015 ps, because ngspice's measures give the pin errors to 0.01 ps and the
+   mid-rail offset rests on the zero-charge run's error, kvco_mhz_v within 0.05
+   MHz/V, osc_swing_v within 1.1 mV, ripple_uv within 0.1 uV, spur_dbc within
+   0.01 dB, preset_settle_ns within 0.4 ns, and the others to their printed
+   digits. In the sample, r_filter_ohm, icp_r_v, kvco_mhz_v, osc_swing_v and
+   through kvco_mhz_v spur_dbc come from other draws (see Mismatch draws).
+
+   The runs shared the machine with other simulations, which moves the CPU
+   of a run by up to a fifth. The old deck took 269 s at ss and -40 C, 214 s
+   a run for the three runs at ss and 125 C, and 242 s at tt when ngspice ran
+   it alone. The new decks took 90.1 s at tt, 93.9 s at ss and -40 C, and
+   87.1 and 80.8 s at ss and 125 C without and with mismatch (``cpu_s``).
+
+   ================  ========  ========  =============  =============  =============  =============  ============  ============
+   Figure            tt old    tt new    ss, -40 C old  ss, -40 C new  ss, 125 C old  ss, 125 C new  sample 1 old  sample 1 new
+   ================  ========  ========  =============  =============  =============  =============  ============  ============
+   r_filter_ohm      8077.61   8077.61   8873.33        8873.33        9649.46        9649.46        9654.11       9671.97
+   icp_up_lo_ua      195.674   195.674   167.592        167.592        153.079        153.079        151.506       151.506
+   icp_up_ua         202.278   202.278   172.553        172.553        159.896        159.896        158.167       158.167
+   icp_up_hi_ua      202.572   202.572   171.897        171.897        160.298        160.298        158.475       158.475
+   icp_dn_lo_ua      193.596   193.596   167.681        167.681        153.253        153.253        152.044       152.044
+   icp_dn_ua         200.334   200.334   173.096        173.096        159.815        159.815        158.546       158.546
+   icp_dn_hi_ua      201.126   201.126   173.571        173.571        160.388        160.388        159.124       159.124
+   icp_r_v           1.62607   1.62607   1.53353        1.53353        1.54252        1.54252        1.52879       1.53162
+   kvco_mhz_v        344.7     344.7     223.95         224            314.8          314.8          315.1         314.2
+   osc_swing_v       2.48221   2.48223   3.16333        3.16438        1.65862        1.65815        1.58729       1.6947
+   pfd_mw            0.129237  0.129237  0.113069       0.113069       0.121338       0.121338       0.121418      0.121418
+   cp_mw             0.692994  0.692995  0.583993       0.583993       0.562015       0.562015       0.567879      0.567878
+   offset_low_ps     -1.26536  -1.26521  1.84364        1.8441         -0.99911       -0.998013      4.8285        4.82883
+   offset_mid_ps     -9.83588  -9.84819  -4.9475        -4.94413       -10.3145       -10.3133       -5.7781       -5.77561
+   offset_high_ps    -10.498   -10.4978  4.55214        4.55229        -10.911        -10.9099       -6.11179      -6.10983
+   offset_ps         10.498    10.4978   4.9475         4.94413        10.911         10.9099        6.11179       6.10983
+   preset_target_v   0.9       0.9       0.855          0.855          0.855          0.855          0.855         0.855
+   ripple_uv         123.5     123.6     112.9          112.8          168.7          168.8          105           105
+   spur_dbc          -73.44    -73.43    -77.97         -77.97         -71.52         -71.51         -75.63        -75.66
+   preset_settle_ns  190       189.6     1000           1000           292            292            356           356
+   preset_settled    1         1         0              0              1              1              1             1
+   preset_vctrl_v    0.8999    0.8999    0.8471         0.8471         0.8554         0.8554         0.8501        0.8501
+   preset_vfilt_v    0.8999    0.8999    0.8433         0.8433         0.8554         0.8554         0.8501        0.8501
+   ================  ========  ========  =============  =============  =============  =============  ============  ============
+
+Conditional blocks in one deck
+   The idle blocks were first left out of a single deck by ``.if`` on a
+   parameter, switched by ``alterparam`` and ``reset``. With signoff's
+   start-up file and the kit's models, ngspice 45 then stops on the model
+   cards whose parameters the typical corner file leaves undefined (``rrdl``,
+   ``cp1f`` and 43 more), as soon as the deck holds any ``.if``, even
+   ``.if (1)``. The blocks therefore went into separate decks.
+
+Oscillator run without a reset
+   The second oscillator run first followed the first with vtun altered and
+   no reset, in a deck that also held the pumps. It read 3.2406 GHz at 1.0 V
+   against 3.2169 GHz after a reset, and kvco_mhz_v 463.2 against 344.7 at
+   tt. Each oscillator run now starts from a parse of its deck.
+
+Zero-charge run without a reset
+   The mid-rail zero-charge run at first followed the two comparisons with the
+   fb source altered. Its offset read -9.779 ps against -9.836 ps in the old
+   deck at tt, while the first two runs' charges moved by under 4e-19 C (0.002
+   ps). That run now starts from a reset and reads -9.848 ps.
+
+Bare diodes on the static pumps' ib
+   The first stand-in for each static pump was its 20 uA diode alone. At ss
+   and 125 C the first comparison at the window's low end then read
+   2.8117 fC against 2.8028 fC in the whole deck, and offset_low_ps moved by
+   0.10 ps, while the other comparisons moved by 2e-18 C at most. With the
+   real static pumps in place of the diodes the charge read 2.8028 fC again,
+   and so it does with the diode and the five gates that ib drives in the
+   pump, their drains held at vdd (design runs of that comparison alone).
+   The decks now use the latter.
+
+Mismatch draws
+   A sample draws its mismatch in the order in which devices are placed. The
+   comparison, preset and static decks keep the old order ahead of every block
+   that they leave out, so their devices draw as in the old deck. The
+   oscillator deck and the filter resistor copy draw their own, so in a sample
+   kvco_mhz_v and r_filter_ohm are other draws from the same spread.

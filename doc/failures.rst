@@ -1553,3 +1553,31 @@ Mismatch draws
    that they leave out, so their devices draw as in the old deck. The
    oscillator deck and the filter resistor copy draw their own, so in a sample
    kvco_mhz_v and r_filter_ohm are other draws from the same spread.
+
+Mismatch samples at ss_cold
+   The pump bench's eight mismatch samples at ss devices and passives with
+   1.71 V and -40 C all ran (``signoff sim benches/crossings.toml pump
+   --corner ss_cold --at temp=-40 -j 1`` on b78184b, one run at a time, 1019 s
+   of CPU for the nominal run and the eight samples, with a load average of
+   about ten on the machine's eight cores). Sample 8 had stopped with a time
+   step too small in the varactor during the old deck's oscillator run,
+   before the buffer was widened. The rows spur, spur_mismatch, pump_offset and pump_offset_cold are
+   met there, spur_mismatch with -72.13 dBc at worst and the last two with
+   4.94 ps in the nominal run. No row holds the offset over mismatch, and six
+   of the eight samples read more than 10 ps at one of the window's points.
+   The table gives the offsets at the window's low, mid and high points.
+
+   ======  ======  ========  ========  =========  =======  =========  ======
+   Sample  kvco,   low,      mid,      high,      spur,    preset     CPU, s
+           MHz/V   ps        ps        ps         dBc      settled
+   ======  ======  ========  ========  =========  =======  =========  ======
+   none    224.00  1.84      -4.94     4.55       -77.97   0          94.3
+   1       220.95  12.71     1.07      11.52      -81.00   0          96.7
+   2       221.80  -4.41     -11.92    -2.44      -76.60   0          99.0
+   3       219.85  16.47     8.57      16.62      -93.43   1          103.3
+   4       229.00  -15.95    -29.96    -24.68     -72.13   0          127.3
+   5       231.25  8.35      -1.83     3.84       -81.52   1          128.3
+   6       215.85  8.69      0.56      10.92      -76.24   1          135.5
+   7       233.95  6.98      -3.31     6.27       -78.64   0          125.6
+   8       232.65  -6.82     -13.16    -4.99      -74.31   0          116.2
+   ======  ======  ========  ========  =========  =======  =========  ======

@@ -1,8 +1,6 @@
 Pump bench, static currents and filter resistor
 .include "@HEADER@"
 .include "@NETLIST@"
-.param tdf=0 tclk=2n vic={vdd/2} vck={vdd} enl={vdd} prl=0
-.include "@CORE@"
 .include "@STATIC@"
 .options method=trap reltol=1e-4
 
@@ -11,7 +9,6 @@ set num_threads=1
 
 * Read the supply and the filter resistor
 op
-set vd = $&v(vdd)
 let vmid = v(vdd)/2
 set vmid = $&vmid
 let vlo = vmid - 0.45

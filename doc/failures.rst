@@ -1431,19 +1431,21 @@ Pump bench time
 
 The pump bench runs as a command bench (``benches/pump.py``) of six small
 decks, one after another, each on the corner's header and netlist. A deck
-holds only the blocks that its own analyses drive:
+holds only the blocks that its own analyses drive. The CPU below comes from
+a ``signoff sim`` run of d2d2a55 at tt, made right after a run of the old
+deck (see Old and new figures):
 
 =============  ===============================================  ==============================  ===========
 Deck           Blocks                                           Analyses                        CPU at tt
 =============  ===============================================  ==============================  ===========
-static         detector, pump, filter, two static pumps and     operating point and DC sweep    4.6 s
+static         two static pumps with their bias mirror, and     operating point and DC sweep    1.1 s
                the filter resistor copy
-oscillator     oscillator in band 7, its buffer and its own     two 10 ns runs at 6 ps          3.9 s
+oscillator     oscillator in band 7, its buffer and its own     two 10 ns runs at 6 ps          5.0 s
                bias mirror
-low, high      detector, pump and filter with the fb driver,    two 42 ns comparisons at 10 ps  25.1, 23.5 s
+low, high      detector, pump and filter with the fb driver,    two 42 ns comparisons at 10 ps  24.5, 24.6 s
                the bias mirror and the spare mirrors' loads
-mid            the same                                         three comparisons               29.9 s
-preset         the same                                         1 us at 1 ns                    2.8 s
+mid            the same                                         three comparisons               40.6 s
+preset         the same                                         1 us at 1 ns                    3.2 s
 =============  ===============================================  ==============================  ===========
 
 The spare mirrors of the comparison and preset decks each keep a load, so that
@@ -1473,33 +1475,38 @@ Where the time went
 
 Old and new figures
    The old figures below come from the deck of 0b7635f and the new ones from
-   the decks of b78184b, each in a ``signoff sim`` run that ran one deck at a
+   the decks of d2d2a55, each in a ``signoff sim`` run that ran one deck at a
    time (sample 1 from ``--corner ss --samples 2 -j 1``). Every figure that
    both decks draw alike agrees within these tolerances: the offsets within
    0.015 ps, because ngspice's measures give the pin errors to 0.01 ps and the
    mid-rail offset rests on the zero-charge run's error, kvco_mhz_v within 0.05
    MHz/V, osc_swing_v within 1.1 mV, ripple_uv within 0.1 uV, spur_dbc within
    0.01 dB, preset_settle_ns within 0.4 ns, and the others to their printed
-   digits. In the sample, r_filter_ohm, icp_r_v, kvco_mhz_v, osc_swing_v and
-   through kvco_mhz_v spur_dbc come from other draws (see Mismatch draws).
+   digits. In the sample, the static currents, icp_r_v, r_filter_ohm,
+   kvco_mhz_v, osc_swing_v and through kvco_mhz_v spur_dbc come from other
+   draws (see Mismatch draws).
 
-   The runs shared the machine with other simulations, which moves the CPU
-   of a run by up to a fifth. The old deck took 269 s at ss and -40 C, 214 s
-   a run for the three runs at ss and 125 C, and 242 s at tt when ngspice ran
-   it alone. The new decks took 90.1 s at tt, 93.9 s at ss and -40 C, and
-   87.1 and 80.8 s at ss and 125 C without and with mismatch (``cpu_s``).
+   The runs shared the machine with other simulations, and a run's CPU grows
+   with the machine's load. Run one after the other at tt, with a load
+   average of 4 to 5 on the eight cores, the old deck took 262 s and the new
+   decks 102 s (user and system time of ``signoff sim``, 99.2 s of it in the
+   bench's own ``cpu_s``). In the runs of the table the old deck took 269 s
+   at ss and -40 C and 214 s a run at ss and 125 C, and the new decks 103 to
+   131 s with a load average of about 6 to 8. Runs of the decks of 4970bf9
+   and b78184b, whose static deck still held the detector, pump and filter,
+   took 80.8 to 93.9 s with less load beside them.
 
    ================  ========  ========  =============  =============  =============  =============  ============  ============
    Figure            tt old    tt new    ss, -40 C old  ss, -40 C new  ss, 125 C old  ss, 125 C new  sample 1 old  sample 1 new
    ================  ========  ========  =============  =============  =============  =============  ============  ============
-   r_filter_ohm      8077.61   8077.61   8873.33        8873.33        9649.46        9649.46        9654.11       9671.97
-   icp_up_lo_ua      195.674   195.674   167.592        167.592        153.079        153.079        151.506       151.506
-   icp_up_ua         202.278   202.278   172.553        172.553        159.896        159.896        158.167       158.167
-   icp_up_hi_ua      202.572   202.572   171.897        171.897        160.298        160.298        158.475       158.475
-   icp_dn_lo_ua      193.596   193.596   167.681        167.681        153.253        153.253        152.044       152.044
-   icp_dn_ua         200.334   200.334   173.096        173.096        159.815        159.815        158.546       158.546
-   icp_dn_hi_ua      201.126   201.126   173.571        173.571        160.388        160.388        159.124       159.124
-   icp_r_v           1.62607   1.62607   1.53353        1.53353        1.54252        1.54252        1.52879       1.53162
+   r_filter_ohm      8077.61   8077.61   8873.33        8873.33        9649.46        9649.46        9654.11       9643.88
+   icp_up_lo_ua      195.674   195.674   167.592        167.592        153.079        153.079        151.506       152.138
+   icp_up_ua         202.278   202.278   172.553        172.553        159.896        159.896        158.167       158.961
+   icp_up_hi_ua      202.572   202.572   171.897        171.897        160.298        160.298        158.475       159.416
+   icp_dn_lo_ua      193.596   193.596   167.681        167.681        153.253        153.253        152.044       156.031
+   icp_dn_ua         200.334   200.334   173.096        173.096        159.815        159.815        158.546       162.773
+   icp_dn_hi_ua      201.126   201.126   173.571        173.571        160.388        160.388        159.124       163.358
+   icp_r_v           1.62607   1.62607   1.53353        1.53353        1.54252        1.54252        1.52879       1.55138
    kvco_mhz_v        344.7     344.7     223.95         224            314.8          314.8          315.1         314.2
    osc_swing_v       2.48221   2.48223   3.16333        3.16438        1.65862        1.65815        1.58729       1.6947
    pfd_mw            0.129237  0.129237  0.113069       0.113069       0.121338       0.121338       0.121418      0.121418
@@ -1520,8 +1527,8 @@ Old and new figures
 Conditional blocks in one deck
    The idle blocks were first left out of a single deck by ``.if`` on a
    parameter, switched by ``alterparam`` and ``reset``. With signoff's
-   start-up file and the kit's models, ngspice 45 then stops on the model
-   cards whose parameters the typical corner file leaves undefined (``rrdl``,
+   start-up file and the kit's models at tt, ngspice 45 then stops on the
+   model cards whose parameters that corner leaves undefined (``rrdl``,
    ``cp1f`` and 43 more), as soon as the deck holds any ``.if``, even
    ``.if (1)``. The blocks therefore went into separate decks.
 
@@ -1549,10 +1556,14 @@ Bare diodes on the static pumps' ib
 
 Mismatch draws
    A sample draws its mismatch in the order in which devices are placed. The
-   comparison, preset and static decks keep the old order ahead of every block
-   that they leave out, so their devices draw as in the old deck. The
-   oscillator deck and the filter resistor copy draw their own, so in a sample
-   kvco_mhz_v and r_filter_ohm are other draws from the same spread.
+   comparison and preset decks keep the old order ahead of every block that
+   they leave out, so their devices draw as in the old deck. The static and
+   oscillator decks draw their own, so in a sample the static currents,
+   icp_r_v, r_filter_ohm, kvco_mhz_v and osc_swing_v are other draws from the
+   same spread. With the detector, pump and filter ahead of the static pumps,
+   the static deck drew the old currents exactly (b78184b), but in design
+   runs of that deck at tt it took 6.9 s of CPU against 1.5 s without them,
+   so they were left out.
 
 Mismatch samples at ss_cold
    The pump bench's eight mismatch samples at ss devices and passives with

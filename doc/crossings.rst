@@ -49,8 +49,10 @@ window's high point against the 10 ps row. One of the eight mismatch samples
 of the pump bench stopped with a time step too small in the varactor during
 the bench's own Kvco run. The offset was mended in the pump's buffer and is
 held by the row pump_offset_cold (see the design failures, Charge pump). The
-mismatch samples have not been rerun and stand open in ``signoff/pending``
-(``crossing-pump-ss-cold``). div_range met its 3.6 GHz at
+eight mismatch samples were rerun there with the split pump bench on b78184b
+and all ran, with the spur at -72.13 dBc at worst and the offset at worst
+29.96 ps in one sample, which no row holds (see the design failures, Mismatch
+samples at ss_cold). div_range met its 3.6 GHz at
 ss_passive_low with no margin at the bench's 0.1 GHz resolution.
 
 .. include:: crossings_table.rst

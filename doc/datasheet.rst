@@ -1130,12 +1130,6 @@ figure on the design as it stands.
      - |exc_max| mV at ss, |exc_ff| mV at ff (extracted, CI 6c38c41)
      - The pump's up source comes on 90 to 120 ns after en_cp rises, so the
        error builds up before the loop answers it.
-   * - mismatch at slow and cold
-     - spur and offset rows
-     - not rerun
-     - One of the eight mismatch samples of the pump bench stopped at ss
-       devices, 1.71 V and -40 C before the pump's buffer was widened, and the
-       samples have not been run there since.
 
 Other items of the open list are measured but not mended. The pump's offset is measured with the oscillator off. The pump's up
 current takes 207 to 300 ns to settle within 2% after en rises (schematic, runs

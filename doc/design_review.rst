@@ -451,9 +451,8 @@ netlists. A unit test named below runs in
        narrower than an eighth of the output centres the offset over the
        window.
      - pump bench at ss and -40 C, row pump_offset_cold (4.95 ps against
-       10 ps, extracted, CI 6c38c41). The eight mismatch samples were not
-       rerun at that crossing, so nothing covers that case, and it stays in
-       the open list (P6).
+       10 ps, extracted, CI 6c38c41). The eight mismatch samples at that
+       crossing were rerun on b78184b and all ran (P6).
 
 Findings of the project's own
 -----------------------------
@@ -528,8 +527,13 @@ the open list or the Design failures document.
        varactor during the bench's own Kvco run (``make crossings``, before
        the buffer was widened).
      - medium
-     - The buffer was widened for R31. The samples were not rerun.
-     - Nothing covers it. The case stays in the open list.
+     - The buffer was widened for R31, and the oscillator runs in a deck of
+       its own in the split pump bench.
+     - The eight samples rerun at that crossing on b78184b (``signoff sim``
+       of benches/crossings.toml) all ran and met spur, spur_mismatch,
+       pump_offset and pump_offset_cold (Design failures, Mismatch samples
+       at ss_cold). The offset over mismatch reaches 29.96 ps there, and no
+       row holds it.
    * - P7
      - The flicker noise of the oscillator's bias diode, mirrored into the
        tail, sets the 1 MHz phase noise at every corner (noise design runs).

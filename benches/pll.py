@@ -416,7 +416,7 @@ def measure_step_inputs(corner, folder, code):
     temp = float(corner["temp"])
     volts, up, down = tables.pump_currents(corner, folder)
     lpf = tables.filter_values(corner, folder)
-    table, _ = tables.band_table(corner, folder, temps=(temp,))
+    table, _, _ = tables.band_table(corner, folder, temps=(temp,), full=(code,))
     parameters = replace(Parameters.typical(), vdd=float(corner["vdd"]), window=None, preset_v=None, compliance=None,
                          band_table=table, pump_v=volts, pump_up=up, pump_dn=down, **lpf)
     volts = lock_voltage(parameters, code, temp)
@@ -586,7 +586,7 @@ def gain_bench(corner, folder):
         found = pool.submit(detector.measure, corner, folder, False)
         volts, up, down = tables.pump_currents(corner, folder)
         lpf = tables.filter_values(corner, folder)
-        table, _ = tables.band_table(corner, folder, temps=(temp,))
+        table, _, _ = tables.band_table(corner, folder, temps=(temp,))
         found = found.result()
     print(f"cpu_blocks_s = {tables.cpu_seconds():.1f}", flush=True)
 

@@ -7,13 +7,13 @@ from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from gopril.run import BenchError, fill, ngspice
 from model.parameters import BANDS, TEMPS, BandTable, Parameters
 from model.port import PortFit
 
 RUNS_AT_ONCE = 2
-FINE_POINTS = 7
 LINE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 # The band search holds the filter in preset, so a bare port serves it until the port is measured
@@ -67,13 +67,6 @@ def run_deck(folder, name, template, values):
     return ngspice(place, name, fill(template, values))
 
 
-def run_all(jobs):
-    """Run (folder, name, template, values) jobs, two at a time, and return their logs in order."""
-    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
-        futures = [pool.submit(run_deck, *job) for job in jobs]
-        return [future.result() for future in futures]
-
-
 # Band table
 # The table's points are counted from 4.5 ns, while the tank's amplitude and bias nodes still settle,
 # so one long run a temperature measures how far that count lies from the settled tank's.
@@ -81,6 +74,13 @@ DRIFT_CODE = 8
 DRIFT_STOP = 50e-9
 DRIFT_FROM = 40e-9
 DRIFT_PERIODS = 28
+
+# Curve points, from mid-rail, besides mid-rail itself and the two rails
+# The plant clamps vctrl at the rails, not at the window, so the curve is measured out to them.
+CURVE_OFFSETS = (-0.45, -0.15, 0.15, 0.45)
+GRID_POINTS = 91
+# The twelfth rise from 4.5 ns comes before this down to 2.67 GHz
+POINT_STOP = 9e-9
 
 
 def drift_commands(vdd):
@@ -101,22 +101,6 @@ def drift_commands(vdd):
     return "\n".join(lines)
 
 
-def band_drift(corner, folder, temps):
-    """Settled frequency less the table's early count, in Hz, at each temperature."""
-    vdd = float(corner["vdd"])
-    temps = sorted(temps)
-    jobs = [(folder, f"band_drift_{temp:+.0f}".replace("+", "p").replace("-", "m"), "model/band.sp",
-             {"HEADER": header_at(corner, folder, temp), "NETLIST": corner["netlist"], "POINTS": drift_commands(vdd)})
-            for temp in temps]
-    drift = {}
-    for temp, log in zip(temps, run_all(jobs)):
-        early, settled = drift_from_log(log)
-        drift[temp] = settled - early
-        print(f"band {DRIFT_CODE} at mid-rail and {temp:g} C: {early / 1e9:.6f} GHz counted from 4.5 ns, "
-              f"{settled / 1e9:.6f} GHz from {DRIFT_FROM * 1e9:.0f} ns", flush=True)
-    return drift
-
-
 def drift_from_log(log):
     """The early and the settled frequency of a drift run, in Hz."""
     early, settled = one_value(log, "band_early") * 1e9, one_value(log, "band_settled") * 1e9
@@ -134,7 +118,7 @@ def band_commands(points, vdd):
         for bit in range(4):
             lines.append(f"alter vb{bit} dc = {((code >> bit) & 1) * vdd:.4f}")
         lines.append(f"alter vtune dc = {volts:.5f}")
-        lines.append("tran 5p 9.5n 0 5p")
+        lines.append(f"tran 5p {POINT_STOP:.2e} 0 5p")
         lines.append("let vd = v(outp) - v(outn)")
         lines.append("meas tran tfirst when vd=0 rise=1 from=4.5n")
         lines.append("meas tran tlast when vd=0 rise=12 from=4.5n")
@@ -144,64 +128,163 @@ def band_commands(points, vdd):
     return "\n".join(lines)
 
 
-def band_runs(corner, folder, stage, requests, drift=None):
-    """Frequencies in Hz for {temp: [(code, vctrl), ...]}, one deck a temperature, each moved by drift[temp]."""
-    vdd = float(corner["vdd"])
-    jobs = []
-    temps = sorted(requests)
-    for temp in temps:
-        values = {"HEADER": header_at(corner, folder, temp), "NETLIST": corner["netlist"],
-                  "POINTS": band_commands(requests[temp], vdd)}
-        jobs.append((folder, f"{stage}_{temp:+.0f}".replace("+", "p").replace("-", "m"), "model/band.sp", values))
-    logs = run_all(jobs) if jobs else []
-    result = {}
-    for temp, log in zip(temps, logs):
-        found = read_values(log, "band_point")
-        if len(found) != len(requests[temp]) or any(len(row) != 1 for row in found):
-            raise BenchError(f"{Path(log).name}: {len(found)} frequencies for {len(requests[temp])} points")
-        hertz = [row[0] * 1e9 for row in found]
-        if not all(1e9 < value < 10e9 for value in hertz):
-            raise BenchError(f"{Path(log).name}: a frequency outside 1 to 10 GHz")
-        shift = drift[temp] if drift else 0.0
-        result[temp] = {point: value + shift for point, value in zip(requests[temp], hertz)}
-    return result
+def points_from_log(log, points):
+    """Frequencies in Hz of the band_point lines, one for each point asked for."""
+    found = read_values(log, "band_point")
+    if len(found) != len(points) or any(len(row) != 1 for row in found):
+        raise BenchError(f"{Path(log).name}: {len(found)} frequencies for {len(points)} points")
+    hertz = [row[0] * 1e9 for row in found]
+    if not all(1e9 < value < 10e9 for value in hertz):
+        raise BenchError(f"{Path(log).name}: a frequency outside 1 to 10 GHz")
+    return dict(zip(points, hertz))
+
+
+def deck_name(stage, temp):
+    return f"{stage}_{temp:+.0f}".replace("+", "p").replace("-", "m")
+
+
+def search_trials(frequency, fref=100e6, divide=32):
+    """The band search's trials, keeping a bit while the count is 257 or less.
+
+    frequency(code) gives the band's mid-rail frequency. Returns the kept code and the trial codes.
+    """
+    code, trials = 0, []
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        trials.append(trial)
+        if int(frequency(trial) * 256 / (divide * fref)) <= 257:
+            code = trial
+    return code, trials
 
 
 def search_code(mid_rail, fref=100e6, divide=32):
     """The band search on mid-rail frequencies, keeping a bit while the count is 257 or less."""
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if int(mid_rail[trial] * 256 / (divide * fref)) <= 257:
-            code = trial
-    return code
+    return search_trials(lambda code: mid_rail[code], fref, divide)[0]
 
 
-def band_table(corner, folder, temps=TEMPS):
-    """Every band at mid-rail at each temperature, and a fine curve for the bands that the search picks."""
+def fill_bands(measured):
+    """Mid-rail frequencies of all bands from some of them, with 1/f^2 linear in the four bits.
+
+    The bank adds to the tank's capacitance, so 1/f^2 is a constant plus one term a bit. Measured
+    bands keep their own values. The search's trials and code 0 always fix all five terms.
+    """
+    codes = sorted(measured)
+    rows = np.array([[1.0] + [(code >> bit) & 1 for bit in range(4)] for code in codes])
+    if np.linalg.matrix_rank(rows) < 5:
+        raise BenchError(f"bands {codes} do not fix every bit's share of the tank")
+    inverse = np.array([1 / measured[code] ** 2 for code in codes])
+    terms, *_ = np.linalg.lstsq(rows, inverse, rcond=None)
+    filled = {}
+    for code in range(BANDS):
+        if code in measured:
+            filled[code] = float(measured[code])
+        else:
+            row = np.array([1.0] + [(code >> bit) & 1 for bit in range(4)])
+            filled[code] = float(1 / np.sqrt(row @ terms))
+    return filled
+
+
+def dense_curve(volts, hertz, vdd, points=GRID_POINTS):
+    """A measured curve on an even grid from rail to rail, by a cubic spline through its points."""
+    volts = np.asarray(volts, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if volts.size < 4 or np.any(np.diff(volts) <= 0):
+        raise BenchError(f"a band curve needs four or more rising vctrl points, not {volts.size}")
+    grid = np.linspace(0.0, vdd, points)
+    return grid, CubicSpline(volts, hertz)(grid)
+
+
+def shifted_curve(hertz, donor_middle, middle):
+    """A band's curve from a neighbour's, moved in 1/f^2 so that it passes through its own mid-rail value.
+
+    The bank's capacitance adds to the varactors', so a band's shape follows its neighbour's
+    better this way than by a shift in frequency.
+    """
+    hertz = np.asarray(hertz, dtype=float)
+    return 1 / np.sqrt(1 / hertz ** 2 + 1 / middle ** 2 - 1 / donor_middle ** 2)
+
+
+def measure_temperature(corner, folder, temp, full=()):
+    """Drift, the search's trials, code 0 and the searched band's curve at one temperature.
+
+    Returns the settled mid-rail frequency of each measured band, the curve points of each band in
+    full and of the searched band, and the searched code.
+    """
     vdd = float(corner["vdd"])
     middle = vdd / 2
-    drift = band_drift(corner, folder, temps)
-    mid = band_runs(corner, folder, "band_mid", {temp: [(code, middle) for code in range(BANDS)] for temp in temps},
-                    drift)
+    header = header_at(corner, folder, temp)
 
-    # Choose the bands that the search picks at each temperature
-    reach = set()
-    for temp in temps:
-        reach.add(search_code({code: mid[temp][(code, middle)] for code in range(BANDS)}))
-    volts = [vdd / 2 - 0.45 + 0.9 * k / (FINE_POINTS - 1) for k in range(FINE_POINTS)]
-    fine_points = [(code, v) for code in sorted(reach) for v in volts if abs(v - middle) > 1e-9]
-    fine = band_runs(corner, folder, "band_fine", {temp: fine_points for temp in temps}, drift)
+    def run(stage, points):
+        values = {"HEADER": header, "NETLIST": corner["netlist"], "POINTS": band_commands(points, vdd)}
+        return points_from_log(run_deck(folder, deck_name(stage, temp), "model/band.sp", values), points)
 
+    # Count band 8 early and settled; the early count is the search's first trial
+    values = {"HEADER": header, "NETLIST": corner["netlist"], "POINTS": drift_commands(vdd)}
+    early, settled = drift_from_log(run_deck(folder, deck_name("band_drift", temp), "model/band.sp", values))
+    drift = settled - early
+    print(f"band {DRIFT_CODE} at mid-rail and {temp:g} C: {early / 1e9:.6f} GHz counted from 4.5 ns, "
+          f"{settled / 1e9:.6f} GHz from {DRIFT_FROM * 1e9:.0f} ns", flush=True)
+    mid = {DRIFT_CODE: settled}
+
+    # Run the search's trials one at a time
+    def trial(code):
+        if code not in mid:
+            mid[code] = run(f"band_trial{code:02d}", [(code, middle)])[(code, middle)] + drift
+        return mid[code]
+
+    code, trials = search_trials(trial)
+    print(f"search at {temp:g} C: trials {trials}, band {code}", flush=True)
+
+    # Measure code 0 and the curves out to the rails
+    volts = [0.0, *(middle + offset for offset in CURVE_OFFSETS), vdd]
+    curved = sorted({code, *full})
+    points = [(band, middle) for band in sorted({0, *curved}) if band not in mid]
+    points += [(band, v) for band in curved for v in volts]
+    found = {point: value + drift for point, value in run("band_curves", points).items()}
+    mid |= {band: found[(band, v)] for band, v in found if v == middle}
+    curves = {band: sorted([(middle, mid[band])] + [(v, found[(band, v)]) for v in volts]) for band in curved}
+    return mid, curves, code
+
+
+def table_from_measured(measured, vdd):
+    """The band table from each temperature's mid-rail values and curves.
+
+    Every band is given on the same rail-to-rail grid: a band with its own curve from a spline
+    through it, any other from the nearest band with a curve, moved to its own mid-rail value.
+    """
+    middle = vdd / 2
     curves = {}
-    for temp in temps:
-        for code in range(BANDS):
-            pairs = [(middle, mid[temp][(code, middle)])]
-            if code in reach:
-                pairs += [(v, fine[temp][(code, v)]) for v in volts if abs(v - middle) > 1e-9]
-            pairs.sort()
-            curves[(code, float(temp))] = ([v for v, _ in pairs], [f for _, f in pairs])
-    return BandTable(curves, tuple(float(temp) for temp in temps)), sorted(reach)
+    for temp, (mid, measured_curves, _) in measured.items():
+        filled = fill_bands(mid)
+        shapes = {band: dense_curve(*zip(*pairs), vdd) for band, pairs in measured_curves.items()}
+        for band in range(BANDS):
+            donor = min(shapes, key=lambda other: (abs(other - band), other))
+            grid, hertz = shapes[donor]
+            if band != donor:
+                donor_middle = float(np.interp(middle, grid, hertz))
+                hertz = shifted_curve(hertz, donor_middle, filled[band])
+            curves[(band, float(temp))] = (tuple(map(float, grid)), tuple(map(float, hertz)))
+    return BandTable(curves, tuple(float(temp) for temp in sorted(measured)))
+
+
+def band_table(corner, folder, temps=TEMPS, full=()):
+    """The band table at each temperature, the searched bands, and the points measured for it.
+
+    Each temperature's runs go on one after another, two temperatures at a time. full names bands
+    that get their own curve besides the searched one.
+    """
+    vdd = float(corner["vdd"])
+    temps = sorted(float(temp) for temp in temps)
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = {temp: pool.submit(measure_temperature, corner, folder, temp, tuple(full)) for temp in temps}
+        measured = {temp: future.result() for temp, future in futures.items()}
+    table = table_from_measured(measured, vdd)
+    reach = sorted({code for _, _, code in measured.values()})
+    record = {f"{temp:g}": {"mid_rail_hz": {str(band): value for band, value in sorted(mid.items())},
+                            "curves_hz": {str(band): pairs for band, pairs in sorted(curves.items())},
+                            "searched": code}
+              for temp, (mid, curves, code) in measured.items()}
+    return table, reach, record
 
 
 # Pump
@@ -316,7 +399,7 @@ def measure_all(corner, folder, base=None):
         bias = pool.submit(bias_start, corner, folder)
         oscillator, bias = oscillator.result(), bias.result()
         restart = divider_restart(corner, folder)
-    table, reach = band_table(corner, folder)
+    table, reach, measured = band_table(corner, folder)
 
     volts, up, down = pump
     parameters = replace(
@@ -325,5 +408,5 @@ def measure_all(corner, folder, base=None):
         r=lpf["r"], c1=lpf["c1"], c2=lpf["c2"], r3=lpf["r3"], c3=lpf["c3"],
         osc_start_s=oscillator, bias_start_s=bias,
         restart_phase_s=restart[0], restart_spread_s=restart[1],
-        sources={"corner": corner.get("corner"), "bands_in_reach": reach})
+        sources={"corner": corner.get("corner"), "bands_in_reach": reach, "band_points": measured})
     return parameters.check(), cpu_seconds() - before

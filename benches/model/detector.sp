@@ -185,7 +185,8 @@ let base = zero - shift
 
 * Find where pwin rises each way
 * Each run has two comparisons at the zero-charge point around six steps of each sign, 3.5 ns apart,
-* and pwin is sampled before the next comparison. Two more runs divide the bracket where it rose.
+* and pwin is sampled before the next comparison. A second run divides the bracket where it rose, which
+* leaves each threshold within 10 ps.
 if $full = 1
   alterparam per = 3.5n
   set lo0 = 0
@@ -194,7 +195,7 @@ if $full = 1
   set hi1 = 700e-12
   set lowzero = 1
   let run = 0
-  while run < 3
+  while run < 2
     set run = $&run
     let w0 = $hi0 - $lo0
     let w1 = $hi1 - $lo1

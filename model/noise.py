@@ -25,7 +25,7 @@ TAIL = ("xvco.xmtail", "xvco.xmref", "xbiasref", "xbiasvb")
 # current enters the tank through the pair's imbalance and changes sign with it over the cycle.
 COMMON = ("xvco.xbsw", "xvco.xrb1", "xvco.xrb2", "xvco.xrb3")
 
-KICKS = 20
+KICKS = 14
 PUSH = 100e-6                # current into the tail node for the pushing run, 2% of the tail
 PUSH_STOP = 40e-9            # the pushing still creeps by about 10% between 20 and 40 ns
 KICK_CHARGE = 10e-15

@@ -1,4 +1,6 @@
-"""Tests of the filter sizing from the pump's gain"""
+"""Tests of the filter sizing from the measured design points"""
+
+import json
 
 import pytest
 
@@ -8,10 +10,29 @@ from model.port import PortFit
 
 PORT = PortFit(cp=1.5e-12, cs=0.0, rs=1.0, gain=1.0, tau=0.0)
 PLAIN = {"r": 8.5e3, "c1": 60e-12, "c2": 0.7e-12, "r3": 0.0, "c3": 0.0}
+BUILT = {"r": 8.3e3, "c1": 53e-12, "c2": 0.75e-12, "r3": 2.05e3, "c3": 0.11e-12}
 
 
 def plain_loop(design, gain):
     return Loop(pump_gain=gain, kvco=300e6, r=design["r"], c1=design["c1"], c2=design["c2"], port=PORT)
+
+
+def point_record(corner="tt", temp=27.0, gain=200e-6, scale=1.0, kvco=300e6):
+    """A design-point file as the port_design bench writes it, with the filter at scale times BUILT."""
+    port = {"cp": 1.5e-12, "cs": 0.4e-12, "rs": 20e3, "gain": 0.99, "tau": 1.2e-9}
+    return {"header": {"bench": "port_design", "corner": corner, "commit": "known answer"},
+            "corner": corner, "temp_c": temp, "pump_gain_a": gain, "pfd_delay_s": 275e-12,
+            "filter": {name: value * scale for name, value in BUILT.items()}, "band": 8,
+            "points": [{"name": "lock", "vctrl": 0.92, "kvco": kvco, "port": port}]}
+
+
+def write_records(folder, records):
+    paths = []
+    for index, record in enumerate(records):
+        path = folder / f"points_{index}.json"
+        path.write_text(json.dumps(record))
+        paths.append(path)
+    return paths
 
 
 @pytest.mark.parametrize("ratio", [1.85, 0.8])
@@ -32,27 +53,55 @@ def test_rescale_without_room_for_c2_fails():
         loop_design.rescaled(PLAIN, -1.0, 1.5e-12)
 
 
-def test_gain_ratio_against_the_corner_currents():
-    currents = {corner: loop_design.ICP / loop_design.RESISTOR[corner] for corner in ("tt", "ss", "ff")}
-    gains = {corner: 1.8 * current for corner, current in currents.items()}
-    assert loop_design.gain_ratio(gains) == pytest.approx(1.8, rel=1e-9)
-    gains["ss"] *= 8
-    assert loop_design.gain_ratio(gains) == pytest.approx(3.6, rel=1e-9)
+def test_each_file_scales_the_filter_by_its_own_measured_values(tmp_path):
+    print("a corner whose filter reads 1.2 times the tt file's: the design is scaled by 1.2")
+    paths = write_records(tmp_path, [point_record(), point_record("ss", 125.0, 180e-6, 1.2)])
+    records = loop_design.load_points(paths)
+    slow = next(record for record in records if record["corner"] == "ss")
+    assert slow["scale"]["r"] == pytest.approx(1.2) and slow["scale"]["c1"] == pytest.approx(1.2)
+    _, _, kvco, fit = slow["points"][0]
+    loop = loop_design.loop_at(slow, kvco, fit, PLAIN)
+    assert loop.r == pytest.approx(1.2 * PLAIN["r"]) and loop.c1 == pytest.approx(1.2 * PLAIN["c1"])
+    assert loop.pump_gain == pytest.approx(180e-6) and loop.delay == pytest.approx(275e-12)
+    assert loop.kvco == pytest.approx(300e6) and loop.port.cs == pytest.approx(0.4e-12)
 
 
-def test_pump_gain_from_the_command_line():
-    gains = loop_design.gains_from("tt=220, ff=240")
-    assert gains["tt"] == pytest.approx(220e-6) and gains["ff"] == pytest.approx(240e-6)
-    assert gains["ss"] == pytest.approx(loop_design.PUMP_GAIN["ss"] * 1e-6)
-    for bad in ("xx=200", "tt=-5", "tt=abc", "tt"):
-        with pytest.raises(ValueError):
-            loop_design.gains_from(bad)
+def test_gain_ratio_against_the_current_that_follows_the_resistor(tmp_path):
+    print("gains 1.8 times the current at each corner, whose resistor reads 1.0, 1.129 and 0.86")
+    scales = {"tt": 1.0, "ss": 1.129, "ff": 0.86}
+    records = [point_record(corner, 27.0, 1.8 * loop_design.ICP / scale, scale) for corner, scale in scales.items()]
+    loaded = loop_design.load_points(write_records(tmp_path, records))
+    assert loop_design.gain_ratio(loaded) == pytest.approx(1.8, rel=1e-9)
+    records[1]["pump_gain_a"] *= 8
+    loaded = loop_design.load_points(write_records(tmp_path, records))
+    assert loop_design.gain_ratio(loaded) == pytest.approx(3.6, rel=1e-9)
 
 
-def test_the_built_filter_at_the_static_current_holds_the_margin():
-    print("the design points at the static current and at 1.8 times it")
-    gains = {corner: loop_design.ICP / loop_design.RESISTOR[corner] for corner in ("tt", "ss", "ff")}
-    margin, low, high = loop_design.evaluate(loop_design.FILTER, gains)
-    assert margin > 50 and 1.5e6 < low < high < 3e6
-    margin, low, high = loop_design.evaluate(loop_design.FILTER, {key: 1.8 * value for key, value in gains.items()})
-    assert margin < 50 and high > 3e6
+def test_a_higher_measured_gain_widens_the_loop(tmp_path):
+    low = loop_design.load_points(write_records(tmp_path, [point_record(gain=200e-6)]))
+    high = loop_design.load_points(write_records(tmp_path, [point_record(gain=400e-6)]))
+    _, low_fc, _ = loop_design.evaluate(loop_design.FILTER, low)
+    _, high_fc, _ = loop_design.evaluate(loop_design.FILTER, high)
+    assert 1.5 < high_fc / low_fc < 2.5
+
+
+@pytest.mark.parametrize("change", ["no_reference", "twice", "garbled", "negative_gain", "no_points", "missing"])
+def test_missing_or_garbled_design_points_fail(tmp_path, change):
+    records = [point_record(), point_record("ss", 125.0)]
+    if change == "no_reference":
+        records = records[1:]
+    elif change == "twice":
+        records[1] = point_record()
+    elif change == "garbled":
+        del records[1]["filter"]["c1"]
+    elif change == "negative_gain":
+        records[1]["pump_gain_a"] = -200e-6
+    elif change == "no_points":
+        records[1]["points"] = []
+    paths = write_records(tmp_path, records)
+    if change == "missing":
+        paths.append(tmp_path / "missing.json")
+    with pytest.raises(loop_design.DesignError):
+        loop_design.load_points(paths)
+    with pytest.raises(loop_design.DesignError):
+        loop_design.load_points([])

@@ -143,8 +143,8 @@ def deck_name(stage, temp):
     return f"{stage}_{temp:+.0f}".replace("+", "p").replace("-", "m")
 
 
-def search_trials(frequency, fref=100e6, divide=32):
-    """The band search's trials, keeping a bit while the count is 257 or less.
+def search_trials(frequency, fref=100e6, divide=32, limit=257):
+    """The band search's trials, keeping a bit while the count is limit or less.
 
     frequency(code) gives the band's mid-rail frequency. Returns the kept code and the trial codes.
     """
@@ -152,7 +152,7 @@ def search_trials(frequency, fref=100e6, divide=32):
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
         trials.append(trial)
-        if int(frequency(trial) * 256 / (divide * fref)) <= 257:
+        if int(frequency(trial) * 256 / (divide * fref)) <= limit:
             code = trial
     return code, trials
 
@@ -232,8 +232,12 @@ def measure_temperature(corner, folder, temp, full=()):
             mid[code] = run(f"band_trial{code:02d}", [(code, middle)])[(code, middle)] + drift
         return mid[code]
 
+    # Take the trials of a count one higher too
+    # The plant's counter reads the frequency's whole count or one more, by the phase at the gate, so
+    # its search can leave this one's path at any bit.
     code, trials = search_trials(trial)
-    print(f"search at {temp:g} C: trials {trials}, band {code}", flush=True)
+    _, more = search_trials(trial, limit=256)
+    print(f"search at {temp:g} C: trials {trials}, band {code}, trials one count higher {more}", flush=True)
 
     # Measure code 0 and the curves out to the rails
     volts = [0.0, *(middle + offset for offset in CURVE_OFFSETS), vdd]

@@ -119,3 +119,13 @@ def test_a_short_or_garbled_band_log_fails(tmp_path, text):
         points_from_log(log, [(8, 0.9), (9, 0.9)])
     with pytest.raises((BenchError, FileNotFoundError)):
         points_from_log(tmp_path / "missing.log", [(8, 0.9)])
+
+
+def test_a_count_one_higher_takes_the_other_path():
+    print("band 8 counts 257: kept at the limit, dropped when the counter reads one more")
+    frequencies = {band: 3.0e9 + band * 25e6 for band in range(BANDS)}
+    frequencies[8] = 257.5 * 12.5e6
+    code, trials = search_trials(frequencies.get)
+    lower, other = search_trials(frequencies.get, limit=256)
+    assert code == 8 and trials[:2] == [8, 12]
+    assert lower == 7 and other == [8, 4, 6, 7]

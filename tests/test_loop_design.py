@@ -1,6 +1,7 @@
 """Tests of the filter sizing from the measured design points"""
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +9,7 @@ from model import loop_design
 from model.openloop import Loop, crossover, phase_margin
 from model.port import PortFit
 
+CASES = Path(__file__).parent / "cases" / "loop_design"
 PORT = PortFit(cp=1.5e-12, cs=0.0, rs=1.0, gain=1.0, tau=0.0)
 PLAIN = {"r": 8.5e3, "c1": 60e-12, "c2": 0.7e-12, "r3": 0.0, "c3": 0.0}
 BUILT = {"r": 8.3e3, "c1": 53e-12, "c2": 0.75e-12, "r3": 2.05e3, "c3": 0.11e-12}
@@ -105,3 +107,18 @@ def test_missing_or_garbled_design_points_fail(tmp_path, change):
         loop_design.load_points(paths)
     with pytest.raises(loop_design.DesignError):
         loop_design.load_points([])
+
+
+def test_the_built_filter_holds_the_margin_at_the_measured_design_points():
+    print("design points of port_design runs at tt, ss at 125 C and ff at -40 C, kept as case files")
+    records = loop_design.load_points(sorted(CASES.glob("*.json")))
+    assert {(record["corner"], record["temp"]) for record in records} == {("tt", 27.0), ("ss", 125.0), ("ff", -40.0)}
+    assert all(record["header"]["bench"] == "port_design" for record in records)
+    margin, low, high = loop_design.evaluate(loop_design.FILTER, records)
+    assert margin > 50 and 1.5e6 < low < high < 3e6
+
+    # A gain 1.8 times the measured one, as the pump's changeover once gave, breaks the loop
+    for record in records:
+        record["gain"] *= 1.8
+    margin, low, high = loop_design.evaluate(loop_design.FILTER, records)
+    assert margin < 50 and high > 3e6

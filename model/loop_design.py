@@ -197,7 +197,8 @@ def evaluate(design, records):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("files", nargs="*", type=Path,
-                        help=f"design-point files of the port_design bench (default: every {POINT_FILE} in build/signoff)")
+                        help=f"the port_design bench's design-point files (default: every {POINT_FILE} in "
+                             "build/signoff)")
     parser.add_argument("--measure", action="store_true", help="measure the design points at signoff's corner")
     parser.add_argument("--rescale", action="store_true",
                         help="also size the filter for the gain's ratio to the current it was sized for")

@@ -81,6 +81,8 @@ CURVE_OFFSETS = (-0.45, -0.15, 0.15, 0.45)
 GRID_POINTS = 91
 # The twelfth rise from 4.5 ns comes before this down to 2.67 GHz
 POINT_STOP = 9e-9
+# The search keeps a bit while its count is this or less
+SEARCH_LIMIT = 257
 
 
 def drift_commands(vdd):
@@ -109,23 +111,122 @@ def drift_from_log(log):
     return early, settled
 
 
+def point_lines(levels, volts):
+    """Control lines that count one point from its own operating point into the vector fghz."""
+    lines = ["reset"]
+    lines += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(levels)]
+    lines += [f"alter vtune dc = {volts:.5f}",
+              f"tran 5p {POINT_STOP:.2e} 0 5p",
+              "let vd = v(outp) - v(outn)",
+              "meas tran tfirst when vd=0 rise=1 from=4.5n",
+              "meas tran tlast when vd=0 rise=12 from=4.5n",
+              "let fghz = 11/(tlast - tfirst)*1e-9"]
+    return lines
+
+
 def band_commands(points, vdd):
     """Control lines that measure the frequency at each (code, vctrl) from its own operating point."""
     lines = []
     for index, (code, volts) in enumerate(points):
         lines.append(f"* point {index}: band {code}, vctrl {volts:.4f} V")
-        lines.append("reset")
-        for bit in range(4):
-            lines.append(f"alter vb{bit} dc = {((code >> bit) & 1) * vdd:.4f}")
-        lines.append(f"alter vtune dc = {volts:.5f}")
-        lines.append(f"tran 5p {POINT_STOP:.2e} 0 5p")
-        lines.append("let vd = v(outp) - v(outn)")
-        lines.append("meas tran tfirst when vd=0 rise=1 from=4.5n")
-        lines.append("meas tran tlast when vd=0 rise=12 from=4.5n")
-        lines.append("let fghz = 11/(tlast - tfirst)*1e-9")
-        lines.append("echo band_point = $&fghz")
-        lines.append("destroy all")
+        lines += point_lines([f"{((code >> bit) & 1) * vdd:.4f}" for bit in range(4)], volts)
+        lines += ["echo band_point = $&fghz", "destroy all"]
     return "\n".join(lines)
+
+
+def search_commands(vdd, volts, full, fref=100e6, divide=32):
+    """Control lines for one temperature: the drift run, the search, code 0 and the searched band's curve.
+
+    The search runs in ngspice on the drift-corrected counts, so that its trials share the drift run's
+    deck. Every point after the drift run is echoed as band_at = code, vctrl, GHz. Bands in full
+    other than the searched one get their curve too.
+    """
+    middle = vdd / 2
+    scale = 256 / (divide * fref) * 1e9
+    searched = [f"(floor($code/{1 << bit}) - 2*floor($code/{2 << bit}))*{vdd:.4f}" for bit in range(4)]
+    searched_levels = [f"$&lv{bit}" for bit in range(4)]
+    lines = [drift_commands(vdd),
+             "let shift = settled - early",
+             'set shift = "$&shift"',
+             f"let counted = floor(settled*{scale:.6g})",
+             f"echo band_count = {DRIFT_CODE} $&counted",
+             "set code = 0",
+             f"if counted <= {SEARCH_LIMIT}",
+             f"  set code = {DRIFT_CODE}",
+             "end",
+             "destroy all",
+             "* the other three trials",
+             "foreach bit 4 2 1",
+             "  let trial = $code + $bit",
+             '  set trial = "$&trial"']
+    trial_levels = [f"(floor($trial/{1 << bit}) - 2*floor($trial/{2 << bit}))*{vdd:.4f}" for bit in range(4)]
+    lines += [f"  let lv{bit} = {level}" for bit, level in enumerate(trial_levels)]
+    lines += ["  " + line for line in point_lines(searched_levels, middle)]
+    lines += [f"  echo band_at = $trial {middle:.5f} $&fghz",
+              f"  let counted = floor((fghz + $shift)*{scale:.6g})",
+              "  echo band_count = $trial $&counted",
+              f"  if counted <= {SEARCH_LIMIT}",
+              "    set code = $trial",
+              "  end",
+              "  destroy all",
+              "end",
+              "* code 0"]
+    lines += point_lines(["0"] * 4, middle)
+    lines += [f"echo band_at = 0 {middle:.5f} $&fghz", "destroy all", "* the searched band's curve"]
+    for v in volts:
+        lines += [f"let lv{bit} = {level}" for bit, level in enumerate(searched)]
+        lines += point_lines(searched_levels, v)
+        lines += [f"echo band_at = $code {v:.5f} $&fghz", "destroy all"]
+    for band in sorted(set(full)):
+        lines.append(f"if $code <> {band}")
+        for v in [middle, *volts] if band != 0 else volts:
+            lines += ["  " + line for line in point_lines([f"{((band >> bit) & 1) * vdd:.4f}" for bit in range(4)], v)]
+            lines += [f"  echo band_at = {band} {v:.5f} $&fghz", "  destroy all"]
+        lines.append("end")
+    return "\n".join(lines)
+
+
+def searched_from_log(log, vdd, volts, full, fref=100e6, divide=32):
+    """The drift run's counts, every band_at point in Hz before the drift correction, and the searched code.
+
+    The search is replayed on the points, and a log whose search or points disagree with it fails.
+    """
+    early, settled = drift_from_log(log)
+    drift = settled - early
+    rows = read_values(log, "band_at")
+    if not rows or any(len(row) != 3 for row in rows):
+        raise BenchError(f"{Path(log).name}: band_at lines are missing or garbled")
+    wanted = [vdd / 2, *volts]
+    found = {}
+    for code, at, ghz in rows:
+        nearest = min(wanted, key=lambda v: abs(v - at))
+        if code != int(code) or not 0 <= code < BANDS or abs(nearest - at) > 1e-4 or not 1 < ghz < 10:
+            raise BenchError(f"{Path(log).name}: band_at {code:g} {at:g} {ghz:g} is garbled")
+        found[(int(code), nearest)] = ghz * 1e9
+    mid = {DRIFT_CODE: settled} | {code: hertz + drift for (code, v), hertz in found.items() if v == wanted[0]}
+
+    # Replay the search on ngspice's counts, each checked against the frequency's own
+    # A count within a thousandth of a whole number can round either way between the two.
+    counts = read_values(log, "band_count")
+    if len(counts) != 4 or any(len(row) != 2 for row in counts):
+        raise BenchError(f"{Path(log).name}: {len(counts)} band_count lines, not four")
+    code, trials = 0, []
+    for bit, (band, counted) in zip((3, 2, 1, 0), counts):
+        trial = code | (1 << bit)
+        if band != trial or trial not in mid:
+            raise BenchError(f"{Path(log).name}: trial {band:g} where the search tries band {trial}")
+        exact = mid[trial] * 256 / (divide * fref)
+        if int(exact) != counted and abs(exact - round(exact)) > 1e-3:
+            raise BenchError(f"{Path(log).name}: band {trial} counts {counted:g} in ngspice and {exact:.4f} here")
+        trials.append(trial)
+        if counted <= SEARCH_LIMIT:
+            code = trial
+    curved = sorted({code, *full})
+    missing = [(band, v) for band in curved for v in volts if (band, v) not in found] + \
+        [(0, wanted[0])] * (0 not in mid)
+    if missing:
+        raise BenchError(f"{Path(log).name}: points {missing} of band {code}'s search are missing")
+    return early, settled, found, code, trials
 
 
 def points_from_log(log, points):
@@ -143,7 +244,7 @@ def deck_name(stage, temp):
     return f"{stage}_{temp:+.0f}".replace("+", "p").replace("-", "m")
 
 
-def search_trials(frequency, fref=100e6, divide=32, limit=257):
+def search_trials(frequency, fref=100e6, divide=32, limit=SEARCH_LIMIT):
     """The band search's trials, keeping a bit while the count is limit or less.
 
     frequency(code) gives the band's mid-rail frequency. Returns the kept code and the trial codes.
@@ -213,40 +314,33 @@ def measure_temperature(corner, folder, temp, full=()):
     vdd = float(corner["vdd"])
     middle = vdd / 2
     header = header_at(corner, folder, temp)
+    volts = [0.0, *(middle + offset for offset in CURVE_OFFSETS), vdd]
 
-    def run(stage, points):
-        values = {"HEADER": header, "NETLIST": corner["netlist"], "POINTS": band_commands(points, vdd)}
-        return points_from_log(run_deck(folder, deck_name(stage, temp), "model/band.sp", values), points)
-
-    # Count band 8 early and settled; the early count is the search's first trial
-    values = {"HEADER": header, "NETLIST": corner["netlist"], "POINTS": drift_commands(vdd)}
-    early, settled = drift_from_log(run_deck(folder, deck_name("band_drift", temp), "model/band.sp", values))
+    # Run the drift run, the search, code 0 and the curves in one deck
+    values = {"HEADER": header, "NETLIST": corner["netlist"], "POINTS": search_commands(vdd, volts, full)}
+    log = run_deck(folder, deck_name("band_search", temp), "model/band.sp", values)
+    early, settled, found, code, trials = searched_from_log(log, vdd, volts, full)
     drift = settled - early
     print(f"band {DRIFT_CODE} at mid-rail and {temp:g} C: {early / 1e9:.6f} GHz counted from 4.5 ns, "
           f"{settled / 1e9:.6f} GHz from {DRIFT_FROM * 1e9:.0f} ns", flush=True)
-    mid = {DRIFT_CODE: settled}
-
-    # Run the search's trials one at a time
-    def trial(code):
-        if code not in mid:
-            mid[code] = run(f"band_trial{code:02d}", [(code, middle)])[(code, middle)] + drift
-        return mid[code]
+    found = {point: value + drift for point, value in found.items()}
+    mid = {DRIFT_CODE: settled} | {band: value for (band, v), value in found.items() if v == middle}
 
     # Take the trials of a count one higher too
     # The plant's counter reads the frequency's whole count or one more, by the phase at the gate, so
     # its search can leave this one's path at any bit.
-    code, trials = search_trials(trial)
-    _, more = search_trials(trial, limit=256)
-    print(f"search at {temp:g} C: trials {trials}, band {code}, trials one count higher {more}", flush=True)
+    def trial(band):
+        if band not in mid:
+            points = [(band, middle)]
+            mid[band] = points_from_log(run_deck(folder, deck_name(f"band_trial{band:02d}", temp), "model/band.sp",
+                                                 {"HEADER": header, "NETLIST": corner["netlist"],
+                                                  "POINTS": band_commands(points, vdd)}), points)[points[0]] + drift
+        return mid[band]
 
-    # Measure code 0 and the curves out to the rails
-    volts = [0.0, *(middle + offset for offset in CURVE_OFFSETS), vdd]
-    curved = sorted({code, *full})
-    points = [(band, middle) for band in sorted({0, *curved}) if band not in mid]
-    points += [(band, v) for band in curved for v in volts]
-    found = {point: value + drift for point, value in run("band_curves", points).items()}
-    mid |= {band: found[(band, v)] for band, v in found if v == middle}
-    curves = {band: sorted([(middle, mid[band])] + [(v, found[(band, v)]) for v in volts]) for band in curved}
+    _, more = search_trials(trial, limit=SEARCH_LIMIT - 1)
+    print(f"search at {temp:g} C: trials {trials}, band {code}, trials one count higher {more}", flush=True)
+    curves = {band: sorted([(middle, mid[band])] + [(v, found[(band, v)]) for v in volts])
+              for band in sorted({code, *full})}
     return mid, curves, code
 
 

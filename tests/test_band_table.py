@@ -1,12 +1,14 @@
 """Tests of the band table's search, fill and curves"""
 
+import subprocess
+
 import numpy as np
 import pytest
 
 from gopril.run import BenchError
 from model.parameters import BANDS
-from model.tables import (dense_curve, fill_bands, points_from_log, search_trials, shifted_curve,
-                          table_from_measured)
+from model.tables import (dense_curve, fill_bands, points_from_log, search_commands, search_trials,
+                          searched_from_log, shifted_curve, table_from_measured)
 
 HENRY = 2e-9
 FIXED = 0.972e-12
@@ -129,3 +131,79 @@ def test_a_count_one_higher_takes_the_other_path():
     lower, other = search_trials(frequencies.get, limit=256)
     assert code == 8 and trials[:2] == [8, 12]
     assert lower == 7 and other == [8, 4, 6, 7]
+
+
+# A stand-in for the band deck: a sine whose frequency follows the band levels and vctrl
+STAND_IN = """Band search stand-in
+vcore vdd 0 1.8
+vtune tune 0 0.9
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+bosc outp 0 v = 0.5*sin(2*3.14159265358979*(3.003e9 + 25e6*(v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3))/1.8
++ + 200e6*(v(tune) - 0.9))*time)
+rout outn 0 1k
+.control
+set num_threads=1
+{commands}
+.endc
+.end
+"""
+
+
+def run_stand_in(tmp_path, commands):
+    deck = tmp_path / "search.sp"
+    deck.write_text(STAND_IN.format(commands=commands))
+    log = tmp_path / "search.log"
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0
+    return log
+
+
+def test_the_search_runs_in_ngspice_as_in_python(tmp_path):
+    print("a sine at 3.003 GHz plus 25 MHz a code and 200 MHz/V: the search keeps band 8")
+    vdd = 1.8
+    volts = [0.0, 0.45, 0.75, 1.05, 1.35, 1.8]
+    log = run_stand_in(tmp_path, search_commands(vdd, volts, full=(7,)))
+    early, settled, found, code, trials = searched_from_log(log, vdd, volts, (7,))
+    assert settled == pytest.approx(3.203e9, abs=2e4) and early == pytest.approx(3.203e9, abs=2e4)
+    assert code == 8 and trials == [8, 12, 10, 9]
+    assert found[(0, 0.9)] == pytest.approx(3.003e9, abs=2e4)
+    for v in volts:
+        assert found[(8, v)] == pytest.approx(3.203e9 + 200e6 * (v - 0.9), abs=2e4)
+        assert found[(7, v)] == pytest.approx(3.178e9 + 200e6 * (v - 0.9), abs=2e4)
+
+
+COUNTS = ["8 256", "12 264", "10 260", "9 258"]
+POINTS = ["12 0.9 3.303", "10 0.9 3.253", "9 0.9 3.228", "0 0.9 3.003", "8 0.0 3.023", "8 1.8 3.383"]
+
+
+def band_at_log(tmp_path, rows, counts=COUNTS):
+    log = tmp_path / "band.log"
+    log.write_text("band_early = 3.203\nband_settled = 3.203\n" + "".join(f"band_count = {row}\n" for row in counts)
+                   + "".join(f"band_at = {row}\n" for row in rows))
+    return log
+
+
+def test_a_search_log_without_a_trial_or_a_curve_point_fails(tmp_path):
+    volts = [0.0, 1.8]
+    assert searched_from_log(band_at_log(tmp_path, POINTS), 1.8, volts, ())[3] == 8
+    for rows in (POINTS[1:], POINTS[:-1], POINTS[:-2] + ["9 0.0 3.04", "9 1.8 3.4"], POINTS + ["8 0.5 3.1"],
+                 POINTS + ["8.5 0.9 3.2"], POINTS[:-1] + ["8 1.8 3.x"]):
+        with pytest.raises(BenchError):
+            searched_from_log(band_at_log(tmp_path, rows), 1.8, volts, ())
+
+
+def test_a_search_log_whose_counts_disagree_fails(tmp_path):
+    print("band 9 at 3.228 GHz counts 258.24: ngspice's 257 or a trial out of order must fail")
+    for counts in (COUNTS[:3] + ["9 257"], COUNTS[:3], ["8 256", "4 250", "10 260", "9 258"]):
+        with pytest.raises(BenchError):
+            searched_from_log(band_at_log(tmp_path, POINTS, counts), 1.8, [0.0, 1.8], ())
+
+
+def test_a_count_on_a_whole_number_follows_ngspice(tmp_path):
+    print("band 9 at exactly 258 counts: ngspice's 257 keeps it, and band 9's curve is then the one measured")
+    rows = ["12 0.9 3.303", "10 0.9 3.253", "9 0.9 3.225", "0 0.9 3.003", "9 0.0 3.045", "9 1.8 3.405"]
+    log = band_at_log(tmp_path, rows, COUNTS[:3] + ["9 257"])
+    assert searched_from_log(log, 1.8, [0.0, 1.8], ())[3] == 9

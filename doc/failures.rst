@@ -1425,3 +1425,170 @@ Thirteen C1 units and R of 8.1 kohm
    met at every corner. With the last C1 unit moved to vctrl (the planted
    fault, on a copy of 2d33d7f), the gain bench at ff gave 42.3 degrees
    against the 54.0 of the model bench at ff.
+
+Model bench time, second pass
+-----------------------------
+
+One pass of the model bench took 428, 388 and 423 s of CPU at tt, ss and ff in
+the clean-clone CI run of 6c38c41, and 429.5 s in a ``signoff sim`` run at tt
+on 0b7635f on this machine at a load of about 6, so a run at that load compares
+with CI. The bench's own decks, rerun one by one at tt, took 1.9 to 2.1 s for a
+band point in a deck of several (a deck's start adds 0.5 to 1.5 s), 10.6 s for
+a 50 ns drift run, 115 s for the detector, 16.5 s for the divider restart, 10.9
+s for the oscillator start, 17 to 18 s for the edge noise (12.2 s of it the
+transient) and 7.3 s for a pushing run.
+
+Band table from the search's trials
+   The table measured every band at mid-rail at each temperature and every band
+   that the search could pick at seven points of the window, 102 points at tt.
+   Each temperature now runs one deck: its drift run, whose early count is band
+   8's mid-rail point and the search's first trial, then the search's other
+   three trials, code 0, and the searched band at both rails and at 0.15 and
+   0.45 V either side of mid-rail, 10 points and the drift run. The search runs
+   in ngspice on the drift-corrected counts, so that the trials need no deck of
+   their own, and the script replays it on the echoed counts and fails when
+   they disagree. The plant's counter reads a band's whole count or one more,
+   by the phase at the gate, so the trials of the search that drops a bit
+   counting 257 are measured too (band 9 at 125 C at tt, which the plant's
+   search keeps there). The other bands' mid-rail frequencies follow from the
+   inverse square of the frequency linear in the four bits, which the trials
+   and code 0 always fix, and each other band's curve is the nearest measured
+   curve moved in the inverse square of the frequency to its own mid-rail
+   value. On the table of the CI run, the fit from the trials and code 0 missed
+   the bands that it left out by 0.2, 0.6 and 0.1 MHz (median) and 1.0, 1.9 and
+   0.3 MHz at worst at tt, ss and ff. Those bands are only counted by a search
+   that the passing cases never start. Band 8's curve moved to band 9 at tt
+   missed it by 0.4 MHz within 0.15 V of mid-rail and 0.9 MHz at the window's
+   ends, against 1.1 and 2.5 MHz for the plain shift in frequency that single
+   points took before. On the CI run's parameters at tt and ss, with only one
+   band's curve kept at each temperature, the model gave cold start, wake and
+   ramp figures within 0.01 us and no drop, and bandwidth and margin within
+   0.7% and 0.12 degrees.
+
+Band table past the window (model-table-edges)
+   The model extended each curve in a straight line past the window out to the
+   rails, where the plant clamps vctrl. A design run of band 8 at tt at 25
+   points from rail to rail counted 3.054 GHz at 0 V and 3.380 GHz at 1.8 V,
+   where the straight line gave 2.997 and 3.429 GHz, 57 and 49 MHz off, because
+   the varactors flatten outside the window. A cubic spline through the seven
+   points now measured follows that run within 0.5 MHz over the window, 2.5 MHz
+   out to the rails and 3.4 MHz/V in Kvco near mid-rail, and every band is
+   given on 91 points from rail to rail, which the plant interpolates as
+   before. Five points (0, 0.6, 0.9, 1.2 and 1.8 V) missed by 5.7 MHz inside
+   the window and were not kept. That design run, and the bench's own decks run
+   by a script outside signoff, counted band 8 at mid-rail 1.8 MHz higher than
+   the same decks run by the bench under ``signoff sim`` (3.19799 against
+   3.19617 GHz at tt and 27 C), and the detector's slope gave 210.2 against
+   215.4 uA. The cause was not found, so figures of decks run outside signoff
+   are compared only with each other here, and the shape of the 25-point run,
+   not its frequencies, chose the curve points.
+
+Kvco at the lock point
+   The table's search keeps a bit at a count of 257 from the frequency alone,
+   while the plant's counter can read 258 from the same frequency, so the
+   searched band's curve is not always the one that the plant locks on (at tt
+   and 27 C the table measured band 9 and the plant locked on band 8, at ff
+   and -40 C band 7 against band 6). Kvco at the lock point is now the
+   spline's slope there, where it was the slope of a 0.15 V segment. It read
+   335.7, 350.5 and 284.1 MHz/V at tt, ss and ff against 334.1, 348.7 and
+   268.3. At ff the lock point lies 17 mV below mid-rail, where the old
+   segments' slopes were 268 and 309 MHz/V on either side of mid-rail, so the
+   old figure was the low one.
+
+Detector and noise decks
+   The detector's pwin thresholds now come from two runs in place of three,
+   which leaves each within 10 ps, and its charge sweep leaves out the points
+   at 150 ps either way, because the charge runs within 1% of a straight line
+   from 60 to 300 ps. On the CI run's parameters the model gave the same cold
+   start, wake and ramp figures at tt, ss and ff with pwin moved 60 ps either
+   way and without the 150 ps points. The oscillator's ISF now comes from 14
+   kicks in place of 20: on the kicked run at tt the fit to the first 14 lies
+   within 2.3% of the fit to all 20 at every phase, and its mean square within
+   0.8%.
+
+Cuts tried and not kept
+   A maximum step of 40 ps in place of 10 ps in the detector's runs halved
+   their time points and saved about a quarter of the CPU, but moved the
+   zero-charge point at tt from +9.90 to -1.14 ps. The edge-noise deck at 5
+   points a decade in place of 10 took as long, because its transient takes
+   most of it, and a 20 ps maximum step in that transient moved the stages'
+   slopes by up to 20%. Leaving out the slope points at 4 ps either way moved
+   the pump's gain by 1.5% at tt and 3.3% at ss. The mid-rail frequencies at
+   -40 and 125 C, taken from 27 C and moved by band 8's change in the inverse
+   square of the frequency, missed by up to 6 MHz, and one drift run for all
+   three temperatures would miss by up to 2 MHz (the drift reads +1.65, -0.28
+   and -0.78 MHz at ss at -40, 27 and 125 C), so each temperature keeps its own
+   trials and drift run.
+
+The model bench's figures (model on schematic with the drawn prescaler), before
+in the clean-clone CI run of 6c38c41 and after in ``signoff sim`` runs on
+f8be5fa, which gave every figure of the runs on 3691153 and 9aa1c75:
+
+====================  =========  =========  =========  =========  =========  =========
+Figure                tt before  tt after   ss before  ss after   ff before  ff after
+====================  =========  =========  =========  =========  =========  =========
+cold_lock_us          13.05      13.04      13.38      13.38      13.37      13.42
+wake_lock_us          1.99       1.99       2.63       2.63       1.51       1.56
+ramp_lock_drops       0          0          0          0          0          0
+ramp_band_changes     0          0          0          0          0          0
+bw_mhz                2.5454     2.5563     2.5323     2.5436     2.1221     2.2307
+pm_deg                54.005     53.931     54.484     54.393     53.937     53.497
+span_bw_low_mhz       2.1999     2.2343     1.9237     1.8994     1.7521     1.8389
+span_bw_high_mhz      2.7728     2.7826     2.5323     2.5436     2.7757     2.7625
+span_pm_deg           52.443     52.374     54.484     54.393     50.647     50.736
+closed_bw_mhz         4.5104     4.5317     4.4812     4.5029     3.6885     3.9022
+kvco_mhz_v            334.07     335.73     348.67     350.48     268.27     284.13
+vlock_v               0.9169     0.9169     0.8136     0.8135     0.9273     0.9284
+jitter_ps             0.3772     0.3780     0.6291     0.6306     0.4019     0.4076
+jitter_oscillator_ps  0.0658     0.0653     0.0967     0.0968     0.2034     0.1992
+jitter_pump_ps        0.3234     0.3241     0.5754     0.5769     0.3198     0.3277
+jitter_filter_ps      0.1776     0.1781     0.2262     0.2269     0.1301     0.1345
+jitter_edges_ps       0.0431     0.0433     0.0638     0.0640     0.0302     0.0309
+vco_pn_1mhz_dbc       -119.26    -119.31    -116.81    -116.77    -108.54    -108.36
+====================  =========  =========  =========  =========  =========  =========
+
+Every other printed figure (band_code, pfd_delay_ps, pfd_offset_ps,
+osc_start_ns, bias_start_us, restart_phase_ns, wake_start_phase_ns, icp_ua,
+pump_gain_ua, capacitance_ratio and third_pole_mhz) read the same, within 0.01
+in its last digit. At tt and ss every figure lies within 0.8% of the old one,
+the span's crossover within 1.6%, and the lock points of the cold starts,
+wakes and ramps within 2.2 mV. At ff the bandwidth, the closed-loop point and
+the jitter follow Kvco at the lock point (above).
+
+The CPU of a pass moved far more with the machine's state than with the
+changes, so every run is listed with the load average at its start. The old
+bench (0b7635f) took 429.5 s at tt at a load of about 6 and 523.5 s at a load
+of 13, against 428.1, 387.7 and 423.0 s at tt, ss and ff in CI 6c38c41.
+
+=========  ======  ======  ======  ===========================================
+Files of   tt, s   ss, s   ff, s   Load at the start
+=========  ======  ======  ======  ===========================================
+3691153    277.3   288.1   276.2   about 6 to 7
+9aa1c75    242.4   238.3   297.3   about 6, 6 and 12
+f8be5fa    330.1   319.1   355.5   about 6 (10 over 5 minutes), 6 and 6
+f8be5fa    308.1                   13
+=========  ======  ======  ======  ===========================================
+
+The band decks alone, run one after another at 27 C on the ss files, took 30.3
+and 37.4 s as the drift run, three trial decks and the curve deck of 9aa1c75,
+and 28.8 and 29.3 s as the one deck of f8be5fa. In the runs at a load of about
+6 the pass took 238 to 297 s a corner, 0.55 to 0.7 of the old bench's 429.5 s.
+The three runs of f8be5fa at the same load took 319 to 356 s with every deck
+slower (the detector and port 109 s at ff against 77 s), so a pass under 300 s
+is not shown for every state of the machine, and the open item stays until CI
+gives its figure.
+
+Filter design from typed-in gains (loop-design-typed-gain)
+   model/loop_design.py sized the filter from pump gains typed in from model
+   bench runs on 9a80023 (209.3, 182.4 and 260.7 uA at tt, ss and ff), which
+   had drifted from the CI run's 215.4, 173.1 and 259.8 uA, and from typed-in
+   design points, resistor and capacitor ratios and detector delay. The
+   port_design bench now writes its measurements to design_points.json: the
+   pump's gain at the zero-charge point, the detector's delay, the filter as
+   measured at its corner and temperature, and the searched band's lock point
+   and span ends with their ports. The script reads those files and scales the
+   filter at each by its measured values against the tt file at 27 C. On the
+   files of port_design runs at tt, at ss and 125 C and at ff and -40 C (on
+   9aa1c75, kept as test cases), the built filter gives 53.4 degrees at worst
+   and 1.64 to 2.60 MHz over the nine lock points and span ends (schematic
+   inputs, model).

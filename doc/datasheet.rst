@@ -1133,7 +1133,7 @@ figure on the design as it stands.
 
 Other items of the open list are measured but not mended. The pump's offset is measured with the oscillator off. The pump's up
 current takes 207 to 300 ns to settle within 2% after en rises (schematic, runs
-of the pump_wake development bench at tt, ss and ff outside CI). The model extends its band table in a straight line past the window. CI 6c38c41 took 37 minutes and 253.8 CPU-minutes against the 30
+of the pump_wake development bench at tt, ss and ff outside CI). CI 6c38c41 took 37 minutes and 253.8 CPU-minutes against the 30
 minutes and 180 CPU-minutes aimed for, and its loop, wake and model benches
 each took longer than their aim.
 

@@ -333,8 +333,9 @@ netlists. A unit test named below runs in
      - medium
      - Benches share no results, so the model and loop benches each measure
        their own blocks at the corner. The loop bench measures only what the
-       step needs, and the model bench takes 7-point curves only for the
-       bands that the search picks. The noise estimate finds the edge stages'
+       step needs, and the model bench measures, at each temperature, only
+       the band search's trials, code 0 and one 7-point curve from rail to
+       rail, and fits the other bands from them. The noise estimate finds the edge stages'
        trip points in a deck of its own. The faults are aimed at short
        benches, and c1_unit_on_vctrl now reruns the short gain bench in place
        of the model bench.
@@ -548,11 +549,13 @@ the open list or the Design failures document.
        run.
      - low
      - The plant now follows a temperature ramp during a run, with its band
-       table interpolated between the tables at -40, 27 and 125 C. The
-       straight-line extension past the window stays.
+       table interpolated between the tables at -40, 27 and 125 C. Each band
+       is now given from rail to rail by a spline through a 7-point curve
+       measured out to both rails (Design failures, Band table past the
+       window).
      - The logic bench's ramp cases ramp_from_cold and ramp_from_hot cover
-       the plant's moving table. Nothing covers the extension past the
-       window, which stays open (open item model-table-edges).
+       the plant's moving table, and the unit tests of the band table
+       (tests/test_band_table.py) its rail-to-rail grid.
    * - P9
      - The temperature ramps run in the model with the logic's rules written
        in Python, and the logic bench has no ramp case on the RTL.

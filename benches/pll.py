@@ -502,25 +502,41 @@ def time_domain(parameters, temp):
     spread = parameters.restart_spread_s
     phases = [parameters.restart_phase_s + spread * k / 2 for k in (-1, 0, 1)]
     cases = sequence.wake_cases(parameters, bands, phases)
+
+    # Add the other band that the search can keep where a count sits at its limit
     for chosen_at in bands:
-        for wake_at in bands:
-            pair = [case for case in cases if case["chosen_at"] == chosen_at and case["wake_at"] == wake_at]
-            case = max(pair, key=lambda case: case["seconds"])
-            print(f"wake: band {case['band']:04b} chosen at {chosen_at:g} C, wake at {wake_at:g} C, "
-                  f"worst start phase {case['phase_s'] * 1e9:.2f} ns: {case['seconds'] * 1e6:.3f} us, "
-                  f"lock point {(case['vctrl'] - middle) * 1e3:+.1f} mV from mid-rail")
+        for band in sequence.searchable_bands(parameters, chosen_at):
+            if band == bands[chosen_at]:
+                continue
+            for wake_at in bands:
+                for phase in phases:
+                    loop, seconds = sequence.wake(parameters, band, wake_at, phase)
+                    cases.append({"band": band, "chosen_at": chosen_at, "wake_at": wake_at, "phase_s": phase,
+                                  "seconds": seconds, "vctrl": loop.trace.vctrl[-1]})
+
+    for chosen_at in bands:
+        for band in sorted({case["band"] for case in cases if case["chosen_at"] == chosen_at}):
+            for wake_at in bands:
+                pair = [case for case in cases
+                        if case["chosen_at"] == chosen_at and case["band"] == band and case["wake_at"] == wake_at]
+                case = max(pair, key=lambda case: case["seconds"])
+                print(f"wake: band {band:04b} chosen at {chosen_at:g} C, wake at {wake_at:g} C, "
+                      f"worst start phase {case['phase_s'] * 1e9:.2f} ns: {case['seconds'] * 1e6:.3f} us, "
+                      f"lock point {(case['vctrl'] - middle) * 1e3:+.1f} mV from mid-rail")
     wake = max(cases, key=lambda case: case["seconds"])
 
-    # Ramp across the range from a band chosen at either end
+    # Ramp across the range from every band that the search can choose at either end
     drops = changes = 0
     for start, stop in (ENDS, ENDS[::-1]):
-        result = sequence.ramp(parameters, start, stop)
-        print(f"ramp {start:g} to {stop:g} C: band {result['band']:04b}, {result['lol']} lol, "
-              f"{result['window_exits']} window exits, {result['band_changes']} band changes, "
-              f"vctrl {result['vctrl_low']:.4f} to {result['vctrl_high']:.4f} V, "
-              f"{result['cycles_run']} of {result['cycles']} cycles run", flush=True)
-        drops += result["drops"]
-        changes += result["band_changes"]
+        choices = sorted({bands[start], *sequence.searchable_bands(parameters, start)})
+        for band in choices:
+            result = sequence.ramp(parameters, start, stop, band=band)
+            print(f"ramp {start:g} to {stop:g} C: band {result['band']:04b}, {result['lol']} lol, "
+                  f"{result['window_exits']} window exits, {result['band_changes']} band changes, "
+                  f"vctrl {result['vctrl_low']:.4f} to {result['vctrl_high']:.4f} V, "
+                  f"{result['cycles_run']} of {result['cycles']} cycles run", flush=True)
+            drops += result["drops"]
+            changes += result["band_changes"]
 
     print(f"wake_start_phase_ns = {wake['phase_s'] * 1e9:.4f}")
     return bands, {"cold_lock_us": cold * 1e6, "wake_lock_us": wake["seconds"] * 1e6,

@@ -262,6 +262,30 @@ def staircase(cycles, stair, settle, locked):
         done += length
 
 
+def searchable_bands(parameters, temp_c, limit=257):
+    """Every band that the search can keep at temp_c, with the counter reading a count or one more.
+
+    The counter reads a band's whole count or one more, by the phase at its gate, so a trial whose
+    whole count is the limit is kept or dropped, and the search can end in either of two bands.
+    """
+    middle = parameters.vdd / 2
+    counts = {}
+
+    def count(code):
+        if code not in counts:
+            counts[code] = int(parameters.frequency(code, middle, temp_c) * 256 / parameters.ftarget)
+        return counts[code]
+
+    bands = set()
+    for keep in (limit, limit - 1):
+        code = 0
+        for bit in (3, 2, 1, 0):
+            if count(code | (1 << bit)) <= keep:
+                code |= 1 << bit
+        bands.add(code)
+    return sorted(bands)
+
+
 def ramp(parameters, start_c, stop_c, rate_c_per_s=RAMP_RATE, stair_c=STAIR_C, settle=STAIR_SETTLE,
          band=None):
     """Lock drops and band changes on a temperature ramp, from a band chosen at start_c.

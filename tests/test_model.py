@@ -404,3 +404,18 @@ def test_a_table_of_one_temperature_holds_at_every_temperature():
     assert plant.frequency(8, 0.9) == pytest.approx(base.frequency(8, 0.9, 27.0))
     plant.temp_c = -40.0
     assert plant.frequency(8, 0.9) == pytest.approx(base.frequency(8, 0.9, 27.0))
+
+
+def test_a_count_at_the_limit_gives_two_searchable_bands():
+    # Band 8 counts 257.5 at mid-rail: kept when the counter reads 257, dropped when it reads 258
+    def parameters_with(band_8):
+        frequencies = {band: 3.0e9 + band * 25e6 for band in range(BANDS)}
+        frequencies[8] = band_8
+        points = {(band, temp): [(0.0, hertz), (1.8, hertz)] for band, hertz in frequencies.items() for temp in TEMPS}
+        return replace(Parameters.typical(), band_table=table_from_points(points))
+
+    both = sequence.searchable_bands(parameters_with(257.5 * 12.5e6), 27.0)
+    one = sequence.searchable_bands(parameters_with(256.5 * 12.5e6), 27.0)
+    print(f"band 8 at 257.5 counts: {both}; at 256.5 counts: {one}")
+    assert both == [7, 8]
+    assert one == [8]

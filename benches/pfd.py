@@ -15,6 +15,9 @@ SPAN_PS = 4.0
 STEP = re.compile(r"^step \+-(\S+) ps about the zero: charge (\S+) (\S+) C\s*$")
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 FAILED = re.compile(r"^\s*(error: measure|\.?meas(ure)?\s+\w+\s+\S+.*failed!)", re.I)
+CHGTOL = re.compile(r"\bchgtol=(\S+)", re.I)
+# Loosest charge tolerance for a run whose charge is integrated
+CHARGE_TOLERANCE = 1e-15
 
 
 def read_figure(log, name):
@@ -33,6 +36,34 @@ def check_measures(log, name):
     failed = [line.strip() for line in log.splitlines() if FAILED.match(line)]
     if failed:
         raise BenchError("a measure of %s failed: %s" % (name, failed[0]))
+
+
+def check_charge_tolerance(deck):
+    """Refuse a deck that integrates charge under a chgtol looser than CHARGE_TOLERANCE."""
+    card = None
+    tolerance = None
+    integrals = 0
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() in ("option", ".option", ".options"):
+            for value in CHGTOL.findall(line):
+                try:
+                    tolerance = float(value)
+                except ValueError:
+                    raise BenchError("garbled chgtol: " + line.strip()) from None
+                if words[0].startswith("."):
+                    card = tolerance
+
+        # Follow ngspice, whose reset drops an option set in the control block
+        if words[:1] == ["reset"]:
+            tolerance = card
+
+        if words[:2] == ["meas", "tran"] and "integ" in words:
+            integrals += 1
+            if tolerance is None or tolerance > CHARGE_TOLERANCE:
+                raise BenchError("charge integrated under chgtol %s: %s" % (tolerance, line.strip()))
+    if not integrals:
+        raise BenchError("no charge integrated in the deck")
 
 
 def read_steps(log):
@@ -87,7 +118,9 @@ def main():
 
         # Sweep the detector, pump and filter
         values["MID"] = "%.6g" % (float(corner["vdd"]) / 2)
-        sweep = ngspice(folder, "sweep", fill("pfd.sp", values)).read_text(errors="replace")
+        deck = fill("pfd.sp", values)
+        check_charge_tolerance(deck)
+        sweep = ngspice(folder, "sweep", deck).read_text(errors="replace")
         check_measures(sweep, "sweep")
 
         gain, ratio = gain_figures(sweep, static)

@@ -67,7 +67,10 @@ cvco vtune 0 1.6p
 * The static pumps that the gain is judged against are solved in a deck of their own, because in
 * this one they doubled the time of every transient.
 
-.options method=trap reltol=1e-4
+* Weigh charge under a chgtol of 1 fC
+* The default of 10 fC lets the time step leave errors of a few tenths of a femtocoulomb in each
+* comparison, a third of the charge of a 4 ps step, and bent the slope near zero by a fifth.
+.options method=trap reltol=1e-4 chgtol=1e-15
 
 .control
 set num_threads=1
@@ -252,6 +255,8 @@ while run < 3
     let i = i + 1
   end
   reset
+  * pwin is read as a level, which needs no more than the default chgtol
+  option chgtol=1e-14
   let stop = 2e-9 + (2*$n + 2)*3.5e-9
   tran 20p $&stop
 

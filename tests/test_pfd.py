@@ -101,3 +101,57 @@ def test_outside_signoff_fails(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode != 0
+
+
+def sweep_deck():
+    with open(os.path.join(HERE, "..", "benches", "pfd.sp")) as deck:
+        return deck.read()
+
+
+def test_sweep_deck_weighs_charge_tightly():
+    print("checking that the sweep deck integrates charge under a tight chgtol")
+    pfd.check_charge_tolerance(sweep_deck())
+
+
+def test_default_charge_tolerance_fails():
+    print("checking that the default chgtol of 10 fC is refused")
+    deck = sweep_deck().replace("chgtol=1e-15", "chgtol=1e-14")
+    with pytest.raises(BenchError):
+        pfd.check_charge_tolerance(deck)
+
+
+def test_missing_charge_tolerance_fails():
+    print("checking that a deck without chgtol is refused")
+    deck = "\n".join(line for line in sweep_deck().splitlines() if "chgtol" not in line)
+    with pytest.raises(BenchError):
+        pfd.check_charge_tolerance(deck)
+
+
+def test_tolerance_restored_too_early_fails():
+    print("checking a deck that loosens chgtol before the step sweep")
+    deck = "option chgtol=1e-15\nmeas tran q integ i(vmeas) from=9.5n to=14.5n\noption chgtol=1e-14\n" \
+        "  meas tran qp integ i(vmeas) from=$&from to=$&to\n"
+    with pytest.raises(BenchError):
+        pfd.check_charge_tolerance(deck)
+    pfd.check_charge_tolerance(deck.replace("1e-14", "1e-16"))
+
+
+def test_garbled_charge_tolerance_fails():
+    print("checking a garbled chgtol")
+    with pytest.raises(BenchError):
+        pfd.check_charge_tolerance("option chgtol=tight\nmeas tran q integ i(vmeas) from=1n to=2n\n")
+
+
+def test_deck_without_integrals_fails():
+    print("checking a deck that integrates no charge")
+    with pytest.raises(BenchError):
+        pfd.check_charge_tolerance("option chgtol=1e-15\ntran 10p 15n\n")
+
+
+def test_option_dropped_by_reset_fails():
+    print("checking a control-block chgtol that a reset drops")
+    deck = ".options method=trap reltol=1e-4\n.control\noption chgtol=1e-15\nreset\ntran 10p 15n\n" \
+        "meas tran q integ i(vmeas) from=9.5n to=14.5n\n"
+    with pytest.raises(BenchError):
+        pfd.check_charge_tolerance(deck)
+    pfd.check_charge_tolerance(deck.replace("reltol=1e-4", "reltol=1e-4 chgtol=1e-15"))

@@ -1738,5 +1738,70 @@ Pump gain at ss and 27 C
    the specification's corners that CI does not run, reads gain_ratio 0.7936
    (slope 133.84 uA against 168.6 uA static), under row pump_gain's 0.85, in
    the old deck and the new alike. At ss and -40 C and at ss and 125 C it reads
-   1.0307 and 1.0558. The pump's slope at the zero-charge point was not
-   studied further there.
+   1.0307 and 1.0558.
+
+   The error was in the measurement. A copy of the detector deck that reads the
+   pin error of every comparison along with its charge placed eleven
+   comparisons from -9 to +23 ps about the zero-charge point, each after one at
+   that point (design runs with ss devices at 27 C, schematic, with signoff's
+   start-up file). The pin errors followed the source's steps within 0.2 ps.
+   Under ngspice's default chgtol of 10 fC the slope between neighbouring
+   comparisons swung from 102 to 218 uA, comparisons repeated at the
+   zero-charge point read from 0.03 to 0.11 fC, and the slope over 4 ps either
+   side was 131 uA, as in the bench. Steps that followed a step of the other
+   sign, as in the bench, read within 0.04 fC of steps that followed the
+   zero-charge point, so the history of the comparisons is not the cause. With
+   chgtol at 1 fC the neighbouring slopes lay from 153 to 169 uA and the slope
+   over 4 ps either side was 162 uA, and with chgtol at 0.1 fC it was 163 uA.
+   The net charge of a 4 ps step is only about 0.65 fC, and the default
+   tolerance let the time step leave errors of up to about 0.2 fC in it.
+
+   The detector deck now integrates its charge under chgtol=1e-15, set on its
+   options card, and its pwin runs, which read a level, return to the default
+   after their reset. An ``option`` command in the control block would not do,
+   because the reset that follows each ``alterparam`` drops it. The bench
+   refuses a deck that integrates charge under a looser chgtol, following
+   each reset as ngspice does, and the tests of the detector bench check that
+   refusal, including a tolerance that a reset drops. No change to the
+   detector or the pump was needed, so none was tried.
+
+   The table gives the slope over 4 ps either side and its ratio to the mean
+   static current. The new figures come from ``signoff sim`` runs of this
+   change (tt, ss and ff with their temperature ends, and ss and ff at 27 C).
+   The old ones come from runs by hand of the deck before this change on the
+   same netlists, with signoff's start-up file, and reproduce the figures given
+   above. Every figure is from the schematic.
+
+   ===========  ==========  ==========  =========  ==========  =========
+   Point        Static, uA  Old, uA     Old ratio  New, uA     New ratio
+   ===========  ==========  ==========  =========  ==========  =========
+   tt, -40 C    206.38      198.21      0.9604     197.99      0.9593
+   tt, 27 C     201.31      192.30      0.9553     191.82      0.9529
+   tt, 125 C    190.69      185.76      0.9742     181.41      0.9513
+   ss, -40 C    172.82      178.13      1.0307     169.67      0.9817
+   ss, 27 C     168.65      133.84      0.7936     159.76      0.9473
+   ss, 125 C    159.86      168.78      1.0558     151.31      0.9465
+   ff, -40 C    252.91      235.64      0.9317     238.54      0.9432
+   ff, 27 C     246.42      224.36      0.9105     232.09      0.9418
+   ff, 125 C    233.12      216.13      0.9271     218.42      0.9369
+   ===========  ==========  ==========  =========  ==========  =========
+
+   Row pump_gain is met at every point, from 0.9369 to 0.9817. At the points
+   where CI judges the row the ratio moves from 0.9553 to 0.9529 at tt, from
+   1.0558 to 0.9465 at ss and 125 C and from 0.9317 to 0.9432 at ff and -40 C.
+   The move at ss and 125 C is the old time step error, not a change of the
+   circuit. Some error is left at 1 fC: at ss and 27 C the deck with chgtol at
+   0.1 fC reads 163.27 uA and 0.9681 against 159.76 uA and 0.9473, so take the
+   new ratios as good to about 0.02. The tighter tolerance was not kept
+   because it made the sweep deck 24% slower there (87.9 s of CPU against
+   70.9 s, runs by hand). The old deck took 64.7 s there, so the change costs
+   about 10% of the sweep deck's time at ss and 27 C. At ff and 27 C the whole
+   bench took 68.6 s under ``signoff sim`` against 68.2 s for the old sweep
+   deck by hand, on a shared machine.
+
+   The pwin figures read as before, except pwin_rise_min at tt and -40 C
+   (264.12 to 260.88 ps, one step of its search) and pwin_lag at ff and 27 C
+   (205.79 to 196.07 ps), because the window's comparisons are placed about the
+   zero-charge point, which moved by up to 1.05 ps (offset_ps at ss and -40 C,
+   4.73 to 3.68 ps). Rows pwin_low and pwin_high are met at every point as
+   before.

@@ -207,6 +207,22 @@ def good_cycles(errors, counts, charges, divide, small):
     return int(np.count_nonzero((counts == divide) & ((np.abs(errors) < small) | opposed)))
 
 
+def zero_charge_error(errors, charges, gain):
+    """The phase error at which the pump's net charge a cycle is zero, from cycles close to it.
+
+    gain is the pump's charge a cycle for each second of error (A), and a charge opposes its error.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or charges.shape != errors.shape or errors.size < 2:
+        raise MeasureError("a zero-charge error needs two cycles or more, each with its charge")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a cycle's error or charge is not finite")
+    if not gain > 0:
+        raise MeasureError("the pump's gain must be positive")
+    return float(np.mean(errors + charges / gain))
+
+
 def step_agreement(transistor, model, step):
     """Largest difference between two phase-error sequences after a step, in percent of the step."""
     transistor = np.asarray(transistor, dtype=float)

@@ -678,3 +678,27 @@ def test_rise_time_refuses_no_edges_bad_levels_or_a_garbled_waveform():
     v[100] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.rise_time(t, v, 0.18, 1.62)
+
+
+# Zero-charge error
+@pytest.mark.parametrize("zero", [10 * PS, -4 * PS])
+def test_zero_charge_error_from_cycles_either_side(zero):
+    print(f"zero-charge error {zero / PS:+.0f} ps from a pump of 200 uA")
+    errors = zero + np.array([2.0, -1.0, 0.5, 3.0]) * PS
+    charges = -200e-6 * (errors - zero)
+    assert measure.zero_charge_error(errors, charges, 200e-6) == pytest.approx(zero, abs=0.01 * PS)
+    # A gain off by two or charges of the wrong sign land elsewhere
+    assert measure.zero_charge_error(errors, charges, 100e-6) != pytest.approx(zero, abs=0.5 * PS)
+    assert measure.zero_charge_error(errors, -charges, 200e-6) != pytest.approx(zero, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("errors, charges, gain", [
+    ([1e-12], [0.0], 1e-4),
+    ([1e-12, 2e-12], [0.0], 1e-4),
+    ([1e-12, np.nan], [0.0, 0.0], 1e-4),
+    ([1e-12, 2e-12], [0.0, 0.0], 0.0),
+    ([1e-12, 2e-12], [0.0, 0.0], -1e-4),
+])
+def test_zero_charge_error_refuses_short_garbled_or_gainless_records(errors, charges, gain):
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_error(errors, charges, gain)

@@ -39,9 +39,23 @@ QUIET_PERIODS = 8            # tank periods averaged before each comparison, 2.5
 RIPPLE_PERIODS = 16          # tank periods in the ripple's DFT, 5 ns
 GUARD = 0.3e-9               # quiet windows end this long before the earlier edge
 SETTLE = 2e-9                # the ripple window starts at least this long after the previous comparison
-FIRST_STOP = 20e-9           # the run that finds fb's first edge, with the reference held off
+FIRST_STOP = 15e-9           # the run that finds fb's first edge (8.9 ns at ss), with the reference held off
 END_GUARD = 5e-9             # a run ends this long after its last reference edge
 SETTLING_RUN = 2.5e-6        # the split run's behavioural settling, five times the C1 tail's time constant
+# The judged cycles of the transistor run begin once the varactor wells' start-up charge has decayed
+# to a quarter. At one time constant the first judged cycle at ss still carried +0.69 fC of it.
+START_TAUS = 1.4
+# The whole transistor deck can run its tank 1.1 MHz off the band runs' curve at ss, depending on how
+# the dividers leave the balanced start. Its first-edge run counts the tank before fb's first edge,
+# and the presets move by the tank's gap from FTARGET until it lies within OWN_TOLERANCE, over
+# OWN_RUNS runs at most.
+OWN_TOLERANCE = 0.05e6
+OWN_RUNS = 4
+EARLY_FROM = 5e-9            # the tank's early frequency is counted from here to fb's first edge
+# At rest the loop holds its static error with no net charge, so the transistor run starts on the
+# C1 tail's last part instead, TAIL_ERROR past the zero-charge error on the phase step's side, with
+# vfilt off vctrl by the drop that the pump's mean current then makes across R.
+TAIL_ERROR = 2.5e-12
 FULL_RUN = 1.2e-6            # the whole transistor deck from the step, outside CI
 # The behavioural divider's edge is fitted to fb's rise time in the placement's runs, because a
 # slower fb edge delays the detector's receiver and moves the settled error. Its tanh edge rises
@@ -55,7 +69,9 @@ BAND_WINDOW = 2e-9           # frequency windows of a band run
 SETTLED = 0.1e6              # a run has settled once its windows stay within this of its last
 COUNT = 5e-9                 # a run's frequency is counted over its last 5 ns
 SEARCH_STOP = 10e-9          # a trial of the search, with the pump's buffer holding vctrl
-SETTLING_STOP = 120e-9       # the first run of the chosen band, from the filter preset alone
+# The first run of the chosen band, from the filter preset alone. It gives the start-up step and a
+# secant point, and needs no settling, so it ends at two of the step's time constants past DECAY_FROM.
+SETTLING_STOP = 60e-9
 PRESET_STOP = 35e-9          # a run started low by the filter's start-up step
 DECAY_FROM = 10e-9           # the filter's slow mode is fitted from here, after the tank's start
 DECAY_PERIODS = 8            # tank periods in each mean of the slow mode
@@ -201,19 +217,18 @@ def choose_band(folder, corner):
 
 
 def place(folder, corner, code):
-    """The preset at which the chosen band runs at FTARGET once settled, its own run and the slope there.
+    """The preset at which the chosen band runs at FTARGET, the run nearest it, its preset and the slope.
 
-    A run from the filter preset alone gives the settling and the filter's start-up step. A second
-    run, started low by that step, places the voltage by a secant, a third runs there, one secant
-    step from it gives the preset, and a run from that preset gives the start's offset.
+    A run from the filter preset alone gives the filter's start-up step. A second run, started low
+    by that step, places the voltage by a secant, a third runs there, and one secant step from it
+    gives the preset.
     """
     vdd = float(corner["vdd"])
 
     # Settle from the filter preset alone
     first = band_run(folder, corner, "settle", code, 0, Start(vdd / 2), SETTLING_STOP)
-    print(f"settle: f {first.frequency / 1e9:.6f} GHz at vctrl {first.vctrl:.5f} V, within {SETTLED / 1e6:g} MHz "
-          f"from {first.settling * 1e9:.1f} ns, start-up step {first.residual * 1e3:.2f} mV decaying in "
-          f"{first.tau * 1e9:.1f} ns", flush=True)
+    print(f"settle: f {first.frequency / 1e9:.6f} GHz at vctrl {first.vctrl:.5f} V, start-up step "
+          f"{first.residual * 1e3:.2f} mV decaying in {first.tau * 1e9:.1f} ns", flush=True)
     charge = first.residual
 
     def preset_run(name, volts):
@@ -236,12 +251,8 @@ def place(folder, corner, code):
     _, third = preset_run("placed", placed)
     nearest = min(points, key=lambda point: abs(point[0] - placed))
     final, slope = measure.secant(nearest, (placed, third.frequency), FTARGET)
-
-    # Run from the final preset for the start's offset
-    start, check = preset_run("start", final)
-    print(f"settling_ns = {first.settling * 1e9:.1f}")
-    print(f"preset_settling_ns = {check.settling * 1e9:.1f}")
-    return start, check, slope
+    print(f"preset_settling_ns = {third.settling * 1e9:.1f}")
+    return Start(final, charge), third, placed, slope
 
 
 def loop_deck(corner, code, start, tref, stop, behavioural, fit):
@@ -279,13 +290,61 @@ def first_edge(folder, corner, code, start, behavioural, fit, name):
     return edges[0]
 
 
-def run_loop(folder, corner, code, start, behavioural, fit, name, lead, stop=None, after=0.0):
+def early_frequency(data, until):
+    """The tank's frequency over whole periods from EARLY_FROM to until, and the row's mean over them."""
+    t = data["time"]
+    edges = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0)
+    edges = edges[(edges >= EARLY_FROM) & (edges <= until)]
+    if edges.size < 4:
+        raise BenchError(f"only {edges.size} tank crossings between {EARLY_FROM * 1e9:g} and {until * 1e9:.2f} ns")
+    vtune = float(measure.averages(t, data["v(xana.vtune)"], [edges[0]], [edges[-1]])[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), vtune
+
+
+def transistor_start(folder, corner, code, start, curve, kvco, tail_v):
+    """The transistor deck's own locked preset and fb's first edge there.
+
+    curve gives the band runs' frequency at a row voltage, and tail_v is vfilt's step above vctrl.
+    """
+    vdd = float(corner["vdd"])
+    # Start with vfilt at the placed preset, where the tank's early frequency follows it
+    shift = -tail_v
+    tried = []
+    for index in range(OWN_RUNS):
+        trial = replace(start, vctrl=start.vctrl + shift, vfilt=start.vctrl + shift + tail_v, vtune=None)
+        name = f"lock_first_{index}"
+        values = loop_deck(corner, code, trial, 1e-6, FIRST_STOP, False, None) | {"RAW": f"{name}.raw"}
+        simulate(folder, name, "loop/closed.sp", values)
+        data = raw.read(folder / f"{name}.raw", ["time", "v(fb)", "v(outp)", "v(outn)", "v(xana.vtune)"])
+        edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
+        if edges.size == 0:
+            raise BenchError(f"fb never rose in the first {FIRST_STOP * 1e9:.0f} ns")
+        frequency, vtune = early_frequency(data, edges[0])
+        away = frequency - FTARGET
+        print(f"{name}: preset {trial.vctrl:.5f} V, fb first rises at {edges[0] * 1e9:.4f} ns, tank "
+              f"{frequency / 1e9:.6f} GHz at vtune {vtune:.5f} V, {(frequency - curve(vtune)) / 1e6:+.3f} MHz "
+              f"from the band runs", flush=True)
+        tried.append((abs(away), index, trial, edges[0]))
+        if abs(away) <= OWN_TOLERANCE:
+            break
+        shift -= away / kvco
+    away, index, trial, edge = min(tried, key=lambda row: row[0])
+    if away > OWN_TOLERANCE:
+        print(f"no start came within {OWN_TOLERANCE / 1e6:g} MHz of its own lock; the transistor run takes "
+              f"lock_first_{index}'s", flush=True)
+    print(f"own_lock_shift_mv = {(trial.vctrl - start.vctrl) * 1e3:.3f}")
+    print(f"own_lock_gap_mhz = {away / 1e6:.3f}")
+    return trial, edge
+
+
+def run_loop(folder, corner, code, start, behavioural, fit, name, lead, stop=None, after=0.0, fb=None):
     """A loop run whose reference first rises lead after fb's first edge.
 
     It runs to stop, or else over the comparisons that judge needs, the first judged cycle
-    starting after the time after.
+    starting after the time after. fb's first edge is found by its own run unless given.
     """
-    fb = first_edge(folder, corner, code, start, behavioural, fit, f"{name}_first")
+    if fb is None:
+        fb = first_edge(folder, corner, code, start, behavioural, fit, f"{name}_first")
     tref = fb + lead
     print(f"{name}_first_fb_ns = {fb * 1e9:.4f}")
     if stop is None:
@@ -316,11 +375,12 @@ def settled_state(path, vdd):
     return float(errors[-1]), volts, float(ref[0])
 
 
-def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_CYCLES, ripple=True):
+def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_CYCLES, ripple=True, gain=None):
     """Figures of the last judged comparisons of the run, and the cycle table beside the raw file.
 
     capacitances are those of vfilt, vctrl and the varactor row, measured at the corner. The
-    settling run has no tank and a coarse step, so it is judged without the ripple.
+    settling run has no tank and a coarse step, so it is judged without the ripple. With the
+    pump's gain the figures include the zero-charge error of the last GOOD_CYCLES cycles.
     """
     names = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(xana.vtune)",
              "v(xana.xpfd.ckr)", "v(xana.xpfd.ckf)"]
@@ -397,6 +457,8 @@ def judge(path, vdd, behavioural, capacitances, table="cycles.csv", judged=LOCK_
         **ripples,
         "vctrl_end_v": vctrl_mean[-1],
     }
+    if gain is not None:
+        figures["zero_charge_error_ps"] = measure.zero_charge_error(errors[last], charges[last], gain) * 1e12
     if not all(np.isfinite(value) for value in figures.values()):
         raise BenchError(f"a figure is not finite: {figures}")
     return figures, good, errors
@@ -629,7 +691,9 @@ def model_inputs(corner, folder, code):
         worker.join()
         if "error" in measured:
             raise BenchError(f"the model's inputs: {measured['error']}")
-        print(f"model inputs: {measured['wall']:.0f} s of wall time in their own thread", flush=True)
+        if not measured.get("reported"):
+            print(f"model inputs: {measured['wall']:.0f} s of wall time in their own thread", flush=True)
+            measured["reported"] = True
         return measured["parameters"]
 
     return wait
@@ -664,10 +728,12 @@ def loop_bench(corner, folder, run, stop):
     inputs = model_inputs(corner, folder, code)
 
     # Place the lock point from settled runs
-    start, check, kvco = place(folder, corner, code)
-    offset = check.frequency - FTARGET
-    fit = (check.frequency, kvco, start.vctrl, TANH_EDGE / check.fb_rise)
-    print(f"fb_rise_ps = {check.fb_rise * 1e12:.2f}")
+    # The behavioural oscillator is fitted to the placed run, so the settling run's preset lies
+    # exactly on its line through FTARGET and the offset is that of the secant's last step.
+    start, third, placed, kvco = place(folder, corner, code)
+    fit = (third.frequency, kvco, placed, TANH_EDGE / third.fb_rise)
+    offset = third.frequency + kvco * (start.vctrl - placed) - FTARGET
+    print(f"fb_rise_ps = {third.fb_rise * 1e12:.2f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vlock_v = {start.vctrl:.5f}")
     print(f"start offset {offset / 1e6:+.4f} MHz", flush=True)
@@ -680,49 +746,67 @@ def loop_bench(corner, folder, run, stop):
         parameters = inputs()
         figures, good, errors = judge(path, vdd, False, row_capacitances(parameters))
         figures |= common | step_figures(errors, parameters, temp, code, offset)
-        # The loop settles where the start's run would read FTARGET, so the gap gives the offset the loop saw
-        figures["loop_offset_mhz"] = (check.vctrl - figures["vctrl_end_v"]) * kvco / 1e6
+        # The loop settles where the placed run's line reads FTARGET, so the gap gives the offset the loop saw
+        figures["loop_offset_mhz"] = (start.vctrl - figures["vctrl_end_v"]) * kvco / 1e6
         print_figures("figures of the transistor run from the step (whole transistor deck)", figures)
         print(f"transistor_cycles_ok = {good}")
         return
 
-    # Settle with the behavioural oscillator and dividers
-    path, tref = run_loop(folder, corner, code, start, True, fit, "settling", PHASE_STEP, stop=stop)
-    error, (vctrl, vfilt, vtune), first_ref = settled_state(path, vdd)
-    data = raw.read(path, ["time", "v(fb)"])
-    print(f"settling_fb_rise_ps = {fb_rise(data['time'], data['v(fb)'], vdd, 0.0) * 1e12:.2f}")
-    print(f"settled at {error * 1e12:+.2f} ps with vctrl {vctrl:.5f} V, vfilt {vfilt:.5f} V, vtune {vtune:.5f} V",
-          flush=True)
+    # Find fb's first edge in the transistor deck beside the settling run
+    # The transistor run starts from the placed preset, so its first-edge runs need nothing from the
+    # settling run. They wait for the model's inputs to keep two simulations running at most.
+    def locked_start():
+        parameters = inputs()
+        if parameters.pump_gain_a is None:
+            raise BenchError("the pump's gain at the zero-charge point was not measured")
+        tail = parameters.pump_gain_a * math.copysign(TAIL_ERROR, PHASE_STEP) * FREF * parameters.r
+        print(f"tail_mv = {tail * 1e3:.4f}", flush=True)
+        return transistor_start(folder, corner, code, start, lambda vtune: third.frequency
+                                + kvco * (vtune - third.vctrl), kvco, tail)
 
-    # Place the reference's source so that its pin edge lands at the settled error
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        found = pool.submit(locked_start)
+
+        # Settle with the behavioural oscillator and dividers
+        path, tref = run_loop(folder, corner, code, start, True, fit, "settling", PHASE_STEP, stop=stop)
+        error, (vctrl, vfilt, vtune), first_ref = settled_state(path, vdd)
+        data = raw.read(path, ["time", "v(fb)"])
+        print(f"settling_fb_rise_ps = {fb_rise(data['time'], data['v(fb)'], vdd, 0.0) * 1e12:.2f}")
+        print(f"settled at {error * 1e12:+.2f} ps with vctrl {vctrl:.5f} V, vfilt {vfilt:.5f} V, vtune {vtune:.5f} V",
+              flush=True)
+        locked, fb = found.result()
+
+    # Judge the settling run for the zero-charge error
+    parameters = inputs()
+    capacitances = row_capacitances(parameters)
+    settling, settling_good, errors = judge(path, vdd, True, capacitances, "settling_cycles.csv", ripple=False,
+                                            gain=parameters.pump_gain_a)
+    zero = settling["zero_charge_error_ps"] * 1e-12
+    tail_error = zero + math.copysign(TAIL_ERROR, PHASE_STEP)
+
+    # Place the reference's source so that its pin edge lands at the tail's error
     # ref_in crosses mid-rail some 65 ps after its source starts to rise, through the source's edge
     # and the pad's RC, and both runs share that path.
     delay = first_ref - tref
     print(f"ref_in crosses mid-rail {delay * 1e12:.1f} ps after its source starts to rise")
 
-    # Run the whole transistor deck from the settled state
-    # The tank's start moves the frequency until the placement's start run settled, and the
-    # varactors' wells take charge from the control line for about the slow mode's time constant,
-    # so the judged cycles begin after both.
-    locked = Start(vctrl, start.charge_v, vfilt, vtune)
-    lock_path, _ = run_loop(folder, corner, code, locked, False, fit, "lock", error - delay,
-                            after=max(check.settling, check.tau))
+    # Run the whole transistor deck from its own lock preset on the tail
+    # The tank's start moves the frequency until the placed run settled, and the varactors' wells
+    # take charge from the control line with the start-up step's time constant, so the judged cycles
+    # begin after both.
+    lock_path, _ = run_loop(folder, corner, code, locked, False, fit, "lock", tail_error - delay,
+                            after=max(third.settling, START_TAUS * third.tau), fb=fb)
     print(f"analysis_loop_runs_s = {sum(spent):.1f}")
-
-    # Judge both runs
-    parameters = inputs()
-    capacitances = row_capacitances(parameters)
-    settling, settling_good, errors = judge(path, vdd, True, capacitances, "settling_cycles.csv", ripple=False)
     figures = {f"settling_{name}": value for name, value in settling.items()}
     figures["settling_drift_ps_per_cycle"] = abs(figures["settling_slope_ps_per_cycle"])
-    figures["settling_loop_offset_mhz"] = (check.vctrl - settling["vctrl_end_v"]) * kvco / 1e6
+    figures["settling_loop_offset_mhz"] = (start.vctrl - settling["vctrl_end_v"]) * kvco / 1e6
     figures["settling_cycles_ok"] = settling_good
     figures |= common | step_figures(errors, parameters, temp, code, offset)
     print_figures("figures of the settling run (behavioural oscillator and dividers, transistor detector, pump, "
                   "filter and bias) and of the model from the same step", figures)
 
     locked_figures, good, _ = judge(lock_path, vdd, False, capacitances, "lock_cycles.csv", GOOD_CYCLES)
-    locked_figures["start_error_ps"] = error * 1e12
+    locked_figures["start_error_ps"] = tail_error * 1e12
     print_figures("figures of the transistor run started in lock (whole transistor deck)", locked_figures)
     print(f"transistor_cycles_ok = {good}")
 

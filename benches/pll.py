@@ -39,19 +39,22 @@ QUIET_PERIODS = 8            # tank periods averaged before each comparison, 2.5
 RIPPLE_PERIODS = 16          # tank periods in the ripple's DFT, 5 ns
 GUARD = 0.3e-9               # quiet windows end this long before the earlier edge
 SETTLE = 2e-9                # the ripple window starts at least this long after the previous comparison
-FIRST_STOP = 15e-9           # the run that finds fb's first edge (8.9 ns at ss), with the reference held off
+FIRST_STOP = 15e-9           # the run that finds fb's first edge (4.9 to 8.9 ns), with the reference held off
 END_GUARD = 5e-9             # a run ends this long after its last reference edge
 SETTLING_RUN = 2.5e-6        # the split run's behavioural settling, five times the C1 tail's time constant
 # The judged cycles of the transistor run begin once the varactor wells' start-up charge has decayed
 # to a quarter. At one time constant the first judged cycle at ss still carried +0.69 fC of it.
 START_TAUS = 1.4
-# The whole transistor deck can run its tank 1.1 MHz off the band runs' curve at ss, depending on how
-# the dividers leave the balanced start. Its first-edge run counts the tank before fb's first edge,
-# and the presets move by the tank's gap from FTARGET until it lies within OWN_TOLERANCE, over
-# OWN_RUNS runs at most.
+# The whole transistor deck starts its tank in one of two states, 1.1 MHz apart at ss and 1.8 MHz at
+# tt, and a 10 uV change of a preset can switch it. The first-edge run counts the tank from
+# EARLY_FROM to EARLY_TO, before the pump acts, against the placed band run in the same window, and
+# the presets move by the gap until a run confirms the gap that it was started for within
+# OWN_TOLERANCE, over OWN_RUNS runs at most. A run whose fb rises inside the count is repeated with
+# vfilt NUDGE higher.
 OWN_TOLERANCE = 0.05e6
-OWN_RUNS = 4
-EARLY_FROM = 5e-9            # the tank's early frequency is counted from here to fb's first edge
+OWN_RUNS = 5
+EARLY_FROM, EARLY_TO = 3e-9, 4.5e-9
+NUDGE = 10e-6
 # At rest the loop holds its static error with no net charge, so the transistor run starts on the
 # C1 tail's last part instead, TAIL_ERROR past the zero-charge error on the phase step's side, with
 # vfilt off vctrl by the drop that the pump's mean current then makes across R.
@@ -290,50 +293,61 @@ def first_edge(folder, corner, code, start, behavioural, fit, name):
     return edges[0]
 
 
-def early_frequency(data, until):
-    """The tank's frequency over whole periods from EARLY_FROM to until, and the row's mean over them."""
+def early_frequency(data):
+    """The tank's frequency over whole periods from EARLY_FROM to EARLY_TO, and vctrl's mean over them."""
     t = data["time"]
     edges = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0)
-    edges = edges[(edges >= EARLY_FROM) & (edges <= until)]
+    edges = edges[(edges >= EARLY_FROM) & (edges <= EARLY_TO)]
     if edges.size < 4:
-        raise BenchError(f"only {edges.size} tank crossings between {EARLY_FROM * 1e9:g} and {until * 1e9:.2f} ns")
-    vtune = float(measure.averages(t, data["v(xana.vtune)"], [edges[0]], [edges[-1]])[0])
-    return (edges.size - 1) / (edges[-1] - edges[0]), vtune
+        raise BenchError(f"only {edges.size} tank crossings between {EARLY_FROM * 1e9:g} and {EARLY_TO * 1e9:g} ns")
+    vctrl = float(measure.averages(t, data["v(vctrl)"], [edges[0]], [edges[-1]])[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), vctrl
 
 
-def transistor_start(folder, corner, code, start, curve, kvco, tail_v):
-    """The transistor deck's own locked preset and fb's first edge there.
+def transistor_start(folder, corner, code, start, curve, kvco, tail_v, band_gap):
+    """The transistor deck's own lock preset on the tail, and fb's first edge there.
 
-    curve gives the band runs' frequency at a row voltage, and tail_v is vfilt's step above vctrl.
+    curve gives the band runs' frequency at vctrl, band_gap is the placed run's early gap from it,
+    and tail_v is vfilt's step above vctrl.
     """
     vdd = float(corner["vdd"])
-    # Start with vfilt at the placed preset, where the tank's early frequency follows it
-    shift = -tail_v
+    gap, nudge = 0.0, 0.0
     tried = []
     for index in range(OWN_RUNS):
-        trial = replace(start, vctrl=start.vctrl + shift, vfilt=start.vctrl + shift + tail_v, vtune=None)
+        # Move the presets by the deck's own gap from the band runs
+        vctrl = start.vctrl - gap / kvco
+        trial = replace(start, vctrl=vctrl, vfilt=vctrl + tail_v + nudge, vtune=None)
         name = f"lock_first_{index}"
         values = loop_deck(corner, code, trial, 1e-6, FIRST_STOP, False, None) | {"RAW": f"{name}.raw"}
         simulate(folder, name, "loop/closed.sp", values)
-        data = raw.read(folder / f"{name}.raw", ["time", "v(fb)", "v(outp)", "v(outn)", "v(xana.vtune)"])
+        data = raw.read(folder / f"{name}.raw", ["time", "v(fb)", "v(outp)", "v(outn)", "v(vctrl)"])
         edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
         if edges.size == 0:
             raise BenchError(f"fb never rose in the first {FIRST_STOP * 1e9:.0f} ns")
-        frequency, vtune = early_frequency(data, edges[0])
-        away = frequency - FTARGET
+        if edges[0] < EARLY_TO:
+            print(f"{name}: fb first rises at {edges[0] * 1e9:.4f} ns, inside the count", flush=True)
+            nudge += NUDGE
+            continue
+
+        # Compare the early tank with the placed run's
+        frequency, early = early_frequency(data)
+        measured = frequency - curve(early) - band_gap
         print(f"{name}: preset {trial.vctrl:.5f} V, fb first rises at {edges[0] * 1e9:.4f} ns, tank "
-              f"{frequency / 1e9:.6f} GHz at vtune {vtune:.5f} V, {(frequency - curve(vtune)) / 1e6:+.3f} MHz "
-              f"from the band runs", flush=True)
-        tried.append((abs(away), index, trial, edges[0]))
-        if abs(away) <= OWN_TOLERANCE:
+              f"{frequency / 1e9:.6f} GHz at vctrl {early:.5f} V, {measured / 1e6:+.3f} MHz from the placed run, "
+              f"started for {gap / 1e6:+.3f} MHz", flush=True)
+        tried.append((abs(measured - gap), index, trial, edges[0], measured))
+        if abs(measured - gap) <= OWN_TOLERANCE:
             break
-        shift -= away / kvco
-    away, index, trial, edge = min(tried, key=lambda row: row[0])
-    if away > OWN_TOLERANCE:
-        print(f"no start came within {OWN_TOLERANCE / 1e6:g} MHz of its own lock; the transistor run takes "
+        gap = measured
+    if not tried:
+        raise BenchError(f"fb rose inside the tank's count in every one of {OWN_RUNS} starts")
+    miss, index, trial, edge, measured = min(tried, key=lambda row: row[0])
+    if miss > OWN_TOLERANCE:
+        print(f"no start confirmed its gap within {OWN_TOLERANCE / 1e6:g} MHz; the transistor run takes "
               f"lock_first_{index}'s", flush=True)
+    print(f"own_gap_mhz = {measured / 1e6:.3f}")
     print(f"own_lock_shift_mv = {(trial.vctrl - start.vctrl) * 1e3:.3f}")
-    print(f"own_lock_gap_mhz = {away / 1e6:.3f}")
+    print(f"own_lock_runs = {index + 1}")
     return trial, edge
 
 
@@ -752,17 +766,23 @@ def loop_bench(corner, folder, run, stop):
         print(f"transistor_cycles_ok = {good}")
         return
 
-    # Find fb's first edge in the transistor deck beside the settling run
-    # The transistor run starts from the placed preset, so its first-edge runs need nothing from the
-    # settling run. They wait for the model's inputs to keep two simulations running at most.
+    # Find the transistor deck's own lock and fb's first edge beside the settling run
+    # The first-edge runs need nothing from the settling run, and they wait for the model's inputs
+    # to keep two simulations running at most.
+    def curve(vctrl):
+        return third.frequency + kvco * (vctrl - third.vctrl)
+
     def locked_start():
         parameters = inputs()
         if parameters.pump_gain_a is None:
             raise BenchError("the pump's gain at the zero-charge point was not measured")
         tail = parameters.pump_gain_a * math.copysign(TAIL_ERROR, PHASE_STEP) * FREF * parameters.r
         print(f"tail_mv = {tail * 1e3:.4f}", flush=True)
-        return transistor_start(folder, corner, code, start, lambda vtune: third.frequency
-                                + kvco * (vtune - third.vctrl), kvco, tail)
+        frequency, early = early_frequency(raw.read(folder / "placed.raw", ["time", "v(outp)", "v(outn)", "v(vctrl)"]))
+        band_gap = frequency - curve(early)
+        print(f"placed run: tank {frequency / 1e9:.6f} GHz at vctrl {early:.5f} V in the early count, "
+              f"{band_gap / 1e6:+.3f} MHz from its own curve", flush=True)
+        return transistor_start(folder, corner, code, start, curve, kvco, tail, band_gap)
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         found = pool.submit(locked_start)

@@ -702,3 +702,36 @@ def test_zero_charge_error_from_cycles_either_side(zero):
 def test_zero_charge_error_refuses_short_garbled_or_gainless_records(errors, charges, gain):
     with pytest.raises(measure.MeasureError):
         measure.zero_charge_error(errors, charges, gain)
+
+
+# Early count of the transistor deck's tank
+@pytest.mark.parametrize("offset", [1.5e6, -0.8e6])
+def test_early_frequency_counts_the_tank_and_vctrl_in_its_window(offset):
+    print(f"tank {offset / 1e6:+.1f} MHz off 3.2 GHz, vctrl relaxing")
+    bench = load_bench()
+    record = tank_record(12 * NS, offset, 30e-3, tau=1.0, step=2 * PS)
+    record["v(vctrl)"] = 0.92 + 10e-3 * record["time"] / NS
+    frequency, vctrl = bench.early_frequency(record)
+    assert frequency - 3.2e9 == pytest.approx(offset, abs=0.02e6)
+    # The count runs over whole periods between 3 and 4.5 ns
+    assert vctrl == pytest.approx(0.92 + 10e-3 * 3.75, abs=0.3e-3)
+
+
+def test_early_frequency_refuses_a_tank_that_has_not_started():
+    bench = load_bench()
+    record = tank_record(12 * NS, 0.0, 0.0, step=2 * PS)
+    record["v(outp)"] = np.where(record["time"] < 5 * NS, 1.8, record["v(outp)"])
+    record["v(outn)"] = np.where(record["time"] < 5 * NS, 1.8, record["v(outn)"])
+    with pytest.raises(bench.BenchError):
+        bench.early_frequency(record)
+
+
+def test_loop_bench_gives_the_zero_charge_error_of_the_judged_cycles(tmp_path):
+    bench = load_bench()
+    errors = (12 - 0.5 * LINE) * PS
+    charges = write_loop_raw(tmp_path / "loop.raw", errors, 0.0)
+    figures, _, _ = bench.judge(tmp_path / "loop.raw", 1.8, True, [C1, C2, CROW], gain=200e-6)
+    last = slice(errors.size - 11, errors.size - 1)
+    wanted = np.mean(errors[last] + charges[last] / 200e-6)
+    assert figures["zero_charge_error_ps"] == pytest.approx(wanted / PS, abs=0.05)
+    assert "zero_charge_error_ps" not in bench.judge(tmp_path / "loop.raw", 1.8, True, [C1, C2, CROW])[0]

@@ -817,6 +817,8 @@ def loop_bench(corner, folder, run, stop):
     lock_path, _ = run_loop(folder, corner, code, locked, False, fit, "lock", tail_error - delay,
                             after=max(third.settling, START_TAUS * third.tau), fb=fb)
     print(f"analysis_loop_runs_s = {sum(spent):.1f}")
+
+    # Report both runs
     figures = {f"settling_{name}": value for name, value in settling.items()}
     figures["settling_drift_ps_per_cycle"] = abs(figures["settling_slope_ps_per_cycle"])
     figures["settling_loop_offset_mhz"] = (start.vctrl - settling["vctrl_end_v"]) * kvco / 1e6

@@ -1425,3 +1425,116 @@ Thirteen C1 units and R of 8.1 kohm
    met at every corner. With the last C1 unit moved to vctrl (the planted
    fault, on a copy of 2d33d7f), the gain bench at ff gave 42.3 degrees
    against the 54.0 of the model bench at ff.
+
+Two starts of the transistor deck
+   The tank and the dividers of the whole transistor deck start from a
+   balanced operating point, and the way the dividers leave it decides
+   between two states of the tank that last for the whole run. In design
+   runs of the transistor run's deck at ss (ngspice, decks of the
+   ``signoff sim`` run of the loop bench on 0b7635f), a change of 10 uV in
+   vfilt's preset, or of 0.2 mV in vctrl's, moved fb's first edge from
+   8.907 to 7.654 ns (four tank periods) and ran the tank 1.1 to 1.2 MHz
+   above the band runs' curve, from the first nanoseconds to the end of a
+   40 ns run. The run that CI had made at ss was in the other state, which
+   lies on the band runs' curve within 0.03 MHz. Every changed start whose
+   tank was counted in those design runs took the fast state, and a
+   transistor run so started 2.5 ps past its zero-charge error went from
+   12.4 to 25.1 ps. At tt the two states lie 1.8 MHz apart in the first
+   4.5 ns. The bench's own first-edge runs in the ``signoff sim`` runs below
+   all took the band runs' state. A start can therefore not be
+   carried from one run to another, and the first-edge run must use exactly
+   the transistor run's presets. The first-edge runs now count the tank from
+   3 to 4.5 ns, before the pump acts, against the placed band run over the
+   same window, and move the presets by the gap until a run confirms the
+   gap it was started for within 0.05 MHz. The divider's start needs a look
+   by its owners, since the band search and the placement run the same
+   start.
+
+Transistor run started at rest
+   At rest the loop holds its static error (9.9 ps at ss in the settling run)
+   with no net charge a cycle, so a correction of the right sign is only seen
+   while the error is still on its way to that point. The settling run reaches
+   it from below, with charges of the error's sign. In the ``signoff sim`` run
+   at ss on 0b7635f the settling run's last ten cycles read +9.35 to +9.48 ps
+   with +0.03 to +0.15 fC each (settling_cycles_ok 0), and the transistor run's
+   error went from 9.4 to 14.0 ps over its judged cycles, pulled out by a tank
+   that ran faster than the settling run's fit. Its first judged cycle (+10.75
+   ps) still carried +0.69 fC, most of it the wells' start-up charge, so
+   lock_cycles read 9 (846.3 s of CPU, 761 s of wall time). The transistor run
+   now starts on the C1 tail's last part: the reference's edge is placed 2.5 ps
+   past the settling run's zero-charge error (each cycle's error plus its
+   charge over the pump's gain, averaged over the last ten), and vfilt is
+   preset above vctrl by the drop that the pump's mean current on that error
+   makes across R (0.418 mV at ss). The judged cycles begin 1.4 start-up time
+   constants in (35.1 ns at ss, the wells' charge down to a quarter) in place
+   of one.
+
+   =========================  =======  =======  =======  =======  =======
+   ``signoff sim`` run        ss       ss       ss       tt       ff
+   bench                      0b7635f  first    0e580d9  0e580d9  0e580d9
+   =========================  =======  =======  =======  =======  =======
+   lock_error_ps              14.13    14.08    17.48    18.48    19.30
+   transistor_cycles_ok       9        10       10       10       10
+   start error, ps            9.41     12.46    12.46    11.39    14.75
+   slope, ps a cycle          +0.20    -0.06    +0.12    -0.24    -0.18
+   judged charges, fC, from   +0.69    -0.51    -1.10    -1.38    -1.13
+   judged charges, fC, to     -1.08    -1.28    -1.63    -2.78    -3.78
+   presets moved by, mV                -0.42    +0.20    +0.42    +0.46
+   =========================  =======  =======  =======  =======  =======
+
+   The first version (column "first", a run of an uncommitted design state)
+   moved the presets until the tank's count from 5 ns to fb's first edge read
+   3.2 GHz, and preset vfilt at the placed preset. At tt one start put fb's
+   first edge at 4.85 ns, inside the count, and the bench stopped. The count
+   also reads the tank's start, which the placed band run shows 0.77 MHz above
+   its own curve over 5 to 7.3 ns at tt, so the committed bench compares with
+   that run over the same window. Its first-edge runs found the band runs'
+   state at every corner, 0.06 to 0.17 MHz below the placed run, and raised the
+   presets by 0.20 to 0.46 mV with vfilt a tail's drop above them. The tank
+   then runs fast for the first cycles, and the error rises by 2.8 to 6.5 ps up
+   to the first judged cycle, so lock_error_ps lies 0.7 to 2.5 ps under the
+   row's 20 ps. The first version's start at ss, with vfilt on the placed
+   preset, rose by 1.6 ps. The clean-clone CI run of 6c38c41 read 14.24 and
+   17.25 ps at tt and ff with 10 of 10.
+
+Loop bench time
+   By ngspice's analysis times at ss (``signoff sim`` run on 0b7635f), the
+   placement's first run of 120 ns took 218 s, its three 35 ns runs 47 s
+   each, the settling run 136 s, the transistor run 170 s and its first-edge
+   run 20 s, and the model's inputs 208 s of wall time in their own thread.
+   The first run now lasts 60 ns, two start-up time constants past the 10 ns
+   from which the step is fitted, since it gives only the step and a secant
+   point. The run from the final preset is dropped: the behavioural
+   oscillator is fitted to the placed run and the secant's slope, so the
+   settling run starts on its own line through 3.2 GHz (start_offset_mhz now
+   reads 0). The transistor deck's first-edge runs (15 ns each) run beside
+   the settling run, after the model's inputs, so that two simulations run
+   at most.
+
+   =============================  =======  =======  =======  =======  =======
+   ``signoff sim`` run            ss       ss       ss       tt       ff
+   bench                          0b7635f  first    0e580d9  0e580d9  0e580d9
+   =============================  =======  =======  =======  =======  =======
+   CPU of the bench, s            846.3    834.1    1016.1   830.8    1161.0
+   wall time, s                   761      600      757      636      912
+   analysis of the loop's runs    742.6    645.1    795.5    667.7    990.7
+   model_error_pct                8.99     9.60     9.60     7.02     3.41
+   settling_drift_ps_per_cycle    0.0217   0.0285   0.0285   0.0169   0.0005
+   settling_lock_error_ps         9.48     9.50     9.50     8.83     12.50
+   undershoot_ps                  -66.60   -65.55   -65.55   -72.57   -78.81
+   kvco_mhz_v                     308.69   304.93   304.93   372.62   289.40
+   vlock_v                        0.90121  0.90123  0.90123  0.92194  1.0014
+   =============================  =======  =======  =======  =======  =======
+
+   Against the clean-clone CI run of 6c38c41, model_error_pct read 8.06 and
+   3.08 at tt and ff, the drift 0.0040 and 0.0006 ps a cycle, the settled error
+   8.75 and 12.48 ps and the undershoot -73.2 and -81.2 ps. The settling run's
+   figures moved by at most 1.04 points of model_error_pct, 0.013 ps a cycle of
+   drift and 2.4 ps of undershoot, and the placement's Kvco at ss by 1.2%. The
+   two ss runs on 0b7635f and of the first version ran under a load of about 5,
+   and the new bench took 1.4% less CPU and a fifth less wall time there,
+   although 75 ns of the placement's 225 ns of transistor deck were cut. The
+   runs on 0e580d9 at ss and ff ran under a load of 13 to 14, where ngspice's
+   analysis times grew by a quarter to a third for the same decks, so their CPU
+   does not compare. The wall time is 0.72 to 0.79 of the CPU, against 0.90
+   before, and the bench stays above the 700 s of CPU aimed for.

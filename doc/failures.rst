@@ -1495,7 +1495,11 @@ Transistor run started at rest
    to the first judged cycle, so lock_error_ps lies 0.7 to 2.5 ps under the
    row's 20 ps. The first version's start at ss, with vfilt on the placed
    preset, rose by 1.6 ps. The clean-clone CI run of 6c38c41 read 14.24 and
-   17.25 ps at tt and ff with 10 of 10.
+   17.25 ps at tt and ff with 10 of 10. A start at ff with vfilt on the placed
+   preset and vctrl a tail's drop below it (``signoff sim`` run of 0e580d9 so
+   changed, not kept) rose only from 14.75 to 17.4 ps but then fell past the
+   zero-charge error to 12.2 ps, and its last five judged cycles carried +0.005
+   to +0.164 fC, so it counted 5 of 10 with lock_error_ps 16.09.
 
 Loop bench time
    By ngspice's analysis times at ss (``signoff sim`` run on 0b7635f), the

@@ -2354,3 +2354,13 @@ Loop bench time
    analysis times grew by a quarter to a third for the same decks, so their CPU
    does not compare. The wall time is 0.72 to 0.79 of the CPU, against 0.90
    before, and the bench stays above the 700 s of CPU aimed for.
+
+Charge tolerance in the model's detector deck
+   The model's detector deck, which gives the model its pump gain at the
+   zero-charge point and the gain bench its slope, ran under ngspice's default
+   chgtol of 10 fC, which bent the detector bench's slope by a fifth at ss and
+   27 C (Pump gain at ss and 27 C). With chgtol of 1 fC the gain bench at ss
+   read a pump gain of 168.86 uA against 173.13 uA, a bandwidth of 2.4896
+   against 2.5436 MHz and a margin of 54.824 against 54.393 degrees, for 88.8
+   s of CPU against 79.9 s (``signoff sim`` runs on 33decc5 and on it with the
+   deck changed). The deck now sets chgtol to 1 fC.

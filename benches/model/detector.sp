@@ -63,7 +63,9 @@ cvco vtune 0 1.6p
 * first 2 ns and upset the pump's matching loop for tens of nanoseconds
 .ic v(xpfd.ub)={vdd} v(xpfd.db)={vdd}
 
-.options method=trap reltol=1e-4
+* Weigh charge under a chgtol of 1 fC, as the detector bench does, because the default of 10 fC
+* bends the slope near the zero-charge point
+.options method=trap reltol=1e-4 chgtol=1e-15
 
 .control
 set num_threads=1

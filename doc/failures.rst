@@ -2362,5 +2362,5 @@ Charge tolerance in the model's detector deck
    27 C (Pump gain at ss and 27 C). With chgtol of 1 fC the gain bench at ss
    read a pump gain of 168.86 uA against 173.13 uA, a bandwidth of 2.4896
    against 2.5436 MHz and a margin of 54.824 against 54.393 degrees, for 88.8
-   s of CPU against 79.9 s (``signoff sim`` runs on 33decc5 and on it with the
+   s of CPU against 79.9 s (``signoff sim`` runs on c0ff3af and on it with the
    deck changed). The deck now sets chgtol to 1 fC.

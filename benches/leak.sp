@@ -32,7 +32,7 @@ vdnb dnbd 0 {vdd}
 rdnb dnbd dnb 1k
 ven en 0 {vdd}
 vpre preset 0 0
-xcp vddc 0 up upb dn dnb en preset ibcp vctrl vfilt cp
+xcp vddc 0 up upb dn dnb en en preset ibcp vctrl vfilt cp
 * routing from the detector, 6 fF each as in the analog top
 cwup up 0 6f
 cwupb upb 0 6f

@@ -53,7 +53,7 @@ cwdn dn 0 6f
 cwdnb dnb 0 6f
 * pwin drives one flip-flop of the logic and 100 um of wire
 cpw pwin 0 10f
-xcp vdd 0 up upb dn dnb vdd 0 ib vcp vfilt cp
+xcp vdd 0 up upb dn dnb vdd vdd 0 ib vcp vfilt cp
 vmeas vcp vctrl dc 0
 xlpf vctrl vfilt vtune 0 lpf
 * oscillator control port, 1.6 pF at mid-rail
@@ -67,9 +67,9 @@ cvco vtune 0 1.6p
 * One has up held on and one has dn held on, both at mid-rail.
 vst st 0 dc {vdd/2}
 vmu st stu dc 0
-xsu vdd 0 vdd 0 0 vdd vdd 0 ibu stu stu cp
+xsu vdd 0 vdd 0 0 vdd vdd vdd 0 ibu stu stu cp
 vmd st std dc 0
-xsd vdd 0 0 vdd vdd 0 vdd 0 ibn std std cp
+xsd vdd 0 0 vdd vdd 0 vdd vdd 0 ibn std std cp
 
 .options method=trap reltol=1e-4
 

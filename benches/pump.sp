@@ -46,7 +46,7 @@ cwdn dn 0 6f
 cwdnb dnb 0 6f
 * pwin drives one flip-flop of the logic and 100 um of wire
 cpw pwin 0 10f
-xcp vddc 0 up upb dn dnb en preset ib vcp vfilt cp
+xcp vddc 0 up upb dn dnb en en preset ib vcp vfilt cp
 vmeas vcp vctrl dc 0
 xlpf vctrl vfilt vtune 0 lpf
 * The oscillator control port, 1.6 pF at mid-rail and tt
@@ -60,9 +60,9 @@ cvco vtune 0 1.6p
 * One has up held on and one has dn held on, with vctrl forced by vst.
 vst st 0 dc {vdd/2}
 vmu st stu dc 0
-xsu vdd 0 vdd 0 0 vdd vdd 0 ibu stu stu cp
+xsu vdd 0 vdd 0 0 vdd vdd vdd 0 ibu stu stu cp
 vmd st std dc 0
-xsd vdd 0 0 vdd vdd 0 vdd 0 ibn std std cp
+xsd vdd 0 0 vdd vdd 0 vdd vdd 0 ibn std std cp
 
 * Oscillator for the gain
 * Band 7, loaded by its buffer and tuned through 10 kohm as by the filter. It stays off in the pump runs.

@@ -16,7 +16,7 @@ xdiv8 vdd vss clk_div4 en_div fb div8
 
 * Detector, pump and filter
 xpfd vdd vss ref_in fb en_div up upb dn dnb pwin pfd
-xcp vdd vss up upb dn dnb en_cp preset ib_cp vctrl vfilt cp
+xcp vdd vss up upb dn dnb en_cp en_osc preset ib_cp vctrl vfilt cp
 xlpf vctrl vfilt vtune vss lpf
 
 * Wire loads between blocks

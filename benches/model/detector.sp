@@ -53,7 +53,7 @@ cwdn dn 0 6f
 cwdnb dnb 0 6f
 * pwin drives one flip-flop of the logic and 100 um of wire
 cpw pwin 0 10f
-xcp vdd 0 up upb dn dnb vdd 0 ib vcp vfilt cp
+xcp vdd 0 up upb dn dnb vdd vdd 0 ib vcp vfilt cp
 vmeas vcp vctrl dc 0
 xlpf vctrl vfilt vtune 0 lpf
 * oscillator control port, 1.6 pF at mid-rail

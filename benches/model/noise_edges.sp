@@ -38,7 +38,7 @@ cwdn dn 0 6f
 cwdnb dnb 0 6f
 cpw pwin 0 10f
 vpre preset 0 dc 0
-xcp vdd 0 up upb dn dnb vdd preset ib vctrl vfilt cp
+xcp vdd 0 up upb dn dnb vdd vdd preset ib vctrl vfilt cp
 vctrl vctrl 0 dc {vdd/2}
 cfilt vfilt 0 34p
 

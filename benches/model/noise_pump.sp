@@ -14,7 +14,7 @@ xmpm ib pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 * Pump with both switches on
 * At lock the up and down pulses overlap for the reset delay, so both sources reach vctrl.
 vpre preset 0 dc 0
-xcp vdd 0 vdd 0 vdd 0 vdd preset ib vhold vfilt cp
+xcp vdd 0 vdd 0 vdd 0 vdd vdd preset ib vhold vfilt cp
 * the filter's capacitor node, idle while preset is low
 cfilt vfilt 0 34p
 rfilt vfilt 0 1g

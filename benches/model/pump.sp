@@ -14,9 +14,9 @@ xmpn ibn pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 * static pumps, one with up held on and one with dn held on, vctrl forced by vst
 vst st 0 {vdd/2}
 vmu st stu 0
-xsu vdd 0 vdd 0 0 vdd vdd 0 ibu stu stu cp
+xsu vdd 0 vdd 0 0 vdd vdd vdd 0 ibu stu stu cp
 vmd st std 0
-xsd vdd 0 0 vdd vdd 0 vdd 0 ibn std std cp
+xsd vdd 0 0 vdd vdd 0 vdd vdd 0 ibn std std cp
 
 .control
 set num_threads=1

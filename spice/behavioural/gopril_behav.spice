@@ -19,7 +19,7 @@ rn outn vss 1k
 
 * Detector, pump and filter
 xpfd vdd vss ref_in fb en_div up upb dn dnb pwin pfd
-xcp vdd vss up upb dn dnb en_cp preset ib_cp vctrl vfilt cp
+xcp vdd vss up upb dn dnb en_cp en_osc preset ib_cp vctrl vfilt cp
 xlpf vctrl vfilt vtune vss lpf
 
 * Wire loads as in gopril_analog

@@ -27,6 +27,7 @@ GUARD = 0.3e-9
 SMALL_ERROR = 50e-12         # errors below this give no useful charge per error
 PROBES = ["time", "v(ref_in)", "v(fb)", "v(vctrl)", "v(vfilt)", "v(xana.vtune)", "v(xana.up)", "v(xana.dn)",
           "v(en_div)", "v(en_cp)", "v(preset)"]
+SEEDED = {"outp", "outn", "vctrl", "vfilt", "xana.vtune"}   # the wake deck's own starting values
 
 
 def timing():
@@ -39,11 +40,38 @@ def timing():
             "STOP": f"{release + WINDOW + TAIL:.6e}"}
 
 
+def nodesets(data, seeded=SEEDED):
+    """.nodeset lines from the last point of a run, for the nodes of the bench and of each block."""
+    lines = []
+    for name, values in data.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        # Leave out the kit devices' inner nodes, which lie deeper than a block
+        if node.count(".") > 2 or node in seeded:
+            continue
+        values = np.asarray(values, dtype=float)
+        value = values[-1] if values.size else np.nan
+        if not np.isfinite(value):
+            raise BenchError(f"the standby run left {node} at {value}")
+        lines.append(f".nodeset v({node})={value:.6f}")
+    if not lines:
+        raise BenchError("the standby run gave no node voltages")
+    return "\n".join(lines)
+
+
 def run_wake(folder, corner, code):
     vdd = float(corner["vdd"])
     levels = {f"B{bit}": level * vdd for bit, level in enumerate(pll.bits(code))}
     values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "TOP": ROOT / "spice" / "gopril_analog.spice",
-              "STEP": f"{pll.TRANSISTOR_STEP:.4e}", "RAW": "wake.raw", **timing(), **levels}
+              **levels}
+
+    # Settle the standby state with the pump's sources running
+    ngspice(folder, "standby", fill("wake/standby.sp", {**values, "RAW": "standby.raw"}))
+    start = nodesets(raw.read(folder / "standby.raw"))
+
+    # Run the wake from that state
+    values.update({"STEP": f"{pll.TRANSISTOR_STEP:.4e}", "RAW": "wake.raw", "NODESET": start, **timing()})
     ngspice(folder, "wake", fill("wake/first_cycles.sp", values))
     return raw.read(folder / "wake.raw", PROBES)
 

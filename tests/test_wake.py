@@ -233,3 +233,31 @@ def test_timing_holds_three_reference_edges_before_the_release_and_runs_the_whol
     assert np.count_nonzero(held < release) >= 3
     assert times["TCP"] == pytest.approx(release + 10 * NS)
     assert times["STOP"] >= release + 300 * NS
+
+
+# Starting values from the standby run
+def test_nodesets_take_the_last_point_of_each_block_node():
+    bench = load_bench()
+    data = {"time": np.array([0.0, 1.0]), "v(fb)": np.array([0.0, 1.8]),
+            "v(xana.xcp.vbp)": np.array([1.8, 0.61]), "i(vdd)": np.array([1e-3, 2e-3])}
+    lines = bench.nodesets(data).splitlines()
+    assert lines == [".nodeset v(fb)=1.800000", ".nodeset v(xana.xcp.vbp)=0.610000"]
+
+
+def test_nodesets_leave_out_seeded_and_device_nodes():
+    bench = load_bench()
+    data = {"v(vctrl)": np.array([0.9]), "v(xana.xbias.xrs.x0.rb)": np.array([0.4]),
+            "v(xana.xcp.x)": np.array([0.89])}
+    assert bench.nodesets(data) == ".nodeset v(xana.xcp.x)=0.890000"
+
+
+@pytest.mark.parametrize("data", [
+    {},
+    {"time": np.array([0.0, 1.0]), "i(vdd)": np.array([1e-3, 2e-3])},
+    {"v(xana.xcp.vbp)": np.array([0.6, np.nan])},
+    {"v(xana.xcp.vbp)": np.array([])},
+])
+def test_nodesets_refuse_a_missing_or_garbled_run(data):
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        bench.nodesets(data)

@@ -39,6 +39,10 @@ cpw pwin 0 10f
 ikick outn outp pulse(0 5m 100p 20p 20p 100p 1)
 * Start the operating point's search near mid-rail, because from far off it overflows the varactor model
 .nodeset v(outp)={vdd} v(outn)={vdd} v(vctrl)={vdd/2} v(vfilt)={vdd/2} v(xana.vtune)={vdd/2}
+* Start every other node at its settled standby value
+* With the pump's sources running before en_cp, Newton alone misses this operating point and gmin
+* stepping overflows the varactor model's cosh.
+@NODESET@
 
 * KLU only speeds the solve, with results equal to the default solver
 .options method=trap klu

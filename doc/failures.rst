@@ -1258,6 +1258,89 @@ Wake deck stopped on the varactor model again
    waits for an operating point that the wake deck reaches without gmin
    stepping.
 
+Sources started by en_osc
+   The transmission-gate pump now takes a second enable, en_source, which
+   the analog top drives from en_osc. en_source runs the sources, the
+   replica and the bias loops, and en (en_cp in the analog top) only closes
+   the transmission gates to vctrl. In standby both are low, and xmoffn and
+   xmoffp hold the sources off as before. At wake the sequencer raises en_osc
+   32 reference cycles (320 ns) before en_cp, so the sources have that long
+   to settle into vbuf through the bypasses. The pump_wake bench now runs
+   twice, once with en and en_source rising together and once with the
+   sources already running when en rises. The table gives the time for each
+   current to settle within 2% after en's rise (``signoff sim`` runs,
+   schematic, ss at 125 C).
+
+   ============  ============  ============  ============  =============
+   Corner        Up, cold, ns  Down, cold,   Up, running,  Down, running,
+                               ns            ns            ns
+   ============  ============  ============  ============  =============
+   tt            212.1         16.9          1.34          1.00
+   ss            188.6         13.3          1.09          16.37
+   ff            208.6         37.0          1.14          0.98
+   ss at -40 C   294.8         21.9          1.02          1.69
+   ============  ============  ============  ============  =============
+
+   Every cold start ends inside the 320 ns wait, with the least margin at
+   ss and -40 C. With the sources running, the down current at ss takes
+   16.37 ns against 1 to 2 ns elsewhere. Its cause was not traced. The
+   power bench read 0.415 mW in standby and 16.01 mW active at tt
+   (``signoff sim`` run, 85 s of CPU), against 0.417 mW in standby before,
+   because the sources stay off in standby.
+
+Wake deck started from the standby run
+   With the sources running while en_cp is low, the wake deck's operating
+   point failed at tt and ff again (Wake deck stopped on the varactor model
+   again). Design runs of that operating point alone, with band 7, showed
+   that Newton misses it and that gmin stepping then overflows the varactor
+   model's cosh. An itl1 of 1000, source stepping in place of gmin stepping,
+   an rshunt of 1 Gohm or 1 Tohm and the default solver in place of KLU
+   each left the overflow in place. Nodesets at the converged values of the
+   pump's ruo and vgr and of fb removed it at tt, but nodesets 10 mV away
+   from those values did not. The bench now first runs the standby state
+   for 1 us, with en_osc rising after a standby operating point, the tank
+   not kicked and the reference held low, and then starts every node of
+   the wake deck at that run's last value. The wake deck's operating point
+   then solves without gmin stepping at tt, ss and ff, and the standby run
+   takes about 4 s of CPU. The standby run's own operating point passes
+   through dynamic gmin stepping without an error, as the wake deck's
+   operating point with the gate-switched pump also did at tt (band 7).
+
+   The wake bench then met row wake_excursion at every corner (``signoff
+   sim`` runs, schematic). Before, the figures are those of the clean-clone
+   CI run of 6c38c41.
+
+   ======  ==============  =============  ============
+   Corner  Before, mV      After, mV      CPU, s
+   ======  ==============  =============  ============
+   tt      248.9           84.08          588.3
+   ss      449.0           162.11         531.4
+   ff      354.6           120.53         568.1
+   ======  ==============  =============  ============
+
+   A run at ss without the standby start, whose operating point solved
+   without an error, gave the same 162.11 mV in 509.1 s of CPU.
+
+   The pump bench with the pump started by en_osc gave the offsets below
+   (``signoff sim`` runs, schematic, on a machine with a load of about 12).
+   The tt run also ran the eight mismatch samples, whose worst spur read
+   -71.93 dBc and whose offsets ranged from 4.71 to 10.03 ps, and tt at
+   -40 C, which read 10.56 ps. The pump bench was not run at ff.
+
+   ============  ========  ========  ========  =========  ===========
+   Run           Low, ps   Mid, ps   High, ps  Spur, dBc  Before, ps
+   ============  ========  ========  ========  =========  ===========
+   tt            -1.21     -8.92     -9.29     -72.01     10.50
+   ss            -0.80     -8.83     -9.22     -75.37     10.91
+   ss at -40 C   3.04      -8.85     5.96                 8.02
+   ============  ========  ========  ========  =========  ===========
+
+   The last column is the worst point of the pump of c569f14, from the
+   clean-clone CI run of 6c38c41 at tt and ss and from the reference run of
+   this section at ss and -40 C.
+   Rows pump_offset at tt and ss and pump_offset_cold are met in these
+   runs, and the pump is kept.
+
 Bench time
 ----------
 

@@ -1325,21 +1325,24 @@ Wake deck started from the standby run
    (``signoff sim`` runs, schematic, on a machine with a load of about 12).
    The tt run also ran the eight mismatch samples, whose worst spur read
    -71.93 dBc and whose offsets ranged from 4.71 to 10.03 ps, and tt at
-   -40 C, which read 10.56 ps. The pump bench was not run at ff.
+   -40 C, which read 10.56 ps.
 
    ============  ========  ========  ========  =========  ===========
    Run           Low, ps   Mid, ps   High, ps  Spur, dBc  Before, ps
    ============  ========  ========  ========  =========  ===========
    tt            -1.21     -8.92     -9.29     -72.01     10.50
    ss            -0.80     -8.83     -9.22     -75.37     10.91
+   ff            -4.63     -11.54    -13.10    -73.66     14.07
    ss at -40 C   3.04      -8.85     5.96                 8.02
    ============  ========  ========  ========  =========  ===========
 
    The last column is the worst point of the pump of c569f14, from the
-   clean-clone CI run of 6c38c41 at tt and ss and from the reference run of
-   this section at ss and -40 C.
-   Rows pump_offset at tt and ss and pump_offset_cold are met in these
-   runs, and the pump is kept.
+   clean-clone CI run of 6c38c41 at tt, ss and ff and from the reference
+   run of this section at ss and -40 C. Row pump_offset is met at tt and ss
+   in these runs but not at ff, and pump_offset_cold is met. The leak bench
+   at ff and 125 C read 0.359 nA (row leak) and 0.478 mV (row pump_ripple)
+   in 295 s of CPU, so the wider switches on vctrl keep both rows. The pump
+   is kept.
 
 Bench time
 ----------

@@ -28,7 +28,7 @@ vdnb dnbd 0 {vdd}
 rdnb dnbd dnb 1k
 ven en 0 {vdd}
 vpre preset 0 0
-xcp vddc 0 up upb dn dnb en preset ibcp pctrl pfilt cp
+xcp vddc 0 up upb dn dnb en en preset ibcp pctrl pfilt cp
 vpc vctrl pctrl dc 0
 vpf vfilt pfilt dc 0
 * routing from the detector, 6 fF each as in the analog top

@@ -45,7 +45,7 @@ cwdn dn 0 6f
 cwdnb dnb 0 6f
 * pwin drives one flip-flop of the logic and 100 um of wire
 cpw pwin 0 10f
-xcp vddc 0 up upb dn dnb en preset ib vcp vfilt cp
+xcp vddc 0 up upb dn dnb en en preset ib vcp vfilt cp
 vmeas vcp vctrl dc 0
 xlpf vctrl vfilt vtune 0 lpf
 * The oscillator control port, 1.6 pF at mid-rail and tt

@@ -175,17 +175,20 @@ let ek = base + 16e-12
 alterparam e13 = $&ek
 let ek = base + -16e-12
 alterparam e14 = $&ek
+* Step at the loop's own 10 ns, because the pump started by en_osc still moves its output a few
+* nanoseconds after a comparison, and at 5 ns each step's charge ran into the next one's window
+alterparam per = 10n
 reset
-tran 10p 70n
+tran 10p 140n
 compose grid values 0.5 1 2 4 8 16
 let follows = vector(6)
 let k = 0
 while k < 6
-  let from = (10*k + 9.5)*1e-9
-  let to = from + 5e-9
+  let from = (20*k + 19.5)*1e-9
+  let to = from + 10e-9
   meas tran qp integ i(vmeas) from=$&from to=$&to
   let from = to
-  let to = from + 5e-9
+  let to = from + 10e-9
   meas tran qm integ i(vmeas) from=$&from to=$&to
   let gk = grid[k]
   echo "step +-$&gk ps about the zero: charge $&qp $&qm C"

@@ -2450,3 +2450,17 @@ Charge tolerance in the model's detector deck
    against 2.5436 MHz and a margin of 54.824 against 54.393 degrees, for 88.8
    s of CPU against 79.9 s (``signoff sim`` runs on c0ff3af and on it with the
    deck changed). The deck now sets chgtol to 1 fC.
+
+Pump gain of the transmission-gate pump
+   With the pump's sources started by en_osc and only its transmission gates
+   switched by en_cp, the detector bench's slope near the zero-charge point
+   read 0.7346, 0.6814 and 0.7744 of the static current at tt, ss and ff
+   (``signoff sim`` runs on dae3e5f), against 0.9529, 0.9465 and 0.9432 with
+   the gate-switched pump. That bench stepped its error every 5 ns, and the
+   new pump still moves its output some nanoseconds after a comparison, so
+   each step's charge ran into the next one's window with the opposite sign.
+   Stepping at the loop's own 10 ns gave 0.8498, 0.8306 and 0.868, still
+   under row pump_gain's 0.85 at tt and ss, while the gain bench's single
+   comparisons read 0.94, 0.93 and 0.95 (``signoff sim`` runs on dae3e5f and
+   on it with the 10 ns step). The bench now steps at 10 ns. The pump's
+   memory between comparisons is not yet traced, and the row stands open.

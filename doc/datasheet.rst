@@ -199,7 +199,8 @@ Analog top ports
      - input
      - digital
      - 0 or vdd
-     - enables the oscillator and its buffer
+     - enables the oscillator and its buffer, and starts the pump's sources
+       and bias loops
    * - en_div
      - input
      - digital
@@ -210,7 +211,8 @@ Analog top ports
      - input
      - digital
      - 0 or vdd
-     - enables the pump
+     - connects the pump's outputs to the filter through its transmission
+       gates
    * - preset
      - input
      - digital
@@ -564,11 +566,12 @@ third reference edge after it falls at the pin.
        chosen at one temperature end and woken at the other
      - model, CI 6c38c41 (row wake_lock)
 
-Note that the pump's up source comes on only 90 to 120 ns after en_cp rises,
-so for the first 8 to 11 comparisons the pump sinks the reset overlap's charge
-while fb lags, and the error grows before the loop answers it. The model's wake
-does not include this delay. The excursion at ss and ff misses its limit (see
-Open items).
+The pump's sources and bias loops start with en_osc, 320 ns before en_cp rises,
+so that en_cp only closes the pump's transmission gates to the filter. Its up
+and down currents are then within 2% of their final values about 1 to 1.7 ns
+after en_cp rises, except the down current at ss, which takes 16.4 ns
+(schematic, ``signoff sim`` runs of the pump_wake development bench on
+c158937).
 
 Power
 -----
@@ -621,8 +624,10 @@ has no periodic noise analysis.
 The closed-loop rows come from the loop bench's split run. A settling run of
 2.5 us from a 0.5 ns phase step, with the oscillator and dividers behavioural
 and every other block a schematic, brings the loop to lock. A transistor run of
-every analog block then starts in the state in which the settling run ended and
-judges ten reference cycles.
+every analog block then starts on the last part of the filter's slow C1 tail,
+at the transistor deck's own lock, 2.5 ps past the settling run's zero-charge
+error, and judges ten reference cycles, each of which must show 32 oscillator
+cycles and a correction of the right sign.
 
 .. Figures used in more than one table of this document
 .. |bias_min| replace:: 0.052

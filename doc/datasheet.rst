@@ -566,7 +566,7 @@ third reference edge after it falls at the pin.
        chosen at one temperature end and woken at the other
      - model, CI 6c38c41 (row wake_lock)
 
-The pump's sources and bias loops start with en_osc, 320 ns before en_cp rises,
+The pump's sources and bias loops start with en_osc, at least 320 ns before en_cp rises,
 so that en_cp only closes the pump's transmission gates to the filter. Its up
 and down currents are then within 2% of their final values about 1 to 1.7 ns
 after en_cp rises, except the down current at ss, which takes 16.4 ns

@@ -251,7 +251,7 @@ fifteen-unit filter (R C1 0.68 us at ss) the worst wake read 3.21 us (CI run
 of 3ab4e89), and with thirteen units and 8.1 kohm (R C1 0.56 us) it reads 2.58
 us (row wake_lock, met). The phase noise by source at tt is in
 `doc/plots/phase_noise.png`, drawn by `scripts/plot_noise.py` from the table
-that the model bench wrote in CI run 3ab4e89, and the band table at tt is in
+that the model bench wrote in the same CI run, and the band table at tt is in
 `doc/plots/tuning.png` (`make plot-tuning`).
 
 ### Wake

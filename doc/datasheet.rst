@@ -471,15 +471,15 @@ and the pump enabled on one edge, and the loop waits for lock.
    * - bias wait
      - 128 (1.28 us)
      - bias settled after |bias_min| to |bias_max| us
-     - schematic, CI 6c38c41 (row bias_start_ends)
+     - schematic, CI e8cc32b (row bias_start_ends)
    * - oscillator wait
      - 32 (0.32 us)
      - oscillator and buffer running |osc_min| to |osc_max| ns after en
-     - extracted, CI 6c38c41 (row vco_start)
+     - extracted, CI e8cc32b (row vco_start)
    * - dividers' release, on the edge that starts the search
      -
      - fb's first rise |restart_min| to |restart_max| ns after en_div
-     - extracted, model bench, CI 6c38c41
+     - extracted, model bench, CI e8cc32b
    * - band search, each step
      - 271 (2.71 us)
      - 4 steps, or 5 when code 0000 is counted
@@ -496,7 +496,7 @@ and the pump enabled on one edge, and the loop waits for lock.
    * - lock asserted and the phase error under 20 ps
      -
      - |cold_min| to |cold_max| us after reset over tt, ss and ff
-     - model, CI 6c38c41 (row cold_lock)
+     - model, CI e8cc32b (row cold_lock)
 
 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~
@@ -546,16 +546,16 @@ third reference edge after it falls at the pin.
    * - oscillator enabled, preset high
      - 0
      - oscillator running |osc_min| to |osc_max| ns after en
-     - extracted, CI 6c38c41 (row vco_start)
+     - extracted, CI e8cc32b (row vco_start)
    * - dividers released
      - 32
      - fb's first rise |restart_min| to |restart_max| ns later
-     - extracted, model bench, CI 6c38c41
+     - extracted, model bench, CI e8cc32b
    * - pump enabled, preset released
      - 33
      - vctrl departs from its preset by |exc_min| mV at tt and up to
        |exc_max| mV in the 300 ns after the dividers' release
-     - extracted, CI 6c38c41 (row wake_excursion)
+     - extracted, CI e8cc32b (row wake_excursion)
    * - lock asserted
      - 32 cycles of pwin low
      - 71 cycles (0.71 us) after standby falls
@@ -564,7 +564,7 @@ third reference edge after it falls at the pin.
      -
      - |wake_min| to |wake_max| us after edge 0, worst case over the band
        chosen at one temperature end and woken at the other
-     - model, CI 6c38c41 (row wake_lock)
+     - model, CI e8cc32b (row wake_lock)
 
 The pump's sources and bias loops start with en_osc, at least 320 ns before en_cp rises,
 so that en_cp only closes the pump's transmission gates to the filter. Its up
@@ -589,12 +589,12 @@ Power
        3.2 GHz), clk_phy into 50 fF
      - |power_active| mW
      - at most 36 mW
-     - extracted, power bench, CI 6c38c41 (row power)
+     - extracted, power bench, CI e8cc32b (row power)
    * - Standby
      - tt, bias and preset on, oscillator, dividers and pump off
      - |power_standby| mW
      - at most 0.5 mW (stretch)
-     - extracted, power bench, CI 6c38c41 (row standby_power)
+     - extracted, power bench, CI e8cc32b (row standby_power)
 
 Power is held at the typical corner alone, as the specification bounds it
 there. No run records the power at ss or ff.
@@ -637,21 +637,19 @@ cycles and a correction of the right sign.
 .. |restart_min| replace:: 9.97
 .. |restart_typ| replace:: 10.18
 .. |restart_max| replace:: 10.48
-.. |cold_min| replace:: 13.05
-.. |cold_typ| replace:: 13.05
-.. |cold_max| replace:: 13.38
-.. |wake_min| replace:: 1.51
-.. |wake_typ| replace:: 1.99
-.. |wake_max| replace:: 2.63
-.. |exc_min| replace:: 248.9
-.. |exc_ff| replace:: 354.6
-.. |exc_max| replace:: 449.0
-.. |offset_min| replace:: 10.50
-.. |offset_ss| replace:: 10.91
-.. |offset_max| replace:: 14.07
-.. |cycles_min| replace:: 9
-.. |power_active| replace:: 15.96
-.. |power_standby| replace:: 0.417
+.. |cold_min| replace:: 13.09
+.. |cold_typ| replace:: 13.09
+.. |cold_max| replace:: 13.45
+.. |wake_min| replace:: 1.52
+.. |wake_typ| replace:: 2.12
+.. |wake_max| replace:: 2.58
+.. |exc_min| replace:: 84.1
+.. |exc_max| replace:: 162.1
+.. |offset_tt| replace:: 9.29
+.. |offset_ss| replace:: 9.21
+.. |offset_max| replace:: 13.10
+.. |power_active| replace:: 16.05
+.. |power_standby| replace:: 0.415
 
 .. list-table::
    :header-rows: 1
@@ -668,22 +666,22 @@ cycles and a correction of the right sign.
      - Run
    * - Lowest frequency of the band table (vco_low)
      - every corner at -40 and 125 C, over the window, worst at ff, -40 C
-     - 2.834
+     - 2.833
      - not run
-     - 3.008
+     - 3.007
      - GHz
      - at most 3.12
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Highest frequency of the band table (vco_high)
      - every corner at -40 and 125 C, worst at ss, -40 C
-     - 3.436
+     - 3.434
      - not run
-     - 3.564
+     - 3.562
      - GHz
      - at least 3.28
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Overlap of adjacent bands (vco_overlap)
      - every corner at -40 and 125 C, worst at ss, -40 C
      - 6.00
@@ -692,7 +690,7 @@ cycles and a correction of the right sign.
      - steps
      - at least 0.333
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Oscillator and buffer start from en (vco_start)
      - every corner at -40 and 125 C, no initial condition, worst at ss, 125 C
      - |osc_min|
@@ -701,16 +699,16 @@ cycles and a correction of the right sign.
      - ns
      - at most 100 (own)
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Kvco at the lock point
      - tt, ss, ff, highest at ss
-     - 268
-     - 334
-     - 349
+     - 284
+     - 336
+     - 350
      - MHz/V
      -
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Varactor lag at 2.2 MHz (varactor_lag)
      - tt, ss, ff, worst over the window, worst at ss
      - 1.80
@@ -719,118 +717,119 @@ cycles and a correction of the right sign.
      - deg
      - at most 3 (own)
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Pump current at the lock point
      - tt, ss, ff
-     - 159.7
-     - 201.4
-     - 252.8
+     - 159.5
+     - 201.1
+     - 252.6
      - uA
      -
      - schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - Pump gain near lock over its current (pump_gain)
-     - tt, ss, ff, within 4 ps of the zero-charge point, worst at ff
-     - 0.93
-     - 0.96
-     - 1.06
+     - tt, ss, ff, within 4 ps of the zero-charge point, error stepped every
+       10 ns, worst at ss
+     - 0.8306, unmet
+     - 0.8498, unmet
+     - 0.8680
      - ratio
      - 0.85 to 1.15 (own)
      - schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - Open-loop crossover at the lock point (bandwidth, loop_gain_bw)
-     - tt, ss, ff, with the pump's gain near lock, model bench (2.58 at tt in
-       the gain bench)
-     - 2.12
-     - 2.55
-     - 2.55
+     - tt, ss, ff, with the pump's gain near lock, model and gain benches
+       alike, lowest at ff
+     - 2.08
+     - 2.28
+     - 2.28
      - MHz
      - 1.5 to 3
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Open-loop crossover over the lock points that drift reaches
-     - tt, ss, ff, lowest and highest at ff
-     - 1.75
-     - 2.20 to 2.77
-     - 2.78
+     - tt, ss, ff, lowest at ss, highest at ff
+     - 1.65
+     - 1.99 to 2.49
+     - 2.58
      - MHz
      -
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Closed-loop -3 dB point
      - tt, ss, ff, model bench
-     - 3.69
-     - 4.51
-     - 4.51
+     - 3.60
+     - 3.99
+     - 3.99
      - MHz
      -
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Phase margin at the lock point (phase_margin, loop_gain_pm)
-     - tt, ss, ff, model bench, worst at ff (53.8 at tt in the gain bench)
-     - 53.9
-     - 54.0
-     - 54.5
+     - tt, ss, ff, model and gain benches alike, worst at ff
+     - 54.1
+     - 55.7
+     - 56.9
      - deg
      - at least 50
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Lowest phase margin over the lock points that drift reaches
      - tt, ss, ff, worst at ff
-     - 50.6
-     - 52.4
-     - 54.5
+     - 51.8
+     - 54.4
+     - 56.9
      - deg
      -
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Phase error at the pins in lock (lock, lock_tt)
      - tt, ss, ff, worst of the ten judged cycles of the split run's transistor
-       run, started in lock, worst at ff
-     - 14.13
-     - 14.24
-     - 17.25
+       run, started in lock, worst at tt
+     - 3.32
+     - 13.01
+     - 13.01
      - ps
      - at most 20
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Good cycles of the ten judged (lock_cycles, lock_tt_cycles)
-     - tt, ss, ff, same run, worst at ss
-     - |cycles_min|, unmet
+     - tt, ss, ff, same run
+     - 10
      - 10
      - 10
      - cycles
      - at least 10
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Model against the settling run on the step (model_agreement)
      - tt, ss, ff, largest gap in % of the step, settling run with behavioural
        oscillator and dividers, worst at ss
-     - 3.08
-     - 8.06
-     - 8.99
+     - 2.48
+     - 9.78
+     - 10.20
      - %
      - at most 20
      - model and schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - Slope of the settling run's error over its last 20 cycles (loop_settled)
      - tt, ss, ff, same settling run, size of the slope, worst at ss
-     - 0.0006
-     - 0.0040
-     - 0.0217
+     - 0.0015
+     - 0.0024
+     - 0.0128
      - ps a cycle
      - at most 0.05 (own)
      - schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - 6.4 GHz ripple at the pump's node in the closed loop
      - tt, ss, ff, split run's transistor run, worst at ff
-     - 0.88
-     - 1.65
-     - 2.93
+     - 0.66
+     - 1.22
+     - 2.03
      - mV pp
      -
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Cold start to lock with the error under 20 ps (cold_lock)
      - tt, ss, ff, from the release of rst_n, worst at ss
      - |cold_min|
@@ -839,7 +838,7 @@ cycles and a correction of the right sign.
      - us
      - at most 20
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Wake to lock with the error under 20 ps (wake_lock)
      - tt, ss, ff, band chosen at either temperature end and woken at either,
        worst at ss
@@ -849,16 +848,16 @@ cycles and a correction of the right sign.
      - us
      - at most 3
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Departure of vctrl from its preset at wake (wake_excursion)
      - tt, ss, ff, 300 ns after the dividers' release, worst at ss
      - |exc_min|
      - |exc_min|
-     - |exc_max|, unmet
+     - |exc_max|
      - mV
      - at most 340 (own)
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Restart latency of the dividers
      - tt, ss, ff, from en_div to fb's first rise
      - |restart_min|
@@ -867,7 +866,7 @@ cycles and a correction of the right sign.
      - ns
      -
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Lock drops on 10 C/ms ramps (ramp_lock_drops)
      - tt, ss, ff, -40 to 125 C and back, band chosen at either end, run as
        a staircase while locked
@@ -877,7 +876,7 @@ cycles and a correction of the right sign.
      -
      - at most 0
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Band changes on the same ramps (ramp_band_changes)
      - tt, ss, ff
      - 0
@@ -886,61 +885,61 @@ cycles and a correction of the right sign.
      -
      - at most 0
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Integrated jitter, 10 kHz to 50 MHz (jitter, jitter_stretch)
      - tt, ss, ff, estimate, largest at ss
-     - 0.377
-     - 0.377
-     - 0.629
+     - 0.348
+     - 0.365
+     - 0.489
      - ps rms
      - at most 1.5 at tt, stretch 1.1
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Oscillator phase noise at 1 MHz (vco_phase_noise)
      - tt, ss, ff, estimate, worst at ff
      - -119.3
      - -119.3
-     - -108.5
+     - -108.4
      - dBc/Hz
      - stretch at most -110 at ss (-116.8)
      - model
-     - CI 6c38c41
+     - CI e8cc32b
    * - Reference spur (spur)
-     - tt, ss, ff, untrimmed, worst at ss
-     - -74.27
-     - -73.44
-     - -71.52
+     - tt, ss, ff, untrimmed, worst at tt
+     - -75.37
+     - -72.00
+     - -72.00
      - dBc
      - at most -40 at ss
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Reference spur over 8 mismatch samples (spur_mismatch)
      - ss, fixed seed
-     - -80.9
+     - -87.1
      -
-     - -69.8
+     - -74.7
      - dBc
      - at most -40
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Static phase offset of detector and pump (pump_offset)
      - tt, ss, ff, worst of the window's low, mid and high points, worst at ff
-     - |offset_min|, unmet
-     - |offset_min|
+     - |offset_ss|
+     - |offset_tt|
      - |offset_max|, unmet
      - ps
      - at most 10
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Static phase offset, slow and cold (pump_offset_cold)
      - ss devices, passives high, 1.71 V, -40 C
      -
      -
-     - 4.95
+     - 8.85
      - ps
      - at most 10 (own)
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Smallest error that raises pwin (pwin_low)
      - every corner at -40 and 125 C, either sign, worst at ff, -40 C
      - 176.6
@@ -949,44 +948,44 @@ cycles and a correction of the right sign.
      - ps
      - at least 150 (own)
      - schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - Largest error that raises pwin (pwin_high)
      - every corner at -40 and 125 C, either sign, worst at ss, -40 C
      - 196.1
      - not run
-     - 393.8
+     - 390.5
      - ps
      - at most 450 (own)
      - schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - Leakage into the control node (leak)
      - every corner at -40 and 125 C, pump idle, oscillator running, worst at
-       ss, -40 C
-     - 0.163
+       ss, 125 C
+     - 0.773
      - not run
-     - 0.650
+     - 1.597
      - nA
      - at most 40 (own)
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - 6.4 GHz ripple at the pump's node (pump_ripple)
      - every corner at -40 and 125 C, worst at ff, -40 C
-     - 0.334
+     - 0.252
      - not run
-     - 1.544
+     - 0.995
      - mV
      - at most 2 (own)
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Highest input divided by exactly 32 (div_range)
      - every corner at -40 and 125 C, worst at ss, -40 C
      - 4.2
      - not run
-     - 6.3
+     - 6.2
      - GHz
      - at least 3.6
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - clk_phy duty cycle (phy_duty)
      - every corner at -40 and 125 C, worst at ss, -40 C
      - 47.38
@@ -995,7 +994,7 @@ cycles and a correction of the right sign.
      - %
      - 45 to 55
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Highest input divided by exactly 2 by the drawn pair (prescaler_fmax)
      - every corner at -40 and 125 C, worst at ss, -40 C, 5.1 and 5.5 GHz at
        tt, -40 and 125 C, scan ends at 7.2 GHz
@@ -1005,7 +1004,7 @@ cycles and a correction of the right sign.
      - GHz
      - at least 3.6
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Bias start, supply ramp or en (bias_start)
      - tt, ss, ff, worst at ss
      - 0.061
@@ -1014,7 +1013,7 @@ cycles and a correction of the right sign.
      - us
      - at most 1
      - schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - Bias start at both temperature ends (bias_start_ends)
      - every corner at -40 and 125 C, worst at ss, -40 C
      - |bias_min|
@@ -1023,7 +1022,7 @@ cycles and a correction of the right sign.
      - us
      - at most 1 (own)
      - schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - Bias settling after a 100 us supply ramp ends (bias_start_slow)
      - every corner at -40 and 125 C, en high
      - 0
@@ -1032,7 +1031,7 @@ cycles and a correction of the right sign.
      - us
      - at most 1 (own)
      - schematic
-     - CI 6c38c41
+     - CI e8cc32b
    * - Active power (power)
      - tt
      -
@@ -1041,7 +1040,7 @@ cycles and a correction of the right sign.
      - mW
      - at most 36
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Standby power (standby_power)
      - tt
      -
@@ -1050,16 +1049,16 @@ cycles and a correction of the right sign.
      - mW
      - stretch at most 0.5
      - extracted
-     - CI 6c38c41
+     - CI e8cc32b
    * - Failed checks of the logic bench (logic_bench, logic_checks)
      - RTL in Icarus around the model's plant
      -
-     - 0 of 368
+     - 0 of 412
      -
      - checks
      - 0 failed, at least 20 made
      - RTL
-     - CI 6c38c41
+     - CI e8cc32b
    * - Unknown output bits after reset (logic_reset)
      - Icarus
      -
@@ -1068,7 +1067,7 @@ cycles and a correction of the right sign.
      - bits
      - 0
      - RTL
-     - CI 6c38c41
+     - CI e8cc32b
    * - Routing, antenna and DRC violations (flow_violations)
      - stock OpenROAD flow on sky130hd
      -
@@ -1077,7 +1076,7 @@ cycles and a correction of the right sign.
      -
      - 0
      - routed
-     - CI 6c38c41
+     - CI e8cc32b
    * - Worst setup slack (flow_setup)
      - slow and fast cell corners, 5% derate
      - 2.752
@@ -1086,7 +1085,7 @@ cycles and a correction of the right sign.
      - ns
      - at least 0
      - routed
-     - CI 6c38c41
+     - CI e8cc32b
    * - Worst hold slack (flow_hold)
      - slow and fast cell corners, 5% derate
      - 0.117
@@ -1095,7 +1094,7 @@ cycles and a correction of the right sign.
      - ns
      - at least 0
      - routed
-     - CI 6c38c41
+     - CI e8cc32b
 
 Open items
 ----------
@@ -1112,35 +1111,33 @@ figure on the design as it stands.
      - Limit
      - Figure, run
      - Cause
-   * - lock_cycles, unmet
-     - at least 10
-     - |cycles_min| of 10 at ss, 10 of 10 at tt and ff (extracted, CI 6c38c41)
-     - The settling run ends at +9.48 ps at ss, but the transistor deck's own
-       lock point lies about 5 ps further out, so the error grows from 9.4 to
-       14.0 ps over the judged cycles and the first of them still carries
-       charge of the error's sign. A transistor run started at the transistor
-       deck's own settled error is not built yet.
    * - pump_offset, unmet
      - at most 10 ps
-     - |offset_min| ps at tt, |offset_ss| ps at ss, |offset_max| ps at ff
-       (extracted, CI 6c38c41)
-     - The window's high point ranges from -14.1 ps at ff to +4.5 ps with
+     - |offset_tt| ps at tt, |offset_ss| ps at ss, |offset_max| ps at ff
+       (extracted, CI e8cc32b)
+     - The window's high point ranges from -13.1 ps at ff to +6.0 ps with
        slow devices at -40 C, where the row pump_offset_cold is met. Every
        change of the detector's timing that was tried moves slow and cold 1.5
        to 1.7 times as far as ff, so the pump's spread over process and
        temperature must come down first, starting with the up current's
        excess of 1.5 to 2.0% at ff.
-   * - wake_excursion, unmet (own)
-     - at most 340 mV
-     - |exc_max| mV at ss, |exc_ff| mV at ff (extracted, CI 6c38c41)
-     - The pump's up source comes on 90 to 120 ns after en_cp rises, so the
-       error builds up before the loop answers it.
+   * - pump_gain, unmet (own)
+     - 0.85 to 1.15
+     - 0.8498 at tt, 0.8306 at ss, 0.8680 at ff (schematic, CI e8cc32b)
+     - The gain bench's single comparisons give 0.94, 0.93 and 0.95 of the
+       static current at tt, ss and ff in the same run, so the shortfall
+       comes from comparisons in a row. The pump with transmission gates to
+       vctrl still moves charge some nanoseconds after each comparison, and
+       the cause inside the pump is not traced. The gate-switched pump read
+       0.93 to 1.06 (CI 6c38c41).
 
-Other items of the open list are measured but not mended. The pump's offset is measured with the oscillator off. The pump's up
-current takes 207 to 300 ns to settle within 2% after en rises (schematic, runs
-of the pump_wake development bench at tt, ss and ff outside CI). CI 6c38c41 took 37 minutes and 253.8 CPU-minutes against the 30
-minutes and 180 CPU-minutes aimed for, and its loop, wake and model benches
-each took longer than their aim.
+Other items of the open list are measured but not mended. The pump's offset
+is measured with the oscillator off. The pump's down current at ss takes
+16.4 ns to settle after en_cp rises, for a reason not yet traced (see Wake and
+relock). CI e8cc32b took 34 minutes and 219.9 CPU-minutes against the 30
+minutes and 180 CPU-minutes aimed for. Its loop, wake and model benches each
+took longer than their aim, with 1095 to 1367 s, 601 to 700 s and 395 to
+493 s of CPU a corner.
 
 Drawn cells
 -----------
@@ -1166,15 +1163,15 @@ d116ee1.
    * - Area
      - 720 um2 (40.0 x 18.0 um)
      - 201 um2 (18.2 x 11.0 um)
-     - layout, CI 6c38c41
+     - layout, CI e8cc32b
    * - Extracted wiring capacitance
      - 108.5 fF
      - 54.1 fF
-     - extracted, CI 6c38c41
+     - extracted, CI e8cc32b
    * - DRC errors, LVS
      - 0, matched
      - 0, matched
-     - layout, CI 6c38c41
+     - layout, CI e8cc32b
 
 The prescaler bench drives the extracted buffer from a tank stand-in (220 ohm
 a side, with the smallest amplitude of the corners at the run's temperature),
@@ -1188,7 +1185,7 @@ Control logic
 
 The stock OpenROAD flow on sky130hd takes ``gopril_logic`` from its RTL to a
 routed block (``make flow``, see the Control logic layout document). In CI
-6c38c41 the block took 8707 um2 of cells (1054 cells without fillers). Its
+e8cc32b the block took 8707 um2 of cells (1054 cells without fillers). Its
 timing was closed at the kit's slow cells at 1.60 V and -40 C and fast cells
 at 1.95 V and -40 C, the cell views nearest the supply range, with a 5%
 derate. Its verification figures are in the performance table.
@@ -1242,14 +1239,25 @@ Runs
 
    * - Run
      - What was run
+   * - CI e8cc32b
+     - The clean-clone CI run (``.ci/run``) of commit e8cc32b, every bench
+       of both configurations at tt, ss and ff. The pump's sources start
+       with en_osc, the loop bench's transistor run starts at the transistor
+       deck's own lock, and the detector bench steps its error every 10 ns.
+       The prescaler configuration ended in ``SIGNOFF PASS``, the gopril
+       configuration's faults pass met all 4 of its items, and its spec pass
+       missed exactly pump_offset and pump_gain, which the open list holds. It took 34 minutes on 8
+       cores and 219.9 CPU-minutes. Every figure of the Performance table
+       comes from it.
    * - CI 6c38c41
      - The clean-clone CI run (``.ci/run``) of commit 6c38c41, every bench
        of both configurations at tt, ss and ff, with the thirteen-unit filter
-       (C1 = 52 pF, R = 8.1 kohm) and the loop bench's split run. The
-       prescaler configuration ended in ``SIGNOFF PASS``, and the gopril
-       configuration missed exactly lock_cycles, pump_offset and
-       wake_excursion, which the open list holds. It took 37 minutes on 8
-       cores and 253.8 CPU-minutes.
+       (C1 = 52 pF, R = 8.1 kohm), the loop bench's split run and the
+       gate-switched pump. The prescaler configuration ended in ``SIGNOFF
+       PASS``, and the gopril configuration missed exactly lock_cycles,
+       pump_offset and wake_excursion. It took 37 minutes on 8 cores and
+       253.8 CPU-minutes. It gives the gate-switched pump's pump_gain in the
+       open items.
    * - CI 3ab4e89
      - The clean-clone CI run of commit 3ab4e89, before the thirteen-unit
        filter and the split loop run. Its three loop benches were stopped

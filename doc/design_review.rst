@@ -11,16 +11,18 @@ the design, and the test or run that covers it. Where nothing covers a finding,
 or the covering row is not met, the last column says so.
 
 Figures come from ngspice runs of the schematics unless they are marked as
-model or extracted figures, and each names its bench and run. Three runs carry
-the present figures: the clean-clone CI run of commit 3ab4e89 ("CI 3ab4e89"),
-the ``signoff sim`` runs of the loop bench at tt, ss and ff on commit 9ecc125
-("loop 9ecc125"), which stand in for that CI run's loop benches, and the
-clean-clone CI run of commit 6c38c41 ("CI 6c38c41"), with the thirteen-unit
-filter and the loop bench's split run. Where CI 6c38c41 changed a figure of
-CI 3ab4e89, the cell gives the new figure. In each of these runs, every bench
-that contains the drawn cml2cmos or tspc_div2 simulates their extracted
-netlists. A unit test named below runs in
-``make test``.
+model or extracted figures, and each names its bench and run. Most come from
+the clean-clone CI run of commit e8cc32b ("CI e8cc32b"), with the thirteen-unit
+filter, the loop bench's split run, the pump's sources started by en_osc and
+the split run's transistor run started at the transistor deck's own lock. Two
+earlier runs give figures for comparison: the clean-clone CI run of commit
+6c38c41 ("CI 6c38c41"), with the gate-switched pump, and the ``signoff sim``
+runs of the loop bench at tt, ss and ff on commit 9ecc125 ("loop 9ecc125"),
+which ran the whole transistor loop before the split run. Where a later run
+changed a figure of an earlier one, the cell gives the new figure. In each of
+these runs, every bench that contains the drawn cml2cmos or tspc_div2
+simulates their extracted netlists. A unit test named below runs in ``make
+test``.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +41,10 @@ netlists. A unit test named below runs in
      - Window vdd/2 ± 0.45 V, three AC-coupled varactor slices on offset bias
        points, Kvco about 220 MHz/V, band step cut to 0.8%.
      - vco bench at every corner and both temperature ends, which prints Kvco
-       and reach for every band, rows vco_low (2.834 to 3.008 GHz), vco_high
-       (3.436 to 3.564 GHz) and vco_overlap (6.00 to 8.79 steps), extracted,
-       CI 6c38c41. Model bench rows ramp_lock_drops and ramp_band_changes,
-       from a band chosen at either end (0 and 0, CI 3ab4e89).
+       and reach for every band, rows vco_low (2.833 to 3.007 GHz), vco_high
+       (3.434 to 3.562 GHz) and vco_overlap (6.00 to 8.79 steps), extracted,
+       CI e8cc32b. Model bench rows ramp_lock_drops and ramp_band_changes,
+       from a band chosen at either end (0 and 0, CI e8cc32b).
    * - R2
      - A search that kept a bit only below 256 counts could end 47.5 MHz low,
        with vctrl outside the window before any drift, and never counted
@@ -51,7 +53,7 @@ netlists. A unit test named below runs in
      - Keep the bit while the count is 257 or less, keep every trial's count,
        count code 0000 when no trial was kept, and set cal_fail beyond 3
        counts.
-     - Logic bench (row logic_bench, 0 failed of 368 checks in CI 3ab4e89),
+     - Logic bench (row logic_bench, 0 failed of 412 checks in CI e8cc32b),
        cases threshold_below and threshold_above (256.9 and 258.1 counts),
        top_band_short, top_band_within_cal_limit and
        top_band_beyond_cal_limit (253.4 and 251.6 counts), fast_everywhere
@@ -64,8 +66,8 @@ netlists. A unit test named below runs in
      - high
      - Pump current from a fraction of vdd across res_high_po, so that Icp·R
        tracks the filter. Kvco held within ±15%, b = 16 or more.
-     - Model bench rows bandwidth (2.12 to 2.55 MHz) and phase_margin (53.9
-       to 54.5 deg), model, CI 6c38c41, with the figures at the span ends
+     - Model bench rows bandwidth (2.08 to 2.28 MHz) and phase_margin (54.1
+       to 56.9 deg), model, CI e8cc32b, with the figures at the span ends
        beside them (R24). The pump bench prints icp_r_v at every corner, but
        no row holds it.
    * - R4
@@ -76,7 +78,7 @@ netlists. A unit test named below runs in
        and wake, and band commands that wait for a safe state.
      - Logic bench cases standby_in_step_1 to standby_in_step_4,
        standby_through_reset and restart_in_standby (row logic_bench,
-       CI 3ab4e89).
+       CI e8cc32b).
    * - R5
      - A model with one gain and no window passed the ramp and wake rows by
        construction.
@@ -88,8 +90,8 @@ netlists. A unit test named below runs in
        counts as a drop, and the wake case chooses the band at one
        temperature end and wakes at the other.
      - Model bench rows ramp_lock_drops and ramp_band_changes (0 and 0) and
-       wake_lock (2.63 us at worst, at ss, against 3 us, model,
-       CI 6c38c41). Unit tests test_a_drift_beyond_the_reach_reports_a_drop
+       wake_lock (2.58 us at worst, at ss, against 3 us, model,
+       CI e8cc32b). Unit tests test_a_drift_beyond_the_reach_reports_a_drop
        and test_a_linear_loop_follows_the_second_order_step_response.
    * - R6
      - A fixed coil Q of 11 hid that start-up at ss and 125 C needs 34% more
@@ -99,7 +101,7 @@ netlists. A unit test named below runs in
        start-up is sized at ss and 125 C.
      - vco bench at ss and 125 C, which prints amplitude_v and start_ns, row
        vco_start (34.4 ns at worst, at ss and 125 C, against 100 ns,
-       extracted, CI 3ab4e89).
+       extracted, CI e8cc32b).
    * - R7
      - Mismatch and a long reset delay added up to 12.5 to 17.5 ps of static
        offset against the 10 ps row.
@@ -109,9 +111,10 @@ netlists. A unit test named below runs in
        enough for the pump's switches to turn fully on, and the pump's upb
        pull-down is 2.4 um.
      - pump bench, row pump_offset (worst of the low, mid and high window
-       points), which is open: 10.50, 10.91 and 14.07 ps at tt, ss and ff,
-       CI 6c38c41. The detector's buffered states (R27) moved every point by
-       about -4 ps.
+       points), which is open: 9.29, 9.21 and 13.10 ps at tt, ss and ff with
+       the pump's sources started by en_osc (extracted, CI e8cc32b), and
+       10.50, 10.91 and 14.07 ps with the gate-switched pump (CI 6c38c41).
+       The detector's buffered states (R27) moved every point by about -4 ps.
    * - R8
      - 3 us of closed loop at 3.2 GHz took about 40 minutes a corner.
      - medium
@@ -123,8 +126,8 @@ netlists. A unit test named below runs in
        at every corner, and the whole run is kept as ``make loop-full``.
      - loop bench, which prints cpu_s: the whole run took 3437, 3316 and
        3569 s at tt, ss and ff (loop 9ecc125), over the 30 minutes past which
-       the split run must stand in, and the split run takes 1016, 949 and
-       1150 s (CI 6c38c41), over the 15 minutes aimed for (open item
+       the split run must stand in, and the split run takes 1219, 1095 and
+       1367 s (CI e8cc32b), over the 15 minutes aimed for (open item
        loop-cpu).
    * - R9
      - The first count could start while the filter's big capacitor still
@@ -135,8 +138,8 @@ netlists. A unit test named below runs in
        capacitor node, and bias outputs ib_cp and ib_buf.
      - pump bench, whose preset run prints preset_settle_ns with both nodes,
        held by no row. Every cold start in the logic bench checks 128 cycles
-       from en_bias to en_osc (CI 3ab4e89). The model bench's cold start
-       (row cold_lock, 13.05 to 13.38 us, model, CI 6c38c41) uses the bias
+       from en_bias to en_osc (CI e8cc32b). The model bench's cold start
+       (row cold_lock, 13.09 to 13.45 us, model, CI e8cc32b) uses the bias
        start measured at the corner.
    * - R10
      - A forced band that cannot lock (0000 at typical) leaves the sequencer
@@ -146,7 +149,7 @@ netlists. A unit test named below runs in
      - Band commands also act while waiting for lock and after lol, and are
        held only during a band search or a timed start-up wait.
      - Logic bench cases forced_cannot_lock_then_band and
-       forced_cannot_lock_then_restart (CI 3ab4e89).
+       forced_cannot_lock_then_restart (CI e8cc32b).
    * - R11
      - The bias bench started the block by a supply ramp, but the chip starts
        it by en on a settled supply, where a capacitor-kicked start-up can stay
@@ -156,14 +159,14 @@ netlists. A unit test named below runs in
        block both ways and reports the slower.
      - bias bench rows bias_start (0.061 to 0.069 us), bias_start_ends
        (0.052 to 0.076 us) and bias_start_slow (0 us after a 100 us ramp),
-       CI 3ab4e89.
+       CI e8cc32b.
    * - R12
      - No run showed the oscillator starting from its enable. A tank started by
        .ic can keep oscillating where its small-signal gain is below one.
      - high
      - The vco bench starts the oscillator and buffer by en, with no initial
        condition, at every corner and both temperature ends.
-     - vco bench, row vco_start (12.9 to 34.4 ns, extracted, CI 3ab4e89).
+     - vco bench, row vco_start (12.9 to 34.4 ns, extracted, CI e8cc32b).
        The model bench measures the start from en at the corner and uses it
        in its cold start and wake (rows cold_lock and wake_lock).
    * - R13
@@ -173,9 +176,9 @@ netlists. A unit test named below runs in
      - Clear band_valid at the start of every search and set it only on
        success.
      - Logic bench cases failed_lol_search_then_wake and lol_with_search
-       (CI 3ab4e89). The planted fault lol_search_keeps_band_valid, which
+       (CI e8cc32b). The planted fault lol_search_keeps_band_valid, which
        leaves band_valid set at a lol search, must fail logic_bench in the
-       faults pass of every CI run.
+       faults pass of every CI run, and did in CI e8cc32b.
    * - R14
      - The extracted prescaler was simulated only in its own bench, so no run
        showed the loop, the band table or the PHY clock with the drawn block.
@@ -186,8 +189,8 @@ netlists. A unit test named below runs in
        extracted netlists, and both divide-by-2 instances use the drawn cell.
        Their own configuration holds the extracted pair to prescaler_fmax.
      - Prescaler configuration (row prescaler_fmax, DRC and LVS), which
-       ended in SIGNOFF PASS in CI 3ab4e89. The loop, vco, div and power
-       benches on the extracted cells (CI 3ab4e89 and loop 9ecc125).
+       ended in SIGNOFF PASS in CI e8cc32b. The loop, vco, div and power
+       benches on the extracted cells (CI e8cc32b).
    * - R15
      - The detector is a dynamic arm-and-evaluate design, not the tristate
        NAND detector, and its reset has no delay stage.
@@ -198,10 +201,10 @@ netlists. A unit test named below runs in
        and the drivers are sized so that each output pair crosses within
        about 12 ps.
      - pfd bench at every corner and both temperature ends, rows pwin_low,
-       pwin_high and pump_gain (CI 3ab4e89). It prints dead_zone_ps, which
-       no row holds. pump bench rows spur (-74.27 to -71.52 dBc), spur_mismatch
-       (-69.8 dBc at worst over 8 samples at ss) and pump_offset (open, R7),
-       extracted, CI 6c38c41.
+       pwin_high and pump_gain (CI e8cc32b, where pump_gain is open, R27). It
+       prints dead_zone_ps, which no row holds. pump bench rows spur (-75.37
+       to -72.00 dBc), spur_mismatch (-74.7 dBc at worst over 8 samples at
+       ss) and pump_offset (open, R7), extracted, CI e8cc32b.
    * - R16
      - The transistor loop ended 31 to 42 ps off, for a reason no bench
        showed.
@@ -216,9 +219,10 @@ netlists. A unit test named below runs in
        idle.
      - loop bench, which prints the error at the pins and at the detector's
        core and its slope over the last 20 cycles, rows lock_tt and lock
-       (2.45 to 9.76 ps, extracted, loop 9ecc125). pump bench row pump_offset
-       (open, R7). leak bench row leak (0.16 to 0.65 nA, CI 6c38c41). The
-       transistor run still ends while the error moves (R8).
+       (3.32 to 13.01 ps in the split run's transistor run, extracted,
+       CI e8cc32b, and 2.45 to 9.76 ps in the whole run, loop 9ecc125). pump
+       bench row pump_offset (open, R7). leak bench row leak (0.77 to 1.60 nA,
+       CI e8cc32b). The transistor run still ends while the error moves (P3).
    * - R17
      - The slow corner seemed to settle with a correction of the wrong sign,
        because the charge was sampled at an arbitrary phase of the tank
@@ -227,13 +231,14 @@ netlists. A unit test named below runs in
      - The loop bench takes the charge of each cycle from window averages
        over whole tank periods while the pump is idle, with a known-answer
        test. The leak bench holds the control node with the pump idle and
-       the oscillator running, and reads 0.16 to 0.65 nA at every corner and
-       both temperature ends (extracted, CI 6c38c41), so the drift was not
+       the oscillator running, and reads 0.77 to 1.60 nA at every corner and
+       both temperature ends (extracted, CI e8cc32b), so the drift was not
        leakage.
      - loop bench rows lock_tt_cycles and lock_cycles, from the split run's
-       transistor run: 10 of 10 at tt and ff and 9 of 10 at ss, so
-       lock_cycles is open (extracted, CI 6c38c41; 0 of 10 at ff in the
-       whole 1.2 us run, loop 9ecc125).
+       transistor run, started at the transistor deck's own lock: 10 of 10
+       at tt, ss and ff, so lock_cycles is met (extracted, CI e8cc32b; 9 of
+       10 at ss in CI 6c38c41 and 0 of 10 at ff in the whole 1.2 us run,
+       loop 9ecc125).
        Unit tests of ``gopril/measure.py``, among them
        test_correction_averages_out_the_tank_ripple and
        test_good_cycles_need_the_count_and_an_opposed_correction. leak
@@ -249,11 +254,12 @@ netlists. A unit test named below runs in
        C3 = 0.10 pF. The model and loop benches measure the port at the
        corner.
      - Model bench rows bandwidth and phase_margin, and gain bench rows
-       loop_gain_bw and loop_gain_pm (same figures, CI 3ab4e89). loop bench
-       row model_agreement (4.40 to 5.63%, loop 9ecc125). The planted fault
-       c1_unit_on_vctrl, which moves one 4 pF unit from C1 to C2, must take
-       loop_gain_pm below 50 degrees, and did in the faults pass of
-       CI 3ab4e89.
+       loop_gain_bw and loop_gain_pm (same figures, CI e8cc32b). loop bench
+       row model_agreement (2.48 to 10.20% against the split run's settling
+       run, CI e8cc32b, and 4.40 to 5.63% against the whole run, loop
+       9ecc125). The planted fault c1_unit_on_vctrl, which moves one 4 pF
+       unit from C1 to C2, must take loop_gain_pm below 50 degrees, and did
+       in the faults pass of CI e8cc32b (38.9 degrees at ss).
    * - R19
      - The transistor loop and CI did not fit their time.
      - high
@@ -264,9 +270,11 @@ netlists. A unit test named below runs in
        the placement's runs at the corner, then the whole transistor deck
        started in lock for ten judged cycles.
      - loop bench's cpu_s at each corner and the elapsed and CPU minutes
-       that ``.ci/run`` prints. The split loop bench took 1624, 900 and
-       1861 s of CPU at tt, ss and ff (``signoff sim`` runs), over the 15
-       minutes aimed for, and the CI time stays open (open item ci-time).
+       that ``.ci/run`` prints. The split loop bench took 1219, 1095 and
+       1367 s of CPU at tt, ss and ff (CI e8cc32b), over the 15 minutes
+       aimed for. CI e8cc32b took 34 minutes on 8 cores and 219.9
+       CPU-minutes against 30 minutes and 180 CPU-minutes, so the CI time
+       stays open (open item ci-time).
    * - R20
      - offset_ps left out mid-rail, and no bench judges pwin.
      - medium
@@ -277,9 +285,10 @@ netlists. A unit test named below runs in
        sweeps the phase error at every corner and both temperature ends.
      - pump bench row pump_offset (open, R7). pfd bench rows pwin_low
        (176.6 ps at worst, at ff and -40 C, against 150 ps) and pwin_high
-       (393.8 ps at worst, at ss and -40 C, against 450 ps), CI 6c38c41.
+       (390.5 ps at worst, at ss and -40 C, against 450 ps), CI e8cc32b.
        The planted fault pwin_short_resistor, a 1.2 um window resistor in
-       place of 12 um, must fail pwin_low in the faults pass.
+       place of 12 um, must fail pwin_low in the faults pass, and did in
+       CI e8cc32b (105.3 ps at ff and -40 C).
    * - R21
      - The varactor feeds put a lag of 10 to 12 degrees into the oscillator's
        gain near the crossover.
@@ -290,7 +299,7 @@ netlists. A unit test named below runs in
        vctrl to the varactors, and the model takes it into its open-loop
        gain.
      - port bench row varactor_lag (1.80 to 1.89 degrees at 2.2 MHz against
-       3, extracted, CI 3ab4e89, where the first cut measured 10.3 to 11.3
+       3, extracted, CI e8cc32b, where the first cut measured 10.3 to 11.3
        degrees at tt). Model bench rows bandwidth and phase_margin. loop bench
        row model_agreement, printed with the undershoot of the transistors
        and of the model.
@@ -301,7 +310,7 @@ netlists. A unit test named below runs in
        standby falls, and a band move while locked drops lock without lol,
        as described in the Control logic document under Band commands.
      - Logic bench cases restart_in_standby, force_in_standby and
-       force_while_locked (CI 3ab4e89).
+       force_while_locked (CI e8cc32b).
    * - R23
      - The dividers restart at an arbitrary phase on wake.
      - high
@@ -311,7 +320,7 @@ netlists. A unit test named below runs in
        release, about one reference period later.
      - The model bench's restart run measures the latency from release to
        fb's first rise on transistors at the corner (9.97 to 10.48 ns,
-       extracted, CI 3ab4e89), and wake_lock starts from that phase and
+       extracted, CI e8cc32b), and wake_lock starts from that phase and
        spread. Every cold start and wake in the logic bench checks that
        en_div rises exactly 32 cycles after en_osc.
    * - R24
@@ -324,10 +333,10 @@ netlists. A unit test named below runs in
        local Kvco within 56 MHz of mid-rail is 195 MHz/V (ss, -40 C), where
        0.77 pF gave 121 MHz/V (ff, -40 C), in port_design bench runs.
      - Model bench figures span_bw_low_mhz, span_bw_high_mhz and
-       span_pm_deg (crossover 1.75 to 2.78 MHz and margin 50.6 degrees at
-       worst over the reachable lock points, model, CI 6c38c41), printed
+       span_pm_deg (crossover 1.65 to 2.58 MHz and margin 51.8 degrees at
+       worst over the reachable lock points, model, CI e8cc32b), printed
        beside the rows bandwidth and phase_margin and held by neither. Row
-       wake_lock (2.63 us at ss, model, CI 6c38c41).
+       wake_lock (2.58 us at ss, model, CI e8cc32b).
    * - R25
      - The CI time budget missed the model passes and the fault reruns.
      - medium
@@ -339,7 +348,7 @@ netlists. A unit test named below runs in
        trip points in a deck of its own. The faults are aimed at short
        benches, and c1_unit_on_vctrl now reruns the short gain bench in place
        of the model bench.
-     - The model bench's CPU time, 388 to 428 s a corner in CI 6c38c41,
+     - The model bench's CPU time, 395 to 493 s a corner in CI e8cc32b,
        above the 5 minutes aimed for, and the CI log's elapsed and CPU
        minutes (R19). Both are open.
    * - R26
@@ -348,12 +357,12 @@ netlists. A unit test named below runs in
        oscillator with its filter at tt).
      - high
      - A third pole from R3 = 2.0 kohm between vctrl and the varactor row
-       and C3 = 0.10 pF at the row, at 37.9 to 39.8 MHz, 14.5 to 17.2 times
-       the crossover (model, CI 3ab4e89), and C2 = 0.70 pF at the pump.
-     - leak bench row pump_ripple (0.33 to 1.54 mV against 2 mV, extracted,
-       CI 6c38c41). loop bench, which prints ripple_mv at the pump, 0.88 to
-       2.93 mV peak to peak (loop 9ecc125), an amplitude of 1.47 mV at
-       ff, held by no row. The pump bench still measures its offset with the
+       and C3 = 0.10 pF at the row, at 37.9 to 39.8 MHz, 17.4 to 18.3 times
+       the crossover (model, CI e8cc32b), and C2 = 0.70 pF at the pump.
+     - leak bench row pump_ripple (0.25 to 1.00 mV against 2 mV, extracted,
+       CI e8cc32b). loop bench, which prints ripple_mv at the pump, 0.66 to
+       2.03 mV peak to peak (CI e8cc32b), an amplitude of 1.01 mV at ff,
+       held by no row. The pump bench still measures its offset with the
        oscillator off, so nothing covers the ripple's effect on the offset
        outside the closed loop.
    * - R27
@@ -373,13 +382,19 @@ netlists. A unit test named below runs in
        zero-charge point, from a 2 ps sweep to 6 ps either side, for the
        bandwidth, the margin and the noise transfer, and prints it beside
        the static current.
-     - pfd bench, row pump_gain (0.93 to 1.06 of the static current against
-       0.85 to 1.15). Model bench rows bandwidth (2.12 to 2.55 MHz) and
-       phase_margin (53.9 to 54.5 degrees), and the gain bench's rows
-       loop_gain_bw and loop_gain_pm (2.58 MHz and 53.8 degrees at tt), at
-       which the c1_unit_on_vctrl fault is aimed (all CI 6c38c41). The
-       buffered states moved the pump's offset by about -4 ps, so
-       pump_offset is open (R7).
+     - pfd bench, row pump_gain, now open at tt and ss: 0.8498, 0.8306 and
+       0.8680 of the static current at tt, ss and ff against 0.85 to 1.15,
+       with the error stepped at the loop's 10 ns (CI e8cc32b), where the
+       gate-switched pump read 0.93 to 1.06 (CI 6c38c41). The pump with its
+       sources started by en_osc still moves charge some nanoseconds after a
+       comparison, so comparisons in a row fall short, while the gain bench's
+       single comparisons read 0.94, 0.93 and 0.95 (Design failures, Pump
+       gain of the transmission-gate pump). Model bench rows bandwidth (2.08
+       to 2.28 MHz) and phase_margin (54.1 to 56.9 degrees), taken with the
+       single comparisons' gain, and the gain bench's rows loop_gain_bw and
+       loop_gain_pm (the same figures), at which the c1_unit_on_vctrl fault
+       is aimed (all CI e8cc32b). The buffered states moved the pump's
+       offset by about -4 ps, so pump_offset is open (R7).
    * - R28
      - The loop bench placed vctrl from band runs counted 7 to 10 ns after
        the kick, and the loop settled 10 to 30 mV away from it, a frequency
@@ -397,7 +412,7 @@ netlists. A unit test named below runs in
        +0.009, -0.041 and -0.186 MHz at tt, ss and ff, under the 1 MHz
        aimed for. The model followed the whole transistor deck within 4.40,
        5.40 and 5.63% of the step (extracted, loop 9ecc125), and follows the
-       split run's settling run within 8.06, 8.99 and 3.08% (CI 6c38c41).
+       split run's settling run within 9.78, 10.20 and 2.48% (CI e8cc32b).
        No row holds the start offset.
    * - R29
      - The logic bench's plant took typed-in typical values that still held
@@ -409,14 +424,14 @@ netlists. A unit test named below runs in
        ``tests/cases/model/typical_parameters.json``, whose header names the
        run, and the logic bench and the model's tests load it.
      - logic bench rows logic_bench and logic_checks on that file
-       (CI 3ab4e89). Unit tests test_typical_filter_matches_the_netlist and
+       (CI e8cc32b). Unit tests test_typical_filter_matches_the_netlist and
        test_one_c1_unit_less_fails, which fail when its filter differs from
        ``spice/lpf.spice`` by more than 5%. Nothing covers the rest of the
-       file: it comes from a model bench run at tt on commit b58f93c, before
-       the detector's states were buffered, and holds a gain near lock of
-       382 uA against the 215 uA that the model bench now measures at tt
-       (CI 6c38c41), so the bench again closes around a loop faster than the
-       one built.
+       file: it comes from a model bench run at tt on commit 9a477eb, with
+       the thirteen-unit filter and the gate-switched pump, and holds a gain
+       near lock of 209.4 uA against the 189.2 uA that the model bench
+       measured at tt in CI e8cc32b, so the bench closes around a loop with
+       about 11% more pump gain than the one built.
    * - R30
      - The detector had no reset, so the reference, which keeps running
        through standby while fb is stopped, armed its up state. At wake the
@@ -432,15 +447,20 @@ netlists. A unit test named below runs in
      - wake bench (row wake_excursion), which runs the first 300 ns after
        the dividers' release on transistors with en_div, preset and en_cp
        driven in the logic's order, and prints how high up and dn rise while
-       en_div is low. The clear holds at tt, ss and ff, but the row is open
-       at ss and ff (449.0 and 354.6 mV against 340 mV, extracted,
-       CI 6c38c41), because the pump's up source comes on 90 to 120 ns after
-       en_cp's rise (P1). The logic bench checks the order edge by edge, and
+       en_div is low. The clear holds at tt, ss and ff, and the row is met
+       with 84.1, 162.1 and 120.5 mV against 340 mV (extracted, CI e8cc32b),
+       since the pump's sources now start with en_osc and en_cp only closes
+       its transmission gates (P1). The charge opposes every error of 50 ps
+       or more from the first cycle at every corner. With the gate-switched
+       pump the row read 449.0 and 354.6 mV at ss and ff (CI 6c38c41),
+       because its up source came on 90 to 120 ns after en_cp's rise. The
+       logic bench checks the order edge by edge, and
        the planted fault wake_pump_with_dividers, which enables the pump on
        the release, must fail logic_bench. Unit tests
        test_the_detector_is_cleared_while_the_dividers_are_held and
        test_the_first_comparison_after_a_wake_is_fb_against_the_next_reference_edge.
-       The model's wake follows the order (row wake_lock, open at ss).
+       The model's wake follows the order (row wake_lock, 2.58 us at worst,
+       met, CI e8cc32b).
    * - R31
      - At ss devices and passives, 1.71 V and -40 C, the pump bench's offset
        read 35.8 ps at the window's high point, and a mismatch sample
@@ -451,8 +471,10 @@ netlists. A unit test named below runs in
        48 um output PMOS bring it within 23 mV, and an up replica 1.5%
        narrower than an eighth of the output centres the offset over the
        window.
-     - pump bench at ss and -40 C, row pump_offset_cold (4.95 ps against
-       10 ps, extracted, CI 6c38c41). The eight mismatch samples at that
+     - pump bench at ss and -40 C, row pump_offset_cold (8.85 ps against
+       10 ps with the pump's sources started by en_osc, extracted,
+       CI e8cc32b, and 4.95 ps with the gate-switched pump, CI 6c38c41). The
+       eight mismatch samples at that
        crossing were rerun on b78184b and all ran (P6).
 
 Findings of the project's own
@@ -477,10 +499,19 @@ the open list or the Design failures document.
        schematic, runs outside CI). At wake the error grows before the loop
        answers it.
      - high
-     - None kept. Biased sources with drain switches brought the up current
-       to 40 to 53 ns, but raised pump_offset_cold to 18 to 25 ps.
-     - wake bench row wake_excursion, open at ss and ff (R30). The pump_wake
-       bench prints wake_up_ns and wake_dn_ns, and no row holds them.
+     - The pump's sources and bias loops start with en_osc through a second
+       pump pin, en_source, at least 320 ns before en_cp, which only closes
+       transmission gates to vctrl. The up and down currents then settle
+       within 2% 1.0 to 1.7 ns after en_cp rises, except the down current at
+       ss, which takes 16.4 ns for a reason not yet traced (pump_wake bench,
+       schematic, ``signoff sim`` runs on c158937). Biased sources with drain
+       switches brought the up current to 40 to 53 ns, but raised
+       pump_offset_cold to 18 to 25 ps, and were not kept (Design failures,
+       Pump recovery from en).
+     - wake bench row wake_excursion, met at tt, ss and ff (84.1 to 162.1 mV
+       against 340 mV, extracted, CI e8cc32b, R30). The pump_wake bench
+       prints wake_up_ns and wake_dn_ns, and no row holds them (open item
+       pump-wake). The new pump leaves pump_gain open (R27).
    * - P2
      - In the closed loop at ff the 6.4 GHz ripple at the pump's node reads
        2.93 mV peak to peak (loop 9ecc125), while the leak bench reads 1.55
@@ -503,9 +534,10 @@ the open list or the Design failures document.
        oscillator and dividers, then judges ten cycles of the whole
        transistor deck started at its end state.
      - Own row loop_settled bounds the settling run's slope at 0.05 ps a
-       cycle (0.0006 to 0.0217, CI 6c38c41). The transistor run still moves
-       by 0.09 to 0.33 ps a cycle over its judged cycles, and row
-       lock_cycles is open at ss (R17).
+       cycle (0.0015 to 0.0128, CI e8cc32b). The transistor run still moves
+       by 0.24 to 0.61 ps a cycle over its judged cycles, and with that run
+       started at the transistor deck's own lock, row lock_cycles is met at
+       every corner (R17).
    * - P4
      - The pump bench measures the static offset with the oscillator off, so
        the ripple that the running oscillator puts on the pump's node does
@@ -520,7 +552,7 @@ the open list or the Design failures document.
        jitter estimate (noise design runs at tt).
      - low
      - None. Jitter meets its row.
-     - Model bench row jitter (0.377 ps at tt, estimate, CI 6c38c41), which
+     - Model bench row jitter (0.365 ps at tt, estimate, CI e8cc32b), which
        holds the total only. No row holds the pump's share.
    * - P6
      - At ss devices and passives, 1.71 V and -40 C, one of the pump bench's
@@ -541,7 +573,7 @@ the open list or the Design failures document.
      - low
      - None. A larger diode or an RC on vb would gain several dB.
      - Stretch row vco_phase_noise at ss (-116.8 dBc/Hz, estimate,
-       CI 3ab4e89). At ff the estimate reads -108.5 dBc/Hz, and no row holds
+       CI e8cc32b). At ff the estimate reads -108.4 dBc/Hz, and no row holds
        that corner.
    * - P8
      - The model extends its band table in a straight line past the window

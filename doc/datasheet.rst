@@ -566,10 +566,10 @@ third reference edge after it falls at the pin.
        chosen at one temperature end and woken at the other
      - model, CI e8cc32b (row wake_lock)
 
-The pump's sources and bias loops start with en_osc, at least 320 ns before en_cp rises,
-so that en_cp only closes the pump's transmission gates to the filter. Its up
-and down currents are then within 2% of their final values about 1 to 1.7 ns
-after en_cp rises, except the down current at ss, which takes 16.4 ns
+The pump's sources and bias loops start with en_osc, at least 320 ns before
+en_cp rises, so that en_cp only closes the pump's transmission gates to the
+filter. Its up and down currents are then within 2% of their final values
+about 1 to 1.7 ns after en_cp rises, except the down current at ss, which takes 16.4 ns
 (schematic, ``signoff sim`` runs of the pump_wake development bench on
 c158937).
 
@@ -1246,9 +1246,9 @@ Runs
        deck's own lock, and the detector bench steps its error every 10 ns.
        The prescaler configuration ended in ``SIGNOFF PASS``, the gopril
        configuration's faults pass met all 4 of its items, and its spec pass
-       missed exactly pump_offset and pump_gain, which the open list holds. It took 34 minutes on 8
-       cores and 219.9 CPU-minutes. Every figure of the Performance table
-       comes from it.
+       missed exactly pump_offset and pump_gain, which the open list holds.
+       It took 34 minutes on 8 cores and 219.9 CPU-minutes. Every figure of
+       the Performance table comes from it.
    * - CI 6c38c41
      - The clean-clone CI run (``.ci/run``) of commit 6c38c41, every bench
        of both configurations at tt, ss and ff, with the thirteen-unit filter

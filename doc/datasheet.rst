@@ -1196,10 +1196,10 @@ Plots
 .. figure:: plots/tuning.png
 
    Band table at tt: the 16 bands at the window's low, mid and high points at
-   -40, 27 and 125 C. The -40 and 125 C curves come from the vco bench in CI
-   3ab4e89, and the 27 C curves from a ``signoff sim`` run of the vco bench at
-   tt on the same oscillator and buffer netlists (extracted). Drawn by
-   ``scripts/plot_tuning.py`` (``make plot-tuning``).
+   -40, 27 and 125 C, from a ``signoff sim`` run of the vco bench at tt at
+   the three temperatures on 59e1146, whose oscillator and buffer netlists
+   are those of CI e8cc32b (extracted). Drawn by ``scripts/plot_tuning.py``
+   (``make plot-tuning``).
 
 .. figure:: plots/lock_tt.png
 
@@ -1212,7 +1212,7 @@ Plots
 
    Phase noise at the output by source at tt, an estimate from the impulse
    sensitivity function and .noise (model, from the table that the model
-   bench wrote in CI 3ab4e89). Drawn by ``scripts/plot_noise.py`` from the
+   bench wrote in CI e8cc32b). Drawn by ``scripts/plot_noise.py`` from the
    ``phase_noise.csv`` that the model bench writes beside its log.
 
    The pump is the largest source of jitter in the estimate. Most of its

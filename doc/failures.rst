@@ -2464,3 +2464,69 @@ Pump gain of the transmission-gate pump
    comparisons read 0.94, 0.93 and 0.95 (``signoff sim`` runs on dae3e5f and
    on it with the 10 ns step). The bench now steps at 10 ns. The pump's
    memory between comparisons is not yet traced, and the row stands open.
+
+Charge held on the enable switches
+   The transmission gates and bypasses sit on vctrl and on the gates' inner
+   nodes uo and do, all on the pump's side of the bench's current probe, and
+   their channels and junctions add to C2 there. An AC design deck of the idle
+   pump with vctrl driven at mid-rail (tt, 10 MHz) read 608 fF at the pump's
+   output, against 75 fF for the gate-switched pump of 6594e3d. A design deck
+   of the detector bench's circuit at tt, with comparisons every 10 ns and one
+   of them stepped by 4 ps, shows where the charge goes. Just after the
+   comparison vctrl stood 0.58 mV off its unstepped run, 0.19 mV at the end of
+   the judged window (7.5 ns later) and 0.13 mV 10 ns after that, as the
+   charge spread into C3 and the control port and then through R into C1. The
+   probe's charge plus 608 fF times vctrl's change stayed at -0.90 fC within
+   0.03 fC from 0.5 to 27.5 ns after the comparison, so no other node carried
+   a share of the step. At the window's end 12.6% of the step's charge was
+   still held on the pump's own capacitance, and it reached the filter in the
+   next two windows (0.059 and 0.036 fC). In the same run vbp moved by at most
+   0.045 mV, and vbuf by +0.31 mV and then -0.26 mV 13 ns later. The memory
+   therefore comes from the gates' capacitance on vctrl. The detector bench's
+   alternating steps read it as a lower slope, while the gain bench's runs of
+   equal comparisons collect the whole charge.
+
+Narrower enable switches
+   The up path's gate was cut from a 180 um PMOS with a 40 um NMOS to a 60 um
+   PMOS with a 14 um NMOS, and the down path's from a 24 um NMOS with a 48 um
+   PMOS to 12 um and 24 um. The bypasses, the dummy-side copies and the
+   replica's eighths were cut alike. The AC deck then read 286 fF at the
+   pump's output. The table gives ``signoff sim`` runs of this change
+   (schematic). The figures before it come from the ``signoff sim`` runs of
+   Pump gain of the transmission-gate pump and Pump recovery from en.
+
+   ===========================  ===========  ========  ========  ======
+   Row or figure                Corner       Before    After     CPU, s
+   ===========================  ===========  ========  ========  ======
+   pump_gain                    tt           0.8498    0.9198    79
+   pump_gain                    ss, 125 C    0.8306    0.9216    72
+   pump_gain                    ff, -40 C    0.868     0.9155    85
+   pump_offset, ps              tt           9.29      9.29      87
+   pump_offset, ps              ss           9.22      4.79      79
+   pump_offset, ps              ff           13.10     14.22     82
+   pump_offset_cold, ps         ss, -40 C    8.85      7.62      82
+   spur, dBc                    tt           -72.01    -68.68
+   spur, dBc                    ss           -75.37    -62.12
+   spur, dBc                    ff           -73.66    -72.95
+   wake_up_ns                   tt           1.34      0.68      25
+   wake_dn_ns                   tt           1.00      0.50
+   wake_up_ns_cold              tt           212.1     211.7
+   wake_excursion, mV           ss           162.11    176.88    408
+   pump_ripple, mV              ff, -40 C              1.234     94
+   leak, nA                     ff, -40 C              0.773
+   ===========================  ===========  ========  ========  ======
+
+   Row pump_gain is met at tt, ss and ff with a margin of 0.065 or more.
+   Rows pump_offset at tt and ss, pump_offset_cold, spur, wake_excursion,
+   pump_ripple and leak hold. The offset at ff, already over its 10 ps, grew
+   by 1.1 ps, and the spur at ss rose by 13 dB to -62.12 dBc, whose cause was
+   not traced. At ss and -40 C the pump bench read
+   a spur of -54.46 dBc against -52.43 dBc for the earlier pump in a
+   ``signoff sim`` run of a43fc6f (80.5 s of CPU), and neither pump settled
+   its preset within the bench's 1000 ns there (0.8479 V against 0.855 V in
+   both runs). The gain bench at tt read a pump gain of 199.99 uA against
+   189.18 uA before, a bandwidth of 2.397 MHz and a margin of 54.98 degrees
+   (rows loop_gain_bw and loop_gain_pm met, 76.9 s of CPU). The change is
+   kept. The pump bench's eight mismatch samples, the loop and model benches,
+   the gain bench at ss and ff and the wake bench at tt and ff were not run
+   with it.

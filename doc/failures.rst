@@ -2526,7 +2526,20 @@ Narrower enable switches
    its preset within the bench's 1000 ns there (0.8479 V against 0.855 V in
    both runs). The gain bench at tt read a pump gain of 199.99 uA against
    189.18 uA before, a bandwidth of 2.397 MHz and a margin of 54.98 degrees
-   (rows loop_gain_bw and loop_gain_pm met, 76.9 s of CPU). The change is
-   kept. The pump bench's eight mismatch samples, the loop and model benches,
-   the gain bench at ss and ff and the wake bench at tt and ff were not run
-   with it.
+   (rows loop_gain_bw and loop_gain_pm met, 76.9 s of CPU). The pump bench's
+   eight mismatch samples, the loop and model benches, the gain bench at ss
+   and ff and the wake bench at tt and ff were not run with it.
+
+Narrowed gates in the closed loop
+   The clean-clone CI run of a5b60fe, which carries the narrowed gates, then
+   ran the loop bench at every corner. Its transistor runs settled closer
+   (lock_error_ps 6.24, 6.81 and 9.51 ps at tt, ss and ff, against 13.01,
+   3.32 and 11.95 ps in the CI run of e8cc32b) but counted only 9, 4 and 6
+   good cycles of ten, against 10 at every corner before, so rows
+   lock_tt_cycles and lock_cycles, both met with the wider gates, failed.
+   The transistor run's start on the C1 tail was set for the wider gates'
+   charge per comparison, and with the smaller output capacitance the
+   corrections near the start point no longer all carry the right sign. The
+   gates were returned to their earlier widths (the pump of e8cc32b), and
+   pump_gain stays open. A pump with the narrow gates needs the loop bench's
+   start placed again for it, which was not done.

@@ -4,7 +4,7 @@
 
 * Enable chain
 * The enable switches take en and enb and the bypasses the later endl and endlb, so that at en's rise each
-* path to vctrl is made before its bypass breaks. Sized to drive the enable gates within the first ns.
+* path to vctrl is made before its bypass breaks. Sized to drive the 180 um gates within the first ns.
 xmen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
@@ -98,23 +98,22 @@ xmupdm ud up ps vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
 * Enable switch on the vctrl side, so that its junctions stay off ps. A transmission gate, because a
 * PMOS alone barely conducts at the window's low end with ss devices at -40 C, which moved ps and the
-* offset there. Kept small, because its channel and junctions hold part of each comparison's charge
-* on vctrl and pass it to the filter only as vctrl settles through R.
-xmupen vctrl enb uo vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6
-+ ad=8.7 as=11.6 pd=61.74 ps=82.32
-xmupen2 vctrl en uo vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2
-+ ad=2.03 as=4.06 pd=14.58 ps=29.16
+* offset there.
+xmupen vctrl enb uo vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18
++ ad=26.1 as=29 pd=185.22 ps=205.8
+xmupen2 vctrl en uo vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=42 ps=62.8
 * Carries the current into vbuf while en is low, also during detector pulses in the band search
-xmupby vbuf endl uo vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6
-+ ad=8.7 as=11.6 pd=61.74 ps=82.32
+xmupby vbuf endl uo vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18
++ ad=26.1 as=29 pd=185.22 ps=205.8
 * Copies of both on the dummy side, one always on and one always off, so that ps sits at the same level
 * in both states and sees the same load
-xmupdx vbuf vss ud vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6
-+ ad=8.7 as=11.6 pd=61.74 ps=82.32
-xmupdx2 vbuf vdd ud vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2
-+ ad=2.03 as=4.06 pd=14.58 ps=29.16
-xmupdy vbuf vdd ud vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6
-+ ad=8.7 as=11.6 pd=61.74 ps=82.32
+xmupdx vbuf vss ud vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18
++ ad=26.1 as=29 pd=185.22 ps=205.8
+xmupdx2 vbuf vdd ud vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=42 ps=62.8
+xmupdy vbuf vdd ud vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18
++ ad=26.1 as=29 pd=185.22 ps=205.8
 
 * Down sink and switches
 * Eight fingers of the sink diode, 200 uA
@@ -125,18 +124,18 @@ xmdnsw do dn ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xmdndm dd dnb ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Enable switch, bypass and dummy-side copies, as in the up path
-xmdnen vctrl en do vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmdnen2 vctrl enb do vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2
-+ ad=3.48 as=6.96 pd=24.58 ps=49.16
-xmdnby vbuf endlb do vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmdndx vbuf vdd dd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmdndx2 vbuf vss dd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2
-+ ad=3.48 as=6.96 pd=24.58 ps=49.16
-xmdndy vbuf vss dd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmdnen vctrl en do vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmdnen2 vctrl enb do vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4
++ ad=6.96 as=10.44 pd=50.4 ps=75.36
+xmdnby vbuf endlb do vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmdndx vbuf vdd dd vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmdndx2 vbuf vss dd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4
++ ad=6.96 as=10.44 pd=50.4 ps=75.36
+xmdndy vbuf vss dd vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * Replica branch
 * One eighth of the output branch with its switches on, 25 uA. The up replica is 1.5% narrower than an
@@ -145,16 +144,16 @@ xmrup rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19.7 l=1 nf=2
 + ad=2.857 as=5.713 pd=20.28 ps=40.56
 xmrupsw ruo vss rps vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
 + ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xmrupen x vss ruo vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15
-+ ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmrupen2 x vdd ruo vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15
-+ ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xmrdnen2 x vss rdo vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrupen x vss ruo vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.15
++ ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmrupen2 x vdd ruo vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrdnen2 x vss rdo vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrdnsw rdo vdd rns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrdnen x vdd rdo vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrdnen x vdd rdo vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrdn rns vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1134,8 +1134,9 @@ figure on the design as it stands.
 Other items of the open list are measured but not mended. The pump's offset
 is measured with the oscillator off. The pump's down current at ss takes
 16.4 ns to settle after en_cp rises, for a reason not yet traced (see Wake and
-relock). CI e8cc32b took 34 minutes and 219.9 CPU-minutes against the 30
-minutes and 180 CPU-minutes aimed for. Its loop, wake and model benches each
+relock). CI 1c366ad took 29 minutes, within the 30 aimed for, but 197.8
+CPU-minutes against the 180 aimed for (CI e8cc32b, 34 minutes and 219.9
+CPU-minutes). The loop, wake and model benches each
 took longer than their aim, with 1095 to 1367 s, 601 to 700 s and 395 to
 493 s of CPU a corner.
 
@@ -1239,6 +1240,12 @@ Runs
 
    * - Run
      - What was run
+   * - CI 1c366ad
+     - The clean-clone CI run (``.ci/run``) of commit 1c366ad, with the
+       netlists and benches of e8cc32b and the wake bench's row put first
+       among the project's rows. Every figure and verdict was the same as in
+       CI e8cc32b (values table compared). It took 29 minutes on 8 cores and
+       197.8 CPU-minutes.
    * - CI e8cc32b
      - The clean-clone CI run (``.ci/run``) of commit e8cc32b, every bench
        of both configurations at tt, ss and ff. The pump's sources start

@@ -272,9 +272,10 @@ test``.
      - loop bench's cpu_s at each corner and the elapsed and CPU minutes
        that ``.ci/run`` prints. The split loop bench took 1219, 1095 and
        1367 s of CPU at tt, ss and ff (CI e8cc32b), over the 15 minutes
-       aimed for. CI e8cc32b took 34 minutes on 8 cores and 219.9
-       CPU-minutes against 30 minutes and 180 CPU-minutes, so the CI time
-       stays open (open item ci-time).
+       aimed for. CI 1c366ad took 29 minutes on 8 cores and 197.8
+       CPU-minutes against 30 minutes and 180 CPU-minutes (CI e8cc32b 34
+       minutes and 219.9), so the CI's CPU time stays open (open item
+       ci-time).
    * - R20
      - offset_ps left out mid-rail, and no bench judges pwin.
      - medium

@@ -36,7 +36,10 @@ Each figure is from the clean-clone CI run (`.ci/run`) of commit e8cc32b, in
 which the prescaler configuration ended in `SIGNOFF PASS` and the gopril
 configuration in `SIGNOFF OPEN`, missing exactly pump_offset (13.10 ps at ff)
 and pump_gain (0.8498 and 0.8306 at tt and ss), the two rows that the open list
-holds. That run took 34 minutes on 8 cores and 219.9 CPU-minutes.
+holds. That run took 34 minutes on 8 cores and 219.9 CPU-minutes. The
+clean-clone CI run of 1c366ad, with the same netlists and the wake bench's row
+put first so that its long runs start earlier, gave the same figures and the
+same verdicts in 29 minutes and 197.8 CPU-minutes.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|

@@ -427,12 +427,12 @@ test``.
      - logic bench rows logic_bench and logic_checks on that file
        (CI e8cc32b). Unit tests test_typical_filter_matches_the_netlist and
        test_one_c1_unit_less_fails, which fail when its filter differs from
-       ``spice/lpf.spice`` by more than 5%. Nothing covers the rest of the
-       file: it comes from a model bench run at tt on commit 9a477eb, with
-       the thirteen-unit filter and the gate-switched pump, and holds a gain
-       near lock of 209.4 uA against the 189.2 uA that the model bench
-       measured at tt in CI e8cc32b, so the bench closes around a loop with
-       about 11% more pump gain than the one built.
+       ``spice/lpf.spice`` by more than 5%. The file is the parameters
+       file that the model bench wrote at tt in CI 1c366ad, on the built
+       pump and filter (gain near lock 189.2 uA), and a ``signoff sim`` run
+       of the logic bench on it gave 0 failures in 412 checks. No test
+       checks the rest of the file against the netlists, so it must be
+       taken again from a model bench run whenever a block changes.
    * - R30
      - The detector had no reset, so the reference, which keeps running
        through standby while fb is stopped, armed its up state. At wake the

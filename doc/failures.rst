@@ -2543,3 +2543,22 @@ Narrowed gates in the closed loop
    gates were returned to their earlier widths (the pump of e8cc32b), and
    pump_gain stays open. A pump with the narrow gates needs the loop bench's
    start placed again for it, which was not done.
+
+Wake bench started late in CI
+   In the clean-clone CI run of e8cc32b the wake bench's three runs of about
+   10 minutes each started about 15 minutes into the gopril spec pass, because
+   signoff starts benches in the order of the rows that use them and the
+   wake bench's only row followed the project's gain rows, so the wake runs
+   ended the pass (1683 s). Its row now comes first among the project's rows.
+   The CI run of 1c366ad, with the same netlists and benches, took 1453 s for
+   the spec pass and 29 minutes in all, against 34.
+
+Wakes and ramps from one band at each end
+   At 125 C band 1010 counts 257.74 at mid-rail, at the search's keep limit,
+   so the RTL's search kept it while the model's, whose counter read one
+   more, kept 1001, and the model bench ran its wakes and ramps from 1001
+   alone. The model bench now runs them from every band that the search can
+   keep at each end (both counter readings). With the typical parameters the
+   worst wake rose from 2.04 to 2.19 us (band 1010 chosen at 125 C, woken at
+   -40 C), with no ramp drop (design run of the model's time domain on
+   0923109), and CI e8cc32b read 2.58 us at worst at ss.

@@ -2560,5 +2560,5 @@ Wakes and ramps from one band at each end
    alone. The model bench now runs them from every band that the search can
    keep at each end (both counter readings). With the typical parameters the
    worst wake rose from 2.04 to 2.19 us (band 1010 chosen at 125 C, woken at
-   -40 C), with no ramp drop (design run of the model's time domain on
-   0923109), and CI e8cc32b read 2.58 us at worst at ss.
+   -40 C), with no ramp drop (design run of the model's time domain with
+   the change that became 0923109), and CI e8cc32b read 2.58 us at worst at ss.

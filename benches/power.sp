@@ -1,8 +1,14 @@
 Gopril power, active and in standby
-.include spice/gopril_analog.spice
+.include "@HEADER@"
+.include "@NETLIST@"
 
-* Supply
+* Analog top with each block on a supply pin of its own
+@TOP@
+
+* Supplies
+* The top's vdd pin keeps a source of its own, so that a block left on it shows as unmetered power.
 vdd vdd 0 {vdd}
+@SUPPLIES@
 
 * Reference through 50 ohm with 100 ps edges
 vref refsrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -24,7 +30,7 @@ vcp en_cp 0 {vdd}
 vpreset preset 0 0
 
 * Analog top and its loads
-xana vdd 0 ref_in clk_phy fb b0 b1 b2 b3 en_bias en_osc en_div en_cp preset pwin vctrl vfilt outp outn gopril_analog
+@INSTANCE@
 * clk_phy drives 50 fF at the PHY
 cphy clk_phy 0 50f
 
@@ -43,13 +49,12 @@ set num_threads=1
 * Active, every block running near 3.2 GHz
 * 50 points a tank cycle, the loop's own step. The average spans one reference period from 20 ns,
 * with one reference edge and one fb edge in it.
-let vddv = @vdd[dc]
-set vddx = $&vddv
-save i(vdd) outp outn
+save @SAVES@ v(vdd) outp outn
 tran 6.25p 30n 0 6.25p
-meas tran iactive avg i(vdd) from=20n to=30n
-let active_mw = -iactive*vddv*1e3
-echo active_mw = $&active_mw
+meas tran vsupply avg v(vdd) from=20n to=30n
+echo supply_v = $&vsupply
+set vddx = $&vsupply
+@ACTIVE@
 let vd = v(outp) - v(outn)
 meas tran tfirst when vd=0 rise=1 td=20n
 meas tran tlast when vd=0 rise=25 td=20n
@@ -65,10 +70,8 @@ alter vdiv dc = 0
 alter vcp dc = 0
 alter vpreset dc = $vddx
 destroy all
-save i(vdd)
+save @SAVES@
 tran 50p 30n 0 50p
-meas tran istandby avg i(vdd) from=20n to=30n
-let standby_mw = -istandby*$vddx*1e3
-echo standby_mw = $&standby_mw
+@STANDBY@
 .endc
 .end

@@ -567,37 +567,35 @@ third reference edge after it falls at the pin.
      - model, CI e8cc32b (row wake_lock)
 
 The pump's sources and bias loops start with en_osc, at least 320 ns before
-en_cp rises, so that en_cp only closes the pump's transmission gates to the
-filter. Its up and down currents are then within 2% of their final values
-about 1 to 1.7 ns after en_cp rises, except the down current at ss, which takes 16.4 ns
-(schematic, ``signoff sim`` runs of the pump_wake development bench on
-c158937).
+en_cp rises, so en_cp only closes the pump's transmission gates to the filter.
+Its up and down currents are then within 2% of their final values about 1 to
+1.7 ns after en_cp rises, except the down current at ss, which takes 16.4 ns
+(schematic, pump_wake c158937).
 
 Power
 -----
 
+The power bench measures the supply current of the whole IP at tt, active
+with every block enabled, band 7 with vctrl at mid-rail (near 3.2 GHz) and
+clk_phy into 50 fF, and in standby with the bias and preset on and the
+oscillator, dividers and pump off.
+
 .. list-table::
    :header-rows: 1
+   :widths: 34 12 12 42
 
-   * - Mode
-     - Conditions
-     - Power
-     - Limit
+   * - Block
+     - Active, mW
+     - Standby, mW
      - Source, run
-   * - Active
-     - tt, every block enabled, band 7 with vctrl at mid-rail (near
-       3.2 GHz), clk_phy into 50 fF
-     - |power_active| mW
-     - at most 36 mW
-     - extracted, power bench, CI e8cc32b (row power)
-   * - Standby
-     - tt, bias and preset on, oscillator, dividers and pump off
-     - |power_standby| mW
-     - at most 0.5 mW (stretch)
-     - extracted, power bench, CI e8cc32b (row standby_power)
+   * - Whole IP (oscillator, buffer, dividers, detector and pump, bias)
+     - |power_active|
+     - |power_standby|
+     - extracted, power bench, CI e8cc32b (rows power and standby_power)
 
-Power is held at the typical corner alone, as the specification bounds it
-there. No run records the power at ss or ff.
+The split of that power by block is not yet measured. The specification
+bounds the active power at 36 mW at tt, and the standby power is a stretch row
+of 0.5 mW at tt. No run records the power at ss or ff.
 
 Performance
 -----------
@@ -621,13 +619,11 @@ of the same corner that contain the extracted cells. Jitter and phase noise are
 estimates from the impulse sensitivity function and .noise, because ngspice
 has no periodic noise analysis.
 
-The closed-loop rows come from the loop bench's split run. A settling run of
-2.5 us from a 0.5 ns phase step, with the oscillator and dividers behavioural
-and every other block a schematic, brings the loop to lock. A transistor run of
-every analog block then starts on the last part of the filter's slow C1 tail,
-at the transistor deck's own lock, 2.5 ps past the settling run's zero-charge
-error, and judges ten reference cycles, each of which must show 32 oscillator
-cycles and a correction of the right sign.
+The closed-loop rows come from the loop bench's split run, which the
+specification allows in place of the whole transistor loop: a settling run
+with the oscillator and dividers behavioural, then ten judged reference cycles
+of every analog block on transistors, started in lock. The Verification
+document describes both runs and their limits.
 
 .. Figures used in more than one table of this document
 .. |bias_min| replace:: 0.052
@@ -651,461 +647,69 @@ cycles and a correction of the right sign.
 .. |power_active| replace:: 16.05
 .. |power_standby| replace:: 0.415
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
    :widths: 20 20 7 7 7 7 12 8 12
 
-   * - Parameter (row)
-     - Conditions
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Limit
-     - Source
-     - Run
-   * - Lowest frequency of the band table (vco_low)
-     - every corner at -40 and 125 C, over the window, worst at ff, -40 C
-     - 2.833
-     - not run
-     - 3.007
-     - GHz
-     - at most 3.12
-     - extracted
-     - CI e8cc32b
-   * - Highest frequency of the band table (vco_high)
-     - every corner at -40 and 125 C, worst at ss, -40 C
-     - 3.434
-     - not run
-     - 3.562
-     - GHz
-     - at least 3.28
-     - extracted
-     - CI e8cc32b
-   * - Overlap of adjacent bands (vco_overlap)
-     - every corner at -40 and 125 C, worst at ss, -40 C
-     - 6.00
-     - not run
-     - 8.79
-     - steps
-     - at least 0.333
-     - extracted
-     - CI e8cc32b
-   * - Oscillator and buffer start from en (vco_start)
-     - every corner at -40 and 125 C, no initial condition, worst at ss, 125 C
-     - |osc_min|
-     - not run
-     - |osc_max|
-     - ns
-     - at most 100 (own)
-     - extracted
-     - CI e8cc32b
-   * - Kvco at the lock point
-     - tt, ss, ff, highest at ss
-     - 284
-     - 336
-     - 350
-     - MHz/V
-     -
-     - extracted
-     - CI e8cc32b
-   * - Varactor lag at 2.2 MHz (varactor_lag)
-     - tt, ss, ff, worst over the window, worst at ss
-     - 1.80
-     - 1.87
-     - 1.89
-     - deg
-     - at most 3 (own)
-     - extracted
-     - CI e8cc32b
-   * - Pump current at the lock point
-     - tt, ss, ff
-     - 159.5
-     - 201.1
-     - 252.6
-     - uA
-     -
-     - schematic
-     - CI e8cc32b
-   * - Pump gain near lock over its current (pump_gain)
-     - tt, ss, ff, within 4 ps of the zero-charge point, error stepped every
-       10 ns, worst at ss
-     - 0.8306, unmet
-     - 0.8498, unmet
-     - 0.8680
-     - ratio
-     - 0.85 to 1.15 (own)
-     - schematic
-     - CI e8cc32b
-   * - Open-loop crossover at the lock point (bandwidth, loop_gain_bw)
-     - tt, ss, ff, with the pump's gain near lock, model and gain benches
-       alike, lowest at ff
-     - 2.08
-     - 2.28
-     - 2.28
-     - MHz
-     - 1.5 to 3
-     - model
-     - CI e8cc32b
-   * - Open-loop crossover over the lock points that drift reaches
-     - tt, ss, ff, lowest at ss, highest at ff
-     - 1.65
-     - 1.99 to 2.49
-     - 2.58
-     - MHz
-     -
-     - model
-     - CI e8cc32b
-   * - Closed-loop -3 dB point
-     - tt, ss, ff, model bench
-     - 3.60
-     - 3.99
-     - 3.99
-     - MHz
-     -
-     - model
-     - CI e8cc32b
-   * - Phase margin at the lock point (phase_margin, loop_gain_pm)
-     - tt, ss, ff, model and gain benches alike, worst at ff
-     - 54.1
-     - 55.7
-     - 56.9
-     - deg
-     - at least 50
-     - model
-     - CI e8cc32b
-   * - Lowest phase margin over the lock points that drift reaches
-     - tt, ss, ff, worst at ff
-     - 51.8
-     - 54.4
-     - 56.9
-     - deg
-     -
-     - model
-     - CI e8cc32b
-   * - Phase error at the pins in lock (lock, lock_tt)
-     - tt, ss, ff, worst of the ten judged cycles of the split run's transistor
-       run, started in lock, worst at tt
-     - 3.32
-     - 13.01
-     - 13.01
-     - ps
-     - at most 20
-     - extracted
-     - CI e8cc32b
-   * - Good cycles of the ten judged (lock_cycles, lock_tt_cycles)
-     - tt, ss, ff, same run
-     - 10
-     - 10
-     - 10
-     - cycles
-     - at least 10
-     - extracted
-     - CI e8cc32b
-   * - Model against the settling run on the step (model_agreement)
-     - tt, ss, ff, largest gap in % of the step, settling run with behavioural
-       oscillator and dividers, worst at ss
-     - 2.48
-     - 9.78
-     - 10.20
-     - %
-     - at most 20
-     - model and schematic
-     - CI e8cc32b
-   * - Slope of the settling run's error over its last 20 cycles (loop_settled)
-     - tt, ss, ff, same settling run, size of the slope, worst at ss
-     - 0.0015
-     - 0.0024
-     - 0.0128
-     - ps a cycle
-     - at most 0.05 (own)
-     - schematic
-     - CI e8cc32b
-   * - 6.4 GHz ripple at the pump's node in the closed loop
-     - tt, ss, ff, split run's transistor run, worst at ff
-     - 0.66
-     - 1.22
-     - 2.03
-     - mV pp
-     -
-     - extracted
-     - CI e8cc32b
-   * - Cold start to lock with the error under 20 ps (cold_lock)
-     - tt, ss, ff, from the release of rst_n, worst at ss
-     - |cold_min|
-     - |cold_typ|
-     - |cold_max|
-     - us
-     - at most 20
-     - model
-     - CI e8cc32b
-   * - Wake to lock with the error under 20 ps (wake_lock)
-     - tt, ss, ff, band chosen at either temperature end and woken at either,
-       worst at ss
-     - |wake_min|
-     - |wake_typ|
-     - |wake_max|
-     - us
-     - at most 3
-     - model
-     - CI e8cc32b
-   * - Departure of vctrl from its preset at wake (wake_excursion)
-     - tt, ss, ff, 300 ns after the dividers' release, worst at ss
-     - |exc_min|
-     - |exc_min|
-     - |exc_max|
-     - mV
-     - at most 340 (own)
-     - extracted
-     - CI e8cc32b
-   * - Restart latency of the dividers
-     - tt, ss, ff, from en_div to fb's first rise
-     - |restart_min|
-     - |restart_typ|
-     - |restart_max|
-     - ns
-     -
-     - extracted
-     - CI e8cc32b
-   * - Lock drops on 10 C/ms ramps (ramp_lock_drops)
-     - tt, ss, ff, -40 to 125 C and back, band chosen at either end, run as
-       a staircase while locked
-     - 0
-     - 0
-     - 0
-     -
-     - at most 0
-     - model
-     - CI e8cc32b
-   * - Band changes on the same ramps (ramp_band_changes)
-     - tt, ss, ff
-     - 0
-     - 0
-     - 0
-     -
-     - at most 0
-     - model
-     - CI e8cc32b
-   * - Integrated jitter, 10 kHz to 50 MHz (jitter, jitter_stretch)
-     - tt, ss, ff, estimate, largest at ss
-     - 0.348
-     - 0.365
-     - 0.489
-     - ps rms
-     - at most 1.5 at tt, stretch 1.1
-     - model
-     - CI e8cc32b
-   * - Oscillator phase noise at 1 MHz (vco_phase_noise)
-     - tt, ss, ff, estimate, worst at ff
-     - -119.3
-     - -119.3
-     - -108.4
-     - dBc/Hz
-     - stretch at most -110 at ss (-116.8)
-     - model
-     - CI e8cc32b
-   * - Reference spur (spur)
-     - tt, ss, ff, untrimmed, worst at tt
-     - -75.37
-     - -72.00
-     - -72.00
-     - dBc
-     - at most -40 at ss
-     - extracted
-     - CI e8cc32b
-   * - Reference spur over 8 mismatch samples (spur_mismatch)
-     - ss, fixed seed
-     - -87.1
-     -
-     - -74.7
-     - dBc
-     - at most -40
-     - extracted
-     - CI e8cc32b
-   * - Static phase offset of detector and pump (pump_offset)
-     - tt, ss, ff, worst of the window's low, mid and high points, worst at ff
-     - |offset_ss|
-     - |offset_tt|
-     - |offset_max|, unmet
-     - ps
-     - at most 10
-     - extracted
-     - CI e8cc32b
-   * - Static phase offset, slow and cold (pump_offset_cold)
-     - ss devices, passives high, 1.71 V, -40 C
-     -
-     -
-     - 8.85
-     - ps
-     - at most 10 (own)
-     - extracted
-     - CI e8cc32b
-   * - Smallest error that raises pwin (pwin_low)
-     - every corner at -40 and 125 C, either sign, worst at ff, -40 C
-     - 176.6
-     - not run
-     - 390.5
-     - ps
-     - at least 150 (own)
-     - schematic
-     - CI e8cc32b
-   * - Largest error that raises pwin (pwin_high)
-     - every corner at -40 and 125 C, either sign, worst at ss, -40 C
-     - 196.1
-     - not run
-     - 390.5
-     - ps
-     - at most 450 (own)
-     - schematic
-     - CI e8cc32b
-   * - Leakage into the control node (leak)
-     - every corner at -40 and 125 C, pump idle, oscillator running, worst at
-       ss, 125 C
-     - 0.773
-     - not run
-     - 1.597
-     - nA
-     - at most 40 (own)
-     - extracted
-     - CI e8cc32b
-   * - 6.4 GHz ripple at the pump's node (pump_ripple)
-     - every corner at -40 and 125 C, worst at ff, -40 C
-     - 0.252
-     - not run
-     - 0.995
-     - mV
-     - at most 2 (own)
-     - extracted
-     - CI e8cc32b
-   * - Highest input divided by exactly 32 (div_range)
-     - every corner at -40 and 125 C, worst at ss, -40 C
-     - 4.2
-     - not run
-     - 6.2
-     - GHz
-     - at least 3.6
-     - extracted
-     - CI e8cc32b
-   * - clk_phy duty cycle (phy_duty)
-     - every corner at -40 and 125 C, worst at ss, -40 C
-     - 47.38
-     - not run
-     - 51.79
-     - %
-     - 45 to 55
-     - extracted
-     - CI e8cc32b
-   * - Highest input divided by exactly 2 by the drawn pair (prescaler_fmax)
-     - every corner at -40 and 125 C, worst at ss, -40 C, 5.1 and 5.5 GHz at
-       tt, -40 and 125 C, scan ends at 7.2 GHz
-     - 4.0
-     - not run
-     - 7.2 or more
-     - GHz
-     - at least 3.6
-     - extracted
-     - CI e8cc32b
-   * - Bias start, supply ramp or en (bias_start)
-     - tt, ss, ff, worst at ss
-     - 0.061
-     - 0.065
-     - 0.069
-     - us
-     - at most 1
-     - schematic
-     - CI e8cc32b
-   * - Bias start at both temperature ends (bias_start_ends)
-     - every corner at -40 and 125 C, worst at ss, -40 C
-     - |bias_min|
-     - not run
-     - |bias_max|
-     - us
-     - at most 1 (own)
-     - schematic
-     - CI e8cc32b
-   * - Bias settling after a 100 us supply ramp ends (bias_start_slow)
-     - every corner at -40 and 125 C, en high
-     - 0
-     - not run
-     - 0
-     - us
-     - at most 1 (own)
-     - schematic
-     - CI e8cc32b
-   * - Active power (power)
-     - tt
-     -
-     - |power_active|
-     -
-     - mW
-     - at most 36
-     - extracted
-     - CI e8cc32b
-   * - Standby power (standby_power)
-     - tt
-     -
-     - |power_standby|
-     -
-     - mW
-     - stretch at most 0.5
-     - extracted
-     - CI e8cc32b
-   * - Failed checks of the logic bench (logic_bench, logic_checks)
-     - RTL in Icarus around the model's plant
-     -
-     - 0 of 412
-     -
-     - checks
-     - 0 failed, at least 20 made
-     - RTL
-     - CI e8cc32b
-   * - Unknown output bits after reset (logic_reset)
-     - Icarus
-     -
-     - 0
-     -
-     - bits
-     - 0
-     - RTL
-     - CI e8cc32b
-   * - Routing, antenna and DRC violations (flow_violations)
-     - stock OpenROAD flow on sky130hd
-     -
-     - 0
-     -
-     -
-     - 0
-     - routed
-     - CI e8cc32b
-   * - Worst setup slack (flow_setup)
-     - slow and fast cell corners, 5% derate
-     - 2.752
-     -
-     -
-     - ns
-     - at least 0
-     - routed
-     - CI e8cc32b
-   * - Worst hold slack (flow_hold)
-     - slow and fast cell corners, 5% derate
-     - 0.117
-     -
-     -
-     - ns
-     - at least 0
-     - routed
-     - CI e8cc32b
+   Parameter (row),Conditions,Min,Typ,Max,Unit,Limit,Source,Run
+   Lowest frequency of the band table (vco_low),"every corner at -40 and 125 C, over the window, worst at ff, -40 C",2.833,not run,3.007,GHz,at most 3.12,extracted,CI e8cc32b
+   Highest frequency of the band table (vco_high),"every corner at -40 and 125 C, worst at ss, -40 C",3.434,not run,3.562,GHz,at least 3.28,extracted,CI e8cc32b
+   Overlap of adjacent bands (vco_overlap),"every corner at -40 and 125 C, worst at ss, -40 C",6.00,not run,8.79,steps,at least 0.333,extracted,CI e8cc32b
+   Largest terminal voltage of a 1.8 V oscillator device (vco_stress),"every corner at -40 and 125 C, over the band table's runs",,,open,V,at most 1.95,extracted,not yet printed
+   Oscillator and buffer start from en (vco_start),"every corner at -40 and 125 C, no initial condition, worst at ss, 125 C",|osc_min|,not run,|osc_max|,ns,at most 100 (own),extracted,CI e8cc32b
+   Kvco at the lock point,"tt, ss, ff, highest at ss",284,336,350,MHz/V,,extracted,CI e8cc32b
+   Varactor lag at 2.2 MHz (varactor_lag),"tt, ss, ff, worst over the window, worst at ss",1.80,1.87,1.89,deg,at most 3 (own),extracted,CI e8cc32b
+   Pump current at the lock point,"tt, ss, ff",159.5,201.1,252.6,uA,,schematic,CI e8cc32b
+   Pump gain near lock over its current (pump_gain),"tt, ss, ff, within 4 ps of the zero-charge point, error stepped every 10 ns, worst at ss","0.8306, unmet","0.8498, unmet",0.8680,ratio,0.85 to 1.15 (own),schematic,CI e8cc32b
+   "Open-loop crossover at the lock point (bandwidth, loop_gain_bw)","tt, ss, ff, with the pump's gain near lock, model and gain benches alike, lowest at ff",2.08,2.28,2.28,MHz,1.5 to 3,model,CI e8cc32b
+   Open-loop crossover over the lock points that drift reaches,"tt, ss, ff, lowest at ss, highest at ff",1.65,1.99 to 2.49,2.58,MHz,,model,CI e8cc32b
+   Closed-loop -3 dB point,"tt, ss, ff, model bench",3.60,3.99,3.99,MHz,,model,CI e8cc32b
+   "Phase margin at the lock point (phase_margin, loop_gain_pm)","tt, ss, ff, model and gain benches alike, worst at ff",54.1,55.7,56.9,deg,at least 50,model,CI e8cc32b
+   Lowest phase margin over the lock points that drift reaches,"tt, ss, ff, worst at ff",51.8,54.4,56.9,deg,,model,CI e8cc32b
+   "Phase error at the pins in lock (lock, lock_tt)","tt, ss, ff, worst of the ten judged cycles of the split run's transistor run, started in lock, worst at tt",3.32,13.01,13.01,ps,at most 20,extracted,CI e8cc32b
+   "Good cycles of the ten judged (lock_cycles, lock_tt_cycles)","tt, ss, ff, same run",10,10,10,cycles,at least 10,extracted,CI e8cc32b
+   Model against the settling run on the step (model_agreement),"tt, ss, ff, largest gap in % of the step, settling run with behavioural oscillator and dividers, worst at ss",2.48,9.78,10.20,%,at most 20,model and schematic,CI e8cc32b
+   Slope of the settling run's error over its last 20 cycles (loop_settled),"tt, ss, ff, same settling run, size of the slope, worst at ss",0.0015,0.0024,0.0128,ps a cycle,at most 0.05 (own),schematic,CI e8cc32b
+   6.4 GHz ripple at the pump's node in the closed loop,"tt, ss, ff, split run's transistor run, worst at ff",0.66,1.22,2.03,mV pp,,extracted,CI e8cc32b
+   Cold start to lock with the error under 20 ps (cold_lock),"tt, ss, ff, from the release of rst_n, worst at ss",|cold_min|,|cold_typ|,|cold_max|,us,at most 20,model,CI e8cc32b
+   Wake to lock with the error under 20 ps (wake_lock),"tt, ss, ff, band chosen at either temperature end and woken at either, worst at ss",|wake_min|,|wake_typ|,|wake_max|,us,at most 3,model,CI e8cc32b
+   Departure of vctrl from its preset at wake (wake_excursion),"tt, ss, ff, 300 ns after the dividers' release, worst at ss",|exc_min|,|exc_min|,|exc_max|,mV,at most 340 (own),extracted,CI e8cc32b
+   Restart latency of the dividers,"tt, ss, ff, from en_div to fb's first rise",|restart_min|,|restart_typ|,|restart_max|,ns,,extracted,CI e8cc32b
+   Lock drops on 10 C/ms ramps (ramp_lock_drops),"tt, ss, ff, -40 to 125 C and back, band chosen at either end, run as a staircase while locked",0,0,0,,at most 0,model,CI e8cc32b
+   Band changes on the same ramps (ramp_band_changes),"tt, ss, ff",0,0,0,,at most 0,model,CI e8cc32b
+   "Integrated jitter, 10 kHz to 50 MHz (jitter, jitter_stretch)","tt, ss, ff, estimate, largest at ss",0.348,0.365,0.489,ps rms,"at most 1.5 at tt, stretch 1.1",model,CI e8cc32b
+   Oscillator phase noise at 1 MHz (vco_phase_noise),"tt, ss, ff, estimate, worst at ff",-119.3,-119.3,-108.4,dBc/Hz,stretch at most -110 at ss (-116.8),model,CI e8cc32b
+   Reference spur (spur),"tt, ss, ff, untrimmed, worst at tt",-75.37,-72.00,-72.00,dBc,at most -40 at ss,extracted,CI e8cc32b
+   Reference spur over 8 mismatch samples (spur_mismatch),"ss, fixed seed",-87.1,,-74.7,dBc,at most -40,extracted,CI e8cc32b
+   Static phase offset of detector and pump (pump_offset),"tt, ss, ff, worst of the window's low, mid and high points, worst at ff",|offset_ss|,|offset_tt|,"|offset_max|, unmet",ps,at most 10,schematic,CI e8cc32b
+   "Static phase offset, slow and cold (pump_offset_cold)","ss devices, passives high, 1.71 V, -40 C",,,8.85,ps,at most 10 (own),schematic,CI e8cc32b
+   Smallest error that raises pwin (pwin_low),"every corner at -40 and 125 C, either sign, worst at ff, -40 C",176.6,not run,390.5,ps,at least 150 (own),schematic,CI e8cc32b
+   Largest error that raises pwin (pwin_high),"every corner at -40 and 125 C, either sign, worst at ss, -40 C",196.1,not run,390.5,ps,at most 450 (own),schematic,CI e8cc32b
+   Leakage into the control node (leak),"every corner at -40 and 125 C, pump idle, oscillator running, worst at ss, 125 C",0.773,not run,1.597,nA,at most 40 (own),extracted,CI e8cc32b
+   6.4 GHz ripple at the pump's node (pump_ripple),"every corner at -40 and 125 C, worst at ff, -40 C",0.252,not run,0.995,mV,at most 2 (own),extracted,CI e8cc32b
+   Highest input divided by exactly 32 (div_range),"every corner at -40 and 125 C, worst at ss, -40 C",4.2,not run,6.2,GHz,at least 3.6,extracted,CI e8cc32b
+   clk_phy duty cycle (phy_duty),"every corner at -40 and 125 C, worst at ss, -40 C",47.38,not run,51.79,%,45 to 55,extracted,CI e8cc32b
+   Highest input divided by exactly 2 by the drawn pair (prescaler_fmax),"every corner at -40 and 125 C, worst at ss, -40 C, 5.1 and 5.5 GHz at tt, -40 and 125 C, scan ends at 7.2 GHz",4.0,not run,7.2 or more,GHz,at least 3.6,extracted,CI e8cc32b
+   "Bias start, supply ramp or en (bias_start)","tt, ss, ff, worst at ss",0.061,0.065,0.069,us,at most 1,schematic,CI e8cc32b
+   Bias start at both temperature ends (bias_start_ends),"every corner at -40 and 125 C, worst at ss, -40 C",|bias_min|,not run,|bias_max|,us,at most 1 (own),schematic,CI e8cc32b
+   Bias settling after a 100 us supply ramp ends (bias_start_slow),"every corner at -40 and 125 C, en high",0,not run,0,us,at most 1 (own),schematic,CI e8cc32b
+   Active power (power),tt,,|power_active|,,mW,at most 36,extracted,CI e8cc32b
+   Standby power (standby_power),tt,,|power_standby|,,mW,stretch at most 0.5,extracted,CI e8cc32b
+   "Failed checks of the logic bench (logic_bench, logic_checks)",RTL in Icarus around the model's plant,,0 of 412,,checks,"0 failed, at least 20 made",RTL,CI e8cc32b
+   Unknown output bits after reset (logic_reset),Icarus,,0,,bits,0,RTL,CI e8cc32b
+   "Routing, antenna and DRC violations (flow_violations)",stock OpenROAD flow on sky130hd,,0,,,0,routed,CI e8cc32b
+   Worst setup slack (flow_setup),"slow and fast cell corners, 5% derate",2.752,,,ns,at least 0,routed,CI e8cc32b
+   Worst hold slack (flow_hold),"slow and fast cell corners, 5% derate",0.117,,,ns,at least 0,routed,CI e8cc32b
 
 Open items
 ----------
 
-The rows below miss their limits in the runs above and stand open in the
-project's open list. Each gives its present figure, which is also its best
-figure on the design as it stands.
+The rows below miss their limits or are not yet measured, and stand in the
+open list.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 24 48
+   :widths: 16 12 30 42
 
    * - Row
      - Limit
@@ -1114,31 +718,30 @@ figure on the design as it stands.
    * - pump_offset, unmet
      - at most 10 ps
      - |offset_tt| ps at tt, |offset_ss| ps at ss, |offset_max| ps at ff
-       (extracted, CI e8cc32b)
-     - The window's high point ranges from -13.1 ps at ff to +6.0 ps with
-       slow devices at -40 C, where the row pump_offset_cold is met. Every
-       change of the detector's timing that was tried moves slow and cold 1.5
-       to 1.7 times as far as ff, so the pump's spread over process and
-       temperature must come down first, starting with the up current's
-       excess of 1.5 to 2.0% at ff.
+       (schematic, CI e8cc32b)
+     - The up current exceeds the down current by 1.5 to 2.0% at ff, and
+       every change of the detector's timing that was tried moves slow and
+       cold 1.5 to 1.7 times as far as ff, so the pump's spread over process
+       and temperature must come down (design review R32).
    * - pump_gain, unmet (own)
      - 0.85 to 1.15
      - 0.8498 at tt, 0.8306 at ss, 0.8680 at ff (schematic, CI e8cc32b)
-     - The gain bench's single comparisons give 0.94, 0.93 and 0.95 of the
-       static current at tt, ss and ff in the same run, so the shortfall
-       comes from comparisons in a row. The pump with transmission gates to
-       vctrl still moves charge some nanoseconds after each comparison, and
-       the cause inside the pump is not traced. The gate-switched pump read
-       0.93 to 1.06 (CI 6c38c41).
+     - The transmission gates between the pump and vctrl hold part of each
+       comparison's charge into the next, so comparisons in a row fall short
+       of single ones (0.94, 0.93 and 0.95 in the same run, design review
+       R32).
+   * - vco_stress, open
+     - at most 1.95 V
+     - not yet printed by the vco bench
+     - An off bank switch's plates ride on the tank's swing above vdd. In a
+       25 ns design run of the oscillator alone in band 8 at mid-rail and
+       -40 C the switch held 2.50 V at tt and 2.62 V at ff (design review
+       R34).
 
-Other items of the open list are measured but not mended. The pump's offset
-is measured with the oscillator off. The pump's down current at ss takes
-16.4 ns to settle after en_cp rises, for a reason not yet traced (see Wake and
-relock). CI 1c366ad took 29 minutes, within the 30 aimed for, but 197.8
-CPU-minutes against the 180 aimed for (CI e8cc32b, 34 minutes and 219.9
-CPU-minutes). The loop, wake and model benches each
-took longer than their aim, with 1095 to 1367 s, 601 to 700 s and 395 to
-493 s of CPU a corner.
+The pump bench measures the offset with the oscillator off. The pump's down
+current at ss takes 16.4 ns to settle after en_cp rises, for a reason not yet
+traced. CI 1c366ad took 29 minutes and 197.8 CPU-minutes, against 30 minutes
+and 180 CPU-minutes aimed for.
 
 Drawn cells
 -----------
@@ -1151,8 +754,7 @@ Magic's extraction with each group of parallel fingers merged into one device
 of m fingers (``make extracted``), which keeps each finger's width, every
 resistor segment and every wiring capacitor, with 48 devices in cml2cmos and 26
 in tspc_div2 against Magic's 78 and 47. The prescaler configuration signs off
-Magic's netlist as written. The drawn cells have not changed since CI
-d116ee1.
+Magic's netlist as written.
 
 .. list-table::
    :header-rows: 1
@@ -1216,19 +818,10 @@ Plots
    bench wrote in CI e8cc32b). Drawn by ``scripts/plot_noise.py`` from the
    ``phase_noise.csv`` that the model bench writes beside its log.
 
-   The pump is the largest source of jitter in the estimate. Most of its
-   noise comes from the replica sink xmrdn, which the matching amplifier
-   copies eight times into the up source. The flicker noise of the
-   oscillator's bias diode xmref, mirrored 237 times into the tail, sets the
-   1 MHz phase noise at every corner (noise design runs at tt and ss). Both
-   rows, jitter and vco_phase_noise, are met with these sources as they are,
-   and a larger diode or an RC filter on vb would gain several dB of phase
-   noise.
-
 .. figure:: plots/prescaler_layout.png
 
    The drawn cml2cmos and tspc_div2 at one scale, from the GDS that
-   ``make layout`` builds (layout, unchanged since CI d116ee1). Drawn by
+   ``make layout`` builds (layout of CI e8cc32b). Drawn by
    ``scripts/plot_layout.py`` (``make plot-layout``).
 
 Runs
@@ -1240,43 +833,30 @@ Runs
 
    * - Run
      - What was run
-   * - CI 1c366ad
-     - The clean-clone CI run (``.ci/run``) of commit 1c366ad, with the
-       netlists and benches of e8cc32b and the wake bench's row put first
-       among the project's rows. Every figure and verdict was the same as in
-       CI e8cc32b (values table compared). It took 29 minutes on 8 cores and
-       197.8 CPU-minutes.
    * - CI e8cc32b
-     - The clean-clone CI run (``.ci/run``) of commit e8cc32b, every bench
-       of both configurations at tt, ss and ff. The pump's sources start
-       with en_osc, the loop bench's transistor run starts at the transistor
-       deck's own lock, and the detector bench steps its error every 10 ns.
-       The prescaler configuration ended in ``SIGNOFF PASS``, the gopril
-       configuration's faults pass met all 4 of its items, and its spec pass
-       missed exactly pump_offset and pump_gain, which the open list holds.
-       It took 34 minutes on 8 cores and 219.9 CPU-minutes. Every figure of
-       the Performance table comes from it.
-   * - CI 6c38c41
-     - The clean-clone CI run (``.ci/run``) of commit 6c38c41, every bench
-       of both configurations at tt, ss and ff, with the thirteen-unit filter
-       (C1 = 52 pF, R = 8.1 kohm), the loop bench's split run and the
-       gate-switched pump. The prescaler configuration ended in ``SIGNOFF
-       PASS``, and the gopril configuration missed exactly lock_cycles,
-       pump_offset and wake_excursion. It took 37 minutes on 8 cores and
-       253.8 CPU-minutes. It gives the gate-switched pump's pump_gain in the
-       open items.
-   * - CI 3ab4e89
-     - The clean-clone CI run of commit 3ab4e89, before the thirteen-unit
-       filter and the split loop run. Its three loop benches were stopped
-       before they ended. It gives the tuning and phase noise plots.
+     - The clean-clone CI run (``.ci/run``) of commit e8cc32b, every bench of
+       both configurations at tt, ss and ff, with the thirteen-unit filter
+       and the pump whose sources start with en_osc. The prescaler
+       configuration ended in ``SIGNOFF PASS``, the gopril configuration's
+       faults pass met all 4 of its items, and its spec pass missed exactly
+       pump_offset and pump_gain. It took 34 minutes on 8 cores and 219.9
+       CPU-minutes. Every figure of the Performance table comes from it.
+   * - CI 1c366ad
+     - The clean-clone CI run of commit 1c366ad, with the netlists and benches
+       of e8cc32b. Every figure and verdict was the same. It took 29 minutes
+       on 8 cores and 197.8 CPU-minutes.
+   * - vco 59e1146
+     - ``signoff sim`` of the vco bench at tt and -40, 27 and 125 C on commit
+       59e1146, whose oscillator and buffer netlists are those of CI e8cc32b.
+       It gives the tuning plot.
    * - loop 9ecc125
-     - ``signoff sim signoff/gopril.toml loop`` at tt, ss and ff on commit
-       9ecc125, the whole transistor run 1.2 us from the 0.5 ns step, before
-       the split run and with the earlier filter (zero at 310 kHz). It gives
-       the lock plot.
-   * - CI d116ee1
-     - The clean-clone CI run of commit d116ee1. The drawn cells have not
-       changed since.
+     - ``signoff sim`` of the loop bench with the whole transistor run, 1.2 us
+       from the 0.5 ns step, at tt, ss and ff on commit 9ecc125, before the
+       split run and with the earlier filter (zero at 310 kHz). It gives the
+       lock plot.
+   * - pump_wake c158937
+     - ``signoff sim`` of the pump_wake development bench at tt, ss and ff and
+       with ss devices at -40 C on commit c158937, the pump of CI e8cc32b.
    * - logic 0d7e0ab
      - ``signoff sim`` of the logic bench at commit 0d7e0ab, its plant on the
        parameters that a model bench run at tt measured on commit 676c8b7,

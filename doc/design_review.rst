@@ -5,8 +5,9 @@ The plan was reviewed before design work by working concrete cases through it:
 headroom, range, stability and start-up at the worst corner, the logic's
 sequences, and the CPU time of the longest run. R15 to R26 came from later
 readings of the first transistor loop, its netlists, logs and waveforms, and of
-the revised plan, and R27 to R31 from a reading of the joined loop, model and
-logic. Each finding below gives its failing case, its severity, the fix now in
+the revised plan, R27 to R31 from a reading of the joined loop, model and
+logic, and R32 to R34 from a reading of the pump, the wake and the
+oscillator's band switches. Each finding below gives its failing case, its severity, the fix now in
 the design, and the test or run that covers it. Where nothing covers a finding,
 or the covering row is not met, the last column says so.
 
@@ -477,6 +478,50 @@ test``.
        CI e8cc32b, and 4.95 ps with the gate-switched pump, CI 6c38c41). The
        eight mismatch samples at that
        crossing were rerun on b78184b and all ran (P6).
+   * - R32
+     - The pump reaches vctrl through enable transmission gates, with bypasses
+       and copies, 608 fF on the switched nodes. Each comparison leaves 12.6%
+       of its charge for the next, so pump_gain reads 0.850, 0.831 and 0.868
+       at tt, ss and ff, and pump_offset 9.29, 9.21 and 13.10 ps with up
+       above down by 1.5 to 2.0% at ff (schematic, CI e8cc32b).
+     - high
+     - Only the steering switches touch vctrl. The sources run from
+       en_source and are steered into vbuf while up and dn are idle, the pump
+       is held idle by gates on up and dn ahead of its drivers (R33), and the
+       replica copies the output branch as built. This pump is being built.
+     - Rows pump_offset, pump_offset_cold, pump_gain and wake_excursion at
+       every corner, and the crossings rerun on the new pump, once it lands.
+       Until then pump_offset and pump_gain stand open.
+   * - R33
+     - A detector clear moved from en_div to en_cp, released one reference
+       cycle after the dividers, lands on fb's first edge, which comes 9.97 to
+       10.48 ns after en_div (model bench, CI e8cc32b). The reference edge
+       inside the clear is lost, so fb's first edge sets dn alone for about
+       9.2 ns, which the review puts at 1.84 pC and about 0.6 V on vctrl at
+       ss. Found in the revised plan of R32, before it was built.
+     - high
+     - Keep the clear on en_div, which pairs the next reference edge with
+       fb's first edge, and hold the pump idle with matched gates on up and
+       dn driven by en_cp. This is part of the pump of R32.
+     - Row wake_excursion and the wake bench's per-cycle error, whose first
+       comparison must read the sub-nanosecond error of the dividers'
+       release, once the pump of R32 lands.
+   * - R34
+     - The tank's common mode sits at vdd, and an off bank switch's plates
+       ride on its swing through the bank's MIM. In a 25 ns design run of the
+       oscillator alone in band 8 at mid-rail and -40 C the off switch held
+       2.50 V (tt) and 2.62 V (ff, 1.89 V) from gate to source and drain, and
+       the bit drivers 1.97 V at ff, against the 1.95 V to which the kit's
+       1.8 V models hold. The IP runs for hours, so the oxide's life is at
+       stake, and no bench read any device voltage.
+     - high
+     - Bias an off switch's plates below vdd, or use a thick-oxide switch,
+       and stiffen the bit drivers, keeping the band table's rows. This fix is
+       being built.
+     - Row vco_stress (largest terminal voltage of any 1.8 V oscillator
+       device over the band table's runs, every corner, -40 and 125 C), which
+       stands open until the vco bench prints it, and rows vco_low, vco_high
+       and vco_overlap on the mended bank.
 
 Findings of the project's own
 -----------------------------
@@ -604,7 +649,7 @@ the open list or the Design failures document.
      - ngspice picks the kit's model bin by a device's total width, so
        Magic's parallel fingers merged as one wide device carried 3 to 6.5%
        more current than the fingers (design runs, Design failures,
-       Extracted netlists).
+       Simulator and kit hazards).
      - medium
      - The merged device keeps the finger's width and takes the number of
        fingers as m and mult.

@@ -39,6 +39,9 @@ runs both ends at every crossing, so the column gives the worse end.
 Results
 -------
 
+These crossings predate the present pump, detector and filter, and are being
+rerun on them.
+
 Every figure is schematic. The vco, pump, bias, pfd, port and leak benches ran
 on the design with the 80 pF filter, before C1 was cut to 60 pF and before div8
 got its preset, and the div bench ran with both. The filter change moves only

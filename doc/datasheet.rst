@@ -616,8 +616,7 @@ parallel fingers merged), while every other block is its schematic with
 junction areas and estimated wire loads. "Schematic" is a run of schematics
 alone. "Model" is the phase-domain model in NumPy and SciPy, fed by block runs
 of the same corner that contain the extracted cells. Jitter and phase noise are
-estimates from the impulse sensitivity function and .noise, because ngspice
-has no periodic noise analysis.
+estimates, as the Verification document explains.
 
 The closed-loop rows come from the loop bench's split run, which the
 specification allows in place of the whole transistor loop: a settling run
@@ -733,10 +732,9 @@ open list.
    * - vco_stress, open
      - at most 1.95 V
      - not yet printed by the vco bench
-     - An off bank switch's plates ride on the tank's swing above vdd. In a
-       25 ns design run of the oscillator alone in band 8 at mid-rail and
-       -40 C the switch held 2.50 V at tt and 2.62 V at ff (design review
-       R34).
+     - An off bank switch's plates ride on the tank's swing above vdd, which
+       put 2.50 V (tt) and 2.62 V (ff) across it at -40 C in a design run of
+       the oscillator (design review R34).
 
 The pump bench measures the offset with the oscillator off. The pump's down
 current at ss takes 16.4 ns to settle after en_cp rises, for a reason not yet
@@ -850,10 +848,9 @@ Runs
        59e1146, whose oscillator and buffer netlists are those of CI e8cc32b.
        It gives the tuning plot.
    * - loop 9ecc125
-     - ``signoff sim`` of the loop bench with the whole transistor run, 1.2 us
-       from the 0.5 ns step, at tt, ss and ff on commit 9ecc125, before the
-       split run and with the earlier filter (zero at 310 kHz). It gives the
-       lock plot.
+     - ``signoff sim`` of the loop bench at tt, ss and ff on commit 9ecc125,
+       whose whole transistor run of 1.2 us from the 0.5 ns step gives the
+       lock plot. It predates the split run and the present filter.
    * - pump_wake c158937
      - ``signoff sim`` of the pump_wake development bench at tt, ss and ff and
        with ss devices at -40 C on commit c158937, the pump of CI e8cc32b.

@@ -35,11 +35,10 @@ SKY130 models, junction areas and estimated wire loads. "With drawn
 prescaler" means that the buffer cml2cmos and the divide-by-2 tspc_div2, drawn
 in Magic, are simulated from their extracted netlists with parallel fingers
 merged (`make extracted`). "Model" means the NumPy and SciPy model in `model/`,
-whose inputs the bench measures at the same corner. Jitter and phase noise are
-estimates from the impulse sensitivity function and .noise, because ngspice has
-no periodic noise analysis. A figure at several corners gives the worst one,
-where it falls and the range, and "(own)" marks the project's own rows. How the
-closed-loop, model and wake figures are made is in the Verification document.
+whose inputs the bench measures at the same corner. A figure at several corners
+gives the worst one, where it falls and the range, and "(own)" marks the
+project's own rows. How the closed-loop, model and wake figures are made, and
+why jitter and phase noise are estimates, is in the Verification document.
 
 | Row | Limit | Figure | Where | Source |
 | --- | --- | --- | --- | --- |

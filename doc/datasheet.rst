@@ -603,8 +603,7 @@ Performance
 The table gives every figure over the corners of its run. Minimum and maximum
 are the lowest and highest values over every corner and temperature that the
 run covers, and typical is the value at tt and 27 C. A typical marked "not
-run" belongs to a bench that runs each corner at -40 and 125 C only, and
-"not recorded" to a figure whose value at tt the project does not record. The
+run" belongs to a bench that runs each corner at -40 and 125 C only. The
 conditions give where the figure is worst. The limit is the specification's,
 or the project's own where it is marked "own", and a figure that misses it is
 marked "unmet".

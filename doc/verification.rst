@@ -54,10 +54,12 @@ error and vfilt above vctrl by the pump's mean current across R, so that each
 judged cycle carries a correction that can be read. Cycles within 1.4 start-up
 time constants of the tank's start are skipped, and the next ten are judged.
 A judged cycle is good when it shows 32 tank cycles and a correction of the
-sign that opposes the error.
+sign that opposes the error. In the table the transistor run is extracted, the
+settling run is schematic with the behavioural oscillator and dividers, and
+the model's rows come from the model.
 
 ==========================================================  ======  ======  ======
-Figure (CI e8cc32b, extracted)                              tt      ss      ff
+Figure (CI e8cc32b)                                         tt      ss      ff
 ==========================================================  ======  ======  ======
 band chosen by the search rule                              8       10      5
 lock voltage, V                                             0.9219  0.9012  1.0013
